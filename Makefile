@@ -1,0 +1,55 @@
+# Snorel build, benches and sign-off
+
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+CONFIG   := signoff/snorel.toml
+CORNER   ?= tt
+SIM      := signoff sim $(CONFIG)
+
+export PYTHONPATH := $(CURDIR)/model
+
+BLOCK_BENCHES := vco vco_dac detector bias divider_count pfd charge_pump filter outbuf
+TEMP_BENCHES  := vco_temp vco_swing_temp detector
+LOOP_BENCHES  := settle divider lock
+
+.PHONY: all venv test signoff benches filter-sizing temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) clean
+
+all: test
+
+# Python environment
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Project tests
+test: venv
+	$(PY) -m pytest -v tests
+
+# Whole sign-off run
+signoff: venv
+	signoff run $(CONFIG)
+
+# One bench at one corner: make vco CORNER=ss
+$(BLOCK_BENCHES) $(LOOP_BENCHES): venv
+	$(SIM) $@ --corner $(CORNER) -j 1
+
+benches: $(BLOCK_BENCHES)
+
+# Temperature ends at the typical process, one run after the other
+temperature-ends: venv
+	for bench in $(TEMP_BENCHES); do \
+	    for temp in -40 125; do \
+	        $(SIM) $$bench --corner tt --at temp=$$temp -j 1 --out build/signoff/ends.$$bench.$$temp || exit 1; \
+	    done; \
+	done
+
+# Loop filter sizing from the plan's loop figures
+filter-sizing: venv
+	$(PY) -m snorel.filter
+
+clean:
+	rm -rf build

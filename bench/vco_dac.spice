@@ -1,0 +1,85 @@
+* Tail DAC transfer
+
+XDAC tail iref d0 d1 d2 d3 d4 d5 d6 d7 0 tail_dac
+
+* supply
+VDD vdd 0 {vdd}
+
+* bias block output mirror
+IREFS pref 0 50u
+XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* tail held at its level in oscillation
+VTAIL tail 0 0.55
+
+* tail code from logic outputs
+VD0 d0s 0 0
+RD0 d0s d0 500
+VD1 d1s 0 0
+RD1 d1s d1 500
+VD2 d2s 0 0
+RD2 d2s d2 500
+VD3 d3s 0 0
+RD3 d3s d3 500
+VD4 d4s 0 0
+RD4 d4s d4 500
+VD5 d5s 0 0
+RD5 d5s d5 500
+VD6 d6s 0 0
+RD6 d6s d6 500
+VD7 d7s 0 0
+RD7 d7s d7 500
+
+.control
+let vddv = @vdd[dc]
+define bit(value, k) (floor(value/2^k) - 2*floor(value/2^(k+1)))
+
+* Keep results in the constant plot, because each run's plot is destroyed
+let current = vector(256)
+let code = 0
+let level = 0
+let vsat = 0
+let pinvolts = 0
+
+echo tail current at every code with the tail at 0.55 V
+while code < 256
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = vddv*bit(code, $bit)
+    alter VD$bit dc = $&level
+  end
+  op
+  let current[code] = -i(VTAIL)
+
+  * Record saturation voltage at 6 mA through segment 7
+  if code = 240
+    let vsat = v(tail) - v(xdac.st7) + @m.xdac.xmt7.msky130_fd_pr__nfet_01v8[vdsat]
+    let pinvolts = v(iref)
+  end
+  destroy all
+  let code = code + 1
+end
+
+* Compute step, DNL and INL
+let lsb = current[255]/255
+let steps = current[1,255] - current[0,254]
+let dnl = steps/lsb - 1
+let ideal = lsb*vector(256)
+let inl = (current - ideal)/lsb
+let step = lsb*1e6
+let full = current[255]*1e3
+let dnlmax = vecmax(dnl)
+let dnlmin = vecmin(dnl)
+let inlmax = vecmax(abs(inl))
+echo dac_step_ua = $&step
+echo dac_full_ma = $&full
+echo dac_dnl_max_lsb = $&dnlmax
+echo dac_dnl_min_lsb = $&dnlmin
+echo dac_inl_max_lsb = $&inlmax
+echo dac_vsat_c240_v = $&vsat
+echo dac_iref_v = $&pinvolts
+echo transfer done and cumulative analysis time below
+rusage time
+.endc
+
+.end

@@ -1,0 +1,121 @@
+"""Lock bench figure tests"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("lock_bench", ROOT / "bench" / "lock.py")
+lock = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(lock)
+
+VDD = 1.8
+PERIOD = 1 / lock.F_REF
+EDGE = 50e-12
+CYCLES = 26
+
+
+def square(t, falls, high):
+    """Clock that falls at each time in falls and rises high seconds earlier, with 50 ps edges."""
+    corners_t, corners_v = [0.0], [0.0]
+    for fall in falls:
+        rise = fall - high
+        corners_t += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    corners_t.append(t[-1])
+    corners_v.append(0.0)
+    return np.interp(t, corners_t, corners_v)
+
+
+def signals(lag=17e-12, ppm=0.0, current=-10e-3, ref_high=0.5 * PERIOD, lags=None):
+    """REFCLK, CLKDIV, tank and supply current of a loop held at a known lag and frequency."""
+    frequency = lock.F_TARGET * (1 + ppm * 1e-6)
+    t = np.arange(0, CYCLES * PERIOD, 1 / (50 * lock.F_TARGET))
+    ref_falls = 5e-9 + PERIOD * np.arange(CYCLES - 1)
+    div_falls = ref_falls + (lag if lags is None else np.asarray(lags))
+    ref = square(t, ref_falls, ref_high)
+    div = square(t, div_falls, 0.4 * PERIOD)
+    tank = 0.5 * np.sin(2 * np.pi * frequency * t)
+    tune = np.full(t.size, 0.9)
+    supply = np.full(t.size, current)
+    return t, ref, div, tank, tune, supply
+
+
+# known answers
+
+
+def test_locked_loop_reads_its_lag_frequency_and_power():
+    figures = lock.judge(*signals(lag=17e-12, ppm=0.0, current=-10e-3), VDD)
+    assert figures["phase_error_ps"] == pytest.approx(17.0, abs=0.5)
+    assert abs(figures["freq_error_ppm"]) < 5
+    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-6)
+    assert figures["final_vtune_v"] == pytest.approx(0.9)
+
+
+def test_frequency_error_has_its_sign_and_size():
+    high = lock.judge(*signals(ppm=80.0), VDD)["freq_error_ppm"]
+    low = lock.judge(*signals(ppm=-80.0), VDD)["freq_error_ppm"]
+    assert high == pytest.approx(80.0, abs=5)
+    assert low == pytest.approx(-80.0, abs=5)
+
+
+def test_leading_divider_gives_a_negative_initial_error():
+    figures = lock.judge(*signals(lag=-150e-12), VDD)
+    assert figures["initial_phase_error_ps"] == pytest.approx(-150.0, abs=0.5)
+    assert figures["phase_error_ps"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_phase_is_taken_between_falling_edges():
+    # A reference high for 4 ns puts its rising edges 1 ns later than a 50 % clock's,
+    # which a rising-edge measure would read as about 1 ns of error.
+    figures = lock.judge(*signals(lag=20e-12, ref_high=0.4 * PERIOD), VDD)
+    assert figures["phase_error_ps"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_double_current_doubles_power():
+    single = lock.judge(*signals(current=-10e-3), VDD)["power_mw"]
+    double = lock.judge(*signals(current=-20e-3), VDD)["power_mw"]
+    assert double == pytest.approx(2 * single, rel=1e-9)
+
+
+# worst of the judged cycles
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, -40e-12), (-40e-12, 30e-12)])
+def test_largest_error_wins_in_either_order(first, second):
+    lags = np.full(CYCLES - 1, 10e-12)
+    lags[-8] = first
+    lags[-4] = second
+    figures = lock.judge(*signals(lags=lags), VDD)
+    assert figures["phase_error_ps"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_error_before_the_judged_cycles_is_left_out():
+    lags = np.full(CYCLES - 1, 10e-12)
+    lags[1] = 300e-12
+    figures = lock.judge(*signals(lags=lags), VDD)
+    assert figures["phase_error_ps"] == pytest.approx(10.0, abs=0.5)
+
+
+# bad inputs
+
+
+def test_short_run_fails():
+    t, ref, div, tank, tune, supply = signals()
+    keep = t < 15 * PERIOD
+    with pytest.raises(ValueError, match="reference cycles"):
+        lock.judge(t[keep], ref[keep], div[keep], tank[keep], tune[keep], supply[keep], VDD)
+
+
+def test_mismatched_arrays_fail():
+    t, ref, div, tank, tune, supply = signals()
+    with pytest.raises(ValueError):
+        lock.judge(t, ref[:-5], div, tank, tune, supply, VDD)
+
+
+def test_missing_divider_edges_fail():
+    t, ref, div, tank, tune, supply = signals()
+    with pytest.raises(ValueError):
+        lock.judge(t, ref, np.full(t.size, VDD), tank, tune, supply, VDD)
