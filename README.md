@@ -33,7 +33,7 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | CPU time of bench `lock` at tt | 20 min | 13.2 min | bench `lock`, tt | schematic |
 | Oscillator range over VTUNE 0.4 to 1.4 V, 16 bands | | 2.166 to 2.675 GHz | bench `vco`, tt | schematic |
 | Oscillator gain at VMID | | 124 to 164 MHz/V | bench `vco`, tt | schematic |
-| Detector trip at 2.2, 2.4 and 2.6 GHz | half a step below 0.5 V | 0.4938, 0.4939, 0.4937 V | bench `detector`, tt | schematic |
+| Detector trip at 2.2, 2.4 and 2.6 GHz | half a step below 0.5 V | 0.4940, 0.4941, 0.4939 V | bench `detector`, tt | schematic |
 | Behavioural loop static phase error and frequency error | | 9.9 ps, -0.46 ppm | bench `settle`, tt | behavioural oscillator and divider, transistor PFD, pump and filter |
 | Pump up/down mismatch over 0.4 V to VDD - 0.4 V | within 2 % | 0.37 % worst | bench `charge_pump`, tt | schematic |
 | Loop filter C1, C2, R1, R3, C3 | | 165 pF, 11.0 pF, 6.57 kOhm, 13.5 kOhm, 2.01 pF | bench `filter`, tt | schematic |
