@@ -145,3 +145,14 @@ Output
 At 2.4 GHz into 100 fF plus an estimated 10 fF of wire, each output swings from -0.03 to 1.86 V with a duty cycle of 49.9 % and edges of 51 and 42 ps (bench ``outbuf``). The duty cycle moves between 47.2 % and 53.6 % over the slow-cold and fast-hot crossings, which were run outside CI.
 
 .. image:: tuning_curves.png
+
+Rules for the parts still to be built
+-------------------------------------
+
+The sequencer, the loop model and the flow are not built yet. They must keep these rules, which come from the design review.
+
+- While locked, the sequencer must step the tail code slowly, with hysteresis, to follow the detector, because a code frozen at one temperature end gives 0.26 to 0.88 V of swing at the other (bench ``vco_swing_temp``).
+- Band search must count against the centre of the programmed spread, count both bracketing bands over 1024 reference cycles and keep the nearer one, and report a band fail when the end bands cannot hold the target.
+- The reach each band needs on each side of VMID must include the measured drift between temperature ends (18.6 MHz in band 7 at tt, bench ``vco_temp``), and a run must select the band at one end and check VTUNE at the other.
+- The model must give bandwidth and phase margin at the VTUNE extremes that calibration and spread allow in each band, besides VMID, and hold the worst to the same limits.
+- The flow must launch P[3:0] from one register on the falling edge of CLKDIV and constrain its arrival at the divider to 0.2 to 2.0 ns after that edge.

@@ -46,7 +46,7 @@ The plan was reviewed before design work started, by reviewers who had no part i
      - Replaying calibration in 16 bands takes hours a corner, and ``swing_matching`` had no bench.
      - serious
      - Predict the trip code from two codes and confirm it, short runs, bench ``ampcal``, part timings printed.
-     - Part timings printed by benches ``divider`` (about 2 CPU minutes a corner) and ``lock`` (13.2 CPU minutes at tt). Bench ``ampcal`` not built yet.
+     - Part timings printed by benches ``divider`` (about 2 CPU minutes a corner) and ``lock`` (14.6 CPU minutes at tt). Bench ``ampcal`` not built yet.
    * - 8
      - Ten cycles started in lock move VTUNE only by pump mismatch, so the sign of the correction is 0/0 and a swapped pump passes.
      - moderate

@@ -14,3 +14,14 @@ sys.path.insert(0, str(ROOT / "model"))
 @pytest.fixture
 def cases():
     return ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def raw_cases(tmp_path_factory):
+    """The read_raw cases, made by ngspice from tests/cases/signals.spice for this session."""
+    sys.path.insert(0, str(ROOT / "tests" / "cases"))
+    import make_cases
+
+    folder = tmp_path_factory.mktemp("raw_cases")
+    make_cases.make(folder)
+    return folder

@@ -30,7 +30,7 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | Whole-loop largest phase error at the PFD, last 20 cycles (lock_typical_phase) | at most 50 ps | 17.2 ps | bench `lock`, tt | schematic |
 | Supply power of the whole loop in lock (power) | at most 50 mW | 19.1 mW | bench `lock`, tt | schematic |
 | Divider cycles with a count other than 16 + P (divider_errors) | 0 | 0 of 84 | bench `divider`, tt, ss and ff | schematic |
-| CPU time of bench `lock` at tt | 20 min | 13.2 min | bench `lock`, tt | schematic |
+| CPU time of bench `lock` at tt (of `divider`, a corner) | 20 min (5 min) | 14.6 min (2.1 to 2.4 min) | benches `lock` and `divider` in `signoff run` | schematic |
 | Oscillator range over VTUNE 0.4 to 1.4 V, 16 bands | | 2.166 to 2.675 GHz | bench `vco`, tt | schematic |
 | Oscillator gain at VMID | | 124 to 164 MHz/V | bench `vco`, tt | schematic |
 | Detector trip at 2.2, 2.4 and 2.6 GHz | half a step below 0.5 V | 0.4940, 0.4941, 0.4939 V | bench `detector`, tt | schematic |
