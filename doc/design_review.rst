@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by arithmetic and reported the faults that they could show. A second review of the same kind added cases R1 to R4. The table keeps each finding, its severity, the fix taken into the plan, and the test or run that covers it. "Not built yet" means that the covering test belongs to a part that does not exist yet, and the finding stands in ``signoff/pending`` until it does.
+The plan was reviewed before design work started, by reviewers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by arithmetic and reported the faults that they could show. A second review of the same kind added cases R1 to R4. The table keeps each finding, its severity, the fix taken into the plan, and the test or run that covers it. "Not built yet" means that the covering test belongs to a part that does not exist yet, and the finding stands in ``signoff/pending`` until it does. Every measured figure in the table is a schematic figure at tt unless it names another temperature, from the bench named in its last column.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed is kept here with its cause and its fix. The runs are schematic runs at tt unless a note says otherwise.
+Each failure met while the first cut was designed is kept here with its cause and its fix. The runs are schematic runs at tt unless a note says otherwise, and their figures come from the benches of each section: ``vco`` and ``vco_dac`` for the oscillator, ``divider_count`` and ``divider`` for the divider, ``detector`` and ``bias`` for the detector, comparator and bias, ``charge_pump``, ``pfd``, ``filter`` and ``settle`` for the pump and phase detector, ``outbuf`` for the output buffer, ``lock`` for the whole loop, and ``tests/test_mash.py`` with a Yosys synthesis for the modulator.
 
 Oscillator
 ----------
