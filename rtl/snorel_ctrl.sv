@@ -1,0 +1,227 @@
+// Snorel start-up and register logic
+
+module snorel_ctrl
+  import snorel_ctrl_pkg::*;
+(
+  input  logic       REFCLK,
+  input  logic       CLKDIV,
+  input  logic       rst_n,
+  input  logic       AMP_HI,
+
+  input  logic [7:0] reg_address,
+  input  logic       reg_write,
+  input  logic [7:0] reg_write_data,
+  output logic [7:0] reg_read_data,
+
+  output logic [3:0] B,
+  output logic [7:0] D,
+  output logic [1:0] ICP,
+  output logic       OFS,
+  output logic       FORCE,
+  output logic [3:0] P,
+  output logic       LOCK
+);
+
+  logic                  enable;
+  logic                  fractional;
+  logic                  spread;
+  logic                  offset;
+  logic                  recalibrate;
+  logic [23:0]           fraction;
+  logic [23:0]           depth;
+  logic [15:0]           step;
+  logic [15:0]           limit_1;
+  logic [15:0]           limit_2;
+  logic [15:0]           limit_3;
+  logic                  band_override;
+  logic                  code_override;
+  logic [3:0]            band_forced;
+  logic [7:0]            code_forced;
+  logic [7:0]            tolerance;
+
+  state_t                state;
+  logic [3:0]            band;
+  logic [7:0]            code;
+  logic                  mash_on;
+  logic                  lock;
+  logic                  loss_event;
+  logic                  ref_lost_event;
+  logic                  amp_sync;
+  logic                  ref_lost_div;
+  logic                  ref_lost_sync;
+  logic [2:0]            ref_divider;
+  logic                  ref_toggle;
+
+  logic                  count_start;
+  logic                  count_long;
+  logic                  count_abort;
+  logic                  count_finished;
+  logic                  count_timed_out;
+  logic [COUNT_BITS-1:0] count_value;
+  logic                  gate;
+  logic                  count_clear;
+  logic                  count_done_div;
+  logic [COUNT_BITS-1:0] count_div;
+
+  logic                  load_request;
+  logic                  load_ack;
+  logic                  load_ack_sync;
+  logic [23:0]           fraction_sent;
+  logic [23:0]           depth_sent;
+  logic [15:0]           step_sent;
+  logic                  mash_sent;
+  logic                  spread_sent;
+
+  // Registers
+  snorel_ctrl_regs registers (
+    .clk            (REFCLK),
+    .rst_n          (rst_n),
+    .address        (reg_address),
+    .write          (reg_write),
+    .write_data     (reg_write_data),
+    .read_data      (reg_read_data),
+    .enable         (enable),
+    .fractional     (fractional),
+    .spread         (spread),
+    .offset         (offset),
+    .recalibrate    (recalibrate),
+    .fraction       (fraction),
+    .depth          (depth),
+    .step           (step),
+    .limit_1        (limit_1),
+    .limit_2        (limit_2),
+    .limit_3        (limit_3),
+    .band_override  (band_override),
+    .code_override  (code_override),
+    .band_forced    (band_forced),
+    .code_forced    (code_forced),
+    .tolerance      (tolerance),
+    .state          (state),
+    .lock           (LOCK),
+    .band           (B),
+    .code           (D),
+    .icp            (ICP),
+    .loss_event     (loss_event),
+    .ref_lost_event (ref_lost_event)
+  );
+
+  // Synchronize the comparator and the reference monitor
+  snorel_ctrl_sync amp_synchronizer (.clk(REFCLK), .rst_n(rst_n), .d(AMP_HI), .q(amp_sync));
+  snorel_ctrl_sync lost_synchronizer (.clk(REFCLK), .rst_n(rst_n), .d(ref_lost_div), .q(ref_lost_sync));
+  snorel_ctrl_sync ack_synchronizer (.clk(REFCLK), .rst_n(rst_n), .d(load_ack), .q(load_ack_sync));
+
+  // Sequencer
+  snorel_ctrl_seq sequencer (
+    .clk             (REFCLK),
+    .rst_n           (rst_n),
+    .enable          (enable),
+    .fractional      (fractional),
+    .spread          (spread),
+    .offset          (offset),
+    .recalibrate     (recalibrate),
+    .fraction        (fraction),
+    .depth           (depth),
+    .limit_1         (limit_1),
+    .limit_2         (limit_2),
+    .limit_3         (limit_3),
+    .band_override   (band_override),
+    .code_override   (code_override),
+    .band_forced     (band_forced),
+    .code_forced     (code_forced),
+    .tolerance       (tolerance),
+    .amp_hi          (amp_sync),
+    .ref_lost        (ref_lost_sync),
+    .band            (band),
+    .code            (code),
+    .icp             (ICP),
+    .force_vmid      (FORCE),
+    .pump_offset     (OFS),
+    .mash_on         (mash_on),
+    .lock            (lock),
+    .state           (state),
+    .loss_event      (loss_event),
+    .ref_lost_event  (ref_lost_event),
+    .count_start     (count_start),
+    .count_long      (count_long),
+    .count_abort     (count_abort),
+    .count_finished  (count_finished),
+    .count_timed_out (count_timed_out),
+    .count_value     (count_value)
+  );
+
+  // Apply the overrides
+  assign B = band_override ? band_forced : band;
+  assign D = code_override ? code_forced : code;
+
+  // The CLKDIV monitor clears LOCK at once, because the REFCLK side cannot while REFCLK is stopped
+  assign LOCK = lock && !ref_lost_div;
+
+  // Count window
+  snorel_ctrl_count counter (
+    .clk         (REFCLK),
+    .rst_n       (rst_n),
+    .start       (count_start),
+    .long_window (count_long),
+    .abort       (count_abort),
+    .finished    (count_finished),
+    .timed_out   (count_timed_out),
+    .count       (count_value),
+    .gate        (gate),
+    .count_clear (count_clear),
+    .done_async  (count_done_div),
+    .count_async (count_div)
+  );
+
+  // Send changed settings to CLKDIV, one word set at a time
+  always_ff @(posedge REFCLK or negedge rst_n) begin
+    if (!rst_n) begin
+      load_request  <= 1'b0;
+      fraction_sent <= FRACTION_RESET;
+      depth_sent    <= DEPTH_RESET;
+      step_sent     <= STEP_RESET;
+      mash_sent     <= 1'b0;
+      spread_sent   <= 1'b0;
+    end else if (load_request == load_ack_sync &&
+                 {fraction_sent, depth_sent, step_sent, mash_sent, spread_sent} !=
+                 {fraction, depth, step, mash_on, spread}) begin
+      load_request  <= !load_request;
+      fraction_sent <= fraction;
+      depth_sent    <= depth;
+      step_sent     <= step;
+      mash_sent     <= mash_on;
+      spread_sent   <= spread;
+    end
+  end
+
+  // Divide REFCLK by 8 for the reference monitor. A toggle at REFCLK / 2 would alias, because CLKDIV
+  // rises close to REFCLK's rising edge in lock and would sample it at the same level for many cycles.
+  always_ff @(posedge REFCLK or negedge rst_n) begin
+    if (!rst_n)
+      ref_divider <= '0;
+    else
+      ref_divider <= ref_divider + 1'b1;
+  end
+
+  assign ref_toggle = ref_divider[2];
+
+  // Divided-clock domain
+  snorel_ctrl_div divided (
+    .clkdiv       (CLKDIV),
+    .rst_n        (rst_n),
+    .count_clear  (count_clear),
+    .load_request (load_request),
+    .fraction     (fraction_sent),
+    .depth        (depth_sent),
+    .step         (step_sent),
+    .mash_on      (mash_sent),
+    .spread       (spread_sent),
+    .load_ack     (load_ack),
+    .gate         (gate),
+    .count_done   (count_done_div),
+    .count        (count_div),
+    .ref_toggle   (ref_toggle),
+    .ref_lost     (ref_lost_div),
+    .p            (P)
+  );
+
+endmodule

@@ -1,0 +1,146 @@
+// Divided-clock domain of the start-up logic
+
+module snorel_ctrl_div
+  import snorel_ctrl_pkg::*;
+(
+  input  logic                  clkdiv,
+  input  logic                  rst_n,
+  input  logic                  count_clear,
+
+  // Quasi-static settings and their load request
+  input  logic                  load_request,
+  input  logic [23:0]           fraction,
+  input  logic [23:0]           depth,
+  input  logic [15:0]           step,
+  input  logic                  mash_on,
+  input  logic                  spread,
+  output logic                  load_ack,
+
+  // Frequency count
+  input  logic                  gate,
+  output logic                  count_done,
+  output logic [COUNT_BITS-1:0] count,
+
+  // Reference monitor
+  input  logic                  ref_toggle,
+  output logic                  ref_lost,
+
+  output logic [3:0]            p
+);
+
+  logic                  div_rst_n;
+  logic                  count_rst_n;
+  logic                  request_sync;
+  logic                  gate_sync;
+  logic                  toggle_sync;
+  logic                  toggle_last;
+  logic                  armed;
+  logic                  counting;
+  logic                  restart;
+  logic [23:0]           fraction_held;
+  logic [23:0]           depth_held;
+  logic [15:0]           step_held;
+  logic                  mash_held;
+  logic                  spread_held;
+  logic [4:0]            idle;
+  logic [3:0]            alive;
+
+  // Release both resets on CLKDIV
+  snorel_ctrl_reset div_reset (.clk(clkdiv), .raw_n(rst_n), .rst_n(div_rst_n));
+  snorel_ctrl_reset count_reset (.clk(clkdiv), .raw_n(rst_n && !count_clear), .rst_n(count_rst_n));
+
+  // Synchronize the REFCLK signals
+  snorel_ctrl_sync request_synchronizer (.clk(clkdiv), .rst_n(div_rst_n), .d(load_request), .q(request_sync));
+  snorel_ctrl_sync toggle_synchronizer (.clk(clkdiv), .rst_n(div_rst_n), .d(ref_toggle), .q(toggle_sync));
+
+  // The gate synchronizer resets high, so a window that was already open when the
+  // counter left reset is never taken for a new one.
+  snorel_ctrl_sync #(.RESET(1'b1)) gate_synchronizer (.clk(clkdiv), .rst_n(count_rst_n), .d(gate), .q(gate_sync));
+
+  // Load the settings
+  always_ff @(posedge clkdiv or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      load_ack      <= 1'b0;
+      restart       <= 1'b0;
+      fraction_held <= FRACTION_RESET;
+      depth_held    <= DEPTH_RESET;
+      step_held     <= STEP_RESET;
+      mash_held     <= 1'b0;
+      spread_held   <= 1'b0;
+    end else begin
+      restart <= 1'b0;
+      if (request_sync != load_ack) begin
+        load_ack      <= request_sync;
+        restart       <= 1'b1;
+        fraction_held <= fraction;
+        depth_held    <= depth;
+        step_held     <= step;
+        mash_held     <= mash_on;
+        spread_held   <= spread;
+      end
+    end
+  end
+
+  // Modulate the divider. A load stops the triangle for one cycle, so that it starts again from the new top.
+  snorel_modulator modulator (
+    .clk        (clkdiv),
+    .rst_n      (div_rst_n),
+    .fractional (mash_held),
+    .spread     (spread_held && !restart),
+    .fraction   (fraction_held),
+    .depth      (depth_held),
+    .step       (step_held),
+    .p          (p)
+  );
+
+  // Count CLKDIV cycles while the gate is open
+  always_ff @(posedge clkdiv or negedge count_rst_n) begin
+    if (!count_rst_n) begin
+      armed      <= 1'b0;
+      counting   <= 1'b0;
+      count_done <= 1'b0;
+      count      <= '0;
+    end else if (!gate_sync) begin
+      armed <= 1'b1;
+      if (counting) begin
+        counting   <= 1'b0;
+        count_done <= 1'b1;
+      end
+    end else if (counting) begin
+      if (count != '1)
+        count <= count + 1'b1;
+    end else if (armed) begin
+      armed      <= 1'b0;
+      counting   <= 1'b1;
+      count_done <= 1'b0;
+      count      <= COUNT_BITS'(1);
+    end
+  end
+
+  // Watch the reference toggle
+  always_ff @(posedge clkdiv or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      toggle_last <= 1'b0;
+      idle        <= '0;
+      alive       <= '0;
+      ref_lost    <= 1'b0;
+    end else begin
+      toggle_last <= toggle_sync;
+      if (toggle_sync != toggle_last) begin
+        idle <= '0;
+        if (alive != '1)
+          alive <= alive + 1'b1;
+      end else if (idle != '1) begin
+        idle <= idle + 1'b1;
+      end
+
+      if (idle >= 5'(REF_IDLE_LIMIT)) begin
+        ref_lost <= 1'b1;
+        alive    <= '0;
+      end else if (alive == '1) begin
+        ref_lost <= 1'b0;
+      end
+    end
+  end
+
+endmodule

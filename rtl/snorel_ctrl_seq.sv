@@ -1,0 +1,552 @@
+// Start-up sequencer, calibrations and lock detector
+
+module snorel_ctrl_seq
+  import snorel_ctrl_pkg::*;
+(
+  input  logic                  clk,
+  input  logic                  rst_n,
+
+  // Settings
+  input  logic                  enable,
+  input  logic                  fractional,
+  input  logic                  spread,
+  input  logic                  offset,
+  input  logic                  recalibrate,
+  input  logic [23:0]           fraction,
+  input  logic [23:0]           depth,
+  input  logic [15:0]           limit_1,
+  input  logic [15:0]           limit_2,
+  input  logic [15:0]           limit_3,
+  input  logic                  band_override,
+  input  logic                  code_override,
+  input  logic [3:0]            band_forced,
+  input  logic [7:0]            code_forced,
+  input  logic [7:0]            tolerance,
+
+  // Synchronized inputs
+  input  logic                  amp_hi,
+  input  logic                  ref_lost,
+
+  // Analog controls
+  output logic [3:0]            band,
+  output logic [7:0]            code,
+  output logic [1:0]            icp,
+  output logic                  force_vmid,
+  output logic                  pump_offset,
+  output logic                  mash_on,
+
+  // Status
+  output logic                  lock,
+  output state_t                state,
+  output logic                  loss_event,
+  output logic                  ref_lost_event,
+
+  // Frequency count
+  output logic                  count_start,
+  output logic                  count_long,
+  output logic                  count_abort,
+  input  logic                  count_finished,
+  input  logic                  count_timed_out,
+  input  logic [COUNT_BITS-1:0] count_value
+);
+
+  typedef enum logic [1:0] {
+    AMP_COARSE,
+    AMP_FINE,
+    AMP_DOWN
+  } amp_phase_t;
+
+  amp_phase_t              amp_phase;
+  logic [8:0]              timer;
+  logic [7:0]              tail_code;
+  logic                    searching;
+  logic [7:0]              floor_code;
+  logic [7:0]              cal8;
+  logic [3:0]              sar_band;
+  logic [1:0]              sar_bit;
+  logic                    counting;
+  logic                    second;
+  logic                    single;
+  logic [3:0]              first_band;
+  logic [18:0]             first_magnitude;
+  logic                    first_above;
+  logic                    first_below;
+  logic [COUNT_BITS-1:0]   first_count;
+  logic [COUNT_BITS-1:0]   count8;
+  logic [2:0]              good;
+  logic [4:0]              attempts;
+  logic [6:0]              track_timer;
+  logic [2:0]              low_samples;
+  logic [3:0]              trial_periods;
+  logic [10:0]             hold_timer;
+  logic                    filter_held;
+  logic                    trial;
+  logic                    ref_lost_last;
+
+  logic                    count_done;
+  logic [11:0]             band_product;
+  logic [7:0]              band_code;
+  logic [28:0]             target;
+  logic [14:0]             target_coarse;
+  logic [13:0]             tripled;
+  logic [17:0]             scaled;
+  logic signed [19:0]      error;
+  logic                    above;
+  logic                    below;
+  logic [18:0]             magnitude;
+  logic                    near_first;
+  logic [COUNT_BITS-1:0]   near_count;
+  logic [3:0]              near_band;
+  logic [18:0]             near_magnitude;
+  logic [18:0]             far_magnitude;
+  logic [20:0]             near_tripled;
+  logic                    outside;
+  logic [1:0]              near_icp;
+  logic signed [13:0]      count_delta;
+  logic signed [8:0]       delta_clamped;
+  logic signed [17:0]      predicted_shift;
+  logic signed [10:0]      predicted;
+  logic [7:0]              start_code;
+  logic [3:0]              sar_trial;
+  logic [3:0]              sar_next;
+  logic [COUNT_BITS:0]     lock_offset;
+  logic [COUNT_BITS:0]     lock_distance;
+  logic                    in_window;
+  logic                    ref_lost_rise;
+  logic                    window_done;
+  logic                    locking;
+  logic                    unlocking;
+  logic                    exhausted;
+  logic                    restart;
+
+  // Scale band 8's code down in the faster bands below band 8 while band search visits them.
+  // Band 8's own code would swing band 0 to about 0.59 V and overstress the off bank switches and the pair.
+  assign band_product = cal8 * (4'(CALIBRATION_BAND) - band);
+  assign band_code    = band >= 4'(CALIBRATION_BAND) ? cal8 : cal8 - 8'(band_product >> 5);
+
+  // Take the search code straight from the band register, so that B and D change on the same edge.
+  // A registered copy would leave a high-frequency band on band 8's code for one cycle.
+  assign searching = state == STATE_SEARCH || state == STATE_BRACKET || state == STATE_BAND_FAIL;
+  assign code      = searching ? band_code : tail_code;
+
+  // Target N at the centre of the programmed spread
+  assign target = fractional ? {5'd23, 24'd0} + {5'd0, fraction} - (spread ? {6'd0, depth[23:1]} : 29'd0)
+                             : {5'd24, 24'd0};
+  assign target_coarse = target[28:14];
+
+  // Count against the target. A count C over K REFCLK cycles at N = 24 matches N_c when
+  // 3 * C * 2**10 / (K / 8) = N_c * 2**10, with N_c kept to 10 fractional bits.
+  assign tripled   = 14'(count_value) + {1'b0, count_value, 1'b0};
+  assign scaled    = count_long ? {1'b0, tripled, 3'd0} : {tripled, 4'd0};
+  assign error     = $signed({2'd0, scaled}) - $signed({5'd0, target_coarse});
+  assign above     = error > 0;
+  assign below     = error < 0;
+  assign magnitude = below ? 19'(-error) : 19'(error);
+
+  // Keep the nearer of the two bracketing bands. Both on one side means that the target lies
+  // beyond an end band, which holds it only within half a step: 2 * near <= far - near.
+  assign near_first     = !single && first_magnitude <= magnitude;
+  assign near_count     = near_first ? first_count : count_value;
+  assign near_band      = near_first || single ? first_band : first_band + 1'b1;
+  assign near_magnitude = near_first ? first_magnitude : magnitude;
+  assign far_magnitude  = near_first ? magnitude : first_magnitude;
+  assign near_tripled   = 21'(near_magnitude) + {1'b0, near_magnitude, 1'b0};
+  assign outside        = !single && ((first_above && above) || (first_below && below)) &&
+                          near_tripled > 21'(far_magnitude);
+
+  // Pump current from the chosen band's count
+  always_comb begin
+    if (16'(near_count) >= limit_1)
+      near_icp = 2'd0;
+    else if (16'(near_count) >= limit_2)
+      near_icp = 2'd1;
+    else if (16'(near_count) >= limit_3)
+      near_icp = 2'd2;
+    else
+      near_icp = 2'd3;
+  end
+
+  // Predict the trip code in the chosen band. The tank resistance goes as the square of frequency,
+  // so the code scales by (C8 / C)**2, about 1 + 2 * (C8 - C) / 1024.
+  assign count_delta     = $signed({1'b0, count8, 1'b0}) - $signed({2'd0, near_count});
+  assign delta_clamped   = count_delta > 14'sd255 ? 9'sd255 : count_delta < -14'sd255 ? -9'sd255 : 9'(count_delta);
+  assign predicted_shift = $signed({1'b0, cal8}) * delta_clamped;
+  assign predicted       = single ? $signed({3'd0, cal8}) : $signed({3'd0, cal8}) + 11'(predicted_shift >>> 9);
+
+  always_comb begin
+    if (predicted < $signed(11'(PREDICT_MARGIN)))
+      start_code = 8'd0;
+    else if (predicted > $signed(11'(255 + PREDICT_MARGIN)))
+      start_code = 8'd255;
+    else
+      start_code = 8'(predicted - $signed(11'(PREDICT_MARGIN)));
+  end
+
+  // Binary search, one bit a count from band 8 down
+  assign sar_trial = sar_band | (4'd1 << sar_bit);
+  assign sar_next  = above ? sar_trial : sar_band;
+
+  // Lock window
+  assign lock_offset   = {1'b0, count_value} - (COUNT_BITS + 1)'(LOCK_WINDOW);
+  assign lock_distance = lock_offset[COUNT_BITS] ? (COUNT_BITS + 1)'(-lock_offset) : lock_offset;
+  assign in_window     = count_finished && lock_distance <= (COUNT_BITS + 1)'(tolerance);
+
+  assign count_done    = count_finished || count_timed_out;
+  assign ref_lost_rise = ref_lost && !ref_lost_last;
+  assign pump_offset   = offset && mash_on && !force_vmid;
+
+  // Judge each lock window
+  always_comb begin
+    window_done = (state == STATE_SETTLE || state == STATE_LOCKED) && count_done;
+    locking     = window_done && !lock && in_window && good == 3'(LOCK_WINDOWS - 1);
+    unlocking   = window_done && lock && !in_window;
+    exhausted   = window_done && !lock && !locking && attempts == 5'(LOCK_ATTEMPTS - 1);
+  end
+
+  // Restart calibration on a lost reference while calibrating, or on loss of lock when enabled
+  always_comb begin
+    case (state)
+      STATE_BIAS, STATE_AMP_FIRST, STATE_SEARCH, STATE_BRACKET, STATE_AMP_FINAL:
+        restart = ref_lost_rise;
+      STATE_SETTLE, STATE_LOCKED:
+        restart = recalibrate && (ref_lost_rise || unlocking || exhausted);
+      default:
+        restart = 1'b0;
+    endcase
+  end
+
+  // Time the filter's hold
+  // A fully discharged filter takes up to 15 us to reach the calibration voltage through the
+  // FORCE switches, so no band is counted until FORCE has been on for FILTER_CYCLES.
+  assign filter_held = hold_timer == 11'(FILTER_CYCLES);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      hold_timer <= '0;
+    else if (!force_vmid)
+      hold_timer <= '0;
+    else if (!filter_held)
+      hold_timer <= hold_timer + 1'b1;
+  end
+
+  // Sequencer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= STATE_IDLE;
+      amp_phase       <= AMP_COARSE;
+      timer           <= '0;
+      floor_code      <= '0;
+      cal8            <= '0;
+      sar_band        <= '0;
+      sar_bit         <= '0;
+      counting        <= 1'b0;
+      second          <= 1'b0;
+      single          <= 1'b0;
+      first_band      <= '0;
+      first_magnitude <= '0;
+      first_above     <= 1'b0;
+      first_below     <= 1'b0;
+      first_count     <= '0;
+      count8          <= '0;
+      good            <= '0;
+      attempts        <= '0;
+      track_timer     <= '0;
+      low_samples     <= '0;
+      trial_periods   <= '0;
+      trial           <= 1'b0;
+      ref_lost_last   <= 1'b0;
+      band            <= 4'(CALIBRATION_BAND);
+      tail_code       <= '0;
+      icp             <= '0;
+      force_vmid      <= 1'b1;
+      mash_on         <= 1'b0;
+      lock            <= 1'b0;
+      loss_event      <= 1'b0;
+      ref_lost_event  <= 1'b0;
+      count_start     <= 1'b0;
+      count_long      <= 1'b0;
+      count_abort     <= 1'b0;
+    end else begin
+      loss_event     <= 1'b0;
+      ref_lost_event <= ref_lost_rise;
+      ref_lost_last  <= ref_lost;
+      count_start    <= 1'b0;
+      count_abort    <= 1'b0;
+      timer          <= timer + 1'b1;
+
+      case (state)
+        STATE_IDLE: begin
+          if (enable) begin
+            state <= STATE_BIAS;
+            timer <= '0;
+          end
+        end
+
+        // Wait for the bias, then calibrate the amplitude at band 8 from code 0
+        STATE_BIAS: begin
+          if (timer == 9'(BIAS_CYCLES - 1)) begin
+            state      <= STATE_AMP_FIRST;
+            amp_phase  <= AMP_COARSE;
+            tail_code  <= '0;
+            floor_code <= '0;
+            timer      <= '0;
+          end
+        end
+
+        // Step the tail code until the detector trips, finishing in unit steps from below
+        STATE_AMP_FIRST, STATE_AMP_FINAL: begin
+          if (code_override) begin
+            cal8 <= code_forced;
+            if (state == STATE_AMP_FIRST) begin
+              state    <= STATE_SEARCH;
+              band     <= 4'(CALIBRATION_BAND);
+              sar_band <= '0;
+              sar_bit  <= 2'd3;
+              counting <= 1'b0;
+              timer    <= '0;
+            end else begin
+              state       <= STATE_SETTLE;
+              force_vmid  <= 1'b0;
+              mash_on     <= fractional;
+              good        <= '0;
+              attempts    <= '0;
+              count_start <= 1'b1;
+              count_long  <= 1'b0;
+            end
+          end else if (timer == 9'(CODE_WAIT - 1)) begin
+            timer <= '0;
+            case (amp_phase)
+              AMP_COARSE: begin
+                if (amp_hi && tail_code != 8'd0) begin
+                  tail_code <= floor_code + 1'b1;
+                  amp_phase <= AMP_FINE;
+                end else if (!amp_hi) begin
+                  floor_code <= tail_code;
+                  if (tail_code == 8'd255)
+                    state <= STATE_AMP_FAIL;
+                  else
+                    tail_code <= tail_code > 8'(255 - COARSE_STEP) ? 8'd255 : tail_code + 8'(COARSE_STEP);
+                end
+              end
+              AMP_FINE: begin
+                if (!amp_hi) begin
+                  if (tail_code == 8'd255)
+                    state <= STATE_AMP_FAIL;
+                  else
+                    tail_code <= tail_code + 1'b1;
+                end
+              end
+              default: begin
+                if (amp_hi && tail_code != 8'd0) begin
+                  tail_code <= tail_code < 8'(BACK_OFF_STEP) ? 8'd0 : tail_code - 8'(BACK_OFF_STEP);
+                end else if (!amp_hi) begin
+                  if (tail_code == 8'd255)
+                    state <= STATE_AMP_FAIL;
+                  else
+                    tail_code <= tail_code + 1'b1;
+                  amp_phase <= AMP_FINE;
+                end
+              end
+            endcase
+
+            // The code that trips in fine steps, or code 0, is the calibrated one
+            if (amp_hi && (amp_phase == AMP_FINE || tail_code == 8'd0)) begin
+              if (state == STATE_AMP_FIRST) begin
+                cal8     <= tail_code;
+                state    <= STATE_SEARCH;
+                band     <= 4'(CALIBRATION_BAND);
+                sar_band <= '0;
+                sar_bit  <= 2'd3;
+                counting <= 1'b0;
+              end else begin
+                state       <= STATE_SETTLE;
+                force_vmid  <= 1'b0;
+                mash_on     <= fractional;
+                good        <= '0;
+                attempts    <= '0;
+                count_start <= 1'b1;
+                count_long  <= 1'b0;
+              end
+            end
+          end
+        end
+
+        // Count each trial band for 512 cycles after it settles
+        STATE_SEARCH: begin
+          if (!counting) begin
+            if (band_override) begin
+              state      <= STATE_BRACKET;
+              single     <= 1'b1;
+              second     <= 1'b0;
+              first_band <= band_forced;
+              band       <= band_forced;
+              timer      <= '0;
+            end else if (!filter_held) begin
+              timer <= '0;
+            end else if (timer == 9'(BAND_SETTLE - 1)) begin
+              counting    <= 1'b1;
+              count_start <= 1'b1;
+              count_long  <= 1'b0;
+            end
+          end else if (count_done) begin
+            counting <= 1'b0;
+            timer    <= '0;
+            sar_band <= sar_next;
+            if (sar_bit == 2'd3)
+              count8 <= count_value;
+            if (sar_bit == 2'd0) begin
+              state      <= STATE_BRACKET;
+              single     <= 1'b0;
+              second     <= 1'b0;
+              first_band <= sar_next == 4'd15 ? 4'd14 : sar_next;
+              band       <= sar_next == 4'd15 ? 4'd14 : sar_next;
+            end else begin
+              sar_bit <= sar_bit - 1'b1;
+              band    <= sar_next | (4'd1 << (sar_bit - 1'b1));
+            end
+          end
+        end
+
+        // Count both bracketing bands for 1024 cycles and keep the nearer
+        STATE_BRACKET: begin
+          if (!counting) begin
+            if (timer == 9'(BAND_SETTLE - 1)) begin
+              counting    <= 1'b1;
+              count_start <= 1'b1;
+              count_long  <= 1'b1;
+            end
+          end else if (count_done) begin
+            counting <= 1'b0;
+            timer    <= '0;
+            if (!second && !single) begin
+              second          <= 1'b1;
+              first_magnitude <= magnitude;
+              first_above     <= above;
+              first_below     <= below;
+              first_count     <= count_value;
+              band            <= first_band + 1'b1;
+            end else begin
+              band <= near_band;
+              icp  <= near_icp;
+              if (outside) begin
+                state <= STATE_BAND_FAIL;
+              end else begin
+                state     <= STATE_AMP_FINAL;
+                amp_phase <= AMP_DOWN;
+                tail_code <= start_code;
+              end
+            end
+          end
+        end
+
+        // Close the loop and count 512-cycle windows
+        STATE_SETTLE, STATE_LOCKED: begin
+          if (count_done) begin
+            count_start <= 1'b1;
+            count_long  <= 1'b0;
+            if (!in_window)
+              good <= '0;
+            else if (good != 3'(LOCK_WINDOWS))
+              good <= good + 1'b1;
+            if (locking) begin
+              state    <= STATE_LOCKED;
+              lock     <= 1'b1;
+              attempts <= '0;
+            end else if (unlocking) begin
+              state      <= STATE_SETTLE;
+              lock       <= 1'b0;
+              loss_event <= 1'b1;
+            end else if (!lock) begin
+              attempts   <= exhausted ? 5'd0 : attempts + 1'b1;
+              loss_event <= exhausted;
+            end
+          end
+
+          // Track the swing while locked: step down after the code below is seen to trip,
+          // and up after several low samples
+          track_timer <= track_timer + 1'b1;
+          if (state != STATE_LOCKED || code_override) begin
+            track_timer   <= '0;
+            low_samples   <= '0;
+            trial_periods <= '0;
+            trial         <= 1'b0;
+          end else if (trial) begin
+            if (track_timer == 7'(CODE_WAIT - 1)) begin
+              track_timer <= '0;
+              trial       <= 1'b0;
+
+              // Go back up if the code below does not trip, else try the next one a period later
+              if (!amp_hi)
+                tail_code <= tail_code + 1'b1;
+              else
+                trial_periods <= 4'(TRACK_TRIAL - 1);
+            end
+          end else if (track_timer == 7'(TRACK_PERIOD - 1)) begin
+            track_timer <= '0;
+            if (!amp_hi) begin
+              trial_periods <= '0;
+              low_samples   <= low_samples + 1'b1;
+              if (low_samples == 3'(TRACK_LOW - 1)) begin
+                low_samples <= '0;
+                if (tail_code != 8'd255)
+                  tail_code <= tail_code + 1'b1;
+              end
+            end else begin
+              low_samples   <= '0;
+              trial_periods <= trial_periods + 1'b1;
+              if (trial_periods == 4'(TRACK_TRIAL - 1)) begin
+                trial_periods <= '0;
+                if (tail_code != 8'd0) begin
+                  tail_code <= tail_code - 1'b1;
+                  trial     <= 1'b1;
+                end
+              end
+            end
+          end
+        end
+
+        // Failed states hold their codes and never lock
+        default: ;
+      endcase
+
+      // Start again from the amplitude calibration
+      if (restart) begin
+        state       <= STATE_AMP_FIRST;
+        amp_phase   <= AMP_COARSE;
+        band        <= 4'(CALIBRATION_BAND);
+        tail_code   <= '0;
+        floor_code  <= '0;
+        timer       <= '0;
+        counting    <= 1'b0;
+        force_vmid  <= 1'b1;
+        mash_on     <= 1'b0;
+        lock        <= 1'b0;
+        count_start <= 1'b0;
+        count_abort <= 1'b1;
+      end
+
+      // Losing the reference clears LOCK
+      if (ref_lost_rise && lock) begin
+        lock       <= 1'b0;
+        good       <= '0;
+        loss_event <= 1'b1;
+        if (state == STATE_LOCKED && !restart)
+          state <= STATE_SETTLE;
+      end
+
+      // Stop everything while disabled
+      if (!enable) begin
+        state       <= STATE_IDLE;
+        band        <= 4'(CALIBRATION_BAND);
+        tail_code   <= '0;
+        force_vmid  <= 1'b1;
+        mash_on     <= 1'b0;
+        lock        <= 1'b0;
+        counting    <= 1'b0;
+        count_start <= 1'b0;
+        count_abort <= state != STATE_IDLE;
+      end
+    end
+  end
+
+endmodule
