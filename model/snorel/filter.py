@@ -3,6 +3,8 @@
 import numpy as np
 from scipy.optimize import brentq
 
+from snorel.checked import positive as _positive
+
 F_REF = 100e6
 
 
@@ -26,6 +28,38 @@ class Filter:
             return 1 / admittance
         admittance = admittance + 1 / (self.r3 + 1 / (s * self.c3))
         return 1 / (admittance * (1 + s * self.r3 * self.c3))
+
+    def state_space(self):
+        """Matrices (a, b, c, d) from pump current to VTUNE, with capacitor voltages as states.
+
+        The states are v(C1), then v(C2) at the pump node if C2 is present, then v(C3) at VTUNE if R3 and
+        C3 are present.
+        """
+        g1 = 1 / self.r1
+
+        # Full third order
+        if self.c2 > 0 and self.c3 > 0:
+            g3 = 1 / self.r3
+            a = [[-g1 / self.c1, g1 / self.c1, 0.0],
+                 [g1 / self.c2, -(g1 + g3) / self.c2, g3 / self.c2],
+                 [0.0, g3 / self.c3, -g3 / self.c3]]
+            return _matrices(a, [0.0, 1 / self.c2, 0.0], [0.0, 0.0, 1.0], 0.0)
+
+        # C2 without R3 and C3
+        if self.c2 > 0:
+            a = [[-g1 / self.c1, g1 / self.c1], [g1 / self.c2, -g1 / self.c2]]
+            return _matrices(a, [0.0, 1 / self.c2], [0.0, 1.0], 0.0)
+
+        # R1 and C1 alone, so the pump current reaches VTUNE through R1 at once
+        if self.c3 == 0:
+            return _matrices([[0.0]], [1 / self.c1], [1.0], self.r1)
+
+        # No C2: the pump node settles at once between R1 and R3
+        g3 = 1 / self.r3
+        share = g1 * g3 / (g1 + g3)
+        a = [[-share / self.c1, share / self.c1], [share / self.c3, -share / self.c3]]
+        b = [g1 / ((g1 + g3) * self.c1), g3 / ((g1 + g3) * self.c3)]
+        return _matrices(a, b, [0.0, 1.0], 0.0)
 
     def __repr__(self):
         return (f"Filter(r1={self.r1:.4g}, c1={self.c1:.4g}, c2={self.c2:.4g}, "
@@ -142,14 +176,9 @@ def _root(function, name, low=1e3, high=5e7):
     return float(brentq(function, grid[index], grid[index + 1], xtol=1e-3))
 
 
-def _positive(value, name, allow_zero=False):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} must be a number, got {value!r}") from error
-    if not np.isfinite(value) or value < 0 or (value == 0 and not allow_zero):
-        raise ValueError(f"{name} must be {'non-negative' if allow_zero else 'positive'}, got {value!r}")
-    return value
+def _matrices(a, b, c, d):
+    a = np.array(a, dtype=float)
+    return a, np.array(b, dtype=float).reshape(-1, 1), np.array(c, dtype=float).reshape(1, -1), np.array([[d]], float)
 
 
 # Drawn in spice/loop_filter.spice

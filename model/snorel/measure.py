@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from snorel.checked import series as _series
+
 
 def crossings(t, v, level, edge="rise"):
     """Times where v crosses level in one direction, interpolated linearly between samples."""
@@ -165,21 +167,6 @@ def trip_amplitude(amplitudes, decisions):
     if amplitudes[first - 1] == amplitudes[first]:
         raise ValueError(f"amplitude {amplitudes[first]:.6g} has both decisions")
     return float(amplitudes[first])
-
-
-def _series(values, name, minimum):
-    array = np.asarray(values)
-    if array.dtype.kind not in "iuf":
-        raise ValueError(f"{name} must hold real numbers, got {array.dtype}")
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if array.size < minimum:
-        raise ValueError(f"{name} needs at least {minimum} values, got {array.size}")
-    array = array.astype(float)
-    bad = np.flatnonzero(~np.isfinite(array))
-    if bad.size:
-        raise ValueError(f"{name} is not finite at index {bad[0]}")
-    return array
 
 
 def _edges(values, name, minimum):
