@@ -9,11 +9,16 @@ SIM      := signoff sim $(CONFIG)
 
 export PYTHONPATH := $(CURDIR)/model
 
+# Keep numpy's BLAS to the one core that each bench and test is given
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 BLOCK_BENCHES := vco vco_dac detector bias divider_count pfd charge_pump filter outbuf
 TEMP_BENCHES  := vco_temp vco_swing_temp detector
-LOOP_BENCHES  := settle divider lock
+LOOP_BENCHES  := settle divider lock blocks loop
+WHOLE_BENCHES := force
 
-.PHONY: all venv test signoff benches filter-sizing temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) clean
+.PHONY: all venv test signoff benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
 
 all: test
 
@@ -34,10 +39,14 @@ signoff: venv
 	signoff run $(CONFIG)
 
 # One bench at one corner: make vco CORNER=ss
-$(BLOCK_BENCHES) $(LOOP_BENCHES): venv
+$(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES): venv
 	$(SIM) $@ --corner $(CORNER) -j 1
 
 benches: $(BLOCK_BENCHES)
+
+# The logic bench and the reset test, which simulate RTL and no corner
+logic: venv
+	$(PY) bench/logic.py
 
 # Temperature ends at the typical process, one run after the other
 temperature-ends: venv
@@ -46,6 +55,11 @@ temperature-ends: venv
 	        $(SIM) $$bench --corner tt --at temp=$$temp -j 1 --out build/signoff/ends.$$bench.$$temp || exit 1; \
 	    done; \
 	done
+
+# ICP count limits from the corner records of the last runs of bench blocks
+BLOCK_RECORDS := $(foreach corner,tt ss ff,build/signoff/snorel/spec/blocks/$(corner)/corner.json)
+icp-limits: venv
+	$(PY) -m snorel.icp $(BLOCK_RECORDS)
 
 # Loop filter sizing from the plan's loop figures
 filter-sizing: venv

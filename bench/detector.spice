@@ -20,7 +20,7 @@ vclk sclk 0 pulse(0 {vdd} 4.5n 100p 100p 4.8n 10n)
 rclk sclk clk 200
 
 * Blocks under test
-xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vmid ref vdd 0 bias
+xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref vdd 0 bias
 xdet tp tn ref det rep idet vdd 0 peak_det
 xcmp rep det clk amp_hi vdd 0 comparator
 
@@ -30,8 +30,8 @@ xlgp amp_hib amp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xlgn amp_hib amp_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
 
 * Bias loads
-* Diode-connected nfet_01v8 for the currents of the other blocks. VB, VVB
-* and VMID feed gates through resistors and draw no current.
+* Diode-connected nfet_01v8 for the currents of the other blocks. VB and VVB
+* feed gates through resistors and draw no current, and VCAL is left open.
 xldac idac idac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xlcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xlbuf1 ibuf1 ibuf1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -43,6 +43,7 @@ xlout iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4
 .options method=trap
 
 .control
+set num_threads=1
 * Search settings
 * Each run lasts 100 ns, about seven detector time constants, and reads the
 * decisions of the edges at 84.5 and 94.5 ns. Nine halvings of the 0.40 to

@@ -1,6 +1,7 @@
 """Divider sign-off bench"""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -27,6 +28,10 @@ INTEGER_CYCLES = 14
 
 # Steps that the MASH sequence must contain, inserted where it lacks them
 REQUIRED_STEPS = [(7, 8), (4, 11), (11, 4)]
+
+# Bias outputs that feed the chain: input buffer, first and second CML cell
+BIAS_FEEDS = {"IBUF1": "ib", "IDIV1": "idiv1", "IDIV2": "idiv2"}
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)((?:[ \t]+\S+)*)[ \t]*((?:\n\+.*)*)", re.IGNORECASE | re.MULTILINE)
 
 
 def fraction_words(fraction):
@@ -63,8 +68,53 @@ def driver(bit):
     ])
 
 
-def deck(runs):
-    """One ngspice session: each run is (name, frequency in Hz, launch delay in s, mode, stop time in s)."""
+def subckt_ports(text, name):
+    """Port names of subcircuit name in a netlist's text, continuation lines included."""
+    for match in SUBCKT.finditer(text):
+        if match[1].lower() == name.lower():
+            words = (match[2] + " " + match[3].replace("\n+", " ")).split()
+            ports = []
+            for word in words:
+                if word.lower() == "params:" or "=" in word:
+                    break
+                ports.append(word)
+            return ports
+    raise SimulationError(f"the netlist defines no subcircuit {name}; the bench's cell list must hold it")
+
+
+def bias_lines(ports):
+    """Instance of the bias block by port name, with every output the chain does not use loaded.
+
+    A port named I... is a current output. The chain takes IBUF1, IDIV1 and IDIV2, and every other
+    one goes into a diode of the size of the CML cells' bias input. VDD and VSS are the supply, and
+    any other port is a voltage output, which nothing in this bench loads.
+    """
+    names = [port.upper() for port in ports]
+    missing = [name for name in BIAS_FEEDS if name not in names]
+    if missing:
+        raise SimulationError(f"the bias block has no output {', '.join(missing)} for the divider chain")
+    nets = []
+    diodes = []
+    for name in names:
+        if name == "VDD":
+            nets.append("vdd")
+        elif name == "VSS":
+            nets.append("0")
+        elif name in BIAS_FEEDS:
+            nets.append(BIAS_FEEDS[name])
+        else:
+            nets.append(f"bias_{name.lower()}")
+            if name.startswith("I"):
+                diodes.append(f"XL{name} bias_{name.lower()} bias_{name.lower()} 0 0 sky130_fd_pr__nfet_01v8 "
+                              "w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    return [f"XBIAS {' '.join(nets)} bias"] + diodes
+
+
+def deck(runs, bias_ports):
+    """One ngspice session: each run is (name, frequency in Hz, launch delay in s, mode, stop time in s).
+
+    bias_ports are the bias block's ports in the order of its subcircuit.
+    """
     first = runs[0]
     lines = [
         "Divider chain with P from the MASH sequence",
@@ -82,15 +132,10 @@ def deck(runs):
         "Rtp stp tp 300",
         "Rtn stn tn 300",
         "",
-        "* Bias currents, each with the output resistance of a PMOS mirror",
-        "Ib0 vdd ib0 50u",
-        "Rb0 vdd ib0 200k",
-        "Ib1 vdd ib1 50u",
-        "Rb1 vdd ib1 200k",
-        "Ib2 vdd ib2 50u",
-        "Rb2 vdd ib2 200k",
+        "* Bias block",
+        *bias_lines(bias_ports),
         "",
-        "XDIV tp tn p0 p1 p2 p3 clkdiv ib0 ib1 ib2 vdd 0 divider",
+        "XDIV tp tn p0 p1 p2 p3 clkdiv ib idiv1 idiv2 vdd 0 divider",
         "",
         "* Clock input of the logic, the CLKDIV load",
         "XCP clkb clkdiv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -240,9 +285,13 @@ def main():
         ("integer", INTEGER_GHZ * 1e9, (EARLIEST_NS - STAND_IN_NS) * 1e-9, 1, integer_stop),
     ]
 
+    # Read the bias block's ports from the netlist that signoff gives
+    ports = subckt_ports(netlist().read_text(), "bias")
+    progress(f"bias block ports: {' '.join(ports)}")
+
     # Simulate the three runs in one session
     progress(f"simulating {len(runs)} runs in {folder}")
-    log, cpu = run(deck(runs), folder, "divider")
+    log, cpu = run(deck(runs, ports), folder, "divider")
     elapsed = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("Total analysis time")]
     if len(elapsed) != len(runs):
         raise SimulationError(f"expected {len(runs)} run times in the log, found {len(elapsed)}")

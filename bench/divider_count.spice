@@ -11,13 +11,19 @@ Vtn stn 0 sin({vdd} 0.5 2.4e9 0 0 180)
 Rtp stp tp 300
 Rtn stn tn 300
 
-* Bias currents, each with the output resistance of a PMOS mirror
-Ib0 vdd ib0 50u
-Rb0 vdd ib0 200k
-Ib1 vdd ib1 50u
-Rb1 vdd ib1 200k
-Ib2 vdd ib2 50u
-Rb2 vdd ib2 200k
+* Bias block
+* It has its own supply, so that the power figure holds the divider alone.
+Vbias vbias 0 {vdd}
+XBIAS idac icp ib0 ibuf2 ib1 ib2 iout idet vb vvb vcal ref vbias 0 bias
+
+* Unused bias outputs
+* Each current goes into a diode of the CML cells' input size. The voltage
+* outputs are left open, since nothing in this bench draws on them.
+XLDAC idac idac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLCP icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLBUF2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOUT iout iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDET idet idet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Integer mode, P = 8, from the logic's output resistance
 Vlo plo 0 0
@@ -36,6 +42,7 @@ CW clkdiv 0 10f
 
 .options method=trap
 .control
+set num_threads=1
 tran 8.3p 60n
 
 * Time three divided cycles between falling edges of CLKDIV

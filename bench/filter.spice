@@ -4,9 +4,9 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* VMID from the bias string, about 11 kOhm
-vmidsrc midsrc 0 {vdd/2}
-xrmid midsrc vmid vss sky130_fd_pr__res_high_po w=1 l=35
+* bias block on its own supply for VCAL, the current outputs into VSS
+vbias vbias 0 {vdd}
+xbias vss vss vss vss vss vss vss vss vb vvb vcal ref vbias vss bias
 
 * FORCE drivers, each an inverter from a static level
 vforcein forcein 0 {vdd}
@@ -19,14 +19,21 @@ xonn forceon onin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=
 * impedance probes at both ends, switch off
 vin in 0 dc {vdd/2} ac 0
 vtune vtune 0 dc {vdd/2} ac 1
-xdut in vtune force vmid vdd vss loop_filter
+xdut in vtune force vcal vdd vss loop_filter
 
-* switch on, a test current into VTUNE against an ideal VMID
-itest 0 tunetest 10u
-vmidtest midtest 0 {vdd/2}
-xswitch intest tunetest forceon midtest vdd vss loop_filter
+* switch on, a test current into one node at a time against an ideal VCAL
+itune 0 tunetest 10u
+iin 0 intest 0
+iz 0 xswitch.z 0
+vcaltest caltest 0 {vdd/2}
+xswitch intest tunetest forceon caltest vdd vss loop_filter
+
+* switch on, every node from 0 V towards the bias block's VCAL
+xcharge incharge tunecharge forceon vcal vdd vss loop_filter
+.ic v(incharge)=0 v(tunecharge)=0 v(xcharge.z)=0
 
 .control
+set num_threads=1
 let f3 = 6e6
 let f1 = 150e3
 
@@ -64,11 +71,36 @@ echo "c2_pf = $&c2_pf"
 echo "r3_kohm = $&r3_kohm"
 echo "c3_pf = $&c3_pf"
 
-* on-resistance of the FORCE switch at mid-rail
-echo "forcing VTUNE to VMID"
+* resistance from each node to VCAL with FORCE on, the switches in parallel with the filter's own paths
+echo "forcing the filter to VCAL"
 op
-let ron = (v(tunetest) - v(midtest))/10e-6
-echo "force_ron_ohm = $&ron"
+let ron = (v(tunetest) - v(caltest))/10e-6
+echo "force_vtune_ohm = $&ron"
+alter itune dc = 0
+alter iin dc = 10u
+op
+let ron = (v(intest) - v(caltest))/10e-6
+echo "force_in_ohm = $&ron"
+alter iin dc = 0
+alter iz dc = 10u
+op
+let ron = (v(xswitch.z) - v(caltest))/10e-6
+echo "force_z_ohm = $&ron"
+alter iz dc = 0
+
+* time until every node stays within 1 mV of VCAL, from 0 V
+echo "charging the filter to VCAL from 0 V"
+tran 20n 20u
+let last = length(time) - 1
+let final = v(vcal)[last]
+let outside = (abs(v(tunecharge) - final) gt 1e-3) + (abs(v(incharge) - final) gt 1e-3)
+let outside = outside + (abs(v(xcharge.z) - final) gt 1e-3)
+let sample = vector(length(time))
+let lastout = vecmax((outside gt 0)*sample)
+let settle_us = time[lastout]*1e6
+let vcal_v = final
+echo "vcal_v = $&vcal_v"
+echo "force_settle_us = $&settle_us"
 
 rusage time
 .endc

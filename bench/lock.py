@@ -1,22 +1,28 @@
 """Whole-loop lock bench"""
 
-import os
+import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from snorel import measure, ngspice, waveform
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
 
-ROOT = Path(__file__).resolve().parents[1]
+import loop_runs as runs  # noqa: E402
+import measure_blocks as mb  # noqa: E402
+from snorel import agree, icp, measure, ngspice, plant, waveform  # noqa: E402
+from snorel import loop as loop_model  # noqa: E402
+from snorel.corner import Band, Corner  # noqa: E402
 
-F_REF = 100e6
-N = 24
-F_TARGET = N * F_REF
-STEP = 1 / (50 * F_TARGET)
-LOCK_RUN = 2.5e-6
+ROOT = HERE.parent
+
+F_REF = runs.F_REF
+N = runs.N
+F_TARGET = runs.F_TARGET
+STEP = runs.STEP
 PHASE_ERROR = 200e-12
-FIRST_EDGE_RUN = 40e-9
+LOCK_CYCLES = 160
 JUDGED_CYCLES = 20
 
 # oscillator preset runs
@@ -26,13 +32,7 @@ MID_BAND = 8
 FIRST_CODES = (90, 140)
 SWING_TARGET = 0.5
 TUNE_OFFSET = 0.15
-
-# static controls, through the output resistance of the logic's drivers
-CONTROL_OHMS = 1e3
-REF_OHMS = 200.0
-REF_EDGE = 50e-12
-
-SAVED = "v(refclk) v(clkdiv) v(xtop.tp) v(xtop.tn) v(vtune) i(vdd)"
+WINDOW_MARGIN = 0.4
 
 
 def bits(value, width):
@@ -46,33 +46,30 @@ def controls(vdd):
     names += ["ICP0", "ICP1", "OFS", "FORCE"] + [f"P{index}" for index in range(4)]
     for name in names:
         lines.append(f"V{name} {name.lower()}_drive 0 {{{vdd}*{name.lower()}}}")
-        lines.append(f"R{name} {name.lower()}_drive {name.lower()} {CONTROL_OHMS:g}")
+        lines.append(f"R{name} {name.lower()}_drive {name.lower()} {runs.CONTROL_OHMS:g}")
     return lines
 
 
-def settings(band, code, icp=0, force=0, p=8, ofs=0):
+def settings(band, code, icp_code=0, force=0, p=8, ofs=0):
     values = dict(zip([f"b{index}" for index in range(4)], bits(band, 4)))
     values |= dict(zip([f"d{index}" for index in range(8)], bits(code, 8)))
-    values |= {"icp0": icp & 1, "icp1": icp >> 1, "ofs": ofs, "force": force}
+    values |= {"icp0": icp_code & 1, "icp1": icp_code >> 1, "ofs": ofs, "force": force}
     values |= dict(zip([f"p{index}" for index in range(4)], bits(p, 4)))
     return values
 
 
-def deck(title, vdd, values, tune_source, ref_delay, kick, tail):
-    """A deck of the whole analog top at the corner that signoff gives."""
+def deck(title, vdd, values, tail):
+    """A deck of the whole analog top with VTUNE forced, for the oscillator preset runs."""
     lines = [title,
              f".include {ngspice.header()}",
              f".include {ngspice.netlist()}",
-             f".include {ROOT / 'spice' / 'snorel.spice'}",
+             f".include {runs.TOP}",
              ".options method=trap klu"]
     lines += [f".param {name}={value}" for name, value in values.items()]
-    lines += [".param vtune_set=0.9", f".param ref_delay={ref_delay:.6e}"]
+    lines += [".param vtune_set=0.9"]
 
-    # supply and reference clock
-    lines += [f"Vdd vdd 0 {vdd}",
-              f"Vref ref_drive 0 pulse({vdd} 0 {{ref_delay}} {REF_EDGE:g} {REF_EDGE:g} "
-              f"{0.5 / F_REF - REF_EDGE:.6e} {1 / F_REF:.6e})",
-              f"Rref ref_drive refclk {REF_OHMS:g}"]
+    # supply, and the reference held high so that the phase detector is idle
+    lines += [f"Vdd vdd 0 {vdd}", f"Vref ref_drive 0 {vdd}", f"Rref ref_drive refclk {runs.REF_OHMS:g}"]
     lines += controls(vdd)
 
     # analog top and its loads
@@ -81,10 +78,10 @@ def deck(title, vdd, values, tune_source, ref_delay, kick, tail):
               "Cout ckout 0 100f",
               "Coutb ckoutb 0 100f",
               "Cdiv clkdiv 0 5f",
-              "Camp amp_hi 0 5f"]
-    if tune_source:
-        lines += ["Vtune tune_drive 0 {vtune_set}", "Rtune tune_drive vtune 10"]
-    lines.append(f".ic v(xtop.tp)={vdd + kick:.4f} v(xtop.tn)={vdd - kick:.4f}")
+              "Camp amp_hi 0 5f",
+              "Vtune tune_drive 0 {vtune_set}",
+              "Rtune tune_drive vtune 10"]
+    lines.append(f".ic v(xtop.tp)={vdd + runs.KICK:.4f} v(xtop.tn)={vdd - runs.KICK:.4f}")
     lines += tail
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -96,14 +93,14 @@ def alter(values):
 
 def oscillator_runs(folder, vdd, points, tag):
     """Runs the top with VTUNE forced, one run a point, and returns frequency and swing of each."""
-    tail = [".control", "set filetype=binary"]
+    tail = [".control", "set num_threads=1", "set filetype=binary"]
     for index, (values, tune) in enumerate(points):
         tail += alter(values) + [f"alterparam vtune_set={tune:.4f}", "reset",
                                  f"tran {STEP:.4e} {SETTLE + WINDOW:.4e} 0 {STEP:.4e}",
                                  f"write {tag}_{index}.raw v(xtop.tp) v(xtop.tn)"]
     tail += ["quit", ".endc"]
     first = points[0][0]
-    _, cpu = ngspice.run(deck(f"oscillator presets {tag}", vdd, first, True, 1.0, 0.2, tail), folder, tag)
+    _, cpu = ngspice.run(deck(f"oscillator presets {tag}", vdd, first, tail), folder, tag)
     results = []
     for index in range(len(points)):
         data = waveform.read_raw(folder / f"{tag}_{index}.raw")
@@ -117,16 +114,20 @@ def oscillator_runs(folder, vdd, points, tag):
 
 
 def presets(folder, vdd):
-    """Finds band, tail code and VTUNE for the target as the calibration would."""
+    """Finds band, tail code and the tuning curve around the target as the calibration would.
+
+    These runs are 40 ns long, before the varactor's gate bias has settled, so their frequencies
+    read high by about 1 MHz. The curve's slope is kept and its offset is taken from the pre-run.
+    """
     mid = vdd / 2
     code_a, code_b = FIRST_CODES
 
-    # swing at two codes and the local band step, at VMID
+    # swing at two codes and the local band step, at mid-rail
     points = [(settings(MID_BAND, code_a), mid), (settings(MID_BAND, code_b), mid),
               (settings(MID_BAND - 1, code_b), mid), (settings(MID_BAND + 1, code_b), mid)]
     first, cpu_first = oscillator_runs(folder, vdd, points, "presets_mid")
     (f_a, swing_a), (f_b, swing_b), (f_low_band, _), (f_high_band, _) = first
-    ngspice.progress(f"lock: band {MID_BAND} at VMID runs at {f_b / 1e9:.4f} GHz, "
+    ngspice.progress(f"lock: band {MID_BAND} at mid-rail runs at {f_b / 1e9:.4f} GHz, "
                      f"swing {swing_a:.3f} V at code {code_a} and {swing_b:.3f} V at code {code_b}")
     band_step = 0.5 * (f_low_band - f_high_band)
     if band_step <= 0:
@@ -139,41 +140,44 @@ def presets(folder, vdd):
         raise ngspice.SimulationError("the swing does not grow with the tail code")
     code = int(np.clip(round(code_b + (SWING_TARGET - swing_b) / slope), 1, 255))
 
-    # VTUNE for the target in the chosen band
+    # tuning curve of the chosen band around the target
     tunes = (mid - TUNE_OFFSET, mid, mid + TUNE_OFFSET)
     second, cpu_second = oscillator_runs(folder, vdd, [(settings(band, code), tune) for tune in tunes], "presets_band")
-    frequencies = np.array([frequency for frequency, _ in second])
+    frequencies = [frequency for frequency, _ in second]
     if np.any(np.diff(frequencies) <= 0):
         raise ngspice.SimulationError("the frequency does not rise with VTUNE in the chosen band")
     if not frequencies[0] <= F_TARGET <= frequencies[-1]:
         raise ngspice.SimulationError(f"band {band} does not reach {F_TARGET / 1e9:.3f} GHz between "
                                       f"VTUNE {tunes[0]:.3f} and {tunes[-1]:.3f} V")
-    tune = float(np.interp(F_TARGET, frequencies, tunes))
     swing = second[1][1]
-    ngspice.progress(f"lock: preset band {band}, tail code {code} (swing {swing:.3f} V), VTUNE {tune:.4f} V")
-    return band, code, tune, swing, cpu_first + cpu_second
+    ngspice.progress(f"lock: preset band {band}, tail code {code} (swing {swing:.3f} V), curve "
+                     + ", ".join(f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in zip(tunes, frequencies)))
+    return band, code, (list(tunes), frequencies), float(swing), cpu_first + cpu_second
 
 
-def lock_deck(vdd, band, code, tune, ref_delay, stop, saved, raw):
-    values = settings(band, code)
-    tail = [f".save {saved}",
-            f".ic v(vtune)={tune:.5f} v(xtop.cpout)={tune:.5f} v(xtop.xlf.z)={tune:.5f}",
-            f".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}",
-            ".control", "set filetype=binary", "run", f"write {raw}", "quit", ".endc"]
-    return deck("whole loop lock", vdd, values, False, ref_delay, 0.2, tail)
+def corner_record(env, band, code, curve, swing, pump, values, vmid, reset, delay, shift=0.0):
+    """The corner record of the lock bench's own measurements, one band, its curve moved by shift."""
+    tunes, frequencies = curve
+    record = Band(band=band, tune_v=[float(v) for v in tunes], freq_hz=[float(f) + shift for f in frequencies],
+                  swing_codes=[code], swing_v=[swing], trip_code=code, cal_swing_v=swing)
+    return Corner(name=env.corner, vdd=env.vdd, temp=env.temp, vmid=vmid, tune_low=WINDOW_MARGIN,
+                  tune_high=env.vdd - WINDOW_MARGIN, trip_v=SWING_TARGET, pfd_reset_s=reset,
+                  divider_delay_s=delay, pump=pump, filter=values, bands=[record],
+                  source=f"bench lock at {env.corner}, presets moved to the settled pre-run").check()
 
 
-def judge(t, ref, div, tank, tune, supply_current, vdd):
+def judge(t, ref, div, tank, tune, supply_current, vdd, start=0.0):
     """Lock figures over the last reference cycles that have a divided edge after them.
 
     The phase detector acts on falling edges, so phase is taken between falling edges of REFCLK and
-    CLKDIV at the detector's inputs, and frequency from the tank's differential zero crossings.
+    CLKDIV at the detector's inputs, and frequency from the tank's differential zero crossings. Only
+    reference edges from start on count.
     """
     ref_edges = measure.crossings(t, ref, vdd / 2, "fall")
     div_edges = measure.crossings(t, div, vdd / 2, "fall")
     tank_edges = measure.crossings(t, tank, 0.0, "rise")
 
-    complete = ref_edges[ref_edges < t[-1] - 0.5 / F_REF]
+    complete = ref_edges[(ref_edges >= start) & (ref_edges < t[-1] - 0.5 / F_REF)]
     if complete.size < JUDGED_CYCLES + 1:
         raise ValueError(f"only {complete.size} whole reference cycles in the run, {JUDGED_CYCLES + 1} needed")
     judged = complete[-(JUDGED_CYCLES + 1):]
@@ -189,51 +193,105 @@ def judge(t, ref, div, tank, tune, supply_current, vdd):
     }
 
 
+def model_step(corner, band, vtune, errors, icp_code):
+    """The model's phase error at each reference edge for the same step, and step_error_pct.
+
+    The model displaces CLKDIV by its own lock offset and the step, so it is given the run's first
+    error less that offset, and both start from the same error.
+    """
+    errors = np.asarray(errors, dtype=float)
+    step = float(errors[0] - plant.lock_offset(corner, icp_code))
+    model, _ = plant.step_response(corner, band, vtune, step, errors.size, icp_code=icp_code)
+    return model, agree.step_error_pct(errors, model)
+
+
 def main():
+    env = mb.Env.from_environ()
     folder = ngspice.workdir()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd = env.vdd
+    times = {}
 
     # presets from short oscillator runs
-    band, code, tune, swing, cpu_presets = presets(folder, vdd)
+    band, code, curve, swing, times["cpu_presets_s"] = presets(folder, vdd)
 
-    # first divided-clock edge with the reference held high
-    # The phase detector acts on falling edges, so a reference held high leaves it idle.
-    _, cpu_edge = ngspice.run(lock_deck(vdd, band, code, tune, 1.0, FIRST_EDGE_RUN, "v(clkdiv) v(refclk)",
-                                        "first_edge.raw"), folder, "first_edge")
-    data = waveform.read_raw(folder / "first_edge.raw")
-    div_edges = measure.crossings(data["time"], data["v(clkdiv)"], vdd / 2, "fall")
-    div_edges = div_edges[div_edges > PHASE_ERROR + REF_EDGE]
-    if div_edges.size == 0:
-        raise ngspice.SimulationError(f"the divider gave no falling edge in the first {FIRST_EDGE_RUN * 1e9:.0f} ns")
-    ref_delay = div_edges[0] - PHASE_ERROR - REF_EDGE / 2
-    ngspice.progress(f"lock: first divided edge at {div_edges[0] * 1e9:.3f} ns, "
-                     f"first reference edge at {(ref_delay + REF_EDGE / 2) * 1e9:.3f} ns")
+    # pump currents, filter values, reset pulse and divider delay, for the model
+    pump, values, details, cpu_pump = mb.pump_and_filter(folder, env)
+    reset, _, cpu_pfd = mb.pfd_reset(folder, env)
+    delay, _, cpu_divider = mb.divider_delay(folder, env)
+    times["cpu_parts_s"] = cpu_pump + cpu_pfd + cpu_divider
+    vmid = details["vmid"]
+    corner = corner_record(env, band, code, curve, swing, pump, values, vmid, reset, delay)
+    tuning = loop_model.Tuning(corner.band(band))
+    icp_code = icp.code_for_band(corner, band)
+    tune = tuning.voltage(F_TARGET)
+    ngspice.progress(f"lock: calibration voltage {vmid:.4f} V, ICP code {icp_code}, pump "
+                     f"{pump.up_a[icp_code] * 1e6:.1f}/{pump.down_a[icp_code] * 1e6:.1f} uA, reset "
+                     f"{reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
 
-    # whole loop
-    ngspice.progress(f"lock: whole loop for {LOCK_RUN * 1e6:.1f} us")
-    _, cpu_lock = ngspice.run(lock_deck(vdd, band, code, tune, ref_delay, LOCK_RUN, SAVED, "lock.raw"), folder, "lock")
-    data = waveform.read_raw(folder / "lock.raw")
-    figures = judge(data["time"], data["v(refclk)"], data["v(clkdiv)"], data["v(xtop.tp)"] - data["v(xtop.tn)"],
-                    data["v(vtune)"], data["i(vdd)"], vdd)
+    # settle the oscillator with the filter held, then step the phase
+    period = N / F_TARGET
+    stop = runs.FIRST_EDGE_RUN + runs.PRE_RUN + runs.VTUNE_SETTLE + (LOCK_CYCLES + 4) * period
+    top = runs.Top(folder, env, band, code, icp_code, tune, stop, name="lock")
+    try:
+        data, settled, held, residual = runs.settle_oscillator(top, tuning, label="lock")
+        times["cpu_pre_run_s"] = top.cpu()
+
+        # Move the presets' curve to the settled frequency, and take the pump code from it
+        shift = settled - tuning.frequency(held)
+        corner = corner_record(env, band, code, curve, swing, pump, values, vmid, reset, delay, shift)
+        chosen = icp.code_for_band(corner, band)
+        if chosen != icp_code:
+            top.set_icp(chosen)
+            icp_code = chosen
+        corner.to_json(folder / "corner.json")
+        ngspice.progress(f"lock: presets read {-shift / 1e6:.3f} MHz high; ICP code {icp_code}; corner record "
+                         f"in {folder / 'corner.json'}")
+
+        first, cycle = top.step(data, PHASE_ERROR)
+        ngspice.progress(f"lock: filter released, REFCLK falls {PHASE_ERROR * 1e12:.0f} ps ahead of CLKDIV "
+                         f"at {first * 1e9:.3f} ns; {LOCK_CYCLES} cycles")
+        top.resume(first + PHASE_ERROR + (LOCK_CYCLES - 1) * cycle + runs.AFTER_DIVIDED_EDGE)
+        data = top.read("lock")
+    finally:
+        total = top.close()
+    times["cpu_lock_s"] = total - times["cpu_pre_run_s"]
+
+    # lock figures
+    t = data["time"]
+    tank = data["v(xtop.tp)"] - data["v(xtop.tn)"]
+    figures = judge(t, data["v(refclk)"], data["v(clkdiv)"], tank, data["v(vtune)"], data["i(vdd)"], vdd,
+                    start=first - 0.5 / F_REF)
+    errors, _ = runs.step_errors(t, data["v(refclk)"], data["v(clkdiv)"], vdd, first - 0.5 / F_REF, LOCK_CYCLES)
+
+    # the model's response to the same step
+    model, error_pct = model_step(corner, band, top.hold, errors, icp_code)
+    step = {"generator": "bench/lock.py", "step_s": first, "vtune_v": top.hold, "icp_code": icp_code,
+            "model_errors_s": [float(value) for value in model]}
+    (folder / "lock_step.json").write_text(json.dumps(step) + "\n")
+    ngspice.progress("lock: phase error every ten cycles, run / model (ps): " + ", ".join(
+        f"{run * 1e12:.1f}/{fit * 1e12:.1f}" for run, fit in zip(errors[::10], model[::10])))
 
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
-    print(f"preset_vtune_v = {tune:.4f}")
+    print(f"icp_code = {icp_code}")
     print(f"preset_swing_v = {swing:.4f}")
+    print(f"preset_offset_mhz = {-shift / 1e6:.4f}")
+    print(f"lock_vtune_v = {top.hold:.5f}")
+    print(f"pre_run_error_ppm = {residual:.2f}")
     print(f"initial_phase_error_ps = {figures['initial_phase_error_ps']:.1f}")
     print(f"final_vtune_v = {figures['final_vtune_v']:.4f}")
     print(f"freq_error_ppm = {figures['freq_error_ppm']:.2f}")
     print(f"phase_error_ps = {figures['phase_error_ps']:.2f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
-    print(f"cpu_presets_s = {cpu_presets:.1f}")
-    print(f"cpu_first_edge_s = {cpu_edge:.1f}")
-    print(f"cpu_lock_s = {cpu_lock:.1f}")
-    print(f"cpu_total_s = {cpu_presets + cpu_edge + cpu_lock:.1f}")
+    print(f"step_error_pct = {error_pct:.2f}")
+    for name, value in times.items():
+        print(f"{name} = {value:.1f}")
+    print(f"cpu_total_s = {sum(times.values()):.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, ValueError) as error:
+    except (ngspice.SimulationError, ValueError, RuntimeError) as error:
         print(f"lock: {error}", file=sys.stderr)
         sys.exit(1)

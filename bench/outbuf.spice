@@ -31,6 +31,7 @@ cwireoutp ckout 0 10f $ estimated wire load
 cwireoutn ckoutb 0 10f $ estimated wire load
 
 .control
+set num_threads=1
 let frequencies = vector(2)
 let frequencies[0] = 2.4e9
 let frequencies[1] = 2.9e9

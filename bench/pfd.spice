@@ -33,19 +33,24 @@ cwireref ref 0 10f
 * estimated wire load
 cwirediv div 0 10f
 
-* static controls, 200 uA, no offset current, FORCE on to hold the filter at VMID
+* Static controls
+* 200 uA, no offset current, and FORCE on to hold the filter at VMID. The
+* pump's own FORCE input is held off, unlike in the chip, so that the pump
+* keeps running and its charge can be read while the filter is held.
 xicp0 icp0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xicp1 icp1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xofs ofs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xforce force vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpumpforce pumpforce vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * phase detector, pump and filter, with a probe for the pump charge
 xdut ref div up upb dn dnb vdd vss pfd
-xpump up upb dn dnb out icp0 icp1 ofs iref vdd vss charge_pump
+xpump up upb dn dnb out icp0 icp1 ofs pumpforce iref vdd vss charge_pump
 vprobe out in 0
 xfilter in vtune force vmid vdd vss loop_filter
 
 .control
+set num_threads=1
 let half = @vdd[dc]/2
 let offsets = vector(7)
 let offsets[0] = 1000p

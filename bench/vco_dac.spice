@@ -1,14 +1,23 @@
 * Tail DAC transfer
 
-XDAC tail iref d0 d1 d2 d3 d4 d5 d6 d7 0 tail_dac
+XDAC tail idac d0 d1 d2 d3 d4 d5 d6 d7 0 tail_dac
 
 * supply
 VDD vdd 0 {vdd}
 
-* bias block output mirror
-IREFS pref 0 50u
-XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* bias block
+XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref vdd 0 bias
+
+* Unused bias outputs
+* Each current goes into a diode of the CML cells' input size. The voltage
+* outputs are left open, since nothing in this bench draws on them.
+XLCP icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLBUF1 ibuf1 ibuf1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLBUF2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDIV1 idiv1 idiv1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDIV2 idiv2 idiv2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOUT iout iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDET idet idet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail held at its level in oscillation
 VTAIL tail 0 0.55
@@ -32,6 +41,7 @@ VD7 d7s 0 0
 RD7 d7s d7 500
 
 .control
+set num_threads=1
 let vddv = @vdd[dc]
 define bit(value, k) (floor(value/2^k) - 2*floor(value/2^(k+1)))
 
@@ -41,6 +51,7 @@ let code = 0
 let level = 0
 let vsat = 0
 let pinvolts = 0
+let biascurrent = 0
 
 echo tail current at every code with the tail at 0.55 V
 while code < 256
@@ -54,7 +65,8 @@ while code < 256
   * Record saturation voltage at 6 mA through segment 7
   if code = 240
     let vsat = v(tail) - v(xdac.st7) + @m.xdac.xmt7.msky130_fd_pr__nfet_01v8[vdsat]
-    let pinvolts = v(iref)
+    let pinvolts = v(idac)
+    let biascurrent = 1e6*@m.xdac.xmd.msky130_fd_pr__nfet_01v8[id]
   end
   destroy all
   let code = code + 1
@@ -78,6 +90,7 @@ echo dac_dnl_min_lsb = $&dnlmin
 echo dac_inl_max_lsb = $&inlmax
 echo dac_vsat_c240_v = $&vsat
 echo dac_iref_v = $&pinvolts
+echo dac_iref_ua = $&biascurrent
 echo transfer done and cumulative analysis time below
 rusage time
 .endc

@@ -2,25 +2,23 @@
 
 .include spice/vco.spice
 
-* oscillator
-XV tp tn vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 iref vb vvb vdd 0 vco
-
 * supply
 VDD vdd 0 {vdd}
 
-* bias block outputs
-VBS vbs 0 1.2
-RBS vbs vb 10k
-VVBS vvbs 0 1.5
-RVBS vvbs vvb 10k
-IREFS pref 0 50u
-XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* bias block
+XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref vdd 0 bias
+
+* pump reference input
+XLCP icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ diode in place of the pump
+
+* oscillator
+XV tp tn vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 idac vb vvb vdd 0 vco
 
 * loop filter output (R3, C3)
 VTS vts 0 0.9
-RTS vts vtune 13k
-XC3 vtune 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XR3 vts vtune 0 sky130_fd_pr__res_high_po w=1.41 l=57.6 $ 13.6 kOhm, as R3 of loop_filter
+XC3 vtune 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, as C3
+CWVT vtune 0 30f $ estimated wire load
 
 * band and tail codes from logic outputs
 VB0 b0s 0 0
@@ -48,25 +46,36 @@ RD6 d6s d6 500
 VD7 d7s 0 0
 RD7 d7s d7 500
 
-* divider buffer input pair
-XB1P bo1p tp bt1 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XB1N bo1n tn bt1 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-RB1P vdd bo1p 500
-RB1N vdd bo1n 500
-IB1 bt1 0 1m
+* divider input buffer
+* The first cml_div23 clock pair takes 38 to 39 fF a side at 2.4 GHz over the
+* three corners. A MIM cap stands in for the divider chain, which would
+* triple the CPU time of every run.
+XDBUF tp tn ck0p ck0n ibuf1 vdd 0 cml_buf
+XCKP ck0p 0 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 $ 39 fF
+XCKN ck0n 0 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 $ 39 fF
+XLDIV1 idiv1 idiv1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the cml_div23 bias input
+XLDIV2 idiv2 idiv2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XLDIV1
 
-* output buffer input pair
-XB2P bo2p tp bt2 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XB2N bo2n tn bt2 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-RB2P vdd bo2p 500
-RB2N vdd bo2n 500
-IB2 bt2 0 1m
+* output buffer input
+* The outbuf input pair takes 5.4 to 5.6 fF a side at 2.4 GHz.
+XOBUF tp tn outp outn ibuf2 vdd 0 cml_buf
+CWOP outp 0 10f $ estimated wire load
+CWON outn 0 10f $ estimated wire load
+XOUTP outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 fF
+XOUTN outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 fF
+XLOUT iout iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the outbuf bias input
 
-* peak detector rectifier
-XDP vdd tp det 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN vdd tn det 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDC det 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-IDET det 0 10u
+* amplitude detector
+XDET tp tn ref det rep idet vdd 0 peak_det
+XCMP rep det refclk amp_hi vdd 0 comparator
+XAMPP amp_hib amp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XAMPN amp_hib amp_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+
+* Reference clock
+* 100 MHz with 100 ps edges through 200 Ohm, the same source as bench detector.
+VCLK refs 0 pulse(0 {vdd} 4.5n 100p 100p 4.8n 10n)
+RCLK refs refclk 200
+CWREF refclk 0 20f $ estimated wire load
 
 * estimated wire load to the buffers and detector
 CWP tp 0 30f
@@ -76,10 +85,12 @@ CWN tn 0 30f
 IKICK tp tn pulse 0 2m 0 20p 20p 50p 1
 
 .options method=trap noinit
-.save v(tp) v(tn) v(xv.tail) v(xv.xcore.gp) v(xv.xdac.st7)
+.save v(tp) v(tn) v(xv.tail) v(xv.xcore.gp) v(xv.xdac.st7) v(vb) v(vvb) v(vcal) v(ref)
 + @m.xv.xcore.xmp.msky130_fd_pr__nfet_01v8[vth] @m.xv.xdac.xmt7.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xv.xdac.xmd.msky130_fd_pr__nfet_01v8[id]
 
 .control
+set num_threads=1
 let vddv = @vdd[dc]
 let vmid = vddv/2
 let settle = 60
@@ -95,10 +106,24 @@ let step = 0
 let code = 0
 let level = 0
 
-* Set the preset code of 27 C, then two codes around 0.5 V
+* Set a fixed code near the 27 C calibration, then two codes around 0.5 V
 let codes[0] = 114
 let codes[1] = 90
 let codes[2] = 140
+
+* Check that the bias block has started
+op
+let biasvb = v(vb)
+let biasvvb = v(vvb)
+let biasidac = 1e6*@m.xv.xdac.xmd.msky130_fd_pr__nfet_01v8[id]
+echo bias_vb_v = $&biasvb
+echo bias_vvb_v = $&biasvvb
+echo bias_idac_ua = $&biasidac
+if biasidac < 20
+  echo error: the bias block gives $&biasidac uA into the tail DAC and has not started
+  quit 1
+end
+destroy all
 
 echo band 7 at VMID at the preset code and at the code that gives 0.5 V
 alter VTS dc = $&vmid

@@ -1,6 +1,6 @@
 * Bias and swing reference
 
-.subckt bias IDAC ICP IBUF1 IBUF2 IDIV1 IDIV2 IOUT IDET VB VVB VMID REF VDD VSS
+.subckt bias IDAC ICP IBUF1 IBUF2 IDIV1 IDIV2 IOUT IDET VB VVB VCAL REF VDD VSS
 
 * Current reference
 * A beta multiplier held in weak inversion gives 5 uA of PTAT current,
@@ -20,7 +20,6 @@ xs3 SU PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 
 
 * Current outputs
 xo1 IDAC PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
-xo2 ICP PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo3 IBUF1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo4 IBUF2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo5 IDIV1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
@@ -28,22 +27,40 @@ xo6 IDIV2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22
 xo7 IOUT PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo8 IDET PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 
+* Pump reference
+* ICP adds three PTAT units to a CTAT current in the ratio that keeps ICP times
+* a res_high_po flat over temperature, so Icp x R1 and the loop gain do not
+* follow temperature.
+xo2 ICP PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ three units, 15 uA
+xcp ICP CD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9 $ twice xcd, 35 uA
+
+* CTAT current, the Vgs of xc1 across xrc
+* The mirror is low-threshold because xc1, xc2 and a standard PMOS diode do
+* not fit under 1.71 V at -40 C. xck always injects a trickle into CD1, so
+* the loop has no zero-current state and needs no start-up of its own.
+xc1 CD1 CG VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9 $ near weak inversion, low Vgs for headroom
+xrc CG VSS VSS sky130_fd_pr__res_high_po w=1.41 l=142 $ 33 kOhm for 17.5 uA, width of R1
+xc2 CD2 CD1 CG VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9 $ follower, copies the resistor current up
+xcd CD2 CD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ loop diode, long for matching
+xcm CD1 CD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ feeds xc1
+xck CD1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 uA kick
+
 * Swing reference
 * REF is a divided weak-inversion Vgs, whose falling slope outweighs the
 * rising PTAT log term. The split of xra and xrb and the length of xrr set the
-* slope to the -0.2 mV/K that the detector's crest deficit needs, and the
-* level to 0.326 V at 27 C for a trip at 0.494 V.
+* level to 0.41 V at 27 C and the slope to -0.29 mV/K. Both were fitted on the
+* Class-C tank rather than on a sine, because the tank's common-mode second
+* harmonic deepens the troughs that the rectifier follows.
 xm5 RX PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=8.58 ps=8.58 $ two units, 10 uA
-xrr RX RD VSS sky130_fd_pr__res_high_po w=1 l=5.45 $ small PTAT term, trims the slope
+xrr RX RD VSS sky130_fd_pr__res_high_po w=1 l=1 $ small PTAT term, trims the slope
 xmd RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16 $ weak inversion at 8 uA for a steep slope
-xra RX REF VSS sky130_fd_pr__res_high_po w=0.35 l=150.2 $ 0.469 of the divider
-xrb REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=169.8 $ 0.531 of the divider, 300 kOhm in all
+xra RX REF VSS sky130_fd_pr__res_high_po w=0.35 l=102.4 $ 0.32 of the divider
+xrb REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=217.6 $ 0.68 of the divider, 300 kOhm in all
 xcr REF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against tank feedthrough at the detector gates
 
 * Voltage string
 * Eighteen equal units of 2.65 kOhm from VSS (S00) to VDD (S18), 38 uA. Move a
-* tap by renaming a node: VMID at S09 (0.90 V), VB at S12 (1.20 V), VVB at S15
-* (1.50 V). Each tap sees about 11 kOhm.
+* tap by renaming a node: VB at S12 (1.20 V). The tap sees about 11 kOhm.
 xu01 VSS S01 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu02 S01 S02 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu03 S02 S03 VSS sky130_fd_pr__res_high_po w=1 l=7
@@ -52,20 +69,41 @@ xu05 S04 S05 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu06 S05 S06 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu07 S06 S07 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu08 S07 S08 VSS sky130_fd_pr__res_high_po w=1 l=7
-xu09 S08 VMID VSS sky130_fd_pr__res_high_po w=1 l=7
-xu10 VMID S10 VSS sky130_fd_pr__res_high_po w=1 l=7
+xu09 S08 S09 VSS sky130_fd_pr__res_high_po w=1 l=7
+xu10 S09 S10 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu11 S10 S11 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu12 S11 VB VSS sky130_fd_pr__res_high_po w=1 l=7
 xu13 VB S13 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu14 S13 S14 VSS sky130_fd_pr__res_high_po w=1 l=7
-xu15 S14 VVB VSS sky130_fd_pr__res_high_po w=1 l=7
-xu16 VVB S16 VSS sky130_fd_pr__res_high_po w=1 l=7
+xu15 S14 S15 VSS sky130_fd_pr__res_high_po w=1 l=7
+xu16 S15 S16 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu17 S16 S17 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu18 S17 VDD VSS sky130_fd_pr__res_high_po w=1 l=7
 
+* Varactor bias
+* VVB is the Vgs of xvm times (xvr1 + xvr2) / xvr2, 1.53 V at 27 C. It falls
+* 1.4 mV/K (1.63 V at -40 C, 1.40 V at 125 C, bench bias at tt), a little
+* faster than the varactor thresholds, so that it also
+* cancels the coil's drift and a band holds its frequency at fixed VTUNE over
+* temperature. It also feeds the varactor's 3 uA gate ladder.
+xv1 VVB PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 $ four units, 20 uA
+xvm VVB VG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ moderate inversion at 12 uA, density sets the slope
+xvr1 VVB VG VSS sky130_fd_pr__res_high_po w=0.35 l=228.9 $ 208 kOhm
+xvr2 VG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=143.1 $ 130 kOhm, VVB is 2.6 Vgs
+
+* Calibration voltage
+* VCAL sits at 0.82 V, the middle of the flat part of the tuning curve, which
+* moves with neither temperature nor supply. Its current mixes PTAT and CTAT
+* as ICP does, so the product with a res_high_po is flat. The resistor is also
+* the 8 kOhm source that FORCE charges the filter through, and nothing else
+* shares it, so VB and VVB do not move while the filter charges.
+xo9 VCAL PG VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32 $ six units, 30 uA
+xcv9 VCAL CD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=16 ad=18.56 as=20.88 pd=68.64 ps=77.22 $ four times xcd, 70 uA
+xcal VCAL VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34 $ 7.9 kOhm, width of R1
+
 * Tap decoupling
 xcb VB VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 11 ns with the string
-xcv VVB VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 11 ns with the string
+xcv VVB VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, with the varactor's 1.8 pF
 
 * Wiring
 cw1 IDAC VSS 20f $ estimated wire load
@@ -78,7 +116,7 @@ cw7 IOUT VSS 20f $ estimated wire load
 cw8 IDET VSS 20f $ estimated wire load
 cw9 VB VSS 20f $ estimated wire load
 cw10 VVB VSS 20f $ estimated wire load
-cw11 VMID VSS 20f $ estimated wire load
+cw11 VCAL VSS 20f $ estimated wire load
 cw12 REF VSS 20f $ estimated wire load
 
 .ends bias

@@ -1,6 +1,6 @@
 * Current-steering charge pump
 
-.subckt charge_pump UP UPB DN DNB OUT ICP0 ICP1 OFS IREF VDD VSS
+.subckt charge_pump UP UPB DN DNB OUT ICP0 ICP1 OFS FORCE IREF VDD VSS
 
 * reference diode, raised by R0 to give the NMOS cascode gate at IREF
 XMD NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 50 uA at about 0.71 V
@@ -40,6 +40,15 @@ XSND DUM DNB SN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=2
 * offset sink for fractional mode, an eighth of the down current
 XMO SO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; Icp / 8, 1.25 ns of one-sided pulse
 XSO OUT OFS SO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 35 uA at most
+
+* FORCE stops both currents
+* The phase detector keeps running during calibration, so FORCE cuts the
+* sources rather than the switches. XSTOPP lifts VBP to VDD, which also
+* starves VBN, and XSTOPN pulls VBN to VSS.
+XFP FORCEB FORCE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static control
+XFN FORCEB FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static control
+XSTOPP VBP FORCEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; takes the 39 uA of XMA and XMB within 40 mV of VDD
+XSTOPN VBN FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the sink and offset sources off
 
 * dummy-node follower, NMOS and PMOS pairs in parallel for 0.4 V to VDD - 0.4 V
 XBN1 BNX OUT BNT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L = 0.5 for gain

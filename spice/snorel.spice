@@ -7,7 +7,7 @@
 + B0 B1 B2 B3 D0 D1 D2 D3 D4 D5 D6 D7 ICP0 ICP1 OFS FORCE P0 P1 P2 P3 VDD VSS
 
 * Bias
-XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vmid ref VDD VSS bias
+XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref VDD VSS bias
 
 * Oscillator
 XVCO tp tn VTUNE B0 B1 B2 B3 D0 D1 D2 D3 D4 D5 D6 D7 idac vb vvb VDD VSS vco
@@ -25,8 +25,8 @@ XCMP rep det REFCLK AMP_HI VDD VSS comparator
 
 * Phase detector, pump and filter
 XPFD REFCLK CLKDIV up upb dn dnb VDD VSS pfd
-XCP up upb dn dnb cpout ICP0 ICP1 OFS icp VDD VSS charge_pump
-XLF cpout VTUNE FORCE vmid VDD VSS loop_filter
+XCP up upb dn dnb cpout ICP0 ICP1 OFS FORCE icp VDD VSS charge_pump
+XLF cpout VTUNE FORCE vcal VDD VSS loop_filter
 
 * estimated wire loads between blocks
 CWDIV CLKDIV VSS 20f

@@ -1,11 +1,16 @@
 """pytest set-up"""
 
+import os
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# Keep numpy's BLAS on one core
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 # Import the model package without PYTHONPATH
 sys.path.insert(0, str(ROOT / "model"))

@@ -319,3 +319,81 @@ def test_missing_raw_file_fails(tmp_path):
     # No file, the reader refuses it
     with pytest.raises(ValueError, match="cannot read raw file"):
         divider.check(tmp_path / "integer.raw", WORDS, VDD, FREQUENCY)
+
+
+# Check the bias block's ports
+
+BIAS_PORTS = ["IDAC", "ICP", "IBUF1", "IBUF2", "IDIV1", "IDIV2", "IOUT", "IDET", "VB", "VVB", "VCAL", "REF",
+              "VDD", "VSS"]
+BIAS_INSTANCE = ("XBIAS bias_idac bias_icp ib bias_ibuf2 idiv1 idiv2 bias_iout bias_idet "
+                 "bias_vb bias_vvb bias_vcal bias_ref vdd 0 bias")
+NETLIST = """* cells
+.subckt bias_unit A B
+R1 A B 1k
+.ends bias_unit
+.subckt bias IDAC ICP IBUF1 IBUF2 IDIV1 IDIV2
++ IOUT IDET VB VVB VCAL REF VDD VSS
+X1 IDAC VDD VSS unit
+.ends bias
+"""
+
+
+def test_bias_ports_are_read_across_continuation_lines():
+    # 14 ports over two lines, bias_unit ahead of it not taken
+    assert divider.subckt_ports(NETLIST, "bias") == BIAS_PORTS
+
+
+def test_bias_ports_stop_at_parameters():
+    # Two ports, then params: and a default
+    assert divider.subckt_ports(".subckt bias IBUF1 VDD params: scale=1\n.ends\n", "bias") == ["IBUF1", "VDD"]
+
+
+def test_netlist_without_bias_fails():
+    # Only bias_unit, which is another cell
+    text = NETLIST.split(".subckt bias IDAC")[0]
+    with pytest.raises(SimulationError, match="defines no subcircuit bias"):
+        divider.subckt_ports(text, "bias")
+
+
+def test_bias_feeds_the_chain_and_loads_the_rest():
+    # IBUF1, IDIV1 and IDIV2 feed the chain, the other five currents go into diodes
+    lines = divider.bias_lines(BIAS_PORTS)
+    assert lines[0] == BIAS_INSTANCE
+    assert [line.split()[0] for line in lines[1:]] == ["XLIDAC", "XLICP", "XLIBUF2", "XLIOUT", "XLIDET"]
+    assert all(line.split()[1] == line.split()[2] for line in lines[1:])
+
+
+def test_bias_ports_in_lower_case_give_the_same_instance():
+    # A netlist in lower case
+    assert divider.bias_lines([port.lower() for port in BIAS_PORTS])[0] == BIAS_INSTANCE
+
+
+def test_grown_bias_block_is_followed_by_name():
+    # A current and a voltage output added, and IDIV1 moved: nets follow the names
+    ports = ["IDIV1", "ITRIM", "IBUF1", "IDIV2", "VTRIM", "VDD", "VSS"]
+    lines = divider.bias_lines(ports)
+    assert lines[0] == "XBIAS idiv1 bias_itrim ib idiv2 bias_vtrim vdd 0 bias"
+    assert [line.split()[0] for line in lines[1:]] == ["XLITRIM"]
+
+
+def test_bias_without_a_chain_output_fails():
+    # IDIV2 missing
+    ports = [port for port in BIAS_PORTS if port != "IDIV2"]
+    with pytest.raises(SimulationError, match="no output IDIV2"):
+        divider.bias_lines(ports)
+
+
+def test_deck_has_no_ideal_current_source_and_one_thread(tmp_path, monkeypatch):
+    # The deck feeds the chain from the bias block and sets one thread before its first run
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(name, str(path))
+    runs = [("early", 2.46e9, 0.05e-9, 0, 20e-9), ("integer", 2.9e9, 0.05e-9, 1, 20e-9)]
+    lines = divider.deck(runs, BIAS_PORTS).splitlines()
+    assert not [line for line in lines if line[:1].upper() == "I"]
+    assert BIAS_INSTANCE in lines
+    assert "XDIV tp tn p0 p1 p2 p3 clkdiv ib idiv1 idiv2 vdd 0 divider" in lines
+    control = lines.index(".control")
+    first_run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert "set num_threads=1" in lines[control:first_run]

@@ -119,3 +119,43 @@ def test_missing_divider_edges_fail():
     t, ref, div, tank, tune, supply = signals()
     with pytest.raises(ValueError):
         lock.judge(t, ref, np.full(t.size, VDD), tank, tune, supply, VDD)
+
+
+# model comparison
+
+
+def corner_case():
+    from snorel.corner import Corner
+
+    return Corner.from_json(ROOT / "tests" / "cases" / "corner_tt.json")
+
+
+def test_model_step_agrees_with_its_own_response():
+    from snorel import plant
+
+    corner = corner_case()
+    errors, _ = plant.step_response(corner, 7, 0.95, 200e-12, 150, icp_code=2)
+    _, error_pct = lock.model_step(corner, 7, 0.95, errors, 2)
+    assert error_pct < 2.0
+
+
+def test_model_step_sees_a_response_that_settles_too_slowly():
+    from snorel import plant
+
+    corner = corner_case()
+    errors, _ = plant.step_response(corner, 7, 0.95, 200e-12, 150, icp_code=2)
+    final = errors[-5:].mean()
+    slow = final + (errors - final) * np.exp(np.arange(errors.size) / 60.0)
+    _, error_pct = lock.model_step(corner, 7, 0.95, slow, 2)
+    assert error_pct > 20.0
+
+
+def test_corner_record_moves_the_curve_and_keeps_the_band():
+    corner = corner_case()
+    env = lock.mb.Env("tt", 1.8, 27.0, Path("h.spice"), Path("n.spice"))
+    curve = ([0.75, 0.9, 1.05], [2.382e9, 2.401e9, 2.422e9])
+    record = lock.corner_record(env, 7, 119, curve, 0.51, corner.pump, corner.filter, 0.88, 215e-12, 767e-12,
+                                shift=-1.2e6)
+    assert record.band(7).freq_hz == pytest.approx([2.3808e9, 2.3998e9, 2.4208e9])
+    assert record.band(7).trip_code == 119 and record.vmid == 0.88
+    assert (record.tune_low, record.tune_high) == (0.4, pytest.approx(1.4))

@@ -1,0 +1,622 @@
+"""Corner benches blocks and loop"""
+
+import math
+import resource
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import measure_blocks as mb  # noqa: E402
+from snorel import icp, plant, tank  # noqa: E402
+from snorel import loop as loop_model  # noqa: E402
+from snorel.corner import BANDS, Band, Corner  # noqa: E402
+from snorel.ngspice import SimulationError, progress, workdir  # noqa: E402
+
+F_REF = 100e6
+TARGET_HZ = 24 * F_REF
+SPREAD_CENTRE_HZ = F_REF * (23 + 0.5 * (0.892 + 0.999))
+WINDOW_MARGIN = 0.4
+TEMPERATURE_ENDS = (-40.0, 125.0)
+FIRST_BAND = 8
+FIRST_CODES = (95, 125)
+CALIBRATION_RUNS = 10
+FIRST_STEP = 0.05
+EXPECT_MARGIN = 1.03
+SEARCH_STEP = 0.015
+
+PAIR = "xvco.xcore."
+VARACTOR = "xvco.xvar."
+
+
+class Figures:
+    """Figures to print as `name = number`, each name in the order first given, and the errors met."""
+
+    def __init__(self):
+        self.values = {}
+        self.errors = []
+
+    def add(self, name, value):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ValueError(f"{name}: {value!r} is not a number")
+        if not math.isfinite(value):
+            raise ValueError(f"{name}: {value!r} is not finite")
+        self.values.setdefault(name, []).append(float(value))
+
+    def fail(self, part, error):
+        self.errors.append(f"{part}: {error}")
+        progress(f"{part} failed: {error}")
+
+    def lines(self):
+        return [f"{name} = {value:.6g}" for name, values in self.values.items() for value in values]
+
+
+# Oscillator results
+
+@dataclass
+class OscillatorResult:
+    """What the oscillator runs of one corner give."""
+
+    vmid: float
+    tune_low: float
+    tune_high: float
+    calibrations: dict = field(default_factory=dict)
+    curves: dict = field(default_factory=dict)
+    search: dict = field(default_factory=dict)
+    stress: list = field(default_factory=list)
+    drift: list = field(default_factory=list)
+    trip_v: float = 0.0
+
+
+def window(vdd):
+    return WINDOW_MARGIN, vdd - WINDOW_MARGIN
+
+
+def other_ends(temp):
+    """Temperature ends to carry a band to: the opposite end, or both from a middle temperature."""
+    if temp <= TEMPERATURE_ENDS[0]:
+        return [TEMPERATURE_ENDS[1]]
+    if temp >= TEMPERATURE_ENDS[1]:
+        return [TEMPERATURE_ENDS[0]]
+    return list(TEMPERATURE_ENDS)
+
+
+def calibration_order(first=FIRST_BAND):
+    """Bands in the order they are calibrated: the first, up to band 15, then down to band 0."""
+    return [first] + list(range(first + 1, BANDS)) + list(range(first - 1, -1, -1))
+
+
+def expected_hz(known, band):
+    """An upper bound on a band's frequency from the bands run so far, for the time step."""
+    if band in known:
+        return known[band] * EXPECT_MARGIN
+    below = [other for other in known if other > band]
+    above = [other for other in known if other < band]
+    if above:
+        nearest = max(above)
+        return known[nearest] * EXPECT_MARGIN
+    nearest = min(below)
+    return known[nearest] * (1 + SEARCH_STEP * (nearest - band)) * EXPECT_MARGIN
+
+
+def swing_line(pairs):
+    """Slope (V a code) and the code where the swing extrapolates to zero, from (code, swing) pairs."""
+    codes = np.array([code for code, _ in pairs], dtype=float)
+    swings = np.array([swing for _, swing in pairs], dtype=float)
+    if np.unique(codes).size < 2:
+        raise ValueError("the swing line needs two codes")
+    slope, offset = np.polyfit(codes, swings, 1)
+    if slope <= 0:
+        raise tank.CalibrationError("the swing does not grow with the tail code")
+    return float(slope), float(-offset / slope)
+
+
+def scaled_estimate(code, swing, intercept, trip_v):
+    """Code at which a band reaches trip_v, from its swing at one code and the first band's intercept."""
+    if swing <= 0 or code <= intercept:
+        raise tank.CalibrationError(f"swing {swing:.4f} V at code {code} gives no estimate")
+    return intercept + (code - intercept) * trip_v / swing
+
+
+def probe_text(calibration):
+    """The codes a calibration ran, in order, each with H or L for the comparator's decision."""
+    return "runs " + " ".join(f"{code}{'H' if calibration.steps[code] else 'L'}" for code in calibration.probes)
+
+
+def nearest_bias(errors, band, count=2):
+    """Mean prediction error of the calibrated bands nearest a band, 0 before any."""
+    if not errors:
+        return 0.0
+    nearest = sorted(errors, key=lambda other: (abs(other - band), other))[:count]
+    return float(np.mean([errors[other] for other in nearest]))
+
+
+def trip_midpoint(calibration):
+    """Swing halfway between the trip code and the code below, where both were run."""
+    below = calibration.swings.get(calibration.trip_code - 1)
+    if below is None:
+        return None
+    return 0.5 * (below + calibration.swing)
+
+
+def stress_records(run, label):
+    """(state, device, figures) of the pair, the varactor and the off bank switches in each phase."""
+    records = []
+    for phase in run.phases:
+        state = f"{label}, band {run.band}, code {phase.code}"
+        for device, figures in phase.stress.items():
+            if device.startswith((PAIR, VARACTOR)) or device in run.off:
+                records.append((state, device, figures))
+    return records
+
+
+def group_worst(records):
+    """Worst stress of the pair, the varactor and the off switches, each as (volts, state, device, pair)."""
+    groups = {"pair": [], "varactor": [], "switch": []}
+    for record in records:
+        device = record[1]
+        key = "pair" if device.startswith(PAIR) else "varactor" if device.startswith(VARACTOR) else "switch"
+        groups[key].append(record)
+    return {key: tank.worst_stress(group) for key, group in groups.items() if group}
+
+
+def measure_oscillator(env, folder, times):
+    """Calibrate every band, take its tuning curve, band search's states and the drift at the other ends."""
+    vdd = env.vdd
+    low, high = window(vdd)
+    osc = mb.Oscillator(folder, env)
+    result = OscillatorResult(osc.vmid, low, high)
+    progress(f"blocks: calibration voltage {osc.vmid:.4f} V, window {low:.2f} to {high:.2f} V")
+    known_hz = {}
+    calibration_cpu = 0.0
+    try:
+        # First band: predict from two codes, then confirm
+        start = osc.cpu()
+        code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN)
+        known_hz[FIRST_BAND] = first.last.frequency
+        progress(f"blocks: band {FIRST_BAND} swings {first.phases[0].swing:.4f} and {first.phases[1].swing:.4f} V "
+                 f"at codes {FIRST_CODES}, detector trips near {trip_v:.4f} V, code {code} predicted")
+        calibration = mb.calibrate(osc, FIRST_BAND, code, trip_v, expected_hz(known_hz, FIRST_BAND), CALIBRATION_RUNS,
+                                   prior=first, step=FIRST_STEP)
+        calibration_cpu += osc.cpu() - start
+        result.calibrations[FIRST_BAND] = calibration
+        known_hz[FIRST_BAND] = calibration.frequency
+        cal8 = calibration.trip_code
+        pairs = [(phase.code, phase.swing) for phase in first.phases] + sorted(calibration.swings.items())
+        _, intercept = swing_line(pairs)
+        midpoints = [trip_midpoint(calibration)]
+        progress(f"blocks: band {FIRST_BAND} trips at code {cal8}, swing {calibration.swing:.4f} V, "
+                 f"{calibration.frequency / 1e9:.5f} GHz; {probe_text(calibration)}")
+
+        # Band search's states: every other band at VMID with the code that search uses
+        for band in range(BANDS):
+            if band == FIRST_BAND:
+                continue
+            code = tank.search_code(cal8, band)
+            run = osc.run(band, [code], swing=calibration.swing, expect_hz=expected_hz(known_hz, band))
+            known_hz[band] = run.last.frequency
+            result.search[band] = run
+            result.stress += stress_records(run, "band search")
+            progress(f"blocks: band search state, band {band} code {code}: {run.last.frequency / 1e9:.5f} GHz, "
+                     f"swing {run.last.swing:.4f} V")
+        result.stress += stress_records_for(calibration, "band search")
+
+        # Every other band: predict from its search state, then confirm
+        errors = {}
+        for band in calibration_order()[1:]:
+            start = osc.cpu()
+            trip_v = float(np.mean([value for value in midpoints if value is not None]))
+            search = result.search[band].last
+            estimate = scaled_estimate(search.code, search.swing, intercept, trip_v)
+            code = tank.check_code(min(max(math.ceil(estimate + nearest_bias(errors, band)), 1), tank.CODE_TOP))
+            calibration = mb.calibrate(osc, band, code, trip_v, expected_hz(known_hz, band), CALIBRATION_RUNS,
+                                       pairs=[(search.code, search.swing)])
+            calibration_cpu += osc.cpu() - start
+            result.calibrations[band] = calibration
+            known_hz[band] = calibration.frequency
+            midpoints.append(trip_midpoint(calibration))
+            errors[band] = calibration.trip_code - 0.5 - estimate
+            progress(f"blocks: band {band} trips at code {calibration.trip_code}, swing {calibration.swing:.4f} V, "
+                     f"{calibration.frequency / 1e9:.5f} GHz; {probe_text(calibration)}")
+        result.trip_v = float(np.mean([value for value in midpoints if value is not None]))
+        for band, calibration in result.calibrations.items():
+            result.stress += stress_records_for(calibration, "amplitude calibration end")
+
+        # Tuning curves at the trip codes; the VMID point is the calibration's own phase
+        points = mb.tuning_points(osc.vmid, low, high)
+        for band in range(BANDS):
+            calibration = result.calibrations[band]
+            freqs, runs = mb.tuning_curve(osc, calibration, points, expected_hz(known_hz, band) * 1.03)
+            result.curves[band] = (points, freqs)
+            for run in runs:
+                result.stress += stress_records(run, f"locked at VTUNE {run.tune:.3f} V")
+            progress(f"blocks: band {band} tunes {freqs[0] / 1e9:.5f} to {freqs[-1] / 1e9:.5f} GHz, "
+                     f"{freqs[2] / 1e9:.5f} GHz at VMID")
+
+        # Drift reach: the band chosen here, carried to the other temperature ends
+        result.drift = drift_reach(osc, env, result, known_hz)
+    finally:
+        cpu = osc.close()
+    times["cpu_calibration_s"] = calibration_cpu
+    times["cpu_oscillator_s"] = cpu - calibration_cpu
+    return result
+
+
+def stress_records_for(calibration, label):
+    """Stress of the phase that held a calibration's trip code."""
+    state = f"{label}, band {calibration.band}, code {calibration.trip_code}"
+    return [(state, device, figures) for device, figures in calibration.phase.stress.items()
+            if device.startswith((PAIR, VARACTOR)) or device in calibration.off]
+
+
+def drift_reach(osc, env, result, known_hz):
+    """Margin (mV) to the window of the VTUNE that holds each target at the other temperature ends.
+
+    Each band is carried at its frozen trip code to each other end once, with one more run for each
+    target where it sits. Returns a list of (target, band, temperature, VTUNE, margin, drift at VMID in Hz).
+    """
+    low, high = result.tune_low, result.tune_high
+    vmid_hz = {band: curve[1][2] for band, curve in result.curves.items()}
+    chosen = {target: tank.choose_band(vmid_hz, target) for target in (TARGET_HZ, SPREAD_CENTRE_HZ)}
+    cases = []
+    for band in sorted(set(chosen.values())):
+        calibration = result.calibrations[band]
+        for temp in other_ends(env.temp):
+            points = {}
+
+            def measure(vtune):
+                run = osc.run(band, [calibration.trip_code], tune=vtune, temp=temp, swing=calibration.swing,
+                              expect_hz=known_hz[band] * 1.05)
+                points[run.last.vtune] = run.last.frequency
+                return run.last.frequency
+
+            middle = [measure(point) for point in (low, result.vmid, high)][1]
+            drift = middle - vmid_hz[band]
+            for target in [target for target, number in chosen.items() if number == band]:
+                vtune = tank.tune_for(target, *curve_of(points))
+
+                # One more run where the target sits takes out the curve's bend there
+                if low - 0.1 < vtune < high + 0.1:
+                    measure(vtune)
+                    vtune = tank.tune_for(target, *curve_of(points))
+                margin = tank.window_margin_mv(vtune, low, high)
+                cases.append((target, band, temp, vtune, margin, drift))
+                progress(f"blocks: {target / 1e9:.4f} GHz in band {band} at {temp:g} C needs VTUNE {vtune:.4f} V, "
+                         f"{margin:.1f} mV inside the window; band moved {drift / 1e6:+.2f} MHz at VMID")
+    return cases
+
+
+def curve_of(points):
+    """VTUNE and frequency lists, by rising VTUNE, of the points {VTUNE: frequency} run so far."""
+    volts = sorted(points)
+    return volts, [points[volt] for volt in volts]
+
+
+# Other blocks
+
+def measure_parts(env, folder, times):
+    """Pump currents, filter values, the detector's reset pulse and the divider's delay."""
+    pump, values, details, cpu_pump = mb.pump_and_filter(folder, env)
+    reset, widths, cpu_pfd = mb.pfd_reset(folder, env)
+    delay, stages, cpu_divider = mb.divider_delay(folder, env)
+    times["cpu_pump_s"] = cpu_pump + cpu_pfd + cpu_divider
+    progress("pump: up " + ", ".join(f"{value * 1e6:.1f}" for value in pump.up_a) + " uA, down "
+             + ", ".join(f"{value * 1e6:.1f}" for value in pump.down_a) + " uA, offset "
+             + ", ".join(f"{value * 1e6:.2f}" for value in details["offsets_a"]) + " uA")
+    progress(f"filter: R1 {values.r1 / 1e3:.3f} kOhm, C1 {values.c1 * 1e12:.2f} pF, C2 {values.c2 * 1e12:.2f} pF,"
+             f" R3 {values.r3 / 1e3:.3f} kOhm, C3 {values.c3 * 1e12:.3f} pF")
+    progress(f"phase detector: reset pulse {reset * 1e12:.1f} ps (UP {widths['up'] * 1e12:.1f}, "
+             f"DN {widths['dn'] * 1e12:.1f} ps)")
+    progress(f"divider: delay {delay * 1e12:.1f} ps, stages " + ", ".join(f"{s * 1e12:.0f}" for s in stages) + " ps")
+    return pump, values, details, reset, delay
+
+
+# Corner record
+
+def band_record(number, calibration, curve, search=None):
+    """Band entry of the corner record: tuning curve, swing at each code run, and the trip."""
+    swings = dict(calibration.swings)
+    if search is not None:
+        swings.setdefault(search.last.code, search.last.swing)
+    codes = sorted(swings)
+    tune, freqs = curve
+    return Band(band=number, tune_v=[float(value) for value in tune], freq_hz=[float(value) for value in freqs],
+                swing_codes=codes, swing_v=[float(swings[code]) for code in codes],
+                trip_code=int(calibration.trip_code), cal_swing_v=float(calibration.swing))
+
+
+def build_record(env, oscillator, pump, values, reset, delay, source, offsets=None, limits=None):
+    """Corner record of every band. The record holds one offset current, so it takes the one at the pump
+    code that the table gives the band holding 2.4 GHz, when the offsets of every code are given."""
+    bands = []
+    for number in sorted(oscillator.curves):
+        bands.append(band_record(number, oscillator.calibrations[number], oscillator.curves[number],
+                                 oscillator.search.get(number)))
+    corner = Corner(name=env.corner, vdd=env.vdd, temp=env.temp, vmid=oscillator.vmid,
+                    tune_low=oscillator.tune_low, tune_high=oscillator.tune_high, trip_v=oscillator.trip_v,
+                    pfd_reset_s=reset, divider_delay_s=delay, pump=pump, filter=values, bands=bands, source=source)
+    corner.check()
+    if offsets is not None:
+        vmid_hz = {band: curve[1][2] for band, curve in oscillator.curves.items()}
+        code = icp.code_for_band(corner, tank.choose_band(vmid_hz, TARGET_HZ), limits)
+        corner.pump.offset_a = float(offsets[code])
+    return corner.check()
+
+
+# Figures of bench blocks
+
+def oscillator_figures(figures, oscillator):
+    """Range, overlap and swing, the worst stress and the drift margin."""
+    curves = oscillator.curves
+    figures.add("fmin_ghz", min(curves[BANDS - 1][1]) / 1e9)
+    figures.add("fmax_ghz", max(curves[0][1]) / 1e9)
+    for value in tank.overlap_steps(curves, oscillator.vmid):
+        figures.add("overlap_steps", value)
+    for band in range(BANDS):
+        figures.add("swing_v", oscillator.calibrations[band].swing)
+    for band in range(BANDS):
+        figures.add("trip_code", oscillator.calibrations[band].trip_code)
+    figures.add("trip_v", oscillator.trip_v)
+
+    volts, state, device, pair = tank.worst_stress(oscillator.stress)
+    figures.add("stress_v", volts)
+    progress(f"blocks: worst stress {volts:.3f} V ({pair}) at {device}, {state}; "
+             f"nfet_01v8 limit {tank.NFET_LIMIT_V} V")
+    for group, (value, where, name, kind) in group_worst(oscillator.stress).items():
+        figures.add(f"stress_{group}_v", value)
+        progress(f"blocks: worst {group} stress {value:.3f} V ({kind}) at {name}, {where}")
+
+    margins = [case[4] for case in oscillator.drift]
+    figures.add("drift_margin_mv", min(margins))
+
+
+def model_figures(figures, corner, drift_hz, folder, times):
+    """Bandwidth and phase margin in every band, at VMID and at both VTUNE extremes, and the spread."""
+    start = time.process_time()
+    limits = icp.rtl_limits()
+    for band in range(BANDS):
+        result = loop_model.band_figures(corner, band, limits=limits)
+        figures.add("bw_mhz", result.bandwidth_hz / 1e6)
+        figures.add("pm_deg", result.phase_margin_deg)
+    for band in range(BANDS):
+        try:
+            ends = loop_model.extreme_figures(corner, band, drift_hz=drift_hz, limits=limits)
+        except loop_model.OutOfRange as error:
+            figures.fail(f"band {band} extremes", error)
+            continue
+        for result in ends:
+            figures.add("bw_extreme_mhz", result.bandwidth_hz / 1e6)
+            figures.add("pm_extreme_deg", result.phase_margin_deg)
+    depth, rate = plant.spread_figures(corner)
+    figures.add("spread_ppm", depth)
+    figures.add("spread_khz", rate / 1e3)
+    times["cpu_model_s"] = time.process_time() - start
+
+
+def logic_figures(figures, corner_path, folder, times):
+    """Lock time of the logic around the model from reset at this corner."""
+    sys.path.insert(0, str(HERE / "ctrl"))
+    import runner
+
+    start = children_cpu() + time.process_time()
+    result = runner.run_startup(corner_path, folder)
+    times["cpu_logic_s"] = children_cpu() + time.process_time() - start
+    lock_us = result.get("lock_us")
+    if not result.get("passed") or lock_us is None:
+        raise RuntimeError(f"the start-up case gave no lock time: {result}")
+    figures.add("lock_us", lock_us)
+    phases = sorted((value, key[len("enter_"):-len("_us")]) for key, value in result.items()
+                    if key.startswith("enter_") and key.endswith("_us"))
+    progress("blocks: start-up phases from reset, us: " + ", ".join(f"{name} {value:.2f}" for value, name in phases)
+             + f"; loop closed {result.get('loop_closed_us')}, 100 ppm {lock_us}, LOCK {result.get('lock_flag_us')}")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def total_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + children_cpu()
+
+
+def blocks(env, folder):
+    """Bench blocks: every block at this corner, the corner record, and the model's figures."""
+    figures = Figures()
+    times = {}
+    oscillator = parts = None
+
+    progress(f"blocks: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}")
+    try:
+        parts = measure_parts(env, folder / "parts", times)
+    except (SimulationError, ValueError) as error:
+        figures.fail("pump, filter, phase detector and divider", error)
+    try:
+        oscillator = measure_oscillator(env, folder / "oscillator", times)
+        oscillator_figures(figures, oscillator)
+    except (SimulationError, ValueError) as error:
+        figures.fail("oscillator", error)
+
+    if oscillator is not None and parts is not None and not figures.errors:
+        pump, values, details, reset, delay = parts
+        try:
+            corner = build_record(env, oscillator, pump, values, reset, delay,
+                                  f"bench blocks at {env.corner}, cells from {env.netlist.name}",
+                                  details["offsets_a"])
+            corner.drift_hz = [case[5] for case in oscillator.drift]
+            corner.check()
+            path = folder / "corner.json"
+            corner.to_json(path)
+            progress(f"blocks: corner record written to {path}")
+            model_figures(figures, corner, corner.drift_hz, folder, times)
+        except (ValueError, RuntimeError) as error:
+            figures.fail("model", error)
+        else:
+            try:
+                logic_figures(figures, path, folder / "logic", times)
+            except Exception as error:  # noqa: BLE001 - the cocotb runner raises its own kinds
+                figures.fail("logic", error)
+
+    for name in ("cpu_oscillator_s", "cpu_calibration_s", "cpu_pump_s", "cpu_model_s", "cpu_logic_s"):
+        if name in times:
+            figures.add(name, times[name])
+    figures.add("cpu_total_s", total_cpu())
+    return figures
+
+
+# Bench loop
+
+def chosen_band(env, folder, times):
+    """chosen_calibration in its own oscillator session."""
+    osc = mb.Oscillator(folder, env)
+    try:
+        return chosen_calibration(osc, env.vdd)
+    finally:
+        times["cpu_oscillator_s"] = osc.close()
+
+
+def chosen_calibration(osc, vdd):
+    """The band that holds 2.4 GHz as calibration finds it, its trip code and tuning curve.
+
+    Band 8 is calibrated first, band search halves the bands at the calibration voltage with its own
+    tail codes, and the chosen band is calibrated from its search state. Returns (band, Calibration,
+    tuning curve, its search run or None, window).
+    """
+    low, high = window(vdd)
+    code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN)
+    known_hz = {FIRST_BAND: first.last.frequency}
+    first_band = mb.calibrate(osc, FIRST_BAND, code, trip_v, expected_hz(known_hz, FIRST_BAND),
+                              CALIBRATION_RUNS, prior=first, step=FIRST_STEP)
+    known_hz[FIRST_BAND] = first_band.frequency
+    pairs = [(phase.code, phase.swing) for phase in first.phases] + sorted(first_band.swings.items())
+    _, intercept = swing_line(pairs)
+    trip_v = trip_midpoint(first_band) or first_band.swing
+    progress(f"loop: band {FIRST_BAND} trips at code {first_band.trip_code}, {first_band.frequency / 1e9:.5f} GHz; "
+             f"{probe_text(first_band)}")
+
+    searched = {}
+
+    def frequency_of(band):
+        if band == FIRST_BAND:
+            return first_band.frequency
+        run = osc.run(band, [tank.search_code(first_band.trip_code, band)], swing=first_band.swing,
+                      expect_hz=expected_hz(known_hz, band))
+        searched[band] = run
+        known_hz[band] = run.last.frequency
+        progress(f"loop: band search, band {band}: {run.last.frequency / 1e9:.5f} GHz")
+        return run.last.frequency
+
+    band, _ = tank.band_search(frequency_of, TARGET_HZ)
+    if band == FIRST_BAND:
+        calibration = first_band
+    else:
+        search = searched[band].last
+        estimate = scaled_estimate(search.code, search.swing, intercept, trip_v)
+        code = tank.check_code(min(max(math.ceil(estimate), 1), tank.CODE_TOP))
+        calibration = mb.calibrate(osc, band, code, trip_v, expected_hz(known_hz, band), CALIBRATION_RUNS,
+                                   pairs=[(search.code, search.swing)])
+    progress(f"loop: band {band} holds {TARGET_HZ / 1e9:.1f} GHz, trips at code {calibration.trip_code}, "
+             f"swing {calibration.swing:.4f} V; {probe_text(calibration)}")
+    points = mb.tuning_points(osc.vmid, low, high)
+    freqs, _ = mb.tuning_curve(osc, calibration, points, expected_hz(known_hz, band) * 1.03)
+    return band, calibration, (points, freqs), searched.get(band), (low, high)
+
+
+def loop_runs_module():
+    path = HERE / "loop_runs.py"
+    if not path.is_file():
+        raise RuntimeError("bench/loop_runs.py, with settle_run and ten_cycle_runs, is not in the project")
+    import loop_runs
+    return loop_runs
+
+
+def loop_bench(env, folder):
+    """Bench loop: the corner's own measurements, the settling run, the ten-cycle runs and the model."""
+    from snorel import agree
+
+    figures = Figures()
+    times = {}
+    progress(f"loop: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}")
+    try:
+        band, calibration, curve, search, (low, high) = chosen_band(env, folder / "oscillator", times)
+        vmid = curve[0][2]
+        pump, values, details, reset, delay = measure_parts(env, folder / "parts", times)
+        record = band_record(band, calibration, curve, search)
+        corner = Corner(name=env.corner, vdd=env.vdd, temp=env.temp, vmid=vmid, tune_low=low, tune_high=high,
+                        trip_v=trip_midpoint(calibration) or calibration.swing, pfd_reset_s=reset,
+                        divider_delay_s=delay, pump=pump, filter=values, bands=[record],
+                        source=f"bench loop at {env.corner}, cells from {env.netlist.name}").check()
+        path = folder / "corner.json"
+        corner.to_json(path)
+        code = icp.code_for_band(corner, band)
+        vtune = loop_model.Tuning(corner.band(band)).voltage(TARGET_HZ)
+        progress(f"loop: corner record written to {path}; ICP code {code}, VTUNE {vtune:.4f} V for "
+                 f"{TARGET_HZ / 1e9:.1f} GHz")
+    except (SimulationError, ValueError) as error:
+        figures.fail("blocks of the loop", error)
+        figures.add("cpu_total_s", total_cpu())
+        return figures
+
+    try:
+        runs = loop_runs_module()
+
+        # Settling with the behavioural oscillator and divider, against the model's step response
+        start = children_cpu()
+        settle = runs.settle_run(env=env, folder=folder / "settle", corner=corner, band=band,
+                                 code=calibration.trip_code, icp_code=code, vtune=vtune)
+        figures.add("freq_error_ppm", settle["freq_error_ppm"])
+        errors = np.asarray(settle["errors_s"], dtype=float)
+        model_errors, _ = plant.step_response(corner, band, settle["vtune0"], settle["phase0_s"], errors.size,
+                                              icp_code=code)
+        figures.add("step_error_pct", agree.step_error_pct(errors, model_errors))
+        times["cpu_settle_s"] = children_cpu() - start
+
+        # Ten transistor cycles from each phase error, against the model's VTUNE move
+        start = children_cpu()
+        for result in runs.ten_cycle_runs(env=env, folder=folder / "cycles", corner=corner, band=band,
+                                          code=calibration.trip_code, icp_code=code, vtune=vtune):
+            for count in result["counts"]:
+                figures.add("cycles", count)
+            model_move = plant.vtune_move(corner, band, result["vtune0"], result["phase0_s"], cycles=10,
+                                          icp_code=code)
+            figures.add("correction", result["vtune_move_v"] / model_move)
+            progress(f"loop: from {result['phase0_s'] * 1e12:+.0f} ps VTUNE moved {result['vtune_move_v'] * 1e3:+.3f} mV "
+                     f"on transistors, {model_move * 1e3:+.3f} mV in the model")
+        times["cpu_cycles_s"] = children_cpu() - start
+    except (SimulationError, ValueError, RuntimeError, KeyError) as error:
+        figures.fail("loop runs", error)
+
+    for name in ("cpu_oscillator_s", "cpu_pump_s", "cpu_settle_s", "cpu_cycles_s"):
+        if name in times:
+            figures.add(name, times[name])
+    figures.add("cpu_total_s", total_cpu())
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("blocks", "loop"):
+        progress("usage: corner.py blocks|loop")
+        return 2
+    env = mb.Env.from_environ()
+    folder = workdir()
+    figures = blocks(env, folder) if argv[1] == "blocks" else loop_bench(env, folder)
+    for line in figures.lines():
+        print(line, flush=True)
+    if figures.errors:
+        progress(f"{argv[1]}: {len(figures.errors)} part(s) failed: " + "; ".join(figures.errors))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except SimulationError as error:
+        progress(f"corner bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,1012 @@
+"""Block measurements for the corner benches"""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from snorel import measure, tank
+from snorel.corner import LoopFilter, Pump
+from snorel.ngspice import FATAL, ROOT, SimulationError, header, netlist, progress
+from snorel.waveform import read_raw
+
+TOP = ROOT / "spice" / "snorel.spice"
+VCO = ROOT / "spice" / "vco.spice"
+COIL = ROOT / "spice" / "coil.spice"
+DIVIDER = ROOT / "spice" / "divider.spice"
+
+F_REF = 100e6
+STEPS_PER_CYCLE = 50
+CONTROL_OHMS = 1e3
+REF_OHMS = 200.0
+REF_EDGE = 50e-12
+CONTROL_EDGE = 100e-12
+COIL_HENRY = 3e-9
+KICK_WIDTH = 50e-12
+
+# Oscillator run layout: REFCLK rises at 5 ns and every 10 ns after. AMP_HI is read just before REFCLK
+# falls, because the comparator can take nanoseconds to resolve a swing at its trip.
+FIRST_EDGE = 5e-9
+SETTLE = 4e-9
+WINDOW = 8e-9
+FIRST_PHASE = 20e-9
+FIRST_SETTLE = 10e-9
+PHASE = 20e-9
+PHASE_SETTLE = 8e-9
+READ_DELAY = 4.5e-9
+STATE_WINDOW = 2e-9
+
+# The detector's design trip, half a DAC step below 0.5 V, aims the first band's calibration when the
+# detector's own levels give no trip; a trip read outside TRIP_RANGE is taken as unsettled.
+DESIGN_TRIP_V = 0.494
+TRIP_RANGE = (0.3, 0.7)
+
+# Nets that a partial top leaves unused carry bias currents into this stand-in, the diode of a CML cell's
+# bias input, so that no mirror output of the bias block sits in triode.
+STAND_IN = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+KIT_MOSFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+
+
+# Netlist reading
+
+@dataclass
+class Element:
+    name: str
+    nets: list
+    cell: str
+    params: str = ""
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    elements: list = field(default_factory=list)
+
+
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation line {raw.strip()!r} has nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subckts(text):
+    """Subcircuits of a SPICE text by lower-case name, with their ports and X and C elements."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f".subckt {words[1]} starts inside .subckt {current.name}")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = Subckt(words[1].lower(), ports)
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            found[current.name] = current
+            current = None
+        elif current is not None and keyword[0] in "xc":
+            positional = [word for word in words[1:] if "=" not in word]
+            params = " ".join(word for word in words[1:] if "=" in word)
+            if keyword[0] == "x":
+                if len(positional) < 2:
+                    raise ValueError(f"instance line {line!r} has no cell")
+                current.elements.append(Element(words[0].lower(), positional[:-1], positional[-1].lower(), params))
+            else:
+                current.elements.append(Element(words[0].lower(), positional[:2], "c", " ".join(positional[2:])))
+    if current is not None:
+        raise ValueError(f".subckt {current.name} has no .ends")
+    return found
+
+
+def library(*paths):
+    """Subcircuits of every file given, the later files unable to redefine an earlier one."""
+    cells = {}
+    for path in paths:
+        for name, cell in read_subckts(Path(path).read_text()).items():
+            cells.setdefault(name, cell)
+    return cells
+
+
+def instance(cells, parent, name):
+    parent_cell = cells.get(parent)
+    if parent_cell is None:
+        raise SimulationError(f"no subcircuit {parent}")
+    for element in parent_cell.elements:
+        if element.name == name.lower():
+            return element
+    raise SimulationError(f"{parent} has no instance {name}")
+
+
+def connect(cells, element, mapping):
+    """An instance line of element with its nets renamed by mapping, after checking its port count."""
+    cell = cells.get(element.cell)
+    if cell is None:
+        raise SimulationError(f"{element.name}: no subcircuit {element.cell}")
+    if len(cell.ports) != len(element.nets):
+        raise SimulationError(f"{element.name} gives {element.cell} {len(element.nets)} nets, but its "
+                              f"netlist has {len(cell.ports)} ports ({' '.join(cell.ports)})")
+    nets = [mapping(net) for net in element.nets]
+    return f"{element.name} {' '.join(nets)} {element.cell}"
+
+
+def top_net(net):
+    """Deck net of a net of the analog top: its ports lower case, VSS on ground."""
+    lower = net.lower()
+    return "0" if lower in ("vss", "0", "gnd") else lower
+
+
+def divider_net(cells, net):
+    """Deck net of a net inside the divider, through the top's XDIV instance."""
+    ports = [port.lower() for port in cells["divider"].ports]
+    outer = instance(cells, "snorel", "xdiv").nets
+    lower = net.lower()
+    if lower in ports:
+        return top_net(outer[ports.index(lower)])
+    return f"xdiv_{lower}"
+
+
+def flatten(cells, lines):
+    """Kit MOSFETs under the given deck instance lines, as {path: (drain, gate, source)} of vector nets."""
+    devices = {}
+
+    def walk(element, nets, prefix):
+        path = f"{prefix}{element.name}"
+        if element.cell in KIT_MOSFETS:
+            devices[path] = tuple(nets[:3])
+            return
+        cell = cells.get(element.cell)
+        if cell is None:
+            return
+        local = {port.lower(): net for port, net in zip(cell.ports, nets)}
+        for child in cell.elements:
+            if child.cell == "c":
+                continue
+            walk(child, [local.get(net.lower(), f"{path}.{net.lower()}") for net in child.nets], f"{path}.")
+
+    for line in lines:
+        words = line.split()
+        element = Element(words[0].lower(), words[1:-1], words[-1].lower())
+        walk(element, element.nets, "")
+    return devices
+
+
+# Corner settings
+
+@dataclass
+class Env:
+    corner: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environ(cls):
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP") if name not in os.environ]
+        if missing:
+            raise SimulationError(f"{', '.join(missing)} not set; run the bench through signoff sim or signoff run")
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_TEMP"]), header(), netlist())
+
+    def cells(self):
+        return library(self.netlist, VCO, COIL, DIVIDER, TOP)
+
+
+# Interactive ngspice
+
+class Session:
+    """One ngspice process in pipe mode, fed command batches, with its output kept in a log."""
+
+    MARK = "@@snorel-batch-done@@"
+    PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        (self.folder / f"{name}.spice").write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.spice"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.ticks = os.sysconf("SC_CLK_TCK")
+        self.used = 0.0
+        self.send(["set num_threads=1"])
+
+    def send(self, commands):
+        """Run commands and return their output; a line that voids a run raises SimulationError."""
+        try:
+            for command in commands:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.write(f"echo {self.MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SimulationError(f"{self.name}: ngspice has stopped; see {self.folder / self.name}.log") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self.log.flush()
+                raise SimulationError(f"{self.name}: ngspice stopped during {commands[:2]}; see "
+                                      f"{self.folder / self.name}.log")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        bad = FATAL.search(text)
+        if bad:
+            raise SimulationError(f"{self.name}: ngspice failed ({bad.group(0).strip()}) in {commands[:2]}; see "
+                                  f"{self.folder / self.name}.log")
+        return "".join(line for line in lines if not self.PROMPT.match(line))
+
+    def value(self, expression):
+        """A number printed by ngspice."""
+        text = self.send([f"print {expression}"])
+        match = re.search(r"=\s*([-+0-9.eE]+)\s*$", text.strip())
+        if not match:
+            raise SimulationError(f"{self.name}: cannot read {expression} from {text.strip()[-200:]!r}")
+        return float(match.group(1))
+
+    def cpu(self):
+        """CPU seconds that the process has used so far."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text()
+        except OSError:
+            return self.used
+        parts = fields.rsplit(")", 1)[1].split()
+        return (int(parts[11]) + int(parts[12])) / self.ticks
+
+    def close(self):
+        self.used = self.cpu()
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+        return self.used
+
+
+def deck_head(title, env, *extra):
+    lines = [title, "* made by bench/measure_blocks.py", f".include {env.header}", f".include {env.netlist}"]
+    lines += [f".include {path}" for path in extra]
+    lines += [".options method=trap klu noinit", ""]
+    return lines
+
+
+def control_source(name, net, level):
+    """A logic output: a source held by pwl, so that runs can alter it, through the driver's resistance."""
+    return [f"V{name} {net}_drive 0 pwl(0 {level:g} 1 {level:g})", f"R{name} {net}_drive {net} {CONTROL_OHMS:g}"]
+
+
+def stand_ins(used, bias_nets):
+    """Stand-in loads for the bias currents that no block of the deck takes."""
+    lines = []
+    for net in bias_nets:
+        if net.startswith("i") and net not in used:
+            lines.append(f"XLOAD_{net} {net} {net} 0 0 {STAND_IN}")
+    return lines
+
+
+def wire_loads(cells, nets):
+    """The top's estimated wire loads on the nets present in a deck."""
+    lines = []
+    for element in cells["snorel"].elements:
+        if element.cell == "c":
+            pair = [top_net(net) for net in element.nets]
+            if all(net == "0" or net in nets for net in pair):
+                lines.append(f"{element.name} {pair[0]} {pair[1]} {element.params} $ estimated wire load, as in the top")
+    return lines
+
+
+def nets_of(lines):
+    nets = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            nets.update(word for word in words[1:-1] if "=" not in word)
+    return nets
+
+
+def bias_line(cells):
+    return connect(cells, instance(cells, "snorel", "xbias"), top_net)
+
+
+def bias_nets(cells):
+    return [top_net(net) for net in instance(cells, "snorel", "xbias").nets if top_net(net) not in ("vdd", "0")]
+
+
+def calibration_net(cells):
+    """The bias block's output that the loop filter's FORCE switch ties VTUNE to."""
+    outputs = set(bias_nets(cells))
+    shared = [top_net(net) for net in instance(cells, "snorel", "xlf").nets if top_net(net) in outputs]
+    if len(shared) != 1:
+        raise SimulationError(f"the loop filter takes {len(shared)} nets from the bias block, one expected")
+    return shared[0]
+
+
+# Oscillator
+
+@dataclass
+class Phase:
+    """One tail code held within an oscillator run."""
+
+    code: int
+    start: float
+    stop: float
+    frequency: float
+    swing: float
+    vtune: float
+    decisions: list
+    detector: float | None
+    stress: dict
+
+
+@dataclass
+class OscillatorRun:
+    band: int
+    tune: float | None
+    temp: float
+    phases: list
+    off: set
+    raw: Path
+
+    @property
+    def last(self):
+        return self.phases[-1]
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def kick_current(swing, frequency):
+    """Current of a 50 ps pulse that starts the tank near a single-ended swing."""
+    capacitance = 1 / ((2 * math.pi * frequency) ** 2 * COIL_HENRY)
+    return 2 * swing * capacitance / KICK_WIDTH
+
+
+def phase_times(count, decide=False):
+    """Start and stop of each code of a run; a single code that the comparator decides runs as long as
+    the first code of a run of several."""
+    if count == 1 and not decide:
+        return [(0.0, SETTLE + WINDOW)]
+    times = [(0.0, FIRST_PHASE)]
+    for _ in range(count - 1):
+        times.append((times[-1][1], times[-1][1] + PHASE))
+    return times
+
+
+def decision_edges(start, stop, first):
+    """REFCLK rising edges that decide for a code held over [start, stop]."""
+    settle = FIRST_SETTLE if first else PHASE_SETTLE
+    edges = FIRST_EDGE + 10e-9 * np.arange(0, int(stop / 10e-9) + 2)
+    return [float(edge) for edge in edges if start + settle <= edge and edge + READ_DELAY <= stop]
+
+
+REPLICA = "replica"
+
+
+def preset_name(net):
+    return "start_" + re.sub(r"\W", "_", net)
+
+
+class Oscillator:
+    """The oscillator with its real bias, loads, detector and comparator, in one ngspice session.
+
+    Each run starts its slow nodes (tail, gate and varactor bias, VB, VVB, VTUNE, the calibration voltage
+    and the detector's inputs and reference) by .ic where the nearest run so far left them, so that a
+    chain of short runs carries on as one long one. From the operating point they would take 30 ns
+    or more, at the amplitude loop's 8 ns and the detector's 10 to 20 ns, to come within a DAC step, and
+    the bias taps settle over about 100 ns.
+    """
+
+    def __init__(self, folder, env, name="oscillator", keep_raw=False):
+        self.env = env
+        self.folder = Path(folder)
+        self.keep_raw = keep_raw
+        self.cells = env.cells()
+        self.runs = 0
+        detector = instance(self.cells, "snorel", "xdet")
+        ports = [port.lower() for port in self.cells["peak_det"].ports]
+        self.det_net, self.rep_net = (top_net(detector.nets[ports.index(name)]) for name in ("det", "rep"))
+        deck, self.devices, self.slow = self.deck()
+        self.saved = sorted({net for terminals in self.devices.values() for net in terminals if net != "0"}
+                            | {"tp", "tn", "vtune", "amp_hi", self.rep_net} | set(self.slow))
+        self.session = Session(deck, folder, name)
+        self.vmid, state = self._operating_point()
+        self.states = [(env.temp, 8, 100, None, state)]
+        self.session.send(["save " + " ".join(f"v({net})" for net in self.saved)])
+
+    def deck(self):
+        cells, env = self.cells, self.env
+        vdd = env.vdd
+        blocks = [bias_line(cells)]
+        for name in ("xvco", "xobuf", "xout", "xdet", "xcmp", "xlf"):
+            blocks.append(connect(cells, instance(cells, "snorel", name), top_net))
+        for name in ("xbuf", "xcml1"):
+            blocks.append(connect(cells, instance(cells, "divider", name), lambda net: divider_net(cells, net)))
+        used = nets_of(blocks[1:])
+        pump_net = top_net(instance(cells, "snorel", "xlf").nets[0])
+
+        lines = deck_head("Oscillator with its bias, loads, detector and comparator", env, VCO)
+        lines += ["* supply", f"Vdd vdd 0 {vdd:g}", ""]
+        lines += ["* blocks, wired as in the top"] + blocks + [""]
+        lines += ["* bias currents of the blocks left out"] + stand_ins(used, bias_nets(cells)) + [""]
+
+        # The pump side of the filter is held by a source, so VTUNE reaches the tank through R3 and C3
+        lines += ["* pump side of the loop filter", f"Vpump {pump_net} 0 dc {vdd / 2:g}", ""]
+
+        lines += ["* reference clock through the logic's output resistance",
+                  f"Vref ref_drive 0 pulse(0 {vdd:g} {FIRST_EDGE - REF_EDGE / 2:.4g} {REF_EDGE:g} {REF_EDGE:g} "
+                  f"{0.5 / F_REF - REF_EDGE:.4g} {1 / F_REF:.4g})",
+                  f"Rref ref_drive refclk {REF_OHMS:g}", ""]
+
+        lines += ["* AMP_HI into the logic's synchroniser, a minimum inverter",
+                  "XSYNCP amp_hib amp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1",
+                  "XSYNCN amp_hib amp_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1",
+                  "CWAMP amp_hi 0 5f $ estimated wire load", ""]
+
+        lines += ["* output buffer loads", "CLOADP ckout 0 100f", "CLOADN ckoutb 0 100f", ""]
+
+        # The first divider cell is the buffer's real load; it divides by 2 with its MI held inactive
+        lines += ["* first divider cell controls"]
+        lines += control_source("MI1", divider_net(cells, "mi1"), vdd)
+        lines += control_source("P0", "p0", 0.0) + [""]
+
+        lines += ["* band, tail code and FORCE from the logic"]
+        for name in [f"B{k}" for k in range(4)] + [f"D{k}" for k in range(8)] + ["FORCE"]:
+            lines += control_source(name, name.lower(), 0.0)
+        lines += [""]
+
+        lines += ["* start-up kick across the tank", "Ikick tp tn pulse(0 0 0 20p 20p 30p 1)", ""]
+
+        # Pick the tank devices, the first switch on each bank gate standing for its identical units
+        flat = flatten(cells, blocks[1:2])
+        devices, gates = {}, set()
+        for path, terminals in flat.items():
+            if path.startswith(("xvco.xcore.", "xvco.xvar.")):
+                devices[path] = terminals
+            elif self.bank_switch(path) and terminals[1] not in gates:
+                gates.add(terminals[1])
+                devices[path] = terminals
+
+        # Slow nodes: pair gates and tail, varactor gates, their bias taps, VTUNE, the calibration voltage,
+        # and the detector's inputs and reference
+        vco = instance(cells, "snorel", "xvco")
+        vco_ports = [port.lower() for port in cells["vco"].ports]
+        detector = instance(cells, "snorel", "xdet")
+        detector_ports = [port.lower() for port in cells["peak_det"].ports]
+        slow = {top_net(vco.nets[vco_ports.index(port)]) for port in ("vb", "vvb")}
+        slow |= {"vtune", self.det_net, calibration_net(cells), top_net(detector.nets[detector_ports.index("ref")])}
+        self.tail_nets = {source for path, (_, _, source) in devices.items() if path.startswith("xvco.xcore.")}
+        for path, (drain, gate, source) in devices.items():
+            if path.startswith("xvco.xcore."):
+                slow |= {gate, source}
+            elif path.startswith("xvco.xvar."):
+                slow.add(gate)
+        for path, (_, gate, _) in flatten(cells, blocks[4:5]).items():
+            if gate.startswith("xdet."):
+                slow.add(gate)
+        slow = sorted(slow - {"0"})
+        lines += ["* slow nodes start where the nearest run left them"]
+        lines += [f".param {preset_name(net)}=0" for net in slow]
+        lines += [f".ic v({net})={{{preset_name(net)}}}" for net in slow] + [""]
+
+        lines += ["* wiring"] + wire_loads(cells, nets_of(lines) | {"vtune", "refclk", "amp_hi"}) + [""]
+        lines += [".end"]
+        return "\n".join(lines) + "\n", devices, slow
+
+    @staticmethod
+    def bank_switch(path):
+        parts = path.split(".")
+        return len(parts) == 4 and parts[:2] == ["xvco", "xbank"] and parts[2].startswith("xu")
+
+    def _operating_point(self):
+        """Calibration voltage, and the slow nodes at band 8 and a middle code as the first presets."""
+        vdd = self.env.vdd
+        commands = [self._pwl("B3", [(0, vdd)])] + [self._pwl(f"D{bit}", [(0, vdd * value)])
+                                                     for bit, value in enumerate(bits(100, 8))]
+        self.session.send(commands + ["op"])
+        vmid = self.session.value(f"v({calibration_net(self.cells)})")
+        if not 0.2 * vdd < vmid < 0.8 * vdd:
+            raise SimulationError(f"the calibration voltage reads {vmid:.4f} V")
+        state = {net: self.session.value(f"v({net})") for net in self.slow}
+        state[REPLICA] = self.session.value(f"v({self.rep_net})")
+        state["vtune"] -= vmid
+        self.session.send(["destroy all"])
+        return vmid, state
+
+    def nearest_state(self, band, code, tune, temp):
+        """The kept state nearest a run's first code at its temperature: the same band first, then the
+        nearest code. A temperature not run before starts from its own operating point."""
+        def distance(entry):
+            _, other_band, other_code, other_tune, _ = entry
+            mode = 0 if (other_tune is None) == (tune is None) else 1
+            return 4 * abs(other_band - band) + abs(other_code - code) + 8 * mode
+
+        same = [entry for entry in self.states if entry[0] == temp]
+        if same:
+            return min(reversed(same), key=distance)[4]
+        return self._temperature_state(band, code, tune, temp, min(reversed(self.states), key=distance)[4])
+
+    def _temperature_state(self, band, code, tune, temp, other):
+        """Slow nodes at the operating point of a new temperature, with the tail and VTUNE offset, which
+        the oscillation sets, taken from the nearest state of another temperature."""
+        vdd = self.env.vdd
+        commands = ["reset"] + self._controls(band, [code], [(0.0, 0.0)], tune)
+        self.session.send(commands + [f"option temp={temp:g}", "op"])
+        state = {net: self.session.value(f"v({net})") for net in self.slow}
+        state[REPLICA] = self.session.value(f"v({self.rep_net})")
+        self.session.send(["destroy all"])
+        for net in self.slow:
+            if net == "vtune" or net in self.tail_nets:
+                state[net] = other[net]
+        if not 0.2 * vdd < state[calibration_net(self.cells)] < 0.8 * vdd:
+            raise SimulationError(f"the calibration voltage reads {state[calibration_net(self.cells)]:.4f} V at {temp:g} C")
+        self.states.append((temp, band, code, tune, state))
+        return state
+
+    def _controls(self, band, codes, times, tune):
+        vdd = self.env.vdd
+        commands = [self._pwl(f"B{bit}", [(0, vdd * value)]) for bit, value in enumerate(bits(band, 4))]
+        for bit in range(8):
+            commands.append(self._pwl(f"D{bit}", [(start, vdd * ((code >> bit) & 1))
+                                                  for (start, _), code in zip(times, codes)]))
+        commands.append(self._pwl("FORCE", [(0, vdd if tune is None else 0.0)]))
+        commands.append(f"alter vpump dc = {self.vmid if tune is None else tune:.6g}")
+        return commands
+
+    @staticmethod
+    def _pwl(name, times_levels):
+        points = []
+        for time, level in times_levels:
+            if points:
+                points += [f"{time:.6g}", points[-1], f"{time + CONTROL_EDGE:.6g}", f"{level:g}"]
+            else:
+                points += ["0", f"{level:g}"]
+        points += ["1", points[-1]]
+        return f"alter @v{name.lower()}[pwl] = [ {' '.join(points)} ]"
+
+    def run(self, band, codes, tune=None, temp=None, swing=0.5, expect_hz=2.4e9, decide=False):
+        """Run the tank with the tail code stepped through codes, one phase each.
+
+        VTUNE is held at the calibration voltage by FORCE when tune is None, and set through R3 otherwise.
+        The comparator decides every code of a run of several, and a single code when decide is set.
+        """
+        for code in codes:
+            tank.check_code(code)
+        times = phase_times(len(codes), decide)
+        stop = times[-1][1]
+        step = 1 / (STEPS_PER_CYCLE * expect_hz * 1.02)
+        setpoint = self.vmid if tune is None else tune
+
+        # Presets from the nearest state run so far, then the controls, which reset leaves at deck values.
+        # The detector starts at the replica's operating point, so it nears its final level from the
+        # trip's side and its first decisions already have the right sign. The replica's mean in a run
+        # sits a few mV lower, through the comparator's kickback, and would start it on the wrong side.
+        temp = self.env.temp if temp is None else temp
+        state = dict(self.nearest_state(band, codes[0], tune, temp))
+        state[self.det_net] = state.pop(REPLICA)
+        commands = [f"alterparam {preset_name(net)}={value + (setpoint if net == 'vtune' else 0):.6g}"
+                    for net, value in state.items()]
+        commands += ["reset"] + self._controls(band, codes, times, tune)
+        commands.append(f"alter @ikick[pulse] = [ 0 {kick_current(swing, expect_hz):.6g} 0 20p 20p 30p 1 ]")
+        commands.append(f"option temp={temp:g}")
+        self.runs += 1
+        raw = self.folder / f"{self.session.name}_{self.runs:03d}.raw"
+        commands += [f"tran {step:.5g} {stop:.6g} 0 {step:.5g}", f"write {raw.name}", "destroy all"]
+        self.session.send(commands)
+        result = self.read(raw, band, codes, tune, temp, times, setpoint, decide)
+        if not self.keep_raw:
+            raw.unlink()
+        return result
+
+    def read(self, raw, band, codes, tune, temp, times, setpoint, decide=False):
+        data = read_raw(raw)
+        missing = [f"v({net})" for net in self.saved if f"v({net})" not in data]
+        if missing:
+            raise SimulationError(f"{raw.name}: no vector {', '.join(missing[:3])}")
+        t = data["time"]
+        nodes = {"time": t} | {f"v({net})": data[f"v({net})"] for net in self.saved}
+        devices = {path: tuple("0" if net == "0" else f"v({net})" for net in terminals)
+                   for path, terminals in self.devices.items()}
+        level = data[f"v({self.det_net})"] - data[f"v({self.rep_net})"]
+
+        phases = []
+        for index, ((start, stop), code) in enumerate(zip(times, codes)):
+            begin = start + (PHASE_SETTLE if index or decide else SETTLE)
+            frequency, swing, vtune = tank.tank_figures(t, data["v(tp)"], data["v(tn)"], data["v(vtune)"],
+                                                        begin, stop)
+            edges = decision_edges(start, stop, index == 0) if len(times) > 1 or decide else []
+            decided = tank.decisions(t, data["v(amp_hi)"], edges, self.env.vdd, READ_DELAY) if edges else []
+
+            # Detector level just before the last deciding edge, clear of the comparator's kickback
+            detector = None
+            if edges:
+                window = (t >= edges[-1] - 4e-9) & (t <= edges[-1] - 0.5e-9)
+                detector = float(np.mean(level[window]))
+            stress = tank.device_stress(nodes, devices, begin, stop)
+            phases.append(Phase(code, start, stop, frequency, swing, vtune, decided, detector, stress))
+
+        # Keep where each phase left the slow nodes, over its last few cycles, VTUNE as its offset from
+        # the source
+        for phase in phases:
+            window = (t >= phase.stop - STATE_WINDOW) & (t <= phase.stop)
+            state = {net: float(np.mean(data[f"v({net})"][window])) for net in self.slow}
+            state[REPLICA] = float(data[f"v({self.rep_net})"][0])
+            state["vtune"] -= setpoint
+            self.states.append((temp, band, phase.code, tune, state))
+
+        off = {path for path, (_, gate, _) in devices.items() if self.bank_switch(path)
+               and (gate == "0" or float(np.mean(nodes[gate])) < self.env.vdd / 2)}
+        return OscillatorRun(band, tune, temp, phases, off, raw)
+
+    def close(self):
+        return self.session.close()
+
+    def cpu(self):
+        return self.session.cpu()
+
+
+# Amplitude calibration
+
+@dataclass
+class Calibration:
+    """Outcome of amplitude calibration in one band, at VTUNE held by FORCE."""
+
+    band: int
+    trip_code: int
+    phase: Phase
+    off: set
+    steps: dict
+    swings: dict
+    probes: list
+
+    @property
+    def runs(self):
+        return len(self.probes)
+
+    @property
+    def swing(self):
+        return self.phase.swing
+
+    @property
+    def frequency(self):
+        return self.phase.frequency
+
+
+def predict_first(oscillator, band, codes, expect_hz):
+    """Trip code and trip swing of the first band, from a run at two codes with the detector in circuit.
+
+    The line between the detector's levels at the two codes gives the swing at which it trips, and the
+    line between the swings gives the code. Returns (code, trip swing, the run), the run's decisions
+    counting towards the band's calibration.
+    """
+    run = oscillator.run(band, list(codes), swing=0.45, expect_hz=expect_hz)
+    swings = [phase.swing for phase in run.phases]
+    levels = [phase.detector for phase in run.phases]
+
+    # Far below the trip the detector's levels have not settled in the run, so aim at its design trip
+    try:
+        trip_v = tank.trip_level(swings, levels)
+    except tank.CalibrationError:
+        trip_v = None
+    if trip_v is None or not TRIP_RANGE[0] < trip_v < TRIP_RANGE[1]:
+        progress(f"band {band}: the detector's levels give no trip ({levels[0] * 1e3:.1f} and "
+                 f"{levels[1] * 1e3:.1f} mV), aiming at {DESIGN_TRIP_V} V")
+        trip_v = DESIGN_TRIP_V
+    return tank.predict_code(list(codes), swings, trip_v), trip_v, run
+
+
+def calibrate(oscillator, band, predicted, trip_v, expect_hz, limit=8, prior=None, pairs=(), step=0.015):
+    """Find the first code that trips, one run a code, as the logic's confirmation does.
+
+    The predicted code runs first, then the code below it. A miss steps one code on in its direction;
+    after two misses the same way the next run goes where the band's swing line puts the trip level
+    that the decisions so far bracket, a step (a share of the swing) past a contradicted trip level
+    at first. Each run starts the detector at the replica's level,
+    so its decision has the sign of the detector's settled level even before it settles. prior is an
+    earlier run in the band whose decisions count, and pairs are (code, swing) seen without a decision.
+    """
+    steps, swings, phases, offs = {}, {}, {}, {}
+    known = dict(pairs)
+
+    def record(run):
+        for phase in run.phases:
+            if len(set(phase.decisions)) > 1:
+                progress(f"band {band} code {phase.code}: the comparator changed its decision within the code, "
+                         "the last one counts")
+            if phase.decisions:
+                steps[phase.code] = phase.decisions[-1]
+            swings[phase.code] = phase.swing
+            phases[phase.code] = phase
+            offs[phase.code] = run.off
+
+    if prior is not None:
+        record(prior)
+    code, previous, probes = tank.check_code(predicted), None, []
+    for _ in range(limit):
+        record(oscillator.run(band, [code], swing=trip_v, expect_hz=expect_hz, decide=True))
+        probes.append(code)
+        trip = tank.trip_code(steps)
+        if trip is not None:
+            return Calibration(band, trip, phases[trip], offs[trip], steps, swings, probes)
+        known.update(swings)
+        try:
+            aimed = tank.code_for_swing(known, tank.bracket_level(steps, swings, trip_v, step))
+        except tank.CalibrationError:
+            aimed = None
+        code, previous = tank.next_probe(steps, code, previous, aimed), code
+    raise tank.CalibrationError(f"band {band}: no trip code found in {limit} runs; decisions "
+                                f"{dict(sorted(steps.items()))}")
+
+
+def tuning_points(vmid, low, high):
+    """VTUNE points of a tuning curve: the window's ends, VMID, and halfway to each end."""
+    return [low, 0.5 * (low + vmid), vmid, 0.5 * (vmid + high), high]
+
+
+def tuning_curve(oscillator, calibration, points, expect_hz):
+    """Frequencies at the nominal VTUNE points, the VMID one from the calibration's own phase.
+
+    Returns (frequencies, runs off VMID).
+    """
+    vmid_index = points.index(oscillator.vmid) if oscillator.vmid in points else None
+    if vmid_index is None:
+        raise ValueError("the tuning points must hold the calibration voltage")
+    measured_v, freqs, runs = [], [], []
+    for index, point in enumerate(points):
+        if index == vmid_index:
+            measured_v.append(calibration.phase.vtune)
+            freqs.append(calibration.frequency)
+            continue
+        run = oscillator.run(calibration.band, [calibration.trip_code], tune=point, swing=calibration.swing,
+                             expect_hz=expect_hz)
+        runs.append(run)
+        measured_v.append(run.last.vtune)
+        freqs.append(run.last.frequency)
+    return list(tank.to_nominal(measured_v, freqs, points)), runs
+
+
+# Pump and filter
+
+def driver_lines(cells, cell, port, output, control, prefix):
+    """The kit devices that drive one port of a cell, copied to drive output from control."""
+    lines = []
+    for element in cells[cell].elements:
+        if element.cell in KIT_MOSFETS and element.nets[0].lower() == port.lower():
+            rail = "vdd" if "pfet" in element.cell else "0"
+            lines.append(f"X{prefix}_{element.name[1:]} {output} {control} {rail} {rail} {element.cell} {element.params}")
+    if not lines:
+        raise SimulationError(f"{cell} has no kit device driving {port}")
+    return lines
+
+
+def pump_deck(env, cells):
+    vdd = env.vdd
+    pump = instance(cells, "snorel", "xcp")
+    ports = [port.lower() for port in cells["charge_pump"].ports]
+    net = {port: top_net(name) for port, name in zip(ports, pump.nets)}
+    blocks = [bias_line(cells), connect(cells, pump, top_net)]
+
+    # Filter for the fit, on its own nets apart from the calibration voltage
+    filter_element = instance(cells, "snorel", "xlf")
+    filter_ports = [port.lower() for port in cells["loop_filter"].ports]
+    names = {"in": "fit_in", "vtune": "fit_tune", "force": "fit_force"}
+    mapping = {top_net(name): names.get(port, top_net(name)) for port, name in zip(filter_ports, filter_element.nets)}
+    blocks.append(connect(cells, Element("xfit", filter_element.nets, "loop_filter"), lambda name: mapping[top_net(name)]))
+
+    lines = deck_head("Charge pump currents and loop filter values", env)
+    lines += ["* supply", f"Vdd vdd 0 {vdd:g}", ""]
+    lines += ["* blocks, wired as in the top"] + blocks + [""]
+    lines += ["* bias currents of the blocks left out"] + stand_ins(nets_of(blocks[1:]), bias_nets(cells)) + [""]
+    lines += ["* switch drivers, the phase detector's output stages, from static inputs"]
+    for port in ("up", "upb", "dn", "dnb"):
+        lines += driver_lines(cells, "pfd", port, net[port], f"{net[port]}_in", f"DRV{port.upper()}")
+        lines.append(f"V{port}_in {net[port]}_in 0 dc 0")
+    lines += [""]
+    lines += ["* pump code, offset and FORCE from the logic"]
+    for port in ("icp0", "icp1", "ofs", "force"):
+        lines += control_source(port.upper(), net[port], 0.0)
+    lines += ["", "* output held at the calibration voltage", f"Vhold {net['out']} 0 dc {vdd / 2:g}", ""]
+    lines += ["* filter fit sources, FORCE off", f"Vfitin fit_in 0 dc {vdd / 2:g} ac 0",
+              f"Vfittune fit_tune 0 dc {vdd / 2:g} ac 0"] + control_source("FITFORCE", "fit_force", 0.0) + [""]
+    lines += ["* wiring"] + wire_loads(cells, nets_of(blocks)) + ["", ".end"]
+    return "\n".join(lines) + "\n", net
+
+
+def pump_and_filter(folder, env, f_low=100e3, f_high=400e3, f_out=6e6):
+    """Up and down currents at each ICP code and the offset current, output at the calibration voltage,
+    and the filter values from three admittances.
+
+    Returns (Pump, LoopFilter, details, CPU seconds).
+    """
+    cells = env.cells()
+    deck, net = pump_deck(env, cells)
+    session = Session(deck, folder, "pump")
+    vdd = env.vdd
+    try:
+        session.send(["op"])
+        vmid = session.value(f"v({calibration_net(cells)})")
+        session.send(["destroy all", f"alter vhold dc = {vmid:.6g}", f"alter vfitin dc = {vmid:.6g}",
+                      f"alter vfittune dc = {vmid:.6g}"])
+
+        # Each driver inverts, so a switch is on when its input is low
+        def state(up, down, offset):
+            levels = {"up": 1 - up, "upb": up, "dn": 1 - down, "dnb": down}
+            commands = [f"alter v{port}_in dc = {vdd * level:g}" for port, level in levels.items()]
+            commands.append(Oscillator._pwl("OFS", [(0, vdd * offset)]))
+            session.send(commands + ["op"])
+            current = session.value("i(vhold)")
+            session.send(["destroy all"])
+            return current
+
+        up, down, offsets = [], [], []
+        for code in range(4):
+            session.send([Oscillator._pwl("ICP0", [(0, vdd * (code & 1))]),
+                          Oscillator._pwl("ICP1", [(0, vdd * (code >> 1))])])
+            up.append(state(1, 0, 0))
+            down.append(-state(0, 1, 0))
+            idle = state(0, 0, 0)
+            offsets.append(-(state(0, 0, 1) - idle))
+
+        # Admittance at VTUNE with the pump side held, then at the pump side with VTUNE held
+        session.send(["alter @vfittune[acmag] = 1", f"ac lin 1 {f_out:g} {f_out:g}"])
+        y_out = complex(session.value("real(-i(vfittune))"), session.value("imag(-i(vfittune))"))
+        session.send(["destroy all", "alter @vfittune[acmag] = 0", "alter @vfitin[acmag] = 1"])
+        admittances = []
+        for frequency in (f_low, f_high):
+            session.send([f"ac lin 1 {frequency:g} {frequency:g}"])
+            admittances.append(complex(session.value("real(-i(vfitin))"), session.value("imag(-i(vfitin))")))
+            session.send(["destroy all"])
+    finally:
+        cpu = session.close()
+
+    if min(up + down) <= 0:
+        raise SimulationError(f"a pump current is not positive: up {up}, down {down}")
+    values = tank.filter_values(f_low, admittances[0], f_high, admittances[1], f_out, y_out)
+    details = {"vmid": vmid, "offsets_a": offsets}
+    return Pump(up_a=up, down_a=down, offset_a=offsets[0]), LoopFilter(**values), details, cpu
+
+
+# Phase detector
+
+def pfd_reset(folder, env, cycles=3, step=5e-12):
+    """Shortest UP or DN pulse, with REFCLK and CLKDIV falling together at the detector's inputs.
+
+    The later input's pulse lasts only the reset delay whatever the edges' skew. Returns (seconds, CPU seconds).
+    """
+    cells = env.cells()
+    vdd = env.vdd
+    blocks = [bias_line(cells)] + [connect(cells, instance(cells, "snorel", name), top_net)
+                                   for name in ("xpfd", "xcp", "xlf")]
+    period = 1 / F_REF
+    first = 2e-9
+    lines = deck_head("Phase detector reset pulse", env)
+    lines += ["* supply", f"Vdd vdd 0 {vdd:g}", ""]
+    lines += ["* blocks, wired as in the top"] + blocks + [""]
+    lines += ["* bias currents of the blocks left out"] + stand_ins(nets_of(blocks[1:]), bias_nets(cells)) + [""]
+    lines += ["* reference clock through the logic's output resistance, falling at the same times as CLKDIV",
+              f"Vref ref_drive 0 pulse({vdd:g} 0 {first - REF_EDGE / 2:.4g} {REF_EDGE:g} {REF_EDGE:g} "
+              f"{0.5 * period - REF_EDGE:.4g} {period:.4g})",
+              f"Rref ref_drive refclk {REF_OHMS:g}", ""]
+    lines += ["* CLKDIV from the last divider cell's output stage"]
+    lines += driver_lines(cells, "tspc_div23", "mo", "clkdiv", "div_in", "DRVDIV")
+    lines += [f"Vdiv div_in 0 pulse(0 {vdd:g} {first - REF_EDGE / 2:.4g} {REF_EDGE:g} {REF_EDGE:g} "
+              f"{0.5 * period - REF_EDGE:.4g} {period:.4g})", ""]
+    lines += ["* pump code 0, FORCE holding VTUNE"]
+    for name, level in (("ICP0", 0.0), ("ICP1", 0.0), ("OFS", 0.0), ("FORCE", vdd)):
+        lines += control_source(name, name.lower(), level)
+    lines += ["", "* wiring"] + wire_loads(cells, nets_of(blocks) | {"refclk", "clkdiv"}) + ["", ".end"]
+
+    session = Session("\n".join(lines) + "\n", folder, "pfd")
+    try:
+        stop = first + (cycles - 0.5) * period
+        session.send(["save v(up) v(dn) v(refclk) v(clkdiv)", f"tran {step:g} {stop:.6g} 0 {step:g}",
+                      "write pfd.raw", "destroy all"])
+    finally:
+        cpu = session.close()
+    data = read_raw(Path(folder) / "pfd.raw")
+    t = data["time"]
+    last = t >= first + (cycles - 1.5) * period
+    widths = {}
+    for name in ("up", "dn"):
+        found = tank.pulse_widths(t[last], data[f"v({name})"][last], vdd / 2)
+        if len(found) != 1:
+            raise SimulationError(f"{name.upper()} pulses {len(found)} times in the last reference cycle, once expected")
+        widths[name] = found[0]
+    return min(widths.values()), widths, cpu
+
+
+# Divider
+
+DIVIDER_STAGES = [
+    # tank, then the input buffer, each clocked on its input's rising differential edge
+    (("tp", "tn"), "rise"),
+    (("xdiv.ck0p", "xdiv.ck0n"), "rise"),
+    (("xdiv.ck1p", "xdiv.ck1n"), "rise"),
+    # the converter takes ck2n against ck2p, and the TSPC cells step on rising edges
+    (("xdiv.ck2n", "xdiv.ck2p"), "rise"),
+    (("xdiv.ck2",), "rise"),
+    (("xdiv.ck3",), "rise"),
+]
+
+
+def divider_delay(folder, env, frequency=2.4e9, swing=0.5, stop=42e-9, settle=12e-9):
+    """Delay from the tank's rising zero crossing to the falling edge of CLKDIV that it starts.
+
+    The divider runs in integer mode from a tank-like source. Returns (seconds, stage delays, CPU seconds).
+    """
+    cells = env.cells()
+    vdd = env.vdd
+    blocks = [bias_line(cells)] + [connect(cells, instance(cells, "snorel", name), top_net)
+                                   for name in ("xdiv", "xpfd")]
+    lines = deck_head("Divider delay", env, DIVIDER)
+    lines += ["* supply", f"Vdd vdd 0 {vdd:g}", ""]
+    lines += ["* blocks, wired as in the top"] + blocks + [""]
+    lines += ["* bias currents of the blocks left out"] + stand_ins(nets_of(blocks[1:]), bias_nets(cells)) + [""]
+    lines += ["* tank-like input, differential around VDD, through the tank's source resistance",
+              f"Vtp stp 0 sin({vdd:g} {swing:g} {frequency:g} 0 0 0)",
+              f"Vtn stn 0 sin({vdd:g} {swing:g} {frequency:g} 0 0 180)",
+              "Rtp stp tp 300", "Rtn stn tn 300", ""]
+    lines += ["* integer mode, P = 8"]
+    for bit, level in enumerate(bits(8, 4)):
+        lines += control_source(f"P{bit}", f"p{bit}", vdd * level)
+    lines += ["", "* REFCLK held high, so the phase detector only loads CLKDIV"]
+    lines += control_source("REF", "refclk", vdd)
+    lines += ["", "* the logic's clock input on CLKDIV",
+              "XCLKP clkb clkdiv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "XCLKN clkb clkdiv 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58", ""]
+    lines += ["* wiring"] + wire_loads(cells, nets_of(blocks) | {"clkdiv", "refclk"}) + ["", ".end"]
+
+    vectors = sorted({net for nets, _ in DIVIDER_STAGES for net in nets} | {"clkdiv"})
+    step = 1 / (STEPS_PER_CYCLE * frequency)
+    session = Session("\n".join(lines) + "\n", folder, "divider")
+    try:
+        session.send(["save " + " ".join(f"v({net})" for net in vectors),
+                      f"tran {step:.5g} {stop:.6g} 0 {step:.5g}", "write divider.raw", "destroy all"])
+    finally:
+        cpu = session.close()
+    data = read_raw(Path(folder) / "divider.raw")
+    missing = [net for net in vectors if f"v({net})" not in data]
+    if missing:
+        raise SimulationError(f"divider.raw: no vector {', '.join(missing)}")
+    t = data["time"]
+    falls = measure.crossings(t, data["v(clkdiv)"], vdd / 2, "fall")
+    falls = falls[falls > settle]
+    if falls.size < 2:
+        raise SimulationError(f"CLKDIV falls {falls.size} times after {settle * 1e9:.0f} ns, 2 needed")
+
+    # Walk back from each fall through the stages, each stage's latest active edge before the next
+    waves = []
+    for nets, edge in DIVIDER_STAGES:
+        wave = data[f"v({nets[0]})"] - (data[f"v({nets[1]})"] if len(nets) == 2 else vdd / 2)
+        waves.append((wave, 0.0, edge))
+    chains = [tank.chain_edges(t, waves, fall) for fall in falls]
+    delays = [chain[-1] - chain[0] for chain in chains]
+    if max(delays) - min(delays) > 0.5 / frequency:
+        raise SimulationError(f"divider delays {[round(d * 1e12) for d in delays]} ps differ by more than half a cycle")
+    return float(np.mean(delays)), list(np.diff(chains[-1])), cpu

@@ -1,0 +1,292 @@
+"""Block measurement tests"""
+
+import importlib.util
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from snorel import tank
+from snorel.ngspice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+SPEC = importlib.util.spec_from_file_location("measure_blocks", ROOT / "bench" / "measure_blocks.py")
+mb = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(mb)
+
+NETLIST = """* two cells
+.subckt leaf A B VSS
+XM A B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ a comment
++ ad=0.58 as=0.58
+XC A mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; another comment
+.ends leaf
+
+.subckt pair P N VSS
+X1 P inner VSS leaf
+X2 N inner VSS leaf
+CW P VSS 5f
+.ends pair
+"""
+
+
+# Check netlist reading
+
+def test_logical_lines_join_continuations_and_drop_comments():
+    lines = mb.logical_lines(NETLIST)
+    assert lines[1] == "XM A B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58"
+    assert lines[2] == "XC A mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
+    assert not any(line.startswith("*") for line in lines)
+    with pytest.raises(ValueError, match="nothing to continue"):
+        mb.logical_lines("+ w=1\n")
+
+
+def test_subcircuits_hold_ports_and_elements():
+    cells = mb.read_subckts(NETLIST)
+    assert cells["leaf"].ports == ["A", "B", "VSS"]
+    first = cells["leaf"].elements[0]
+    assert (first.name, first.nets, first.cell) == ("xm", ["A", "B", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8")
+    assert "ad=0.58" in first.params
+    assert [element.cell for element in cells["pair"].elements] == ["leaf", "leaf", "c"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a X\n.subckt b Y\n.ends\n", "starts inside"),
+    (".ends\n", "without .subckt"),
+    (".subckt a X\nX1 X\n", "has no cell"),
+    (".subckt a X\nR1 X 0 1k\n", "has no .ends"),
+])
+def test_garbled_netlists_fail(text, message):
+    with pytest.raises(ValueError, match=message):
+        mb.read_subckts(text)
+
+
+def test_connect_checks_the_port_count():
+    cells = mb.read_subckts(NETLIST)
+    element = cells["pair"].elements[0]
+    assert mb.connect(cells, element, str.lower) == "x1 p inner vss leaf"
+    short = mb.Element("x9", ["P", "N"], "leaf")
+    with pytest.raises(SimulationError, match="gives leaf 2 nets, but its netlist has 3 ports"):
+        mb.connect(cells, short, str.lower)
+
+
+def test_flatten_names_inner_nets_by_path():
+    cells = mb.read_subckts(NETLIST)
+    devices = mb.flatten(cells, ["xtop p n 0 pair"])
+    assert devices == {"xtop.x1.xm": ("p", "xtop.inner", "0"), "xtop.x2.xm": ("n", "xtop.inner", "0")}
+
+
+def test_top_nets():
+    assert mb.top_net("VSS") == "0"
+    assert mb.top_net("VTUNE") == "vtune"
+
+
+TOP = """.subckt bias IA IB VCAL VB VDD VSS
+.ends bias
+.subckt loop_filter IN VTUNE FORCE VCAL VDD VSS
+.ends loop_filter
+.subckt snorel VTUNE FORCE VDD VSS
+XBIAS ia ib vcal vb VDD VSS bias
+XLF cpout VTUNE FORCE vcal VDD VSS loop_filter
+CWVT VTUNE VSS 30f
+CWCP cpout VSS 30f
+.ends snorel
+"""
+
+
+def test_calibration_net_is_the_bias_output_on_the_filter():
+    cells = mb.read_subckts(TOP)
+    assert mb.calibration_net(cells) == "vcal"
+    assert mb.bias_nets(cells) == ["ia", "ib", "vcal", "vb"]
+    broken = mb.read_subckts(TOP.replace("XLF cpout VTUNE FORCE vcal", "XLF cpout VTUNE FORCE vb2"))
+    with pytest.raises(SimulationError, match="takes 0 nets"):
+        mb.calibration_net(broken)
+
+
+def test_stand_ins_load_only_unused_currents():
+    lines = mb.stand_ins({"ia"}, ["ia", "ib", "vcal"])
+    assert len(lines) == 1 and lines[0].startswith("XLOAD_ib ib ib 0 0 sky130_fd_pr__nfet_01v8")
+
+
+def test_wire_loads_only_on_nets_present():
+    cells = mb.read_subckts(TOP)
+    assert mb.wire_loads(cells, {"vtune"}) == ["cwvt vtune 0 30f $ estimated wire load, as in the top"]
+
+
+def test_driver_lines_copy_the_output_stage():
+    cells = mb.read_subckts(".subckt drv IN OUT VDD VSS\n"
+                            "XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15\n"
+                            "XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
+                            "XQ IN OUT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends drv\n")
+    lines = mb.driver_lines(cells, "drv", "out", "up", "up_in", "D")
+    assert lines == ["XD_p up up_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15",
+                     "XD_n up up_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15"]
+    with pytest.raises(SimulationError, match="no kit device driving"):
+        mb.driver_lines(cells, "drv", "vdd", "x", "y", "D")
+
+
+def test_real_top_builds_an_oscillator_deck(tmp_path):
+    leaves = sorted(path for path in (ROOT / "spice").glob("*.spice")
+                    if path.stem not in ("snorel", "vco", "divider", "coil"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in leaves))
+    env = mb.Env("tt", 1.8, 27.0, tmp_path / "header.spice", netlist)
+    oscillator = mb.Oscillator.__new__(mb.Oscillator)
+    oscillator.env, oscillator.cells = env, env.cells()
+    oscillator.det_net, oscillator.rep_net = "det", "rep"
+    deck, devices, slow = oscillator.deck()
+    assert deck.splitlines()[0].startswith("Oscillator")
+    assert "xvco tp tn vtune b0 b1 b2 b3" in deck
+    assert any(path.startswith("xvco.xcore.") for path in devices)
+    assert any(path.startswith("xvco.xbank.xu") for path in devices)
+    assert {"vtune", "det"} <= set(slow)
+
+
+# Check run layout
+
+def test_kick_current_for_a_swing():
+    # 3 nH at 2.4 GHz resonates with 1.466 pF, and 1 V across it in 50 ps takes 29.3 mA
+    assert mb.kick_current(0.5, 2.4e9) == pytest.approx(29.32e-3, rel=1e-3)
+    assert mb.kick_current(0.25, 2.4e9) == pytest.approx(14.66e-3, rel=1e-3)
+
+
+def test_phase_times_and_decision_edges():
+    assert mb.phase_times(1) == [(0.0, mb.SETTLE + mb.WINDOW)]
+    times = mb.phase_times(3)
+    assert np.allclose(times, [(0, 20e-9), (20e-9, 40e-9), (40e-9, 60e-9)], rtol=0, atol=1e-15)
+    assert mb.decision_edges(0, 20e-9, True) == pytest.approx([15e-9])
+    assert mb.decision_edges(20e-9, 40e-9, False) == pytest.approx([35e-9])
+
+
+def test_tuning_points_hold_the_calibration_voltage():
+    assert mb.tuning_points(0.9, 0.4, 1.4) == pytest.approx([0.4, 0.65, 0.9, 1.15, 1.4])
+
+
+def test_pwl_holds_each_level_until_its_step():
+    line = mb.Oscillator._pwl("D3", [(0, 1.8), (17e-9, 0.0)])
+    assert line == "alter @vd3[pwl] = [ 0 1.8 1.7e-08 1.8 1.71e-08 0 1 0 ]"
+
+
+# Check the ngspice session
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_session_reads_values_and_stops_on_errors(tmp_path):
+    deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.end\n"
+    session = mb.Session(deck, tmp_path, "divider")
+    try:
+        session.send(["op"])
+        assert session.value("v(b)") == pytest.approx(0.75)
+        with pytest.raises(SimulationError, match="no such command"):
+            session.send(["nonsense"])
+        assert session.cpu() >= 0
+    finally:
+        session.close()
+    assert (tmp_path / "divider.log").read_text()
+
+
+# Check calibration against a made-up tank
+
+class FakeTank:
+    """Swing rises 4 mV a code, the detector trips at trip_v, and its level is trip_v - swing."""
+
+    def __init__(self, trip_v=0.43, flip=None):
+        self.trip_v = trip_v
+        self.flip = flip or set()
+        self.vmid = 0.9
+        self.runs = []
+
+    def swing(self, code):
+        return 0.004 * code
+
+    def run(self, band, codes, tune=None, temp=None, swing=0.5, expect_hz=2.4e9, decide=False):
+        self.runs.append(list(codes))
+        phases = []
+        for code in codes:
+            high = (self.swing(code) >= self.trip_v) != (code in self.flip)
+            vtune = 0.9 if tune is None else tune + 0.003
+            frequency = 2.3e9 + 100e6 * vtune
+            phases.append(mb.Phase(code, 0.0, 1.0, frequency, self.swing(code), vtune, [high, high],
+                                   self.trip_v - self.swing(code), {}))
+        return mb.OscillatorRun(band, tune, 27.0, phases, set(), Path("none.raw"))
+
+
+@pytest.mark.parametrize("predicted, runs", [
+    (108, [108, 107]), (107, [107, 108]), (109, [109, 108, 107]), (106, [106, 107, 108]),
+    (112, [112, 111, 108, 107]), (90, [90, 91, 108, 107]),
+])
+def test_calibration_finds_the_first_code_that_trips(predicted, runs):
+    fake = FakeTank()
+    result = mb.calibrate(fake, 8, predicted, 0.43, 2.4e9)
+    assert result.trip_code == 108
+    assert result.swing == pytest.approx(0.432)
+    assert [codes[0] for codes in fake.runs] == runs
+    assert all(len(codes) == 1 for codes in fake.runs)
+
+
+def test_calibration_that_never_trips_fails():
+    with pytest.raises(tank.CalibrationError):
+        mb.calibrate(FakeTank(trip_v=5.0), 8, 250, 0.43, 2.4e9)
+
+
+def test_calibration_with_a_falling_decision_fails():
+    fake = FakeTank(flip={109})
+    prior = fake.run(8, [109], decide=True)
+    with pytest.raises(tank.CalibrationError, match="not monotonic"):
+        mb.calibrate(fake, 8, 108, 0.43, 2.4e9, prior=prior)
+
+
+def test_first_prediction_from_two_codes():
+    code, trip_v, _ = mb.predict_first(FakeTank(), 8, (95, 125), 2.4e9)
+    assert trip_v == pytest.approx(0.43)
+    assert code == 108
+
+
+def test_tuning_curve_moves_points_to_their_nominal_vtune():
+    fake = FakeTank()
+    calibration = mb.calibrate(fake, 8, 108, 0.43, 2.4e9)
+    points = mb.tuning_points(0.9, 0.4, 1.4)
+    freqs, runs = mb.tuning_curve(fake, calibration, points, 2.5e9)
+    assert len(runs) == 4
+    assert freqs == pytest.approx([2.3e9 + 100e6 * point for point in points], abs=1e3)
+    with pytest.raises(ValueError, match="calibration voltage"):
+        mb.tuning_curve(fake, calibration, [0.4, 1.4], 2.5e9)
+
+
+def test_filter_values_match_a_made_up_filter():
+    values = {"r1": 6.56e3, "c1": 165e-12, "c2": 11e-12, "r3": 13.6e3, "c3": 2e-12}
+
+    def inside(f):
+        s = 2j * math.pi * f
+        return s * values["c2"] + 1 / (values["r1"] + 1 / (s * values["c1"])) + 1 / values["r3"]
+
+    out = 1 / values["r3"] + 2j * math.pi * 6e6 * values["c3"]
+    fitted = tank.filter_values(100e3, inside(100e3), 400e3, inside(400e3), 6e6, out)
+    assert fitted["c1"] == pytest.approx(165e-12, rel=1e-6)
+    assert np.isclose(fitted["r1"] * fitted["c1"], 6.56e3 * 165e-12)
+
+
+class RisingDetector(FakeTank):
+    """A detector that has not settled: its level still rises with the swing."""
+
+    def run(self, band, codes, tune=None, temp=None, swing=0.5, expect_hz=2.4e9, decide=False):
+        result = super().run(band, codes, tune, temp, swing, expect_hz, decide)
+        for phase in result.phases:
+            phase.detector = 0.1 * phase.swing
+        return result
+
+
+def test_first_prediction_without_a_detector_trip_aims_at_the_design_trip():
+    code, trip_v, _ = mb.predict_first(RisingDetector(), 8, (95, 125), 2.4e9)
+    assert trip_v == mb.DESIGN_TRIP_V
+    assert code == math.ceil(mb.DESIGN_TRIP_V / 0.004)
+
+
+def test_calibration_counts_the_decisions_of_a_prior_run():
+    fake = FakeTank()
+    prior = fake.run(8, [95, 125])
+    result = mb.calibrate(fake, 8, 110, 0.43, 2.4e9, prior=prior)
+    assert result.trip_code == 108
+    assert [codes[0] for codes in fake.runs[1:]] == [110, 109, 108, 107]
