@@ -1,7 +1,9 @@
 Snorel datasheet
 ================
 
-Snorel generates the 2.4 GHz transmit clock of a 4.8 Gb/s half-rate serial link from a 100 MHz reference. The loop is a type-II charge-pump PLL around a Class-C LC oscillator, with a fractional divider driven by a MASH 1-1-1 modulator and a triangle generator for downspread. This edition describes the first cut on transistors. Its figures are schematic figures at the typical corner (tt, 27 C, 1.8 V) with estimated wire loads, from the benches named in each table.
+Snorel generates the 2.4 GHz transmit clock of a 4.8 Gb/s half-rate serial link from a 100 MHz reference. The loop is a type-II charge-pump PLL around a Class-C LC oscillator, with a fractional divider driven by a MASH 1-1-1 modulator and a triangle generator for downspread. Start-up logic calibrates the oscillator's amplitude and band before it closes the loop, and follows the swing while locked.
+
+This edition describes the second cut: every analog block on transistors, the start-up and register logic in SystemVerilog, and the z-domain loop model. Its figures come from the benches named in each table. Transistor figures are schematic figures with the switched bank's wire loads estimated (the bank is not drawn yet). Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. The corners are those of the specification: tt (27 C, 1.8 V), ss (125 C, 1.71 V, resistors and capacitors high) and ff (-40 C, 1.89 V, resistors and capacitors low). Unless a table says otherwise, the figures come from the clean-clone sign-off run of 2026-12-22 (``.ci/run``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
 
 Modes
 -----
@@ -16,22 +18,131 @@ Modes
    * - Integer
      - 24 (P = 8)
      - 2.400 GHz
-     - Locked on transistors (bench ``lock``)
-   * - Fractional, spread off
+     - Locked on transistors at tt (bench ``lock``); cycle counts of the ten-cycle runs at every corner (bench ``loop``)
+   * - Fractional, spread off (reset default)
      - 23 + 0.999 (P = 7 + y)
      - 2.3999 GHz
-     - Divider counts correct on transistors (bench ``divider``); loop in this mode not run yet
+     - Divider counts correct on transistors (bench ``divider``); start-up and lock in the model at every corner (bench ``blocks``)
    * - Fractional, spread on
      - 23.892 to 23.999, triangle at 31.5 kHz
      - 2.3892 to 2.3999 GHz
-     - Modulator in RTL; loop in this mode not run yet
+     - Depth 4,501 to 4,523 ppm and rate 31.52 kHz in the model at every corner (bench ``blocks``)
 
-The register map and the start-up timing belong to the logic, which is not built yet. The area waits for the drawn bank.
+Register map
+------------
+
+The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``, ``reg_write_data`` [7:0], and ``reg_read_data`` [7:0] one cycle after the address. Multi-byte words are written low byte first; the lower bytes wait in a stage until the top byte commits the whole word. A write that would leave the fraction outside 0.892 to 0.999 (the bottom of the spread included, when spread is on), or that writes an integer part other than 23, is refused: the previous setting is kept and status bit REFUSED sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 12 60
+
+   * - Address
+     - Name
+     - Reset
+     - Contents
+   * - 0x00
+     - CONTROL
+     - 0x1b
+     - Bit 0 ENABLE (run the sequencer), 1 FRACTIONAL (MASH on; off gives N = 24), 2 SPREAD (triangle on), 3 OFFSET (pump offset current in fractional mode), 4 RECALIBRATE (start again after a loss of lock). Reset: enabled, fractional, offset on, recalibration on, spread off.
+   * - 0x01
+     - INTEGER
+     - 23
+     - Integer part of N. Only 23 is accepted.
+   * - 0x02 to 0x04
+     - FRACTION
+     - 16760439 (0.999)
+     - 24-bit fraction word, 14965277 (0.892) to 16760439 (0.999).
+   * - 0x05 to 0x07
+     - DEPTH
+     - 1794897
+     - 24-bit spread depth in fraction units (4,460 ppm of N).
+   * - 0x08, 0x09
+     - STEP
+     - 1131
+     - 16-bit triangle step a CLKDIV cycle, which sets the 31.5 kHz rate.
+   * - 0x0a to 0x0f
+     - ICP table
+     - 1146, 959, 752
+     - Three 16-bit count limits L1 > L2 > L3. A band count at or above L1 takes pump code 0 (100 uA), then one code more below each limit, up to code 3 (283 uA). The reset values come from ``make icp-limits`` on the records of bench ``blocks`` at tt, ss and ff.
+   * - 0x10
+     - BAND
+     - 8
+     - Read: the band in use. Write: the band forced while band override is set.
+   * - 0x11
+     - CODE
+     - 0
+     - Read: the tail code in use. Write: the code forced while code override is set; the amplitude calibrations then take this code instead of searching.
+   * - 0x12
+     - OVERRIDE
+     - 0
+     - Bit 0 band override, bit 1 code override.
+   * - 0x13
+     - WINDOW
+     - 3
+     - Lock window: the largest difference, in counts of 512 reference cycles, between the CLKDIV count and its target for a window to count as locked.
+   * - 0x14
+     - STATE
+     - 0
+     - Bits 3:0 sequencer state (0 idle, 1 bias, 2 first amplitude calibration, 3 band search, 4 bracketing counts, 5 final amplitude calibration, 6 settle, 7 locked, 8 band fail, 9 amplitude fail); bits 5:4 the pump code in use. Read only.
+   * - 0x15
+     - STATUS
+     - 0
+     - Bit 0 LOCK, 1 LOSS (sticky, lock was lost), 2 REF_LOST (sticky, REFCLK stopped), 3 BAND_FAIL, 4 AMP_FAIL, 5 REFUSED (sticky). Writing 1 to a sticky bit clears it.
+
+Start-up timing
+---------------
+
+From the release of reset with spread off, in the model around each corner's record of bench ``blocks`` (the RTL in Icarus closed around the model by cocotb, ``bench/ctrl``). Times are from reset release, in us; "100 ppm" is the time after which the mean frequency of every reference cycle stays within 100 ppm of 2.3999 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase (entered at)
+     - tt
+     - ss
+     - ff
+   * - Bias wait
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Amplitude calibration at band 8, FORCE on
+     - 2.00
+     - 2.00
+     - 2.00
+   * - Band search (waits until FORCE has been on 16 us, then four counts of 512 cycles)
+     - 4.29
+     - 5.01
+     - 3.93
+   * - Bracketing bands, 1024 cycles each
+     - 40.76
+     - 40.76
+     - 40.76
+   * - Amplitude calibration in the chosen band
+     - 63.38
+     - 63.38
+     - 63.38
+   * - FORCE off, MASH on, settle
+     - 64.70
+     - 64.22
+     - 63.86
+   * - Frequency within 100 ppm (row ``lock_time``, at most 100 us)
+     - 67.15
+     - 65.82
+     - 66.11
+   * - LOCK asserted (four windows of 512 cycles in the lock window)
+     - 85.48
+     - 85.00
+     - 84.63
+
+The chosen band, tail code and pump code are band 6, code 120, pump code 1 at tt; band 2, code 147, pump code 1 at ss; band 12, code 93, pump code 1 at ff.
+
+Failure states never assert LOCK: no band holds the target (BAND_FAIL), and amplitude calibration reaching the top code without a trip (AMP_FAIL). While locked, a count outside the window, a count that does not arrive, or a stopped REFCLK (seen by a monitor clocked by CLKDIV) clears LOCK and sets LOSS or REF_LOST; with RECALIBRATE set the sequence starts again. While locked, the tail code steps every 320 ns to follow the detector, up after three low samples and down by trial steps. Each of these is a case of bench ``logic`` (20 cases, 0 failures in its run of this edition).
 
 Analog top pins
 ---------------
 
-The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``.
+The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``; the logic is ``snorel_ctrl`` in ``rtl/``, whose pins B, D, ICP, OFS, FORCE and P connect to the pins of the same names.
 
 .. list-table::
    :header-rows: 1
@@ -62,13 +173,13 @@ The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``.
      - Tail current code, 25 uA a step from 0 to 6.39 mA.
    * - ICP0, ICP1
      - in
-     - Pump current code: 100, 141, 200 or 283 uA (measured 100.0, 144.8, 197.1, 278.7 uA).
+     - Pump current code: 100, 141, 200 or 283 uA (measured at tt: up 100.9, 146.1, 198.8, 281.0 uA, down 101.0, 146.1, 199.0, 281.2 uA; bench ``blocks``).
    * - OFS
      - in
-     - Offset current for fractional mode, about Icp/7.6, sinking from the pump output so that UP leads.
+     - Offset current for fractional mode, about Icp/7.6 (13.2 to 36.7 uA at tt), sinking from the pump output so that UP leads.
    * - FORCE
      - in
-     - Ties VTUNE to VMID (VDD/2) during calibration, through 1.9 kOhm.
+     - Stops the pump and ties the pump node, C1 and VTUNE to the calibration voltage VCAL (0.818 V at tt, from a resistor of its own). While FORCE is on with both clocks running, VTUNE stays within 0.28 mV of VCAL (bench ``force``, tt).
    * - P0 to P3
      - in
      - Modulus P of the divider (modulus 16 + P, so 16 to 31).
@@ -79,14 +190,75 @@ The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``.
 Modulus timing
 --------------
 
-Every divider cell reads its bit of P between 8 and 15 oscillator cycles after the falling edge of CLKDIV, so the logic must launch all four bits of P together from a register on the falling edge of CLKDIV, and the bits must reach the divider's pins 0.2 to 2.0 ns after that edge. CLKDIV is low for 8 + (P mod 8) oscillator cycles and high for 8 + 8 P3 cycles. The modulator holds P at 0 while reset is asserted, and in fractional mode it gives P = 7 for five cycles after reset is released.
+Every divider cell reads its bit of P between 8 and 15 oscillator cycles after the falling edge of CLKDIV, so the logic must launch all four bits of P together from a register on the falling edge of CLKDIV, and the bits must reach the divider's pins 0.2 to 2.0 ns after that edge. CLKDIV is low for 8 + (P mod 8) oscillator cycles and high for 8 + 8 P3 cycles. The logic launches P from a register on the falling edge of CLKDIV; the arrival window is not yet constrained in a flow run. The modulator holds P at 0 while reset is asserted, and in fractional mode it gives P = 7 for five cycles after reset is released.
 
 Oscillator
 ----------
 
-The oscillator covers 2.166 to 2.675 GHz at tt over VTUNE from 0.4 V to 1.4 V, in 16 bands 21.5 to 35 MHz apart (bench ``vco``). The gain at VMID is 124 MHz/V in band 15 and 164 MHz/V in band 0. The 0.5 V single-ended swing takes a tail code of 98 in band 0, 114 in band 7 and 131 in band 15. At the 0.5 V code the pair's largest gate-to-drain voltage is 0.26 V and its largest drain-to-source voltage 1.69 V.
+Bench ``blocks`` takes the tuning curve of each of the 16 bands over the control window, calibrates the amplitude in every band with the transistor detector and comparator, and records the worst device voltage over band search, calibration and lock.
 
-Note that the frequency in band 7 moves by 18.6 MHz between -40 and 125 C at a fixed tail code (bench ``vco_temp``), and the swing at a fixed code falls from 0.65 V to 0.35 V over the same range (bench ``vco_swing_temp``).
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Range over the window (rows ``range_low``, ``range_high``)
+     - 2.165 to 2.668 GHz
+     - 2.044 to 2.524 GHz
+     - 2.294 to 2.823 GHz
+     - at most 2.34, at least 2.46 GHz
+   * - Control window
+     - 0.40 to 1.40 V
+     - 0.40 to 1.31 V
+     - 0.40 to 1.49 V
+     -
+   * - Calibration voltage VCAL
+     - 0.818 V
+     - 0.826 V
+     - 0.818 V
+     -
+   * - Smallest band overlap (row ``band_overlap``)
+     - 2.17 steps
+     - 1.63 steps
+     - 2.77 steps
+     - at least 0.333
+   * - Gain at VCAL, over the bands
+     - 76 to 127 MHz/V
+     - 69 to 115 MHz/V
+     - 88 to 136 MHz/V
+     -
+   * - Swing after calibration, every band (row ``swing``)
+     - 0.493 to 0.509 V
+     - 0.488 to 0.506 V
+     - 0.494 to 0.519 V
+     - 0.45 to 0.55 V
+   * - Trip codes, band 0 to band 15
+     - 104 to 141
+     - 135 to 205
+     - 80 to 97
+     -
+   * - Band drift at fixed VTUNE between temperature ends
+     - +0.2 to +4.9 MHz
+     - +8.8 MHz
+     - -0.5 MHz
+     -
+   * - Drift reach margin (own row ``drift_reach``)
+     - 298 mV
+     - 251 mV
+     - 442 mV
+     - at least 0
+   * - Worst tank device voltage (own row ``tank_stress``)
+     - 1.762 V
+     - 1.804 V
+     - 1.773 V
+     - at most 1.95 V
+
+The varactor has three sections with staggered C-V curves, and its gate bias VVB comes from a Vgs multiplier that falls with the varactor thresholds (1.528 V at tt, 27 C, bench ``bias``), so a band holds its frequency at fixed VTUNE over temperature and a band chosen at one temperature end still locks at the other. Within a band the gain changes by at most 1.41 times over VCAL ± 0.3 V.
+
+.. image:: tuning_curves.png
 
 Loop
 ----
@@ -95,25 +267,39 @@ Loop
    :header-rows: 1
 
    * - Element
-     - Value
+     - tt
+     - ss
+     - ff
      - Run
-   * - C1, R1
-     - 165.3 pF, 6.57 kOhm
-     - bench ``filter``
+   * - R1, C1
+     - 6.565 kOhm, 165.3 pF
+     - 7.854 kOhm, 184.6 pF
+     - 5.489 kOhm, 146.9 pF
+     - netlist values read by bench ``blocks``
    * - C2
-     - 11.0 pF
-     - bench ``filter``
+     - 11.04 pF
+     - 12.34 pF
+     - 9.80 pF
+     - bench ``blocks``
    * - R3, C3
-     - 13.5 kOhm, 2.01 pF
-     - bench ``filter``
-   * - Phase detector shortest pulse
-     - 224 and 229 ps (UP and DN at zero offset)
-     - bench ``pfd``
-   * - Pump mismatch over 0.4 V to VDD - 0.4 V
-     - 0.37 % worst over the four codes
-     - bench ``charge_pump``
+     - 13.54 kOhm, 2.013 pF
+     - 16.22 kOhm, 2.258 pF
+     - 11.31 kOhm, 1.781 pF
+     - bench ``blocks``
+   * - Phase detector reset pulse
+     - 217 ps
+     - 273 ps
+     - 162 ps
+     - bench ``blocks``
+   * - Divider delay, oscillator to CLKDIV
+     - 767 ps
+     - 967 ps
+     - 623 ps
+     - bench ``blocks``
 
-The filter is sized for a closed-loop -3 dB bandwidth of 1.0 MHz and 53 degrees of phase margin (half a reference period of sampling delay included) at the measured gain of 144 MHz/V at 2.4 GHz with the 100 uA pump code (``make filter-sizing``, model). The whole loop on transistors locks in integer mode to -0.12 ppm with a largest phase error of 17.2 ps over the last 20 reference cycles, from a start 193 ps off (bench ``lock``). The varactor's gate bias settles over the first microsecond after start, which the loop follows with a constant phase error of about 134 ps before it settles.
+The pump reference is a temperature-independent voltage over a resistor of R1's type, so Icp x R1 stays within 1.1 % of its 27 C value from -40 to 125 C at tt, ss and ff (bench ``bias`` at each corner and temperature). With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.82 to 1.21 MHz and a phase margin of 47.7 to 54.9 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.76 to 1.28 MHz with at least 48.3 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``); phase margin counts half a reference period of sampling delay.
+
+The whole loop on transistors at tt locks in integer mode to -12.9 ppm with a largest phase error of 23.7 ps over the last 20 of 160 reference cycles, from a step of about 200 ps placed after the oscillator has settled (bench ``lock``). The model's response to the same step differs from the transistor loop's by 6.7 % (row ``agree_typical``). With a behavioural oscillator and divider fitted at each corner, the loop settles to -17.2, -21.1 and -15.0 ppm at tt, ss and ff, and the model differs from those settling runs by 10.7, 10.4 and 9.8 % (bench ``loop``, rows ``lock_corners`` and ``agree``). Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges, and move VTUNE by 0.90 to 1.13 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``).
 
 .. image:: lock_transient.png
 
@@ -127,32 +313,26 @@ Power
      - Power at tt
      - Run
    * - Whole analog top in lock
-     - 19.1 mW
+     - 19.5 mW
      - bench ``lock``
    * - Divider chain with its input buffer
      - 8.2 mW
-     - bench ``divider_count``
+     - bench ``divider_count``, first cut with an ideal bias
    * - Output buffer into 100 fF
      - 3.88 mW
-     - bench ``outbuf``
+     - bench ``outbuf``, first cut
    * - Bias
-     - 0.84 mW
-     - bench ``bias``
+     - 1.12 mW
+     - bench ``bias``, tt
+
+The logic's power and area come from the flow run, which is not built yet, and the area waits for the drawn bank.
 
 Output
 ------
 
-At 2.4 GHz into 100 fF plus an estimated 10 fF of wire, each output swings from -0.03 to 1.86 V with a duty cycle of 49.9 % and edges of 51 and 42 ps (bench ``outbuf``). The duty cycle moves between 47.2 % and 53.6 % over the slow-cold and fast-hot crossings, which were run outside CI.
+At 2.4 GHz into 100 fF plus an estimated 10 fF of wire, each output swings from -0.03 to 1.86 V with a duty cycle of 49.9 % and edges of 51 and 42 ps (bench ``outbuf``, first cut). The duty cycle moved between 47.2 % and 53.6 % over the slow-cold and fast-hot crossings in a run of the first cut outside CI.
 
-.. image:: tuning_curves.png
+Still open
+----------
 
-Rules for the parts still to be built
--------------------------------------
-
-The sequencer, the loop model and the flow are not built yet. They must keep these rules, which come from the design review.
-
-- While locked, the sequencer must step the tail code slowly, with hysteresis, to follow the detector, because a code frozen at one temperature end gives 0.26 to 0.88 V of swing at the other (bench ``vco_swing_temp``).
-- Band search must count against the centre of the programmed spread, count both bracketing bands over 1024 reference cycles and keep the nearer one, and report a band fail when the end bands cannot hold the target.
-- The reach each band needs on each side of VMID must include the measured drift between temperature ends (18.6 MHz in band 7 at tt, bench ``vco_temp``), and a run must select the band at one end and check VTUNE at the other.
-- The model must give bandwidth and phase margin at the VTUNE extremes that calibration and spread allow in each band, besides VMID, and hold the worst to the same limits.
-- The flow must launch P[3:0] from one register on the falling edge of CLKDIV and constrain its arrival at the divider to 0.2 to 2.0 ns after that edge.
+``signoff/pending`` lists what this cut does not measure yet: jitter and the figure of merit (noise estimate), the reference spur (bench ``pump``), swing matching (bench ``ampcal``), the drawn bank, the logic's flow run with its P timing constraint, the crossings, the transistor run of swing tracking at both temperature ends, and review finding R11 (the pump's dummy-node follower).

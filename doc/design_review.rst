@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by arithmetic and reported the faults that they could show. A second review of the same kind added cases R1 to R4. The table keeps each finding, its severity, the fix taken into the plan, and the test or run that covers it. "Not built yet" means that the covering test belongs to a part that does not exist yet, and the finding stands in ``signoff/pending`` until it does. Every measured figure in the table is a schematic figure at tt unless it names another temperature, from the bench named in its last column.
+The plan was reviewed before design work started, by reviewers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by arithmetic and reported the faults that they could show. A second review of the same kind added cases R1 to R4, and a review of the first loop on transistors at tt added R5 to R11. The table keeps each finding, its severity, the fix taken into the design, and the test or run that covers it. "Not built yet" means that the covering test belongs to a part that does not exist yet, and the finding stands in ``signoff/pending`` until it does.
+
+Every measured figure in the table is a schematic figure from the bench named beside it, with the bank's wire loads estimated (the bank is not drawn yet). Figures of benches ``blocks`` and ``loop`` at tt, ss and ff come from the clean-clone sign-off run of 2026-12-22 named in the README's results table; loop figures such as bandwidth and phase margin come from the z-domain model fed by the same run's measurements.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +18,27 @@ The plan was reviewed before design work started, by reviewers who had no part i
      - The loop was sized for a 1 MHz open-loop crossover, but the row judges the closed-loop -3 dB point, which came out at 1.75 to 1.8 MHz with 2.3 to 2.8 dB of peaking. Phase margin was 43.5 deg.
      - serious
      - Filter sized for a closed-loop -3 dB bandwidth of 1 MHz (crossover near 0.6 MHz, C1/C2 about 15, R3-C3 at ten times the crossover). Phase margin counts half a reference period of sampling delay. Pump current steps by 1.41 and is chosen per band.
-     - Filter sizing known-answer test (``tests/test_filter.py``). Rows ``bandwidth`` and ``phase_margin`` not built yet (loop model).
+     - Filter sizing known-answer test (``tests/test_filter.py``). Rows ``bandwidth`` and ``phase_margin`` in every band at tt, ss and ff (bench ``blocks``, model): 0.82 to 1.21 MHz and 47.7 to 54.9 deg at VMID.
    * - 2
      - With band centres moving 7 % over corners, the bank missed 2.34 GHz at ff and 2.46 GHz at ss, and a 45 MHz/V band at ss overlapped by 0.25 step.
      - serious
-     - Band centres at VMID span 2.21 to 2.62 GHz at tt. Each band reaches 25 MHz each side of VMID inside the window at 1.71 V.
-     - Band table of bench ``vco`` at tt. Rows ``range_low``, ``range_high`` and ``band_overlap`` not built yet (bench ``blocks``).
+     - Band centres at VMID span 2.19 to 2.60 GHz at tt. Each band reaches half a step, a count, half the spread and its drift each side of VMID inside the window at 1.71 V.
+     - Rows ``range_low`` (2.044 to 2.294 GHz), ``range_high`` (2.524 to 2.823 GHz) and ``band_overlap`` (at least 1.63 steps, at ss) at tt, ss and ff (bench ``blocks``). The crossings with passives against transistors are not run yet (issue of the crossings).
    * - 3
      - Four successive-approximation counts can end a full step plus one count from the target, where a band at ss rails VTUNE and never locks.
      - serious
      - Search against the centre of the programmed spread, count both bracketing bands over 1024 cycles and keep the nearer, test the end bands, VMID at VDD/2, and the reach of finding 2.
-     - Not built yet (sequencer and its cocotb cases, row ``lock_time``).
+     - Bench ``logic`` (cocotb around the model): the target 0.85 step above and below band 8, spread on and off, keeps the nearer band and VTUNE in the window over a whole triangle; both end bands 0.4 step beyond; no band found above and below. Row ``lock_time`` at tt, ss and ff (bench ``blocks``).
    * - 4
      - A 4 mA tail DAC is too short in the lowest band at ss, and a 55.6 uA step is 5.2 % of the trip current in the top band at ff.
      - serious
      - 8-bit monotonic segmented DAC, 25 uA a step, 0 to 6.4 mA. Detector threshold half a step below 0.5 V.
-     - Swing against DAC code in bench ``vco`` at tt. Rows ``swing`` and ``swing_matching`` not built yet.
+     - Row ``swing`` in every band at tt, ss and ff (bench ``blocks``): 0.488 to 0.519 V, trip codes 80 (ff, band 0) to 205 (ss, band 15). Row ``swing_matching`` (bench ``ampcal``) not built yet.
    * - 5
      - The detector's DC replica misses the rectifier's crest deficit of 66 to 100 mV, so the detector trips at 0.568 to 0.604 V.
      - serious
      - The reference carries the deficit with its temperature slope.
-     - Bench ``detector`` (trip amplitude for a sine stepped 0.40 to 0.60 V at 2.2, 2.4 and 2.6 GHz) at tt. Other corners and both temperature ends not run in CI yet.
+     - Bench ``detector`` (trip amplitude for a sine) at tt, and the trip on the tank itself in bench ``blocks``: 0.498, 0.494 and 0.503 V at tt, ss and ff (each corner at its own temperature). Both temperature ends at each corner not run in CI.
    * - 6
      - The 2/3 cells read P 0 to 3 ns after the divided-clock edge that also moves P, so a split read gives modulus 20 or 27 in most cycles at fraction 0.999.
      - serious
@@ -46,17 +48,17 @@ The plan was reviewed before design work started, by reviewers who had no part i
      - Replaying calibration in 16 bands takes hours a corner, and ``swing_matching`` had no bench.
      - serious
      - Predict the trip code from two codes and confirm it, short runs, bench ``ampcal``, part timings printed.
-     - Part timings printed by benches ``divider`` (about 2 CPU minutes a corner) and ``lock`` (14.6 CPU minutes at tt). Bench ``ampcal`` not built yet.
+     - Part timings printed by every bench: ``blocks`` 5.6 to 6.7 CPU minutes a corner, ``loop`` 4.3 to 5.0, ``divider`` about 2.5, ``logic`` 3.5, and ``lock`` 11.1 at tt. Bench ``ampcal`` not built yet.
    * - 8
      - Ten cycles started in lock move VTUNE only by pump mismatch, so the sign of the correction is 0/0 and a swapped pump passes.
      - moderate
      - Two runs from +200 ps and -200 ps, counting cycles between divided-clock edges.
-     - Not built yet (rows ``lock_sign`` and ``lock_count``, and the planted swapped pump).
+     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.90 to 1.13 of the model's move) at tt, ss and ff (bench ``loop``). The planted swapped pump is not built yet (pending ``fault_circuit``).
    * - 9
      - LOCK stays high when REFCLK stops, and a stopped CLKDIV hangs the count handshake.
      - moderate
      - Reference monitor on CLKDIV, count time-out, asynchronous reset of the CLKDIV domain.
-     - Not built yet (cocotb cases and the Icarus reset test).
+     - Bench ``logic``: REFCLK stopped, CLKDIV stopped with reset asserted while it is stopped, loss of lock on a frequency jump; the Icarus reset test (``logic.unknown_outputs``, 0).
    * - 10
      - A first CML cell sized for 2.46 GHz drops pulses at the 2.81 GHz bands that band search visits.
      - moderate
@@ -66,12 +68,12 @@ The plan was reviewed before design work started, by reviewers who had no part i
      - The jitter budget left out pump mismatch folding of MASH noise.
      - moderate
      - Offset current in fractional mode, and the model runs the MASH sequence through the measured pump currents.
-     - Offset current in bench ``charge_pump``. Row ``jitter`` not built yet.
+     - Offset current in bench ``charge_pump``, and its measured up, down and offset currents in the corner record of bench ``blocks``. Row ``jitter`` not built yet (noise estimate).
    * - R1
      - Amplitude is calibrated once, at start-up. Calibrated at 125 C and cooled to -40 C, the frozen tail code gives 0.883 V of swing in band 7, and calibrated at -40 C and heated to 125 C it gives 0.258 V. No row sees it, because each calibrates and measures at one temperature.
      - serious
-     - While locked, the sequencer is to step the tail code slowly, with hysteresis, to follow the detector. Not built yet.
-     - Bench ``vco_swing_temp`` at both temperature ends shows the case. The tracking and its run (calibrate at one end, measure at the other) are not built yet.
+     - While locked, the sequencer steps the tail code every 320 ns, up after three low samples and down by a trial step that is kept only if the detector stays high. The tail reference is PTAT, which halves the swing change at a frozen code.
+     - Bench ``logic``: swing tracking over a temperature ramp on the model, cooling and heating. The transistor run at both temperature ends is not built yet (pending ``review_swing_tracking``).
    * - R2
      - With P toggling 0111/1000, a divider cell that reads a new bit while another reads an old one gives modulus 31 or 20, and the last cell's MI is tied active, so a rule that admits P only while MI is inactive never admits P3.
      - serious
@@ -80,10 +82,45 @@ The plan was reviewed before design work started, by reviewers who had no part i
    * - R3
      - The coil's Q change alone moves the resonance by about 13 MHz between temperature ends, against 2 MHz in the tuning budget, so a band chosen cold can leave the window hot.
      - serious
-     - The oscillator was given 37 to 63 MHz of reach each side of VMID at tt (gain 124 to 164 MHz/V) and the loop filter was sized from that gain. The measured drift is 18.6 MHz in band 7 (10.1 MHz of it from the coil), and at ss the 2.4 GHz band reaches 37.4 MHz below VMID against about 41 MHz needed, so the case is still open.
-     - Bench ``vco_temp`` at both temperature ends. The row that selects the band at one end and checks VTUNE at the other is not built yet.
+     - Fixed at the cause: VVB comes from a Vgs multiplier that falls with the varactor thresholds, and the varactor has three sections with staggered curves, so a band holds its frequency at fixed VTUNE over temperature; the calibration voltage sits at the middle of the curve and does not move with temperature.
+     - Own row ``drift_reach`` at tt, ss and ff (bench ``blocks``): a band chosen at one temperature end keeps VTUNE inside the window at the other with 298, 251 and 442 mV to spare; the drift at fixed VTUNE is +0.2 to +4.9 MHz at tt, +8.8 MHz at ss and -0.5 MHz at ff.
    * - R4
      - Bandwidth is judged at VMID, but the loop can lock where the varactor's slope is about half, which would put the bandwidth near 0.55 MHz.
      - serious
-     - The model is to evaluate bandwidth and phase margin at the VTUNE extremes that calibration and spread allow in each band, and hold the worst to the same limits. Not built yet.
-     - Not built yet (loop model). Bench ``vco`` prints the gain at VMID only.
+     - The model evaluates bandwidth and phase margin at the VTUNE extremes that calibration, spread and drift allow in each band, and the ICP table is sized on them (``make icp-limits``). The varactor's gain now changes by at most 1.41 times within a band over VCAL +/- 0.3 V.
+     - Own rows ``bandwidth_extremes`` (0.76 to 1.28 MHz) and ``phase_margin_extremes`` (at least 48.3 deg) at tt, ss and ff (bench ``blocks``, model).
+   * - R5
+     - The lock transient held 134 ps of phase error for 0.85 us while the oscillator's own frequency fell, so the step response was not the loop's.
+     - serious
+     - The slow node was the varactor's gate bias (VVB tap and gate, about 100 and 45 ns). Each whole-top run now holds the pump node and C1 in a pre-run with REFCLK in step until the oscillator has settled, sets VTUNE from the settled frequency, and places REFCLK 200 ps ahead. The run now ends 160 reference cycles after the step.
+     - Bench ``lock`` at tt: row ``agree_typical`` (model against the transistor step) and the lock plot in the datasheet; frequency error -12.9 ppm and largest phase error 23.7 ps over the last 20 cycles, the model's step 6.7 % from the transistor step, and 664 CPU-s against the first cut's 1,685 CPU-s on one host.
+   * - R6
+     - Oscillator and divider benches fed their blocks from fixed VB, VVB and IREF and loaded the tank with stand-ins.
+     - serious
+     - Every oscillator and divider bench takes its bias from the bias block and loads the tank with two ``cml_buf`` and the detector.
+     - The band tables of bench ``blocks`` at tt, ss and ff, and benches ``vco``, ``divider_count`` and ``divider``.
+   * - R7
+     - Bench lock's decks did not set one thread.
+     - minor
+     - Every deck that a bench writes sets ``num_threads=1``.
+     - Every bench deck and every deck that benches ``lock``, ``blocks``, ``loop`` and ``divider`` write.
+   * - R8
+     - With FORCE on the pump still ran, VTUNE reached about 1.15 V, and the current into the shared string lifted VB and VVB by about one band step.
+     - serious
+     - FORCE cuts the pump's sources and switches the pump node, C1 and VTUNE to the calibration voltage, which has a resistor of its own; VVB now comes from its own low-impedance source.
+     - Bench ``force`` with both clocks running one band from the target: with both clocks running, the largest deviation of 10 ns averages from the clocks-stopped levels is 0.28 mV on VTUNE, 0.10 mV on C1, 0.11 mV on the pump node, 0.08 mV on VB and 0.28 mV on VVB, against 268, 169 and 83 mV on VTUNE, VB and VVB in the first cut. The logic bench's sequence holds FORCE until the filter has had 16 us.
+   * - R9
+     - Icp x R1 followed absolute temperature, 0.78 to 1.33 of nominal.
+     - serious
+     - The pump reference adds the Vgs of an NMOS over a resistor of R1's type to three PTAT units, and the ICP table is sized from the measured gains at tt, ss and ff.
+     - Bench ``bias`` at -40, 27 and 125 C at tt, ss and ff: Icp x R1 within 1.1 % of its 27 C value (0.3280 to 0.3320 V). Rows ``bandwidth`` and ``phase_margin`` at every corner (bench ``blocks``).
+   * - R10
+     - Band search kept band 8's tail code while it visited band 0, which put the off bank switches at 1.87 to 1.97 V.
+     - moderate
+     - The sequencer scales band 8's code by the square of the count ratio before it visits a faster band.
+     - Own row ``tank_stress`` at tt, ss and ff (bench ``blocks``, over band search, calibration and lock): worst 1.762, 1.804 and 1.773 V against the kit's 1.95 V.
+   * - R11
+     - With the offset current on, the pump's dummy-node follower cannot follow the down sink, so the dummy node droops and shares a charge that depends on the MASH word.
+     - moderate
+     - A follower slew current of at least Icp. Not built yet.
+     - Not built yet (bench ``pump``, rows ``ref_spur`` and ``jitter``); it stands in ``signoff/pending`` as ``review_pump_follower``.

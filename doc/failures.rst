@@ -140,3 +140,83 @@ Reduced digits of ``meas``
 
 Short settling run
    A 200-cycle behavioural run looked settled at -15 ps, but that was the slow tail of the R1-C1 zero. At 600 cycles it settles to the static offset set by the pump's charge balance.
+
+Second cut: calibration, bias and pump
+--------------------------------------
+
+These failures were met while the start-up logic, the loop model and the corner benches were built. Their figures are schematic figures from the benches named, at tt unless a note says otherwise.
+
+Filter pulled away from the calibration voltage
+   With FORCE on, the phase detector still saw both clocks and the pump had no enable, so the pump node ran 571 mV from VMID, VTUNE 268 mV, and the current into the shared string lifted VB by 169 mV and VVB by 83 mV (bench ``force``, band 6, both clocks running, first-cut circuit). FORCE now cuts the pump's sources, switches C1's node and the pump node to the calibration voltage as well as VTUNE, and the calibration voltage has a divider of its own. The same run gives 0.29 mV on VTUNE, 0.20 mV on C1, 0.43 mV on VB and 0.49 mV on VVB.
+
+Loop gain following temperature
+   The pump reference was the bias block's PTAT current, so Icp x R1 ran from 0.81 to 1.30 of nominal between -40 and 125 C (bench ``bias``). The reference now adds the Vgs of an NMOS over a resistor of R1's type to three PTAT units, which holds Icp x R1 within 1.1 % of its 27 C value over temperature at tt, ss and ff (bench ``bias``, with the bias block of the tuning redesign below).
+
+CTAT loop in the wrong state
+   The first Vgs-over-resistor loop used a standard PMOS mirror, whose diode needs 1.3 to 1.4 V, so its follower went into triode at 1.71 V and -40 C. The mirror is now of low-threshold PMOS, with wider NMOS devices near weak inversion.
+
+Start-up check of the bias bench
+   A fixed 45 uA threshold sat above the PTAT current at -40 C and at ss, 27 C, so the check failed on a working block. Each output is now checked against 90 % of its own operating point.
+
+Calibration voltage at VDD/2
+   A band chosen cold at ss reached only 22.1 MHz below its calibration frequency when hot, against 25.9 MHz needed (half a step, count error, half the spread and 2 MHz). The calibration voltage now rises 0.7 mV/K, so the frequency sampled there moves 7 to 8.5 MHz between the temperature ends instead of 21 to 27 MHz. That fix was later replaced by the one in "Band ends beyond a band's reach" below.
+
+Filter hold before band search
+   A fully discharged filter takes 10.6 us at tt and 14.6 us at ss to come within 1 mV of the calibration voltage through the FORCE switches (bench ``filter``), and the sequencer reached its first band count sooner. Band search now waits until FORCE has been on for 16 us, which moves reset to 100 ppm on the test record from 55.6 to 65.4 us (bench ``logic``, model).
+
+Start-up logic
+--------------
+
+Reference monitor aliasing
+   The monitor sampled a REFCLK/2 toggle on CLKDIV, and once the loop closed CLKDIV rose close to REFCLK's rising edge, so the samples aliased and raised a false reference loss. The monitor now samples REFCLK/8 and trips after 16 idle CLKDIV cycles.
+
+Swing tracking too slow
+   The DAC is linear, so following a temperature ramp takes the code from 116 to 224 when heating and to 66 when cooling. One step per 2.56 us let the swing reach 0.383 V and 0.661 V over a 150 us ramp (bench ``logic``, model). The tracking period is now 320 ns, it steps up after three low samples, and a successful trial step down is followed by the next one a period later.
+
+One cycle on the wrong code at a band change
+   A registered search code left a faster band on band 8's tail code for one REFCLK cycle. The tail code now comes from the band register during search, so B and D change on the same edge.
+
+Lock time read from the instantaneous frequency
+   The start-up case read the oscillator's frequency at each falling edge of REFCLK from VTUNE at that instant. At ff, once the pump table was sized again (band 12 on the 175 uA code), the charge that the MASH word varies from cycle to cycle moved that reading by up to 119 ppm for as long as the run lasted, so the lock time came out at 94.5 us, which was only where the record ended (model around the record of bench ``blocks`` at ff). A model sampled at the reference rate sees the mean frequency over each reference cycle, the oscillator cycles run between two samples over the time between them, and that mean stays within 76 ppm at ff after 70 us. The lock time is now read from it, and the instantaneous frequency is still recorded.
+
+Loop model and plant
+--------------------
+
+Plant stalled at the pump's end
+   With OFS on and the pump node held at the low end of its reach, the node read a rounding error past the end, so the plant cut each interval to zero length until it gave up, and three cases of bench ``logic`` failed. The plant now compares the node with its end within 1 nV.
+
+Slow frequency responses
+   The control package evaluated each frequency point in a Python loop, which took 0.54 s a band. The model now evaluates every point in one call, about 40 ms a band.
+
+Corner benches
+--------------
+
+Oscillator runs from the operating point
+   The detector and the tank amplitude took 30 ns or more to come within a DAC step of their final values, which the bench's budget cannot afford for every point. Each run now starts its slow nodes from the nearest earlier run at the same temperature, and a new temperature starts from its own operating point.
+
+Several codes in one run
+   The detector's 10 to 20 ns lag put the trip code 2 to 3 codes off when one run stepped through several codes. Each code now has a run of its own, and the comparator is read 4.5 ns after its clock edge, because at ss it was still undecided 1.5 ns after it.
+
+Swing taken from the single-ended peak
+   Half the peak-to-peak of TP includes the tank's common-mode second harmonic (0.11 V in band 8). The swing is taken as the fundamental of (TP - TN)/2, as bench ``detector`` defines the trip.
+
+Lock run started from an unsettled oscillator
+   The varactor's gate bias was still settling from the tank's start-up when the lock run began. At 35 ns the gate sat 7.1 mV below its settled value (the VVB tap 2.5 mV low with a time constant of about 100 ns, and the gate 4.5 mV below VVB with about 45 ns), so the presets read the frequency 1.0 to 1.2 MHz high and set VTUNE about 10 mV low. The loop then held about 134 ps of phase error while C1 slewed through R1 C1 = 1.08 us. Each whole-top run now holds the filter in a pre-run with REFCLK in step until the oscillator has settled, sets VTUNE from the settled frequency, and then places REFCLK 200 ps ahead.
+
+VTUNE hold
+   VTUNE carries 17 to 29 mV of ripple at twice the carrier, and releasing a 10 Ohm hold on it dropped its mean by 5 mV in 2.5 ns. The pre-run now holds only the pump node and C1, and VTUNE stays on R3 and C3.
+
+Stand-in bias and loads
+   The fixed VB, VVB and IREF of the first oscillator benches hid a band shift of -15 to +4 MHz over the corners and a 6 % lower VB at ss, and the PTAT tail reference halves the swing change over temperature at a frozen code (bench ``vco_swing_temp``: 0.605 and 0.411 V against 0.883 and 0.258 V). The oscillator and divider benches now take every bias from the bias block and load the tank with its real buffers and detector.
+
+Tuning over corners
+-------------------
+
+Band ends beyond a band's reach
+   In the clean-clone CI run of the first attempt at this issue, bench ``blocks`` stopped at ss in nine bands: the lowest frequency that band 7 had to hold, 2.231018 GHz (half a step below its VMID frequency, one count, half the spread and the measured rise over temperature), lay below its reach of 2.232922 to 2.312956 GHz, and eight more bands failed alike (bands 8, 9 and 10 among them). The cause was the first varactor: one pair of nfet_01v8 on a fixed VVB tap, whose threshold falls with temperature while its gate bias stayed put, so each band drifted at fixed VTUNE, and whose gain fell to about half at the window's ends. The varactor now has three sections with staggered C-V curves (nfet_01v8 at 0.68 VVB, nfet_01v8 at VVB, nfet_01v8_lvt at VVB), VVB comes from an NMOS Vgs multiplier that falls with the thresholds (1.528 V at tt, 27 C, bench ``bias``), and the calibration voltage is flat at 0.818 V, the middle of the flat part of the curve. Bench ``blocks`` now finishes at every corner, with a drift at fixed VTUNE of +0.2 to +4.9 MHz at tt, +8.8 MHz at ss and -0.5 MHz at ff, and a drift reach margin of 298, 251 and 442 mV at tt, ss and ff.
+
+Swing reference fitted on a sine
+   The swing reference was fitted against a sine, but the Class-C tank's common-mode second harmonic deepens the troughs that the rectifier follows, so on the tank the detector tripped early and calibration left 0.421 to 0.447 V of swing at tt, below the 0.45 V limit (bench ``blocks``, tt, with the new varactor). The reference was fitted again on the tank: 0.411 V at 27 C with a slope of -0.29 mV/K (bench ``bias``), which gives a trip of 0.498 V at tt, 0.494 V at ss and 0.503 V at ff, and swings of 0.488 to 0.519 V after calibration over every band and corner (bench ``blocks``).
+
+Pump table sized on the first varactor
+   The ICP count limits (951, 825, 730) were sized on records of the first varactor. With the new varactor's lower gain, bands 7 to 13 at tt came out at 0.60 to 0.69 MHz at VMID and 0.56 MHz at an extreme (bench ``blocks``, tt). ``make icp-limits`` sized them again on the records of bench ``blocks`` at tt, ss and ff, judging each band at VMID and at both VTUNE extremes: 1146, 959 and 752 give 0.76 to 1.28 MHz and at least 48.3 degrees of phase margin over every band, corner and extreme (model).
