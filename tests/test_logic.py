@@ -2,12 +2,13 @@
 
 import math
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from rtl_tools import synthesise, tool
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path += [str(ROOT / "bench" / "ctrl"), str(ROOT / "bench")]
@@ -17,13 +18,6 @@ import runner  # noqa: E402
 from logic import BenchError, reset_count  # noqa: E402
 
 PACKAGE = ROOT / "rtl" / "snorel_ctrl_pkg.sv"
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 # RTL
@@ -39,18 +33,8 @@ def test_design_synthesises_without_latches(tmp_path):
     for path in runner.SOURCES:
         assert not re.search(r"\binitial\b", path.read_text()), f"{path.name} holds an initial block"
 
-    names = " ".join(str(path) for path in runner.SOURCES)
-    script = f"read_slang {names}; synth -top snorel_ctrl; stat"
-    result = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, cwd=tmp_path)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-3000:]
-
-    counts = re.findall(r"^\s+(\d+)\s+cells\s*$", log, re.MULTILINE)
-    assert counts, "yosys printed no cell count"
-    assert not re.search(r"\$_?DLATCH|\$dlatch", log, re.IGNORECASE), "synthesis inferred a latch"
-    warnings = [line for line in log.splitlines() if re.match(r"(Warning|.*\bwarning:)", line)]
-    assert not warnings, "\n".join(warnings)
-    print(f"snorel_ctrl: {counts[-1]} cells")
+    cells = synthesise(runner.SOURCES, "snorel_ctrl", tmp_path)
+    print(f"snorel_ctrl: {cells} cells")
 
 
 def test_icp_limits_are_three_plain_lines():

@@ -2,7 +2,6 @@
 
 import random
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass
@@ -10,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+from rtl_tools import synthesise, tool
 
 from snorel import mash
 
@@ -67,13 +68,6 @@ def first_difference(rtl, model):
     if len(rtl) != len(model):
         return min(len(rtl), len(model))
     return None
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH, so the RTL cannot be simulated")
-    return path
 
 
 @pytest.fixture(scope="module")
@@ -156,18 +150,8 @@ def test_design_synthesises_without_latches(tmp_path):
     for path in DESIGN:
         assert not re.search(r"\binitial\b", path.read_text()), f"{path.name} holds an initial block"
 
-    names = " ".join(str(path) for path in DESIGN)
-    script = f"read_slang {names}; synth -top snorel_modulator; stat"
-    result = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, cwd=tmp_path)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-3000:]
-
-    counts = re.findall(r"^\s+(\d+)\s+cells\s*$", log, re.MULTILINE)
-    assert counts, "yosys printed no cell count"
-    assert not re.search(r"\$_?DLATCH|\$dlatch", log, re.IGNORECASE), "synthesis inferred a latch"
-    warnings = [line for line in log.splitlines() if re.match(r"(Warning|.*\bwarning:)", line)]
-    assert not warnings, "\n".join(warnings)
-    print(f"snorel_modulator: {counts[-1]} cells")
+    cells = synthesise(DESIGN, "snorel_modulator", tmp_path)
+    print(f"snorel_modulator: {cells} cells")
 
 
 # Reference known answers
