@@ -18,7 +18,7 @@ TEMP_BENCHES  := vco_temp vco_swing_temp detector
 LOOP_BENCHES  := settle divider lock blocks loop
 WHOLE_BENCHES := force
 
-.PHONY: all venv test signoff benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
+.PHONY: all venv test signoff layout layout-picture benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
 
 all: test
 
@@ -64,6 +64,13 @@ icp-limits: venv
 # Loop filter sizing from the plan's loop figures
 filter-sizing: venv
 	$(PY) -m snorel.filter
+
+# Drawn switched bank, and its picture in the documentation
+layout: venv
+	$(PY) layout/cap_bank.py --gds build/layout/cap_bank.gds
+
+layout-picture: venv
+	$(PY) layout/cap_bank.py --gds build/layout/cap_bank.gds --png doc/cap_bank_layout.png
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ XRN NN BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=44 $ as XRP
 .subckt cap_bank TP TN B0 B1 B2 B3 VDD VSS
 
 * fixed capacitance
-XCF TP TN sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9 $ 0.89 pF, top band at 2.61 GHz
+XCF TP TN sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.80 pF, top band at 2.6 GHz with the drawn wiring extracted
 
 * switch node bias
 * The pull-ups are weak diode-connected NMOS, so an off unit's nodes sit near
