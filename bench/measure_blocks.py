@@ -228,7 +228,15 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.ticks = os.sysconf("SC_CLK_TCK")
         self.used = 0.0
-        self.send(["set num_threads=1"])
+
+        # Stop the process when the deck fails to load, so that no ngspice is left behind
+        try:
+            self.send(["set num_threads=1"])
+        except SimulationError:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            raise
 
     def send(self, commands):
         """Run commands and return their output; a line that voids a run raises SimulationError."""
@@ -489,7 +497,7 @@ class Oscillator:
         for path, terminals in flat.items():
             if path.startswith(("xvco.xcore.", "xvco.xvar.")):
                 devices[path] = terminals
-            elif self.bank_switch(path) and terminals[1] not in gates:
+            elif self.bank_switch(path, terminals) and terminals[1] not in gates:
                 gates.add(terminals[1])
                 devices[path] = terminals
 
@@ -520,9 +528,13 @@ class Oscillator:
         return "\n".join(lines) + "\n", devices, slow
 
     @staticmethod
-    def bank_switch(path):
-        parts = path.split(".")
-        return len(parts) == 4 and parts[:2] == ["xvco", "xbank"] and parts[2].startswith("xu")
+    def bank_switch(path, terminals):
+        """A unit switch of the bank: drain and source on the unit's plates, neither on a rail nor on the
+        bias pull-ups' supply. Told by its nets, because the extracted bank is flat and renumbers devices."""
+        if not path.startswith("xvco.xbank."):
+            return False
+        drain, gate, source = terminals
+        return "0" not in (drain, source) and "vdd" not in (drain, gate, source)
 
     def _operating_point(self):
         """Calibration voltage, and the slow nodes at band 8 and a middle code as the first presets."""
@@ -660,7 +672,8 @@ class Oscillator:
             state["vtune"] -= setpoint
             self.states.append((temp, band, phase.code, tune, state))
 
-        off = {path for path, (_, gate, _) in devices.items() if self.bank_switch(path)
+        off = {path for path, (drain, gate, source) in devices.items()
+               if self.bank_switch(path, (drain, gate, source))
                and (gate == "0" or float(np.mean(nodes[gate])) < self.env.vdd / 2)}
         return OscillatorRun(band, tune, temp, phases, off, raw)
 

@@ -6,9 +6,9 @@ package snorel_ctrl_pkg;
   // Written from the output of `make icp-limits` on the corner records of
   // bench blocks at tt, ss and ff, which keeps every band's bandwidth at VMID
   // and at both VTUNE extremes nearest the middle of 0.7 to 1.4 MHz.
-  localparam int unsigned ICP_LIMIT_1 = 1146;
-  localparam int unsigned ICP_LIMIT_2 = 959;
-  localparam int unsigned ICP_LIMIT_3 = 752;
+  localparam int unsigned ICP_LIMIT_1 = 1161;
+  localparam int unsigned ICP_LIMIT_2 = 956;
+  localparam int unsigned ICP_LIMIT_3 = 759;
 
   // Sequencer timing in REFCLK cycles
   localparam int unsigned BIAS_CYCLES     = 200;

@@ -13,8 +13,9 @@ XVAR TP TN VTUNE VVB VSS varactor
 XCORE TP TN VB TAIL VSS vco_core
 XDAC TAIL IREF D0 D1 D2 D3 D4 D5 D6 D7 VSS tail_dac
 
-* estimated wire load of the tank routing
-CWP TP VSS 15f
-CWN TN VSS 15f
+* estimated wire load from the bank's bus ends to the core and varactor
+* The bank's own buses are drawn, so their capacitance comes with its extraction.
+CWP TP VSS 5f
+CWN TN VSS 5f
 
 .ends vco

@@ -145,6 +145,17 @@ def test_real_top_builds_an_oscillator_deck(tmp_path):
     assert {"vtune", "det"} <= set(slow)
 
 
+@pytest.mark.parametrize("path, terminals, expected", [
+    ("xvco.xbank.xu3.xm", ("xvco.xbank.xu3.np", "b2", "xvco.xbank.xu3.nn"), True),
+    ("xvco.xbank.x17", ("xvco.xbank.xu3_nn", "b2", "xvco.xbank.xu3_np"), True),
+    ("xvco.xbank.x2", ("xvco.xbank.bi1", "b1", "0"), False),
+    ("xvco.xbank.x3", ("vdd", "vdd", "xvco.xbank.bi1"), False),
+    ("xvco.xcore.xmp", ("tp", "xvco.xcore.gp", "xvco.tail"), False),
+])
+def test_bank_switches_are_told_by_their_nets(path, terminals, expected):
+    assert mb.Oscillator.bank_switch(path, terminals) is expected
+
+
 # Check run layout
 
 def test_kick_current_for_a_swing():
