@@ -50,19 +50,31 @@ XFN FORCEB FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 XSTOPP VBP FORCEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; takes the 39 uA of XMA and XMB within 40 mV of VDD
 XSTOPN VBN FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the sink and offset sources off
 
-* dummy-node follower, NMOS and PMOS pairs in parallel for 0.4 V to VDD - 0.4 V
-XBN1 BNX OUT BNT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L = 0.5 for gain
-XBN2 DUM DUM BNT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; pair of XBN1
-XBP1 BNX BNX VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; short, keeps XBN1 saturated at 1.4 V
-XBP2 DUM BNX VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; mirror of XBP1
-XBP3 BPX OUT BPT VDD sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; short for a low threshold
-XBP4 DUM DUM BPT VDD sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; pair of XBP3
-XBN3 BPX BPX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; L = 0.5 for gain
-XBN4 DUM BPX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror of XBN3
+* dummy-node follower
+* The idle source and sink currents are steered into DUM, so whenever only one
+* switch pair is on the follower must carry the whole Icp. Two complementary
+* pairs sum their currents into mirrors that drive DUM with a gain of six, which
+* gives 0.6 to 0.8 mA of slew at ss, 125 C, 1.71 V against the top code's 283 uA.
+XBN1 BNX OUT BNT VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=49.74 ps=62.18 ; near weak inversion for gm at 50 uA
+XBN2 BNY DUM BNT VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=49.74 ps=62.18 ; pair of XBN1
+XBP3 BPX OUT BPT VDD sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 ; twice XBN1 for the PMOS mobility
+XBP4 BPY DUM BPT VDD sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 ; pair of XBP3
 
 * Resistor tails let each pair fade out at its own end of the range, which saves two tail devices.
-XRTN BNT VSS VSS sky130_fd_pr__res_high_po w=1 l=30 ; 10 kOhm, 30 uA at mid-rail
-XRTP VDD BPT VSS sky130_fd_pr__res_high_po w=1 l=30 ; 10 kOhm, 30 uA at mid-rail
-XCD DUM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds DUM through short lone pulses
+XRTN BNT VSS VSS sky130_fd_pr__res_high_po w=2 l=24 ; 4 kOhm, 60 uA at mid-rail, 170 uA at VDD - 0.4 V
+XRTP VDD BPT VSS sky130_fd_pr__res_high_po w=2 l=24 ; 4 kOhm, 40 uA at mid-rail, 150 uA at 0.4 V
+
+* summing loads, each pair's other half folded onto the opposite diode
+XBP1 BNX BNX VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; keeps XBN1 saturated at VDD - 0.4 V
+XBP5 BNY BNY VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; as XBP1
+XBP6 BPX BNY VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; unit copy of XBN2 into the sink diode
+XBN3 BPX BPX VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; keeps XBP3 saturated at 0.4 V
+XBN5 BPY BPY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; as XBN3
+XBN6 BNX BPY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; unit copy of XBP4 into the source diode
+
+* output mirrors
+XBP2 DUM BNX VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=24 ad=20.88 as=22.62 pd=150.9 ps=163.4 ; six times XBP1, sources Icp when UP leads
+XBN4 DUM BPX VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.3 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 ; six times XBN3, sinks Icp when DN leads
+XCD DUM VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF holds DUM while the follower's mirrors respond, about 0.5 ns
 
 .ends charge_pump
