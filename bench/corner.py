@@ -71,6 +71,7 @@ class OscillatorResult:
     stress: list = field(default_factory=list)
     drift: list = field(default_factory=list)
     trip_v: float = 0.0
+    states: list = field(default_factory=list)
 
 
 def window(vdd):
@@ -241,6 +242,7 @@ def measure_oscillator(env, folder, times):
         # Drift reach: the band chosen here, carried to the other temperature ends
         result.drift = drift_reach(osc, env, result, known_hz)
     finally:
+        result.states = list(osc.states)
         cpu = osc.close()
     times["cpu_calibration_s"] = calibration_cpu
     times["cpu_oscillator_s"] = cpu - calibration_cpu
@@ -292,9 +294,19 @@ def drift_reach(osc, env, result, known_hz):
 
 
 def curve_of(points):
-    """VTUNE and frequency lists, by rising VTUNE, of the points {VTUNE: frequency} run so far."""
-    volts = sorted(points)
-    return volts, [points[volt] for volt in volts]
+    """VTUNE and frequency lists, by rising VTUNE, of the points {VTUNE: frequency} run so far.
+
+    The first runs at a new temperature start from the slow nodes of another, so where two points
+    disagree on the curve's direction the later run is kept and the earlier one dropped.
+    """
+    kept = {}
+    for volt, frequency in reversed(list(points.items())):
+        if all((volt - other) * (frequency - kept[other]) > 0 for other in kept):
+            kept[volt] = frequency
+        else:
+            progress(f"blocks: drift point at {volt:.4f} V ({frequency / 1e9:.5f} GHz) disagrees with a later run, dropped")
+    volts = sorted(kept)
+    return volts, [kept[volt] for volt in volts]
 
 
 # Other blocks
@@ -416,6 +428,55 @@ def logic_figures(figures, corner_path, folder, times):
              + f"; loop closed {result.get('loop_closed_us')}, 100 ppm {lock_us}, LOCK {result.get('lock_flag_us')}")
 
 
+def locked_band(oscillator):
+    """The band that band search picks for 2.4 GHz, from the search states and the first band's calibration."""
+    def frequency_of(band):
+        if band == FIRST_BAND:
+            return oscillator.calibrations[band].frequency
+        return oscillator.search[band].last.frequency
+
+    band, _ = tank.band_search(frequency_of, TARGET_HZ)
+    return band
+
+
+def noise_figures(figures, env, oscillator, corner, folder, times):
+    """Phase noise of the oscillator by source and its figure of merit, then the loop's jitter (estimates)."""
+    import oscillator_noise
+    import pump_noise
+    from snorel import isf, jitter
+
+    start = children_cpu() + time.process_time()
+    band = locked_band(oscillator)
+    calibration = oscillator.calibrations[band]
+    vtune = loop_model.Tuning(corner.band(band)).voltage(TARGET_HZ)
+    progress(f"noise: band {band} code {calibration.trip_code} at VTUNE {vtune:.4f} V for "
+             f"{TARGET_HZ / 1e9:.1f} GHz")
+    noise = oscillator_noise.measure(env, folder / "noise", oscillator.states, band, calibration.trip_code, vtune,
+                                     TARGET_HZ, calibration.swing)
+    noise.to_json(folder / "oscillator_noise.json")
+    pn = noise.l_dbc()
+    fom = isf.figure_of_merit(pn, noise.f0, noise.power_w)
+    progress(f"noise: estimate from the ISF and .noise, L(1 MHz) {pn:.2f} dBc/Hz, core and tail "
+             f"{noise.power_w * 1e3:.3f} mW, FoM {fom:.2f} dBc/Hz; "
+             + ", ".join(f"{name} {noise.l_dbc(source=name):.1f}" for name in noise.sources))
+    figures.add("pn_1mhz_dbc", pn)
+    for name in noise.sources:
+        figures.add(f"pn_{name}_1mhz_dbc", noise.l_dbc(source=name))
+    figures.add("osc_power_mw", noise.power_w * 1e3)
+    figures.add("fom_dbc", fom)
+    times["cpu_noise_s"] = children_cpu() + time.process_time() - start
+
+    # Loop jitter from the oscillator's noise and the pump's
+    start = children_cpu() + time.process_time()
+    pump = pump_noise.measure(folder / "pump_noise", env, out_v=vtune)
+    result = jitter.estimate(corner, band, noise.sphi(), pump)
+    values = jitter.figures(result)
+    progress("jitter: estimate, " + ", ".join(f"{name} {value:.3f}" for name, value in values.items()))
+    for name, value in values.items():
+        figures.add(name, value)
+    times["cpu_jitter_s"] = children_cpu() + time.process_time() - start
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -459,11 +520,16 @@ def blocks(env, folder):
             figures.fail("model", error)
         else:
             try:
+                noise_figures(figures, env, oscillator, corner, folder, times)
+            except (SimulationError, ValueError, RuntimeError) as error:
+                figures.fail("oscillator noise and jitter", error)
+            try:
                 logic_figures(figures, path, folder / "logic", times)
             except Exception as error:  # noqa: BLE001 - the cocotb runner raises its own kinds
                 figures.fail("logic", error)
 
-    for name in ("cpu_oscillator_s", "cpu_calibration_s", "cpu_pump_s", "cpu_model_s", "cpu_logic_s"):
+    for name in ("cpu_oscillator_s", "cpu_calibration_s", "cpu_pump_s", "cpu_model_s", "cpu_noise_s",
+                 "cpu_jitter_s", "cpu_logic_s"):
         if name in times:
             figures.add(name, times[name])
     figures.add("cpu_total_s", total_cpu())

@@ -69,18 +69,43 @@ def lock_transient(raw, vdd, output):
     plt.close(fig)
 
 
+def phase_noise(record, output):
+    """Free-running phase noise by source against offset, from the oscillator noise record of bench blocks."""
+    noise = json.loads(Path(record).read_text())
+    offsets = np.asarray(noise["offsets_hz"])
+    sources = {name: np.asarray(values) for name, values in noise["sources"].items()}
+    total = np.sum(list(sources.values()), axis=0)
+    fig, axis = plt.subplots(figsize=(5.5, 4.0), dpi=80)
+    for name, values in sorted(sources.items(), key=lambda item: -item[1][0]):
+        axis.semilogx(offsets, 10 * np.log10(values), linewidth=1, label=name)
+    axis.semilogx(offsets, 10 * np.log10(total), color="k", linewidth=1.5, label="total")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz), estimate")
+    axis.set_title(f"Free-running oscillator, band {noise['band']}, {noise['f0'] / 1e9:.2f} GHz\n"
+                   "estimate from the ISF and .noise (bench blocks)", fontsize=9)
+    axis.set_ylim(10 * np.log10(total.min()) - 40, 10 * np.log10(total.max()) + 5)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(output, metadata=STAMP)
+    plt.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--records", nargs="+", default=[ROOT / f"build/signoff/snorel/spec/blocks/{corner}/corner.json"
                                                           for corner in ("tt", "ss", "ff")])
     parser.add_argument("--lock-raw", default=ROOT / "build/signoff/snorel/spec/lock/tt/lock.raw")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--noise", default=ROOT / "build/signoff/snorel/spec/blocks/ss/oscillator_noise.json")
     arguments = parser.parse_args()
 
     print("plots: tuning curves", file=sys.stderr)
     tuning_curves(arguments.records, ROOT / "doc/tuning_curves.png")
     print("plots: lock transient", file=sys.stderr)
     lock_transient(arguments.lock_raw, arguments.vdd, ROOT / "doc/lock_transient.png")
+    print("plots: phase noise", file=sys.stderr)
+    phase_noise(arguments.noise, ROOT / "doc/phase_noise.png")
 
 
 if __name__ == "__main__":

@@ -195,6 +195,15 @@ def test_curve_of_sorts_points_by_vtune():
     assert bench.curve_of({1.4: 2.43e9, 0.4: 2.33e9, 0.9: 2.38e9}) == ([0.4, 0.9, 1.4], [2.33e9, 2.38e9, 2.43e9])
 
 
+def test_curve_of_keeps_the_later_of_two_disagreeing_points():
+    points = {0.4: 2.33e9, 0.82: 2.380e9, 1.4: 2.43e9, 0.80: 2.381e9}
+    assert bench.curve_of(points) == ([0.4, 0.80, 1.4], [2.33e9, 2.381e9, 2.43e9])
+    points = {0.4: 2.33e9, 0.80: 2.381e9, 1.4: 2.43e9, 0.82: 2.385e9}
+    assert bench.curve_of(points) == ([0.4, 0.80, 0.82, 1.4], [2.33e9, 2.381e9, 2.385e9, 2.43e9])
+    points = {0.4: 2.33e9, 0.80: 2.386e9, 1.4: 2.43e9, 0.82: 2.385e9}
+    assert bench.curve_of(points) == ([0.4, 0.82, 1.4], [2.33e9, 2.385e9, 2.43e9])
+
+
 class BandedTank:
     """A made-up oscillator of 16 bands: 27 MHz apart, 100 MHz/V, 4 mV a code less 1 % a band."""
 
