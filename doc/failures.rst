@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed is kept here with its cause and its fix. The runs are schematic runs at tt unless a note says otherwise, and their figures come from the benches of each section: ``vco`` and ``vco_dac`` for the oscillator, ``divider_count`` and ``divider`` for the divider, ``detector`` and ``bias`` for the detector, comparator and bias, ``charge_pump``, ``pfd``, ``filter`` and ``settle`` for the pump and phase detector, ``outbuf`` for the output buffer, ``lock`` for the whole loop, and ``tests/test_mash.py`` with a Yosys synthesis for the modulator.
+Each failure met while the design was built is kept here with its cause and its fix. The runs are schematic runs at tt unless a note says otherwise, and their figures come from the benches of each section: ``vco`` and ``vco_dac`` for the oscillator, ``divider_count`` and ``divider`` for the divider, ``detector`` and ``bias`` for the detector, comparator and bias, ``charge_pump``, ``pfd``, ``filter`` and ``settle`` for the pump and phase detector, ``outbuf`` for the output buffer, ``lock`` for the whole loop, and ``tests/test_mash.py`` with a Yosys synthesis for the modulator.
 
 Oscillator
 ----------
@@ -23,6 +23,15 @@ Loop filter capacitor on VTUNE
 
 Oscillator gain far above the plan's
    Kvco at VMID came out at 124 to 164 MHz/V against the plan's 55 MHz/V, because the reach each side of VMID had to cover the band step, count error, half the spread and the temperature drift. The loop filter was sized again from the measured 144 MHz/V at 2.4 GHz with the 100 uA pump code (C1 165 pF, C2 11 pF, R1 6.56 kOhm, R3 13.6 kOhm, C3 2 pF), rather than lowering the reach.
+
+Switched bank layout
+--------------------
+
+Tap spacing at the pull-downs
+   The first drawing of the bank had 4 errors in the KLayout deck and 28 in Magic's rules, all tap spacing at the bias pull-downs. Each tap was moved 0.1 um away from its device.
+
+Extracted bank heavier than its schematic
+   The extracted bank measured 92 fF more than its schematic at code 0 and 75 fF more at code 15 at tt (bench ``bank``), and its step came out 3.5 % smaller. About 40 fF of that is Magic's coupling of the fixed capacitor's top-plate metal over its bottom plate, which the kit's own capacitor cell draws the same way. The bands would have moved down about 3 %, and the top band's highest frequency at ss would have fallen below 2.46 GHz. The fixed capacitor was cut from 20.9 to 19.85 um a side and the estimated tank wiring from 15 to 5 fF a side, since the bank's buses are now extracted. Code 0 then measures 936.9 fF at tt against 935.4 fF for the schematic before.
 
 Divider
 -------
@@ -93,6 +102,9 @@ Pump code ratio
 Dummy node follower
    A follower of minimum-length devices held the dummy node only within 65 mV of the output, which leaves a charge error at every switch event. Lengths of 0.5 and 0.3 um brought it within 23 mV.
 
+Dummy node follower too slow with the offset current
+   With the offset current on, UP leads DN by about 1.3 ns and the down sink pulls Icp out of the dummy node for that time. The follower could source and sink only 34 to 57 uA at ss, so the dummy node drooped 214 mV at code 1 and 460 mV at code 3, and 0.8 to 3.5 fC rms of charge that depends on the MASH word reached the sink when DN turned on. Two complementary input pairs now sum their currents into diodes that are mirrored six times onto the dummy node, which gives 0.6 to 0.8 mA of slew at ss (bench ``pump``).
+
 Switch timing skew
    UPB reached the pump two inverters after the flip-flop and DN one, so the PMOS switch lagged its dummy switch by enough to give 11 fC a cycle (about 55 ps of static offset). A pass gate in the single-inversion paths brought it to -1 fC.
 
@@ -134,6 +146,18 @@ Vectors lost between analyses
 
 Comparison in ``let``
    ``>`` in a ``let`` line is taken as output redirection, so ``gt`` is used.
+
+Noise run with no AC input
+   ``.noise`` needs an input source with an AC value, and the supply has none, so the pump's noise run stopped. It has a separate input source of its own, apart from the circuit.
+
+Singular matrix passed as a result
+   With a floating node ngspice only warned of a singular matrix and still wrote a noise spectrum. The pump's noise run now fails on that warning.
+
+Raw files of 400 MB
+   In the oscillator session, ``delete all`` did not clear an earlier ``save all``, so every impulse-sensitivity run wrote all 864 vectors. The kicked runs now come first and write only the tank nodes, and the run that saves every node comes last.
+
+Drift point against a later run
+   At tt with the extracted bank, the drift run at 125 C gave two points of one band's curve in the wrong order, because the first runs at a new temperature start from the slow nodes of another. Where two points disagree, the later run is now kept.
 
 Reduced digits of ``meas``
    ``meas`` prints 7 digits, which loses picoseconds on absolute edge times. The settling deck uses trig/targ differences and fits the drift of the phase error.
