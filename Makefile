@@ -15,10 +15,10 @@ export OMP_NUM_THREADS := 1
 
 BLOCK_BENCHES := vco vco_dac detector bias divider_count pfd charge_pump filter outbuf
 TEMP_BENCHES  := vco_temp vco_swing_temp detector
-LOOP_BENCHES  := settle divider lock blocks loop
+LOOP_BENCHES  := settle divider lock blocks loop pump
 WHOLE_BENCHES := force
 
-.PHONY: all venv test signoff layout layout-picture benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
+.PHONY: all venv test signoff layout layout-picture bank benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
 
 all: test
 
@@ -35,11 +35,12 @@ test: venv
 	$(PY) -m pytest -v tests
 
 # Whole sign-off run
-signoff: venv
+signoff: layout
+	signoff run signoff/cap_bank.toml
 	signoff run $(CONFIG)
 
 # One bench at one corner: make vco CORNER=ss
-$(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES): venv
+$(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES): layout
 	$(SIM) $@ --corner $(CORNER) -j 1
 
 benches: $(BLOCK_BENCHES)
@@ -68,6 +69,10 @@ filter-sizing: venv
 # Drawn switched bank, and its picture in the documentation
 layout: venv
 	$(PY) layout/cap_bank.py --gds build/layout/cap_bank.gds
+
+# Bank capacitance of every code, on the extracted layout: make bank CORNER=ss
+bank: layout
+	signoff sim signoff/cap_bank.toml bank --corner $(CORNER) -j 1
 
 layout-picture: venv
 	$(PY) layout/cap_bank.py --gds build/layout/cap_bank.gds --png doc/cap_bank_layout.png

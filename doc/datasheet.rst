@@ -3,7 +3,7 @@ Snorel datasheet
 
 Snorel generates the 2.4 GHz transmit clock of a 4.8 Gb/s half-rate serial link from a 100 MHz reference. The loop is a type-II charge-pump PLL around a Class-C LC oscillator, with a fractional divider driven by a MASH 1-1-1 modulator and a triangle generator for downspread. Start-up logic calibrates the oscillator's amplitude and band before it closes the loop, and follows the swing while locked.
 
-This edition describes the second cut: every analog block on transistors, the start-up and register logic in SystemVerilog, and the z-domain loop model. Its figures come from the benches named in each table. Transistor figures are schematic figures with the switched bank's wire loads estimated (the bank is not drawn yet). Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. The corners are those of the specification: tt (27 C, 1.8 V), ss (125 C, 1.71 V, resistors and capacitors high) and ff (-40 C, 1.89 V, resistors and capacitors low). Unless a table says otherwise, the figures come from the clean-clone sign-off run of 2026-12-22 (``.ci/run``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
+This edition describes the third cut: every analog block on transistors with the switched bank drawn and simulated from its extraction, the start-up and register logic in SystemVerilog, and the z-domain loop model with its noise estimates. Its figures come from the benches named in each table. Transistor figures are schematic figures of every block but the switched bank, which every bench simulates from the netlist that Magic extracts from its layout (capacitance only). Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. The corners are those of the specification: tt (27 C, 1.8 V), ss (125 C, 1.71 V, resistors and capacitors high) and ff (-40 C, 1.89 V, resistors and capacitors low). Unless a table says otherwise, the figures come from the clean-clone sign-off run of this edition on 2026-12-22 (``.ci/run``: ``signoff run`` on ``signoff/cap_bank.toml`` and ``signoff/snorel.toml``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
 
 Modes
 -----
@@ -22,11 +22,11 @@ Modes
    * - Fractional, spread off (reset default)
      - 23 + 0.999 (P = 7 + y)
      - 2.3999 GHz
-     - Divider counts correct on transistors (bench ``divider``); start-up and lock in the model at every corner (bench ``blocks``)
+     - Divider counts correct on transistors (bench ``divider``); start-up and lock in the model at every corner (bench ``blocks``); reference spur on transistors at ss (bench ``pump``); jitter estimate in the model
    * - Fractional, spread on
      - 23.892 to 23.999, triangle at 31.5 kHz
      - 2.3892 to 2.3999 GHz
-     - Depth 4,501 to 4,523 ppm and rate 31.52 kHz in the model at every corner (bench ``blocks``)
+     - Depth 4,510 to 4,525 ppm and rate 31.52 kHz in the model at every corner (bench ``blocks``)
 
 Register map
 ------------
@@ -63,7 +63,7 @@ The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``
      - 16-bit triangle step a CLKDIV cycle, which sets the 31.5 kHz rate.
    * - 0x0a to 0x0f
      - ICP table
-     - 1146, 959, 752
+     - 1161, 956, 759
      - Three 16-bit count limits L1 > L2 > L3. A band count at or above L1 takes pump code 0 (100 uA), then one code more below each limit, up to code 3 (283 uA). The reset values come from ``make icp-limits`` on the records of bench ``blocks`` at tt, ss and ff.
    * - 0x10
      - BAND
@@ -111,31 +111,31 @@ From the release of reset with spread off, in the model around each corner's rec
      - 2.00
      - 2.00
    * - Band search (waits until FORCE has been on 16 us, then four counts of 512 cycles)
-     - 4.29
-     - 5.01
-     - 3.93
+     - 4.41
+     - 5.00
+     - 4.04
    * - Bracketing bands, 1024 cycles each
      - 40.76
-     - 40.76
+     - 40.74
      - 40.76
    * - Amplitude calibration in the chosen band
      - 63.38
-     - 63.38
+     - 63.37
      - 63.38
    * - FORCE off, MASH on, settle
-     - 64.70
-     - 64.22
+     - 64.58
+     - 64.08
      - 63.86
    * - Frequency within 100 ppm (row ``lock_time``, at most 100 us)
-     - 67.15
-     - 65.82
-     - 66.11
+     - 67.13
+     - 65.54
+     - 66.44
    * - LOCK asserted (four windows of 512 cycles in the lock window)
-     - 85.48
-     - 85.00
-     - 84.63
+     - 85.35
+     - 84.86
+     - 84.64
 
-The chosen band, tail code and pump code are band 6, code 120, pump code 1 at tt; band 2, code 147, pump code 1 at ss; band 12, code 93, pump code 1 at ff.
+The chosen band, tail code and pump code are band 7, code 123, pump code 1 at tt; band 3, code 151, pump code 1 at ss; band 12, code 94, pump code 1 at ff.
 
 Failure states never assert LOCK: no band holds the target (BAND_FAIL), and amplitude calibration reaching the top code without a trip (AMP_FAIL). While locked, a count outside the window, a count that does not arrive, or a stopped REFCLK (seen by a monitor clocked by CLKDIV) clears LOCK and sets LOSS or REF_LOST; with RECALIBRATE set the sequence starts again. While locked, the tail code steps every 320 ns to follow the detector, up after three low samples and down by trial steps. Each of these is a case of bench ``logic`` (20 cases, 0 failures in its run of this edition).
 
@@ -206,9 +206,9 @@ Bench ``blocks`` takes the tuning curve of each of the 16 bands over the control
      - ff
      - Limit
    * - Range over the window (rows ``range_low``, ``range_high``)
-     - 2.165 to 2.668 GHz
-     - 2.044 to 2.524 GHz
-     - 2.294 to 2.823 GHz
+     - 2.180 to 2.677 GHz
+     - 2.062 to 2.541 GHz
+     - 2.305 to 2.822 GHz
      - at most 2.34, at least 2.46 GHz
    * - Control window
      - 0.40 to 1.40 V
@@ -221,44 +221,108 @@ Bench ``blocks`` takes the tuning curve of each of the 16 bands over the control
      - 0.818 V
      -
    * - Smallest band overlap (row ``band_overlap``)
-     - 2.17 steps
+     - 2.11 steps
      - 1.63 steps
-     - 2.77 steps
+     - 2.74 steps
      - at least 0.333
    * - Gain at VCAL, over the bands
-     - 76 to 127 MHz/V
-     - 69 to 115 MHz/V
-     - 88 to 136 MHz/V
+     - 76 to 125 MHz/V
+     - 70 to 114 MHz/V
+     - 87 to 134 MHz/V
      -
    * - Swing after calibration, every band (row ``swing``)
-     - 0.493 to 0.509 V
-     - 0.488 to 0.506 V
-     - 0.494 to 0.519 V
+     - 0.481 to 0.501 V
+     - 0.481 to 0.497 V
+     - 0.485 to 0.500 V
      - 0.45 to 0.55 V
    * - Trip codes, band 0 to band 15
-     - 104 to 141
-     - 135 to 205
-     - 80 to 97
+     - 103 to 143
+     - 136 to 206
+     - 79 to 98
      -
    * - Band drift at fixed VTUNE between temperature ends
-     - +0.2 to +4.9 MHz
-     - +8.8 MHz
-     - -0.5 MHz
+     - +1.5 to +3.3 MHz
+     - +7.5 MHz
+     - +0.1 MHz
      -
    * - Drift reach margin (own row ``drift_reach``)
-     - 298 mV
-     - 251 mV
-     - 442 mV
+     - 387 mV
+     - 380 mV
+     - 359 mV
      - at least 0
    * - Worst tank device voltage (own row ``tank_stress``)
-     - 1.762 V
-     - 1.804 V
-     - 1.773 V
+     - 1.753 V
+     - 1.787 V
+     - 1.709 V
      - at most 1.95 V
 
 The varactor has three sections with staggered C-V curves, and its gate bias VVB comes from a Vgs multiplier that falls with the varactor thresholds (1.528 V at tt, 27 C, bench ``bias``), so a band holds its frequency at fixed VTUNE over temperature and a band chosen at one temperature end still locks at the other. Within a band the gain changes by at most 1.41 times over VCAL ± 0.3 V.
 
 .. image:: tuning_curves.png
+
+Switched bank
+-------------
+
+The bank is the one drawn block. Its 15 units are repeated cells of one drawing, each mirrored about its switch so that TP and TN see the same wiring, and placed in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 (the bit that each unit serves), which centres every bit on the middle unit. The fixed capacitor sits at one end and the bias pull-ups at the other. The layout is drawn by ``layout/cap_bank.py`` (``make layout``) and passes the kit's KLayout DRC deck and Magic's full rules with no error, and LVS against ``spice/cap_bank.spice`` (``signoff run signoff/cap_bank.toml``). Bench ``bank`` measures the differential capacitance at 2.4 GHz of every code on the extraction, with TP and TN at VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Capacitance, code 0 to code 15
+     - 936.9 to 1401.1 fF
+     - 1042.9 to 1579.5 fF
+     - 836.9 to 1233.5 fF
+     -
+   * - Mean step
+     - 30.94 fF
+     - 35.77 fF
+     - 26.44 fF
+     -
+   * - Largest step error (row ``bank_step``)
+     - 0.010 LSB
+     - 0.009 LSB
+     - 0.012 LSB
+     - at most 0.5 LSB
+   * - Least Q over the codes
+     - 70.1
+     - 39.7
+     - 92.3
+     -
+
+The drawn bank is 174.0 by 37.1 um (6,459 um2, ``cap_bank.area_um2``), with 556 fF of extracted wiring capacitance (``cap_bank.wiring_fF``). The extraction first measured 92 fF more than the schematic at code 0, so the fixed capacitor was cut from 20.9 to 19.85 um a side. The band centres at VCAL before and after the bank was put back into the loop are given below (bench ``blocks``; before, the schematic bank with 15 fF of estimated tank wiring a side, from single runs of the design of the second cut on 2026-12-22; after, the clean-clone run of this edition). The gain is taken from the tuning-curve points on either side of VCAL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 to band 15 at VCAL, before
+     - After
+     - Mean step, before and after
+     - Gain at VCAL, before and after
+   * - tt
+     - 2.602 to 2.195 GHz
+     - 2.612 to 2.208 GHz
+     - 27.2, 26.9 MHz
+     - 77 to 128, 76 to 125 MHz/V
+   * - ss
+     - 2.476 to 2.073 GHz
+     - 2.493 to 2.091 GHz
+     - 26.9, 26.8 MHz
+     - 69 to 115, 70 to 114 MHz/V
+   * - ff
+     - 2.738 to 2.327 GHz
+     - 2.740 to 2.337 GHz
+     - 27.4, 26.8 MHz
+     - 91 to 140, 87 to 134 MHz/V
+
+The pump table was sized again from the new records (``make icp-limits``: 1161, 956 and 759 in place of 1146, 959 and 752), and the drift reach of own row ``drift_reach`` was measured again: 387, 380 and 359 mV to spare at tt, ss and ff, against 298, 251 and 442 mV before.
+
+.. image:: cap_bank_layout.png
 
 Loop
 ----
@@ -297,11 +361,69 @@ Loop
      - 623 ps
      - bench ``blocks``
 
-The pump reference is a temperature-independent voltage over a resistor of R1's type, so Icp x R1 stays within 1.1 % of its 27 C value from -40 to 125 C at tt, ss and ff (bench ``bias`` at each corner and temperature). With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.82 to 1.21 MHz and a phase margin of 47.7 to 54.9 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.76 to 1.28 MHz with at least 48.3 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``); phase margin counts half a reference period of sampling delay.
+The pump reference is a temperature-independent voltage over a resistor of R1's type, so Icp x R1 stays within 1.1 % of its 27 C value from -40 to 125 C at tt, ss and ff (bench ``bias`` at each corner and temperature). With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.80 to 1.18 MHz and a phase margin of 48.2 to 54.9 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.75 to 1.27 MHz with at least 48.6 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``); phase margin counts half a reference period of sampling delay.
 
-The whole loop on transistors at tt locks in integer mode to -12.9 ppm with a largest phase error of 23.7 ps over the last 20 of 160 reference cycles, from a step of about 200 ps placed after the oscillator has settled (bench ``lock``). The model's response to the same step differs from the transistor loop's by 6.7 % (row ``agree_typical``). With a behavioural oscillator and divider fitted at each corner, the loop settles to -17.2, -21.1 and -15.0 ppm at tt, ss and ff, and the model differs from those settling runs by 10.7, 10.4 and 9.8 % (bench ``loop``, rows ``lock_corners`` and ``agree``). Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges, and move VTUNE by 0.90 to 1.13 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``).
+The whole loop on transistors at tt, with the extracted bank, locks in integer mode in band 7 to -37.7 ppm with a largest phase error of 26.4 ps over the last 20 of 160 reference cycles, from a step of about 200 ps placed after the oscillator has settled (bench ``lock``). The model's response to the same step differs from the transistor loop's by 13.3 % (row ``agree_typical``, at most 20 %). With a behavioural oscillator and divider fitted at each corner, the loop settles to -15.6, -12.3 and -21.4 ppm at tt, ss and ff, and the model differs from those settling runs by 13.7, 10.4 and 10.3 % (bench ``loop``, rows ``lock_corners`` and ``agree``). Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges, and move VTUNE by 0.93 to 1.14 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``).
 
 .. image:: lock_transient.png
+
+Phase noise and jitter
+----------------------
+
+These figures are estimates, because ngspice has no periodic noise analysis. Bench ``blocks`` takes the impulse sensitivity function of the calibrated oscillator in the band that the calibration picks for 2.4 GHz from 24 charge kicks of 0.2 % of the tank's charge swing in one transient at 200 steps a cycle, and the noise of every device from ``.noise`` at 16 frozen states of the cycle. Each device's noise is weighted by the sensitivity at its phases, and flicker noise is converted through the function's mean. The loop model then adds the pump's noise (``.noise`` of the pump, gated by the measured pulse widths), R1 and R3, a reference of -150 dBc/Hz white floor (an assumption of this datasheet, not a measurement), and the MASH sequence at fraction 0.999 run through the measured up and down currents with the offset current on. Jitter is integrated from 10 kHz to 100 MHz with the MASH on and spread off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (estimate)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Band and tail code of the run
+     - 7, 123
+     - 3, 151
+     - 12, 95
+     -
+   * - Free-running phase noise at 1 MHz
+     - -122.2 dBc/Hz
+     - -120.0 dBc/Hz
+     - -124.2 dBc/Hz
+     -
+   * - Pair, coil loss, tail DAC, bank at 1 MHz
+     - -123.5, -129.2, -136.1, -139.4
+     - -121.3, -126.7, -135.6, -137.7
+     - -125.6, -131.5, -136.0, -142.6
+     -
+   * - Loads (buffers, detector), bias, varactor at 1 MHz
+     - -144.6, -158.1, -148.3
+     - -144.0, -146.8, -147.4
+     - -145.2, -145.9, -149.2
+     -
+   * - Core and tail power
+     - 5.61 mW
+     - 6.99 mW
+     - 4.52 mW
+     -
+   * - Figure of merit at 1 MHz (row ``fom_stretch``)
+     - -182.3 dBc/Hz
+     - -179.1 dBc/Hz
+     - -185.2 dBc/Hz
+     - at most -176 (stretch)
+   * - Jitter, 10 kHz to 100 MHz (row ``jitter`` at ss)
+     - 1.40 ps
+     - 1.44 ps
+     - 1.40 ps
+     - at most 2.5 ps at ss
+
+At ss the jitter estimate is made of the pump's noise 1.38 ps, R3 0.26 ps, the oscillator 0.20 ps, the MASH 0.15 ps, R1 0.15 ps and the reference 0.08 ps; the folding of the MASH's noise by the pump mismatch adds less than 0.001 ps with the offset current on. The pump term is mostly the offset current, which conducts in every cycle, and the longer UP pulse that it causes (1.33 ns a cycle). The estimate leaves out noise that moves the frequency through a capacitance (the varactor's gate bias), and takes the noise above three times the carrier at the density found there.
+
+.. image:: phase_noise.png
+
+Reference spur
+--------------
+
+Bench ``pump`` locks the phase detector, pump and filter at ss with the sample's mismatch and no trim, at the pump code that the calibration picks for the locked band, in integer mode and in fractional mode with the offset current on and the divided edge moved by the MASH sequence (838 ps peak to peak). The spur comes from the ripple of VTUNE at 100 MHz and its harmonics through the oscillator gain measured in the same bench. Over the nominal run and 8 mismatch samples (pump mismatch -2.4 to +1.2 %) it is -83.1 to -83.7 dBc in fractional mode and -128.6 to -130.3 dBc in integer mode (row ``ref_spur``, at most -40 dBc, and ``ref_spur_stretch``, -45 dBc), with 102 to 105 MHz/V of gain at band 3. The fractional spur is the offset current's sawtooth (about 130 uV at 100 MHz). The pump's dummy node stays within 58.6 to 64.2 mV of the output while UP or DN is asserted (own row ``dummy_tracking``, at most 100 mV).
 
 Power
 -----
@@ -313,8 +435,11 @@ Power
      - Power at tt
      - Run
    * - Whole analog top in lock
-     - 19.5 mW
+     - 20.2 mW
      - bench ``lock``
+   * - Oscillator core and tail DAC in the locked band
+     - 5.61 mW
+     - bench ``blocks`` (noise part)
    * - Divider chain with its input buffer
      - 8.2 mW
      - bench ``divider_count``, first cut with an ideal bias
@@ -325,7 +450,12 @@ Power
      - 1.12 mW
      - bench ``bias``, tt
 
-The logic's power and area come from the flow run, which is not built yet, and the area waits for the drawn bank.
+The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run). The logic's power and area come from the flow run, which is not built yet.
+
+Area
+----
+
+The drawn bank is 6,459 um2 (174.0 by 37.1 um, from its layout). The logic's area waits for its flow run, and the other blocks are not drawn, so no total area is given yet.
 
 Output
 ------
@@ -335,4 +465,4 @@ At 2.4 GHz into 100 fF plus an estimated 10 fF of wire, each output swings from 
 Still open
 ----------
 
-``signoff/pending`` lists what this cut does not measure yet: jitter and the figure of merit (noise estimate), the reference spur (bench ``pump``), swing matching (bench ``ampcal``), the drawn bank, the logic's flow run with its P timing constraint, the crossings, the transistor run of swing tracking at both temperature ends, and review finding R11 (the pump's dummy-node follower).
+``signoff/pending`` lists what this cut does not measure yet: swing matching with mismatch (bench ``ampcal``), the logic's flow run with its P timing constraint and its area and power, the crossings, the transistor run of swing tracking at both temperature ends, the second planted circuit fault, and two limits of the ngspice runner (warnings that it does not treat as failures, and its wall-clock time-out).

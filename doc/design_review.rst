@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work started, by reviewers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by arithmetic and reported the faults that they could show. A second review of the same kind added cases R1 to R4, and a review of the first loop on transistors at tt added R5 to R11. The table keeps each finding, its severity, the fix taken into the design, and the test or run that covers it. "Not built yet" means that the covering test belongs to a part that does not exist yet, and the finding stands in ``signoff/pending`` until it does.
 
-Every measured figure in the table is a schematic figure from the bench named beside it, with the bank's wire loads estimated (the bank is not drawn yet). Figures of benches ``blocks`` and ``loop`` at tt, ss and ff come from the clean-clone sign-off run of 2026-12-22 named in the README's results table; loop figures such as bandwidth and phase margin come from the z-domain model fed by the same run's measurements.
+Every measured figure in the table is a transistor figure from the bench named beside it, with every block from its schematic except the switched bank, which is simulated from the extraction of its drawn layout. Figures of benches ``blocks`` and ``loop`` at tt, ss and ff come from the clean-clone sign-off run of 2026-12-22 named in the README's results table; loop figures such as bandwidth and phase margin come from the z-domain model fed by the same run's measurements.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ Every measured figure in the table is a schematic figure from the bench named be
      - The loop was sized for a 1 MHz open-loop crossover, but the row judges the closed-loop -3 dB point, which came out at 1.75 to 1.8 MHz with 2.3 to 2.8 dB of peaking. Phase margin was 43.5 deg.
      - serious
      - Filter sized for a closed-loop -3 dB bandwidth of 1 MHz (crossover near 0.6 MHz, C1/C2 about 15, R3-C3 at ten times the crossover). Phase margin counts half a reference period of sampling delay. Pump current steps by 1.41 and is chosen per band.
-     - Filter sizing known-answer test (``tests/test_filter.py``). Rows ``bandwidth`` and ``phase_margin`` in every band at tt, ss and ff (bench ``blocks``, model): 0.82 to 1.21 MHz and 47.7 to 54.9 deg at VMID.
+     - Filter sizing known-answer test (``tests/test_filter.py``). Rows ``bandwidth`` and ``phase_margin`` in every band at tt, ss and ff (bench ``blocks``, model): 0.80 to 1.18 MHz and 48.2 to 54.9 deg at VMID.
    * - 2
      - With band centres moving 7 % over corners, the bank missed 2.34 GHz at ff and 2.46 GHz at ss, and a 45 MHz/V band at ss overlapped by 0.25 step.
      - serious
      - Band centres at VMID span 2.19 to 2.60 GHz at tt. Each band reaches half a step, a count, half the spread and its drift each side of VMID inside the window at 1.71 V.
-     - Rows ``range_low`` (2.044 to 2.294 GHz), ``range_high`` (2.524 to 2.823 GHz) and ``band_overlap`` (at least 1.63 steps, at ss) at tt, ss and ff (bench ``blocks``). The crossings with passives against transistors are not run yet (issue of the crossings).
+     - Rows ``range_low`` (2.062 to 2.305 GHz), ``range_high`` (2.541 to 2.822 GHz) and ``band_overlap`` (at least 1.63 steps, at ss) at tt, ss and ff (bench ``blocks``, extracted bank). The crossings with passives against transistors are not run yet (pending ``corner_crossings``).
    * - 3
      - Four successive-approximation counts can end a full step plus one count from the target, where a band at ss rails VTUNE and never locks.
      - serious
@@ -53,7 +53,7 @@ Every measured figure in the table is a schematic figure from the bench named be
      - Ten cycles started in lock move VTUNE only by pump mismatch, so the sign of the correction is 0/0 and a swapped pump passes.
      - moderate
      - Two runs from +200 ps and -200 ps, counting cycles between divided-clock edges.
-     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.90 to 1.13 of the model's move) at tt, ss and ff (bench ``loop``). The planted swapped pump is not built yet (pending ``fault_circuit``).
+     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.93 to 1.14 of the model's move) at tt, ss and ff (bench ``loop``). The planted swapped pump is not built yet (pending ``fault_circuit``).
    * - 9
      - LOCK stays high when REFCLK stops, and a stopped CLKDIV hangs the count handshake.
      - moderate
@@ -68,7 +68,7 @@ Every measured figure in the table is a schematic figure from the bench named be
      - The jitter budget left out pump mismatch folding of MASH noise.
      - moderate
      - Offset current in fractional mode, and the model runs the MASH sequence through the measured pump currents.
-     - Offset current in bench ``charge_pump``, and its measured up, down and offset currents in the corner record of bench ``blocks``. Row ``jitter`` not built yet (noise estimate).
+     - Offset current in bench ``charge_pump``, and its measured up, down and offset currents in the corner record of bench ``blocks``. Row ``jitter`` at ss (bench ``blocks``, model estimate): 1.44 ps, with the MASH through the measured currents 0.15 ps and the folding part under 0.001 ps with the offset current on; the pump's own noise, 1.38 ps, is the largest part, most of it from the offset current.
    * - R1
      - Amplitude is calibrated once, at start-up. Calibrated at 125 C and cooled to -40 C, the frozen tail code gives 0.883 V of swing in band 7, and calibrated at -40 C and heated to 125 C it gives 0.258 V. No row sees it, because each calibrates and measures at one temperature.
      - serious
@@ -83,7 +83,7 @@ Every measured figure in the table is a schematic figure from the bench named be
      - The coil's Q change alone moves the resonance by about 13 MHz between temperature ends, against 2 MHz in the tuning budget, so a band chosen cold can leave the window hot.
      - serious
      - Fixed at the cause: VVB comes from a Vgs multiplier that falls with the varactor thresholds, and the varactor has three sections with staggered curves, so a band holds its frequency at fixed VTUNE over temperature; the calibration voltage sits at the middle of the curve and does not move with temperature.
-     - Own row ``drift_reach`` at tt, ss and ff (bench ``blocks``): a band chosen at one temperature end keeps VTUNE inside the window at the other with 298, 251 and 442 mV to spare; the drift at fixed VTUNE is +0.2 to +4.9 MHz at tt, +8.8 MHz at ss and -0.5 MHz at ff.
+     - Own row ``drift_reach`` at tt, ss and ff (bench ``blocks``): a band chosen at one temperature end keeps VTUNE inside the window at the other with 387, 380 and 359 mV to spare; the drift at fixed VTUNE is +1.5 to +3.3 MHz at tt, +7.5 MHz at ss and +0.1 MHz at ff.
    * - R4
      - Bandwidth is judged at VMID, but the loop can lock where the varactor's slope is about half, which would put the bandwidth near 0.55 MHz.
      - serious
@@ -93,7 +93,7 @@ Every measured figure in the table is a schematic figure from the bench named be
      - The lock transient held 134 ps of phase error for 0.85 us while the oscillator's own frequency fell, so the step response was not the loop's.
      - serious
      - The slow node was the varactor's gate bias (VVB tap and gate, about 100 and 45 ns). Each whole-top run now holds the pump node and C1 in a pre-run with REFCLK in step until the oscillator has settled, sets VTUNE from the settled frequency, and places REFCLK 200 ps ahead. The run now ends 160 reference cycles after the step.
-     - Bench ``lock`` at tt: row ``agree_typical`` (model against the transistor step) and the lock plot in the datasheet; frequency error -12.9 ppm and largest phase error 23.7 ps over the last 20 cycles, the model's step 6.7 % from the transistor step, and 664 CPU-s against the first cut's 1,685 CPU-s on one host.
+     - Bench ``lock`` at tt: row ``agree_typical`` (model against the transistor step) and the lock plot in the datasheet; frequency error -37.7 ppm and largest phase error 26.4 ps over the last 20 cycles, the model's step 13.3 % from the transistor step, and 896 CPU-s with the extracted bank against the first cut's 1,685 CPU-s on one host.
    * - R6
      - Oscillator and divider benches fed their blocks from fixed VB, VVB and IREF and loaded the tank with stand-ins.
      - serious
@@ -118,9 +118,9 @@ Every measured figure in the table is a schematic figure from the bench named be
      - Band search kept band 8's tail code while it visited band 0, which put the off bank switches at 1.87 to 1.97 V.
      - moderate
      - The sequencer scales band 8's code by the square of the count ratio before it visits a faster band.
-     - Own row ``tank_stress`` at tt, ss and ff (bench ``blocks``, over band search, calibration and lock): worst 1.762, 1.804 and 1.773 V against the kit's 1.95 V.
+     - Own row ``tank_stress`` at tt, ss and ff (bench ``blocks``, over band search, calibration and lock): worst 1.753, 1.787 and 1.709 V against the kit's 1.95 V.
    * - R11
      - With the offset current on, the pump's dummy-node follower cannot follow the down sink, so the dummy node droops and shares a charge that depends on the MASH word.
      - moderate
      - The follower now has two complementary input pairs whose currents are summed into diodes and mirrored six times onto the dummy node, with 4 kOhm tails and a 2 pF dummy capacitor. Forced 0.3 V either side of the output with both switch pairs on, it sources 623 to 783 uA and sinks 606 to 824 uA at ss over an output of 0.4 to 1.31 V, against 34 to 57 uA before and 283 uA needed. The cost is 0.57 mW more idle power at ss.
-     - Bench ``pump`` at ss, nominal and 8 mismatch samples, integer and fractional mode in lock with the offset current on and the MASH's edge moves: own row ``dummy_tracking`` (largest dummy-to-output distance while UP or DN is asserted, at the code the calibration chooses) 55.5 to 62.3 mV against 100 mV, and row ``ref_spur``. Runs of the same bench with the follower swapped back, at code 1, gave 214 mV and 0.80 fC rms of word-dependent charge (61 mV and 0.33 fC now). At the top code, which ss never chooses, the new follower leaves 117 mV.
+     - Bench ``pump`` at ss, nominal and 8 mismatch samples, integer and fractional mode in lock with the offset current on and the MASH's edge moves: own row ``dummy_tracking`` (largest dummy-to-output distance while UP or DN is asserted, at the code the calibration chooses) 58.6 to 64.2 mV against 100 mV, and row ``ref_spur`` (-83.1 dBc worst, with the offset current's sawtooth as its source). Development runs of the same bench with the follower swapped back (``signoff sim``, 2026-12-22), at code 1, gave 214 mV and 0.80 fC rms of word-dependent charge (61 mV and 0.33 fC now). At the top code, which ss never chooses, the new follower leaves 117 mV.
