@@ -31,7 +31,7 @@ Tap spacing at the pull-downs
    The first drawing of the bank had 4 errors in the KLayout deck and 28 in Magic's rules, all tap spacing at the bias pull-downs. Each tap was moved 0.1 um away from its device.
 
 Extracted bank heavier than its schematic
-   The extracted bank measured 92 fF more than its schematic at code 0 and 75 fF more at code 15 at tt (bench ``bank``), and its step came out 3.5 % smaller. About 40 fF of that is Magic's coupling of the fixed capacitor's top-plate metal over its bottom plate, which the kit's own capacitor cell draws the same way. The bands would have moved down about 3 %, and the top band's highest frequency at ss would have fallen below 2.46 GHz. The fixed capacitor was cut from 20.9 to 19.85 um a side and the estimated tank wiring from 15 to 5 fF a side, since the bank's buses are now extracted. Code 0 then measures 936.9 fF at tt against 935.4 fF for the schematic before.
+   The extracted bank measured 92 fF more than its schematic at code 0 and 75 fF more at code 15 at tt (bench ``bank``), and its step came out 3.5 % smaller. About 40 fF of that is Magic's coupling of the fixed capacitor's top-plate metal over its bottom plate, which the kit's own capacitor cell draws the same way. The bands would have moved down about 3 %, and the top band's highest frequency at ss would have fallen below 2.46 GHz. The fixed capacitor was cut from 20.9 to 19.85 um a side and the estimated tank wiring from 15 to 5 fF a side, since the bank's buses are now extracted. Code 0 then measures 936.9 fF at tt (bench ``bank``, extracted) against 935.4 fF for the schematic before (the same bench on the schematic, ``signoff sim --schematic``).
 
 Divider
 -------
@@ -103,7 +103,7 @@ Dummy node follower
    A follower of minimum-length devices held the dummy node only within 65 mV of the output, which leaves a charge error at every switch event. Lengths of 0.5 and 0.3 um brought it within 23 mV.
 
 Dummy node follower too slow with the offset current
-   With the offset current on, UP leads DN by about 1.3 ns and the down sink pulls Icp out of the dummy node for that time. The follower could source and sink only 34 to 57 uA at ss, so the dummy node drooped 214 mV at code 1 and 460 mV at code 3, and 0.8 to 3.5 fC rms of charge that depends on the MASH word reached the sink when DN turned on. Two complementary input pairs now sum their currents into diodes that are mirrored six times onto the dummy node, which gives 0.6 to 0.8 mA of slew at ss (bench ``pump``).
+   With the offset current on, UP leads DN by about 1.3 ns and the down sink pulls Icp out of the dummy node for that time. The follower could source and sink only 34 to 57 uA at ss, so the dummy node drooped 214 mV at code 1 and 460 mV at code 3, and 0.8 to 3.5 fC rms of charge that depends on the MASH word reached the sink when DN turned on (development runs of bench ``pump`` at ss with the old follower, ``signoff sim``, 2026-12-22). Two complementary input pairs now sum their currents into diodes that are mirrored six times onto the dummy node, which gives 0.6 to 0.8 mA of slew at ss (a development deck that forces the dummy node 0.3 V either side of the output, run outside the benches and not kept in the project).
 
 Switch timing skew
    UPB reached the pump two inverters after the flip-flop and DN one, so the PMOS switch lagged its dummy switch by enough to give 11 fC a cycle (about 55 ps of static offset). A pass gate in the single-inversion paths brought it to -1 fC.
