@@ -43,7 +43,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - The 2/3 cells read P 0 to 3 ns after the divided-clock edge that also moves P, so a split read gives modulus 20 or 27 in most cycles at fraction 0.999.
      - serious
      - Every cell reads P 8 to 15 oscillator cycles after the falling edge of CLKDIV, so the logic launches all four bits on that edge and they must arrive 0.2 to 2.0 ns after it. No latch is needed in the cells.
-     - Bench ``divider`` with P arriving at 0.2 and at 2.0 ns (row ``divider_errors``). The planted fault that launches P on the other edge, and the flow constraint, are not built yet.
+     - Bench ``divider`` with P arriving at 0.2 and at 2.0 ns (row ``divider_errors``). A planted fault wires the converter ahead of the TSPC cells without its inversion, so the cells step on the other edge of the second CML cell: bench ``divider`` counted 6 wrong cycles of 84 at tt and 8 at ss, all with P arriving at 2.0 ns (``signoff sim`` on the patched copy, 2026-12-22). The flow constrains P to launch on the falling edge of CLKDIV and arrive 0.2 to 2.0 ns after it.
    * - 7
      - Replaying calibration in 16 bands takes hours a corner, and ``swing_matching`` had no bench.
      - serious
@@ -53,7 +53,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - Ten cycles started in lock move VTUNE only by pump mismatch, so the sign of the correction is 0/0 and a swapped pump passes.
      - moderate
      - Two runs from +200 ps and -200 ps, counting cycles between divided-clock edges.
-     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.93 to 1.14 of the model's move) at tt, ss and ff (bench ``loop``). The planted swapped pump is not built yet (pending ``fault_circuit``).
+     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.93 to 1.14 of the model's move) at tt, ss and ff (bench ``loop``). A planted fault swaps UP and DN at the pump's instance; row ``lock_sign`` must fail under it.
    * - 9
      - LOCK stays high when REFCLK stops, and a stopped CLKDIV hangs the count handshake.
      - moderate
