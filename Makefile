@@ -15,7 +15,7 @@ export OMP_NUM_THREADS := 1
 
 BLOCK_BENCHES := vco vco_dac detector bias divider_count pfd charge_pump filter outbuf
 TEMP_BENCHES  := vco_temp vco_swing_temp detector
-LOOP_BENCHES  := settle divider lock blocks loop pump
+LOOP_BENCHES  := settle divider lock blocks loop pump ampcal tracking
 WHOLE_BENCHES := force
 
 .PHONY: all venv test signoff layout layout-picture bank benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean

@@ -711,14 +711,14 @@ class Calibration:
         return self.phase.frequency
 
 
-def predict_first(oscillator, band, codes, expect_hz):
+def predict_first(oscillator, band, codes, expect_hz, temp=None):
     """Trip code and trip swing of the first band, from a run at two codes with the detector in circuit.
 
     The line between the detector's levels at the two codes gives the swing at which it trips, and the
     line between the swings gives the code. Returns (code, trip swing, the run), the run's decisions
-    counting towards the band's calibration.
+    counting towards the band's calibration. temp is the run's temperature, the corner's by default.
     """
-    run = oscillator.run(band, list(codes), swing=0.45, expect_hz=expect_hz)
+    run = oscillator.run(band, list(codes), swing=0.45, expect_hz=expect_hz, temp=temp)
     swings = [phase.swing for phase in run.phases]
     levels = [phase.detector for phase in run.phases]
 
@@ -734,7 +734,7 @@ def predict_first(oscillator, band, codes, expect_hz):
     return tank.predict_code(list(codes), swings, trip_v), trip_v, run
 
 
-def calibrate(oscillator, band, predicted, trip_v, expect_hz, limit=8, prior=None, pairs=(), step=0.015):
+def calibrate(oscillator, band, predicted, trip_v, expect_hz, limit=8, prior=None, pairs=(), step=0.015, temp=None):
     """Find the first code that trips, one run a code, as the logic's confirmation does.
 
     The predicted code runs first, then the code below it. A miss steps one code on in its direction;
@@ -743,6 +743,7 @@ def calibrate(oscillator, band, predicted, trip_v, expect_hz, limit=8, prior=Non
     at first. Each run starts the detector at the replica's level,
     so its decision has the sign of the detector's settled level even before it settles. prior is an
     earlier run in the band whose decisions count, and pairs are (code, swing) seen without a decision.
+    temp is the runs' temperature, the corner's by default.
     """
     steps, swings, phases, offs = {}, {}, {}, {}
     known = dict(pairs)
@@ -762,7 +763,7 @@ def calibrate(oscillator, band, predicted, trip_v, expect_hz, limit=8, prior=Non
         record(prior)
     code, previous, probes = tank.check_code(predicted), None, []
     for _ in range(limit):
-        record(oscillator.run(band, [code], swing=trip_v, expect_hz=expect_hz, decide=True))
+        record(oscillator.run(band, [code], swing=trip_v, expect_hz=expect_hz, decide=True, temp=temp))
         probes.append(code)
         trip = tank.trip_code(steps)
         if trip is not None:

@@ -1,0 +1,7 @@
+// Tracking constants with TRACK_TRIAL declared in a form the reader does not take
+package track_pkg;
+  localparam int unsigned CODE_WAIT    = 12;
+  localparam int unsigned TRACK_PERIOD = 32;
+  localparam int unsigned TRACK_LOW    = 3;
+  parameter TRACK_TRIAL = 16;
+endpackage

@@ -1,0 +1,8 @@
+// Tracking constants with TRACK_PERIOD declared twice
+package track_pkg;
+  localparam int unsigned CODE_WAIT    = 12;
+  localparam int unsigned TRACK_PERIOD = 32;
+  localparam int unsigned TRACK_PERIOD = 64;
+  localparam int unsigned TRACK_LOW    = 3;
+  localparam int unsigned TRACK_TRIAL  = 16;
+endpackage
