@@ -244,3 +244,9 @@ Swing reference fitted on a sine
 
 Pump table sized on the first varactor
    The ICP count limits (951, 825, 730) were sized on records of the first varactor. With the new varactor's lower gain, bands 7 to 13 at tt came out at 0.60 to 0.69 MHz at VMID and 0.56 MHz at an extreme (bench ``blocks``, tt). ``make icp-limits`` sized them again on the records of bench ``blocks`` at tt, ss and ff, judging each band at VMID and at both VTUNE extremes: 1146, 959 and 752 give 0.76 to 1.28 MHz and at least 48.3 degrees of phase margin over every band, corner and extreme (model).
+
+Amplitude calibration with mismatch
+-----------------------------------
+
+Band 8 aimed from the detector's levels
+   Bench ``ampcal`` first aimed band 8 as bench ``blocks`` does, at the trip that the detector's levels at codes 95 and 125 give. With mismatch those levels had not settled 30 codes below the trip, and the line through them put the trip at 0.513 to 0.574 V where the comparator tripped at 0.489 to 0.511 V (the first three samples at tt, development run of 2026-12-22 with ``signoff sim``). One sample then took 10 confirming runs in band 8, the calibration's whole allowance, and 78 CPU-s. Band 8 is now aimed from the same two swings at the detector's design trip, 0.494 V, with the first band's wider aiming step, and bands 0 and 15 at band 8's measured trip. Over the 8 samples band 8 now takes 2 to 9 runs, and a sample 1.6 to 2.8 CPU-minutes.
