@@ -73,7 +73,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - Amplitude is calibrated once, at start-up. Calibrated at 125 C and cooled to -40 C, the frozen tail code gives 0.883 V of swing in band 7, and calibrated at -40 C and heated to 125 C it gives 0.258 V. No row sees it, because each calibrates and measures at one temperature.
      - serious
      - While locked, the sequencer steps the tail code every 320 ns, up after three low samples and down by a trial step that is kept only if the detector stays high. The tail reference is PTAT, which halves the swing change at a frozen code.
-     - Bench ``logic``: swing tracking over a temperature ramp on the model, cooling and heating. Own row ``swing_tracking`` at tt (bench ``tracking``, transistors, development run of 2026-12-22 with ``signoff sim``): band 7 is calibrated at one temperature end with the detector and comparator in circuit and locked at the other, and the rule, applied run by run to the comparator's decisions in one transistor run for each code it sets, settles there. Calibrated at 125 C (code 136, 0.496 V), the frozen code gives 0.589 V at -40 C and tracking settles on code 114 at 0.496 V after 14.9 us locked; calibrated at -40 C (code 115, 0.499 V), the frozen code gives 0.415 V at 125 C and tracking settles on code 136 at 0.497 V after 25.4 us. The bench costs 7.8 CPU-minutes, so it runs at tt only; ss and ff are not run.
+     - Bench ``logic``: swing tracking over a temperature ramp on the model, cooling and heating. Own row ``swing_tracking`` at tt (bench ``tracking``, transistors, development run of 2026-12-22 with ``signoff sim``): band 7 is calibrated at one temperature end with the detector and comparator in circuit and locked at the other, and the rule, applied run by run to the comparator's decisions in one transistor run for each code it sets, settles there. Calibrated at 125 C (code 136, 0.496 V), the frozen code gives 0.589 V at -40 C and tracking settles on code 114 at 0.496 V after 14.9 us locked; calibrated at -40 C (code 115, 0.499 V), the frozen code gives 0.415 V at 125 C and tracking settles on code 136 at 0.497 V after 25.4 us. The bench costs 7.8 CPU-minutes at tt, so the row runs at tt only. Development runs of the same bench at ss and ff (2026-12-22, not part of the sign-off): cooling 0.591 V frozen and 0.497 V tracked at ss, 0.589 and 0.490 V at ff; heating 0.403 and 0.482 V at ss, 0.410 and 0.498 V at ff; 9.4 and 8.7 CPU-minutes.
    * - R2
      - With P toggling 0111/1000, a divider cell that reads a new bit while another reads an old one gives modulus 31 or 20, and the last cell's MI is tied active, so a rule that admits P only while MI is inactive never admits P3.
      - serious
