@@ -33,7 +33,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - A 4 mA tail DAC is too short in the lowest band at ss, and a 55.6 uA step is 5.2 % of the trip current in the top band at ff.
      - serious
      - 8-bit monotonic segmented DAC, 25 uA a step, 0 to 6.4 mA. Detector threshold half a step below 0.5 V.
-     - Row ``swing`` in every band at tt, ss and ff (bench ``blocks``): 0.488 to 0.519 V, trip codes 80 (ff, band 0) to 205 (ss, band 15). Row ``swing_matching`` at tt with 8 mismatch samples (bench ``ampcal``, bands 0, 8 and 15 with the detector and comparator in circuit, development run of 2026-12-22 with ``signoff sim``): 0.464 to 0.513 V, trip codes 100 to 153. Band 8 spans 0.480 to 0.513 V over the samples; band 0 sits 3.1 to 4.6 % below band 8 in every sample, a term outside the swing budget of finding 5.
+     - Row ``swing`` in every band at tt, ss and ff (bench ``blocks``): 0.488 to 0.519 V, trip codes 80 (ff, band 0) to 205 (ss, band 15). Row ``swing_matching`` at tt with 8 mismatch samples (bench ``ampcal``, bands 0, 8 and 15 with the detector and comparator in circuit, development run of 2026-12-22 with ``signoff sim``): 0.464 to 0.513 V, trip codes 100 to 153. Band 8 spans 0.480 to 0.513 V over the samples; band 0 sits 3.1 to 4.6 % below band 8 in every sample, a term outside the swing budget of finding 5, and it does so without mismatch too: the nominal run of the same bench gives 0.480, 0.499 and 0.500 V at codes 103, 127 and 143 in bands 0, 8 and 15.
    * - 5
      - The detector's DC replica misses the rectifier's crest deficit of 66 to 100 mV, so the detector trips at 0.568 to 0.604 V.
      - serious
