@@ -18,7 +18,7 @@ TEMP_BENCHES  := vco_temp vco_swing_temp detector
 LOOP_BENCHES  := settle divider lock blocks loop pump
 WHOLE_BENCHES := force
 
-.PHONY: all venv test signoff layout layout-picture bank benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
+.PHONY: all venv test signoff results plots layout layout-picture bank benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
 
 all: test
 
@@ -38,6 +38,18 @@ test: venv
 signoff: layout
 	signoff run signoff/cap_bank.toml
 	signoff run $(CONFIG)
+
+# Results tables and plots of the README and datasheet from a sign-off run:
+# make results plots RUN=build/signoff DATE=2026-12-22 LABEL="clean-clone CI run"
+RUN   ?= build/signoff
+DATE  ?=
+LABEL ?= sign-off run
+
+results: venv
+	$(PY) doc/results.py $(RUN) --date "$(DATE)" --label "$(LABEL)"
+
+plots: layout
+	$(PY) doc/plots.py $(RUN) --label "$(LABEL) of $(DATE)"
 
 # One bench at one corner: make vco CORNER=ss
 $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES): layout

@@ -5,144 +5,237 @@ Snorel generates the 2.4 GHz transmit clock of a 4.8 Gb/s half-rate serial link 
 
 This edition describes the third cut: every analog block on transistors with the switched bank drawn and simulated from its extraction, the start-up and register logic in SystemVerilog, and the z-domain loop model with its noise estimates. Its figures come from the benches named in each table. Transistor figures are schematic figures of every block but the switched bank, which every bench simulates from the netlist that Magic extracts from its layout (capacitance only). Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. The corners are those of the specification: tt (27 C, 1.8 V), ss (125 C, 1.71 V, resistors and capacitors high) and ff (-40 C, 1.89 V, resistors and capacitors low). Unless a table says otherwise, the figures come from the clean-clone sign-off run of this edition on 2026-12-22 (``.ci/run``: ``signoff run`` on ``signoff/cap_bank.toml`` and ``signoff/snorel.toml``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
 
+Corners
+-------
+
+Every row of the specification is judged at the three corners below, on every bench that bears on it, unless the row names fewer corners with its reason. The corners are locked with the specification's limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - Why it is there
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+     - Nominal operation, and the only corner of the rows for power and the whole transistor loop
+   * - ss
+     - slow
+     - 1.71 V
+     - 125 C
+     - high
+     - Least oscillator gain, swing headroom and pump headroom, largest filter time constants; jitter and the reference spur are specified here
+   * - ff
+     - fast
+     - 1.89 V
+     - -40 C
+     - low
+     - Highest frequencies and oscillator gain, largest device stress, shortest divider delay
+
+The crossings that the supply and temperature ranges allow are run once outside CI by ``make crossings``, with each block's shortest bench. They do not gate sign-off, and the crossings note beside this datasheet gives the settings and results of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - Why it is there
+   * - Slow and cold
+     - slow
+     - 1.71 V
+     - -40 C
+     - as the process corner
+     - Highest thresholds with the least supply, the worst case for headroom and divider speed
+   * - Fast and hot at low supply
+     - fast
+     - 1.71 V
+     - 125 C
+     - as the process corner
+     - Most leakage and least switch drive, and the widest output duty-cycle error
+   * - Slow transistors, fast passives
+     - slow
+     - 1.71 V
+     - 125 C
+     - low
+     - Slow transistors against filter and bias resistors and MIM capacitors that move the other way
+   * - Fast transistors, slow passives
+     - fast
+     - 1.89 V
+     - -40 C
+     - high
+     - As above, in the opposite direction
+
+Performance
+-----------
+
+.. include:: results.rst
+
 Modes
 -----
+
+You choose the mode with the CONTROL register. The reset value selects fractional mode with spread off, so the IP starts, calibrates and locks at 2.3999 GHz without any register write. Spread needs fractional mode, because the triangle generator sweeps the fraction, and in integer mode the SPREAD and OFFSET bits have no effect. FRACTIONAL is taken when the sequencer closes the loop, so a change of it takes effect at the next start (clear ENABLE and set it again). Changes of SPREAD, FRACTION, DEPTH and STEP take effect while locked, because the logic passes each changed set of them to the CLKDIV clock domain through a handshake.
 
 .. list-table::
    :header-rows: 1
 
    * - Mode
+     - CONTROL
      - Divide ratio
      - Output
      - State in this cut
    * - Integer
+     - 0x19 (FRACTIONAL clear)
      - 24 (P = 8)
      - 2.400 GHz
      - Locked on transistors at tt (bench ``lock``); cycle counts of the ten-cycle runs at every corner (bench ``loop``)
    * - Fractional, spread off (reset default)
-     - 23 + 0.999 (P = 7 + y)
-     - 2.3999 GHz
+     - 0x1b
+     - 23 + fraction, 0.892 to 0.999 (P = 7 + y, y from -3 to +4)
+     - 2.3892 to 2.3999 GHz, 2.3999 GHz at reset
      - Divider counts correct on transistors (bench ``divider``); start-up and lock in the model at every corner (bench ``blocks``); reference spur on transistors at ss (bench ``pump``); jitter estimate in the model
    * - Fractional, spread on
-     - 23.892 to 23.999, triangle at 31.5 kHz
+     - 0x1f (SPREAD set)
+     - Swept down from the fraction by DEPTH, a triangle at the rate that STEP sets (reset: 23.892 to 23.999 at 31.5 kHz)
      - 2.3892 to 2.3999 GHz
      - Depth 4,510 to 4,525 ppm and rate 31.52 kHz in the model at every corner (bench ``blocks``)
 
 Register map
 ------------
 
-The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``, ``reg_write_data`` [7:0], and ``reg_read_data`` [7:0] one cycle after the address. Multi-byte words are written low byte first; the lower bytes wait in a stage until the top byte commits the whole word. A write that would leave the fraction outside 0.892 to 0.999 (the bottom of the spread included, when spread is on), or that writes an integer part other than 23, is refused: the previous setting is kept and status bit REFUSED sets.
+The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``, ``reg_write_data`` [7:0], and ``reg_read_data`` [7:0], which gives the addressed register one REFCLK cycle after the address. Write a multi-byte word low byte first. The lower bytes wait in one staging register, shared by every word, until the top byte commits the whole word, so write the bytes of one word with no other write between them. A staged byte reads back as the byte of the word in use, not the staged value. A refused write keeps the previous setting and sets REFUSED. The reset values of LIMIT_1 to LIMIT_3 come from ``make icp-limits`` on the records of bench ``blocks`` at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 18 12 60
+   :widths: 10 12 7 8 63
 
    * - Address
      - Name
+     - Access
      - Reset
      - Contents
    * - 0x00
      - CONTROL
+     - R/W
      - 0x1b
-     - Bit 0 ENABLE (run the sequencer), 1 FRACTIONAL (MASH on; off gives N = 24), 2 SPREAD (triangle on), 3 OFFSET (pump offset current in fractional mode), 4 RECALIBRATE (start again after a loss of lock). Reset: enabled, fractional, offset on, recalibration on, spread off.
+     - Bit 0 ENABLE (run the sequencer; clear holds the sequencer idle with FORCE on), bit 1 FRACTIONAL (MASH on; clear gives N = 24), bit 2 SPREAD (triangle on, fractional mode only), bit 3 OFFSET (pump offset current while the MASH runs), bit 4 RECALIBRATE (start again after a loss of lock). Bits 7:5 read 0. A write that sets SPREAD is refused when FRACTION less DEPTH would fall below 0.892.
    * - 0x01
      - INTEGER
+     - R/W
      - 23
-     - Integer part of N. Only 23 is accepted.
-   * - 0x02 to 0x04
-     - FRACTION
-     - 16760439 (0.999)
-     - 24-bit fraction word, 14965277 (0.892) to 16760439 (0.999).
-   * - 0x05 to 0x07
-     - DEPTH
-     - 1794897
-     - 24-bit spread depth in fraction units (4,460 ppm of N).
-   * - 0x08, 0x09
-     - STEP
-     - 1131
-     - 16-bit triangle step a CLKDIV cycle, which sets the 31.5 kHz rate.
-   * - 0x0a to 0x0f
-     - ICP table
-     - 1161, 956, 759
-     - Three 16-bit count limits L1 > L2 > L3. A band count at or above L1 takes pump code 0 (100 uA), then one code more below each limit, up to code 3 (283 uA). The reset values come from ``make icp-limits`` on the records of bench ``blocks`` at tt, ss and ff.
+     - Integer part of N. Reads 23. A write of any other value is refused.
+   * - 0x02
+     - FRACTION_0
+     - R/W
+     - 0x77
+     - Bits 7:0 of the 24-bit fraction, staged until FRACTION_2 is written. Reads bits 7:0 of the fraction in use.
+   * - 0x03
+     - FRACTION_1
+     - R/W
+     - 0xbe
+     - Bits 15:8 of the fraction, staged. Reads bits 15:8 in use.
+   * - 0x04
+     - FRACTION_2
+     - R/W
+     - 0xff
+     - Bits 23:16 of the fraction. The write commits the whole word when it lies in 14965277 (0.892) to 16760439 (0.999) and, with SPREAD set, when the word less DEPTH does too. Otherwise it is refused. Reset word 16760439 (0.999).
+   * - 0x05
+     - DEPTH_0
+     - R/W
+     - 0x51
+     - Bits 7:0 of the 24-bit spread depth in fraction units, staged.
+   * - 0x06
+     - DEPTH_1
+     - R/W
+     - 0x63
+     - Bits 15:8 of the depth, staged.
+   * - 0x07
+     - DEPTH_2
+     - R/W
+     - 0x1b
+     - Bits 23:16 of the depth. The write commits the word, and is refused when SPREAD is set and the bottom of the sweep would leave the fraction range. Reset word 1794897 (4,460 ppm of N).
+   * - 0x08
+     - STEP_0
+     - R/W
+     - 0x6b
+     - Bits 7:0 of the 16-bit triangle step a CLKDIV cycle, staged.
+   * - 0x09
+     - STEP_1
+     - R/W
+     - 0x04
+     - Bits 15:8 of the step. The write commits the word. Reset word 1131 (31.5 kHz).
+   * - 0x0a, 0x0b
+     - LIMIT_1
+     - R/W
+     - 1161
+     - Pump table limit L1, low byte then high byte. A band count at or above L1 takes pump code 0 (100 uA).
+   * - 0x0c, 0x0d
+     - LIMIT_2
+     - R/W
+     - 956
+     - Limit L2. A count below L1 and at or above L2 takes code 1 (141 uA).
+   * - 0x0e, 0x0f
+     - LIMIT_3
+     - R/W
+     - 759
+     - Limit L3. A count below L2 and at or above L3 takes code 2 (200 uA), and a count below L3 code 3 (283 uA).
    * - 0x10
      - BAND
+     - R/W
      - 8
-     - Read: the band in use. Write: the band forced while band override is set.
+     - Read: bits 3:0 the band in use. Write: bits 3:0 the band forced while band override is set (the written value resets to 8).
    * - 0x11
      - CODE
+     - R/W
      - 0
-     - Read: the tail code in use. Write: the code forced while code override is set; the amplitude calibrations then take this code instead of searching.
+     - Read: the tail code in use. Write: the code forced while code override is set. The amplitude calibrations then take this code instead of searching.
    * - 0x12
      - OVERRIDE
+     - R/W
      - 0
-     - Bit 0 band override, bit 1 code override.
+     - Bit 0 band override, bit 1 code override. Bits 7:2 read 0.
    * - 0x13
      - WINDOW
+     - R/W
      - 3
      - Lock window: the largest difference, in counts of 512 reference cycles, between the CLKDIV count and its target for a window to count as locked.
    * - 0x14
      - STATE
+     - R
      - 0
-     - Bits 3:0 sequencer state (0 idle, 1 bias, 2 first amplitude calibration, 3 band search, 4 bracketing counts, 5 final amplitude calibration, 6 settle, 7 locked, 8 band fail, 9 amplitude fail); bits 5:4 the pump code in use. Read only.
+     - Bits 3:0 sequencer state (0 idle, 1 bias, 2 first amplitude calibration, 3 band search, 4 bracketing counts, 5 final amplitude calibration, 6 settle, 7 locked, 8 band fail, 9 amplitude fail), bits 5:4 the pump code in use. Writes are ignored.
    * - 0x15
      - STATUS
+     - R/W1C
      - 0
-     - Bit 0 LOCK, 1 LOSS (sticky, lock was lost), 2 REF_LOST (sticky, REFCLK stopped), 3 BAND_FAIL, 4 AMP_FAIL, 5 REFUSED (sticky). Writing 1 to a sticky bit clears it.
+     - Bit 0 LOCK, bit 1 LOSS (sticky, lock was lost), bit 2 REF_LOST (sticky, REFCLK stopped), bit 3 BAND_FAIL, bit 4 AMP_FAIL, bit 5 REFUSED (sticky, a write was refused). Writing 1 to a sticky bit clears it. LOCK, BAND_FAIL and AMP_FAIL follow the sequencer.
+   * - 0x16 to 0xff
+     - (reserved)
+     -
+     -
+     - Reads 0, and writes are ignored.
 
 Start-up timing
 ---------------
 
-From the release of reset with spread off, in the model around each corner's record of bench ``blocks`` (the RTL in Icarus closed around the model by cocotb, ``bench/ctrl``). Times are from reset release, in us; "100 ppm" is the time after which the mean frequency of every reference cycle stays within 100 ppm of 2.3999 GHz.
+The start-up sequence runs from the release of reset with spread off. Its timing comes from the model's cold start at each corner: the RTL in Icarus, closed by cocotb around the loop model fed with that corner's record of bench ``blocks`` (``bench/ctrl``). "Frequency within 100 ppm" is the time after which the mean frequency of every reference cycle stays within 100 ppm of 2.3999 GHz.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Phase (entered at)
-     - tt
-     - ss
-     - ff
-   * - Bias wait
-     - 0.00
-     - 0.00
-     - 0.00
-   * - Amplitude calibration at band 8, FORCE on
-     - 2.00
-     - 2.00
-     - 2.00
-   * - Band search (waits until FORCE has been on 16 us, then four counts of 512 cycles)
-     - 4.41
-     - 5.00
-     - 4.04
-   * - Bracketing bands, 1024 cycles each
-     - 40.76
-     - 40.74
-     - 40.76
-   * - Amplitude calibration in the chosen band
-     - 63.38
-     - 63.37
-     - 63.38
-   * - FORCE off, MASH on, settle
-     - 64.58
-     - 64.08
-     - 63.86
-   * - Frequency within 100 ppm (row ``lock_time``, at most 100 us)
-     - 67.13
-     - 65.54
-     - 66.44
-   * - LOCK asserted (four windows of 512 cycles in the lock window)
-     - 85.35
-     - 84.86
-     - 84.64
-
-The chosen band, tail code and pump code are band 7, code 123, pump code 1 at tt; band 3, code 151, pump code 1 at ss; band 12, code 94, pump code 1 at ff.
+.. include:: startup.rst
 
 Failure states never assert LOCK: no band holds the target (BAND_FAIL), and amplitude calibration reaching the top code without a trip (AMP_FAIL). While locked, a count outside the window, a count that does not arrive, or a stopped REFCLK (seen by a monitor clocked by CLKDIV) clears LOCK and sets LOSS or REF_LOST; with RECALIBRATE set the sequence starts again. While locked, the tail code steps every 320 ns to follow the detector, up after three low samples and down by trial steps. Each of these is a case of bench ``logic`` (20 cases, 0 failures in its run of this edition).
 
 Analog top pins
 ---------------
 
-The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``; the logic is ``snorel_ctrl`` in ``rtl/``, whose pins B, D, ICP, OFS, FORCE and P connect to the pins of the same names.
+The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +279,79 @@ The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``; the logic
    * - VDD, VSS
      - supply
      - 1.8 V ±5 %.
+
+Logic ports
+-----------
+
+The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, FORCE and P drive the analog top's pins of the same names, and it takes CLKDIV and AMP_HI from the analog top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - REFCLK
+     - in
+     - 1
+     - 100 MHz reference, the clock of the registers, sequencer and counters (rising edge).
+   * - CLKDIV
+     - in
+     - 1
+     - Divided clock from the analog top. It clocks the MASH, the triangle generator and the reference monitor.
+   * - rst_n
+     - in
+     - 1
+     - Reset, asserted low, asynchronous. Release it synchronously to REFCLK, for example through the synchroniser ``snorel_ctrl_reset`` in ``rtl/``.
+   * - AMP_HI
+     - in
+     - 1
+     - Detector comparator output from the analog top, synchronised to REFCLK inside the logic.
+   * - reg_address
+     - in
+     - 8
+     - Register address.
+   * - reg_write
+     - in
+     - 1
+     - Write strobe, sampled on the rising edge of REFCLK.
+   * - reg_write_data
+     - in
+     - 8
+     - Write data.
+   * - reg_read_data
+     - out
+     - 8
+     - Read data, one REFCLK cycle after the address.
+   * - B
+     - out
+     - 4
+     - Band code, to B3 to B0 of the analog top.
+   * - D
+     - out
+     - 8
+     - Tail current code, to D7 to D0.
+   * - ICP
+     - out
+     - 2
+     - Pump current code, to ICP1 and ICP0.
+   * - OFS
+     - out
+     - 1
+     - Pump offset current, on while the MASH runs with CONTROL bit OFFSET set and FORCE off.
+   * - FORCE
+     - out
+     - 1
+     - Holds the filter at VCAL during calibration.
+   * - P
+     - out
+     - 4
+     - Divider modulus word, launched on the falling edge of CLKDIV, to P3 to P0.
+   * - LOCK
+     - out
+     - 1
+     - High while locked, as STATUS bit LOCK.
 
 Modulus timing
 --------------
@@ -428,34 +594,78 @@ Bench ``pump`` locks the phase detector, pump and filter at ss with the sample's
 Power
 -----
 
+The whole analog top is measured in lock. The blocks below it come from their own benches, some of them from the first cut, so they do not add up exactly to the whole. A block that no bench measures alone is estimated and labelled so.
+
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Power at tt
+     - Source
      - Run
-   * - Whole analog top in lock
+   * - Whole analog top in lock, integer mode
      - 20.2 mW
-     - bench ``lock``
+     - schematic, extracted bank
+     - bench ``lock``, clean-clone CI run of 2026-12-22
    * - Oscillator core and tail DAC in the locked band
      - 5.61 mW
-     - bench ``blocks`` (noise part)
+     - schematic, extracted bank
+     - bench ``blocks`` (noise part), same run
    * - Divider chain with its input buffer
      - 8.2 mW
-     - bench ``divider_count``, first cut with an ideal bias
+     - schematic, ideal bias
+     - bench ``divider_count``, single run of the first cut
    * - Output buffer into 100 fF
      - 3.88 mW
-     - bench ``outbuf``, first cut
+     - schematic
+     - bench ``outbuf``, single run of the first cut
    * - Bias
      - 1.12 mW
-     - bench ``bias``, tt
+     - schematic
+     - bench ``bias``, single run of 2026-12-22
+   * - Phase detector, charge pump, amplitude detector and comparator
+     - about 1.4 mW
+     - estimate: the whole analog top less the four rows above
+     -
+   * - Logic at 100 MHz REFCLK and 100 MHz CLKDIV
+     - (waits for the flow run)
+     - flow, logic layout
+     - bench ``flow``
 
-The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run). The logic's power and area come from the flow run, which is not built yet.
+The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
 
 Area
 ----
 
-The drawn bank is 6,459 um2 (174.0 by 37.1 um, from its layout). The logic's area waits for its flow run, and the other blocks are not drawn, so no total area is given yet.
+Only the switched bank is drawn. The other analog blocks are estimated from the plate area of the MIM capacitors in their netlists, which is most of their area, and the coil from an assumed footprint. These estimates are meant for floor planning and are not layout figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - Switched bank
+     - 6,459 um2 (174.0 by 37.1 um)
+     - drawn layout, sign-off of the bank's own configuration (``cap_bank.area_um2``)
+   * - Logic (``snorel_ctrl``)
+     - (waits for the flow run)
+     - stock OpenROAD flow, bench ``flow``
+   * - Loop filter
+     - about 98,000 um2
+     - estimate: 88,967 um2 of MIM plates (C1 as four 143.6 um squares, C2, C3) and 10 % for spacing, R1, R3 and the switches
+   * - Coil
+     - about 62,500 um2
+     - assumption: a 250 um square for a 3 nH differential spiral in the top metal with its guard ring; the coil stays a pi model and is not drawn
+   * - Oscillator core, varactor and tail DAC
+     - about 17,000 um2
+     - estimate: 8,701 um2 of MIM plates (coupling, tail and bias capacitors), doubled for the devices and wiring
+   * - Bias, detector, comparator, divider, phase detector, pump and output path
+     - about 7,000 um2
+     - estimate: 3,500 um2 of MIM plates, doubled for the devices and wiring
+   * - Analog part in all
+     - about 0.19 mm2
+     - sum of the rows above without the logic, before floor-plan spacing and pads
 
 Output
 ------
@@ -465,4 +675,4 @@ At 2.4 GHz into 100 fF plus an estimated 10 fF of wire, each output swings from 
 Still open
 ----------
 
-``signoff/pending`` lists what this cut does not measure yet: swing matching with mismatch (bench ``ampcal``), the logic's flow run with its P timing constraint and its area and power, the crossings, the transistor run of swing tracking at both temperature ends, the second planted circuit fault, and two limits of the ngspice runner (warnings that it does not treat as failures, and its wall-clock time-out).
+``signoff/pending`` lists what this cut does not measure yet: swing matching with mismatch (bench ``ampcal``), the logic's flow run with its P timing constraint and its area and power, the crossings, the transistor run of swing tracking at both temperature ends, the second planted circuit fault, and two limits of the ngspice runner (warnings that it does not treat as failures, and its wall-clock time-out). The places that wait for these runs are marked "(waits for the flow run)" in the power and area tables, and the performance table above is generated again from the final sign-off run.

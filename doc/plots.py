@@ -1,8 +1,11 @@
 """Datasheet plots"""
 
 import argparse
+import importlib.util
 import json
+import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -14,15 +17,97 @@ import numpy as np
 from snorel import measure, waveform
 from snorel.corner import Corner
 
-ROOT = Path(__file__).resolve().parents[1]
-STAMP = {"Software": "doc/plots.py, from the runs named in each title"}
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import results  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+NOISE_CORNER = "ss"
+PLOTS = ("tuning", "lock", "noise", "layout")
+OUTPUTS = {
+    "tuning": "doc/tuning_curves.png",
+    "lock": "doc/lock_transient.png",
+    "noise": "doc/phase_noise.png",
+    "layout": "doc/cap_bank_layout.png",
+}
+JITTER_SOURCES = ("oscillator", "pump", "r1", "r3", "mash", "reference")
+NETLISTS = {
+    "schematic": "schematic",
+    "configured": "schematic with extracted bank",
+    "extracted": "schematic with extracted bank",
+}
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-def tuning_curves(records, output):
+class PlotError(ValueError):
+    pass
+
+
+def stamp(label):
+    return {"Software": f"doc/plots.py, from {label}"}
+
+
+def need(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no {path}")
+    return path
+
+
+# Run files
+
+def bench_folder(run, bench, corner):
+    return Path(run) / "snorel" / "spec" / bench / corner
+
+
+def netlist_label(run, bench, config="signoff/snorel.toml"):
+    """How the run simulated the transistors of a bench, from the netlist column of its values file."""
+    loaded = results.load_config(config)
+    rows = {row.name for row in loaded.rows if results.bench_of(row) == bench}
+    try:
+        values = results.read_values(Path(run) / loaded.name / "spec" / "values.csv")
+    except results.ResultsError as error:
+        raise PlotError(str(error)) from None
+    words = sorted({netlist for name, _, _, netlist in values if name in rows})
+    if not words:
+        raise PlotError(f"the run's values file has no row of bench {bench}")
+    return " and ".join(NETLISTS.get(word, f"{word} netlists") for word in words)
+
+
+def printed_figures(path):
+    """{name: [values]} of the 'name = number' lines that a bench printed into its log."""
+    figures = {}
+    for line in need(path).read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        figures.setdefault(match.group(1), []).append(value)
+    return figures
+
+
+def jitter_by_source(log):
+    """Jitter of each source and the total in ps, from one log of bench blocks."""
+    figures = printed_figures(log)
+    names = ["jitter_ps"] + [f"jitter_{name}_ps" for name in JITTER_SOURCES]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise PlotError(f"{log} prints no {', '.join(missing)}")
+    return {name: figures[name][-1] for name in names}
+
+
+# Plots
+
+def tuning_curves(records, label, netlist, output):
     """Every band's tuning curve at each corner, from the corner records of bench blocks."""
     fig, axes = plt.subplots(1, len(records), figsize=(3.2 * len(records), 3.8), dpi=80, sharey=True, squeeze=False)
     for axis, path in zip(axes[0], records):
-        corner = Corner.from_json(path)
+        corner = Corner.from_json(need(path))
         for band in corner.bands:
             axis.plot(band.tune_v, np.asarray(band.freq_hz) / 1e9, linewidth=1, color=plt.cm.viridis(band.band / 15))
         axis.axhspan(2.34, 2.46, color="0.9", zorder=0)
@@ -31,16 +116,18 @@ def tuning_curves(records, output):
         axis.set_xlabel("VTUNE (V)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("frequency (GHz)")
-    fig.suptitle("Oscillator bands 0 to 15, schematic (bench blocks); dashed: VCAL", fontsize=10)
+    title = (f"Oscillator bands 0 to 15, {netlist} (bench blocks, {label}). "
+             "Grey: 2.34 to 2.46 GHz, dashed: VCAL")
+    fig.suptitle(textwrap.fill(title, width=int(45 * len(records))), fontsize=9)
     fig.tight_layout()
-    fig.savefig(output, metadata=STAMP)
+    fig.savefig(output, metadata=stamp(label))
     plt.close(fig)
 
 
-def lock_transient(raw, vdd, output):
+def lock_transient(raw, vdd, label, netlist, output):
     """Phase error and VTUNE after the phase step, with the model's response from the bench's step record."""
-    data = waveform.read_raw(raw)
-    step = json.loads(Path(raw).with_name("lock_step.json").read_text())
+    data = waveform.read_raw(need(raw))
+    step = json.loads(need(Path(raw).with_name("lock_step.json")).read_text())
     t = data["time"]
     ref = measure.crossings(t, data["v(refclk)"], vdd / 2, "fall")
     div = measure.crossings(t, data["v(clkdiv)"], vdd / 2, "fall")
@@ -49,7 +136,7 @@ def lock_transient(raw, vdd, output):
     model = np.asarray(step["model_errors_s"])[:ref.size]
     since = (ref - ref[0]) * 1e6
 
-    # average VTUNE over each reference cycle, which removes the ripple at twice the carrier
+    # Average VTUNE over each reference cycle, which removes the ripple at twice the carrier
     tune = np.array([data["v(vtune)"][(t >= start) & (t < stop)].mean() for start, stop in zip(ref[:-1], ref[1:])])
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), dpi=80, sharex=True)
@@ -57,7 +144,8 @@ def lock_transient(raw, vdd, output):
     top.plot(since[:model.size], model * 1e12, linewidth=1, linestyle="--", label="model")
     top.axhline(0, color="0.5", linewidth=0.5)
     top.set_ylabel("phase error (ps)")
-    top.set_title("Phase step on the whole loop, schematic, tt (bench lock)", fontsize=10)
+    top.set_title(f"Phase step on the whole loop, {netlist}, tt\n(bench lock, {label})",
+                  fontsize=9)
     top.legend(fontsize=8)
     bottom.plot(since[:-1], tune * 1e3, linewidth=1)
     bottom.set_ylabel("VTUNE, cycle mean (mV)")
@@ -65,48 +153,99 @@ def lock_transient(raw, vdd, output):
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(output, metadata=STAMP)
+    fig.savefig(output, metadata=stamp(label))
     plt.close(fig)
 
 
-def phase_noise(record, output):
-    """Free-running phase noise by source against offset, from the oscillator noise record of bench blocks."""
-    noise = json.loads(Path(record).read_text())
+def phase_noise(record, corner, logs, label, netlist, output):
+    """Free-running phase noise by source against offset, and the locked loop's jitter by source at each corner."""
+    noise = json.loads(need(record).read_text())
     offsets = np.asarray(noise["offsets_hz"])
     sources = {name: np.asarray(values) for name, values in noise["sources"].items()}
+    if not sources:
+        raise PlotError(f"{record} holds no noise sources")
     total = np.sum(list(sources.values()), axis=0)
-    fig, axis = plt.subplots(figsize=(5.5, 4.0), dpi=80)
+    jitters = {corner: jitter_by_source(log) for corner, log in logs.items()}
+
+    fig, (left, right) = plt.subplots(1, 2, figsize=(9.0, 4.0), dpi=80, gridspec_kw={"width_ratios": [3, 2]})
     for name, values in sorted(sources.items(), key=lambda item: -item[1][0]):
-        axis.semilogx(offsets, 10 * np.log10(values), linewidth=1, label=name)
-    axis.semilogx(offsets, 10 * np.log10(total), color="k", linewidth=1.5, label="total")
-    axis.set_xlabel("offset (Hz)")
-    axis.set_ylabel("L (dBc/Hz), estimate")
-    axis.set_title(f"Free-running oscillator, band {noise['band']}, {noise['f0'] / 1e9:.2f} GHz\n"
-                   "estimate from the ISF and .noise (bench blocks)", fontsize=9)
-    axis.set_ylim(10 * np.log10(total.min()) - 40, 10 * np.log10(total.max()) + 5)
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7, ncol=2)
+        left.semilogx(offsets, 10 * np.log10(values), linewidth=1, label=name)
+    left.semilogx(offsets, 10 * np.log10(total), color="k", linewidth=1.5, label="total")
+    left.set_xlabel("offset (Hz)")
+    left.set_ylabel("L (dBc/Hz), estimate")
+    left.set_title(f"Free-running oscillator at {corner}, band {noise['band']}, {noise['f0'] / 1e9:.2f} GHz\n"
+                   f"ISF and .noise, {netlist}", fontsize=9)
+    left.set_ylim(10 * np.log10(total.min()) - 40, 10 * np.log10(total.max()) + 5)
+    left.grid(alpha=0.3, which="both")
+    left.legend(fontsize=7, ncol=2)
+
+    # Group the bars by source, one bar a corner
+    names = list(JITTER_SOURCES) + ["total"]
+    width = 0.8 / max(len(jitters), 1)
+    for index, (corner, values) in enumerate(jitters.items()):
+        heights = [values[f"jitter_{name}_ps"] for name in JITTER_SOURCES] + [values["jitter_ps"]]
+        right.bar(np.arange(len(names)) + (index - (len(jitters) - 1) / 2) * width, heights, width, label=corner)
+    right.set_xticks(np.arange(len(names)), names, rotation=45, fontsize=8)
+    right.set_ylabel("rms jitter, 10 kHz to 100 MHz (ps)")
+    right.set_title("Locked loop, MASH on, spread off\nmodel estimate", fontsize=9)
+    right.grid(alpha=0.3, axis="y")
+    right.legend(fontsize=7)
+    fig.suptitle(f"Phase noise and jitter by source (bench blocks, {label})", fontsize=9)
     fig.tight_layout()
-    fig.savefig(output, metadata=STAMP)
+    fig.savefig(output, metadata=stamp(label))
     plt.close(fig)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--records", nargs="+", default=[ROOT / f"build/signoff/snorel/spec/blocks/{corner}/corner.json"
-                                                          for corner in ("tt", "ss", "ff")])
-    parser.add_argument("--lock-raw", default=ROOT / "build/signoff/snorel/spec/lock/tt/lock.raw")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--noise", default=ROOT / "build/signoff/snorel/spec/blocks/ss/oscillator_noise.json")
-    arguments = parser.parse_args()
+def layout_picture(gds, output):
+    """The drawn bank, as the layout script pictures its GDS."""
+    spec = importlib.util.spec_from_file_location("cap_bank", ROOT / "layout" / "cap_bank.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.save_png(need(gds), Path(output))
 
-    print("plots: tuning curves", file=sys.stderr)
-    tuning_curves(arguments.records, ROOT / "doc/tuning_curves.png")
-    print("plots: lock transient", file=sys.stderr)
-    lock_transient(arguments.lock_raw, arguments.vdd, ROOT / "doc/lock_transient.png")
-    print("plots: phase noise", file=sys.stderr)
-    phase_noise(arguments.noise, ROOT / "doc/phase_noise.png")
+
+# Command
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Regenerate the datasheet's plots from sign-off run folders")
+    parser.add_argument("run", nargs="?", default=ROOT / "build/signoff",
+                        help="folder that holds snorel/spec of a sign-off run (build/signoff)")
+    parser.add_argument("--label", required=True, help="the run, as the titles name it, e.g. 'CI run 2026-12-22'")
+    parser.add_argument("--only", nargs="+", choices=PLOTS, default=list(PLOTS))
+    parser.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS),
+                        help="corners of the tuning curves and jitter bars")
+    parser.add_argument("--noise-corner", choices=CORNERS, default=NOISE_CORNER)
+    parser.add_argument("--vdd", type=float, default=1.8, help="supply of the lock run, for its thresholds")
+    parser.add_argument("--gds", default=ROOT / "build/layout/cap_bank.gds")
+    parser.add_argument("--out", default=ROOT, help="folder under which doc/*.png are written")
+    arguments = parser.parse_args(argv)
+
+    run = Path(arguments.run)
+    out = Path(arguments.out)
+    (out / "doc").mkdir(parents=True, exist_ok=True)
+    try:
+        for name in arguments.only:
+            output = out / OUTPUTS[name]
+            print(f"plots: {name} from {run}", file=sys.stderr)
+            if name == "tuning":
+                records = [bench_folder(run, "blocks", corner) / "corner.json" for corner in arguments.corners]
+                tuning_curves(records, arguments.label, netlist_label(run, "blocks"), output)
+            elif name == "lock":
+                lock_transient(bench_folder(run, "lock", "tt") / "lock.raw", arguments.vdd, arguments.label,
+                               netlist_label(run, "lock"), output)
+            elif name == "noise":
+                logs = {corner: bench_folder(run, "blocks", corner) / "command.log" for corner in arguments.corners}
+                phase_noise(bench_folder(run, "blocks", arguments.noise_corner) / "oscillator_noise.json",
+                            arguments.noise_corner, logs,
+                            arguments.label, netlist_label(run, "blocks"), output)
+            else:
+                layout_picture(arguments.gds, output)
+            print(f"plots: wrote {output} ({output.stat().st_size // 1024} KiB)", file=sys.stderr)
+    except (PlotError, OSError, KeyError, ValueError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

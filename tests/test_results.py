@@ -1,0 +1,275 @@
+"""Results table tests"""
+
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
+results = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(results)
+
+CONFIGS = ("signoff/demo.toml",)
+DATE = "2026-12-22"
+LABEL = "typed-in test run"
+
+
+@pytest.fixture
+def project(tmp_path, cases):
+    """A copy of the typed-in project with the forward values file as its run."""
+    source = cases / "results"
+    for name in ("signoff", "README.md"):
+        target = tmp_path / name
+        if (source / name).is_dir():
+            shutil.copytree(source / name, target)
+        else:
+            shutil.copy(source / name, target)
+    (tmp_path / "doc").mkdir()
+    use(tmp_path, source / "values" / "forward.csv")
+    for corner in ("tt", "ss", "ff"):
+        startup(tmp_path, corner, source / "startup" / f"{corner}.json")
+    return tmp_path
+
+
+def startup(root, corner, record):
+    folder = root / "build" / "signoff" / "demo" / "spec" / "blocks" / corner / "logic" / "cases"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(record, folder / "startup.json")
+
+
+def use(root, values, table=None):
+    folder = root / "build" / "signoff" / "demo" / "spec"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(values, folder / "values.csv")
+    table = table or Path(values).with_name("table.md")
+    shutil.copy(table, folder / "table.md")
+
+
+def generate(root):
+    return results.generate(root / "build" / "signoff", DATE, LABEL, root=root, configs=CONFIGS)
+
+
+def rows_of(root):
+    configs, statuses = generate(root)
+    return {row.name: row for row in configs[0].rows}, statuses
+
+
+# Check the known answers
+
+def test_least_typical_greatest_and_margin_of_a_max_row(project):
+    rows, _ = rows_of(project)
+    summary = results.summarise(rows["range_low"])
+    assert (summary.least, summary.typical, summary.greatest) == (2.062, (2.18, 2.18), 2.305)
+    assert summary.margin == pytest.approx(0.035, abs=1e-12)
+    assert summary.worst_where == "ff"
+
+
+def test_margin_of_a_min_row_is_to_its_least_value(project):
+    rows, _ = rows_of(project)
+    summary = results.summarise(rows["range_high"])
+    assert summary.margin == pytest.approx(0.081, abs=1e-12)
+    assert summary.worst_where == "ss"
+
+
+def test_margin_of_a_two_sided_row_is_to_the_nearer_limit(project):
+    rows, _ = rows_of(project)
+    swing = results.summarise(rows["swing"])
+    assert swing.margin == pytest.approx(0.01, abs=1e-12)
+    assert swing.worst_where == "ff"
+    bandwidth = results.summarise(rows["bandwidth"])
+    assert bandwidth.margin == pytest.approx(0.1, abs=1e-12)
+    assert bandwidth.worst_where == "tt"
+
+
+def test_missed_row_has_a_negative_margin(project):
+    rows, _ = rows_of(project)
+    summary = results.summarise(rows["jitter"])
+    assert summary.margin == pytest.approx(-0.2, abs=1e-12)
+    stretch = results.summarise(rows["ref_spur_stretch"])
+    assert stretch.margin == pytest.approx(-3.0, abs=1e-12)
+    assert stretch.worst_where == "ss/2"
+
+
+def test_equal_limits_give_zero_margin_at_every_tied_place(project):
+    rows, _ = rows_of(project)
+    summary = results.summarise(rows["lock_count"])
+    assert summary.margin == 0
+    assert summary.worst_where == "tt, ss, ff"
+
+
+def test_values_in_both_orders_give_the_same_figures(project, cases):
+    forward, _ = rows_of(project)
+    use(project, cases / "results" / "values" / "reversed.csv")
+    backward, _ = rows_of(project)
+    for name in forward:
+        one, other = results.summarise(forward[name]), results.summarise(backward[name])
+        assert (one.least, one.typical, one.greatest, one.margin, one.worst_where) == \
+               (other.least, other.typical, other.greatest, other.margin, other.worst_where), name
+
+
+def test_samples_count_as_runs_of_their_corner(project):
+    rows, _ = rows_of(project)
+    summary = results.summarise(rows["ref_spur"])
+    assert summary.places == "ss (3 runs)"
+    assert (summary.least, summary.greatest) == (-83.5, -42.0)
+    assert summary.typical is None
+
+
+def test_typical_is_the_range_of_the_values_at_tt(project):
+    rows, _ = rows_of(project)
+    summary = results.summarise(rows["bandwidth"])
+    assert summary.typical == (0.8, 0.95)
+    assert results.typical_text(summary) == "0.8 to 0.95"
+
+
+def test_sources_come_from_the_description_then_the_row_then_the_bench(project):
+    rows, _ = rows_of(project)
+    assert rows["bandwidth"].source == "model"
+    assert rows["jitter"].source == "model, estimate"
+    assert rows["range_low"].source == "transistors"
+    assert rows["ref_spur_stretch"].source == "transistors"
+    assert rows["lock_count"].source == "transistors"
+    assert rows["logic_bench"].source == "RTL in Icarus around the model"
+    assert rows["slack_setup"].source == "logic layout from the stock flow"
+
+
+def test_transistor_sources_follow_the_run_netlists(project):
+    rows, _ = rows_of(project)
+    row = rows["range_low"]
+    assert results.netlist_source(row, ["cap_bank"]) == "schematic, cap_bank extracted"
+    assert results.netlist_source(row, []) == "schematic"
+    row.values = [(where, value, "schematic") for where, value, _ in row.values]
+    assert results.netlist_source(row, ["cap_bank"]) == "schematic"
+    assert results.netlist_source(rows["bandwidth"], ["cap_bank"]) == "model"
+
+
+def test_pending_rows_keep_their_figure_and_reason(project):
+    rows, statuses = rows_of(project)
+    assert rows["jitter"].pending == "the noise estimate is over the limit at ss"
+    assert statuses[("demo", "jitter")] == "unmet"
+    assert rows["slack_setup"].pending == "the flow run is not built yet"
+    assert rows["slack_setup"].values == []
+    assert rows["range_low"].pending is None
+
+
+def test_readme_block_is_replaced_and_says_it_is_generated(project):
+    generate(project)
+    readme = (project / "README.md").read_text()
+    assert "old table" not in readme
+    assert readme.startswith("# Demo\n\nText before.\n\n" + results.BEGIN)
+    assert readme.endswith(results.END + "\n\nText after.\n")
+    assert "Generated by `doc/results.py`" in readme
+    assert f"`build/signoff` of {DATE} ({LABEL})" in readme
+    line = next(text for text in readme.splitlines() if text.startswith("| `range_low`"))
+    assert line == ("| `range_low` | at most 2.34 GHz | 2.062 | 2.18 | 2.305 | +0.035 GHz at ff | tt, ss, ff "
+                    "| schematic, cap_bank extracted | met |")
+    line = next(text for text in readme.splitlines() if text.startswith("| `jitter`"))
+    assert "-0.2 ps at ss" in line
+    assert "unmet, pending: the noise estimate is over the limit at ss" in line
+
+
+def test_results_file_lists_every_row(project):
+    generate(project)
+    text = (project / "doc" / "results.rst").read_text()
+    assert text.startswith(".. Generated by doc/results.py")
+    for name in ("range_low", "range_high", "swing", "bandwidth", "jitter", "ref_spur", "ref_spur_stretch",
+                 "logic_bench", "slack_setup", "lock_count"):
+        assert f"* - ``{name}``" in text
+    assert "not measured, pending: the flow run is not built yet" in text
+
+
+def test_generation_is_repeatable(project):
+    generate(project)
+    first = (project / "README.md").read_text(), (project / "doc" / "results.rst").read_text()
+    generate(project)
+    assert ((project / "README.md").read_text(), (project / "doc" / "results.rst").read_text()) == first
+
+
+def test_number_format():
+    assert [results.number(value) for value in (0.0, 2.0623, -83.12, 4510.2, 16760439.0, 0.00931)] == \
+           ["0", "2.062", "-83.12", "4510", "16,760,439", "0.00931"]
+
+
+def test_startup_table_gives_each_phase_at_each_corner(project):
+    generate(project)
+    text = (project / "doc" / "startup.rst").read_text()
+    assert text.startswith(".. Generated by doc/results.py")
+    lines = text.splitlines()
+    search = lines.index("   * - Band search (waits until FORCE has been on 16 us, then four counts of 512 cycles)")
+    assert lines[search + 1:search + 4] == ["     - 4.41", "     - 5.00", "     - 4.04"]
+    lock = lines.index("   * - Frequency within 100 ppm (row ``lock_time``, at most 100 us)")
+    assert lines[lock + 1:lock + 4] == ["     - 67.12", "     - 65.54", "     - 66.44"]
+    chosen = lines.index("   * - Band, tail code and pump code chosen")
+    assert lines[chosen + 1:chosen + 4] == ["     - 7, 123, 1", "     - 3, 151, 1", "     - 12, 94, 1"]
+    phases = [line for line in lines if line.startswith("   * - ")]
+    assert phases[1:4] == ["   * - Bias wait", "   * - Amplitude calibration at band 8, FORCE on",
+                           "   * - Band search (waits until FORCE has been on 16 us, then four counts of 512 cycles)"]
+
+
+# Check bad input
+
+def test_missing_startup_record_fails(project):
+    (project / "build" / "signoff" / "demo" / "spec" / "blocks" / "ss" / "logic" / "cases" / "startup.json").unlink()
+    with pytest.raises(results.ResultsError, match="no start-up record"):
+        generate(project)
+
+
+def test_startup_record_without_a_lock_time_fails(project, cases):
+    startup(project, "ff", cases / "results" / "startup" / "no_lock_time.json")
+    with pytest.raises(results.ResultsError, match="lock_us"):
+        generate(project)
+
+@pytest.mark.parametrize("name", ["garbled.csv", "short_line.csv", "header_only.csv", "wrong_header.csv",
+                                  "no_value.csv", "unknown_row.csv"])
+def test_bad_values_file_fails(project, cases, name):
+    use(project, cases / "results" / "values" / name, cases / "results" / "values" / "table.md")
+    with pytest.raises(results.ResultsError):
+        generate(project)
+
+
+def test_missing_values_file_fails(project):
+    (project / "build" / "signoff" / "demo" / "spec" / "values.csv").unlink()
+    with pytest.raises(results.ResultsError, match="no values file"):
+        generate(project)
+
+
+def test_missing_run_table_fails(project):
+    (project / "build" / "signoff" / "demo" / "spec" / "table.md").unlink()
+    with pytest.raises(results.ResultsError, match="no run table"):
+        generate(project)
+
+
+def test_row_missing_from_the_run_table_fails(project, tmp_path):
+    table = tmp_path / "table.md"
+    lines = (project / "build" / "signoff" / "demo" / "spec" / "table.md").read_text().splitlines()
+    table.write_text("\n".join(line for line in lines if not line.startswith("| tank swing")) + "\n")
+    shutil.copy(table, project / "build" / "signoff" / "demo" / "spec" / "table.md")
+    with pytest.raises(results.ResultsError, match="swing"):
+        generate(project)
+
+
+def test_corner_outside_the_configuration_fails(project, tmp_path, cases):
+    values = tmp_path / "values.csv"
+    values.write_text((cases / "results" / "values" / "forward.csv").read_text().replace("swing,ff", "swing,fs"))
+    use(project, values, cases / "results" / "values" / "table.md")
+    with pytest.raises(results.ResultsError, match="fs"):
+        generate(project)
+
+
+def test_readme_without_markers_fails(project):
+    (project / "README.md").write_text("# Demo\n\nNo table here.\n")
+    with pytest.raises(results.ResultsError, match="README"):
+        generate(project)
+    assert not (project / "doc" / "results.rst").exists()
+
+
+def test_bad_date_fails(project):
+    with pytest.raises(results.ResultsError, match="date"):
+        results.generate(project / "build" / "signoff", "22/12/2026", LABEL, root=project, configs=CONFIGS)
+
+
+def test_command_fails_without_a_run(tmp_path, capsys):
+    assert results.main([str(tmp_path / "nothing"), "--date", DATE, "--label", LABEL]) == 1
+    assert "no values file" in capsys.readouterr().err

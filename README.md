@@ -1,28 +1,31 @@
 # Snorel
 
-Snorel is a 2.4 GHz spread-spectrum clock generator for the transmit clock of a 4.8 Gb/s half-rate serial link, built at transistor level on SKY130 (1.8 V ±5 %, -40 to 125 C). It is a type-II charge-pump PLL around a Class-C LC oscillator, locked to a 100 MHz reference. A third-order MASH 1-1-1 with a 24-bit accumulator sets a fractional divide ratio of 23.892 to 23.999, and a triangle generator sweeps it for a downspread of 4,460 ppm at 31.5 kHz. Start-up logic in SystemVerilog calibrates the oscillator's amplitude and band, chooses the pump current, closes the loop and follows the swing while locked; a Python z-domain model, fed by each corner's own bench measurements, carries the loop figures. This cut has every analog block on transistors, with the switched bank drawn by a klayout.db script and simulated from its extraction, the logic in RTL, and the model with its phase-noise and jitter estimates. The logic's flow run, swing matching with mismatch and the crossings are not built yet, and `signoff/pending` lists each of them.
+Snorel is a 2.4 GHz spread-spectrum clock generator for the transmit clock of a 4.8 Gb/s half-rate serial link, delivered as SKY130 transistor IP (1.8 V ±5 %, -40 to 125 C). It is a type-II charge-pump PLL around a Class-C LC oscillator, locked to a 100 MHz reference. A third-order MASH 1-1-1 with a 24-bit accumulator sets a fractional divide ratio of 23.892 to 23.999, and a triangle generator sweeps it for a downspread of 4,460 ppm at 31.5 kHz. Start-up logic in SystemVerilog calibrates the oscillator's amplitude and band, chooses the pump current, closes the loop and follows the swing while locked, and a register block sets the mode. A Python z-domain model, fed by each corner's own bench measurements, carries the loop figures. Every analog block is a hand-written SPICE subcircuit on transistors, and the switched bank is drawn by a klayout.db script and simulated from its extraction. The logic's flow run, swing matching with mismatch and the crossings are not finished yet, and `signoff/pending` lists each of them.
 
 ```
  REFCLK 100 MHz                                                        CKOUT/CKOUTB 2.4 GHz
    |     +-----+ UP/DN +-------------+      +-------------+ VTUNE +-----------+   +---------+   +--------+
    +---->| pfd |------>| charge_pump |----->| loop_filter |------>| vco_core  |-->| cml_buf |-->| outbuf |-->
    |  +->|     |       +-------------+      +-------------+       | varactor  |   +---------+   +--------+
-   |  |  +-----+            ^ ICP[1:0], OFS        ^ FORCE, VMID  | cap_bank  |<-- BAND[3:0]
-   |  |                                                           | tail_dac  |<-- AMP[7:0]
+   |  |  +-----+            ^ ICP[1:0], OFS        ^ FORCE, VCAL  | cap_bank  |<-- B[3:0]
+   |  |                                                           | tail_dac  |<-- D[7:0]
    |  |                                                           | coil      |--> peak_det --> comparator --> AMP_HI
    |  |                                                           +-----------+
    |  |  CLKDIV, asserted low                                           |
    |  +------<------ tspc_div23 x2 <-- cml2cmos <-- cml_div23 x2 <-- cml_buf
    |                      ^ P[3:2]                      ^ P[1:0]
-   |   +------------------------------------------------------+
-   +-->| logic (SystemVerilog): MASH 1-1-1 and triangle built;  |  P[3:0] on the falling edge of CLKDIV
-       | sequencer, calibrations, lock detector, registers next |
-       +--------------------------------------------------------+
+   |   +----------------------------------------------------+
+   +-->| logic snorel_ctrl (SystemVerilog): sequencer, band |  P[3:0] on the falling edge of CLKDIV
+       | search, amplitude calibration, lock detector,      |  B, D, ICP, OFS, FORCE to the analog top
+       | registers, MASH 1-1-1 and triangle generator       |<-- AMP_HI, CLKDIV, register port
+       +----------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below comes from the run named in its row: from the transistor netlists, with the switched bank simulated from the netlist that Magic extracts from its drawn layout (capacitance only) and every other block from its schematic, or from the model fed by that run's measurements. Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and `.noise`. "tt, ss, ff" gives the least and greatest value over the three corners of the specification (tt 27 C 1.8 V; ss 125 C 1.71 V, passives high; ff -40 C 1.89 V, passives low). The runs are those of the clean-clone `.ci/run` of 2026-12-22 (`signoff run` on `signoff/cap_bank.toml` and `signoff/snorel.toml`, whose benches every landing repeats); the design review table and the datasheet name the few figures that come from single bench runs (`signoff sim`) instead.
+<!-- results: begin -->
+
+This table is not generated yet. `make results` replaces it with the table that `doc/results.py` writes from the final sign-off run. Until then it gives the figures of the clean-clone CI run of 2026-12-22 (`signoff run` on `signoff/cap_bank.toml` and `signoff/snorel.toml`), with the least and greatest value over tt, ss and ff. Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and `.noise`.
 
 | Figure (row) | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -56,22 +59,38 @@ Every figure below comes from the run named in its row: from the transistor netl
 | CPU on one core: `blocks` without and with its noise part, `loop` a corner; `pump` a sample; `lock`; `logic` | 10 and 10 more, 6, 3, 20, 5 min | 7.8 to 9.4 and 3.4 to 3.5 more, 5.8 to 6.9, 1.8 to 2.2, 14.9, 3.6 min | the benches above | |
 | MASH RTL against its Python reference | no difference | none in 100,000 cycles | `tests/test_mash.py` | RTL (Icarus) |
 
-Bench `loop` now takes 6.4 and 6.9 CPU-minutes at tt and ff, over its budget of 6, because the extracted bank adds 60 switch fingers and its wiring to every oscillator run. Swing matching and the logic's flow rows are not measured yet; they stand in `signoff/pending` with their reasons. The datasheet is `doc/datasheet.rst`, the design review table `doc/design_review.rst`, and the design failures with their causes and fixes `doc/failures.rst`.
+<!-- results: end -->
 
-## Running it
+Every figure says where it comes from. "Schematic, extracted bank" means every block from its schematic, with the switched bank simulated from the netlist that Magic extracts from its drawn layout (capacitance only). "Model" means the z-domain model fed by the measurements of bench `blocks` at the same corner in the same run. The datasheet gives the figures of each block at each corner, the modes, the register map, start-up timing, pins, power and area. Bench `loop` takes 6.4 and 6.9 CPU-minutes at tt and ff, over its budget of 6, because the extracted bank adds 60 switch fingers and their wiring to every oscillator run.
 
-You need the `signoff` sign-off tool on your PATH, with ngspice, Icarus Verilog, Yosys, Magic and netgen, and the SKY130 PDK under `$PDK_ROOT`. The layout script uses the pinned `klayout` Python package that `make venv` installs. The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+## Corners
 
-Set up the Python environment and run the whole sign-off:
+| Corner | Process | Supply | Temperature | Resistors and capacitors | Why it is there |
+|---|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical | Nominal operation, and the only corner of the power and whole-transistor-loop rows |
+| ss | slow | 1.71 V | 125 C | high | Least oscillator gain and headroom, largest filter time constants; jitter and spur are specified here |
+| ff | fast | 1.89 V | -40 C | low | Highest frequencies and gain, largest device stress, shortest divider delay |
+
+The crossings (slow process at -40 C and 1.71 V, fast process at 125 C and 1.71 V, slow transistors with low resistors and capacitors, fast transistors with high ones) are run once outside CI by `make crossings` and recorded in the crossings note in `doc/`.
+
+## Sign-off and tests
+
+Run the whole sign-off (the drawn bank, then every row of the specification at every corner):
 
     make venv
     make signoff
 
-Run the project's tests:
+which runs `signoff run signoff/cap_bank.toml` and `signoff run signoff/snorel.toml` after drawing the bank. Run the project's tests:
 
     make test
 
-`make signoff` draws the bank and runs both configurations, `signoff/cap_bank.toml` (the drawn bank: DRC, LVS and its step) and `signoff/snorel.toml` (every row of the specification). `.ci/run` runs the tests, draws the bank, runs both sign-offs and prints `signoff/pending`. One bench at one corner is `make BENCH CORNER=tt`, where BENCH is one of `vco`, `vco_dac`, `detector`, `bias`, `divider_count`, `pfd`, `charge_pump`, `filter`, `outbuf`, `force` (the calibration hold with both clocks running), `settle` (the behavioural closed loop), `divider`, `blocks` (every band's tuning curve and calibration, phase noise and jitter, then the model), `loop` (settling and ten-cycle runs), `pump` (the reference spur in lock, nominal and 8 mismatch samples at ss) and `lock` (the whole loop on transistors). `make bank CORNER=ss` runs the drawn bank's capacitance bench on its extraction. `make logic` runs the logic bench and the reset test. `make icp-limits` sizes the pump table from the last records of bench `blocks` at tt, ss and ff, `make temperature-ends` runs the oscillator and detector benches at -40 and 125 C, and `make filter-sizing` prints the loop filter sizing.
+The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. After a sign-off run, `make results plots RUN=build/signoff DATE=YYYY-MM-DD LABEL="..."` writes the results table above and in the datasheet, and the datasheet's plots, from that run's folders.
+
+## Running it
+
+You need the `signoff` sign-off tool on your PATH, with ngspice, Icarus Verilog, Yosys, Magic and netgen, and the SKY130 PDK under `$PDK_ROOT`. The layout script uses the pinned `klayout` Python package that `make venv` installs.
+
+`signoff/cap_bank.toml` signs off the drawn bank (DRC, LVS and its step) and `signoff/snorel.toml` every row of the specification. `.ci/run` runs the tests, draws the bank, runs both sign-offs and prints `signoff/pending`. One bench at one corner is `make BENCH CORNER=tt`, where BENCH is one of `vco`, `vco_dac`, `detector`, `bias`, `divider_count`, `pfd`, `charge_pump`, `filter`, `outbuf`, `force` (the calibration hold with both clocks running), `settle` (the behavioural closed loop), `divider`, `blocks` (every band's tuning curve and calibration, phase noise and jitter, then the model), `loop` (settling and ten-cycle runs), `pump` (the reference spur in lock, nominal and 8 mismatch samples at ss) and `lock` (the whole loop on transistors). `make bank CORNER=ss` runs the drawn bank's capacitance bench on its extraction. `make logic` runs the logic bench and the reset test. `make icp-limits` sizes the pump table from the last records of bench `blocks` at tt, ss and ff, `make temperature-ends` runs the oscillator and detector benches at -40 and 125 C, and `make filter-sizing` prints the loop filter sizing.
 
 ## Layout of the repository
 
@@ -84,6 +103,6 @@ Run the project's tests:
 | `model/snorel/` | Python package: the z-domain loop model (`loop.py`, `plant.py`), corner records, pump table sizing, MASH reference, impulse sensitivity and phase noise (`isf.py`), jitter (`jitter.py`), reference spur (`spur.py`), measurement code, loop filter sizing, ngspice runner |
 | `tests/` | pytest cases, with the inputs they read in `tests/cases/`, and in `tests/faults/` the deliberate test bugs that `signoff run` plants in a copy |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review table, design failures and plots (`doc/plots.py` makes the PNG files) |
+| `doc/` | Datasheet, design review table, design failures, the results table that `doc/results.py` generates (`make results`), and the plots that `doc/plots.py` makes from run folders (`make plots`) |
 
 Python packages come from `requirements.txt` through `make venv`. Every package named by the specification was served, so none was replaced.

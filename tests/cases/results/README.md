@@ -1,0 +1,9 @@
+# Demo
+
+Text before.
+
+<!-- results: begin -->
+old table
+<!-- results: end -->
+
+Text after.
