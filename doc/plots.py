@@ -33,11 +33,6 @@ OUTPUTS = {
     "layout": "doc/cap_bank_layout.png",
 }
 JITTER_SOURCES = ("oscillator", "pump", "r1", "r3", "mash", "reference")
-NETLISTS = {
-    "schematic": "schematic",
-    "configured": "schematic with extracted bank",
-    "extracted": "schematic with extracted bank",
-}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -62,18 +57,13 @@ def bench_folder(run, bench, corner):
     return Path(run) / "snorel" / "spec" / bench / corner
 
 
-def netlist_label(run, bench, config="signoff/snorel.toml"):
-    """How the run simulated the transistors of a bench, from the netlist column of its values file."""
-    loaded = results.load_config(config)
-    rows = {row.name for row in loaded.rows if results.bench_of(row) == bench}
+def netlist_label(run, bench):
+    """How the run simulated a bench's blocks, from the cells files of its runs."""
     try:
-        values = results.read_values(Path(run) / loaded.name / "spec" / "values.csv")
+        extracted = results.extracted_cells(Path(run) / "snorel" / "spec" / bench)
     except results.ResultsError as error:
         raise PlotError(str(error)) from None
-    words = sorted({netlist for name, _, _, netlist in values if name in rows})
-    if not words:
-        raise PlotError(f"the run's values file has no row of bench {bench}")
-    return " and ".join(NETLISTS.get(word, f"{word} netlists") for word in words)
+    return f"schematic with {', '.join(extracted)} extracted" if extracted else "schematic"
 
 
 def printed_figures(path):

@@ -68,12 +68,8 @@ MILESTONES = (
     ("lock_flag_us", "LOCK asserted (four windows of 512 cycles in the lock window)"),
 )
 
-# What a run's netlist column says about the transistor rows
-NETLISTS = {
-    "schematic": "schematic",
-    "configured": "schematic, {drawn} extracted",
-    "extracted": "schematic, {drawn} extracted",
-}
+# A cell that a bench simulated from its layout, as the bench's cells file names it
+EXTRACTED = re.compile(r"^\*\s*(\S+), extracted\b")
 
 
 class ResultsError(ValueError):
@@ -103,6 +99,7 @@ class Config:
     corners: list
     rows: list
     drawn: list
+    extracted: dict = field(default_factory=dict)
 
 
 # Configurations
@@ -162,11 +159,11 @@ def load_config(path, root=ROOT):
         rows.append(Row(name=spec["name"], config=name, figure=spec["figure"], minimum=minimum, maximum=maximum,
                         unit=spec.get("unit", ""), about=spec.get("about", ""), stretch=bool(spec.get("stretch"))))
     for row in rows:
-        row.source = source_of(row, rows, drawn)
+        row.source = source_of(row, rows)
     return Config(name=name, path=path, corners=corners, rows=rows, drawn=sorted(set(drawn)))
 
 
-def source_of(row, rows, drawn):
+def source_of(row, rows):
     """Model, transistors or RTL, from the row's description, else its name, else its bench."""
     about = row.about or next((other.about for other in rows if other.figure == row.figure and other.about), "")
     words = re.search(r"\(([^()]*)\)\s*$", about)
@@ -179,16 +176,27 @@ def source_of(row, rows, drawn):
     return source
 
 
-def netlist_source(row, drawn):
-    """The row's source with its transistors named by the run's netlists."""
-    words = sorted({netlist for _, _, netlist in row.values})
-    if "transistors" not in row.source or not words:
+def extracted_cells(folder):
+    """Cells that the runs under a bench's folder simulated from their extraction, by their cells files; a
+    folder with no cells file raises ResultsError."""
+    files = sorted(Path(folder).glob("**/cells.spice"))
+    if not files:
+        raise ResultsError(f"no cells file under {folder}")
+    cells = set()
+    for path in files:
+        for line in path.read_text().splitlines():
+            match = EXTRACTED.match(line)
+            if match:
+                cells.add(match.group(1))
+    return sorted(cells)
+
+
+def netlist_source(row, extracted):
+    """The row's source with its transistors named by the cells that its runs took from their layout."""
+    if "transistors" not in row.source:
         return row.source
-    names = []
-    for word in words:
-        text = NETLISTS.get(word, f"{word} netlists")
-        names.append(text.format(drawn=", ".join(drawn)) if drawn else text.replace(", {drawn} extracted", ""))
-    return row.source.replace("transistors", " and ".join(names))
+    return row.source.replace("transistors", f"schematic, {', '.join(extracted)} extracted" if extracted
+                              else "schematic")
 
 
 def bench_of(row):
@@ -362,6 +370,8 @@ def attach(configs, run, pending):
                                    f"{config.path.name}")
             known[name].values.append((where, value, netlist))
         for row in config.rows:
+            if row.values and "transistors" in row.source and bench_of(row) not in config.extracted:
+                config.extracted[bench_of(row)] = extracted_cells(folder / bench_of(row))
             row.corners = [corner.get("name") for corner in config.corners]
             row.pending = pending_reason(pending, config.name, row.name)
             if not row.values and row.pending is None:
@@ -428,9 +438,10 @@ def table_lines(configs, statuses):
     for config in configs:
         for row in config.rows:
             summary = summarise(row)
+            extracted = config.extracted.get(bench_of(row), [])
             lines.append([row.name, row.about, limit_text(row), number(summary.least), typical_text(summary),
                           number(summary.greatest), margin_text(row, summary), summary.places,
-                          netlist_source(row, config.drawn),
+                          netlist_source(row, extracted),
                           f"{bench_of(row)} ({config.name})", status_text(row, statuses[(config.name, row.name)])])
     return lines
 
@@ -524,11 +535,11 @@ def rst_table(configs, statuses, run, date, label):
             "row has a value for each band or case), and the margin "
             "is the distance of the worst value to the nearer limit (negative when missed), with the place of that "
             "value. The source is taken from the words in parentheses that end the row's description in the "
-            "sign-off configuration, else from a short list in the script by row and then by bench, and its "
-            "transistors are named by the netlists that the run reports for the row (every block's schematic, "
-            "with the drawn cells, " + ", ".join(sorted({cell for config in configs for cell in config.drawn}))
-            + ", simulated from their extraction where the run says so). The status is the run's own, and a row "
-            "on the pending list keeps its figure and says why it is still open.",
+            "sign-off configuration, else from a short list in the script by row and then by bench. Transistor "
+            "rows name the cells that the row's bench simulated from their extracted layout, as the cells file "
+            "of each run of the bench records them, and every other block is simulated from its schematic. The "
+            "status is the run's own, and a row on the pending list keeps its figure and says why it is still "
+            "open.",
             "",
             ".. list-table::", "   :header-rows: 1", ""]
     for index, cells in enumerate([header] + table_lines(configs, statuses)):

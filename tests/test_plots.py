@@ -44,19 +44,19 @@ def test_command_fails_on_a_missing_record(tmp_path):
     assert not (tmp_path / "doc" / "tuning_curves.png").exists()
 
 
-def write_values(run, lines):
-    folder = run / "snorel" / "spec"
+def write_cells(run, bench, text):
+    folder = run / "snorel" / "spec" / bench / "tt"
     folder.mkdir(parents=True)
-    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text(text)
 
 
-def test_netlist_label_follows_the_run(tmp_path):
-    write_values(tmp_path, ["range_low,tt,2.18,GHz,schematic", "logic_bench,tt,0.0,,configured"])
-    assert plots.netlist_label(tmp_path, "blocks") == "schematic"
-    assert plots.netlist_label(tmp_path, "logic") == "schematic with extracted bank"
+def test_netlist_label_names_the_extracted_cells(tmp_path):
+    write_cells(tmp_path, "blocks", "* The cells of bench blocks\n* cap_bank, extracted by Magic\n* vco_core\n")
+    write_cells(tmp_path, "divider", "* The cells of bench divider\n* bias\n* cml_buf\n")
+    assert plots.netlist_label(tmp_path, "blocks") == "schematic with cap_bank extracted"
+    assert plots.netlist_label(tmp_path, "divider") == "schematic"
 
 
-def test_netlist_label_without_the_bench_fails(tmp_path):
-    write_values(tmp_path, ["logic_bench,tt,0.0,,configured"])
-    with pytest.raises(plots.PlotError, match="bench blocks"):
+def test_netlist_label_without_a_cells_file_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="no cells file"):
         plots.netlist_label(tmp_path, "blocks")

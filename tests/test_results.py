@@ -30,7 +30,16 @@ def project(tmp_path, cases):
     use(tmp_path, source / "values" / "forward.csv")
     for corner in ("tt", "ss", "ff"):
         startup(tmp_path, corner, source / "startup" / f"{corner}.json")
+        for bench in ("blocks", "loop"):
+            cells(tmp_path, bench, corner, source / "cells" / "extracted.spice")
+    cells(tmp_path, "pump", "ss", source / "cells" / "schematic.spice")
     return tmp_path
+
+
+def cells(root, bench, place, netlist):
+    folder = root / "build" / "signoff" / "demo" / "spec" / bench / place
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(netlist, folder / "cells.spice")
 
 
 def startup(root, corner, record):
@@ -135,14 +144,16 @@ def test_sources_come_from_the_description_then_the_row_then_the_bench(project):
     assert rows["slack_setup"].source == "logic layout from the stock flow"
 
 
-def test_transistor_sources_follow_the_run_netlists(project):
-    rows, _ = rows_of(project)
-    row = rows["range_low"]
-    assert results.netlist_source(row, ["cap_bank"]) == "schematic, cap_bank extracted"
-    assert results.netlist_source(row, []) == "schematic"
-    row.values = [(where, value, "schematic") for where, value, _ in row.values]
-    assert results.netlist_source(row, ["cap_bank"]) == "schematic"
+def test_transistor_sources_name_the_cells_extracted_in_the_run(project):
+    configs, statuses = generate(project)
+    assert configs[0].extracted == {"blocks": ["cap_bank"], "loop": ["cap_bank"], "pump": []}
+    rows = {row.name: row for row in configs[0].rows}
+    assert results.netlist_source(rows["range_low"], ["cap_bank"]) == "schematic, cap_bank extracted"
+    assert results.netlist_source(rows["ref_spur"], []) == "schematic"
     assert results.netlist_source(rows["bandwidth"], ["cap_bank"]) == "model"
+    text = (project / "doc" / "results.rst").read_text()
+    spur = text.index("* - ``ref_spur``")
+    assert "     - schematic\n" in text[spur:text.index("* - ``ref_spur_stretch``")]
 
 
 def test_pending_rows_keep_their_figure_and_reason(project):
@@ -255,6 +266,12 @@ def test_corner_outside_the_configuration_fails(project, tmp_path, cases):
     values.write_text((cases / "results" / "values" / "forward.csv").read_text().replace("swing,ff", "swing,fs"))
     use(project, values, cases / "results" / "values" / "table.md")
     with pytest.raises(results.ResultsError, match="fs"):
+        generate(project)
+
+
+def test_bench_without_a_cells_file_fails(project):
+    (project / "build" / "signoff" / "demo" / "spec" / "pump" / "ss" / "cells.spice").unlink()
+    with pytest.raises(results.ResultsError, match="no cells file"):
         generate(project)
 
 
