@@ -584,6 +584,8 @@ These figures are estimates, because ngspice has no periodic noise analysis. Ben
 
 At ss the jitter estimate is made of the pump's noise 1.38 ps, R3 0.26 ps, the oscillator 0.20 ps, the MASH 0.15 ps, R1 0.15 ps and the reference 0.08 ps; the folding of the MASH's noise by the pump mismatch adds less than 0.001 ps with the offset current on. The pump term is mostly the offset current, which conducts in every cycle, and the longer UP pulse that it causes (1.33 ns a cycle). The estimate leaves out noise that moves the frequency through a capacitance (the varactor's gate bias), and takes the noise above three times the carrier at the density found there.
 
+The plot below gives the free-running oscillator's phase noise by source at ss and, once made again by ``make plots``, the locked loop's jitter by source at each corner.
+
 .. image:: phase_noise.png
 
 Reference spur

@@ -68,6 +68,9 @@ MILESTONES = (
     ("lock_flag_us", "LOCK asserted (four windows of 512 cycles in the lock window)"),
 )
 
+# Signed errors whose limit holds their size, so that their margin is taken from it
+SIGNED_ERRORS = ("lock_typical", "lock_corners")
+
 # A cell that a bench simulated from its layout, as the bench's cells file names it
 EXTRACTED = re.compile(r"^\*\s*(\S+), extracted\b")
 
@@ -193,7 +196,7 @@ def extracted_cells(folder):
 
 def netlist_source(row, extracted):
     """The row's source with its transistors named by the cells that its runs took from their layout."""
-    if "transistors" not in row.source:
+    if "transistors" not in row.source or extracted is None:
         return row.source
     return row.source.replace("transistors", f"schematic, {', '.join(extracted)} extracted" if extracted
                               else "schematic")
@@ -298,9 +301,11 @@ def corner_of(where):
 
 
 def margins(row):
-    """Distance of each value to the row's nearer limit, positive inside."""
+    """Distance of each value to the row's nearer limit, positive inside; a signed error counts by its size."""
     found = []
     for _, value, _ in row.values:
+        if row.name in SIGNED_ERRORS:
+            value = abs(value)
         sides = []
         if row.minimum is not None:
             sides.append(value - row.minimum)
@@ -325,7 +330,7 @@ def place_key(row, where):
     """Run order of a place: the configuration's corner order, the nominal run first, then by name."""
     corner = corner_of(where)
     order = row.corners.index(corner) if corner in row.corners else len(row.corners)
-    return order, where != corner, where
+    return order, where != corner, [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", where)]
 
 
 def summarise(row):
@@ -438,7 +443,7 @@ def table_lines(configs, statuses):
     for config in configs:
         for row in config.rows:
             summary = summarise(row)
-            extracted = config.extracted.get(bench_of(row), [])
+            extracted = config.extracted.get(bench_of(row))
             lines.append([row.name, row.about, limit_text(row), number(summary.least), typical_text(summary),
                           number(summary.greatest), margin_text(row, summary), summary.places,
                           netlist_source(row, extracted),
@@ -514,7 +519,7 @@ def readme_block(configs, statuses, run, date, label):
     header = ["Row", "Limit", "Least", "Typical (tt)", "Greatest", "Margin", "Corners", "Source", "Status"]
     text = [BEGIN, "", stamp(run, date, label) + " Least and greatest are over every corner and mismatch sample "
             "of the row. The margin is the distance of the worst value to the nearer limit, negative when the "
-            "row is missed.", "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+            "row is missed, and a frequency error counts by its size.", "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for cells in table_lines(configs, statuses):
         name, _, limit_cell, least, typical, greatest, margin, corners, source, _, status = cells
         text.append("| " + " | ".join(cell.replace("|", "/") for cell in
@@ -534,7 +539,8 @@ def rst_table(configs, statuses, run, date, label):
             "greatest are over every corner and sample of the row, typical is the nominal run at tt (a range where the "
             "row has a value for each band or case), and the margin "
             "is the distance of the worst value to the nearer limit (negative when missed), with the place of that "
-            "value. The source is taken from the words in parentheses that end the row's description in the "
+            "value. A frequency error (rows " + ", ".join(f"``{name}``" for name in SIGNED_ERRORS) + ") counts by "
+            "its size, because its limit holds either sign. The source is taken from the words in parentheses that end the row's description in the "
             "sign-off configuration, else from a short list in the script by row and then by bench. Transistor "
             "rows name the cells that the row's bench simulated from their extracted layout, as the cells file "
             "of each run of the bench records them, and every other block is simulated from its schematic. The "

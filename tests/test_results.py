@@ -98,7 +98,15 @@ def test_missed_row_has_a_negative_margin(project):
     assert summary.margin == pytest.approx(-0.2, abs=1e-12)
     stretch = results.summarise(rows["ref_spur_stretch"])
     assert stretch.margin == pytest.approx(-3.0, abs=1e-12)
-    assert stretch.worst_where == "ss/2"
+    assert stretch.worst_where == "ss sample 2"
+
+
+def test_frequency_error_counts_by_its_size(project):
+    rows, _ = rows_of(project)
+    summary = results.summarise(rows["lock_corners"])
+    assert summary.margin == pytest.approx(78.6, abs=1e-9)
+    assert summary.worst_where == "ff"
+    assert (summary.least, summary.greatest) == (-21.4, -12.3)
 
 
 def test_equal_limits_give_zero_margin_at_every_tied_place(project):
@@ -151,6 +159,7 @@ def test_transistor_sources_name_the_cells_extracted_in_the_run(project):
     assert results.netlist_source(rows["range_low"], ["cap_bank"]) == "schematic, cap_bank extracted"
     assert results.netlist_source(rows["ref_spur"], []) == "schematic"
     assert results.netlist_source(rows["bandwidth"], ["cap_bank"]) == "model"
+    assert results.netlist_source(rows["range_low"], None) == "transistors"
     text = (project / "doc" / "results.rst").read_text()
     spur = text.index("* - ``ref_spur``")
     assert "     - schematic\n" in text[spur:text.index("* - ``ref_spur_stretch``")]

@@ -16,3 +16,10 @@ min = 24
 max = 24
 unit = "cycles"
 about = "cycles between divided edges, ten cycles on transistors"
+
+[[spec]]
+name = "lock_corners"
+figure = "loop.freq_error_ppm"
+max = 100
+unit = "ppm"
+about = "frequency error after settling, behavioural oscillator and dividers"

@@ -5,7 +5,8 @@
 | tank swing after calibration (transistors) | 0.45 to 0.55 | 0.46 | V | ff | 0.46 | 0.53 | met |
 | closed-loop bandwidth (model) | 0.7 to 1.4 | 0.8 | MHz | tt | 0.8 | 1.25 | met |
 | rms jitter (model estimate) | at most 2.5 | 2.7 | ps | ss | 2.7 | 2.7 | unmet |
-| reference spur (pump bench with oscillator gain) | at most -40 | -42 | dBc | ss/2 | -83.5 | -42 | met |
-| ref_spur_stretch | at most -45 | -42 | dBc | ss/2 | -83.5 | -42 | unmet |
+| reference spur (pump bench with oscillator gain) | at most -40 | -42 | dBc | ss sample 2 | -83.5 | -42 | met |
+| ref_spur_stretch | at most -45 | -42 | dBc | ss sample 2 | -83.5 | -42 | unmet |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cycles between divided edges, ten cycles on transistors | 24 to 24 | 24 | cycles | tt | 24 | 24 | met |
+| frequency error after settling, behavioural oscillator and dividers | at most 100 | -15.6 | ppm | tt | -21.4 | -12.3 | met |
