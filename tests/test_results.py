@@ -299,3 +299,23 @@ def test_bad_date_fails(project):
 def test_command_fails_without_a_run(tmp_path, capsys):
     assert results.main([str(tmp_path / "nothing"), "--date", DATE, "--label", LABEL]) == 1
     assert "no values file" in capsys.readouterr().err
+
+
+# Check the project's own documents
+
+def test_project_readme_has_one_results_block():
+    readme = (ROOT / "README.md").read_text()
+    assert results.replace_block(readme, "generated") != readme
+
+
+def test_datasheet_includes_the_generated_files():
+    datasheet = (ROOT / "doc" / "datasheet.rst").read_text()
+    for name in (results.RESULTS, results.STARTUP):
+        assert f".. include:: {Path(name).name}" in datasheet
+        assert (ROOT / name).is_file()
+
+
+def test_project_configurations_give_every_row_a_source():
+    for path in results.CONFIGS:
+        for row in results.load_config(path).rows:
+            assert row.source, row.name

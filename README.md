@@ -61,7 +61,7 @@ This table is not generated yet. `make results` replaces it with the table that 
 
 <!-- results: end -->
 
-Every figure says where it comes from. "Schematic, extracted bank" means every block from its schematic, with the switched bank simulated from the netlist that Magic extracts from its drawn layout (capacitance only). "Model" means the z-domain model fed by the measurements of bench `blocks` at the same corner in the same run. The drawn bank's DRC (the kit's KLayout deck and Magic) and LVS are checks of its own configuration rather than rows, and gave no error and a match in the CI run of 2026-12-22. The datasheet gives the figures of each block at each corner, the modes, the register map, start-up timing, pins, power and area. Bench `loop` takes 6.4 and 6.9 CPU-minutes at tt and ff, over its budget of 6, because the extracted bank adds 60 switch fingers and their wiring to every oscillator run.
+Every figure says where it comes from. A schematic source with an extracted bank ("schematic, extracted bank" or "schematic, cap_bank extracted") means every block from its schematic, with the switched bank simulated from the netlist that Magic extracts from its drawn layout (capacitance only). "Model" means the z-domain model fed by the measurements of bench `blocks` at the same corner in the same run. The drawn bank's DRC (the kit's KLayout deck and Magic) and LVS are checks of its own configuration rather than rows, and gave no error and a match in the CI run of 2026-12-22. The datasheet gives the figures of each block at each corner, the modes, the register map, start-up timing, pins, power and area. Bench `loop` takes 6.4 and 6.9 CPU-minutes at tt and ff, over its budget of 6, because the extracted bank adds 60 switch fingers and their wiring to every oscillator run.
 
 ## Corners
 
