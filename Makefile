@@ -18,7 +18,7 @@ TEMP_BENCHES  := vco_temp vco_swing_temp detector
 LOOP_BENCHES  := settle divider lock blocks loop pump
 WHOLE_BENCHES := force
 
-.PHONY: all venv test signoff results plots layout layout-picture bank benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
+.PHONY: all venv test signoff results plots area layout layout-picture bank benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
 
 all: test
 
@@ -50,6 +50,10 @@ results: venv
 
 plots: layout
 	$(PY) doc/plots.py $(RUN) --label "$(LABEL) of $(DATE)"
+
+# MIM plate area by block and the area estimate of the undrawn blocks
+area: venv
+	$(PY) doc/area.py
 
 # One bench at one corner: make vco CORNER=ss
 $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES): layout

@@ -639,7 +639,7 @@ The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW be
 Area
 ----
 
-Only the switched bank is drawn. The other analog blocks are estimated from the plate area of the MIM capacitors in their netlists, which is most of their area, and the coil from an assumed footprint. These estimates are meant for floor planning and are not layout figures.
+Only the switched bank is drawn. The other analog blocks are estimated from the plate area of the MIM capacitors in their netlists, which is most of their area, and the coil from an assumed footprint. ``make area`` (``doc/area.py``) sums the plates of every placement of each block under the analog top and prints the estimates below. They are meant for floor planning and are not layout figures.
 
 .. list-table::
    :header-rows: 1
@@ -654,17 +654,17 @@ Only the switched bank is drawn. The other analog blocks are estimated from the 
      - (waits for the flow run)
      - stock OpenROAD flow, bench ``flow``
    * - Loop filter
-     - about 98,000 um2
+     - about 97,900 um2
      - estimate: 88,967 um2 of MIM plates (C1 as four 143.6 um squares, C2, C3) and 10 % for spacing, R1, R3 and the switches
    * - Coil
      - about 62,500 um2
-     - assumption: a 250 um square for a 3 nH differential spiral in the top metal with its guard ring; the coil stays a pi model and is not drawn
+     - assumption: a 250 um square for a 3 nH differential spiral in the top metal with its guard ring. The coil stays a pi model and is not drawn.
    * - Oscillator core, varactor and tail DAC
-     - about 17,000 um2
+     - about 17,400 um2
      - estimate: 8,701 um2 of MIM plates (coupling, tail and bias capacitors), doubled for the devices and wiring
    * - Bias, detector, comparator, divider, phase detector, pump and output path
-     - about 7,000 um2
-     - estimate: 3,500 um2 of MIM plates, doubled for the devices and wiring
+     - about 7,100 um2
+     - estimate: 3,535 um2 of MIM plates, doubled for the devices and wiring
    * - Analog part in all
      - about 0.19 mm2
      - sum of the rows above without the logic, before floor-plan spacing and pads

@@ -103,6 +103,6 @@ You need the `signoff` sign-off tool on your PATH, with ngspice, Icarus Verilog,
 | `model/snorel/` | Python package: the z-domain loop model (`loop.py`, `plant.py`), corner records, pump table sizing, MASH reference, impulse sensitivity and phase noise (`isf.py`), jitter (`jitter.py`), reference spur (`spur.py`), measurement code, loop filter sizing, ngspice runner |
 | `tests/` | pytest cases, with the inputs they read in `tests/cases/`, and in `tests/faults/` the deliberate test bugs that `signoff run` plants in a copy |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review table, design failures, the results table that `doc/results.py` generates (`make results`), and the plots that `doc/plots.py` makes from run folders (`make plots`) |
+| `doc/` | Datasheet, design review table, design failures, the results table that `doc/results.py` generates (`make results`), the plots that `doc/plots.py` makes from run folders (`make plots`), and the area estimate of the undrawn blocks (`doc/area.py`, `make area`) |
 
 Python packages come from `requirements.txt` through `make venv`. Every package named by the specification was served, so none was replaced.
