@@ -18,7 +18,7 @@ TEMP_BENCHES  := vco_temp vco_swing_temp detector
 LOOP_BENCHES  := settle divider lock blocks loop pump
 WHOLE_BENCHES := force
 
-.PHONY: all venv test signoff layout layout-picture bank benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
+.PHONY: all venv test signoff layout layout-picture bank benches filter-sizing icp-limits logic temperature-ends crossings crossings-summary $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
 
 all: test
 
@@ -56,6 +56,23 @@ temperature-ends: venv
 	        $(SIM) $$bench --corner tt --at temp=$$temp -j 1 --out build/signoff/ends.$$bench.$$temp || exit 1; \
 	    done; \
 	done
+
+# Each block's shortest bench once at each crossing of the specification's ranges, outside CI
+CROSSINGS        := ss_cold ff_hot ss_passives_low ff_passives_high
+CROSSING_BENCHES := blocks vco_dac detector bias divider pfd charge_pump filter outbuf force settle bank
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(bench).$(crossing).time))
+
+crossings: $(CROSSING_RUNS)
+	$(MAKE) crossings-summary
+
+crossings-summary: venv
+	$(PY) bench/crossings/summary.py build/crossings --out build/crossings/summary.rst
+
+# One bench at one crossing; a failed run is recorded in its .time file and judged by the summary
+build/crossings/%.time: | layout
+	@mkdir -p build/crossings
+	bash -c 'TIMEFORMAT="cpu_s %3U %3S"; { time signoff sim bench/crossings/$(if $(filter bank,$(basename $*)),cap_bank,snorel).toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; echo "status $$?" >&2; } 2> $@.part'
+	mv $@.part $@
 
 # ICP count limits from the corner records of the last runs of bench blocks
 BLOCK_RECORDS := $(foreach corner,tt ss ff,build/signoff/snorel/spec/blocks/$(corner)/corner.json)

@@ -46,11 +46,14 @@ xlout iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4
 set num_threads=1
 * Search settings
 * Each run lasts 100 ns, about seven detector time constants, and reads the
-* decisions of the edges at 84.5 and 94.5 ns. Nine halvings of the 0.40 to
-* 0.60 V source amplitude resolve 0.4 mV. The ratio of the tank fundamental
-* over the last 25 ns to the source amplitude is kept for each run, because
-* the source resistance drops about 0.7 % across the detector load.
-set halvings = 9
+* decisions of the edges at 84.5 and 94.5 ns. Ten halvings of the 0.40 to
+* 0.80 V source amplitude resolve 0.4 mV. The range reaches 0.80 V because
+* the reference is fitted on the tank, whose troughs are deeper than a sine's,
+* so a sine trips 85 to 115 mV above the tank's swing. The ratio of the tank
+* fundamental over the last 25 ns to the source amplitude is kept for each
+* run, because the source resistance drops about 0.7 % across the detector
+* load.
+set halvings = 10
 save v(amp_hi) v(tp) v(vdd)
 
 * Start the run file
@@ -73,7 +76,7 @@ foreach tag 22 24 26
   set timestep = "$&timestep"
   echo detector testbench: search at $freq Hz
   set low = 0.40
-  set high = 0.60
+  set high = 0.80
   set halving = 0
 
   * Halve the range
@@ -116,7 +119,7 @@ foreach tag 22 24 26
     echo detector testbench: error, trips at the low end of the range
     quit 1
   end
-  if $high = 0.60
+  if $high = 0.80
     echo detector testbench: error, no trip at the high end of the range
     quit 1
   end

@@ -23,7 +23,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - With band centres moving 7 % over corners, the bank missed 2.34 GHz at ff and 2.46 GHz at ss, and a 45 MHz/V band at ss overlapped by 0.25 step.
      - serious
      - Band centres at VMID span 2.19 to 2.60 GHz at tt. Each band reaches half a step, a count, half the spread and its drift each side of VMID inside the window at 1.71 V.
-     - Rows ``range_low`` (2.062 to 2.305 GHz), ``range_high`` (2.541 to 2.822 GHz) and ``band_overlap`` (at least 1.63 steps, at ss) at tt, ss and ff (bench ``blocks``, extracted bank). The crossings with passives against transistors are not run yet (pending ``corner_crossings``).
+     - Rows ``range_low`` (2.062 to 2.305 GHz), ``range_high`` (2.541 to 2.822 GHz) and ``band_overlap`` (at least 1.63 steps, at ss) at tt, ss and ff (bench ``blocks``, extracted bank). At the crossings with passives against transistors (``make crossings``, 2026-12-22, extracted bank), ``range_low`` is 2.307 GHz at ss, -40 C, 1.71 V with low resistors and capacitors, and ``range_high`` 2.548 GHz at ff, 125 C, 1.71 V with high ones, with overlaps of at least 2.31 and 1.61 steps (Crossings, section Results).
    * - 3
      - Four successive-approximation counts can end a full step plus one count from the target, where a band at ss rails VTUNE and never locks.
      - serious

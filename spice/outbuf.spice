@@ -6,8 +6,8 @@
 * self-biased first inverter
 xcouple IN gate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, passes about 90 % of the CML swing to the gate
 xfeedback gate first VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kOhm, sags the gate by about 30 mV a half cycle
-xn1 first gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ fanout 1.3, for gain at 2.9 GHz at ss and -40 C
-xp1 first gate VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16 $ p/n 2.5 in every stage, so the bias sits at the next threshold
+xn1 first gate VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ fanout 0.9, for gain at 2.9 GHz at ss, -40 C with low resistors
+xp1 first gate VDD VDD sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 nf=2 ad=1.63 as=3.26 pd=11.83 ps=23.66 $ p/n 2.5 in every stage, so the bias sits at the next threshold
 
 * predriver and driver
 xn2 drive first VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fanout 2 to the driver
