@@ -66,7 +66,7 @@ crossings: $(CROSSING_RUNS)
 	$(MAKE) crossings-summary
 
 crossings-summary: venv
-	$(PY) bench/crossings/summary.py build/crossings --out build/crossings/summary.rst
+	$(PY) bench/crossings/summary.py build/crossings --out build/crossings/summary.rst --benches $(CROSSING_BENCHES) --crossings $(CROSSINGS)
 
 # One bench at one crossing; a failed run is recorded in its .time file and judged by the summary
 build/crossings/%.time: | layout

@@ -200,7 +200,7 @@ The figures below come from the runs of ``make crossings`` on 2026-12-22, after 
      - 26.1 fF, 0.012 LSB
      - 36.2 fF, 0.009 LSB
 
-Every run passed but bench ``detector`` at ``ss_cold``. The 48 runs took 141 CPU minutes, of which ``blocks`` took 66 and ``force`` 50. The other benches took 1 to 4 CPU minutes a run (``divider`` 3.2 to 3.7, ``detector`` 2.5 to 2.7, ``settle`` 1.0, ``pfd`` 0.5) or a few seconds.
+Every run passed but bench ``detector`` at ``ss_cold``. The 48 runs took 147 CPU minutes, of which ``blocks`` took 66 and ``force`` 50. The other benches took 1 to 4 CPU minutes a run (``divider`` 3.2 to 3.7, ``detector`` 2.5 to 2.7, ``settle`` 1.0, ``pfd`` 0.5) or a few seconds.
 
 The swing's margin is least at ``ff_passives_high``, where the tank trip falls to 0.473 V and the lowest swing after calibration is 0.466 V against the row's 0.45 V. Range and overlap keep a wide margin at both crossings of passives against transistors: the lowest band reaches 2.307 GHz against 2.34 GHz, and the top band 2.548 GHz against 2.46 GHz.
 
@@ -227,7 +227,7 @@ The first runs found two failures, both kept with their cause and fix in the des
 
 The first run of ``blocks`` at ``ff_hot`` reached the bench's limit of 20 minutes by the clock in its noise part, with 1,097 CPU seconds used, while three runs shared the host. That is no design failure, and ``patience = 2`` in the crossings configuration lets the rerun above finish (999 CPU seconds).
 
-The repair of the output buffer changes a block that the whole-top benches ``lock``, ``loop`` and ``force`` simulate. Bench ``blocks`` does not simulate the output buffer. After the repair, bench ``outbuf`` passed at tt, ss and ff (4.00 mW at tt against 3.88 mW before), and benches ``blocks`` and ``lock`` were run again at tt: LOCKFIGURES
+The repair of the output buffer changes a block that the whole-top benches ``lock``, ``loop`` and ``force`` simulate. Bench ``blocks`` does not simulate the output buffer. After the repair, bench ``outbuf`` passed at tt, ss and ff (4.00 mW at tt against 3.88 mW before), and benches ``blocks`` and ``lock`` were run again at tt: bench ``blocks`` met every row (range 2.180 to 2.677 GHz, swing 0.481 to 0.501 V, 1,055 CPU seconds), and bench ``lock`` locked to -37.6 ppm with 25.9 ps of largest phase error, 20.25 mW and 13.0 % from the model's step (rows ``power``, ``lock_typical``, ``lock_typical_phase`` and ``agree_typical`` met, 1,312 CPU seconds), against -37.7 ppm, 26.4 ps, 20.2 mW and 13.3 % before. Benches ``loop`` and ``force`` were not run again at tt, ss and ff, and the four ``force`` runs of the table above were made before the repair, with the output buffer's first inverter at its old width behind the CML buffer.
 
 What is left:
 
