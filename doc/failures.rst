@@ -250,3 +250,14 @@ Amplitude calibration with mismatch
 
 Band 8 aimed from the detector's levels
    Bench ``ampcal`` first aimed band 8 as bench ``blocks`` does, at the trip that the detector's levels at codes 95 and 125 give. With mismatch those levels had not settled 30 codes below the trip, and the line through them put the trip at 0.513 to 0.574 V where the comparator tripped at 0.489 to 0.511 V (the first three samples at tt, development run of 2026-12-22 with ``signoff sim``). One sample then took 10 confirming runs in band 8, the calibration's whole allowance, and 78 CPU-s. Band 8 is now aimed from the same two swings at the detector's design trip, 0.494 V, with the first band's wider aiming step, and bands 0 and 15 at band 8's measured trip. Over the 8 samples band 8 now takes 2 to 9 runs, and a sample 1.6 to 2.8 CPU-minutes.
+
+Crossings
+---------
+
+The runs of this section are those of ``make crossings`` on 2026-12-22, at the crossings of the Crossings document: ss, -40 C, 1.71 V with high and with low resistors and capacitors, and ff, 125 C, 1.71 V with low and with high ones.
+
+Output buffer at 2.9 GHz with low resistors
+   At ss, -40 C, 1.71 V with low resistors and capacitors, the outputs of bench ``outbuf`` fell only to 0.79 V at 2.9 GHz, with a duty cycle of 81 %, and the bench's edge measures found nothing, while at 2.4 GHz they still swung rail to rail. The CML stage still gave 0.55 V of swing and the first inverter's gate 0.49 V, but the self-biased first inverter, at a fanout of 1.3 into the predriver, swung only 0.41 to 1.10 V. The first inverter was widened 1.5 times (fanout 0.9). At that crossing the outputs now swing 0.11 to 1.64 V at 2.9 GHz with a duty cycle of 52.3 %. At 2.4 GHz they reach both rails at tt, ss, ff and every crossing with a duty cycle of 46.4 to 53.1 %, and the buffer takes 4.00 mW at tt against 3.88 mW before (bench ``outbuf``). A first inverter twice as wide, tried in a development deck run outside the benches and not kept in the project, gave a duty cycle of 61 % at 2.9 GHz.
+
+Detector bench search range
+   The reference is fitted on the tank (see Swing reference fitted on a sine), so a sine trips the detector 85 to 115 mV above the tank's swing over tt and the crossings. At ss, -40 C, 1.71 V, with high and with low passives, bench ``detector`` found no trip up to 0.60 V, the top of its search, and stopped with an error. At ff, 125 C, 1.71 V it tripped at 0.558 to 0.583 V. The detector itself still worked there: on the tank, bench ``blocks`` calibrated every band to 0.466 to 0.517 V of swing at all four crossings (row ``swing``). The sine trip is 0.589 V at tt (bench ``detector``, tt), against 0.498 V on the tank, so the old search had only 11 mV to spare there. The search now runs from 0.40 to 0.80 V in ten halvings, and gives 0.615 V at ss, -40 C, 1.71 V with low passives. With high passives there the bench still stops, because its last run, 0.4 mV from the trip, changed its decision between the last two clock edges. Its runs put the sine trip between 0.6004 and 0.6008 V, and this case stays listed in ``signoff/pending``.
