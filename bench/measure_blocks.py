@@ -11,7 +11,7 @@ import numpy as np
 
 from snorel import measure, tank
 from snorel.corner import LoopFilter, Pump
-from snorel.ngspice import FATAL, ROOT, SimulationError, header, netlist, progress
+from snorel.ngspice import ROOT, SimulationError, check, header, netlist, progress
 from snorel.waveform import read_raw
 
 TOP = ROOT / "spice" / "snorel.spice"
@@ -228,6 +228,7 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.ticks = os.sysconf("SC_CLK_TCK")
         self.used = 0.0
+        self.recovered = 0
 
         # Stop the process when the deck fails to load, so that no ngspice is left behind
         try:
@@ -261,10 +262,7 @@ class Session:
         text = "".join(lines)
         self.log.write(text)
         self.log.flush()
-        bad = FATAL.search(text)
-        if bad:
-            raise SimulationError(f"{self.name}: ngspice failed ({bad.group(0).strip()}) in {commands[:2]}; see "
-                                  f"{self.folder / self.name}.log")
+        self.recovered += check(text, f"{self.name} in {commands[:2]}", self.folder / f"{self.name}.log", batch=False)
         return "".join(line for line in lines if not self.PROMPT.match(line))
 
     def value(self, expression):
@@ -286,6 +284,9 @@ class Session:
 
     def close(self):
         self.used = self.cpu()
+        if self.recovered:
+            progress(f"{self.name}: ngspice found {self.recovered} operating points by a fall-back; see "
+                     f"{self.folder / self.name}.log")
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")

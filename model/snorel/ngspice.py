@@ -16,6 +16,26 @@ FATAL = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 
+# Convergence. ngspice looks for an operating point by Newton iteration and, when that fails, by a ladder
+# of fall-backs (dynamic gmin, true gmin and source stepping, then a pseudo-transient). Each rung it climbs
+# prints a note of CLIMB, a rung that fails prints a warning of TROUBLE, and the rung that converges prints
+# a note of SETTLED; when none does, ngspice prints an error and aborts the analysis, which FATAL catches.
+# A ladder that ends in SETTLED is a recovered operating point and the run is sound: in every command bench
+# at tt most operating points come from dynamic gmin stepping, and a few from true gmin or source stepping.
+# A TROUBLE line or CLIMB note that no later SETTLED note answers is an operating point that ngspice gave
+# up on, a warning from a transient's steps, or a log cut short, and voids the run. A SETTLED note also
+# answers an open line of an earlier analysis in the same log, which is sound only because ngspice aborts
+# an analysis whose operating point it gives up on. Warnings and notes all go to stderr, so their order
+# holds in a batch run too, whose log is stdout, then stderr.
+TROUBLE = re.compile(r"singular matrix|no convergence|gmin stepping failed|source stepping failed|"
+                     r"iteration limit|trouble with|timestep too small", re.IGNORECASE)
+CLIMB = re.compile(r"starting (dynamic gmin|true gmin|gmin|source) stepping|transient op started", re.IGNORECASE)
+SETTLED = re.compile(r"gmin stepping completed|source stepping completed|transient op finished successfully",
+                     re.IGNORECASE)
+
+# Every batch run prints its deck's title on this line
+BATCH_START = re.compile(r"^Circuit: ", re.MULTILINE)
+
 
 class SimulationError(RuntimeError):
     pass
@@ -23,6 +43,38 @@ class SimulationError(RuntimeError):
 
 def progress(message):
     print(message, file=sys.stderr, flush=True)
+
+
+def unrecovered(text):
+    """The first convergence line of text that no later SETTLED note answers, or None."""
+    pending = None
+    for line in text.splitlines():
+        if SETTLED.search(line):
+            pending = None
+        elif pending is None and (TROUBLE.search(line) or CLIMB.search(line)):
+            pending = line.strip()
+    return pending
+
+
+def recovered(text):
+    """How many operating points of text ngspice found by a fall-back."""
+    return sum(1 for line in text.splitlines() if SETTLED.search(line))
+
+
+def check(text, name, where, batch=True):
+    """Raise SimulationError if the log text of a run voids it, else return the count of recovered operating points.
+
+    batch: text is the whole log of a batch run, which must show its deck's title.
+    """
+    if batch and not BATCH_START.search(text):
+        raise SimulationError(f"{name}: the log does not read as an ngspice run; see {where}")
+    bad = FATAL.search(text)
+    if bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad.group(0).strip()}); see {where}")
+    open_line = unrecovered(text)
+    if open_line:
+        raise SimulationError(f"{name}: ngspice did not recover from '{open_line}'; see {where}")
+    return recovered(text)
 
 
 def header():
@@ -51,26 +103,31 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
 
 
-def run(deck, folder, name, timeout_minutes=60):
+def run(deck, folder, name):
     """Write a deck, run it in batch in folder, and return (log text, CPU seconds).
 
-    Raises SimulationError on a non-zero exit or on any line that voids the run.
+    Raises SimulationError on a non-zero exit or on a log that voids the run (see check). The run has no
+    clock limit: ngspice's own iteration limits end a point that does not converge, the deck's stop time
+    and least step bound a transient, and signoff's bench minutes stop a bench that runs on, which fails it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.spice"
     path.write_text(deck)
+    log = folder / f"{name}.log"
     start = cpu_seconds()
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {timeout_minutes} minutes") from error
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise SimulationError(f"{name}: cannot start ngspice: {error}") from error
     text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
+    log.write_text(text)
     used = cpu_seconds() - start
-    bad = FATAL.search(text)
-    if done.returncode != 0 or bad:
+    if done.returncode != 0:
+        bad = FATAL.search(text)
         reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
+        raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
+    count = check(text, name, log)
+    if count:
+        progress(f"{name}: ngspice found {count} operating points by a fall-back; see {log}")
     return text, used
