@@ -46,7 +46,8 @@ xlout iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4
 set num_threads=1
 * Search settings
 * Each run lasts 100 ns, about seven detector time constants, and reads the
-* decisions of the edges at 84.5 and 94.5 ns. Ten halvings of the 0.40 to
+* decisions of the edges at 84.5 and 94.5 ns (a run that has not settled by
+* then is run once more, to 200 ns). Ten halvings of the 0.40 to
 * 0.80 V source amplitude resolve 0.4 mV. The range reaches 0.80 V because
 * the reference is fitted on the tank, whose troughs are deeper than a sine's,
 * so a sine trips 85 to 115 mV above the tank's swing. The ratio of the tank
@@ -90,6 +91,19 @@ foreach tag 22 24 26
     let before = floor(mean(time lt 94n) * length(time))
     let decision = v(amp_hi)[last] gt 0.5 * v(vdd)[0]
     let settled = (v(amp_hi)[before] gt 0.5 * v(vdd)[0]) eq decision
+    * A run a fraction of a millivolt from the trip can still be deciding at
+    * the last two edges: run that amplitude once more, twice as long, and
+    * read the edges at 184.5 and 194.5 ns instead.
+    if settled eq 0
+      echo detector testbench: $middle V not settled at 94.5 ns, run again to 200 ns
+      destroy all
+      reset
+      tran $timestep 200n
+      let last = length(time) - 1
+      let before = floor(mean(time lt 194n) * length(time))
+      let decision = v(amp_hi)[last] gt 0.5 * v(vdd)[0]
+      let settled = (v(amp_hi)[before] gt 0.5 * v(vdd)[0]) eq decision
+    end
     if decision
       set high = $middle
       echo detector testbench: $middle V trips

@@ -150,7 +150,7 @@ The figures below come from the runs of ``make crossings`` on 2026-12-22, after 
      - -0.10 LSB, 6.42 mA
      - -0.28 LSB, 6.81 mA
    * - ``detector``: sine trip at 2.2 to 2.6 GHz
-     - fails, see below
+     - 0.596 V (after the rerun below)
      - 0.582 V
      - 0.615 V
      - 0.558 V
@@ -200,7 +200,7 @@ The figures below come from the runs of ``make crossings`` on 2026-12-22, after 
      - 26.1 fF, 0.012 LSB
      - 36.2 fF, 0.009 LSB
 
-Every run passed but bench ``detector`` at ``ss_cold``. The 48 runs took 147 CPU minutes, of which ``blocks`` took 66 and ``force`` 50. The other benches took 1 to 4 CPU minutes a run (``divider`` 3.2 to 3.7, ``detector`` 2.5 to 2.7, ``settle`` 1.0, ``pfd`` 0.5) or a few seconds.
+Every run passed but bench ``detector`` at ``ss_cold``, which passed after the repair below. The 48 runs took 147 CPU minutes, of which ``blocks`` took 66 and ``force`` 50. The other benches took 1 to 4 CPU minutes a run (``divider`` 3.2 to 3.7, ``detector`` 2.5 to 2.7, ``settle`` 1.0, ``pfd`` 0.5) or a few seconds.
 
 The swing's margin is least at ``ff_passives_high``, where the tank trip falls to 0.473 V and the lowest swing after calibration is 0.466 V against the row's 0.45 V. Range and overlap keep a wide margin at both crossings of passives against transistors: the lowest band reaches 2.307 GHz against 2.34 GHz, and the top band 2.548 GHz against 2.46 GHz.
 
@@ -223,7 +223,11 @@ The first runs found two failures, both kept with their cause and fix in the des
    * - ``detector`` at ``ss_cold`` and ``ss_passives_low``
      - No trip up to 0.60 V, the top of the search. At ``ff_hot`` and ``ff_passives_high`` the sine tripped at 0.583 and 0.558 V.
      - The search reaches 0.80 V (``bench/detector.spice``), because the reference is fitted on the tank and a sine trips 0.589 V at tt.
-     - 0.615 V at ``ss_passives_low``. ``ss_cold`` still stops, see below.
+     - 0.615 V at ``ss_passives_low``. ``ss_cold`` still stopped: its last run, 0.4 mV from the sine trip, changed its decision between the last two clock edges.
+   * - ``detector`` at ``ss_cold``
+     - Stopped with the decision of its run at 0.6004 V unsettled at 94.5 ns.
+     - A run whose decision differs between the edges at 84.5 and 94.5 ns is run once more to 200 ns and read at 184.5 and 194.5 ns (``bench/detector.spice``).
+     - 0.596 V at 2.2 to 2.6 GHz, one run repeated (``signoff sim bench/crossings/snorel.toml detector --corner ss_cold``, 2026-12-22). At tt the bench gives 0.589 V as before, with no run repeated.
 
 The first run of ``blocks`` at ``ff_hot`` reached the bench's limit of 20 minutes by the clock in its noise part, with 1,097 CPU seconds used, while three runs shared the host. That is no design failure, and ``patience = 2`` in the crossings configuration lets the rerun above finish (999 CPU seconds).
 
@@ -231,6 +235,5 @@ The repair of the output buffer changes a block that the whole-top benches ``loc
 
 What is left:
 
-* Bench ``detector`` at ``ss_cold`` stops, because its last run, 0.4 mV from the sine trip, changed its decision between the last two clock edges; its runs put the trip between 0.6004 and 0.6008 V. The detector works on the tank there (row ``swing`` met, 0.482 to 0.514 V). This case is listed in ``signoff/pending`` as ``crossing_detector_settle``.
 * The output buffer's failing case needs ss transistors with low resistors and capacitors. Sign-off sets resistors and capacitors only through a corner, and a corner in the sign-off configuration would run every locked row, so the case is not a CI row. It is listed in ``signoff/pending`` as ``crossing_outbuf_2g9`` and runs in ``make crossings``.
 * No crossing was run with mismatch samples, and benches ``loop``, ``lock``, ``pump``, ``vco``, ``vco_temp``, ``vco_swing_temp`` and ``divider_count`` were not run at the crossings, since the benches above cover their blocks.

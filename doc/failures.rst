@@ -260,4 +260,7 @@ Output buffer at 2.9 GHz with low resistors
    At ss, -40 C, 1.71 V with low resistors and capacitors, the outputs of bench ``outbuf`` fell only to 0.79 V at 2.9 GHz, with a duty cycle of 81 %, and the bench's edge measures found nothing, while at 2.4 GHz they still swung rail to rail. The CML stage still gave 0.55 V of swing and the first inverter's gate 0.49 V, but the self-biased first inverter, at a fanout of 1.3 into the predriver, swung only 0.41 to 1.10 V. The first inverter was widened 1.5 times (fanout 0.9). At that crossing the outputs now swing 0.11 to 1.64 V at 2.9 GHz with a duty cycle of 52.3 %. At 2.4 GHz they reach both rails at tt, ss, ff and every crossing with a duty cycle of 46.4 to 53.1 %, and the buffer takes 4.00 mW at tt against 3.88 mW before (bench ``outbuf``). A first inverter twice as wide, tried in a development deck run outside the benches and not kept in the project, gave a duty cycle of 61 % at 2.9 GHz.
 
 Detector bench search range
-   The reference is fitted on the tank (see Swing reference fitted on a sine), so a sine trips the detector 85 to 115 mV above the tank's swing over tt and the crossings. At ss, -40 C, 1.71 V, with high and with low passives, bench ``detector`` found no trip up to 0.60 V, the top of its search, and stopped with an error. At ff, 125 C, 1.71 V it tripped at 0.558 to 0.583 V. The detector itself still worked there: on the tank, bench ``blocks`` calibrated every band to 0.466 to 0.517 V of swing at all four crossings (row ``swing``). The sine trip is 0.589 V at tt (bench ``detector``, tt), against 0.498 V on the tank, so the old search had only 11 mV to spare there. The search now runs from 0.40 to 0.80 V in ten halvings, and gives 0.615 V at ss, -40 C, 1.71 V with low passives. With high passives there the bench still stops, because its last run, 0.4 mV from the trip, changed its decision between the last two clock edges. Its runs put the sine trip between 0.6004 and 0.6008 V, and this case stays listed in ``signoff/pending``.
+   The reference is fitted on the tank (see Swing reference fitted on a sine), so a sine trips the detector 85 to 115 mV above the tank's swing over tt and the crossings. At ss, -40 C, 1.71 V, with high and with low passives, bench ``detector`` found no trip up to 0.60 V, the top of its search, and stopped with an error. At ff, 125 C, 1.71 V it tripped at 0.558 to 0.583 V. The detector itself still worked there: on the tank, bench ``blocks`` calibrated every band to 0.466 to 0.517 V of swing at all four crossings (row ``swing``). The sine trip is 0.589 V at tt (bench ``detector``, tt), against 0.498 V on the tank, so the old search had only 11 mV to spare there. The search now runs from 0.40 to 0.80 V in ten halvings, and gives 0.615 V at ss, -40 C, 1.71 V with low passives. With high passives there the bench still stopped, because its run 0.4 mV from the trip (0.6004 V) changed its decision between the last two clock edges.
+
+Detector decision unsettled near the trip
+   At ss, -40 C, 1.71 V with high passives, the detector's output still moves for more than 100 ns when the sine is within a millivolt of the trip, so the run at 0.6004 V gave different decisions at the edges of 84.5 and 94.5 ns and the bench stopped. A run whose two decisions differ is now run once more to 200 ns and read at 184.5 and 194.5 ns. The bench then gives 0.596 V at that crossing with one run repeated, and 0.589 V at tt with none (``signoff sim``, 2026-12-22).
