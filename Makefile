@@ -38,6 +38,7 @@ test: venv
 signoff: layout
 	signoff run signoff/cap_bank.toml
 	signoff run $(CONFIG)
+	signoff run signoff/outbuf_crossing.toml
 
 # Results tables and plots of the README and datasheet from a sign-off run:
 # make results plots RUN=build/signoff DATE=2026-12-22 LABEL="clean-clone CI run"

@@ -235,5 +235,5 @@ The repair of the output buffer changes a block that the whole-top benches ``loc
 
 What is left:
 
-* The output buffer's failing case needs ss transistors with low resistors and capacitors. Sign-off sets resistors and capacitors only through a corner, and a corner in the sign-off configuration would run every locked row, so the case is not a CI row. It is listed in ``signoff/pending`` as ``crossing_outbuf_2g9`` and runs in ``make crossings``.
+* The output buffer's failing case is kept as four rows of a configuration of its own, ``signoff/outbuf_crossing.toml``, which runs bench ``outbuf`` at ss, -40 C, 1.71 V with low resistors and capacitors in every sign-off run. A corner in the loop's configuration would run every locked row there. Each output must reach within 10 % of each rail at 2.9 GHz (at most 0.171 V and at least 1.539 V). Its first run (``signoff run signoff/outbuf_crossing.toml``, 2026-12-22) gave 0.110 and 1.639 V on both outputs.
 * No crossing was run with mismatch samples, and benches ``loop``, ``lock``, ``pump``, ``vco``, ``vco_temp``, ``vco_swing_temp`` and ``divider_count`` were not run at the crossings, since the benches above cover their blocks.

@@ -80,7 +80,7 @@ Run the whole sign-off (the drawn bank, then every row of the specification at e
     make venv
     make signoff
 
-which runs `signoff run signoff/cap_bank.toml` and `signoff run signoff/snorel.toml` after drawing the bank. Run the project's tests:
+which runs `signoff run` on `signoff/cap_bank.toml`, `signoff/snorel.toml` and `signoff/outbuf_crossing.toml` (the output buffer at the crossing of slow transistors with low passives) after drawing the bank. Run the project's tests:
 
     make test
 
