@@ -38,7 +38,7 @@ Every row of the specification is judged at the three corners below, on every be
      - low
      - Highest frequencies and oscillator gain, largest device stress, shortest divider delay
 
-The crossings that the supply and temperature ranges allow are run once outside CI by ``make crossings``, with each block's shortest bench. They do not gate sign-off, and the crossings note beside this datasheet gives the settings and results of each run.
+The crossings below are run once outside CI by ``make crossings``, with each block's shortest bench, and the crossings note beside this datasheet gives the settings and results of each run. One case found there, the output buffer at 2.9 GHz with slow transistors and fast passives, is kept as rows of a configuration of its own (``signoff/outbuf_crossing.toml``), which every sign-off run judges.
 
 .. list-table::
    :header-rows: 1
@@ -64,15 +64,15 @@ The crossings that the supply and temperature ranges allow are run once outside 
    * - Slow transistors, fast passives
      - slow
      - 1.71 V
-     - 125 C
+     - -40 C
      - low
-     - Slow transistors against filter and bias resistors and MIM capacitors that move the other way
+     - Slow transistors against filter and bias resistors and MIM capacitors that move the other way, with the highest thresholds
    * - Fast transistors, slow passives
      - fast
-     - 1.89 V
-     - -40 C
+     - 1.71 V
+     - 125 C
      - high
-     - As above, in the opposite direction
+     - As above, in the opposite direction, with the most leakage
 
 Performance
 -----------
