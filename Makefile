@@ -18,7 +18,7 @@ TEMP_BENCHES  := vco_temp vco_swing_temp detector
 LOOP_BENCHES  := settle divider lock blocks loop pump
 WHOLE_BENCHES := force
 
-.PHONY: all venv test signoff layout layout-picture bank benches filter-sizing icp-limits logic temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
+.PHONY: all venv test signoff layout layout-picture bank benches filter-sizing icp-limits logic flow temperature-ends $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
 
 all: test
 
@@ -48,6 +48,10 @@ benches: $(BLOCK_BENCHES)
 # The logic bench and the reset test, which simulate RTL and no corner
 logic: venv
 	$(PY) bench/logic.py
+
+# The logic through the kit's stock OpenROAD flow, into build/flow
+flow: venv
+	$(PY) bench/flow.py
 
 # Temperature ends at the typical process, one run after the other
 temperature-ends: venv

@@ -50,6 +50,9 @@ module snorel_ctrl_seq
   input  logic [COUNT_BITS-1:0] count_value
 );
 
+  // Register stages between a finished count and the sequencer's decision on it
+  localparam int unsigned COUNT_STAGES = 5;
+
   typedef enum logic [1:0] {
     AMP_COARSE,
     AMP_FINE,
@@ -84,10 +87,15 @@ module snorel_ctrl_seq
   logic                    ref_lost_last;
 
   logic                    count_done;
-  logic [11:0]             band_product;
+  logic [CALIBRATION_BAND-1:0][7:0] band_codes;
   logic [7:0]              band_code;
   logic [28:0]             target;
   logic [14:0]             target_coarse;
+  logic [COUNT_STAGES-1:0] done_delay;
+  logic [COUNT_STAGES-1:0] finished_delay;
+  logic                    close;
+  logic                    near_first_held;
+  logic [1:0]              icp_choice;
   logic [13:0]             tripled;
   logic [17:0]             scaled;
   logic signed [19:0]      error;
@@ -121,77 +129,151 @@ module snorel_ctrl_seq
 
   // Scale band 8's code down in the faster bands below band 8 while band search visits them.
   // Band 8's own code would swing band 0 to about 0.59 V and overstress the off bank switches and the pair.
-  assign band_product = cal8 * (4'(CALIBRATION_BAND) - band);
-  assign band_code    = band >= 4'(CALIBRATION_BAND) ? cal8 : cal8 - 8'(band_product >> 5);
+  // Each band's scaled code is registered from cal8, which keeps the multiply off the path to D. cal8 is set
+  // at least one cycle before band search leaves band 8, so the table always holds the current cal8's codes.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      band_codes <= '0;
+    else
+      for (int k = 0; k < CALIBRATION_BAND; k++)
+        band_codes[k] <= cal8 - 8'((12'(cal8) * 12'(CALIBRATION_BAND - k)) >> 5);
+  end
+
+  assign band_code = band >= 4'(CALIBRATION_BAND) ? cal8 : band_codes[3'(band)];
 
   // Take the search code straight from the band register, so that B and D change on the same edge.
   // A registered copy would leave a high-frequency band on band 8's code for one cycle.
   assign searching = state == STATE_SEARCH || state == STATE_BRACKET || state == STATE_BAND_FAIL;
   assign code      = searching ? band_code : tail_code;
 
-  // Target N at the centre of the programmed spread
+  // Target N at the centre of the programmed spread. The settings hold still while a count runs, so the target
+  // is registered, which keeps its two additions off the count's path.
   assign target = fractional ? {5'd23, 24'd0} + {5'd0, fraction} - (spread ? {6'd0, depth[23:1]} : 29'd0)
                              : {5'd24, 24'd0};
-  assign target_coarse = target[28:14];
 
-  // Count against the target. A count C over K REFCLK cycles at N = 24 matches N_c when
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      target_coarse <= '0;
+    else
+      target_coarse <= target[28:14];
+  end
+
+  // A finished count is judged through COUNT_STAGES register stages, so that no REFCLK path holds more than two
+  // carry chains at the slow corner, and the sequencer acts on it COUNT_STAGES cycles after the counter gives it.
+  // The count, the settings and every value kept from earlier counts hold still over those cycles, because the
+  // next count takes a whole window, so each stage holds the figure of the count that has just finished.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      done_delay     <= '0;
+      finished_delay <= '0;
+    end else begin
+      done_delay     <= {done_delay[COUNT_STAGES-2:0], count_finished || count_timed_out};
+      finished_delay <= {finished_delay[COUNT_STAGES-2:0], count_finished};
+    end
+  end
+
+  assign count_done = done_delay[COUNT_STAGES-1];
+
+  // Stage 1: the count against the target. A count C over K REFCLK cycles at N = 24 matches N_c when
   // 3 * C * 2**10 / (K / 8) = N_c * 2**10, with N_c kept to 10 fractional bits.
   assign tripled   = 14'(count_value) + {1'b0, count_value, 1'b0};
   assign scaled    = count_long ? {1'b0, tripled, 3'd0} : {tripled, 4'd0};
   assign error     = $signed({2'd0, scaled}) - $signed({5'd0, target_coarse});
-  assign above     = error > 0;
-  assign below     = error < 0;
-  assign magnitude = below ? 19'(-error) : 19'(error);
 
-  // Keep the nearer of the two bracketing bands. Both on one side means that the target lies
-  // beyond an end band, which holds it only within half a step: 2 * near <= far - near.
-  assign near_first     = !single && first_magnitude <= magnitude;
-  assign near_count     = near_first ? first_count : count_value;
-  assign near_band      = near_first || single ? first_band : first_band + 1'b1;
-  assign near_magnitude = near_first ? first_magnitude : magnitude;
-  assign far_magnitude  = near_first ? magnitude : first_magnitude;
-  assign near_tripled   = 21'(near_magnitude) + {1'b0, near_magnitude, 1'b0};
-  assign outside        = !single && ((first_above && above) || (first_below && below)) &&
-                          near_tripled > 21'(far_magnitude);
+  // Lock window
+  assign lock_offset   = {1'b0, count_value} - (COUNT_BITS + 1)'(LOCK_WINDOW);
+  assign lock_distance = lock_offset[COUNT_BITS] ? (COUNT_BITS + 1)'(-lock_offset) : lock_offset;
 
-  // Pump current from the chosen band's count
-  always_comb begin
-    if (16'(near_count) >= limit_1)
-      near_icp = 2'd0;
-    else if (16'(near_count) >= limit_2)
-      near_icp = 2'd1;
-    else if (16'(near_count) >= limit_3)
-      near_icp = 2'd2;
-    else
-      near_icp = 2'd3;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      above     <= 1'b0;
+      below     <= 1'b0;
+      magnitude <= '0;
+      close     <= 1'b0;
+    end else begin
+      above     <= error > 0;
+      below     <= error < 0;
+      magnitude <= error < 0 ? 19'(-error) : 19'(error);
+      close     <= lock_distance <= (COUNT_BITS + 1)'(tolerance);
+    end
   end
 
-  // Predict the trip code in the chosen band. The tank resistance goes as the square of frequency,
-  // so the code scales by (C8 / C)**2, about 1 + 2 * (C8 - C) / 1024.
-  assign count_delta     = $signed({1'b0, count8, 1'b0}) - $signed({2'd0, near_count});
-  assign delta_clamped   = count_delta > 14'sd255 ? 9'sd255 : count_delta < -14'sd255 ? -9'sd255 : 9'(count_delta);
-  assign predicted_shift = $signed({1'b0, cal8}) * delta_clamped;
-  assign predicted       = single ? $signed({3'd0, cal8}) : $signed({3'd0, cal8}) + 11'(predicted_shift >>> 9);
+  assign in_window = finished_delay[COUNT_STAGES-1] && close;
+
+  // Stage 2: keep the nearer of the two bracketing bands
+  assign near_first = !single && first_magnitude <= magnitude;
+  assign near_band  = near_first_held || single ? first_band : first_band + 1'b1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      near_first_held <= 1'b0;
+      near_count      <= '0;
+      near_magnitude  <= '0;
+      far_magnitude   <= '0;
+    end else begin
+      near_first_held <= near_first;
+      near_count      <= near_first ? first_count : count_value;
+      near_magnitude  <= near_first ? first_magnitude : magnitude;
+      far_magnitude   <= near_first ? magnitude : first_magnitude;
+    end
+  end
+
+  // Stage 3: both on one side means that the target lies beyond an end band, which holds it only within half
+  // a step: 2 * near <= far - near. The pump current comes from the chosen band's count.
+  assign near_tripled = 21'(near_magnitude) + {1'b0, near_magnitude, 1'b0};
+  assign count_delta  = $signed({1'b0, count8, 1'b0}) - $signed({2'd0, near_count});
 
   always_comb begin
-    if (predicted < $signed(11'(PREDICT_MARGIN)))
-      start_code = 8'd0;
-    else if (predicted > $signed(11'(255 + PREDICT_MARGIN)))
-      start_code = 8'd255;
+    if (16'(near_count) >= limit_1)
+      icp_choice = 2'd0;
+    else if (16'(near_count) >= limit_2)
+      icp_choice = 2'd1;
+    else if (16'(near_count) >= limit_3)
+      icp_choice = 2'd2;
     else
-      start_code = 8'(predicted - $signed(11'(PREDICT_MARGIN)));
+      icp_choice = 2'd3;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      outside       <= 1'b0;
+      near_icp      <= '0;
+      delta_clamped <= '0;
+    end else begin
+      outside       <= !single && ((first_above && above) || (first_below && below)) &&
+                       near_tripled > 21'(far_magnitude);
+      near_icp      <= icp_choice;
+      delta_clamped <= count_delta > 14'sd255 ? 9'sd255 : count_delta < -14'sd255 ? -9'sd255 : 9'(count_delta);
+    end
+  end
+
+  // Stage 4: predict the trip code in the chosen band. The tank resistance goes as the square of frequency,
+  // so the code scales by (C8 / C)**2, about 1 + 2 * (C8 - C) / 1024.
+  assign predicted_shift = $signed({1'b0, cal8}) * delta_clamped;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      predicted <= '0;
+    else
+      predicted <= single ? $signed({3'd0, cal8}) : $signed({3'd0, cal8}) + 11'(predicted_shift >>> 9);
+  end
+
+  // Stage 5: the code to start the final amplitude calibration from
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      start_code <= '0;
+    else if (predicted < $signed(11'(PREDICT_MARGIN)))
+      start_code <= 8'd0;
+    else if (predicted > $signed(11'(255 + PREDICT_MARGIN)))
+      start_code <= 8'd255;
+    else
+      start_code <= 8'(predicted - $signed(11'(PREDICT_MARGIN)));
   end
 
   // Binary search, one bit a count from band 8 down
   assign sar_trial = sar_band | (4'd1 << sar_bit);
   assign sar_next  = above ? sar_trial : sar_band;
 
-  // Lock window
-  assign lock_offset   = {1'b0, count_value} - (COUNT_BITS + 1)'(LOCK_WINDOW);
-  assign lock_distance = lock_offset[COUNT_BITS] ? (COUNT_BITS + 1)'(-lock_offset) : lock_offset;
-  assign in_window     = count_finished && lock_distance <= (COUNT_BITS + 1)'(tolerance);
-
-  assign count_done    = count_finished || count_timed_out;
   assign ref_lost_rise = ref_lost && !ref_lost_last;
   assign pump_offset   = offset && mash_on && !force_vmid;
 
