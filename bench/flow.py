@@ -173,6 +173,10 @@ def figures(work):
     return result
 
 
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -194,14 +198,15 @@ def main():
         print("\n".join(tail), file=sys.stderr)
         raise FlowError(f"the flow stopped with status {status}; its log is {log}")
     result = figures(work)
+    # signoff names each printed figure after the bench (flow.NAME)
     for name, value in result.items():
         if isinstance(value, str):
-            print(f"# {name}: {value}")
+            progress(f"flow: {name} {value}")
         elif isinstance(value, int):
-            print(f"flow.{name} = {value}")
+            print(f"{name} = {value}")
         else:
-            print(f"flow.{name} = {value:.4f}")
-    print(f"flow.cpu_minutes = {seconds / 60:.2f}")
+            print(f"{name} = {value:.4f}")
+    print(f"cpu_minutes = {seconds / 60:.2f}")
     return 0
 
 

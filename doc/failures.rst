@@ -203,6 +203,11 @@ One cycle on the wrong code at a band change
 Lock time read from the instantaneous frequency
    The start-up case read the oscillator's frequency at each falling edge of REFCLK from VTUNE at that instant. At ff, once the pump table was sized again (band 12 on the 175 uA code), the charge that the MASH word varies from cycle to cycle moved that reading by up to 119 ppm for as long as the run lasted, so the lock time came out at 94.5 us, which was only where the record ended (model around the record of bench ``blocks`` at ff). A model sampled at the reference rate sees the mean frequency over each reference cycle, the oscillator cycles run between two samples over the time between them, and that mean stays within 76 ppm at ff after 70 us. The lock time is now read from it, and the instantaneous frequency is still recorded.
 
+Logic too slow at the slow corner
+   The first development runs of ``flow/run.sh`` (slow view ss, 1.60 V, 100 C, with the 5 % derate) missed setup by 15 ns on REFCLK after the global route's repair and by 9 ns on CLKDIV after the clock tree's. Three causes: the kit's map of adders into a ripple of full adders, and a flat ABC run that folds the prefix carry back into a ripple of majority gates, took about 16 ns for the MASH's and the triangle's 24-bit additions against the 8 ns CLKDIV cycle; the sequencer judged a finished count in the same REFCLK cycle through about eight carry chains and an 8 by 9 multiply into the tail code; and the search code multiplied cal8 on the way to D. The flow now keeps adders as parallel-prefix modules that repair may swap, the sequencer judges a count through five register stages and acts on it five REFCLK cycles later (50 ns in a window of 5.12 us or more; bench ``logic`` passes its 20 cases and the reset test), and each band's search code is registered from cal8, which is set at least a cycle before search leaves band 8, so B and D still change on the same edge.
+
+   Not fixed yet: the routed layout still misses setup by 4.31 ns at the slow corner, and meets it at the fast corner (bench ``flow``, routed layout, see the logic flow page). The misses are the register write's range check, from the port's 4 ns input budget through the 25-bit spread-bottom subtraction into the write enable of every register (4.31 ns); the analog controls' 3 ns output budget, which the clock tree's latency and a register's clock-to-output nearly fill at this corner (D 3.16 ns, B 1.16 ns, OFS 0.86 ns, FORCE 0.43 ns); the trip-code prediction's multiply stage (1.95 ns); and P's late end, 2.26 ns after the falling edge against 2.0 ns (0.36 ns with the uncertainty). The fixes still to make are a range check that takes only the written byte from the port, a register at each analog output on a short clock branch, one more stage for the multiply, and a short clock branch for the four P registers.
+
 Loop model and plant
 --------------------
 

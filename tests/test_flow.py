@@ -139,4 +139,4 @@ def test_bench_fails_when_the_flow_cannot_run(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "bench" / "flow.py")], env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert "flow.setup_slack_ns" not in result.stdout
+    assert "setup_slack_ns" not in result.stdout
