@@ -23,7 +23,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - With band centres moving 7 % over corners, the bank missed 2.34 GHz at ff and 2.46 GHz at ss, and a 45 MHz/V band at ss overlapped by 0.25 step.
      - serious
      - Band centres at VMID span 2.19 to 2.60 GHz at tt. Each band reaches half a step, a count, half the spread and its drift each side of VMID inside the window at 1.71 V.
-     - Rows ``range_low`` (2.062 to 2.305 GHz), ``range_high`` (2.541 to 2.822 GHz) and ``band_overlap`` (at least 1.63 steps, at ss) at tt, ss and ff (bench ``blocks``, extracted bank). The crossings with passives against transistors are not run yet (pending ``corner_crossings``).
+     - Rows ``range_low`` (2.062 to 2.305 GHz), ``range_high`` (2.541 to 2.822 GHz) and ``band_overlap`` (at least 1.63 steps, at ss) at tt, ss and ff (bench ``blocks``, extracted bank). At the crossings with passives against transistors (``make crossings``, 2026-12-22, extracted bank), ``range_low`` is 2.307 GHz at ss, -40 C, 1.71 V with low resistors and capacitors, and ``range_high`` 2.548 GHz at ff, 125 C, 1.71 V with high ones, with overlaps of at least 2.31 and 1.61 steps (Crossings, section Results).
    * - 3
      - Four successive-approximation counts can end a full step plus one count from the target, where a band at ss rails VTUNE and never locks.
      - serious
@@ -33,7 +33,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - A 4 mA tail DAC is too short in the lowest band at ss, and a 55.6 uA step is 5.2 % of the trip current in the top band at ff.
      - serious
      - 8-bit monotonic segmented DAC, 25 uA a step, 0 to 6.4 mA. Detector threshold half a step below 0.5 V.
-     - Row ``swing`` in every band at tt, ss and ff (bench ``blocks``): 0.488 to 0.519 V, trip codes 80 (ff, band 0) to 205 (ss, band 15). Row ``swing_matching`` (bench ``ampcal``) not built yet.
+     - Row ``swing`` in every band at tt, ss and ff (bench ``blocks``): 0.488 to 0.519 V, trip codes 80 (ff, band 0) to 205 (ss, band 15). Row ``swing_matching`` at tt with 8 mismatch samples (bench ``ampcal``, bands 0, 8 and 15 with the detector and comparator in circuit, development run of 2026-12-22 with ``signoff sim``): 0.464 to 0.513 V, trip codes 100 to 153. Band 8 spans 0.480 to 0.513 V over the samples; band 0 sits 3.1 to 4.6 % below band 8 in every sample, a term outside the swing budget of finding 5, and it does so without mismatch too: the nominal run of the same bench gives 0.480, 0.499 and 0.500 V at codes 103, 127 and 143 in bands 0, 8 and 15.
    * - 5
      - The detector's DC replica misses the rectifier's crest deficit of 66 to 100 mV, so the detector trips at 0.568 to 0.604 V.
      - serious
@@ -43,17 +43,17 @@ Every measured figure in the table is a transistor figure from the bench named b
      - The 2/3 cells read P 0 to 3 ns after the divided-clock edge that also moves P, so a split read gives modulus 20 or 27 in most cycles at fraction 0.999.
      - serious
      - Every cell reads P 8 to 15 oscillator cycles after the falling edge of CLKDIV, so the logic launches all four bits on that edge and they must arrive 0.2 to 2.0 ns after it. No latch is needed in the cells.
-     - Bench ``divider`` with P arriving at 0.2 and at 2.0 ns (row ``divider_errors``). The planted fault that launches P on the other edge, and the flow constraint, are not built yet.
+     - Bench ``divider`` with P arriving at 0.2 and at 2.0 ns (row ``divider_errors``). A planted fault wires the converter ahead of the TSPC cells without its inversion, so the cells step on the other edge of the second CML cell: bench ``divider`` counted 6 wrong cycles of 84 at tt and 8 at ss, all with P arriving at 2.0 ns (``signoff sim`` on the patched copy, 2026-12-22). The flow constrains P to launch on the falling edge of CLKDIV and arrive 0.2 to 2.0 ns after it.
    * - 7
      - Replaying calibration in 16 bands takes hours a corner, and ``swing_matching`` had no bench.
      - serious
      - Predict the trip code from two codes and confirm it, short runs, bench ``ampcal``, part timings printed.
-     - Part timings printed by every bench: ``blocks`` 5.6 to 6.7 CPU minutes a corner, ``loop`` 4.3 to 5.0, ``divider`` about 2.5, ``logic`` 3.5, and ``lock`` 11.1 at tt. Bench ``ampcal`` not built yet.
+     - Part timings printed by every bench: ``blocks`` 5.6 to 6.7 CPU minutes a corner, ``loop`` 4.3 to 5.0, ``divider`` about 2.5, ``logic`` 3.5, and ``lock`` 11.1 at tt. Bench ``ampcal`` 1.6 to 2.8 CPU-minutes a sample and bench ``tracking`` 7.8 at tt (development runs of 2026-12-22).
    * - 8
      - Ten cycles started in lock move VTUNE only by pump mismatch, so the sign of the correction is 0/0 and a swapped pump passes.
      - moderate
      - Two runs from +200 ps and -200 ps, counting cycles between divided-clock edges.
-     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.93 to 1.14 of the model's move) at tt, ss and ff (bench ``loop``). The planted swapped pump is not built yet (pending ``fault_circuit``).
+     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.93 to 1.14 of the model's move) at tt, ss and ff (bench ``loop``). A planted fault swaps UP and DN at the pump's instance; row ``lock_sign`` must fail under it.
    * - 9
      - LOCK stays high when REFCLK stops, and a stopped CLKDIV hangs the count handshake.
      - moderate
@@ -73,7 +73,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - Amplitude is calibrated once, at start-up. Calibrated at 125 C and cooled to -40 C, the frozen tail code gives 0.883 V of swing in band 7, and calibrated at -40 C and heated to 125 C it gives 0.258 V. No row sees it, because each calibrates and measures at one temperature.
      - serious
      - While locked, the sequencer steps the tail code every 320 ns, up after three low samples and down by a trial step that is kept only if the detector stays high. The tail reference is PTAT, which halves the swing change at a frozen code.
-     - Bench ``logic``: swing tracking over a temperature ramp on the model, cooling and heating. The transistor run at both temperature ends is not built yet (pending ``review_swing_tracking``).
+     - Bench ``logic``: swing tracking over a temperature ramp on the model, cooling and heating. Own row ``swing_tracking`` at tt (bench ``tracking``, transistors, development run of 2026-12-22 with ``signoff sim``): band 7 is calibrated at one temperature end with the detector and comparator in circuit and locked at the other, and the rule, applied run by run to the comparator's decisions in one transistor run for each code it sets, settles there. Calibrated at 125 C (code 136, 0.496 V), the frozen code gives 0.589 V at -40 C and tracking settles on code 114 at 0.496 V after 14.9 us locked; calibrated at -40 C (code 115, 0.499 V), the frozen code gives 0.415 V at 125 C and tracking settles on code 136 at 0.497 V after 25.4 us. The bench costs 7.8 CPU-minutes at tt, so the row runs at tt only. Development runs of the same bench at ss and ff (2026-12-22, not part of the sign-off): cooling 0.591 V frozen and 0.497 V tracked at ss, 0.589 and 0.490 V at ff; heating 0.403 and 0.482 V at ss, 0.410 and 0.498 V at ff; 9.4 and 8.7 CPU-minutes.
    * - R2
      - With P toggling 0111/1000, a divider cell that reads a new bit while another reads an old one gives modulus 31 or 20, and the last cell's MI is tied active, so a rule that admits P only while MI is inactive never admits P3.
      - serious
