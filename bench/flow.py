@@ -2,7 +2,7 @@
 
 Runs flow/run.sh into $SIGNOFF_DIR (or build/flow) and prints, from the flow's own reports and metrics:
 the worst setup and hold slack over the slow and fast corners (5% derate), the detailed router's and the
-antenna checker's violations, the modulus word's arrival window, and the logic's area, cell count and power.
+antenna checker's violations, the modulus word's arrival window, the logic's area, cell count and power, and the run's CPU and wall time.
 """
 
 import json
@@ -13,6 +13,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -189,10 +190,13 @@ def main():
     for stale in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / stale, ignore_errors=True)
     log = work / "flow.log"
+    progress(f"flow: running flow/run.sh into {work}, log in {log}")
+    started = time.monotonic()
     with open(log, "w") as output:
         status = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     seconds = cpu_seconds()
+    wall = time.monotonic() - started
     if status != 0:
         tail = log.read_text().splitlines()[-30:]
         print("\n".join(tail), file=sys.stderr)
@@ -207,6 +211,7 @@ def main():
         else:
             print(f"{name} = {value:.4f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
+    print(f"wall_minutes = {wall / 60:.2f}")
     return 0
 
 

@@ -48,3 +48,6 @@ export PRE_GLOBAL_ROUTE_TCL             = $(SNOREL_ROOT)/flow/padding.tcl
 
 # Worst slack and the P window at each corner, for the bench
 export POST_FINAL_REPORT_TCL = $(SNOREL_ROOT)/flow/report.tcl
+
+# Pins: each clock port among the outputs clocked straight from it
+export IO_CONSTRAINTS = $(SNOREL_ROOT)/flow/pins.tcl

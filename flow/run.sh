@@ -11,6 +11,6 @@ work=$(cd "$1" && pwd)
 : "${PDK_ROOT:?PDK_ROOT must name the kit}"
 
 export SNOREL_ROOT="$root"
-export NUM_CORES=1
+export NUM_CORES=2
 export OPENBLAS_NUM_THREADS=1
 exec make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "${2:-finish}"

@@ -42,6 +42,9 @@ module snorel_ctrl
   state_t                state;
   logic [3:0]            band;
   logic [7:0]            code;
+  logic [1:0]            icp;
+  logic                  force_vmid;
+  logic                  pump_offset;
   logic                  mash_on;
   logic                  lock;
   logic                  loss_event;
@@ -133,9 +136,9 @@ module snorel_ctrl
     .ref_lost        (ref_lost_sync),
     .band            (band),
     .code            (code),
-    .icp             (ICP),
-    .force_vmid      (FORCE),
-    .pump_offset     (OFS),
+    .icp             (icp),
+    .force_vmid      (force_vmid),
+    .pump_offset     (pump_offset),
     .mash_on         (mash_on),
     .lock            (lock),
     .state           (state),
@@ -149,9 +152,23 @@ module snorel_ctrl
     .count_value     (count_value)
   );
 
-  // Apply the overrides
-  assign B = band_override ? band_forced : band;
-  assign D = code_override ? code_forced : code;
+  // Drive the analog controls straight from registers, which meets their 3 ns output budget at the slow
+  // corner. Every control moves one REFCLK cycle after the sequencer's decision, so B and D still change together.
+  always_ff @(posedge REFCLK or negedge rst_n) begin
+    if (!rst_n) begin
+      B     <= 4'(CALIBRATION_BAND);
+      D     <= '0;
+      ICP   <= '0;
+      OFS   <= 1'b0;
+      FORCE <= 1'b1;
+    end else begin
+      B     <= band_override ? band_forced : band;
+      D     <= code_override ? code_forced : code;
+      ICP   <= icp;
+      OFS   <= pump_offset;
+      FORCE <= force_vmid;
+    end
+  end
 
   // The CLKDIV monitor clears LOCK at once, because the REFCLK side cannot while REFCLK is stopped
   assign LOCK = lock && !ref_lost_div;

@@ -46,10 +46,21 @@ module snorel_ctrl_regs
   logic        ref_lost;
   logic        refused;
 
-  logic [23:0] next_fraction;
-  logic [23:0] next_depth;
-  logic        next_spread;
-  logic [24:0] bottom;
+  logic        write_held;
+  logic [7:0]  address_held;
+  logic [7:0]  data_held;
+  logic        write_apply;
+  logic [7:0]  address_apply;
+  logic [23:0] word;
+  logic        to_control;
+  logic        to_fraction;
+  logic        to_depth;
+  logic [24:0] word_floor;
+  logic        word_legal;
+  logic [24:0] depth_floor;
+
+  logic [7:0]  data;
+  logic        fraction_legal;
   logic        in_range;
   logic        commit;
   logic [5:0]  status;
@@ -60,29 +71,81 @@ module snorel_ctrl_regs
   assign offset      = control[CONTROL_OFFSET];
   assign recalibrate = control[CONTROL_RECALIBRATE];
 
-  // Check the fraction range that a write would leave, the spread's bottom included
-  assign next_fraction = address == ADDRESS_FRACTION_2 ? {write_data, stage} : fraction;
-  assign next_depth    = address == ADDRESS_DEPTH_2 ? {write_data, stage} : depth;
-  assign next_spread   = address == ADDRESS_CONTROL ? write_data[CONTROL_SPREAD] : spread;
-  assign bottom        = {1'b0, next_fraction} - {1'b0, next_depth};
-  assign in_range      = next_fraction >= FRACTION_MIN && next_fraction <= FRACTION_MAX &&
-                         (!next_spread || (!bottom[24] && bottom[23:0] >= FRACTION_MIN));
-
-  always_comb begin
-    case (address)
-      ADDRESS_CONTROL, ADDRESS_FRACTION_2, ADDRESS_DEPTH_2: commit = in_range;
-      ADDRESS_INTEGER: commit = write_data == INTEGER_RESET;
-      default: commit = 1'b1;
-    endcase
+  // A write goes through three stages: the port's word is registered, the lower bytes are staged and the
+  // whole word formed, and the word is checked and applied. The port's word arrives late in the cycle, and the
+  // range check is a 25-bit subtraction that fans out to the write enable of every register, so each gets a
+  // cycle of its own. The staging register is read and written only in the second stage, and the settings only
+  // in the third, so back-to-back writes see every earlier one.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      write_held   <= 1'b0;
+      address_held <= '0;
+      data_held    <= '0;
+    end else begin
+      write_held   <= write;
+      address_held <= address;
+      data_held    <= write_data;
+    end
   end
 
-  // Write
+  // Stage the lower bytes and form the word
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage         <= '0;
+      write_apply   <= 1'b0;
+      address_apply <= '0;
+      word          <= '0;
+      to_control    <= 1'b0;
+      to_fraction   <= 1'b0;
+      to_depth      <= 1'b0;
+      word_floor    <= '0;
+      word_legal    <= 1'b0;
+    end else begin
+      if (write_held) begin
+        case (address_held)
+          ADDRESS_FRACTION_0,
+          ADDRESS_DEPTH_0,
+          ADDRESS_STEP_0,
+          ADDRESS_LIMIT_1_0,
+          ADDRESS_LIMIT_2_0,
+          ADDRESS_LIMIT_3_0:  stage[7:0] <= data_held;
+          ADDRESS_FRACTION_1,
+          ADDRESS_DEPTH_1:    stage[15:8] <= data_held;
+          default: ;
+        endcase
+      end
+      write_apply   <= write_held;
+      address_apply <= address_held;
+      word          <= {data_held, stage};
+      to_control    <= address_held == ADDRESS_CONTROL;
+      to_fraction   <= address_held == ADDRESS_FRACTION_2;
+      to_depth      <= address_held == ADDRESS_DEPTH_2;
+      word_floor    <= {1'b0, data_held, stage} + {1'b0, FRACTION_MIN};
+      word_legal    <= {data_held, stage} >= FRACTION_MIN && {data_held, stage} <= FRACTION_MAX;
+    end
+  end
+
+  assign data = word[23:16];
+
+  // Check the fraction range that a write would leave, the spread's bottom included. The bottom is in range
+  // when the fraction reaches the depth plus FRACTION_MIN, and that sum is formed a cycle ahead for the
+  // written word and kept beside the depth register, so only comparisons remain in this stage.
+  assign fraction_legal = fraction >= FRACTION_MIN && fraction <= FRACTION_MAX;
+
+  assign in_range = to_fraction ? word_legal && (!spread || {1'b0, word} >= depth_floor)
+                  : to_depth    ? fraction_legal && (!spread || {1'b0, fraction} >= word_floor)
+                                : fraction_legal && (!data[CONTROL_SPREAD] || {1'b0, fraction} >= depth_floor);
+
+  assign commit = to_control || to_fraction || to_depth ? in_range
+                                                        : address_apply != ADDRESS_INTEGER || data == INTEGER_RESET;
+
+  // Apply the word
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       control       <= CONTROL_RESET[4:0];
-      stage         <= '0;
       fraction      <= FRACTION_RESET;
       depth         <= DEPTH_RESET;
+      depth_floor   <= {1'b0, DEPTH_RESET} + {1'b0, FRACTION_MIN};
       step          <= STEP_RESET;
       limit_1       <= 16'(ICP_LIMIT_1);
       limit_2       <= 16'(ICP_LIMIT_2);
@@ -101,37 +164,31 @@ module snorel_ctrl_regs
       if (ref_lost_event)
         ref_lost <= 1'b1;
 
-      if (write && !commit)
+      if (write_apply && !commit)
         refused <= 1'b1;
 
-      // Lower bytes wait in the stage until the top byte commits the word
-      if (write && commit) begin
-        case (address)
-          ADDRESS_CONTROL:    control <= write_data[4:0];
-          ADDRESS_FRACTION_0,
-          ADDRESS_DEPTH_0,
-          ADDRESS_STEP_0,
-          ADDRESS_LIMIT_1_0,
-          ADDRESS_LIMIT_2_0,
-          ADDRESS_LIMIT_3_0:  stage[7:0] <= write_data;
-          ADDRESS_FRACTION_1,
-          ADDRESS_DEPTH_1:    stage[15:8] <= write_data;
-          ADDRESS_FRACTION_2: fraction <= {write_data, stage};
-          ADDRESS_DEPTH_2:    depth <= {write_data, stage};
-          ADDRESS_STEP_1:     step <= {write_data, stage[7:0]};
-          ADDRESS_LIMIT_1_1:  limit_1 <= {write_data, stage[7:0]};
-          ADDRESS_LIMIT_2_1:  limit_2 <= {write_data, stage[7:0]};
-          ADDRESS_LIMIT_3_1:  limit_3 <= {write_data, stage[7:0]};
-          ADDRESS_BAND:       band_forced <= write_data[3:0];
-          ADDRESS_CODE:       code_forced <= write_data;
-          ADDRESS_OVERRIDE:   {code_override, band_override} <= write_data[1:0];
-          ADDRESS_WINDOW:     tolerance <= write_data;
+      if (write_apply && commit) begin
+        case (address_apply)
+          ADDRESS_CONTROL:    control <= data[4:0];
+          ADDRESS_FRACTION_2: fraction <= word;
+          ADDRESS_DEPTH_2: begin
+            depth       <= word;
+            depth_floor <= word_floor;
+          end
+          ADDRESS_STEP_1:     step <= {data, word[7:0]};
+          ADDRESS_LIMIT_1_1:  limit_1 <= {data, word[7:0]};
+          ADDRESS_LIMIT_2_1:  limit_2 <= {data, word[7:0]};
+          ADDRESS_LIMIT_3_1:  limit_3 <= {data, word[7:0]};
+          ADDRESS_BAND:       band_forced <= data[3:0];
+          ADDRESS_CODE:       code_forced <= data;
+          ADDRESS_OVERRIDE:   {code_override, band_override} <= data[1:0];
+          ADDRESS_WINDOW:     tolerance <= data;
           ADDRESS_STATUS: begin
-            if (write_data[STATUS_LOSS])
+            if (data[STATUS_LOSS])
               loss <= loss_event;
-            if (write_data[STATUS_REF_LOST])
+            if (data[STATUS_REF_LOST])
               ref_lost <= ref_lost_event;
-            if (write_data[STATUS_REFUSED])
+            if (data[STATUS_REFUSED])
               refused <= 1'b0;
           end
           default: ;

@@ -51,7 +51,7 @@ module snorel_ctrl_seq
 );
 
   // Register stages between a finished count and the sequencer's decision on it
-  localparam int unsigned COUNT_STAGES = 5;
+  localparam int unsigned COUNT_STAGES = 6;
 
   typedef enum logic [1:0] {
     AMP_COARSE,
@@ -99,6 +99,7 @@ module snorel_ctrl_seq
   logic [13:0]             tripled;
   logic [17:0]             scaled;
   logic signed [19:0]      error;
+  logic signed [19:0]      error_negated;
   logic                    above;
   logic                    below;
   logic [18:0]             magnitude;
@@ -113,6 +114,7 @@ module snorel_ctrl_seq
   logic signed [13:0]      count_delta;
   logic signed [8:0]       delta_clamped;
   logic signed [17:0]      predicted_shift;
+  logic signed [17:0]      shift_held;
   logic signed [10:0]      predicted;
   logic [7:0]              start_code;
   logic [3:0]              sar_trial;
@@ -180,6 +182,9 @@ module snorel_ctrl_seq
   assign scaled    = count_long ? {1'b0, tripled, 3'd0} : {tripled, 4'd0};
   assign error     = $signed({2'd0, scaled}) - $signed({5'd0, target_coarse});
 
+  // Take the magnitude from a second subtraction in the other order, which keeps a negation off the path
+  assign error_negated = $signed({5'd0, target_coarse}) - $signed({2'd0, scaled});
+
   // Lock window
   assign lock_offset   = {1'b0, count_value} - (COUNT_BITS + 1)'(LOCK_WINDOW);
   assign lock_distance = lock_offset[COUNT_BITS] ? (COUNT_BITS + 1)'(-lock_offset) : lock_offset;
@@ -193,7 +198,7 @@ module snorel_ctrl_seq
     end else begin
       above     <= error > 0;
       below     <= error < 0;
-      magnitude <= error < 0 ? 19'(-error) : 19'(error);
+      magnitude <= error < 0 ? 19'(error_negated) : 19'(error);
       close     <= lock_distance <= (COUNT_BITS + 1)'(tolerance);
     end
   end
@@ -247,18 +252,22 @@ module snorel_ctrl_seq
     end
   end
 
-  // Stage 4: predict the trip code in the chosen band. The tank resistance goes as the square of frequency,
-  // so the code scales by (C8 / C)**2, about 1 + 2 * (C8 - C) / 1024.
+  // Stages 4 and 5: predict the trip code in the chosen band, the multiply and the sum in separate cycles.
+  // The tank resistance goes as the square of frequency, so the code scales by (C8 / C)**2,
+  // about 1 + 2 * (C8 - C) / 1024.
   assign predicted_shift = $signed({1'b0, cal8}) * delta_clamped;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      predicted <= '0;
-    else
-      predicted <= single ? $signed({3'd0, cal8}) : $signed({3'd0, cal8}) + 11'(predicted_shift >>> 9);
+    if (!rst_n) begin
+      shift_held <= '0;
+      predicted  <= '0;
+    end else begin
+      shift_held <= predicted_shift;
+      predicted  <= single ? $signed({3'd0, cal8}) : $signed({3'd0, cal8}) + 11'(shift_held >>> 9);
+    end
   end
 
-  // Stage 5: the code to start the final amplitude calibration from
+  // Stage 6: the code to start the final amplitude calibration from
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       start_code <= '0;
