@@ -204,9 +204,17 @@ Lock time read from the instantaneous frequency
    The start-up case read the oscillator's frequency at each falling edge of REFCLK from VTUNE at that instant. At ff, once the pump table was sized again (band 12 on the 175 uA code), the charge that the MASH word varies from cycle to cycle moved that reading by up to 119 ppm for as long as the run lasted, so the lock time came out at 94.5 us, which was only where the record ended (model around the record of bench ``blocks`` at ff). A model sampled at the reference rate sees the mean frequency over each reference cycle, the oscillator cycles run between two samples over the time between them, and that mean stays within 76 ppm at ff after 70 us. The lock time is now read from it, and the instantaneous frequency is still recorded.
 
 Logic too slow at the slow corner
-   The first development runs of ``flow/run.sh`` (slow view ss, 1.60 V, 100 C, with the 5 % derate) missed setup by 15 ns on REFCLK after the global route's repair and by 9 ns on CLKDIV after the clock tree's. Three causes: the kit's map of adders into a ripple of full adders, and a flat ABC run that folds the prefix carry back into a ripple of majority gates, took about 16 ns for the MASH's and the triangle's 24-bit additions against the 8 ns CLKDIV cycle; the sequencer judged a finished count in the same REFCLK cycle through about eight carry chains and an 8 by 9 multiply into the tail code; and the search code multiplied cal8 on the way to D. The flow now keeps adders as parallel-prefix modules that repair may swap, the sequencer judges a count through five register stages and acts on it five REFCLK cycles later (50 ns in a window of 5.12 us or more; bench ``logic`` passes its 20 cases and the reset test), and each band's search code is registered from cal8, which is set at least a cycle before search leaves band 8, so B and D still change on the same edge.
+   The first development runs of ``flow/run.sh`` (slow view ss, 1.60 V, 100 C, with the 5 % derate) missed setup by 15 ns on REFCLK after the global route's repair and by 9 ns on CLKDIV after the clock tree's. Three causes: the kit's map of adders into a ripple of full adders, and a flat ABC run that folds the prefix carry back into a ripple of majority gates, took about 16 ns for the MASH's and the triangle's 24-bit additions against the 8 ns CLKDIV cycle; the sequencer judged a finished count in the same REFCLK cycle through about eight carry chains and an 8 by 9 multiply into the tail code; and the search code multiplied cal8 on the way to D. The flow now keeps adders as parallel-prefix modules that repair may swap, the sequencer judges a count through register stages and acts on it a fixed number of REFCLK cycles later, and each band's search code is registered from cal8, which is set at least a cycle before search leaves band 8, so B and D still change on the same edge.
 
-   Not fixed yet: the routed layout still misses setup by 4.31 ns at the slow corner, and meets it at the fast corner (bench ``flow``, routed layout, see the logic flow page). The misses are the register write's range check, from the port's 4 ns input budget through the 25-bit spread-bottom subtraction into the write enable of every register (4.31 ns); the analog controls' 3 ns output budget, which the clock tree's latency and a register's clock-to-output nearly fill at this corner (D 3.16 ns, B 1.16 ns, OFS 0.86 ns, FORCE 0.43 ns); the trip-code prediction's multiply stage (1.95 ns); and P's late end, 2.26 ns after the falling edge against 2.0 ns (0.36 ns with the uncertainty). The fixes still to make are a range check that takes only the written byte from the port, a register at each analog output on a short clock branch, one more stage for the multiply, and a short clock branch for the four P registers.
+   The routed layout then missed setup by 4.31 ns at the slow corner and met it at the fast corner (bench ``flow`` on commit bcaa901). The misses were the register write's range check, from the port's 4 ns input budget through the 25-bit spread-bottom subtraction into the write enable of every register (4.31 ns), the analog controls' 3 ns output budget, which the clock tree's latency and a register's clock-to-output nearly fill at this corner (D 3.16 ns, B 1.16 ns, OFS 0.86 ns, FORCE 0.43 ns), the trip-code prediction's multiply stage (1.95 ns), and P's late end, 2.26 ns after the falling edge against 2.0 ns. Three more attempts followed, each a development run of ``flow/run.sh`` with two cores.
+
+   Attempt 1 registered the written address and data at the port, drove B, D, ICP, OFS and FORCE from registers with nothing after them, and split the multiply from the sum that follows it (six count stages instead of five). It was stopped in detailed routing, because the timing after the clock tree already showed what was left. The range check still missed by 2.64 ns, since one cycle held the address decode, the subtraction, the range comparisons and the write enable's fan-out. The outputs missed by up to 0.45 ns (B[3]), because the tree's latency alone was 1.7 ns at the slow corner, and P arrived 2.48 ns after the falling edge.
+
+   Attempt 2 split the write into three stages (port, staging, check and apply) and moved the clock pins of the 16 analog-control registers and of the four P registers from the tree's leaves onto the clock port's own net in ``flow/post_cts.tcl``. Routed, it met hold (+0.217 ns slow, +0.105 ns fast), the P window (0.457 to 1.609 ns), the outputs, and the route (0 violations), but missed setup by 1.00 ns at the slow corner in the apply stage, where the 25-bit subtraction was followed by a 24-bit comparison with FRACTION_MIN. The run took 16.0 minutes on two cores and 29 CPU-minutes.
+
+   Attempt 3 forms the written word plus FRACTION_MIN a cycle ahead and keeps the depth plus FRACTION_MIN beside the depth register, so the apply stage holds comparisons only, takes the count error's magnitude from a second subtraction in the other order instead of a negation, and groups each clock port with the outputs that it clocks directly. After the clock tree it had no setup violation left (worst +0.09 ns, the triangle on CLKDIV), so the run was stopped and the same sources, committed, went through bench ``flow`` with ``signoff sim``. Routed, that run meets every row: setup +0.300 ns at the slow corner and +1.361 ns at the fast one, hold +0.205 and +0.085 ns, P 0.426 to 1.536 ns after the falling edge, and 0 route violations. It took 18.1 minutes of wall time on two cores (32.4 CPU-minutes), 12.4 of them in the detailed router, so the aim of 15 minutes is still missed.
+
+   A write is now applied on the third REFCLK edge after the port samples it instead of the first, and a read still returns the addressed register one cycle after the address. The analog controls follow the sequencer one REFCLK cycle later than before, all on the same edge, and the sequencer acts on a finished count six cycles after it (60 ns in a window of 5.12 us or more). Bench ``logic`` passes its 20 cases and the reset test with these changes, and still catches the planted farther-band fault (11 of 20 cases fail with it).
 
 Loop model and plant
 --------------------

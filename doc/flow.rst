@@ -6,14 +6,15 @@ The start-up logic (top ``snorel_ctrl``, every file in ``rtl/``, the package fir
 Script
 ------
 
-``flow/run.sh WORK_DIR`` runs ``make`` in ``$FLOW_HOME`` with ``flow/config.mk`` as the design configuration and ``WORK_DIR`` as the flow's work folder, so that nothing of the flow is copied into the repository and every result stays outside the source tree. ``make flow`` runs it into ``build/flow`` through ``bench/flow.py``, which is also the command bench ``flow`` of ``signoff/snorel.toml`` (``signoff sim signoff/snorel.toml flow -j 1``); the bench empties the flow's folders first, runs the script, and prints the figures below from the flow's own reports and metrics. It exits non-zero when the flow stops or a report is missing or unparsed.
+``flow/run.sh WORK_DIR`` runs ``make`` in ``$FLOW_HOME`` with ``flow/config.mk`` as the design configuration, ``WORK_DIR`` as the flow's work folder and two cores (``NUM_CORES = 2``), so that nothing of the flow is copied into the repository and every result stays outside the source tree. ``make flow`` runs it into ``build/flow`` through ``bench/flow.py``, which is also the command bench ``flow`` of ``signoff/snorel.toml`` (``signoff sim signoff/snorel.toml flow -j 1``); the bench empties the flow's folders first, runs the script, and prints the figures below from the flow's own reports and metrics. It exits non-zero when the flow stops or a report is missing or unparsed.
 
 The configuration:
 
 - Yosys reads the SystemVerilog through its built-in slang front end (``SYNTH_HDL_FRONTEND = slang``).
 - ``CORNERS = slow fast``: the slow view is ``sky130_fd_sc_hd__ss_100C_1v60`` and the fast one ``sky130_fd_sc_hd__ff_n40C_1v95``, the slowest and fastest views that the kit gives around the specified 1.71 to 1.89 V and -40 to 125 C. The kit has no 125 C view; 1.60 V at 100 C is the slowest one beyond the supply range. Every repair step works on both corners.
 - Adders and multipliers stay as parallel-prefix and Booth modules that timing repair may swap (``SWAP_ARITH_OPERATORS``, with the hierarchical netlist that it needs). The kit's ripple of full adders, or a flat ABC run, gives a ripple carry that takes about 16 ns for a 24-bit addition at the slow corner (the design failures, "Start-up logic").
-- The clock tree is built first (``SKIP_CTS_REPAIR_TIMING = 1``); ``flow/post_cts.tcl`` then reads the constraints again with the tree built (propagated clocks) and repairs setup and hold, with ``HOLD_SLACK_MARGIN`` of 50 ps.
+- The clock tree is built first (``SKIP_CTS_REPAIR_TIMING = 1``). ``flow/post_cts.tcl`` then gives the port registers short clock branches (below), reads the constraints again with the tree built (propagated clocks), and repairs setup and hold, with ``HOLD_SLACK_MARGIN`` of 50 ps.
+- ``flow/pins.tcl`` (``IO_CONSTRAINTS``) places REFCLK in one group with B, D, ICP, OFS and FORCE, and CLKDIV in one group with the four bits of P.
 - ``flow/padding.tcl`` keeps a site free each side of every ``conb_1`` tie cell before each legalisation, as the kit's npc.2 rule needs.
 - ``flow/report.tcl`` runs after the flow's final report, on the routed layout's extracted parasitics, and writes each corner's worst setup and hold slack and the modulus word's arrival window to ``6_corners.rpt``.
 
@@ -32,15 +33,39 @@ Constraints
 - AMP_HI and rst_n are asynchronous: each is bounded to one REFCLK period from its port (``set_max_delay -ignore_clock_latency``) with no hold check.
 - The crossings between REFCLK and CLKDIV (the synchronised load request, acknowledge, gate, done and reference toggle, the count clear into the counter's reset synchroniser, the settings words held from one load request to its acknowledge, and the count held while its done flag is set) keep a bound of one period of the receiving clock (``set_max_delay -ignore_clock_latency``) and have no hold check (``set_false_path -hold``). No clock groups or full false paths are used.
 
+Port registers
+~~~~~~~~~~~~~~
+
+Every analog control (B, D, ICP, OFS and FORCE) and every bit of P leaves the logic from a register whose only load is the port's buffer. At the slow corner the clock tree's latency is about 1.7 ns on REFCLK and 1.4 ns on CLKDIV, which with a register's clock-to-output leaves too little of the 3 ns budget of the analog controls and of the 2.0 ns end of the P window. ``flow/post_cts.tcl`` therefore moves the clock pins of these 20 registers from the tree's leaves onto the clock port's own net, so that their clock arrives through the wire from the port only. The script stops the flow unless it finds exactly 16 such registers on REFCLK and four on CLKDIV. The paths into these registers are timed with this shorter clock like every other path.
+
 Modulus timing
 ~~~~~~~~~~~~~~
 
 The divider's cells read P 8 to 15 oscillator cycles after the falling edge of CLKDIV, so the datasheet asks that all four bits of P leave a register on that falling edge and reach the divider's pins 0.2 to 2.0 ns after it. ``rtl/snorel_modulator.sv`` registers P on the falling edge. The constraints put output delays of -2.0 ns (max) and -0.2 ns (min) on P against the falling edge of CLKDIV, and move both checks onto the launching edge itself (multicycle 0 for setup, -1 for hold, from the falling edge only). Setup then requires each bit to arrive no later than 2.0 ns after the edge, and hold no earlier than 0.2 ns, at both corners; the edge is the one at the logic's CLKDIV pin, and the clock tree's latency counts in the arrival.
 
+Logic timing
+------------
+
+Three changes to the logic close its timing at the slow corner, and each moves an event by whole REFCLK cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - timing
+   * - register write
+     - applied on the third REFCLK edge after the port samples it (before: the first). The port is registered, the lower bytes are staged and the word formed in the next cycle, and the word is checked and applied in the one after. A read still returns the addressed register one cycle after the address.
+   * - B, D, ICP, OFS, FORCE
+     - one REFCLK cycle after the sequencer's decision, all on the same edge, from registers with no logic after them
+   * - decision on a finished count
+     - six REFCLK cycles after the count (before: five), 60 ns in a count window of 5.12 us or more
+
+Bench ``logic`` passes its 20 cases and the reset test with these changes (``make logic``).
+
 Results
 -------
 
-The figures below come from the flow's routed layout, with parasitics extracted by the flow (OpenRCX, one set of rules for both corners), in the run of bench ``flow`` by ``signoff sim signoff/snorel.toml flow -j 1`` on 2026-12-22; ``make flow`` on the same day gave the same figures to the last digit. Power is the flow's vectorless estimate at its default activity, not a simulation of the logic's own switching.
+The figures below come from the flow's routed layout, with parasitics extracted by the flow (OpenRCX, one set of rules for both corners), in the final run of bench ``flow`` on commit c2ae9b1 by ``signoff sim signoff/snorel.toml flow -j 1 --out /tmp/flow-final`` on 2026-12-22. Power is the flow's vectorless estimate at its default activity, not a simulation of the logic's own switching.
 
 .. list-table::
    :header-rows: 1
@@ -49,28 +74,29 @@ The figures below come from the flow's routed layout, with parasitics extracted 
      - slow (ss, 1.60 V, 100 C)
      - fast (ff, 1.95 V, -40 C)
    * - worst setup slack
-     - -4.312 ns
-     - +0.847 ns
+     - +0.300 ns
+     - +1.361 ns
    * - worst hold slack
-     - +0.184 ns
-     - +0.048 ns
+     - +0.205 ns
+     - +0.085 ns
    * - P arrival after the falling edge of CLKDIV
-     - 1.963 to 2.255 ns
-     - 0.716 to 0.830 ns
+     - 1.271 to 1.536 ns
+     - 0.426 to 0.539 ns
    * - power (vectorless)
-     - 13.7 mW
-     - 19.9 mW
+     - 13.2 mW
+     - 19.2 mW
 
-- Route: 0 violations from the detailed router, and 0 nets breaking the antenna rule after one diode was inserted.
-- Area: 84,142 um2 of standard cells in 11,093 cells, of which 2,189 are tap cells and one an antenna diode, on a core of 164,803 um2 and a die of 167,559 um2 (utilisation 51 %). The logic itself is 905 registers, 6,616 multi-input gates, 182 inverters and 142 clock buffers, and 1,058 buffers added by repair.
-- CPU time: 38.2 minutes on one core for the whole flow, most of it in the repair after global routing (8.3 minutes) and the detailed router with its antenna repair (about 20 minutes), both working on the paths that still miss setup. The aim of 10 minutes is not met.
+- Route: 0 violations from the detailed router, and 0 nets breaking the antenna rule after 6 diodes were inserted.
+- Area: 83,956 um2 of standard cells in 11,049 cells, of which 2,370 are tap cells and 7 antenna cells, on a core of 181,134 um2 and a die of 184,359 um2 (utilisation 46 %). The logic itself is 1,036 registers, 6,906 multi-input gates, 118 inverters, 125 clock buffers and 93 clock inverters, and 394 buffers added by repair.
+- Time: 32.4 CPU-minutes and 18.1 minutes of wall time on two cores, on a machine that other jobs shared. The detailed router took 12.4 minutes of it (24.1 CPU-minutes), the global route with its repair 2.5 minutes, and synthesis 1.3 minutes. The aim of 15 minutes of wall time is not met.
 
-So the rows stand as follows: hold slack and route are met; setup slack is not. At the slow corner 182 endpoints miss setup: the register write's range check from the port (-4.31 ns), the analog controls against their 3 ns output budget (D -3.16 ns, B -1.16 ns, OFS -0.86 ns, FORCE -0.43 ns), the trip-code prediction's multiply stage (-1.95 ns), and the late end of the P window (2.26 ns against 2.0 ns, slack -0.36 ns with the setup uncertainty). The early end of the P window holds at both corners. The causes and the fixes still to make are in the design failures, "Start-up logic".
+So rows ``slack_setup``, ``slack_hold`` and ``route`` are met, and P lies inside its 0.2 to 2.0 ns window at both corners. The design failures, "Start-up logic", keep the record of the attempts that led here.
 
 Not run
 -------
 
 - The flow's ``make lvs`` (it fails as installed), and any timing at a typical corner: the rows read the slow and fast corners of one flow run.
-- Sign-off's own timing check: the logic gets no configuration of kind block, so its slack is the flow's own.
+- Sign-off's own timing check: the logic gets no configuration of kind block, so its slack is the flow's own. That check would also see the 20 port registers on short clock branches, because it holds registers on port paths near the mean clock arrival unless they are listed as clocked apart.
 - A timing run at the exact specified ends (1.71 V and 125 C): the kit has no such views.
 - A picture of the routed layout: the flow's own images are over 2 MB and are not committed.
+- ``make flow`` on these sources: only the sign-off run above was made.
