@@ -60,7 +60,7 @@ Three changes to the logic close its timing at the slow corner, and each moves a
    * - decision on a finished count
      - six REFCLK cycles after the count (before: five), 60 ns in a count window of 5.12 us or more
 
-Bench ``logic`` passes its 20 cases and the reset test with these changes (``make logic``).
+Bench ``logic`` passes its 20 cases and the reset test with these changes, in ``make logic`` and in ``signoff sim signoff/snorel.toml logic -j 1`` on commit c2ae9b1 (model, RTL in Icarus; rows ``logic_bench``, ``logic_cases`` and ``logic_reset`` met). With the planted farther-band fault applied to a copy, 11 of the 20 cases fail.
 
 Results
 -------
