@@ -3,7 +3,7 @@ Snorel datasheet
 
 Snorel generates the 2.4 GHz transmit clock of a 4.8 Gb/s half-rate serial link from a 100 MHz reference. The loop is a type-II charge-pump PLL around a Class-C LC oscillator, with a fractional divider driven by a MASH 1-1-1 modulator and a triangle generator for downspread. Start-up logic calibrates the oscillator's amplitude and band before it closes the loop, and follows the swing while locked.
 
-This edition describes the third cut: every analog block on transistors with the switched bank drawn and simulated from its extraction, the start-up and register logic in SystemVerilog, and the z-domain loop model with its noise estimates. Its figures come from the benches named in each table. Transistor figures are schematic figures of every block but the switched bank, which every bench simulates from the netlist that Magic extracts from its layout (capacitance only). Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. Unless a table says otherwise, the figures come from the clean-clone sign-off run of this edition on 2026-12-22 (``.ci/run``: ``signoff run`` on ``signoff/cap_bank.toml`` and ``signoff/snorel.toml``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
+This edition describes the fourth cut: every analog block on transistors with the switched bank drawn and simulated from its extraction, the start-up and register logic in SystemVerilog routed through the kit's stock OpenROAD flow, and the z-domain loop model with its noise estimates. Its figures come from the benches named in each table. Transistor figures are schematic figures of every block but the switched bank, which every bench simulates from the netlist that Magic extracts from its layout (capacitance only). Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. Unless a table says otherwise, the figures come from the clean-clone sign-off run of this edition on 2026-12-22 (``.ci/run``: ``signoff run`` on ``signoff/cap_bank.toml`` and ``signoff/snorel.toml``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
 
 Corners
 -------
@@ -111,7 +111,7 @@ You choose the mode with the CONTROL register. The reset value selects fractiona
 Register map
 ------------
 
-The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``, ``reg_write_data`` [7:0], and ``reg_read_data`` [7:0], which gives the addressed register one REFCLK cycle after the address. Write a multi-byte word low byte first. The lower bytes wait in one staging register, shared by every word, until the top byte commits the whole word, so write the bytes of one word with no other write between them. A staged byte reads back as the byte of the word in use, not the staged value. A refused write keeps the previous setting and sets REFUSED. The reset values of LIMIT_1 to LIMIT_3 come from ``make icp-limits`` on the records of bench ``blocks`` at tt, ss and ff.
+The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``, ``reg_write_data`` [7:0], and ``reg_read_data`` [7:0], which gives the addressed register one REFCLK cycle after the address. A write is sampled on a rising edge of REFCLK and takes effect on the second rising edge after it, so a register reads back its new value from the cycle after that. Write a multi-byte word low byte first. The lower bytes wait in one staging register, shared by every word, until the top byte commits the whole word, so write the bytes of one word with no other write between them. A staged byte reads back as the byte of the word in use, not the staged value. A refused write keeps the previous setting and sets REFUSED. The reset values of LIMIT_1 to LIMIT_3 come from ``make icp-limits`` on the records of bench ``blocks`` at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -618,9 +618,9 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - schematic, ideal bias
      - bench ``divider_count``, single run of the first cut
    * - Output buffer into 100 fF
-     - 3.88 mW
+     - 4.00 mW
      - schematic
-     - bench ``outbuf``, single run of the first cut
+     - bench ``outbuf``, single run of 2026-12-22
    * - Bias
      - 1.12 mW
      - schematic
@@ -672,7 +672,7 @@ Only the switched bank is drawn. The other analog blocks are estimated from the 
 Output
 ------
 
-At 2.4 GHz into 100 fF plus an estimated 10 fF of wire, each output swings from -0.03 to 1.86 V with a duty cycle of 49.9 % and edges of 51 and 42 ps (bench ``outbuf``, first cut). The duty cycle moved between 47.2 % and 53.6 % over the slow-cold and fast-hot crossings in a run of the first cut outside CI.
+At 2.4 GHz into 100 fF plus an estimated 10 fF of wire, each output swings from -0.03 to 1.86 V with a duty cycle of 49.6 %, edges of 51 and 42 ps and a skew of 1.8 ps between CKOUT and CKOUTB, and the buffer takes 4.00 mW (bench ``outbuf`` at tt, schematic, single run of 2026-12-22). Over the four crossings the duty cycle stays within 46.4 to 53.1 % (``make crossings``). At 2.9 GHz, the highest band that band search visits, with slow transistors and low passives at -40 C and 1.71 V, both outputs swing from 0.11 to 1.64 V (``signoff/outbuf_crossing.toml``).
 
 Still open
 ----------

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work started, by reviewers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by arithmetic and reported the faults that they could show. A second review of the same kind added cases R1 to R4, and a review of the first loop on transistors at tt added R5 to R11. The table keeps each finding, its severity, the fix taken into the design, and the test or run that covers it. "Not built yet" means that the covering test belongs to a part that does not exist yet, and the finding stands in ``signoff/pending`` until it does.
 
-Every measured figure in the table is a transistor figure from the bench named beside it, with every block from its schematic except the switched bank, which is simulated from the extraction of its drawn layout. Figures of benches ``blocks`` and ``loop`` at tt, ss and ff come from the clean-clone sign-off run of 2026-12-22 named in the README's results table; loop figures such as bandwidth and phase margin come from the z-domain model fed by the same run's measurements.
+Every measured figure in the table is a transistor figure from the bench named beside it, with every block from its schematic except the switched bank, which is simulated from the extraction of its drawn layout. Unless a row names another run, figures of benches ``blocks`` and ``loop`` at tt, ss and ff come from the clean-clone CI run of the third cut on 2026-12-22; loop figures such as bandwidth and phase margin come from the z-domain model fed by the same run's measurements.
 
 .. list-table::
    :header-rows: 1

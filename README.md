@@ -1,6 +1,6 @@
 # Snorel
 
-Snorel is a 2.4 GHz spread-spectrum clock generator for the transmit clock of a 4.8 Gb/s half-rate serial link, delivered as SKY130 transistor IP (1.8 V ±5 %, -40 to 125 C). It is a type-II charge-pump PLL around a Class-C LC oscillator, locked to a 100 MHz reference. A third-order MASH 1-1-1 with a 24-bit accumulator sets a fractional divide ratio of 23.892 to 23.999, and a triangle generator sweeps it for a downspread of 4,460 ppm at 31.5 kHz. Start-up logic in SystemVerilog calibrates the oscillator's amplitude and band, chooses the pump current, closes the loop and follows the swing while locked, and a register block sets the mode. A Python z-domain model, fed by each corner's own bench measurements, carries the loop figures. Every analog block is a hand-written SPICE subcircuit on transistors, and the switched bank is drawn by a klayout.db script and simulated from its extraction. The logic's flow run, swing matching with mismatch and the crossings are not finished yet, and `signoff/pending` lists each of them.
+Snorel is a 2.4 GHz spread-spectrum clock generator for the transmit clock of a 4.8 Gb/s half-rate serial link, delivered as SKY130 transistor IP (1.8 V ±5 %, -40 to 125 C). It is a type-II charge-pump PLL around a Class-C LC oscillator, locked to a 100 MHz reference. A third-order MASH 1-1-1 with a 24-bit accumulator sets a fractional divide ratio of 23.892 to 23.999, and a triangle generator sweeps it for a downspread of 4,460 ppm at 31.5 kHz. Start-up logic in SystemVerilog calibrates the oscillator's amplitude and band, chooses the pump current, closes the loop and follows the swing while locked, and a register block sets the mode. A Python z-domain model, fed by each corner's own bench measurements, carries the loop figures. Every analog block is a hand-written SPICE subcircuit on transistors, and the switched bank is drawn by a klayout.db script and simulated from its extraction. The logic goes through the kit's stock OpenROAD flow on sky130hd and closes timing at its slow and fast corners.
 
 ```
  REFCLK 100 MHz                                                        CKOUT/CKOUTB 2.4 GHz
@@ -88,9 +88,9 @@ The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. Wh
 
 ## Running it
 
-You need the `signoff` sign-off tool on your PATH, with ngspice, Icarus Verilog, Yosys, Magic and netgen, and the SKY130 PDK under `$PDK_ROOT`. The layout script uses the pinned `klayout` Python package that `make venv` installs.
+You need the `signoff` sign-off tool on your PATH, with ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, Magic and netgen, the SKY130 PDK under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. The layout script uses the pinned `klayout` Python package that `make venv` installs.
 
-`signoff/cap_bank.toml` signs off the drawn bank (DRC, LVS and its step) and `signoff/snorel.toml` every row of the specification. `.ci/run` runs the tests, draws the bank, runs both sign-offs and prints `signoff/pending`. One bench at one corner is `make BENCH CORNER=tt`, where BENCH is one of `vco`, `vco_dac`, `detector`, `bias`, `divider_count`, `pfd`, `charge_pump`, `filter`, `outbuf`, `force` (the calibration hold with both clocks running), `settle` (the behavioural closed loop), `divider`, `blocks` (every band's tuning curve and calibration, phase noise and jitter, then the model), `loop` (settling and ten-cycle runs), `pump` (the reference spur in lock, nominal and 8 mismatch samples at ss) and `lock` (the whole loop on transistors). `make bank CORNER=ss` runs the drawn bank's capacitance bench on its extraction. `make logic` runs the logic bench and the reset test. `make icp-limits` sizes the pump table from the last records of bench `blocks` at tt, ss and ff, `make temperature-ends` runs the oscillator and detector benches at -40 and 125 C, and `make filter-sizing` prints the loop filter sizing.
+`signoff/cap_bank.toml` signs off the drawn bank (DRC, LVS and its step), `signoff/snorel.toml` every row of the specification, the logic's flow run among them, and `signoff/outbuf_crossing.toml` the output buffer at 2.9 GHz with slow transistors and low passives. `.ci/run` runs the tests, draws the bank, runs the three sign-offs and prints `signoff/pending`. One bench at one corner is `make BENCH CORNER=tt`, where BENCH is one of `vco`, `vco_dac`, `detector`, `bias`, `divider_count`, `pfd`, `charge_pump`, `filter`, `outbuf`, `force` (the calibration hold with both clocks running), `settle` (the behavioural closed loop), `divider`, `blocks` (every band's tuning curve and calibration, phase noise and jitter, then the model), `loop` (settling and ten-cycle runs), `pump` (the reference spur in lock, nominal and 8 mismatch samples at ss), `ampcal` (amplitude calibration in three bands with 8 mismatch samples at tt), `tracking` (swing tracking between the temperature ends) and `lock` (the whole loop on transistors). `make flow` runs the logic through the stock OpenROAD flow into `build/flow`, and `make -j3 crossings` runs every block's shortest bench at the four crossings. `make bank CORNER=ss` runs the drawn bank's capacitance bench on its extraction. `make logic` runs the logic bench and the reset test. `make icp-limits` sizes the pump table from the last records of bench `blocks` at tt, ss and ff, `make temperature-ends` runs the oscillator and detector benches at -40 and 125 C, and `make filter-sizing` prints the loop filter sizing.
 
 ## Layout of the repository
 
@@ -98,7 +98,8 @@ You need the `signoff` sign-off tool on your PATH, with ngspice, Icarus Verilog,
 |---|---|
 | `layout/` | The klayout.db script that draws the switched bank (`make layout` writes `build/layout/cap_bank.gds`, `make layout-picture` also the PNG in `doc/`) |
 | `spice/` | One hand-written subcircuit a block, and the hierarchy files `vco.spice`, `divider.spice` and `snorel.spice` (the analog top) |
-| `bench/` | ngspice testbenches of the blocks, the sign-off benches `divider.py`, `lock.py`, `corner.py` (benches `blocks` and `loop`, with the noise parts in `oscillator_noise.py` and `pump_noise.py`), `spur.py` (bench `pump`), `bank.spice` (the bank's capacitance) and `logic.py`, and in `bench/ctrl/` the cocotb closed loop of the logic around the model |
+| `bench/` | ngspice testbenches of the blocks, the sign-off benches `divider.py`, `lock.py`, `corner.py` (benches `blocks` and `loop`, with the noise parts in `oscillator_noise.py` and `pump_noise.py`), `spur.py` (bench `pump`), `bank.spice` (the bank's capacitance), `ampcal.py`, `tracking.py`, `flow.py` and `logic.py`, the crossings' configurations in `bench/crossings/`, and in `bench/ctrl/` the cocotb closed loop of the logic around the model |
+| `flow/` | The logic's configuration, constraints and Tcl steps for the kit's stock OpenROAD flow, run by `flow/run.sh` (bench `flow`, `bench/flow.py`) |
 | `rtl/` | SystemVerilog of the start-up and register logic `snorel_ctrl`, the MASH modulator and its triangle generator |
 | `model/snorel/` | Python package: the z-domain loop model (`loop.py`, `plant.py`), corner records, pump table sizing, MASH reference, impulse sensitivity and phase noise (`isf.py`), jitter (`jitter.py`), reference spur (`spur.py`), measurement code, loop filter sizing, ngspice runner |
 | `tests/` | pytest cases, with the inputs they read in `tests/cases/`, and in `tests/faults/` the deliberate test bugs that `signoff run` plants in a copy |
