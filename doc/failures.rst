@@ -214,7 +214,7 @@ Logic too slow at the slow corner
 
    Attempt 3 forms the written word plus FRACTION_MIN a cycle ahead and keeps the depth plus FRACTION_MIN beside the depth register, so the apply stage holds comparisons only, takes the count error's magnitude from a second subtraction in the other order instead of a negation, and groups each clock port with the outputs that it clocks directly. After the clock tree it had no setup violation left (worst +0.09 ns, the triangle on CLKDIV), so the run was stopped and the same sources, committed, went through bench ``flow`` with ``signoff sim``. Routed, that run meets every row: setup +0.300 ns at the slow corner and +1.361 ns at the fast one, hold +0.205 and +0.085 ns, P 0.426 to 1.536 ns after the falling edge, and 0 route violations. It took 18.1 minutes of wall time on two cores (32.4 CPU-minutes), 12.4 of them in the detailed router, so the aim of 15 minutes is still missed.
 
-   A write is now applied on the third REFCLK edge after the port samples it instead of the first, and a read still returns the addressed register one cycle after the address. The analog controls follow the sequencer one REFCLK cycle later than before, all on the same edge, and the sequencer acts on a finished count six cycles after it (60 ns in a window of 5.12 us or more). Bench ``logic`` passes its 20 cases and the reset test with these changes, and still catches the planted farther-band fault (11 of 20 cases fail with it).
+   A write now takes effect on the second REFCLK edge after the edge that samples it at the port, where before it took effect on that edge, and a read still returns the addressed register one cycle after the address. The analog controls follow the sequencer one REFCLK cycle later than before, all on the same edge, and the sequencer acts on a finished count six cycles after it (60 ns in a window of 5.12 us or more). Bench ``logic`` passes its 20 cases and the reset test with these changes, and still catches the planted farther-band fault (11 of 20 cases fail with it).
 
 Loop model and plant
 --------------------
