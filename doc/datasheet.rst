@@ -674,7 +674,12 @@ Output
 
 At 2.4 GHz into 100 fF plus an estimated 10 fF of wire, each output swings from -0.03 to 1.86 V with a duty cycle of 49.6 %, edges of 51 and 42 ps and a skew of 1.8 ps between CKOUT and CKOUTB, and the buffer takes 4.00 mW (bench ``outbuf`` at tt, schematic, single run of 2026-12-22). Over the four crossings the duty cycle stays within 46.4 to 53.1 % (``make crossings``). At 2.9 GHz, the highest band that band search visits, with slow transistors and low passives at -40 C and 1.71 V, both outputs swing from 0.11 to 1.64 V (``signoff/outbuf_crossing.toml``).
 
-Still open
-----------
+Limits of this edition
+----------------------
 
-``signoff/pending`` lists what this cut does not measure yet: swing matching with mismatch (bench ``ampcal``), the logic's flow run with its P timing constraint and its area and power, the crossings, the transistor run of swing tracking at both temperature ends, the second planted circuit fault, and two limits of the ngspice runner (warnings that it does not treat as failures, and its wall-clock time-out). The places that wait for these runs are marked "(waits for the flow run)" in the power and area tables, and the performance table above is generated again from the final sign-off run.
+Every row of the specification is met in the sign-off run named above, and ``signoff/pending`` is empty. The following were not done, and you should weigh them before you take the IP into a chip:
+
+- Only the switched bank is drawn. Every other analog block is simulated from its schematic, and its area is an estimate. The coil is a pi model.
+- Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis.
+- The logic is timed by the stock flow at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) views, the nearest that the kit gives to the specified ends. The sign-off tool's own timing check of a block was not run on it, and neither was an LVS of the routed logic, because the flow's ``make lvs`` fails as installed. Its power is the flow's vectorless estimate, not a simulation of its switching in lock.
+- The crossings run outside CI by ``make crossings``, once, without mismatch samples.

@@ -277,3 +277,6 @@ Detector bench search range
 
 Detector decision unsettled near the trip
    At ss, -40 C, 1.71 V with high passives, the detector's output still moves for more than 100 ns when the sine is within a millivolt of the trip, so the run at 0.6004 V gave different decisions at the edges of 84.5 and 94.5 ns and the bench stopped. A run whose two decisions differ is now run once more to 200 ns and read at 184.5 and 194.5 ns. The bench then gives 0.596 V at that crossing with one run repeated, and 0.589 V at tt with none (``signoff sim``, 2026-12-22).
+
+Bench time-outs under the flow's threads
+   The first sign-off run with bench ``flow`` in it (``make signoff`` on 2026-12-22) stopped bench ``blocks`` at tt and ff after its 20 minutes, in the noise part. The flow's detailed router runs two threads, so ten threads shared the eight cores, and the benches' CPU times rose by a third to a half (bench ``loop`` took 644 CPU-s at tt, against 411 in a run of the same day with five benches at a time and no flow in it). The sign-off configuration now gives bench ``blocks`` 30 minutes and bench ``loop`` 20. No design changed.
