@@ -9,11 +9,11 @@ import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGS = ("signoff/snorel.toml", "signoff/cap_bank.toml")
+CONFIGS = ("signoff/snorel.toml", "signoff/cap_bank.toml", "signoff/outbuf_crossing.toml")
 PENDING = "signoff/pending"
 README = "README.md"
 RESULTS = "doc/results.rst"
@@ -47,6 +47,12 @@ BENCH_SOURCES = {
     "pump": "transistors",
     "logic": "RTL in Icarus around the model",
     "flow": "logic layout from the stock flow",
+}
+
+# Benches that no corner bears on: signoff files their figures under the typical corner
+NO_CORNER_PLACES = {
+    "logic": "none (RTL)",
+    "flow": "the flow's slow and fast views",
 }
 
 
@@ -434,7 +440,8 @@ def margin_text(row, summary):
     if summary.margin is None:
         return ""
     unit = f" {row.unit}" if row.unit else ""
-    return f"{'+' if summary.margin > 0 else ''}{number(summary.margin)}{unit} at {summary.worst_where}"
+    where = f" at {summary.worst_where}" if summary.worst_where else ""
+    return f"{'+' if summary.margin > 0 else ''}{number(summary.margin)}{unit}{where}"
 
 
 def table_lines(configs, statuses):
@@ -443,6 +450,9 @@ def table_lines(configs, statuses):
     for config in configs:
         for row in config.rows:
             summary = summarise(row)
+            place = NO_CORNER_PLACES.get(bench_of(row))
+            if place and summary.margin is not None:
+                summary = replace(summary, typical=None, worst_where="", places=place)
             extracted = config.extracted.get(bench_of(row))
             lines.append([row.name, row.about, limit_text(row), number(summary.least), typical_text(summary),
                           number(summary.greatest), margin_text(row, summary), summary.places,
