@@ -3,7 +3,7 @@ Snorel datasheet
 
 Snorel generates the 2.4 GHz transmit clock of a 4.8 Gb/s half-rate serial link from a 100 MHz reference. The loop is a type-II charge-pump PLL around a Class-C LC oscillator, with a fractional divider driven by a MASH 1-1-1 modulator and a triangle generator for downspread. Start-up logic calibrates the oscillator's amplitude and band before it closes the loop, and follows the swing while locked.
 
-This edition describes the fourth cut: every analog block on transistors with the switched bank drawn and simulated from its extraction, the start-up and register logic in SystemVerilog routed through the kit's stock OpenROAD flow, and the z-domain loop model with its noise estimates. Its figures come from the benches named in each table. Transistor figures are schematic figures of every block but the switched bank, which every bench simulates from the netlist that Magic extracts from its layout (capacitance only). Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. Unless a table says otherwise, the figures come from the clean-clone sign-off run of this edition on 2026-12-22 (``.ci/run``: ``signoff run`` on ``signoff/cap_bank.toml`` and ``signoff/snorel.toml``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
+This edition describes the fourth cut: every analog block on transistors with the switched bank drawn and simulated from its extraction, the start-up and register logic in SystemVerilog routed through the kit's stock OpenROAD flow, and the z-domain loop model with its noise estimates. Its figures come from the benches named in each table. Transistor figures are schematic figures of every block but the switched bank, which every bench simulates from the netlist that Magic extracts from its layout (capacitance only). Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. Unless a table says otherwise, the figures come from the clean-clone sign-off run of this edition on 2026-12-22 (``.ci/run`` on commit 3738b6b: ``signoff run`` on ``signoff/cap_bank.toml``, ``signoff/outbuf_crossing.toml`` and ``signoff/snorel.toml``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
 
 Corners
 -------
@@ -356,7 +356,7 @@ The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, 
 Modulus timing
 --------------
 
-Every divider cell reads its bit of P between 8 and 15 oscillator cycles after the falling edge of CLKDIV, so the logic must launch all four bits of P together from a register on the falling edge of CLKDIV, and the bits must reach the divider's pins 0.2 to 2.0 ns after that edge. CLKDIV is low for 8 + (P mod 8) oscillator cycles and high for 8 + 8 P3 cycles. The logic launches P from a register on the falling edge of CLKDIV; the arrival window is not yet constrained in a flow run. The modulator holds P at 0 while reset is asserted, and in fractional mode it gives P = 7 for five cycles after reset is released.
+Every divider cell reads its bit of P between 8 and 15 oscillator cycles after the falling edge of CLKDIV, so the logic must launch all four bits of P together from a register on the falling edge of CLKDIV, and the bits must reach the divider's pins 0.2 to 2.0 ns after that edge. CLKDIV is low for 8 + (P mod 8) oscillator cycles and high for 8 + 8 P3 cycles. The logic launches P from a register on the falling edge of CLKDIV, and the flow constrains the window at its slow and fast views. In the routed logic P arrives 1.27 to 1.54 ns after the edge at the slow view and 0.43 to 0.54 ns at the fast view, with the edge taken at the logic's CLKDIV pin (bench ``flow``, routed layout with extracted parasitics, clean-clone sign-off run of this edition). The modulator holds P at 0 while reset is asserted, and in fractional mode it gives P = 7 for five cycles after reset is released.
 
 Oscillator
 ----------
@@ -460,7 +460,7 @@ The bank is the one drawn block. Its 15 units are repeated cells of one drawing,
      - 92.3
      -
 
-The drawn bank is 174.0 by 37.1 um (6,459 um2, ``cap_bank.area_um2``), with 556 fF of extracted wiring capacitance (``cap_bank.wiring_fF``). The extraction first measured 92 fF more than the schematic at code 0, so the fixed capacitor was cut from 20.9 to 19.85 um a side. The band centres at VCAL before and after the bank was put back into the loop are given below (bench ``blocks``; before, the schematic bank with 15 fF of estimated tank wiring a side, from single runs of the design of the second cut on 2026-12-22; after, the clean-clone run of this edition). The gain is taken from the tuning-curve points on either side of VCAL.
+The drawn bank is 174.0 by 37.1 um (6,459 um2, ``cap_bank.area_um2``), with 556 fF of extracted wiring capacitance (``cap_bank.wiring_fF``). The extraction first measured 92 fF more than the schematic at code 0, so the fixed capacitor was cut from 20.9 to 19.85 um a side. The band centres at VCAL before and after the bank was put back into the loop are given below (bench ``blocks``; before, the schematic bank with 15 fF of estimated tank wiring a side, from single runs of the design of the second cut on 2026-12-22; after, the clean-clone CI run of the third cut on 2026-12-22). The gain is taken from the tuning-curve points on either side of VCAL.
 
 .. list-table::
    :header-rows: 1
@@ -596,7 +596,7 @@ Bench ``pump`` locks the phase detector, pump and filter at ss with the sample's
 Power
 -----
 
-The whole analog top is measured in lock. The blocks below it come from their own benches, some of them from the first cut, so they do not add up exactly to the whole. A block that no bench measures alone is estimated and labelled so.
+The whole analog top is measured in lock. The blocks below it come from their own benches, some of them from the first cut, so they do not add up exactly to the whole. The logic is not part of the analog top and is given apart. A block that no bench measures alone is estimated and labelled so.
 
 .. list-table::
    :header-rows: 1
@@ -606,9 +606,9 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - Source
      - Run
    * - Whole analog top in lock, integer mode
-     - 20.2 mW
+     - 20.25 mW
      - schematic, extracted bank
-     - bench ``lock``, clean-clone CI run of 2026-12-22
+     - bench ``lock``, clean-clone sign-off run of this edition
    * - Oscillator core and tail DAC in the locked band
      - 5.61 mW
      - schematic, extracted bank
@@ -626,13 +626,13 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - schematic
      - bench ``bias``, single run of 2026-12-22
    * - Phase detector, charge pump, amplitude detector and comparator
-     - about 1.4 mW
+     - about 1.3 mW
      - estimate: the whole analog top less the four rows above
      -
-   * - Logic at 100 MHz REFCLK and 100 MHz CLKDIV
-     - (waits for the flow run)
-     - flow, logic layout
-     - bench ``flow``
+   * - Logic at 100 MHz REFCLK and 125 MHz CLKDIV
+     - 13.2 mW at the slow view (ss, 1.60 V, 100 C), 19.2 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed
+     - estimate: the flow's vectorless power at its default activity, on the routed layout with extracted parasitics
+     - bench ``flow``, clean-clone sign-off run of this edition
 
 The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
 
@@ -651,8 +651,8 @@ Only the switched bank is drawn. The other analog blocks are estimated from the 
      - 6,459 um2 (174.0 by 37.1 um)
      - drawn layout, sign-off of the bank's own configuration (``cap_bank.area_um2``)
    * - Logic (``snorel_ctrl``)
-     - (waits for the flow run)
-     - stock OpenROAD flow, bench ``flow``
+     - 181,134 um2 of core (184,359 um2 die), holding 83,956 um2 of standard cells in 11,049 cells at 46 % utilisation
+     - routed layout of the stock OpenROAD flow on sky130hd, bench ``flow``, clean-clone sign-off run of this edition
    * - Loop filter
      - about 97,900 um2
      - estimate: 88,967 um2 of MIM plates (C1 as four 143.6 um squares, C2, C3) and 10 % for spacing, R1, R3 and the switches

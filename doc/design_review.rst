@@ -43,7 +43,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - The 2/3 cells read P 0 to 3 ns after the divided-clock edge that also moves P, so a split read gives modulus 20 or 27 in most cycles at fraction 0.999.
      - serious
      - Every cell reads P 8 to 15 oscillator cycles after the falling edge of CLKDIV, so the logic launches all four bits on that edge and they must arrive 0.2 to 2.0 ns after it. No latch is needed in the cells.
-     - Bench ``divider`` with P arriving at 0.2 and at 2.0 ns (row ``divider_errors``). A planted fault wires the converter ahead of the TSPC cells without its inversion, so the cells step on the other edge of the second CML cell: bench ``divider`` counted 6 wrong cycles of 84 at tt and 8 at ss, all with P arriving at 2.0 ns (``signoff sim`` on the patched copy, 2026-12-22). The flow constrains P to launch on the falling edge of CLKDIV and arrive 0.2 to 2.0 ns after it.
+     - Bench ``divider`` with P arriving at 0.2 and at 2.0 ns (row ``divider_errors``). A planted fault wires the converter ahead of the TSPC cells without its inversion, so the cells step on the other edge of the second CML cell: bench ``divider`` counted 6 wrong cycles of 84 at tt and 8 at ss, all with P arriving at 2.0 ns (``signoff sim`` on the patched copy, 2026-12-22). The flow constrains P to launch on the falling edge of CLKDIV and arrive 0.2 to 2.0 ns after it, and the routed logic meets it: 1.27 to 1.54 ns at the slow view and 0.43 to 0.54 ns at the fast view (bench ``flow``, routed layout with extracted parasitics, clean-clone sign-off run on commit 3738b6b).
    * - 7
      - Replaying calibration in 16 bands takes hours a corner, and ``swing_matching`` had no bench.
      - serious

@@ -90,6 +90,8 @@ The figures below come from the flow's routed layout, with parasitics extracted 
 - Area: 83,956 um2 of standard cells in 11,049 cells, of which 2,370 are tap cells and 7 antenna cells, on a core of 181,134 um2 and a die of 184,359 um2 (utilisation 46 %). The logic itself is 1,036 registers, 6,906 multi-input gates, 118 inverters, 125 clock buffers and 93 clock inverters, and 394 buffers added by repair.
 - Time: 32.4 CPU-minutes and 18.1 minutes of wall time on two cores, on a machine that other jobs shared. The detailed router took 12.4 minutes of it (24.1 CPU-minutes), the global route with its repair 2.5 minutes, and synthesis 1.3 minutes. The aim of 15 minutes of wall time is not met.
 
+The clean-clone sign-off run on commit 3738b6b (``.ci/run``, 2026-12-22) gave the same slacks, P window, route, area and power to the last digit, in 24.1 minutes of wall time and 43.2 CPU-minutes while the other benches of the run shared the eight cores.
+
 So rows ``slack_setup``, ``slack_hold`` and ``route`` are met, and P lies inside its 0.2 to 2.0 ns window at both corners. The design failures, "Start-up logic", keep the record of the attempts that led here.
 
 Not run
