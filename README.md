@@ -95,7 +95,7 @@ which runs `signoff run` on `signoff/cap_bank.toml`, `signoff/snorel.toml` and `
 
     make test
 
-The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. After a sign-off run, `make results plots RUN=build/signoff DATE=YYYY-MM-DD LABEL="..."` writes the results table above and in the datasheet, and the datasheet's plots, from that run's folders.
+The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. On 8 cores the whole of `.ci/run` took 75 minutes in the clean-clone run of 2026-12-22 on commit 3738b6b: 39 minutes for the rows of `signoff/snorel.toml`, where the flow's router and the three runs of bench `blocks` set the pace, and 34 minutes for its four planted faults, of which the one that moves the loop bandwidth runs bench `blocks` at every corner. That is well over the 30 minutes aimed at. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. After a sign-off run, `make results plots RUN=build/signoff DATE=YYYY-MM-DD LABEL="..."` writes the results table above and in the datasheet, and the datasheet's plots, from that run's folders.
 
 ## Running it
 
