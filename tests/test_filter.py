@@ -121,3 +121,61 @@ def test_loop_that_never_rolls_off_fails():
     loop = loop_filter.Loop(loop_filter.Filter(1e9, 1.0, 0.0), ICP, KVCO, N, delay=False)
     with pytest.raises(ValueError):
         loop.bandwidth()
+
+
+# loads on the pump node and VTUNE
+
+def test_loads_sit_beside_c2_and_c3():
+    s = 2j * np.pi * np.array([1e4, 3e5, 1e6, 5e6, 3e7])
+    loaded = loop_filter.Filter(6.56e3, 165e-12, 11e-12, 13.6e3, 2e-12, pump_load=0.22e-12, vtune_load=0.73e-12)
+    larger = loop_filter.Filter(6.56e3, 165e-12, 11.22e-12, 13.6e3, 2.73e-12)
+    swapped = loop_filter.Filter(6.56e3, 165e-12, 11.73e-12, 13.6e3, 2.22e-12)
+    assert np.allclose(loaded.transimpedance(s), larger.transimpedance(s), rtol=1e-12)
+    assert not np.allclose(loaded.transimpedance(s), swapped.transimpedance(s), rtol=1e-3)
+    assert (loaded.pump_node, loaded.tune_node) == pytest.approx((11.22e-12, 2.73e-12), rel=1e-12)
+
+
+def test_vtune_load_without_r3_joins_the_pump_node():
+    values = loop_filter.Filter(6.56e3, 165e-12, 11e-12, pump_load=0.2e-12, vtune_load=0.7e-12)
+    assert values.pump_node == pytest.approx(11.9e-12, rel=1e-12)
+    assert values.tune_node == 0.0
+
+
+def test_output_pole_with_the_load():
+    values = loop_filter.Filter(6.56e3, 165e-12, 11e-12, 13.6e3, 2e-12, vtune_load=0.73e-12)
+    assert values.output_pole() == pytest.approx(1 / (2 * np.pi * 13.6e3 * 2.73e-12), rel=1e-12)
+    assert values.output_pole() == pytest.approx(4.2868e6, rel=1e-4)
+    assert loop_filter.output_resistor(0.5e6, 10, 2e-12, 0.5e-12) == pytest.approx(12.732e3, rel=1e-4)
+
+
+def test_reference_attenuation_of_a_ten_megahertz_pole():
+    r3 = 1 / (2 * np.pi * 10e6 * 2.5e-12)
+    values = loop_filter.Filter(6.56e3, 165e-12, 11e-12, r3, 2e-12, vtune_load=0.5e-12)
+    assert loop_filter.reference_attenuation(values) == pytest.approx(-10 * np.log10(101), abs=1e-9)
+
+
+def test_sizing_counts_the_loads():
+    plain = loop_filter.size(0.6e6, 15, ICP, KVCO, N, 2e-12)
+    loaded = loop_filter.size(0.6e6, 15, ICP, KVCO, N, 2e-12, pump_load=0.2e-12, vtune_load=0.7e-12)
+    assert loaded.c2 == pytest.approx(plain.c2 - 0.2e-12, rel=1e-9)
+    assert (loaded.c1, loaded.r1) == pytest.approx((plain.c1, plain.r1), rel=1e-9)
+    assert loaded.r3 * 2.7e-12 == pytest.approx(plain.r3 * 2e-12, rel=1e-9)
+    assert loaded.output_pole() == pytest.approx(plain.output_pole(), rel=1e-9)
+
+
+def test_loads_cost_the_drawn_filter_phase_margin():
+    plain = loop_filter.Loop(loop_filter.DRAWN, 100e-6, 144e6, N)
+    loaded = loop_filter.Loop(loop_filter.DRAWN.with_loads(0.22e-12, 0.73e-12), 100e-6, 144e6, N)
+    assert loaded.phase_margin() < plain.phase_margin() - 1.5
+    assert loop_filter.DRAWN.with_output(5e3, 2e-12).r3 == 5e3
+
+
+@pytest.mark.parametrize("pump_load, vtune_load", [(-1e-15, 0.0), (0.0, float("nan")), ("0.2p", 0.0)])
+def test_bad_loads_fail(pump_load, vtune_load):
+    with pytest.raises(ValueError):
+        loop_filter.Filter(6.56e3, 165e-12, 11e-12, 13.6e3, 2e-12, pump_load, vtune_load)
+
+
+def test_pump_load_larger_than_c2_fails():
+    with pytest.raises(ValueError, match="no room for C2"):
+        loop_filter.size(0.6e6, 15, ICP, KVCO, N, 2e-12, pump_load=20e-12)

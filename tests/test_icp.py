@@ -158,3 +158,47 @@ def test_sizing_without_records_fails():
         icp.size_limits()
     with pytest.raises(ValueError):
         icp.size_limits(graded_corner(), low_hz=1.4e6, high_hz=0.7e6)
+
+
+# Records for the sizing
+
+def records(cases, tmp_path, changes=None):
+    """The made-up record written as tt, ss and ff, each with its corner's supply and temperature."""
+    import json
+
+    paths = []
+    for name, vdd, temp in (("tt", 1.8, 27.0), ("ss", 1.71, 125.0), ("ff", 1.89, -40.0)):
+        record = json.loads((cases / "corner_tt.json").read_text())
+        record.update(name=name, vdd=vdd, temp=temp)
+        if changes and name in changes:
+            changes[name](record)
+        path = tmp_path / f"{name}.json"
+        path.write_text(json.dumps(record))
+        paths.append(path)
+    return paths
+
+
+def test_sizing_reads_a_record_of_each_corner(cases, tmp_path):
+    corners = icp.read_records(records(cases, tmp_path), ["tt", "ss", "ff"])
+    assert [(corner.name, corner.vdd) for corner in corners] == [("tt", 1.8), ("ss", 1.71), ("ff", 1.89)]
+
+
+@pytest.mark.parametrize("changes, names, message", [
+    ({"ff": lambda r: r.update(f_ref=50e6)}, None, "ff.json: f_ref"),
+    ({"ss": lambda r: r.update(vdd=18.0)}, None, "ss.json: vdd: 18 V"),
+    ({"ss": lambda r: r["bands"].pop(3)}, None, "ss.json: bands: 15 bands"),
+    ({"ff": lambda r: r.update(name="ss", vdd=1.71, temp=125.0)}, None, "ff.json: name: corner ss is also the record"),
+    (None, ["tt", "ff", "ss"], "ss.json: name: the record is of corner 'ss', 'ff' was asked for"),
+    (None, ["tt", "ss"], "3 corner records but 2 corner names"),
+])
+def test_sizing_refuses_a_bad_set_of_records(cases, tmp_path, changes, names, message):
+    from snorel.corner import RecordError
+
+    with pytest.raises(RecordError, match=message):
+        icp.read_records(records(cases, tmp_path, changes), names)
+
+
+def test_sizing_command_stops_on_a_bad_record(cases, tmp_path, capsys):
+    paths = records(cases, tmp_path, {"tt": lambda r: r.update(temp=125.0)})
+    assert icp.main([str(path) for path in paths] + ["--corners", "tt", "ss", "ff"]) == 1
+    assert "tt.json: temp: 125 C in the record, corner tt has 27 C" in capsys.readouterr().err

@@ -7,7 +7,7 @@ import pytest
 
 from snorel import filter as loop_filter
 from snorel import icp, loop
-from snorel.corner import Band, Corner, LoopFilter, Pump
+from snorel.corner import Band, Corner, Loads, LoopFilter, Pump
 
 ICP = 200e-6
 KVCO = 55e6
@@ -36,13 +36,13 @@ def linear_band(number, centre, gain, tune=(0.4, 0.65, 0.9, 1.15, 1.4)):
                 swing_codes=[100], swing_v=[0.5], trip_code=100, cal_swing_v=0.5)
 
 
-def corner_of(bands, up=(100e-6, 141e-6, 200e-6, 283e-6), down=None, drift_hz=None):
+def corner_of(bands, up=(100e-6, 141e-6, 200e-6, 283e-6), down=None, drift_hz=None, loads=None):
     down = up if down is None else down
     return Corner(name="test", vdd=1.8, temp=27.0, vmid=VMID, tune_low=0.4, tune_high=1.4, trip_v=0.494,
                   pfd_reset_s=225e-12, divider_delay_s=0.6e-9,
                   pump=Pump(up_a=list(up), down_a=list(down), offset_a=10e-6),
                   filter=LoopFilter(r1=6.56e3, c1=165.4e-12, c2=11.0e-12, r3=13.6e3, c3=2.0e-12),
-                  bands=bands, drift_hz=drift_hz).check()
+                  loads=loads, bands=bands, drift_hz=drift_hz).check()
 
 
 # Oscillator from the record
@@ -184,7 +184,10 @@ def test_continuous_open_loop_matches_the_filter_model():
 def test_states_match_the_filter_impedance():
     s = 2j * np.pi * np.array([1e3, 1e5, 1e6, 3e7])
     for values in (loop_filter.DRAWN, loop_filter.Filter(8.8e3, 120e-12, 8e-12), second_order(),
-                   loop_filter.Filter(8.8e3, 120e-12, 0.0, 13e3, 2e-12)):
+                   loop_filter.Filter(8.8e3, 120e-12, 0.0, 13e3, 2e-12),
+                   loop_filter.DRAWN.with_loads(0.22e-12, 0.73e-12),
+                   loop_filter.Filter(8.8e3, 120e-12, 0.0, 13e3, 2e-12, 0.0, 0.7e-12),
+                   loop_filter.Filter(8.8e3, 120e-12, 0.0, pump_load=0.2e-12, vtune_load=0.7e-12)):
         a, b, c, d = values.state_space()
         response = [(c @ np.linalg.solve(point * np.eye(a.shape[0]) - a, b) + d)[0, 0] for point in s]
         assert np.allclose(response, values.transimpedance(s), rtol=1e-9)
@@ -244,6 +247,20 @@ def test_double_pump_current_widens_the_band():
     assert double.bandwidth_hz > 1.5 * single.bandwidth_hz
     model = loop.SampledLoop(loop.loop_filter(corner), 100e-6, 260e6, 24, 100e6, 0.6e-9)
     assert double.bandwidth_hz == pytest.approx(model.bandwidth(), rel=1e-9)
+
+
+def test_band_figures_carry_the_loads():
+    print("loads of 0.2 pF on the pump node and 0.7 pF on VTUNE act as a larger C2 and C3")
+    loads = Loads(pump_f=0.2e-12, vtune_f=0.7e-12)
+    loaded = corner_of([linear_band(0, 2.4e9, 130e6)], loads=loads)
+    bare = corner_of([linear_band(0, 2.4e9, 130e6)])
+    figures = loop.band_figures(loaded, 0, icp_code=0)
+    larger = loop_filter.Filter(6.56e3, 165.4e-12, 11.2e-12, 13.6e3, 2.7e-12)
+    model = loop.SampledLoop(larger, 100e-6, 130e6, 24, 100e6, 0.6e-9)
+    assert figures.phase_margin_deg == pytest.approx(model.phase_margin(), rel=1e-9)
+    assert figures.bandwidth_hz == pytest.approx(model.bandwidth(), rel=1e-9)
+    assert figures.phase_margin_deg < loop.band_figures(bare, 0, icp_code=0).phase_margin_deg - 1.5
+    assert loop.loop_filter(bare).pump_load == loop.loop_filter(bare).vtune_load == 0.0
 
 
 def test_made_up_record_meets_the_window_at_vmid(cases):

@@ -27,8 +27,8 @@ def with_pump(corner, up, down, offset=10e-6, reset=None):
 
 
 def total_charge(corner, nodes):
-    values = corner.filter
-    return values.c1 * nodes[0] + values.c2 * nodes[1] + values.c3 * nodes[2]
+    values = loop.loop_filter(corner)
+    return values.c1 * nodes[0] + values.pump_node * nodes[1] + values.tune_node * nodes[2]
 
 
 def filter_at(corner, start, current, time):
@@ -74,18 +74,20 @@ def test_constant_up_current_gives_the_analytic_ramp(corner):
     loop_plant = plant.Plant(small)
     loop_plant.reference_edge(0.0)
     values = small.filter
-    total = values.c1 + values.c2 + values.c3
+    c2 = values.c2 + small.loads.pump_f
+    c3 = values.c3 + small.loads.vtune_f
+    total = values.c1 + c2 + c3
     rate = 1e-6 / total
 
-    # Just after the edge the current charges C2 alone
+    # Just after the edge the current charges C2 and the pump node's load alone
     loop_plant.advance(1e-12)
-    assert loop_plant.pump_node - 0.9 == pytest.approx(1e-6 * 1e-12 / values.c2, rel=1e-4)
+    assert loop_plant.pump_node - 0.9 == pytest.approx(1e-6 * 1e-12 / c2, rel=1e-4)
 
     # Long after, every node ramps at I / Ctot with fixed drops across R1 and R3
     loop_plant.advance(3e-6)
-    lead = rate * (values.r1 * values.c1**2 + values.r3 * values.c3**2) / total
+    lead = rate * (values.r1 * values.c1**2 + values.r3 * c3**2) / total
     assert loop_plant.pump_node == pytest.approx(0.9 + rate * 3e-6 + lead, abs=1e-12)
-    assert loop_plant.vtune == pytest.approx(0.9 + rate * 3e-6 + lead - rate * values.r3 * values.c3, abs=1e-12)
+    assert loop_plant.vtune == pytest.approx(0.9 + rate * 3e-6 + lead - rate * values.r3 * c3, abs=1e-12)
 
 
 def test_filter_nodes_match_the_matrix_exponential(corner):

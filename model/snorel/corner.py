@@ -2,12 +2,17 @@
 
 import json
 import math
+import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 BANDS = 16
 PUMP_CODES = 4
 F_REF = 100e6
+
+# The corners that bench blocks runs at, from the sign-off configurations
+ROOT = Path(__file__).resolve().parents[2]
+CONFIGURATIONS = (ROOT / "signoff" / "snorel.limits.toml", ROOT / "bench" / "crossings" / "snorel.toml")
 
 
 class RecordError(ValueError):
@@ -66,6 +71,28 @@ class LoopFilter:
 
 
 @dataclass
+class Loads:
+    """Capacitance that other blocks and the wiring add at the filter's two nodes, in farads."""
+
+    pump_f: float       # idle pump output and wire, on the pump node beside C2
+    vtune_f: float      # varactor with the tank running, coil and wire, on VTUNE beside C3
+
+    def check(self):
+        _positive(self.pump_f, "loads: pump_f")
+        _positive(self.vtune_f, "loads: vtune_f")
+
+
+@dataclass(frozen=True)
+class Setting:
+    """A corner's supply and temperature as a sign-off configuration gives them."""
+
+    name: str
+    vdd: float
+    temp: float
+    where: Path
+
+
+@dataclass
 class Corner:
     """Everything the model takes from one corner's benches."""
 
@@ -80,6 +107,7 @@ class Corner:
     divider_delay_s: float      # tank edge to the falling edge of CLKDIV
     pump: Pump
     filter: LoopFilter
+    loads: Loads | None = None      # None only in the partial records that the loop and lock benches build
     bands: list = field(default_factory=list)   # the bands measured, by rising band number
     f_ref: float = F_REF
     source: str = ""            # the run that made the record
@@ -105,13 +133,18 @@ class Corner:
                 _number(value, "drift_hz")
         self.pump.check()
         self.filter.check()
+        if self.loads is not None:
+            self.loads.check()
         if not isinstance(self.bands, list) or not self.bands:
             raise RecordError("bands must be a non-empty list")
         numbers = [band.band for band in self.bands]
         if any(isinstance(number, bool) or not isinstance(number, int) for number in numbers):
-            raise RecordError("every band number must be a whole number")
-        if numbers != sorted(set(numbers)) or not 0 <= numbers[0] <= numbers[-1] < BANDS:
-            raise RecordError(f"band numbers {numbers} must rise strictly within 0 to {BANDS - 1}")
+            raise RecordError("bands: every band number must be a whole number")
+        doubled = sorted({number for number in numbers if numbers.count(number) > 1})
+        if doubled:
+            raise RecordError(f"bands: band {doubled[0]} is doubled")
+        if numbers != sorted(numbers) or not 0 <= numbers[0] <= numbers[-1] < BANDS:
+            raise RecordError(f"bands: band numbers {numbers} must rise strictly within 0 to {BANDS - 1}")
         for band in self.bands:
             band.check(band.band)
         return self
@@ -124,9 +157,35 @@ class Corner:
 
     def complete(self):
         """Raise unless every band is in the record."""
-        if [band.band for band in self.bands] != list(range(BANDS)):
-            raise RecordError(f"{len(self.bands)} bands in the record, all {BANDS} expected")
+        numbers = [band.band for band in self.bands]
+        if numbers != list(range(BANDS)):
+            missing = [number for number in range(BANDS) if number not in numbers]
+            raise RecordError(f"bands: {len(self.bands)} bands in the record, all {BANDS} expected"
+                              + (f", band {missing[0]} is missing" if missing else ""))
         return self
+
+    def expect(self, name=None, f_ref=F_REF, configurations=CONFIGURATIONS):
+        """Raise unless the record is a whole one of a configured corner, with that corner's settings.
+
+        name is the corner asked for; without it the record's own name must be a configured corner.
+        """
+        self.check()
+        corners = configured_corners(configurations)
+        if name is not None and self.name != name:
+            raise RecordError(f"name: the record is of corner {self.name!r}, {name!r} was asked for")
+        setting = corners.get(self.name)
+        if setting is None:
+            raise RecordError(f"name: {self.name!r} is none of the configured corners {', '.join(corners)}")
+        for key, unit in (("vdd", "V"), ("temp", "C")):
+            value, wanted = getattr(self, key), getattr(setting, key)
+            if not math.isclose(value, wanted, rel_tol=1e-9, abs_tol=1e-9):
+                raise RecordError(f"{key}: {value:g} {unit} in the record, corner {self.name} has {wanted:g} {unit} "
+                                  f"in {_shown(setting.where)}")
+        if not math.isclose(self.f_ref, f_ref, rel_tol=1e-9):
+            raise RecordError(f"f_ref: {self.f_ref:g} Hz in the record, {f_ref:g} Hz expected")
+        if self.loads is None:
+            raise RecordError("loads: the record holds no loads on the pump node and VTUNE")
+        return self.complete()
 
     def to_json(self, path=None):
         text = json.dumps(asdict(self), indent=1) + "\n"
@@ -142,6 +201,8 @@ class Corner:
             values = dict(data)
             values["pump"] = _build(Pump, values["pump"], "pump")
             values["filter"] = _build(LoopFilter, values["filter"], "filter")
+            if values.get("loads") is not None:
+                values["loads"] = _build(Loads, values["loads"], "loads")
             if not isinstance(values["bands"], list):
                 raise RecordError("bands must be a list")
             values["bands"] = [_build(Band, band, f"band {index}") for index, band in enumerate(values["bands"])]
@@ -151,12 +212,46 @@ class Corner:
         return corner.check()
 
     @classmethod
-    def from_json(cls, path):
+    def from_json(cls, path, name=None, f_ref=F_REF, configurations=CONFIGURATIONS):
+        """A corner record from its file, refused unless it passes expect(name, f_ref)."""
         try:
             data = json.loads(Path(path).read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise RecordError(f"cannot read corner record {path}: {error}") from error
-        return cls.from_dict(data)
+        try:
+            return cls.from_dict(data).expect(name, f_ref, configurations)
+        except RecordError as error:
+            raise RecordError(f"corner record {path}: {error}") from error
+
+
+def configured_corners(paths=CONFIGURATIONS):
+    """Setting of every [[corner]] of the configurations, by name; a name given twice must agree."""
+    corners = {}
+    for path in paths:
+        path = Path(path)
+        try:
+            entries = tomllib.loads(path.read_text()).get("corner")
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            raise RecordError(f"cannot read the corners of {path}: {error}") from error
+        if not isinstance(entries, list) or not entries:
+            raise RecordError(f"{path} has no [[corner]] table")
+        for entry in entries:
+            name = entry.get("name") if isinstance(entry, dict) else None
+            if not isinstance(name, str) or not name:
+                raise RecordError(f"{path}: a [[corner]] has no name")
+            try:
+                setting = Setting(name, _number(entry.get("vdd"), "vdd"), _number(entry.get("temp"), "temp"), path)
+            except RecordError as error:
+                raise RecordError(f"{path}: corner {name}: {error}") from error
+            known = corners.setdefault(name, setting)
+            if (known.vdd, known.temp) != (setting.vdd, setting.temp):
+                raise RecordError(f"corner {name} is {known.vdd:g} V, {known.temp:g} C in {known.where} but "
+                                  f"{setting.vdd:g} V, {setting.temp:g} C in {path}")
+    return corners
+
+
+def _shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def _build(kind, values, name):

@@ -9,61 +9,93 @@ F_REF = 100e6
 
 
 class Filter:
-    """Third-order passive filter: C1 with R1 and C2 at the pump node, then R3 and C3."""
+    """Third-order passive filter: C1 with R1 and C2 at the pump node, then R3 and C3.
 
-    def __init__(self, r1, c1, c2, r3=0.0, c3=0.0):
+    pump_load and vtune_load are the capacitances that the pump, the oscillator and the wiring add at
+    the pump node and at VTUNE. They sit beside C2 and C3, and without R3 both load the one node.
+    """
+
+    def __init__(self, r1, c1, c2, r3=0.0, c3=0.0, pump_load=0.0, vtune_load=0.0):
         self.r1 = _positive(r1, "r1")
         self.c1 = _positive(c1, "c1")
         self.c2 = _positive(c2, "c2", allow_zero=True)
         self.r3 = _positive(r3, "r3", allow_zero=True)
         self.c3 = _positive(c3, "c3", allow_zero=True)
+        self.pump_load = _positive(pump_load, "pump_load", allow_zero=True)
+        self.vtune_load = _positive(vtune_load, "vtune_load", allow_zero=True)
         if (self.r3 == 0) != (self.c3 == 0):
             raise ValueError("r3 and c3 must both be given, or both be zero")
+
+    @property
+    def pump_node(self):
+        """Whole capacitance from the pump node to ground, in F."""
+        return self.c2 + self.pump_load + (self.vtune_load if self.r3 == 0 else 0.0)
+
+    @property
+    def tune_node(self):
+        """Whole capacitance from VTUNE to ground behind R3, in F (0 without R3)."""
+        return self.c3 + self.vtune_load if self.r3 > 0 else 0.0
 
     def transimpedance(self, s):
         """VTUNE over the pump current, in ohms."""
         s = np.asarray(s, dtype=complex)
-        admittance = s * self.c2 + 1 / (self.r1 + 1 / (s * self.c1))
-        if self.c3 == 0:
+        admittance = s * self.pump_node + 1 / (self.r1 + 1 / (s * self.c1))
+        if self.r3 == 0:
             return 1 / admittance
-        admittance = admittance + 1 / (self.r3 + 1 / (s * self.c3))
-        return 1 / (admittance * (1 + s * self.r3 * self.c3))
+        admittance = admittance + 1 / (self.r3 + 1 / (s * self.tune_node))
+        return 1 / (admittance * (1 + s * self.r3 * self.tune_node))
+
+    def output_pole(self):
+        """Frequency (Hz) of the R3 pole with everything on VTUNE."""
+        if self.r3 == 0:
+            raise ValueError("the filter has no R3")
+        return 1 / (2 * np.pi * self.r3 * self.tune_node)
+
+    def with_output(self, r3, c3):
+        """The same filter and loads with another R3 and C3."""
+        return Filter(self.r1, self.c1, self.c2, r3, c3, self.pump_load, self.vtune_load)
+
+    def with_loads(self, pump_load, vtune_load):
+        """The same filter with other loads."""
+        return Filter(self.r1, self.c1, self.c2, self.r3, self.c3, pump_load, vtune_load)
 
     def state_space(self):
         """Matrices (a, b, c, d) from pump current to VTUNE, with capacitor voltages as states.
 
-        The states are v(C1), then v(C2) at the pump node if C2 is present, then v(C3) at VTUNE if R3 and
-        C3 are present.
+        The states are v(C1), then the pump node if it has capacitance, then VTUNE if R3 is present.
         """
         g1 = 1 / self.r1
+        c2, c3 = self.pump_node, self.tune_node
 
         # Full third order
-        if self.c2 > 0 and self.c3 > 0:
+        if c2 > 0 and c3 > 0:
             g3 = 1 / self.r3
             a = [[-g1 / self.c1, g1 / self.c1, 0.0],
-                 [g1 / self.c2, -(g1 + g3) / self.c2, g3 / self.c2],
-                 [0.0, g3 / self.c3, -g3 / self.c3]]
-            return _matrices(a, [0.0, 1 / self.c2, 0.0], [0.0, 0.0, 1.0], 0.0)
+                 [g1 / c2, -(g1 + g3) / c2, g3 / c2],
+                 [0.0, g3 / c3, -g3 / c3]]
+            return _matrices(a, [0.0, 1 / c2, 0.0], [0.0, 0.0, 1.0], 0.0)
 
-        # C2 without R3 and C3
-        if self.c2 > 0:
-            a = [[-g1 / self.c1, g1 / self.c1], [g1 / self.c2, -g1 / self.c2]]
-            return _matrices(a, [0.0, 1 / self.c2], [0.0, 1.0], 0.0)
+        # Pump node capacitance without R3 and C3
+        if c2 > 0:
+            a = [[-g1 / self.c1, g1 / self.c1], [g1 / c2, -g1 / c2]]
+            return _matrices(a, [0.0, 1 / c2], [0.0, 1.0], 0.0)
 
         # R1 and C1 alone, so the pump current reaches VTUNE through R1 at once
-        if self.c3 == 0:
+        if c3 == 0:
             return _matrices([[0.0]], [1 / self.c1], [1.0], self.r1)
 
-        # No C2: the pump node settles at once between R1 and R3
+        # Nothing on the pump node: it settles at once between R1 and R3
         g3 = 1 / self.r3
         share = g1 * g3 / (g1 + g3)
-        a = [[-share / self.c1, share / self.c1], [share / self.c3, -share / self.c3]]
-        b = [g1 / ((g1 + g3) * self.c1), g3 / ((g1 + g3) * self.c3)]
+        a = [[-share / self.c1, share / self.c1], [share / c3, -share / c3]]
+        b = [g1 / ((g1 + g3) * self.c1), g3 / ((g1 + g3) * c3)]
         return _matrices(a, b, [0.0, 1.0], 0.0)
 
     def __repr__(self):
-        return (f"Filter(r1={self.r1:.4g}, c1={self.c1:.4g}, c2={self.c2:.4g}, "
-                f"r3={self.r3:.4g}, c3={self.c3:.4g})")
+        text = f"Filter(r1={self.r1:.4g}, c1={self.c1:.4g}, c2={self.c2:.4g}, r3={self.r3:.4g}, c3={self.c3:.4g}"
+        if self.pump_load or self.vtune_load:
+            text += f", pump_load={self.pump_load:.4g}, vtune_load={self.vtune_load:.4g}"
+        return text + ")"
 
 
 class Loop:
@@ -115,10 +147,11 @@ class Loop:
         return float(20 * np.log10(np.max(np.abs(self.closed_loop(grid)))))
 
 
-def size(fc, ratio, icp, kvco, n, c3, pole=10.0):
+def size(fc, ratio, icp, kvco, n, c3, pole=10.0, pump_load=0.0, vtune_load=0.0):
     """Filter for a crossover fc with C1/C2 = ratio, the zero and pole placed about fc for the largest phase.
 
-    R3 and C3 place their pole at pole times fc and are left out of the crossover sum.
+    R3 and C3 place their pole at pole times fc and are left out of the crossover sum. The loads count
+    towards C2 and C3, so C2 is drawn smaller by the pump node's load.
     """
     fc = _positive(fc, "fc")
     ratio = _positive(ratio, "ratio")
@@ -129,23 +162,36 @@ def size(fc, ratio, icp, kvco, n, c3, pole=10.0):
     total = icp * kvco * np.sqrt(b) / (n * wc**2)
 
     # Split it and place the zero a factor sqrt(b) below the crossover
-    c2 = total / b
-    c1 = total - c2
+    c2 = total / b - _positive(pump_load, "pump_load", allow_zero=True)
+    if c2 <= 0:
+        raise ValueError(f"the pump node's load of {pump_load:.4g} F leaves no room for C2")
+    c1 = total - c2 - pump_load
     r1 = np.sqrt(b) / (wc * c1)
 
     # Place the R3-C3 pole
-    r3 = 1 / (pole * wc * _positive(c3, "c3"))
-    return Filter(r1, c1, c2, r3, c3)
+    r3 = output_resistor(fc, pole, c3, vtune_load)
+    return Filter(r1, c1, c2, r3, c3, pump_load, vtune_load)
 
 
-def size_for_bandwidth(bandwidth, ratio, icp, kvco, n, c3, pole=10.0, f_ref=F_REF):
+def size_for_bandwidth(bandwidth, ratio, icp, kvco, n, c3, pole=10.0, f_ref=F_REF, pump_load=0.0, vtune_load=0.0):
     """Filter whose loop, at unit gain, has its closed-loop -3 dB point at bandwidth (Hz)."""
     def error(fc):
-        loop = Loop(size(fc, ratio, icp, kvco, n, c3, pole), icp, kvco, n, f_ref)
+        loop = Loop(size(fc, ratio, icp, kvco, n, c3, pole, pump_load, vtune_load), icp, kvco, n, f_ref)
         return loop.bandwidth() - bandwidth
 
     fc = _root(error, "crossover for the bandwidth", low=0.05 * bandwidth, high=2 * bandwidth)
-    return size(fc, ratio, icp, kvco, n, c3, pole)
+    return size(fc, ratio, icp, kvco, n, c3, pole, pump_load, vtune_load)
+
+
+def output_resistor(fc, pole, c3, vtune_load=0.0):
+    """R3 (ohms) that puts the output pole at pole times fc, with C3 and the load on VTUNE."""
+    total = _positive(c3, "c3") + _positive(vtune_load, "vtune_load", allow_zero=True)
+    return 1 / (2 * np.pi * _positive(pole, "pole") * _positive(fc, "fc") * total)
+
+
+def reference_attenuation(loop_filter, f_ref=F_REF):
+    """Attenuation (dB, negative) of the output pole at the reference frequency."""
+    return float(20 * np.log10(1 / abs(1 + 1j * _positive(f_ref, "f_ref") / loop_filter.output_pole())))
 
 
 def spread(loop_filter, icp, kvco, n, gains, f_ref=F_REF):
@@ -184,6 +230,11 @@ def _matrices(a, b, c, d):
 # Drawn in spice/loop_filter.spice
 DRAWN = Filter(6.56e3, 165.4e-12, 11.0e-12, 13.6e3, 2e-12)
 
+# Largest loads of bench blocks at tt, ss and ff (pump node with OFS on, VTUNE at 2.4 GHz), schematic,
+# development runs of 2026-12-23 with signoff sim
+PUMP_LOAD = 0.22e-12
+VTUNE_LOAD = 0.73e-12
+
 
 def main():
     gains = (0.7, 0.85, 1.0, 1.2, 1.4)
@@ -203,6 +254,19 @@ def main():
     report("Measured gain: 1.0 MHz bandwidth, C1/C2 = 15, pole at 10 fc (Kvco 144 MHz/V, Icp 100 uA)",
            size_for_bandwidth(1.0e6, 15, 100e-6, 144e6, 24, 2e-12), 100e-6, 144e6)
     report("Values drawn (Kvco 144 MHz/V, Icp 100 uA)", DRAWN, 100e-6, 144e6)
+
+    # Place the output pole again with the measured loads, C1, C2 and C3 kept
+    loaded = DRAWN.with_loads(PUMP_LOAD, VTUNE_LOAD)
+    report(f"Values drawn with the loads, pump node {PUMP_LOAD * 1e12:.2f} pF and VTUNE {VTUNE_LOAD * 1e12:.2f} pF",
+           loaded, 100e-6, 144e6)
+    fc = Loop(loaded, 100e-6, 144e6, 24).crossover()
+    print(f"Output pole with the loads, crossover {fc / 1e6:.3f} MHz, C3 {loaded.c3 * 1e12:.1f} pF")
+    for pole in (6, 8, 10, 12, 14):
+        candidate = loaded.with_output(output_resistor(fc, pole, loaded.c3, VTUNE_LOAD), loaded.c3)
+        low, high, margin = worst(spread(candidate, 100e-6, 144e6, 24, gains))
+        print(f"  pole at {pole:2d} fc: R3 {candidate.r3 / 1e3:5.2f} kOhm, bandwidth {low / 1e6:5.3f} to "
+              f"{high / 1e6:5.3f} MHz, least phase margin {margin:5.2f} deg, "
+              f"{reference_attenuation(candidate):5.1f} dB at the reference")
 
 
 if __name__ == "__main__":

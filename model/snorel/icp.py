@@ -5,6 +5,7 @@ import itertools
 import math
 import numbers
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -232,13 +233,38 @@ def _limits_at(levels, positions, switches):
     return values
 
 
-def main():
+def read_records(paths, names=None):
+    """Corner records of bench blocks, each refused unless it is a whole record of its configured corner
+    (names[k] where given), and the set refused if it holds a corner twice."""
+    from snorel.corner import Corner, RecordError
+
+    names = [None] * len(paths) if names is None else list(names)
+    if len(names) != len(paths):
+        raise RecordError(f"{len(paths)} corner records but {len(names)} corner names")
+    corners, seen = [], {}
+    for path, name in zip(paths, names):
+        corner = Corner.from_json(path, name)
+        if corner.name in seen:
+            raise RecordError(f"corner record {path}: name: corner {corner.name} is also the record {seen[corner.name]}")
+        seen[corner.name] = path
+        corners.append(corner)
+    return corners
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the ICP count limits from corner records of bench blocks")
     parser.add_argument("records", nargs="+", help="corner records (corner.json), one a corner")
-    args = parser.parse_args()
-    from snorel.corner import Corner
+    parser.add_argument("--corners", nargs="+", help="the corner that each record must be, in the same order")
+    args = parser.parse_args(argv)
 
-    corners = [Corner.from_json(path) for path in args.records]
+    try:
+        corners = read_records(args.records, args.corners)
+    except ValueError as error:
+        print(f"icp: {error}", file=sys.stderr)
+        return 1
+    print("records: " + ", ".join(f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C, loads "
+                                  f"{corner.loads.pump_f * 1e12:.3f} and {corner.loads.vtune_f * 1e12:.3f} pF)"
+                                  for corner in corners), flush=True)
     limits = size_limits(*corners, extremes=True)
     for name, value in zip(NAMES, limits):
         print(f"{name} = {value}")
@@ -250,7 +276,8 @@ def main():
             print(f"{corner.name} band {band.band:2d} count {band_count(corner, band.band)} code {code} "
                   "bandwidth " + " ".join(f"{f.bandwidth_hz / 1e6:.3f}" for f in figures) + " MHz, phase margin "
                   + " ".join(f"{f.phase_margin_deg:.1f}" for f in figures) + " deg (VMID, low, high end)")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

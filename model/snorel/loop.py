@@ -84,8 +84,14 @@ def kvco(corner, band, vtune):
 
 
 def loop_filter(corner):
-    values = corner.filter
-    return Filter(values.r1, values.c1, values.c2, values.r3, values.c3)
+    """The record's filter with the measured loads on its pump node and VTUNE.
+
+    The partial records that benches loop and lock build hold no loads, and give the filter alone.
+    """
+    values, loads = corner.filter, corner.loads
+    if loads is None:
+        return Filter(values.r1, values.c1, values.c2, values.r3, values.c3)
+    return Filter(values.r1, values.c1, values.c2, values.r3, values.c3, loads.pump_f, loads.vtune_f)
 
 
 class SampledLoop:

@@ -69,9 +69,9 @@ class Plant:
             raise ValueError(f"VMID {corner.vmid} V is not inside the reach {self.low} to {self.high} V "
                              "of every band's curve")
 
-        # Put the filter in modal form
-        values = corner.filter
-        a, b, _, _ = loop.loop_filter(corner).state_space()
+        # Put the filter and its loads in modal form
+        values = loop.loop_filter(corner)
+        a, b, _, _ = values.state_space()
         rates, vectors = np.linalg.eig(a)
         if np.max(np.abs(np.imag(rates))) > 0:
             raise ValueError("filter modes must be real")
@@ -80,7 +80,8 @@ class Plant:
         self._inverse = np.linalg.inv(self._vectors)
         self._drive = self._inverse @ b[:, 0]
         self._g1, self._g3 = 1 / values.r1, 1 / values.r3
-        self._tau1, self._tau3 = values.r1 * values.c1, values.r3 * values.c3
+        self._tau1, self._tau3 = values.r1 * values.c1, values.r3 * values.tune_node
+        self._pump_node = values.pump_node
 
         # Set the controls
         self.band = corner.bands[0].band if band is None else self._band_number(band)
@@ -363,8 +364,8 @@ class Plant:
         side = 1 if current > 0 else -1
         limit = self.high if side > 0 else self.low
 
-        # Skip the search when even the whole current into C2 alone cannot reach the end
-        furthest = max(side * state.nodes) + abs(current) * duration / self.corner.filter.c2
+        # Skip the search when even the whole current into the pump node alone cannot reach the end
+        furthest = max(side * state.nodes) + abs(current) * duration / self._pump_node
         if furthest < side * limit:
             return None
         count = max(1, math.ceil(duration / SUBSTEP))

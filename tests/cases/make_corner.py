@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 
-from snorel.corner import Band, Corner, LoopFilter, Pump  # noqa: E402
+from snorel.corner import Band, Corner, Loads, LoopFilter, Pump  # noqa: E402
 
 OUT = Path(__file__).resolve().parent / "corner_tt.json"
 
@@ -48,10 +48,11 @@ def make(path=OUT):
         pump=Pump(up_a=[100.0e-6, 144.8e-6, 197.1e-6, 278.7e-6],
                   down_a=[99.6e-6, 144.3e-6, 196.5e-6, 277.9e-6], offset_a=13.2e-6),
         filter=LoopFilter(r1=6.56e3, c1=165.4e-12, c2=11.0e-12, r3=13.6e3, c3=2.0e-12),
+        loads=Loads(pump_f=0.2e-12, vtune_f=0.7e-12),
         bands=[band(index) for index in range(16)],
         source="made up by tests/cases/make_corner.py near the first cut's bench vco at tt; not a simulation",
     )
-    corner.check().to_json(path)
+    corner.expect("tt").to_json(path)
     return corner
 
 
