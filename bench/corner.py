@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE))
 import measure_blocks as mb  # noqa: E402
 from snorel import icp, plant, tank  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
-from snorel.corner import BANDS, Band, Corner  # noqa: E402
+from snorel.corner import BANDS, Band, Corner, Loads  # noqa: E402
 from snorel.ngspice import SimulationError, progress, workdir  # noqa: E402
 
 F_REF = 100e6
@@ -322,6 +322,9 @@ def measure_parts(env, folder, times):
              + ", ".join(f"{value * 1e6:.2f}" for value in details["offsets_a"]) + " uA")
     progress(f"filter: R1 {values.r1 / 1e3:.3f} kOhm, C1 {values.c1 * 1e12:.2f} pF, C2 {values.c2 * 1e12:.2f} pF,"
              f" R3 {values.r3 / 1e3:.3f} kOhm, C3 {values.c3 * 1e12:.3f} pF")
+    progress("pump node load, idle pump and wire: " + ", ".join(
+        f"code {code} {off * 1e15:.1f}/{on * 1e15:.1f}" for code, (off, on) in enumerate(details["pump_loads_f"]))
+        + " fF with OFS off/on")
     progress(f"phase detector: reset pulse {reset * 1e12:.1f} ps (UP {widths['up'] * 1e12:.1f}, "
              f"DN {widths['dn'] * 1e12:.1f} ps)")
     progress(f"divider: delay {delay * 1e12:.1f} ps, stages " + ", ".join(f"{s * 1e12:.0f}" for s in stages) + " ps")
@@ -342,7 +345,7 @@ def band_record(number, calibration, curve, search=None):
                 trip_code=int(calibration.trip_code), cal_swing_v=float(calibration.swing))
 
 
-def build_record(env, oscillator, pump, values, reset, delay, source, offsets=None, limits=None):
+def build_record(env, oscillator, pump, values, reset, delay, source, offsets=None, limits=None, loads=None):
     """Corner record of every band. The record holds one offset current, so it takes the one at the pump
     code that the table gives the band holding 2.4 GHz, when the offsets of every code are given."""
     bands = []
@@ -351,7 +354,8 @@ def build_record(env, oscillator, pump, values, reset, delay, source, offsets=No
                                  oscillator.search.get(number)))
     corner = Corner(name=env.corner, vdd=env.vdd, temp=env.temp, vmid=oscillator.vmid,
                     tune_low=oscillator.tune_low, tune_high=oscillator.tune_high, trip_v=oscillator.trip_v,
-                    pfd_reset_s=reset, divider_delay_s=delay, pump=pump, filter=values, bands=bands, source=source)
+                    pfd_reset_s=reset, divider_delay_s=delay, pump=pump, filter=values, loads=loads, bands=bands,
+                    source=source)
     corner.check()
     if offsets is not None:
         vmid_hz = {band: curve[1][2] for band, curve in oscillator.curves.items()}
@@ -385,6 +389,25 @@ def oscillator_figures(figures, oscillator):
 
     margins = [case[4] for case in oscillator.drift]
     figures.add("drift_margin_mv", min(margins))
+
+
+def measure_loads(env, folder, oscillator, details, figures, times):
+    """Loads on the pump node and on VTUNE, the latter in the band that holds 2.4 GHz at its VTUNE."""
+    band = locked_band(oscillator)
+    calibration = oscillator.calibrations[band]
+    record = band_record(band, calibration, oscillator.curves[band], oscillator.search.get(band))
+    vtune = loop_model.Tuning(record).voltage(TARGET_HZ)
+    progress(f"loads: VTUNE stepped {mb.LOAD_STEP_V * 1e3:.0f} mV about {vtune:.4f} V in band {band}, "
+             f"code {calibration.trip_code}, tank running")
+    load = mb.tune_load(folder, env, oscillator.states, band, calibration.trip_code, vtune, calibration.swing,
+                        calibration.frequency * 1.03)
+    times["cpu_loads_s"] = load.cpu_s
+    progress(f"loads: VTUNE {load.capacitance_f * 1e12:.4f} pF settled ({load.fast_f * 1e12:.4f} pF at once, the "
+             f"rest over {load.tau_s * 1e9:.1f} ns, misfit {load.misfit_f * 1e15:.2f} fF rms), pump node "
+             f"{details['pump_load_f'] * 1e12:.4f} pF")
+    figures.add("pump_load_pf", details["pump_load_f"] * 1e12)
+    figures.add("vtune_load_pf", load.capacitance_f * 1e12)
+    return Loads(pump_f=details["pump_load_f"], vtune_f=load.capacitance_f)
 
 
 def model_figures(figures, corner, drift_hz, folder, times):
@@ -504,14 +527,21 @@ def blocks(env, folder):
     except (SimulationError, ValueError) as error:
         figures.fail("oscillator", error)
 
+    loads = None
     if oscillator is not None and parts is not None and not figures.errors:
+        try:
+            loads = measure_loads(env, folder / "loads", oscillator, parts[2], figures, times)
+        except (SimulationError, ValueError) as error:
+            figures.fail("loads", error)
+
+    if loads is not None and not figures.errors:
         pump, values, details, reset, delay = parts
         try:
             corner = build_record(env, oscillator, pump, values, reset, delay,
                                   f"bench blocks at {env.corner}, cells from {env.netlist.name}",
-                                  details["offsets_a"])
+                                  details["offsets_a"], loads=loads)
             corner.drift_hz = [case[5] for case in oscillator.drift]
-            corner.check()
+            corner.expect(env.corner)
             path = folder / "corner.json"
             corner.to_json(path)
             progress(f"blocks: corner record written to {path}")
@@ -528,7 +558,7 @@ def blocks(env, folder):
             except Exception as error:  # noqa: BLE001 - the cocotb runner raises its own kinds
                 figures.fail("logic", error)
 
-    for name in ("cpu_oscillator_s", "cpu_calibration_s", "cpu_pump_s", "cpu_model_s", "cpu_noise_s",
+    for name in ("cpu_oscillator_s", "cpu_calibration_s", "cpu_pump_s", "cpu_loads_s", "cpu_model_s", "cpu_noise_s",
                  "cpu_jitter_s", "cpu_logic_s"):
         if name in times:
             figures.add(name, times[name])

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from snorel import measure, tank
 from snorel.corner import LoopFilter, Pump
@@ -430,12 +431,17 @@ class Oscillator:
     chain of short runs carries on as one long one. From the operating point they would take 30 ns
     or more, at the amplitude loop's 8 ns and the detector's 10 to 20 ns, to come within a DAC step, and
     the bias taps settle over about 100 ns.
+
+    With drive_tune the loop filter is left out and a source drives VTUNE, for the load on VTUNE.
     """
 
-    def __init__(self, folder, env, name="oscillator", keep_raw=False):
+    drive_tune = False
+
+    def __init__(self, folder, env, name="oscillator", keep_raw=False, drive_tune=False):
         self.env = env
         self.folder = Path(folder)
         self.keep_raw = keep_raw
+        self.drive_tune = drive_tune
         self.cells = env.cells()
         self.runs = 0
         detector = instance(self.cells, "snorel", "xdet")
@@ -447,13 +453,14 @@ class Oscillator:
         self.session = Session(deck, folder, name)
         self.vmid, state = self._operating_point()
         self.states = [(env.temp, 8, 100, None, state)]
-        self.session.send(["save " + " ".join(f"v({net})" for net in self.saved)])
+        currents = ["i(vtune)"] if drive_tune else []
+        self.session.send(["save " + " ".join([f"v({net})" for net in self.saved] + currents)])
 
     def deck(self):
         cells, env = self.cells, self.env
         vdd = env.vdd
         blocks = [bias_line(cells)]
-        for name in ("xvco", "xobuf", "xout", "xdet", "xcmp", "xlf"):
+        for name in ("xvco", "xobuf", "xout", "xdet", "xcmp") + (() if self.drive_tune else ("xlf",)):
             blocks.append(connect(cells, instance(cells, "snorel", name), top_net))
         for name in ("xbuf", "xcml1"):
             blocks.append(connect(cells, instance(cells, "divider", name), lambda net: divider_net(cells, net)))
@@ -465,8 +472,12 @@ class Oscillator:
         lines += ["* blocks, wired as in the top"] + blocks + [""]
         lines += ["* bias currents of the blocks left out"] + stand_ins(used, bias_nets(cells)) + [""]
 
-        # The pump side of the filter is held by a source, so VTUNE reaches the tank through R3 and C3
-        lines += ["* pump side of the loop filter", f"Vpump {pump_net} 0 dc {vdd / 2:g}", ""]
+        # The pump side of the filter is held by a source, so VTUNE reaches the tank through R3 and C3. For
+        # the load on VTUNE the filter is left out and a source drives VTUNE, so its current is the load's.
+        if self.drive_tune:
+            lines += ["* VTUNE driven, the loop filter left out", f"Vtune vtune 0 pwl(0 {vdd / 2:g} 1 {vdd / 2:g})", ""]
+        else:
+            lines += ["* pump side of the loop filter", f"Vpump {pump_net} 0 dc {vdd / 2:g}", ""]
 
         lines += ["* reference clock through the logic's output resistance",
                   f"Vref ref_drive 0 pulse(0 {vdd:g} {FIRST_EDGE - REF_EDGE / 2:.4g} {REF_EDGE:g} {REF_EDGE:g} "
@@ -509,7 +520,9 @@ class Oscillator:
         detector = instance(cells, "snorel", "xdet")
         detector_ports = [port.lower() for port in cells["peak_det"].ports]
         slow = {top_net(vco.nets[vco_ports.index(port)]) for port in ("vb", "vvb")}
-        slow |= {"vtune", self.det_net, calibration_net(cells), top_net(detector.nets[detector_ports.index("ref")])}
+        slow |= {self.det_net, calibration_net(cells), top_net(detector.nets[detector_ports.index("ref")])}
+        if not self.drive_tune:
+            slow.add("vtune")
         self.tail_nets = {source for path, (_, _, source) in devices.items() if path.startswith("xvco.xcore.")}
         for path, (drain, gate, source) in devices.items():
             if path.startswith("xvco.xcore."):
@@ -548,7 +561,8 @@ class Oscillator:
             raise SimulationError(f"the calibration voltage reads {vmid:.4f} V")
         state = {net: self.session.value(f"v({net})") for net in self.slow}
         state[REPLICA] = self.session.value(f"v({self.rep_net})")
-        state["vtune"] -= vmid
+        if "vtune" in state:
+            state["vtune"] -= vmid
         self.session.send(["destroy all"])
         return vmid, state
 
@@ -589,7 +603,10 @@ class Oscillator:
             commands.append(self._pwl(f"D{bit}", [(start, vdd * ((code >> bit) & 1))
                                                   for (start, _), code in zip(times, codes)]))
         commands.append(self._pwl("FORCE", [(0, vdd if tune is None else 0.0)]))
-        commands.append(f"alter vpump dc = {self.vmid if tune is None else tune:.6g}")
+        if self.drive_tune:
+            commands.append(self._pwl("TUNE", [(0, self.vmid if tune is None else tune)]))
+        else:
+            commands.append(f"alter vpump dc = {self.vmid if tune is None else tune:.6g}")
         return commands
 
     @staticmethod
@@ -621,13 +638,7 @@ class Oscillator:
         # trip's side and its first decisions already have the right sign. The replica's mean in a run
         # sits a few mV lower, through the comparator's kickback, and would start it on the wrong side.
         temp = self.env.temp if temp is None else temp
-        state = dict(self.nearest_state(band, codes[0], tune, temp))
-        state[self.det_net] = state.pop(REPLICA)
-        commands = [f"alterparam {preset_name(net)}={value + (setpoint if net == 'vtune' else 0):.6g}"
-                    for net, value in state.items()]
-        commands += ["reset"] + self._controls(band, codes, times, tune)
-        commands.append(f"alter @ikick[pulse] = [ 0 {kick_current(swing, expect_hz):.6g} 0 20p 20p 30p 1 ]")
-        commands.append(f"option temp={temp:g}")
+        commands = self._start(band, codes, times, tune, temp, swing, expect_hz)
         self.runs += 1
         raw = self.folder / f"{self.session.name}_{self.runs:03d}.raw"
         commands += [f"tran {step:.5g} {stop:.6g} 0 {step:.5g}", f"write {raw.name}", "destroy all"]
@@ -636,6 +647,45 @@ class Oscillator:
         if not self.keep_raw:
             raw.unlink()
         return result
+
+    def _start(self, band, codes, times, tune, temp, swing, expect_hz):
+        """Presets, controls, kick and temperature of a run."""
+        setpoint = self.vmid if tune is None else tune
+        state = dict(self.nearest_state(band, codes[0], tune, temp))
+        state[self.det_net] = state.pop(REPLICA)
+        commands = [f"alterparam {preset_name(net)}={value + (setpoint if net == 'vtune' else 0):.6g}"
+                    for net, value in state.items() if net in self.slow]
+        commands += ["reset"] + self._controls(band, codes, times, tune)
+        commands.append(f"alter @ikick[pulse] = [ 0 {kick_current(swing, expect_hz):.6g} 0 20p 20p 30p 1 ]")
+        commands.append(f"option temp={temp:g}")
+        return commands
+
+    def step_tune(self, band, code, before, after, at, stop, swing=0.5, expect_hz=2.4e9):
+        """Time, the tank's differential voltage and the current that the VTUNE source gives, over a run at
+        one code in which VTUNE steps from before to after at time at. Needs drive_tune.
+
+        Runs of one band and code start from the same presets, so two of them differ only by their steps.
+        """
+        if not self.drive_tune:
+            raise SimulationError("a VTUNE step needs the oscillator with VTUNE driven")
+        tank.check_code(code)
+        if not 0 < at < stop:
+            raise ValueError(f"the step at {at:g} s must fall inside the run of {stop:g} s")
+        step = 1 / (STEPS_PER_CYCLE * expect_hz * 1.02)
+        commands = self._start(band, [code], [(0.0, stop)], before, self.env.temp, swing, expect_hz)
+        commands.append(self._pwl("TUNE", [(0, before), (at, after)]))
+        self.runs += 1
+        raw = self.folder / f"{self.session.name}_{self.runs:03d}.raw"
+        commands += [f"tran {step:.5g} {stop:.6g} 0 {step:.5g}", f"write {raw.name} v(tp) v(tn) i(vtune)",
+                     "destroy all"]
+        self.session.send(commands)
+        data = read_raw(raw)
+        missing = [name for name in ("v(tp)", "v(tn)", "i(vtune)") if name not in data]
+        if missing:
+            raise SimulationError(f"{raw.name}: no vector {', '.join(missing)}")
+        if not self.keep_raw:
+            raw.unlink()
+        return data["time"], data["v(tp)"] - data["v(tn)"], -data["i(vtune)"]
 
     def read(self, raw, band, codes, tune, temp, times, setpoint, decide=False):
         data = read_raw(raw)
@@ -670,7 +720,8 @@ class Oscillator:
             window = (t >= phase.stop - STATE_WINDOW) & (t <= phase.stop)
             state = {net: float(np.mean(data[f"v({net})"][window])) for net in self.slow}
             state[REPLICA] = float(data[f"v({self.rep_net})"][0])
-            state["vtune"] -= setpoint
+            if "vtune" in state:
+                state["vtune"] -= setpoint
             self.states.append((temp, band, phase.code, tune, state))
 
         off = {path for path, (drain, gate, source) in devices.items()
@@ -683,6 +734,139 @@ class Oscillator:
 
     def cpu(self):
         return self.session.cpu()
+
+
+# Load on VTUNE
+
+# VTUNE steps 40 mV around the band's point 20 ns into the run, and the runs go on while the varactor
+# gates' bias network settles (60 to 90 ns). The fitted tail that is left beyond the runs, which the
+# settled load takes by extrapolation, must stay below LOAD_REMAINDER of that load.
+LOAD_STEP_V = 0.04
+LOAD_AT = 20e-9
+LOAD_HOLD = 250e-9
+LOAD_GRID = 0.25e-9
+LOAD_FIT_START = 1e-9
+LOAD_REMAINDER = 0.01
+LOAD_TAUS = np.logspace(np.log10(0.2e-9), np.log10(2e-6), 81)
+LOAD_MISFIT = 0.05
+
+
+@dataclass
+class TuneLoad:
+    """Capacitance on VTUNE from the varactor with the tank running, the coil's path and the wire."""
+
+    capacitance_f: float    # settled, what the loop sees up to its crossover
+    fast_f: float           # share that follows the step at once
+    tau_s: float            # time constant of the rest
+    misfit_f: float         # rms distance of the step's charge from the fitted curve
+    band: int
+    vtune: float
+    cpu_s: float = 0.0
+
+
+def carrier_period(t, diff, start, stop):
+    """Mean period of the rising zero crossings of diff within [start, stop]."""
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError(f"the tank crosses zero {edges.size} times between {start:g} and {stop:g} s, 3 needed")
+    return float(np.mean(np.diff(edges)))
+
+
+def smoothed_charge(t, current, period, grid):
+    """Charge delivered from the start, averaged over the carrier period that ends at each grid time."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (charge[1:] + charge[:-1]) * np.diff(t))])
+    return (np.interp(grid, t, area) - np.interp(grid - period, t, area)) / period
+
+
+def step_capacitance(reference, stepped, at, step_v):
+    """Settled, fast and slow capacitance from two runs that differ only by a step of step_v at time at.
+
+    Each run is (time, tank differential voltage, current into VTUNE). The charge of each run is
+    averaged over one carrier period, which takes out the varactor's current at twice the carrier, and
+    the reference run's charge, which carries the same start-up and leakage, is taken from the stepped
+    run's. The difference is fitted with fast + slow (1 - exp(-(t - at) / tau)). Returns (settled, fast,
+    tau, misfit) in F, F, s and F.
+    """
+    if not step_v > 0:
+        raise ValueError(f"the step must be positive, got {step_v!r}")
+    runs = []
+    for name, run in (("reference", reference), ("stepped", stepped)):
+        try:
+            t, diff, current = (np.asarray(values, dtype=float) for values in run)
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"the {name} run must be three series of numbers") from error
+        if t.ndim != 1 or t.size < 3 or diff.shape != t.shape or current.shape != t.shape:
+            raise ValueError(f"the {name} run's time, voltage and current must be series of one length")
+        if not np.all(np.isfinite(t)) or not np.all(np.isfinite(diff)) or not np.all(np.isfinite(current)):
+            raise ValueError(f"the {name} run holds a value that is not finite")
+        if np.any(np.diff(t) <= 0):
+            raise ValueError(f"the {name} run's time must rise")
+        if not t[0] < at < t[-1]:
+            raise ValueError(f"the step at {at:g} s lies outside the {name} run")
+        runs.append((t, diff, current))
+    end = min(run[0][-1] for run in runs)
+    hold = end - at
+
+    # Average each run's charge over its own carrier period
+    grid = np.arange(at + LOAD_FIT_START, end, LOAD_GRID)
+    if grid.size < 10:
+        raise ValueError(f"the runs end {hold:g} s after the step, too soon to fit")
+    charges = []
+    for t, diff, current in runs:
+        period = carrier_period(t, diff, 0.5 * at, at)
+        if at - period < t[0]:
+            raise ValueError("the step comes less than a carrier period after the start")
+        level = smoothed_charge(t, current, period, np.array([at]))[0]
+        charges.append(smoothed_charge(t, current, period, grid) - level)
+    y = (charges[1] - charges[0]) / step_v
+    x = grid - at
+
+    # Fit the amplitudes for each time constant, then keep the best
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(x), -np.expm1(-x / tau)])
+        amplitudes = np.linalg.lstsq(basis, y, rcond=None)[0]
+        return amplitudes, float(np.sqrt(np.mean((basis @ amplitudes - y) ** 2)))
+
+    misfits = [fit(tau)[1] for tau in LOAD_TAUS]
+    best = int(np.argmin(misfits))
+    low, high = LOAD_TAUS[max(best - 1, 0)], LOAD_TAUS[min(best + 1, LOAD_TAUS.size - 1)]
+    found = minimize_scalar(lambda exponent: fit(math.exp(exponent))[1], bounds=(math.log(low), math.log(high)),
+                            method="bounded", options={"xatol": 1e-4})
+    tau = math.exp(found.x)
+    (fast, slow), misfit = fit(tau)
+    settled = fast + slow
+    if not settled > 0 or not fast > 0:
+        raise ValueError(f"the step gives no positive load (fast {fast:.4g} F, settled {settled:.4g} F)")
+    remainder = abs(slow) * math.exp(-hold / tau)
+    if remainder > LOAD_REMAINDER * settled:
+        raise ValueError(f"the load has not settled: {remainder / settled:.1%} of it is left beyond the runs "
+                         f"(a tail of {tau:.3g} s, {hold:.3g} s held after the step)")
+    if misfit > LOAD_MISFIT * settled:
+        raise ValueError(f"the step's charge misses the fitted curve by {misfit / settled:.1%} rms")
+    return float(settled), float(fast), float(tau), misfit
+
+
+def tune_load(folder, env, states, band, code, vtune, swing, expect_hz, step_v=LOAD_STEP_V, at=LOAD_AT,
+              hold=LOAD_HOLD):
+    """Load on VTUNE with the tank running in a band at its trip code, around VTUNE vtune.
+
+    The loop filter is left out and VTUNE is driven by a source, so that source's current charges only
+    the varactor, the coil's path through the varactor's coupling capacitors, and the wire. states are
+    the oscillator session's kept states at the corner's temperature, which start the slow nodes.
+    """
+    osc = Oscillator(folder, env, name="tune_load", drive_tune=True)
+    try:
+        osc.states += [entry for entry in states if entry[0] == env.temp]
+        before, after = vtune - step_v / 2, vtune + step_v / 2
+        runs = [osc.step_tune(band, code, before, level, at, at + hold, swing, expect_hz) for level in (before, after)]
+    finally:
+        cpu = osc.close()
+    settled, fast, tau, misfit = step_capacitance(runs[0], runs[1], at, step_v)
+    return TuneLoad(settled, fast, tau, misfit, band, vtune, cpu)
 
 
 # Amplitude calibration
@@ -846,18 +1030,21 @@ def pump_deck(env, cells):
     lines += ["* pump code, offset and FORCE from the logic"]
     for port in ("icp0", "icp1", "ofs", "force"):
         lines += control_source(port.upper(), net[port], 0.0)
-    lines += ["", "* output held at the calibration voltage", f"Vhold {net['out']} 0 dc {vdd / 2:g}", ""]
+    lines += ["", "* output held at the calibration voltage", f"Vhold {net['out']} 0 dc {vdd / 2:g} ac 0", ""]
     lines += ["* filter fit sources, FORCE off", f"Vfitin fit_in 0 dc {vdd / 2:g} ac 0",
               f"Vfittune fit_tune 0 dc {vdd / 2:g} ac 0"] + control_source("FITFORCE", "fit_force", 0.0) + [""]
     lines += ["* wiring"] + wire_loads(cells, nets_of(blocks)) + ["", ".end"]
     return "\n".join(lines) + "\n", net
 
 
-def pump_and_filter(folder, env, f_low=100e3, f_high=400e3, f_out=6e6):
+def pump_and_filter(folder, env, f_low=100e3, f_high=400e3, f_out=6e6, f_load=1e6):
     """Up and down currents at each ICP code and the offset current, output at the calibration voltage,
-    and the filter values from three admittances.
+    the filter values from three admittances, and the load that the idle pump and its wire put on the
+    pump node at f_load.
 
-    Returns (Pump, LoopFilter, details, CPU seconds).
+    Returns (Pump, LoopFilter, details, CPU seconds). details holds the calibration voltage (vmid), the
+    offset current of each code (offsets_a), and the pump node's load at each code with OFS off and on
+    (pump_loads_f) and the largest of them (pump_load_f).
     """
     cells = env.cells()
     deck, net = pump_deck(env, cells)
@@ -879,7 +1066,17 @@ def pump_and_filter(folder, env, f_low=100e3, f_high=400e3, f_out=6e6):
             session.send(["destroy all"])
             return current
 
-        up, down, offsets = [], [], []
+        # Capacitance into the held output, with both switch pairs off
+        def load(offset):
+            levels = {"up": 1, "upb": 0, "dn": 1, "dnb": 0}
+            commands = [f"alter v{port}_in dc = {vdd * level:g}" for port, level in levels.items()]
+            commands.append(Oscillator._pwl("OFS", [(0, vdd * offset)]))
+            session.send(commands + ["alter @vhold[acmag] = 1", f"ac lin 1 {f_load:g} {f_load:g}"])
+            admittance = complex(session.value("real(-i(vhold))"), session.value("imag(-i(vhold))"))
+            session.send(["destroy all", "alter @vhold[acmag] = 0"])
+            return admittance.imag / (2 * math.pi * f_load)
+
+        up, down, offsets, loads = [], [], [], []
         for code in range(4):
             session.send([Oscillator._pwl("ICP0", [(0, vdd * (code & 1))]),
                           Oscillator._pwl("ICP1", [(0, vdd * (code >> 1))])])
@@ -887,6 +1084,7 @@ def pump_and_filter(folder, env, f_low=100e3, f_high=400e3, f_out=6e6):
             down.append(-state(0, 1, 0))
             idle = state(0, 0, 0)
             offsets.append(-(state(0, 0, 1) - idle))
+            loads.append([load(0), load(1)])
 
         # Admittance at VTUNE with the pump side held, then at the pump side with VTUNE held
         session.send(["alter @vfittune[acmag] = 1", f"ac lin 1 {f_out:g} {f_out:g}"])
@@ -903,8 +1101,16 @@ def pump_and_filter(folder, env, f_low=100e3, f_high=400e3, f_out=6e6):
     if min(up + down) <= 0:
         raise SimulationError(f"a pump current is not positive: up {up}, down {down}")
     values = tank.filter_values(f_low, admittances[0], f_high, admittances[1], f_out, y_out)
-    details = {"vmid": vmid, "offsets_a": offsets}
+    details = {"vmid": vmid, "offsets_a": offsets, "pump_loads_f": loads, "pump_load_f": largest_load(loads)}
     return Pump(up_a=up, down_a=down, offset_a=offsets[0]), LoopFilter(**values), details, cpu
+
+
+def largest_load(loads):
+    """Largest of the pump node's loads, given as [OFS off, OFS on] at each code; each must be positive."""
+    values = [value for pair in loads for value in pair]
+    if not values or any(not isinstance(value, float) or not math.isfinite(value) or value <= 0 for value in values):
+        raise SimulationError(f"the loads on the pump node must be positive numbers, got {loads}")
+    return max(values)
 
 
 # Phase detector

@@ -143,6 +143,24 @@ def test_real_top_builds_an_oscillator_deck(tmp_path):
     assert any(path.startswith("xvco.xcore.") for path in devices)
     assert any(path.startswith("xvco.xbank.xu") for path in devices)
     assert {"vtune", "det"} <= set(slow)
+    assert "xlf cpout vtune" in deck and "Vpump cpout 0" in deck
+
+
+def test_oscillator_deck_with_vtune_driven(tmp_path):
+    print("the load deck leaves the filter out and drives VTUNE, which is then no slow node")
+    leaves = sorted(path for path in (ROOT / "spice").glob("*.spice")
+                    if path.stem not in ("snorel", "vco", "divider", "coil"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in leaves))
+    env = mb.Env("tt", 1.8, 27.0, tmp_path / "header.spice", netlist)
+    oscillator = mb.Oscillator.__new__(mb.Oscillator)
+    oscillator.env, oscillator.cells, oscillator.drive_tune = env, env.cells(), True
+    oscillator.det_net, oscillator.rep_net = "det", "rep"
+    deck, _, slow = oscillator.deck()
+    assert "Vtune vtune 0 pwl" in deck
+    assert "xlf " not in deck and "Vpump" not in deck
+    assert "cwvt vtune 0 30f" in deck and "cwcp" not in deck
+    assert "vtune" not in slow and "det" in slow
 
 
 @pytest.mark.parametrize("path, terminals, expected", [
@@ -301,3 +319,94 @@ def test_calibration_counts_the_decisions_of_a_prior_run():
     result = mb.calibrate(fake, 8, 110, 0.43, 2.4e9, prior=prior)
     assert result.trip_code == 108
     assert [codes[0] for codes in fake.runs[1:]] == [110, 109, 108, 107]
+
+
+# Loads
+
+@pytest.mark.parametrize("loads", [[[196e-15, 213e-15], [196e-15, 223e-15]], [[196e-15, 223e-15], [196e-15, 213e-15]],
+                                   [[223e-15, 196e-15], [213e-15, 196e-15]]])
+def test_largest_pump_load_in_any_order(loads):
+    assert mb.largest_load(loads) == 223e-15
+
+
+@pytest.mark.parametrize("loads", [[], [[196e-15, -1e-15]], [[196e-15, float("nan")]], [[196e-15, None]]])
+def test_bad_pump_loads_fail(loads):
+    with pytest.raises(SimulationError):
+        mb.largest_load(loads)
+
+
+F0 = 2.4e9
+STEP_V = 0.04
+AT = 20e-9
+
+
+def step_runs(fast=0.6e-12, slow=0.1e-12, tau=20e-9, hold=100e-9, shift=1e-3):
+    """A reference run and a stepped one, each with a carrier, a ripple at twice it, leakage and a start-up
+    drift; the stepped run adds the step's charge and moves its ripple frequency by shift after the step."""
+    t = np.arange(0.0, AT + hold, 2e-12)
+    diff = 0.5 * np.sin(2 * np.pi * F0 * t)
+    ripple = 2 * np.pi * 2 * F0 * t
+    common = 20e-9 + 50e-6 * np.exp(-t / 5e-9)
+    reference = common + 1.5e-3 * np.sin(ripple + 0.3)
+    after = t > AT
+    moved = np.where(after, ripple + 2 * np.pi * 2 * F0 * shift * (t - AT), ripple)
+    ramp = (t > AT) & (t <= AT + 100e-12)
+    step = np.where(ramp, fast * STEP_V / 100e-12, 0.0)
+    step += np.where(after, slow * STEP_V / tau * np.exp(-(t - AT) / tau), 0.0)
+    stepped = common + 1.5e-3 * np.sin(moved + 0.3) + step
+    return (t, diff, reference), (t, diff, stepped)
+
+
+def test_carrier_period_and_smoothed_charge():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    assert mb.carrier_period(t, np.sin(2 * np.pi * F0 * t), 1e-9, 9e-9) == pytest.approx(1 / F0, rel=1e-6)
+    grid = np.array([2e-9, 5e-9])
+    period = 1 / F0
+    assert mb.smoothed_charge(t, np.full(t.size, 3e-6), period, grid) == pytest.approx(3e-6 * (grid - period / 2),
+                                                                                       rel=1e-9)
+
+
+def test_step_capacitance_known_answer():
+    print("0.6 pF at once and 0.1 pF over 20 ns, under a 1.5 mA ripple at twice the carrier")
+    settled, fast, tau, misfit = mb.step_capacitance(*step_runs(), AT, STEP_V)
+    assert settled == pytest.approx(0.7e-12, rel=0.005)
+    assert fast == pytest.approx(0.6e-12, rel=0.01)
+    assert tau == pytest.approx(20e-9, rel=0.05)
+    assert misfit < 0.005e-12
+
+
+def test_step_capacitance_scales_with_the_step():
+    reference, stepped = step_runs(fast=1.2e-12, slow=0.0)
+    settled, fast, _, _ = mb.step_capacitance(reference, stepped, AT, STEP_V)
+    assert settled == pytest.approx(1.2e-12, rel=0.005)
+    assert mb.step_capacitance(reference, stepped, AT, 2 * STEP_V)[0] == pytest.approx(0.6e-12, rel=0.005)
+
+
+def test_swapped_runs_fail():
+    reference, stepped = step_runs()
+    with pytest.raises(ValueError, match="no positive load"):
+        mb.step_capacitance(stepped, reference, AT, STEP_V)
+
+
+def test_unsettled_load_fails():
+    with pytest.raises(ValueError, match="not settled"):
+        mb.step_capacitance(*step_runs(tau=60e-9), AT, STEP_V)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "flat", "late", "falling"])
+def test_garbled_step_runs_fail(garble):
+    (t, diff, current), stepped = step_runs()
+    at = AT
+    if garble == "nan":
+        current = current.copy()
+        current[500] = np.nan
+    elif garble == "short":
+        current = current[:-1]
+    elif garble == "flat":
+        diff = np.zeros_like(diff)
+    elif garble == "late":
+        at = t[-1] + 1e-9
+    else:
+        t = t[::-1]
+    with pytest.raises(ValueError):
+        mb.step_capacitance((t, diff, current), stepped, at, STEP_V)
