@@ -98,7 +98,7 @@ build/crossings/%.time: | layout
 # ICP count limits from the corner records of the last runs of bench blocks
 BLOCK_RECORDS := $(foreach corner,tt ss ff,build/signoff/snorel/spec/blocks/$(corner)/corner.json)
 icp-limits: venv
-	$(PY) -m snorel.icp --corners tt ss ff $(BLOCK_RECORDS)
+	$(PY) -m snorel.icp $(BLOCK_RECORDS) --corners tt ss ff
 
 # Loop filter sizing from the plan's loop figures
 filter-sizing: venv
