@@ -16,7 +16,7 @@ XV tp tn vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 idac vb vvb vdd 0 vco
 
 * loop filter output (R3, C3)
 VTS vts 0 0.9
-XR3 vts vtune 0 sky130_fd_pr__res_high_po w=1.41 l=57.6 $ 13.6 kOhm, as R3 of loop_filter
+XR3 vts vtune 0 sky130_fd_pr__res_high_po w=1.41 l=28.3 $ 6.8 kOhm, as R3 of loop_filter
 XC3 vtune 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, as C3
 CWVT vtune 0 30f $ estimated wire load
 

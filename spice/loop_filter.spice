@@ -12,8 +12,10 @@ XC1D Z VSS sky130_fd_pr__cap_mim_m3_1 w=143.6 l=143.6 $ 41.4 pF
 * ripple capacitor
 XC2 IN VSS sky130_fd_pr__cap_mim_m3_1 w=74.1 l=74.1 $ 11 pF, C1 / C2 = 15
 
-* output pole at ten times the crossover
-XR3 IN VTUNE VSS sky130_fd_pr__res_high_po w=1.41 l=57.6 $ 13.6 kOhm
+* output pole
+* The varactor, coil and wire add 0.70 to 0.76 pF on VTUNE, so R3 is sized
+* against C3 and that load together, which puts the pole at 8.7 MHz at tt.
+XR3 IN VTUNE VSS sky130_fd_pr__res_high_po w=1.41 l=28.3 $ 6.8 kOhm
 XC3 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
 
 * calibration switches to VCAL

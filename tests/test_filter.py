@@ -80,9 +80,12 @@ def test_plan_values_meet_the_bandwidth_window():
 
 
 def test_drawn_values_give_one_megahertz_at_the_measured_gain():
-    loop = loop_filter.Loop(loop_filter.DRAWN, 100e-6, 144e6, N)
-    assert loop.bandwidth() == pytest.approx(1.0e6, rel=0.02)
-    assert loop.phase_margin() > 50
+    loaded = loop_filter.DRAWN.with_loads(loop_filter.PUMP_LOAD, loop_filter.VTUNE_LOAD)
+    loop = loop_filter.Loop(loaded, 100e-6, 144e6, N)
+    assert loop.bandwidth() == pytest.approx(1.0e6, rel=0.03)
+    assert loop.phase_margin() > 53
+    first = loop_filter.Loop(loaded.with_output(loop_filter.FIRST_R3, loaded.c3), 100e-6, 144e6, N)
+    assert first.phase_margin() < loop.phase_margin() - 3
 
 
 def test_size_for_bandwidth_hits_its_target():

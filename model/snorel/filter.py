@@ -227,13 +227,14 @@ def _matrices(a, b, c, d):
     return a, np.array(b, dtype=float).reshape(-1, 1), np.array(c, dtype=float).reshape(1, -1), np.array([[d]], float)
 
 
-# Drawn in spice/loop_filter.spice
-DRAWN = Filter(6.56e3, 165.4e-12, 11.0e-12, 13.6e3, 2e-12)
+# Drawn in spice/loop_filter.spice, and the first cut's R3, which left the loads out
+DRAWN = Filter(6.56e3, 165.4e-12, 11.0e-12, 6.8e3, 2e-12)
+FIRST_R3 = 13.6e3
 
-# Largest loads of bench blocks at tt, ss and ff (pump node with OFS on, VTUNE at 2.4 GHz), schematic,
-# development runs of 2026-12-23 with signoff sim
-PUMP_LOAD = 0.22e-12
-VTUNE_LOAD = 0.73e-12
+# Largest loads of bench blocks at tt, ss and ff (pump node with OFS on, VTUNE in the band that holds
+# 2.4 GHz), schematic, development runs of 2026-12-23 with signoff sim
+PUMP_LOAD = 0.24e-12
+VTUNE_LOAD = 0.76e-12
 
 
 def main():
@@ -253,20 +254,21 @@ def main():
     # Size for the oscillator's measured gain at 2.4 GHz with the lowest pump code
     report("Measured gain: 1.0 MHz bandwidth, C1/C2 = 15, pole at 10 fc (Kvco 144 MHz/V, Icp 100 uA)",
            size_for_bandwidth(1.0e6, 15, 100e-6, 144e6, 24, 2e-12), 100e-6, 144e6)
-    report("Values drawn (Kvco 144 MHz/V, Icp 100 uA)", DRAWN, 100e-6, 144e6)
+    report("First cut (Kvco 144 MHz/V, Icp 100 uA)", DRAWN.with_output(FIRST_R3, DRAWN.c3), 100e-6, 144e6)
 
     # Place the output pole again with the measured loads, C1, C2 and C3 kept
-    loaded = DRAWN.with_loads(PUMP_LOAD, VTUNE_LOAD)
-    report(f"Values drawn with the loads, pump node {PUMP_LOAD * 1e12:.2f} pF and VTUNE {VTUNE_LOAD * 1e12:.2f} pF",
+    loaded = DRAWN.with_output(FIRST_R3, DRAWN.c3).with_loads(PUMP_LOAD, VTUNE_LOAD)
+    report(f"First cut with the loads, pump node {PUMP_LOAD * 1e12:.2f} pF and VTUNE {VTUNE_LOAD * 1e12:.2f} pF",
            loaded, 100e-6, 144e6)
     fc = Loop(loaded, 100e-6, 144e6, 24).crossover()
     print(f"Output pole with the loads, crossover {fc / 1e6:.3f} MHz, C3 {loaded.c3 * 1e12:.1f} pF")
-    for pole in (6, 8, 10, 12, 14):
+    for pole in (6, 8, 10, 12, 15):
         candidate = loaded.with_output(output_resistor(fc, pole, loaded.c3, VTUNE_LOAD), loaded.c3)
         low, high, margin = worst(spread(candidate, 100e-6, 144e6, 24, gains))
         print(f"  pole at {pole:2d} fc: R3 {candidate.r3 / 1e3:5.2f} kOhm, bandwidth {low / 1e6:5.3f} to "
               f"{high / 1e6:5.3f} MHz, least phase margin {margin:5.2f} deg, "
               f"{reference_attenuation(candidate):5.1f} dB at the reference")
+    report("Values drawn with the loads", DRAWN.with_loads(PUMP_LOAD, VTUNE_LOAD), 100e-6, 144e6)
 
 
 if __name__ == "__main__":
