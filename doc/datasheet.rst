@@ -512,10 +512,20 @@ Loop
      - 9.80 pF
      - bench ``blocks``
    * - R3, C3
-     - 13.54 kOhm, 2.013 pF
-     - 16.22 kOhm, 2.258 pF
-     - 11.31 kOhm, 1.781 pF
-     - bench ``blocks``
+     - 6.796 kOhm, 2.011 pF
+     - 8.130 kOhm, 2.256 pF
+     - 5.681 kOhm, 1.779 pF
+     - bench ``blocks``, development runs of 2026-12-23
+   * - Load on the pump node (idle pump and wire)
+     - 0.223 pF
+     - 0.202 pF
+     - 0.236 pF
+     - bench ``blocks``, development runs of 2026-12-23
+   * - Load on VTUNE (varactor with the tank running, coil and wire)
+     - 0.695 pF
+     - 0.691 pF
+     - 0.762 pF
+     - bench ``blocks``, development runs of 2026-12-23
    * - Phase detector reset pulse
      - 217 ps
      - 273 ps
@@ -527,9 +537,13 @@ Loop
      - 623 ps
      - bench ``blocks``
 
-The pump reference is a temperature-independent voltage over a resistor of R1's type, so Icp x R1 stays within 1.1 % of its 27 C value from -40 to 125 C at tt, ss and ff (bench ``bias`` at each corner and temperature). With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.80 to 1.18 MHz and a phase margin of 48.2 to 54.9 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.75 to 1.27 MHz with at least 48.6 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``); phase margin counts half a reference period of sampling delay.
+The pump reference is a temperature-independent voltage over a resistor of R1's type, so Icp x R1 stays within 1.1 % of its 27 C value from -40 to 125 C at tt, ss and ff (bench ``bias`` at each corner and temperature).
 
-The whole loop on transistors at tt, with the extracted bank, locks in integer mode in band 7 to -37.7 ppm with a largest phase error of 26.4 ps over the last 20 of 160 reference cycles, from a step of about 200 ps placed after the oscillator has settled (bench ``lock``). The model's response to the same step differs from the transistor loop's by 13.3 % (row ``agree_typical``, at most 20 %). With a behavioural oscillator and divider fitted at each corner, the loop settles to -15.6, -12.3 and -21.4 ppm at tt, ss and ff, and the model differs from those settling runs by 13.7, 10.4 and 10.3 % (bench ``loop``, rows ``lock_corners`` and ``agree``). Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges, and move VTUNE by 0.93 to 1.14 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``).
+The model's filter carries both loads of the table, which sit beside C2 and C3. The load on the pump node is taken with the pump idle at every ICP code, with OFS off and on, and the largest is kept. The load on VTUNE is taken in the band that holds 2.4 GHz, at the VTUNE that gives 2.4 GHz, with the tank running at its calibrated code: VTUNE is stepped by 40 mV, and the charge that follows is fitted with a part that follows at once and a tail of 60 to 90 ns from the varactor gates' bias network. The settled value is used, which is the load up to the loop's crossover and slightly more than it is near the output pole. The load was not measured at other VTUNE points or in other bands. R3 is sized against C3 and the load on VTUNE together, which puts the output pole at 8.7 MHz at tt and 6.6 MHz at ss.
+
+With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.79 to 1.15 MHz and a phase margin of 50.0 to 55.5 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.74 to 1.22 MHz with at least 50.6 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``). Phase margin counts half a reference period of sampling delay. These figures come from the model fed by bench ``blocks`` at tt, ss and ff in development runs of 2026-12-23 with ``signoff sim`` (schematic, extracted bank). The least phase margin is at ss in band 10 at VCAL.
+
+The transistor loop figures that follow come from the sign-off run named above, which had the first cut's R3 of 13.6 kOhm. Benches ``lock`` and ``loop`` have not been run with the present R3 of 6.8 kOhm. The whole loop on transistors at tt, with the extracted bank, locks in integer mode in band 7 to -37.7 ppm with a largest phase error of 26.4 ps over the last 20 of 160 reference cycles, from a step of about 200 ps placed after the oscillator has settled (bench ``lock``). The model's response to the same step differs from the transistor loop's by 13.3 % (row ``agree_typical``, at most 20 %). With a behavioural oscillator and divider fitted at each corner, the loop settles to -15.6, -12.3 and -21.4 ppm at tt, ss and ff, and the model differs from those settling runs by 13.7, 10.4 and 10.3 % (bench ``loop``, rows ``lock_corners`` and ``agree``). Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges, and move VTUNE by 0.93 to 1.14 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``).
 
 .. image:: lock_transient.png
 
@@ -655,7 +669,7 @@ Only the switched bank is drawn. The other analog blocks are estimated from the 
      - routed layout of the stock OpenROAD flow on sky130hd, bench ``flow``, clean-clone sign-off run of this edition
    * - Loop filter
      - about 97,900 um2
-     - estimate: 88,967 um2 of MIM plates (C1 as four 143.6 um squares, C2, C3) and 10 % for spacing, R1, R3 and the switches
+     - estimate: 88,967 um2 of MIM plates (C1 as four 143.6 um squares, C2, C3), 78 um2 of res_high_po bodies (R1 1.41 by 27.3 um, R3 1.41 by 28.3 um), and 10 % for spacing, resistor heads and the switches
    * - Coil
      - about 62,500 um2
      - assumption: a 250 um square for a 3 nH differential spiral in the top metal with its guard ring. The coil stays a pi model and is not drawn.

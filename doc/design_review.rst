@@ -124,3 +124,13 @@ Every measured figure in the table is a transistor figure from the bench named b
      - moderate
      - The follower now has two complementary input pairs whose currents are summed into diodes and mirrored six times onto the dummy node, with 4 kOhm tails and a 2 pF dummy capacitor. Forced 0.3 V either side of the output with both switch pairs on (a development deck run outside the benches and not kept in the project), it sources 623 to 783 uA and sinks 606 to 824 uA at ss over an output of 0.4 to 1.31 V, against 34 to 57 uA before and 283 uA needed. The cost is 0.57 mW more idle power at ss.
      - Bench ``pump`` at ss, nominal and 8 mismatch samples, integer and fractional mode in lock with the offset current on and the MASH's edge moves: own row ``dummy_tracking`` (largest dummy-to-output distance while UP or DN is asserted, at the code the calibration chooses) 58.6 to 64.2 mV against 100 mV, and row ``ref_spur`` (-83.1 dBc worst, with the offset current's sawtooth as its source). Development runs of the same bench with the follower swapped back (``signoff sim``, 2026-12-22), at code 1, gave 214 mV and 0.80 fC rms of word-dependent charge (61 mV and 0.33 fC now). At the top code, which ss never chooses, the new follower leaves 117 mV.
+   * - R15
+     - Bench ``blocks`` fitted R1, C1, C2, R3 and C3 from the filter alone, so the model left out about 0.7 pF on VTUNE (varactor, coil and wire, 31 to 43 % of C3) and about 0.2 pF on the pump node. With them the least phase margin at ss fell from 48.15 to 45.09 degrees, at tt from 53.05 to 50.18 and at ff from 54.21 to 51.91 (model, with the loads that bench ``blocks`` now measures, development runs of 2026-12-23 with ``signoff sim``).
+     - serious
+     - Bench ``blocks`` measures the load on the pump node (idle pump and wire, by AC at every ICP code with OFS off and on) and on VTUNE (two runs of the oscillator with its tank running in the band that holds 2.4 GHz, one with a 40 mV step of VTUNE), prints them as ``pump_load_pf`` and ``vtune_load_pf``, and puts them in the corner record, and the model and the plant add them beside C2 and C3. R3 was halved to 6.8 kOhm with C3 kept at 2 pF, which moves the output pole at ss from 3.3 to 6.6 MHz.
+     - Rows ``phase_margin`` and ``phase_margin_extremes`` with the loads in the record (bench ``blocks``, model, development runs of 2026-12-23 with ``signoff sim``): loads of 0.695, 0.691 and 0.762 pF on VTUNE and 0.223, 0.202 and 0.236 pF on the pump node at tt, ss and ff; least phase margin 54.06, 49.98 and 54.37 degrees at VCAL and 53.09, 50.56 and 53.99 at the extremes; rows ``bandwidth`` 0.79 to 1.15 MHz and ``bandwidth_extremes`` 0.74 to 1.22 MHz. Bench ``pump`` at ss without mismatch samples: reference spur -77.2 dBc (-83.2 before). Filter known answers with loads in ``tests/test_filter.py``, ``tests/test_loop.py`` and ``tests/test_plant.py``, and the load fit's in ``tests/test_measure_blocks.py``.
+   * - R19
+     - A corner record with a band missing, a corner renamed, a supply of 18 V or a different reference frequency in one corner was read without a word, and the pump table was sized from it.
+     - moderate
+     - A record file is read only if it holds every band once, the corner asked for (or, when none is asked for, a corner of ``signoff/snorel.limits.toml`` or of the crossings' configuration), that corner's supply and temperature from the same configuration, the 100 MHz reference and both loads. The error names the file and the field. The pump table sizing takes each record's corner from ``make icp-limits`` and refuses a corner given twice. Bench ``blocks`` checks its own record the same way before it writes it.
+     - ``tests/test_corner.py`` (a band missing, a band doubled, an unknown name, another corner than asked, a renamed corner, 18 V, another temperature, 50 MHz, no loads, good tt and crossing records) and ``tests/test_icp.py`` (each refusal in a set of three records, a corner twice, good records).

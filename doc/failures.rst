@@ -225,6 +225,9 @@ Plant stalled at the pump's end
 Slow frequency responses
    The control package evaluated each frequency point in a Python loop, which took 0.54 s a band. The model now evaluates every point in one call, about 40 ms a band.
 
+Loads left out of the loop filter
+   Bench ``blocks`` fitted R1, C1, C2, R3 and C3 from the filter alone, so the model left out what the other blocks put on the filter's two nodes. Measured in bench ``blocks``, that is 0.698, 0.697 and 0.761 pF on VTUNE (varactor with the tank running, the coil's path through its coupling capacitors, and wire) and 0.223, 0.202 and 0.236 pF on the pump node (idle pump and wire) at tt, ss and ff. With these loads in the model, the first cut's R3 of 13.6 kOhm put the output pole at 3.3 MHz at ss instead of 4.3 MHz, and the least phase margin fell from 48.15 to 45.09 degrees at ss, from 53.05 to 50.18 at tt and from 54.21 to 51.91 at ff (model, development runs of 2026-12-23 with ``signoff sim``). The corner record now carries both loads and the model adds them beside C2 and C3. R3 was halved to 6.8 kOhm and C3 kept at 2 pF, so the ripple at twice the carrier and the bands stay where they were. The least phase margin is now 49.98 degrees at ss, and the bandwidth stays within 0.74 to 1.22 MHz. The reference spur rises from -83.2 to -77.2 dBc at ss (bench ``pump``, nominal run).
+
 Corner benches
 --------------
 
@@ -242,6 +245,12 @@ Lock run started from an unsettled oscillator
 
 VTUNE hold
    VTUNE carries 17 to 29 mV of ripple at twice the carrier, and releasing a 10 Ohm hold on it dropped its mean by 5 mV in 2.5 ns. The pre-run now holds only the pump node and C1, and VTUNE stays on R3 and C3.
+
+Load on VTUNE read from one stepped run
+   The first measurement of the load on VTUNE stepped VTUNE in a single run and read the charge that its source gave. The slow nodes were still settling from the run's start, so the charge kept rising by about 0.08 pF every 100 ns after the step (development deck at tt, not kept in the project). The load now comes from two runs from the same presets, one stepped and one not, and the difference of their charges, averaged over a carrier period, is fitted with a fast part and one exponential tail.
+
+Load on VTUNE judged by its tail
+   The fit first had to hold 3.5 of its tail's time constants within the 250 ns after the step, and at tt and ss the tails of 89 and 80 ns failed that test, which stopped bench ``blocks`` at both corners. Only about 0.4 % of the load lay beyond the runs. The test now bounds that remainder at 1 % of the load instead.
 
 Stand-in bias and loads
    The fixed VB, VVB and IREF of the first oscillator benches hid a band shift of -15 to +4 MHz over the corners and a 6 % lower VB at ss, and the PTAT tail reference halves the swing change over temperature at a frozen code (bench ``vco_swing_temp``: 0.605 and 0.411 V against 0.883 and 0.258 V). The oscillator and divider benches now take every bias from the bias block and load the tank with its real buffers and detector.
