@@ -783,7 +783,8 @@ def smoothed_charge(t, current, period, grid):
 
 
 def step_capacitance(reference, stepped, at, step_v):
-    """Settled, fast and slow capacitance from two runs that differ only by a step of step_v at time at.
+    """Settled load, its fast part and its tail, from two runs that differ only by a step of step_v at
+    time at.
 
     Each run is (time, tank differential voltage, current into VTUNE). The charge of each run is
     averaged over one carrier period, which takes out the varactor's current at twice the carrier, and

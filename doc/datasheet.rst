@@ -543,7 +543,7 @@ The model's filter carries both loads of the table, which sit beside C2 and C3. 
 
 With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.79 to 1.15 MHz and a phase margin of 50.0 to 55.5 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.74 to 1.22 MHz with at least 50.6 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``). Phase margin counts half a reference period of sampling delay. These figures come from the model fed by bench ``blocks`` at tt, ss and ff in development runs of 2026-12-23 with ``signoff sim`` (schematic, extracted bank). The least phase margin is at ss in band 10 at VCAL.
 
-The transistor loop figures that follow come from the sign-off run named above, which had the first cut's R3 of 13.6 kOhm. Benches ``lock`` and ``loop`` have not been run with the present R3 of 6.8 kOhm. The whole loop on transistors at tt, with the extracted bank, locks in integer mode in band 7 to -37.7 ppm with a largest phase error of 26.4 ps over the last 20 of 160 reference cycles, from a step of about 200 ps placed after the oscillator has settled (bench ``lock``). The model's response to the same step differs from the transistor loop's by 13.3 % (row ``agree_typical``, at most 20 %). With a behavioural oscillator and divider fitted at each corner, the loop settles to -15.6, -12.3 and -21.4 ppm at tt, ss and ff, and the model differs from those settling runs by 13.7, 10.4 and 10.3 % (bench ``loop``, rows ``lock_corners`` and ``agree``). Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges, and move VTUNE by 0.93 to 1.14 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``).
+The transistor loop figures that follow come from the sign-off run named above, which had the first cut's R3 of 13.6 kOhm. With the present R3 of 6.8 kOhm, bench ``loop`` was run at tt and ss only (development runs of 2026-12-23 with ``signoff sim``): the loop settles to -18.4 and -8.9 ppm, the model differs from the settling runs by 6.8 and 6.2 %, every cycle counts 24, and VTUNE moves by 0.95 to 0.97 times the model's move. Bench ``lock`` has not been run with it. The whole loop on transistors at tt, with the extracted bank, locks in integer mode in band 7 to -37.7 ppm with a largest phase error of 26.4 ps over the last 20 of 160 reference cycles, from a step of about 200 ps placed after the oscillator has settled (bench ``lock``). The model's response to the same step differs from the transistor loop's by 13.3 % (row ``agree_typical``, at most 20 %). With a behavioural oscillator and divider fitted at each corner, the loop settles to -15.6, -12.3 and -21.4 ppm at tt, ss and ff, and the model differs from those settling runs by 13.7, 10.4 and 10.3 % (bench ``loop``, rows ``lock_corners`` and ``agree``). Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges, and move VTUNE by 0.93 to 1.14 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``).
 
 .. image:: lock_transient.png
 

@@ -245,7 +245,8 @@ def read_records(paths, names=None):
     for path, name in zip(paths, names):
         corner = Corner.from_json(path, name)
         if corner.name in seen:
-            raise RecordError(f"corner record {path}: name: corner {corner.name} is also the record {seen[corner.name]}")
+            raise RecordError(f"corner record {path}: name: corner {corner.name} is also the record "
+                              f"{seen[corner.name]}")
         seen[corner.name] = path
         corners.append(corner)
     return corners
