@@ -30,7 +30,7 @@ SEGMENTS = 100_000
 class _State:
     """Everything that moves between events."""
 
-    __slots__ = ("time", "nodes", "phase", "up", "down", "reset_at")
+    __slots__ = ("time", "nodes", "phase", "up", "down", "reset_at", "up_time", "down_time")
 
     def __init__(self, time, nodes, phase):
         self.time = time
@@ -38,10 +38,12 @@ class _State:
         self.phase = phase
         self.up = self.down = False
         self.reset_at = None
+        self.up_time = self.down_time = 0.0
 
     def copy(self):
         other = _State(self.time, self.nodes.copy(), self.phase)
         other.up, other.down, other.reset_at = self.up, self.down, self.reset_at
+        other.up_time, other.down_time = self.up_time, self.down_time
         return other
 
 
@@ -55,12 +57,18 @@ class Plant:
     """
 
     def __init__(self, corner, drift_hz_per_kelvin=0.0, swing_per_kelvin=0.0, vtune=None, band=None, code=0,
-                 start_fraction=START_FRACTION):
+                 start_fraction=START_FRACTION, offset_share=None):
         self.corner = corner.check()
         self.tunings = {record.band: loop.Tuning(record) for record in corner.bands}
         self.drift_hz_per_kelvin = _number(drift_hz_per_kelvin, "drift_hz_per_kelvin")
         self.swing_per_kelvin = _number(swing_per_kelvin, "swing_per_kelvin")
         self.start_fraction = _number(start_fraction, "start_fraction")
+
+        # The pump's offset sink is a fixed share of its up current at every code when a share is given,
+        # else the record's one offset current
+        self.offset_share = None if offset_share is None else _number(offset_share, "offset_share")
+        if self.offset_share is not None and not 0 <= self.offset_share < 1:
+            raise ValueError(f"offset_share must lie from 0 to 1, got {offset_share!r}")
 
         # Find the pump's reach
         self.low = max([corner.tune_low] + [tuning.low for tuning in self.tunings.values()])
@@ -90,6 +98,7 @@ class Plant:
         self.offset = False
         self.temperature_shift = 0.0
         self.frequency_shift = 0.0
+        self.frozen_hz = None
 
         # Start at rest
         vtune = corner.vmid if vtune is None else _number(vtune, "vtune")
@@ -146,6 +155,31 @@ class Plant:
         self._at(t)
         self.frequency_shift = _number(hz, "frequency shift")
         self._changed()
+
+    def set_frozen(self, hz, t=None):
+        """Hold the oscillator at hz whatever VTUNE does, as one whose VTUNE sits on a rail; None releases it."""
+        self._at(t)
+        if hz is not None:
+            hz = _number(hz, "frozen frequency")
+            if hz <= 0:
+                raise ValueError(f"frozen frequency must be positive, got {hz!r}")
+        self.frozen_hz = hz
+        self._changed()
+
+    def detector_times(self, t=None):
+        """Seconds that UP and that DN have been asserted since the start of the run, up to t.
+
+        t defaults to the last event and may not lie before it. No edge may come between, which holds
+        when every edge has been given to the plant.
+        """
+        state = self.state
+        t = state.time if t is None else _number(t, "time")
+        if t < state.time - TIME_TOLERANCE:
+            raise ValueError(f"time {t:.12g} s is before the last event at {state.time:.12g} s")
+        span = max(0.0, t - state.time)
+        if state.reset_at is not None:
+            span = min(span, max(0.0, state.reset_at - state.time))
+        return state.up_time + span * state.up, state.down_time + span * state.down
 
     def cycles(self):
         """Oscillator cycles run since the start of the run (or since set_phase)."""
@@ -295,7 +329,11 @@ class Plant:
             return 0.0
         pump = self.corner.pump
         current = pump.up_a[self.icp_code] * state.up - pump.down_a[self.icp_code] * state.down
-        return current - (pump.offset_a if self.offset else 0.0)
+        if not self.offset:
+            return current
+        if self.offset_share is None:
+            return current - pump.offset_a
+        return current - self.offset_share * pump.up_a[self.icp_code]
 
     def _held(self, state, current):
         """+1 or -1 while the pump node is pinned at the upper or lower end, else 0."""
@@ -333,6 +371,8 @@ class Plant:
         lowest, highest = vtune.min(), vtune.max()
         if lowest < self.low - VOLT_TOLERANCE or highest > self.high + VOLT_TOLERANCE:
             raise ValueError(f"VTUNE left the pump's reach {self.low} to {self.high} V")
+        if self.frozen_hz is not None:
+            return np.full(vtune.shape, self.frozen_hz)
         if lowest < tuning.low or highest > tuning.high:
             vtune = np.clip(vtune, tuning.low, tuning.high)
         shift = self.frequency_shift + self.drift_hz_per_kelvin * self.temperature_shift
@@ -429,6 +469,8 @@ class Plant:
                 nodes[1] = self.high if current > 0 else self.low
             state.nodes = nodes
             state.phase += float(gains.sum())
+            state.up_time += duration * state.up
+            state.down_time += duration * state.down
             state.time += duration
         raise RuntimeError(f"plant took more than {SEGMENTS} intervals to reach its stop")
 
