@@ -15,7 +15,7 @@ import runner  # noqa: E402
 from logic_cases import CASES  # noqa: E402
 
 RESET_BENCH = ROOT / "tests" / "ctrl_reset_tb.sv"
-RESET_PHASES = 7
+RESET_PHASES = 23
 
 
 class BenchError(RuntimeError):

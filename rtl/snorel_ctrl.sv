@@ -7,6 +7,7 @@ module snorel_ctrl
   input  logic       CLKDIV,
   input  logic       rst_n,
   input  logic       AMP_HI,
+  input  logic       PHS,
 
   input  logic [7:0] reg_address,
   input  logic       reg_write,
@@ -38,6 +39,12 @@ module snorel_ctrl
   logic [3:0]            band_forced;
   logic [7:0]            code_forced;
   logic [7:0]            tolerance;
+  logic [7:0]            level_tolerance;
+  logic [7:0]            change_tolerance;
+
+  logic                  ref_rst_n;
+  logic                  steady;
+  logic                  lock_status;
 
   state_t                state;
   logic [3:0]            band;
@@ -75,48 +82,65 @@ module snorel_ctrl
   logic                  mash_sent;
   logic                  spread_sent;
 
+  // Assert the REFCLK domain's reset at once and release it on REFCLK
+  snorel_ctrl_reset ref_reset (.clk(REFCLK), .raw_n(rst_n), .rst_n(ref_rst_n));
+
   // Registers
   snorel_ctrl_regs registers (
-    .clk            (REFCLK),
-    .rst_n          (rst_n),
-    .address        (reg_address),
-    .write          (reg_write),
-    .write_data     (reg_write_data),
-    .read_data      (reg_read_data),
-    .enable         (enable),
-    .fractional     (fractional),
-    .spread         (spread),
-    .offset         (offset),
-    .recalibrate    (recalibrate),
-    .fraction       (fraction),
-    .depth          (depth),
-    .step           (step),
-    .limit_1        (limit_1),
-    .limit_2        (limit_2),
-    .limit_3        (limit_3),
-    .band_override  (band_override),
-    .code_override  (code_override),
-    .band_forced    (band_forced),
-    .code_forced    (code_forced),
-    .tolerance      (tolerance),
-    .state          (state),
-    .lock           (LOCK),
-    .band           (B),
-    .code           (D),
-    .icp            (ICP),
-    .loss_event     (loss_event),
-    .ref_lost_event (ref_lost_event)
+    .clk              (REFCLK),
+    .rst_n            (ref_rst_n),
+    .address          (reg_address),
+    .write            (reg_write),
+    .write_data       (reg_write_data),
+    .read_data        (reg_read_data),
+    .enable           (enable),
+    .fractional       (fractional),
+    .spread           (spread),
+    .offset           (offset),
+    .recalibrate      (recalibrate),
+    .fraction         (fraction),
+    .depth            (depth),
+    .step             (step),
+    .limit_1          (limit_1),
+    .limit_2          (limit_2),
+    .limit_3          (limit_3),
+    .band_override    (band_override),
+    .code_override    (code_override),
+    .band_forced      (band_forced),
+    .code_forced      (code_forced),
+    .tolerance        (tolerance),
+    .level_tolerance  (level_tolerance),
+    .change_tolerance (change_tolerance),
+    .state            (state),
+    .lock             (lock_status),
+    .band             (B),
+    .code             (D),
+    .icp              (ICP),
+    .loss_event       (loss_event),
+    .ref_lost_event   (ref_lost_event)
   );
 
   // Synchronize the comparator and the reference monitor
-  snorel_ctrl_sync amp_synchronizer (.clk(REFCLK), .rst_n(rst_n), .d(AMP_HI), .q(amp_sync));
-  snorel_ctrl_sync lost_synchronizer (.clk(REFCLK), .rst_n(rst_n), .d(ref_lost_div), .q(ref_lost_sync));
-  snorel_ctrl_sync ack_synchronizer (.clk(REFCLK), .rst_n(rst_n), .d(load_ack), .q(load_ack_sync));
+  snorel_ctrl_sync amp_synchronizer (.clk(REFCLK), .rst_n(ref_rst_n), .d(AMP_HI), .q(amp_sync));
+  snorel_ctrl_sync lost_synchronizer (.clk(REFCLK), .rst_n(ref_rst_n), .d(ref_lost_div), .q(ref_lost_sync));
+  snorel_ctrl_sync ack_synchronizer (.clk(REFCLK), .rst_n(ref_rst_n), .d(load_ack), .q(load_ack_sync));
+
+  // Count the phase monitor's decisions over each count window
+  snorel_ctrl_phase phase (
+    .clk              (REFCLK),
+    .rst_n            (ref_rst_n),
+    .phs              (PHS),
+    .gate             (gate),
+    .offset           (pump_offset),
+    .level_tolerance  (level_tolerance),
+    .change_tolerance (change_tolerance),
+    .steady           (steady)
+  );
 
   // Sequencer
   snorel_ctrl_seq sequencer (
     .clk             (REFCLK),
-    .rst_n           (rst_n),
+    .rst_n           (ref_rst_n),
     .enable          (enable),
     .fractional      (fractional),
     .spread          (spread),
@@ -132,6 +156,7 @@ module snorel_ctrl
     .band_forced     (band_forced),
     .code_forced     (code_forced),
     .tolerance       (tolerance),
+    .steady          (steady),
     .amp_hi          (amp_sync),
     .ref_lost        (ref_lost_sync),
     .band            (band),
@@ -154,8 +179,8 @@ module snorel_ctrl
 
   // Drive the analog controls straight from registers, which meets their 3 ns output budget at the slow
   // corner. Every control moves one REFCLK cycle after the sequencer's decision, so B and D still change together.
-  always_ff @(posedge REFCLK or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge REFCLK or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       B     <= 4'(CALIBRATION_BAND);
       D     <= '0;
       ICP   <= '0;
@@ -170,13 +195,15 @@ module snorel_ctrl
     end
   end
 
-  // The CLKDIV monitor clears LOCK at once, because the REFCLK side cannot while REFCLK is stopped
-  assign LOCK = lock && !ref_lost_div;
+  // The CLKDIV monitor clears LOCK at once, because the REFCLK side cannot while REFCLK is stopped. The status
+  // bit, read on REFCLK, takes the monitor's bit through its synchronizer instead.
+  assign LOCK        = lock && !ref_lost_div;
+  assign lock_status = lock && !ref_lost_sync;
 
   // Count window
   snorel_ctrl_count counter (
     .clk         (REFCLK),
-    .rst_n       (rst_n),
+    .rst_n       (ref_rst_n),
     .start       (count_start),
     .long_window (count_long),
     .abort       (count_abort),
@@ -190,8 +217,8 @@ module snorel_ctrl
   );
 
   // Send changed settings to CLKDIV, one word set at a time
-  always_ff @(posedge REFCLK or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge REFCLK or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       load_request  <= 1'b0;
       fraction_sent <= FRACTION_RESET;
       depth_sent    <= DEPTH_RESET;
@@ -212,8 +239,8 @@ module snorel_ctrl
 
   // Divide REFCLK by 8 for the reference monitor. A toggle at REFCLK / 2 would alias, because CLKDIV
   // rises close to REFCLK's rising edge in lock and would sample it at the same level for many cycles.
-  always_ff @(posedge REFCLK or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge REFCLK or negedge ref_rst_n) begin
+    if (!ref_rst_n)
       ref_divider <= '0;
     else
       ref_divider <= ref_divider + 1'b1;

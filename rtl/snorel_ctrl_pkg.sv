@@ -59,6 +59,8 @@ package snorel_ctrl_pkg;
   localparam logic [7:0] ADDRESS_WINDOW     = 8'h13;
   localparam logic [7:0] ADDRESS_STATE      = 8'h14;
   localparam logic [7:0] ADDRESS_STATUS     = 8'h15;
+  localparam logic [7:0] ADDRESS_LEVEL      = 8'h16;
+  localparam logic [7:0] ADDRESS_CHANGE     = 8'h17;
 
   // Control bits
   localparam int unsigned CONTROL_ENABLE     = 0;
@@ -81,7 +83,9 @@ package snorel_ctrl_pkg;
   localparam logic [23:0] FRACTION_RESET = 24'd16760439;
   localparam logic [23:0] DEPTH_RESET    = 24'd1794897;
   localparam logic [15:0] STEP_RESET     = 16'd1131;
-  localparam logic [7:0]  WINDOW_RESET   = 8'd3;
+  localparam logic [7:0]  WINDOW_RESET   = 8'd1;
+  localparam logic [7:0]  LEVEL_RESET    = 8'd32;
+  localparam logic [7:0]  CHANGE_RESET   = 8'd16;
 
   // Fraction range, 0.892 to 0.999
   localparam logic [23:0] FRACTION_MIN = 24'd14965277;

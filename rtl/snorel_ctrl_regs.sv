@@ -29,6 +29,8 @@ module snorel_ctrl_regs
   output logic [3:0]  band_forced,
   output logic [7:0]  code_forced,
   output logic [7:0]  tolerance,
+  output logic [7:0]  level_tolerance,
+  output logic [7:0]  change_tolerance,
 
   // Read-back and status
   input  state_t      state,
@@ -142,22 +144,24 @@ module snorel_ctrl_regs
   // Apply the word
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      control       <= CONTROL_RESET[4:0];
-      fraction      <= FRACTION_RESET;
-      depth         <= DEPTH_RESET;
-      depth_floor   <= {1'b0, DEPTH_RESET} + {1'b0, FRACTION_MIN};
-      step          <= STEP_RESET;
-      limit_1       <= 16'(ICP_LIMIT_1);
-      limit_2       <= 16'(ICP_LIMIT_2);
-      limit_3       <= 16'(ICP_LIMIT_3);
-      band_override <= 1'b0;
-      code_override <= 1'b0;
-      band_forced   <= 4'(CALIBRATION_BAND);
-      code_forced   <= '0;
-      tolerance     <= WINDOW_RESET;
-      loss          <= 1'b0;
-      ref_lost      <= 1'b0;
-      refused       <= 1'b0;
+      control          <= CONTROL_RESET[4:0];
+      fraction         <= FRACTION_RESET;
+      depth            <= DEPTH_RESET;
+      depth_floor      <= {1'b0, DEPTH_RESET} + {1'b0, FRACTION_MIN};
+      step             <= STEP_RESET;
+      limit_1          <= 16'(ICP_LIMIT_1);
+      limit_2          <= 16'(ICP_LIMIT_2);
+      limit_3          <= 16'(ICP_LIMIT_3);
+      band_override    <= 1'b0;
+      code_override    <= 1'b0;
+      band_forced      <= 4'(CALIBRATION_BAND);
+      code_forced      <= '0;
+      tolerance        <= WINDOW_RESET;
+      level_tolerance  <= LEVEL_RESET;
+      change_tolerance <= CHANGE_RESET;
+      loss             <= 1'b0;
+      ref_lost         <= 1'b0;
+      refused          <= 1'b0;
     end else begin
       if (loss_event)
         loss <= 1'b1;
@@ -183,6 +187,8 @@ module snorel_ctrl_regs
           ADDRESS_CODE:       code_forced <= data;
           ADDRESS_OVERRIDE:   {code_override, band_override} <= data[1:0];
           ADDRESS_WINDOW:     tolerance <= data;
+          ADDRESS_LEVEL:      level_tolerance <= data;
+          ADDRESS_CHANGE:     change_tolerance <= data;
           ADDRESS_STATUS: begin
             if (data[STATUS_LOSS])
               loss <= loss_event;
@@ -235,6 +241,8 @@ module snorel_ctrl_regs
         ADDRESS_WINDOW:     read_data <= tolerance;
         ADDRESS_STATE:      read_data <= {2'd0, icp, state};
         ADDRESS_STATUS:     read_data <= {2'd0, status};
+        ADDRESS_LEVEL:      read_data <= level_tolerance;
+        ADDRESS_CHANGE:     read_data <= change_tolerance;
         default:            read_data <= '0;
       endcase
     end

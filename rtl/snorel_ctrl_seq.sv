@@ -23,6 +23,9 @@ module snorel_ctrl_seq
   input  logic [7:0]            code_forced,
   input  logic [7:0]            tolerance,
 
+  // Phase monitor's verdict on the last window
+  input  logic                  steady,
+
   // Synchronized inputs
   input  logic                  amp_hi,
   input  logic                  ref_lost,
@@ -203,7 +206,8 @@ module snorel_ctrl_seq
     end
   end
 
-  assign in_window = finished_delay[COUNT_STAGES-1] && close;
+  // A lock window needs the count within the tolerance and the phase monitor's verdict
+  assign in_window = finished_delay[COUNT_STAGES-1] && close && steady;
 
   // Stage 2: keep the nearer of the two bracketing bands
   assign near_first = !single && first_magnitude <= magnitude;

@@ -8,6 +8,7 @@ module ctrl_reset_tb;
   logic       CLKDIV = 1'b1;
   logic       rst_n;
   logic       AMP_HI = 1'b0;
+  logic       PHS = 1'b0;
   logic [7:0] reg_address = '0;
   logic       reg_write = 1'b0;
   logic [7:0] reg_write_data = '0;
@@ -29,6 +30,9 @@ module ctrl_reset_tb;
   // REFCLK at 100 MHz, CLKDIV at 96 MHz when running
   always #5 REFCLK = !REFCLK;
   always #5.2 if (clkdiv_running) CLKDIV = !CLKDIV;
+
+  // Phase monitor at the centre of its range, deciding 1 ns after each rising edge of REFCLK
+  always @(posedge REFCLK) PHS <= #1 !PHS;
 
   function automatic int unknown_bits(input logic [28:0] bits);
     int count = 0;
@@ -75,6 +79,24 @@ module ctrl_reset_tb;
     #100 check("reset again, CLKDIV stopped");
     rst_n = 1'b1;
     #500 check("released again, CLKDIV stopped");
+
+    // Release at eight phases of REFCLK, with CLKDIV running and then held high
+    for (int held = 0; held < 2; held++) begin
+      for (int step = 0; step < 8; step++) begin
+        rst_n = 1'b0;
+        clkdiv_running = !held;
+        if (held)
+          CLKDIV = 1'b1;
+        #50;
+        @(posedge REFCLK);
+        #(step * 1.25) rst_n = 1'b1;
+        #300;
+        if (held)
+          check($sformatf("released %0.2f ns after REFCLK rose, CLKDIV held", step * 1.25));
+        else
+          check($sformatf("released %0.2f ns after REFCLK rose, CLKDIV running", step * 1.25));
+      end
+    end
 
     $display("phases = %0d", phases);
     $display("unknown_outputs = %0d", unknown_total);

@@ -168,18 +168,18 @@ def test_simulator_verdicts_reject_missing_and_garbled_files(tmp_path):
 
 
 def test_reset_count():
-    text = "ctrl_reset_tb: reset: 0 unknown\nphases = 7\nunknown_outputs = 3\n"
+    text = "ctrl_reset_tb: reset: 0 unknown\nphases = 23\nunknown_outputs = 3\n"
     assert reset_count(text) == 3
     assert reset_count(text.replace("= 3", "= 0")) == 0
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "phases = 7\n",
+    "phases = 23\n",
     "unknown_outputs = 0\n",
-    "phases = 6\nunknown_outputs = 0\n",
-    "phases = 7\nunknown_outputs = x\n",
-    "phases = 7\nunknown_outputs = 0\nunknown_outputs = 0\n",
+    "phases = 22\nunknown_outputs = 0\n",
+    "phases = 23\nunknown_outputs = x\n",
+    "phases = 23\nunknown_outputs = 0\nunknown_outputs = 0\n",
 ])
 def test_reset_count_rejects_incomplete_output(text):
     with pytest.raises(BenchError):

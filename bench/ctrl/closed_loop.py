@@ -3,6 +3,8 @@
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+from snorel.phase_monitor import PhaseMonitor
+
 PS = 1e-12
 P_READ_PS = 100
 CONTROLS = ("B", "D", "ICP", "FORCE", "OFS")
@@ -22,6 +24,8 @@ OVERRIDE = 0x12
 WINDOW = 0x13
 STATE = 0x14
 STATUS = 0x15
+LEVEL = 0x16
+CHANGE = 0x17
 
 ENABLE = 1 << 0
 FRACTIONAL = 1 << 1
@@ -51,6 +55,7 @@ class Record:
         self.vtune = []
         self.swing = []
         self.lock = []
+        self.lead = []
 
     def cycle_frequency(self):
         """Mean oscillator frequency over the reference cycle that ends at each sample, as a model sampled at
@@ -61,16 +66,25 @@ class Record:
             means.append((self.cycles[k] - self.cycles[k - 1]) / (self.time[k] - self.time[k - 1]))
         return means
 
+    def mean_lead(self, start, end):
+        """Mean UP less DN pulse width (s) a reference cycle over the samples from start to end."""
+        inside = [index for index, when in enumerate(self.time) if start <= when <= end]
+        if len(inside) < 2:
+            raise ValueError(f"fewer than two samples from {start} to {end} s")
+        first, last = inside[0], inside[-1]
+        return (self.lead[last] - self.lead[first]) / (last - first)
+
 
 class ClosedLoop:
-    """Drives REFCLK, CLKDIV, AMP_HI and the register port, and copies the controls to the plant.
+    """Drives REFCLK, CLKDIV, AMP_HI, PHS and the register port, and copies the controls to the plant.
 
     REFCLK rises at whole periods from the start of the run. CLKDIV falls when the plant says that
     16 + P oscillator cycles have passed, where P is read just after the previous fall, and rises
-    8 + (P mod 8) cycles after its fall.
+    8 + (P mod 8) cycles after its fall. The comparators of AMP_HI and of the phase monitor decide at
+    each rising edge of REFCLK, and their outputs change at the falling edge that follows.
     """
 
-    def __init__(self, dut, plant, f_ref=100e6):
+    def __init__(self, dut, plant, f_ref=100e6, monitor_gain=1.0, monitor_offset_s=0.0):
         self.dut = dut
         self.plant = plant
         self.period_ps = round(1 / f_ref / PS)
@@ -93,6 +107,8 @@ class ClosedLoop:
         self.p_read = None
         self.modulus = None
         self.amp_decision = 0
+        self.monitor = PhaseMonitor(1 / f_ref, monitor_gain, monitor_offset_s)
+        self.phase_decision = 0
         self.applied = {}
         self.changes = []
         self.entries = {}
@@ -101,6 +117,7 @@ class ClosedLoop:
         dut.REFCLK.value = 0
         dut.CLKDIV.value = 1
         dut.AMP_HI.value = 0
+        dut.PHS.value = 0
         dut.reg_address.value = 0
         dut.reg_write.value = 0
         dut.reg_write_data.value = 0
@@ -210,6 +227,7 @@ class ClosedLoop:
                 self.dut.REFCLK.value = 1
                 self.ref_level = 1
                 self.amp_decision = int(self.plant.amp_hi())
+                self.phase_decision = self.monitor.decide(*self.plant.detector_times(t))
             else:
                 self.dut.REFCLK.value = 0
                 self.ref_level = 0
@@ -222,8 +240,9 @@ class ClosedLoop:
         dut = self.dut
         plant = self.plant
 
-        # Comparator decision taken at the rising edge
+        # Comparator decisions taken at the rising edge
         dut.AMP_HI.value = self.amp_decision
+        dut.PHS.value = self.phase_decision
 
         # First entry into each sequencer state, read at every falling edge of REFCLK
         state = STATES.get(int(dut.sequencer.state.value), "unknown")
@@ -277,6 +296,8 @@ class ClosedLoop:
         record.vtune.append(plant.vtune)
         record.swing.append(plant.swing())
         record.lock.append(int(dut.LOCK.value))
+        up, down = plant.detector_times()
+        record.lead.append(up - down)
 
     # Register port
 

@@ -9,10 +9,11 @@ from pathlib import Path
 import cocotb
 
 from checks import extremes, first_high, search_code_errors, settle_time
-from closed_loop import (AMP_FAIL, BAND, BAND_FAIL, CODE, CONTROL, CONTROL_RESET, DEPTH, FRACTION, FRACTIONAL,
-                         INTEGER, LIMIT_1, LIMIT_2, LIMIT_3, LOCK_BIT, LOSS, OVERRIDE, REF_LOST, REFUSED, SPREAD, STATE,
-                         STATES, STATUS, STEP, WINDOW, ClosedLoop)
+from closed_loop import (AMP_FAIL, BAND, BAND_FAIL, CHANGE, CODE, CONTROL, CONTROL_RESET, DEPTH, FRACTION,
+                         FRACTIONAL, INTEGER, LEVEL, LIMIT_1, LIMIT_2, LIMIT_3, LOCK_BIT, LOSS, OVERRIDE, REF_LOST,
+                         REFUSED, SPREAD, STATE, STATES, STATUS, STEP, WINDOW, ClosedLoop)
 from snorel import icp, mash
+from snorel import plant as plant_model
 from snorel.corner import Corner
 from snorel.loop import frequency as band_frequency
 from snorel.plant import Plant
@@ -33,6 +34,17 @@ COLD_FACTOR = 0.883 / 0.5
 HOT_FACTOR = 0.258 / 0.5
 DRIFT_HZ_PER_KELVIN = -18.6e6 / SPAN_KELVIN
 RAMP = 150e-6
+
+# Lock detection: the spread's depth, the phase monitor at the ends of its error budget that put the locked
+# count furthest below the offset current's prediction and shrink a frequency error's change, and the time
+# within which the datasheet says LOCK clears on a steady error of 200 ppm or more
+SPREAD_PPM = 4460.0
+MONITOR_WORST = {"monitor_gain": 0.95, "monitor_offset_s": -100e-12}
+CLEAR_LIMIT = 10.8e-6
+
+# After a loss with RECALIBRATE set and both overrides on, the sequencer needs at least 32 us to assert LOCK
+# again: 1 us of settling and a 1024-cycle count in the forced band, then four lock windows in a row
+RELOCK_WATCH = 35e-6
 
 
 def load_corner():
@@ -127,10 +139,18 @@ def bench_case(function):
     return wrapper
 
 
-async def start(dut, corner, control=None, **plant_options):
+def offset_share(corner):
+    """The pump's offset current over its up current at the code that the RTL's table gives the band holding
+    2.4 GHz, where a corner record takes its one offset current. The pump sinks that share at every code."""
+    code = icp.code_for_band(corner, plant_model.nearest_band(corner, icp.COUNT_MODULUS * corner.f_ref))
+    return corner.pump.offset_a / corner.pump.up_a[code]
+
+
+async def start(dut, corner, control=None, monitor_gain=1.0, monitor_offset_s=0.0, **plant_options):
     """Reset the logic around a fresh plant, and write the control register if asked."""
+    plant_options.setdefault("offset_share", offset_share(corner))
     plant = Plant(corner, **plant_options)
-    loop = ClosedLoop(dut, plant, corner.f_ref)
+    loop = ClosedLoop(dut, plant, corner.f_ref, monitor_gain, monitor_offset_s)
     await loop.reset()
     if control is not None:
         await loop.write(CONTROL, control)
@@ -403,8 +423,8 @@ async def refused_write(dut, case):
     # Reset values of the words that no other case reads
     values = [await loop.read_word(LIMIT_1, 2), await loop.read_word(LIMIT_2, 2), await loop.read_word(LIMIT_3, 2),
               await loop.read_word(STEP, 2), await loop.read_word(DEPTH, 3), await loop.read(WINDOW),
-              await loop.read(OVERRIDE), await loop.read(INTEGER)]
-    expected = list(icp.rtl_limits()) + [mash.STEP, mash.DEPTH, 3, 0, 23]
+              await loop.read(LEVEL), await loop.read(CHANGE), await loop.read(OVERRIDE), await loop.read(INTEGER)]
+    expected = list(icp.rtl_limits()) + [mash.STEP, mash.DEPTH, 1, 32, 16, 0, 23]
     case.check("reset values read back", values == expected, f"{values}")
 
     # Fraction below the range
@@ -635,8 +655,187 @@ async def end_band_bottom(dut, case):
     await end_band(dut, case, 15)
 
 
+# Lock detection. Each case locks with the band and the tail code forced, which skips both calibrations and
+# band search and so reaches LOCK in about half the time of a start from reset. The phase monitor sits at
+# MONITOR_WORST throughout.
+
+class WindowLog:
+    """Ones that the phase monitor gave in each count window, read as the window is judged."""
+
+    def __init__(self):
+        self.times = []
+        self.ones = []
+
+    def __call__(self, loop):
+        if int(loop.dut.phase.judge.value):
+            self.times.append(loop.since_release())
+            self.ones.append(int(loop.dut.phase.ones_window.value))
+
+    def between(self, start, end):
+        return [ones for when, ones in zip(self.times, self.ones) if start <= when <= end]
+
+
+def locked_target(corner, integer, spread=False):
+    return icp.COUNT_MODULUS * corner.f_ref if integer else target_frequency(corner, spread=spread)
+
+
+def triangle(share):
+    """0 at whole numbers, 1 half-way between"""
+    return 1 - abs(2 * (share % 1.0) - 1)
+
+
+async def start_locked(dut, case, integer=False, spread=False):
+    """Lock with the band nearest the target and its first trip code forced. Returns the loop and its window
+    log, the loop None when it did not lock."""
+    corner = load_corner()
+    band = nearest_band(corner, locked_target(corner, integer, spread))
+    control = CONTROL_RESET & ~FRACTIONAL if integer else CONTROL_RESET | SPREAD if spread else None
+    loop = await start(dut, corner, control=control, **MONITOR_WORST)
+    log = WindowLog()
+    loop.hooks.append(log)
+    await loop.write(BAND, band)
+    await loop.write(CODE, first_trip(corner, band))
+    await loop.write(OVERRIDE, 3)
+    locked = await wait_lock(loop)
+    case.check("locks first", locked)
+    if not locked:
+        return None, log
+    case.figure("lock_flag_us", round(loop.since_release() * 1e6, 2))
+    return loop, log
+
+
+async def clears(case, loop, limit):
+    """Wait for LOCK to clear after an error starts now; check the time and the sticky loss."""
+    began = loop.since_release()
+    cleared = await wait_unlock(loop, 3 * limit)
+    case.check("LOCK clears", cleared)
+    if not cleared:
+        return False
+    took = loop.since_release() - began
+    case.figure("clear_us", round(took * 1e6, 2))
+    case.check(f"within {limit * 1e6:g} us", took <= limit, f"{took * 1e6:.2f} us")
+    _, _, status = await status_of(loop)
+    case.check("sticky loss", status & LOSS, f"{status:#04x}")
+    return True
+
+
+async def stays_low(case, loop, span):
+    since = loop.since_release()
+    await loop.run(span)
+    times = [when for when in loop.record.time if when >= since]
+    flags = loop.record.lock[len(loop.record.lock) - len(times):]
+    case.check(f"LOCK low for {span * 1e6:g} us after", first_high(times, flags) is None)
+
+
+async def steady_error(dut, case, integer, ppm):
+    """Hold the output ppm above the locked frequency, as an oscillator with VTUNE on a rail."""
+    loop, _ = await start_locked(dut, case, integer=integer)
+    if loop is None:
+        return
+    await loop.run(2e-6)
+    loop.plant.set_frozen(locked_target(loop.plant.corner, integer) * (1 + ppm * 1e-6))
+    await clears(case, loop, CLEAR_LIMIT)
+
+
+@bench_case
+async def loss_200ppm(dut, case):
+    await steady_error(dut, case, False, 200)
+
+
+@bench_case
+async def loss_200ppm_integer(dut, case):
+    await steady_error(dut, case, True, 200)
+
+
+@bench_case
+async def loss_1000ppm(dut, case):
+    await steady_error(dut, case, False, 1000)
+
+
+@bench_case
+async def loss_1000ppm_integer(dut, case):
+    await steady_error(dut, case, True, 1000)
+
+
+@bench_case
+async def frozen_spread(dut, case):
+    # Oscillator frozen at 2.400 GHz while the divider sweeps the spread
+    loop, _ = await start_locked(dut, case, spread=True)
+    if loop is None:
+        return
+    await loop.run(2e-6)
+    loop.plant.set_frozen(icp.COUNT_MODULUS * loop.plant.corner.f_ref)
+    if await clears(case, loop, TRIANGLE):
+        await stays_low(case, loop, RELOCK_WATCH)
+
+
+@bench_case
+async def frozen_sweep_integer(dut, case):
+    # Integer mode has no spread, and an oscillator frozen at 2.400 GHz is in lock there. The nearest case
+    # sweeps the frozen oscillator down 4,460 ppm and back at the spread's rate, which gives the phase
+    # detector the same frequency error as the fractional case.
+    loop, _ = await start_locked(dut, case, integer=True)
+    if loop is None:
+        return
+    corner = loop.plant.corner
+    began = loop.since_release()
+
+    def sweep(closed_loop):
+        share = triangle((closed_loop.since_release() - began) / TRIANGLE)
+        closed_loop.plant.set_frozen(icp.COUNT_MODULUS * corner.f_ref * (1 - SPREAD_PPM * 1e-6 * share))
+
+    loop.hooks.append(sweep)
+    if await clears(case, loop, TRIANGLE):
+        await stays_low(case, loop, RELOCK_WATCH)
+
+
+async def held(case, loop, log, expected):
+    """Run two triangle periods and check that LOCK holds; give the phase monitor's windows."""
+    since = loop.since_release()
+    await loop.run(2 * TRIANGLE + 1e-6)
+    ones = log.between(since, loop.since_release())
+    changes = [abs(later - earlier) for earlier, later in zip(ones, ones[1:])]
+    lead = loop.record.mean_lead(since, loop.since_release())
+    case.figure("lead_ns", round(lead * 1e9, 4))
+    case.figure("windows", len(ones))
+    if ones:
+        case.figure("ones", f"{min(ones)} to {max(ones)} against {expected}")
+    if changes:
+        case.figure("largest_change", max(changes))
+    _, _, status = await status_of(loop)
+    case.check("LOCK held over two triangle periods", lock_held(loop, since))
+    case.check("no sticky bit", status == LOCK_BIT, f"{status:#04x}")
+
+
+@bench_case
+async def hold_spread(dut, case):
+    loop, log = await start_locked(dut, case, spread=True)
+    if loop is not None:
+        await held(case, loop, log, 320)
+
+
+@bench_case
+async def hold_sweep_integer(dut, case):
+    # Integer mode has no spread. The nearest case moves the oscillator's own curve by the spread's
+    # 4,460 ppm triangle, centred, at its rate, which the loop must follow as it follows the spread.
+    loop, log = await start_locked(dut, case, integer=True)
+    if loop is None:
+        return
+    corner = loop.plant.corner
+    began = loop.since_release()
+
+    def sweep(closed_loop):
+        share = triangle((closed_loop.since_release() - began) / TRIANGLE + 0.25)
+        closed_loop.plant.set_frequency_shift(icp.COUNT_MODULUS * corner.f_ref * SPREAD_PPM * 1e-6 * (0.5 - share))
+
+    loop.hooks.append(sweep)
+    await held(case, loop, log, 256)
+
+
 CASES = [
     "normal_lock", "no_band_above", "no_band_below", "amp_fail", "ref_stop", "div_stop_reset", "reset_mid",
     "write_locked", "refused_write", "integer_mode", "overrides", "tracking_cool", "tracking_heat", "freq_jump",
     "case3_above", "case3_below", "case3_above_spread", "case3_below_spread", "end_band_top", "end_band_bottom",
+    "loss_200ppm", "loss_200ppm_integer", "loss_1000ppm", "loss_1000ppm_integer", "frozen_spread",
+    "frozen_sweep_integer", "hold_spread", "hold_sweep_integer",
 ]
