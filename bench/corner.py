@@ -428,6 +428,32 @@ def logic_figures(figures, corner_path, folder, times):
              + f"; loop closed {result.get('loop_closed_us')}, 100 ppm {lock_us}, LOCK {result.get('lock_flag_us')}")
 
 
+def pushing(calibration):
+    """Frequency step (Hz) from the code below the trip to the trip code, from the calibration's runs at both,
+    which share the band and the calibration voltage."""
+    trip, frequencies = calibration.trip_code, calibration.frequencies
+    if trip not in frequencies or trip - 1 not in frequencies:
+        raise ValueError(f"band {calibration.band}: the calibration has no runs at codes {trip - 1} and {trip}")
+    return frequencies[trip] - frequencies[trip - 1]
+
+
+def tracking_spur_figures(figures, oscillator, corner):
+    """Pushing of a tail code in every band, and the sideband that the tracking rule's trials make there at a
+    steady temperature (model)."""
+    from snorel import track
+
+    steps = [pushing(oscillator.calibrations[band]) for band in range(BANDS)]
+    levels = [track.pushing_spur(corner, band, step) for band, step in enumerate(steps)]
+    for step in steps:
+        figures.add("pushing_khz", step / 1e3)
+    for level, _ in levels:
+        figures.add("tracking_spur_dbc", level)
+    worst = max(range(BANDS), key=lambda band: levels[band][0])
+    progress(f"blocks: pushing {min(steps) / 1e3:+.1f} to {max(steps) / 1e3:+.1f} kHz a tail code; tracking trials at "
+             f"a steady temperature give at most {levels[worst][0]:.1f} dBc at {levels[worst][1] / 1e3:.0f} kHz, "
+             f"band {worst} (model)")
+
+
 def locked_band(oscillator):
     """The band that band search picks for 2.4 GHz, from the search states and the first band's calibration."""
     def frequency_of(band):
@@ -523,6 +549,10 @@ def blocks(env, folder):
                 noise_figures(figures, env, oscillator, corner, folder, times)
             except (SimulationError, ValueError, RuntimeError) as error:
                 figures.fail("oscillator noise and jitter", error)
+            try:
+                tracking_spur_figures(figures, oscillator, corner)
+            except (ValueError, RuntimeError) as error:
+                figures.fail("tracking spur", error)
             try:
                 logic_figures(figures, path, folder / "logic", times)
             except Exception as error:  # noqa: BLE001 - the cocotb runner raises its own kinds

@@ -698,6 +698,7 @@ class Calibration:
     steps: dict
     swings: dict
     probes: list
+    frequencies: dict = field(default_factory=dict)
 
     @property
     def runs(self):
@@ -768,7 +769,8 @@ def calibrate(oscillator, band, predicted, trip_v, expect_hz, limit=8, prior=Non
         probes.append(code)
         trip = tank.trip_code(steps)
         if trip is not None:
-            return Calibration(band, trip, phases[trip], offs[trip], steps, swings, probes)
+            frequencies = {code: phase.frequency for code, phase in phases.items()}
+            return Calibration(band, trip, phases[trip], offs[trip], steps, swings, probes, frequencies)
         known.update(swings)
         try:
             aimed = tank.code_for_swing(known, tank.bracket_level(steps, swings, trip_v, step))

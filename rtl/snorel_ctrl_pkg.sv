@@ -23,6 +23,8 @@ package snorel_ctrl_pkg;
   localparam int unsigned TRACK_PERIOD    = 32;
   localparam int unsigned TRACK_LOW       = 3;
   localparam int unsigned TRACK_TRIAL     = 16;
+  localparam int unsigned TRACK_BACKOFF   = 5;
+  localparam int unsigned TRACK_SEED      = 90;
 
   // Count handshake
   localparam int unsigned COUNT_BITS      = 12;

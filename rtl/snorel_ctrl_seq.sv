@@ -83,7 +83,9 @@ module snorel_ctrl_seq
   logic [4:0]              attempts;
   logic [6:0]              track_timer;
   logic [2:0]              low_samples;
-  logic [3:0]              trial_periods;
+  logic [9:0]              trial_periods;
+  logic [2:0]              backoff;
+  logic [6:0]              scatter;
   logic [10:0]             hold_timer;
   logic                    filter_held;
   logic                    trial;
@@ -131,6 +133,7 @@ module snorel_ctrl_seq
   logic                    unlocking;
   logic                    exhausted;
   logic                    restart;
+  logic [9:0]              trial_wait;
 
   // Scale band 8's code down in the faster bands below band 8 while band search visits them.
   // Band 8's own code would swing band 0 to about 0.59 V and overstress the off bank switches and the pair.
@@ -310,6 +313,11 @@ module snorel_ctrl_seq
     endcase
   end
 
+  // Space the tracking trials. Each refused trial doubles the wait, up to TRACK_TRIAL << TRACK_BACKOFF periods,
+  // and at that wait a pseudo-random share of up to 127 periods is added, so that a locked loop at a steady
+  // temperature steps the tail code neither often nor at a fixed rate.
+  assign trial_wait = (10'(TRACK_TRIAL) << backoff) + (backoff == 3'(TRACK_BACKOFF) ? 10'(scatter) : 10'd0);
+
   // Time the filter's hold
   // A fully discharged filter takes up to 15 us to reach the calibration voltage through the
   // FORCE switches, so no band is counted until FORCE has been on for FILTER_CYCLES.
@@ -348,6 +356,8 @@ module snorel_ctrl_seq
       track_timer     <= '0;
       low_samples     <= '0;
       trial_periods   <= '0;
+      backoff         <= '0;
+      scatter         <= 7'(TRACK_SEED);
       trial           <= 1'b0;
       ref_lost_last   <= 1'b0;
       band            <= 4'(CALIBRATION_BAND);
@@ -564,17 +574,23 @@ module snorel_ctrl_seq
             track_timer   <= '0;
             low_samples   <= '0;
             trial_periods <= '0;
+            backoff       <= '0;
             trial         <= 1'b0;
           end else if (trial) begin
             if (track_timer == 7'(CODE_WAIT - 1)) begin
               track_timer <= '0;
               trial       <= 1'b0;
 
-              // Go back up if the code below does not trip, else try the next one a period later
-              if (!amp_hi)
+              // Go back up if the code below does not trip and wait twice as long for the next trial,
+              // else try the next code a period later
+              if (!amp_hi) begin
                 tail_code <= tail_code + 1'b1;
-              else
-                trial_periods <= 4'(TRACK_TRIAL - 1);
+                if (backoff != 3'(TRACK_BACKOFF))
+                  backoff <= backoff + 1'b1;
+              end else begin
+                trial_periods <= 10'(TRACK_TRIAL - 1);
+                backoff       <= '0;
+              end
             end
           end else if (track_timer == 7'(TRACK_PERIOD - 1)) begin
             track_timer <= '0;
@@ -589,8 +605,9 @@ module snorel_ctrl_seq
             end else begin
               low_samples   <= '0;
               trial_periods <= trial_periods + 1'b1;
-              if (trial_periods == 4'(TRACK_TRIAL - 1)) begin
+              if (trial_periods == trial_wait - 1'b1) begin
                 trial_periods <= '0;
+                scatter       <= {scatter[5:0], scatter[6] ^ scatter[5]};
                 if (tail_code != 8'd0) begin
                   tail_code <= tail_code - 1'b1;
                   trial     <= 1'b1;

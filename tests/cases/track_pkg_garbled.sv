@@ -4,4 +4,6 @@ package track_pkg;
   localparam int unsigned TRACK_PERIOD = 32;
   localparam int unsigned TRACK_LOW    = 3;
   parameter TRACK_TRIAL = 16;
+  localparam int unsigned TRACK_BACKOFF = 5;
+  localparam int unsigned TRACK_SEED = 90;
 endpackage
