@@ -58,14 +58,18 @@ set_multicycle_path -setup 0 -fall_from [get_clocks CLKDIV] -to $modulus_outputs
 # The hold check of the same window, moved onto the launching edge
 set_multicycle_path -hold -1 -fall_from [get_clocks CLKDIV] -to $modulus_outputs
 
-# Asynchronous inputs: the comparator's AMP_HI and the reset. AMP_HI enters a two-flop synchroniser; rst_n
-# asserts at once and is released through a synchroniser on CLKDIV. Both are timed from their port.
-set async_inputs [get_ports {AMP_HI rst_n}]
+# Asynchronous inputs: the comparators' AMP_HI and PHS, each into a two-flop synchroniser on REFCLK
+set async_inputs [get_ports {AMP_HI PHS}]
 set_input_delay -clock REFCLK 0.0 $async_inputs
 # Bound them to one REFCLK period from the port to every register, so that a synchroniser gets a whole cycle
 set_max_delay -ignore_clock_latency -from $async_inputs 10.0
 # No hold check for an input that has no relation to any clock edge
 set_false_path -hold -from $async_inputs
+
+# Reset: rst_n reaches only the reset synchronisers of REFCLK, CLKDIV and the CLKDIV counter, which assert at
+# once and release on their own clock's second edge, so the port has no timing of its own. Every other register
+# takes a synchronised reset, whose recovery and removal are timed against its clock like any other path.
+set_false_path -from [get_ports rst_n]
 
 # Clock-domain crossings. REFCLK to CLKDIV: load_request, ref_toggle and gate through two-flop synchronisers,
 # count_clear into the counter's reset synchroniser, and the settings words, held from one load request
@@ -74,7 +78,8 @@ set_max_delay -ignore_clock_latency -from [get_clocks REFCLK] -to [get_clocks CL
 # The crossing into CLKDIV keeps its bound and has no hold relation between the two clocks
 set_false_path -hold -from [get_clocks REFCLK] -to [get_clocks CLKDIV]
 # CLKDIV to REFCLK: load_ack, count_done and ref_lost through two-flop synchronisers, the count word held
-# while count_done is set, and ref_lost into the LOCK output and its status bit. Bound to one REFCLK period.
+# while count_done is set, and ref_lost straight into the LOCK output, which it clears while REFCLK is stopped.
+# Bound to one REFCLK period.
 set_max_delay -ignore_clock_latency -from [get_clocks CLKDIV] -to [get_clocks REFCLK] 10.0
 # The crossing into REFCLK keeps its bound and has no hold relation between the two clocks
 set_false_path -hold -from [get_clocks CLKDIV] -to [get_clocks REFCLK]
