@@ -69,6 +69,7 @@ set_false_path -hold -from $async_inputs
 # Reset: rst_n reaches only the reset synchronisers of REFCLK, CLKDIV and the CLKDIV counter, which assert at
 # once and release on their own clock's second edge, so the port has no timing of its own. Every other register
 # takes a synchronised reset, whose recovery and removal are timed against its clock like any other path.
+set_input_delay -clock REFCLK 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
 # Clock-domain crossings. REFCLK to CLKDIV: load_request, ref_toggle and gate through two-flop synchronisers,
