@@ -40,7 +40,7 @@ RAMP = 150e-6
 # within which the datasheet says LOCK clears on a steady error of 200 ppm or more
 SPREAD_PPM = 4460.0
 MONITOR_WORST = {"monitor_gain": 0.95, "monitor_offset_s": -100e-12}
-CLEAR_LIMIT = 10.8e-6
+CLEAR_LIMIT = 10.7e-6
 
 # After a loss with RECALIBRATE set and both overrides on, the sequencer needs at least 32 us to assert LOCK
 # again: 1 us of settling and a 1024-cycle count in the forced band, then four lock windows in a row
@@ -700,7 +700,10 @@ async def start_locked(dut, case, integer=False, spread=False):
     case.check("locks first", locked)
     if not locked:
         return None, log
+    closed = [when for when, _, values in loop.changes if when is not None and values["FORCE"] == 0]
     case.figure("lock_flag_us", round(loop.since_release() * 1e6, 2))
+    if closed:
+        case.figure("lock_after_close_us", round((loop.since_release() - closed[0]) * 1e6, 2))
     return loop, log
 
 
@@ -796,8 +799,11 @@ async def held(case, loop, log, expected):
     ones = log.between(since, loop.since_release())
     changes = [abs(later - earlier) for earlier, later in zip(ones, ones[1:])]
     lead = loop.record.mean_lead(since, loop.since_release())
+    judged = [when for when in log.times if when >= since]
     case.figure("lead_ns", round(lead * 1e9, 4))
     case.figure("windows", len(ones))
+    if len(judged) > 1:
+        case.figure("window_us", round((judged[-1] - judged[0]) / (len(judged) - 1) * 1e6, 3))
     if ones:
         case.figure("ones", f"{min(ones)} to {max(ones)} against {expected}")
     if changes:

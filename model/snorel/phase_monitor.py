@@ -1,15 +1,4 @@
-"""Phase monitor of the analog top
-
-The monitor is a first-order delta-sigma converter of the phase detector's pulses. Each reference cycle
-its integrator takes the UP pulse width less the DN pulse width, over the reference period, and gives
-back half a period for each decision: less when the last decision was 1, more when it was 0. A clocked
-comparator decides on the integrator's sign at each rising edge of REFCLK and holds PHS until the next.
-Over W decisions the number of ones is W (1/2 + m/T) within one, where m is the mean of UP less DN
-over those cycles, until the integrator reaches its rail for |m| >= T/2.
-
-PhaseMonitor emulates that converter on the widths that the plant gives, with the gain error and the
-offset that a transistor monitor may have.
-"""
+"""Phase monitor emulation"""
 
 import math
 import numbers
@@ -20,7 +9,14 @@ RAIL = 2.0
 
 
 class PhaseMonitor:
-    """The converter's integrator and last decision, fed with the plant's running UP and DN times."""
+    """First-order delta-sigma converter of the phase detector's pulses, as the analog top's monitor.
+
+    Each reference cycle the integrator takes the UP width less the DN width over the period, with the
+    monitor's gain error and offset, and gives back half a period for each decision: less after a 1, more
+    after a 0. The comparator decides on the integrator's sign at each rising edge of REFCLK. Over W
+    decisions the number of ones is W (1/2 + m/T) within one, m the mean of UP less DN, until the
+    integrator reaches its rail for |m| >= T/2.
+    """
 
     def __init__(self, period_s, gain=1.0, offset_s=0.0, rail=RAIL):
         self.period = _number(period_s, "period_s")
