@@ -99,6 +99,35 @@ def test_cycle_frequency_ignores_the_instantaneous_frequency():
     assert checks.settle_time(times, record.frequency, 2.4e9) == times[3]
 
 
+def test_mean_lead_over_a_span():
+    # UP less DN runs 1.25 ns a cycle for three cycles, then -0.5 ns for two
+    import closed_loop
+
+    record = closed_loop.Record()
+    record.time = [10e-9 * k for k in range(6)]
+    record.lead = [0.0, 1.25e-9, 2.5e-9, 3.75e-9, 3.25e-9, 2.75e-9]
+    assert record.mean_lead(0.0, 30e-9) == pytest.approx(1.25e-9)
+    assert record.mean_lead(30e-9, 50e-9) == pytest.approx(-0.5e-9)
+    assert record.mean_lead(0.0, 50e-9) == pytest.approx(0.55e-9)
+    with pytest.raises(ValueError, match="fewer than two samples"):
+        record.mean_lead(41e-9, 49e-9)
+
+
+def test_triangle_of_the_sweeps():
+    import logic_cases
+
+    assert [logic_cases.triangle(share) for share in (0.0, 0.25, 0.5, 0.75, 1.0, 1.25)] == \
+        pytest.approx([0.0, 0.5, 1.0, 0.5, 0.0, 0.5])
+
+
+def test_offset_share_at_the_code_of_the_band_holding_2g4():
+    # The test record locks band 8 on code 1 (144.8 uA) and holds 13.2 uA
+    import logic_cases
+
+    corner = logic_cases.load_corner()
+    assert logic_cases.offset_share(corner) == pytest.approx(13.2 / 144.8)
+
+
 def test_cycle_frequency_sees_a_factor_of_2():
     times = [10e-9 * k for k in range(4)]
     record = cycle_record(times, [2.4e9] * 4, [0.0, 24.0, 72.0, 96.0])
