@@ -205,8 +205,8 @@ The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``
    * - 0x13
      - WINDOW
      - R/W
-     - 3
-     - Lock window: the largest difference, in counts of 512 reference cycles, between the CLKDIV count and its target for a window to count as locked.
+     - 1
+     - Frequency tolerance of the lock test: the largest difference between a window's CLKDIV count over 512 reference cycles and 512 (see Lock detection).
    * - 0x14
      - STATE
      - R
@@ -217,7 +217,17 @@ The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``
      - R/W1C
      - 0
      - Bit 0 LOCK, bit 1 LOSS (sticky, lock was lost), bit 2 REF_LOST (sticky, REFCLK stopped), bit 3 BAND_FAIL, bit 4 AMP_FAIL, bit 5 REFUSED (sticky, a write was refused). Writing 1 to a sticky bit clears it. LOCK, BAND_FAIL and AMP_FAIL follow the sequencer.
-   * - 0x16 to 0xff
+   * - 0x16
+     - LEVEL
+     - R/W
+     - 32
+     - Level tolerance of the lock test: the largest difference between the number of ones that PHS gives in a window and the number that the offset current predicts (320 with OFS on, 256 with it off).
+   * - 0x17
+     - CHANGE
+     - R/W
+     - 16
+     - Change tolerance of the lock test: the largest difference between the numbers of ones of two windows in a row.
+   * - 0x18 to 0xff
      - (reserved)
      -
      -
@@ -230,7 +240,110 @@ The start-up sequence runs from the release of reset with spread off. Its timing
 
 .. include:: startup.rst
 
-Failure states never assert LOCK: no band holds the target (BAND_FAIL), and amplitude calibration reaching the top code without a trip (AMP_FAIL). While locked, a count outside the window, a count that does not arrive, or a stopped REFCLK (seen by a monitor clocked by CLKDIV) clears LOCK and sets LOSS or REF_LOST; with RECALIBRATE set the sequence starts again. While locked, the tail code steps every 320 ns to follow the detector, up after three low samples and down by trial steps. Each of these is a case of bench ``logic`` (20 cases, 0 failures in its run of this edition).
+LOCK asserts after four windows in a row pass the lock test of the next section. The first window after the loop closes holds the loop's own settling and does not pass, so LOCK comes five windows after FORCE falls.
+
+Failure states never assert LOCK: no band holds the target (BAND_FAIL), and amplitude calibration reaching the top code without a trip (AMP_FAIL). While locked, a window that fails the lock test, a count that does not arrive, or a stopped REFCLK (seen by a monitor clocked by CLKDIV) clears LOCK and sets LOSS or REF_LOST. With RECALIBRATE set the sequence then starts again. Each of these is a case of bench ``logic`` (28 cases, 0 failures in its development run of 2026-12-23 with ``make logic``, model).
+
+Lock detection
+--------------
+
+The lock detector judges each count window of 512 REFCLK cycles. A window passes when all three of these hold:
+
+- its CLKDIV count lies within WINDOW of 512,
+- the number of ones that PHS gave over it lies within LEVEL of the number that the offset current predicts,
+- that number differs from the previous window's by at most CHANGE.
+
+LOCK asserts after four passing windows in a row. A single failing window clears LOCK and sets LOSS. The windows follow each other every 5.25 us, because the count's handshake and judgement take 0.13 us between them.
+
+PHS comes from the phase monitor in the analog top, a first-order delta-sigma converter of the phase detector's pulses. PHS is its clocked comparator's decision at each rising edge of REFCLK. Over W decisions the number of ones is W (1/2 + m/T) within one, where m is the mean over those cycles of the UP pulse width less the DN pulse width and T is the reference period. The number saturates at 0 or W once m reaches T/2 either way. The logic takes PHS through two synchronising flip-flops and counts its ones while the window's gate is open. The offset current is an eighth of the pump current at every ICP code and holds UP ahead by about T/8 in lock, so the prediction is 320 ones with OFS on and 256 with it off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Register
+     - Reset
+     - At reset
+   * - Frequency
+     - WINDOW
+     - 1
+     - one count in 512, 1,950 ppm
+   * - Level
+     - LEVEL
+     - 32
+     - 0.625 ns of mean lead either side of the prediction
+   * - Change
+     - CHANGE
+     - 16
+     - 0.31 ns of mean lead from one window to the next, which a steady error of 61 ppm gives
+
+A steady frequency error moves the mean lead by the error times 5.12 us each window, 0.512 ns (26 ones) for 100 ppm. With the monitor's gain 5 % low and one count of quantisation in each window, every window of a loop more than about 75 ppm off fails, the change test while the count follows the lead and the level test once it saturates. A loop whose lead sits away from the offset current's, with that current missing for example, fails the level test. The level tolerance covers the monitor's gain (±5 %) and offset (±100 ps, five ones), the pump's offset ratio, the quantisation and the lead that the loop holds while it follows the spread. If your phase monitor's bench gives a larger error, widen LEVEL. Keep CHANGE at 21 or below, so that a 100 ppm error still fails every window.
+
+The LOCK port also falls at once when the reference monitor on CLKDIV sees REFCLK stop, because nothing on REFCLK can clear it then. STATUS bit LOCK takes that monitor's flag through its synchroniser on REFCLK.
+
+The reaction times below come from bench ``logic`` (development run of 2026-12-23 with ``make logic``, model). Its cases emulate the phase monitor (``model/snorel/phase_monitor.py``) on the plant's own UP and DN widths with a gain of 0.95 and an offset of -100 ps. These ends of the monitor's budget put the locked count furthest below 320 and shrink the change that a frequency error makes. A steady error freezes the oscillator at that offset from the locked frequency, as an oscillator with VTUNE on a rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time or figure
+     - Case
+   * - LOCK asserts after the loop closes
+     - 26.3 us (start from reset), 26.2 us (band and code forced)
+     - ``normal_lock``, and every case below
+   * - LOCK clears and LOSS sets after a steady error of 200 ppm or more begins
+     - at most 10.7 us, two window periods and the judgement
+     - stated bound
+   * - Steady error of 200 ppm
+     - 3.25 us fractional, 8.50 us integer
+     - ``loss_200ppm``, ``loss_200ppm_integer``
+   * - Steady error of 1,000 ppm
+     - 3.25 us fractional, 3.25 us integer
+     - ``loss_1000ppm``, ``loss_1000ppm_integer``
+   * - Oscillator frozen at 2.400 GHz while the spread runs
+     - LOCK clears after 3.26 us and stays low for the next 35 us, longer than a new lock needs
+     - ``frozen_spread``
+   * - Integer mode, oscillator frozen and swept down 4,460 ppm and back at 31.5 kHz
+     - LOCK clears after 5.25 us and stays low for 35 us
+     - ``frozen_sweep_integer``
+   * - Spread on for two triangle periods
+     - LOCK held, 292 to 299 ones against 320, changes of at most 5
+     - ``hold_spread``
+   * - Integer mode, the oscillator's curve swept by the same triangle, centred, for two periods
+     - LOCK held, 247 to 254 ones against 256, changes of at most 5
+     - ``hold_sweep_integer``
+
+Integer mode has no spread, and there an oscillator frozen at 2.400 GHz is in lock, so the integer cases sweep the oscillator instead. The test record of bench ``logic`` gives an offset current of 0.091 of the pump current at its locked code, where the pump gives about 0.13, so its locked counts sit about 16 ones lower than a record of bench ``blocks`` would put them.
+
+Swing tracking
+--------------
+
+While locked, the sequencer follows the tank's swing over temperature with the tail code. Every 320 ns it samples AMP_HI. After three low samples in a row it steps the code up. After a number of high samples in a row it steps the code down on trial and samples AMP_HI again 120 ns later: high keeps the code and tries the next one a period later, low puts the code back up. That number is 16 (5.12 us) at first and after a kept trial. Each refused trial doubles it, up to 512 (164 us), and from there a pseudo-random count of 1 to 127 from a 7-bit LFSR is added. At a steady temperature the code therefore leaves its trip code for 120 ns once every 164 to 205 us, at no fixed rate. A code override stops the tracking.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value at tt
+     - Source (development runs of 2026-12-23)
+   * - Swing after tracking, calibrated at 125 C and locked at -40 C
+     - 0.4960 V, code 136 to 114 in 14.9 us (frozen code 0.5886 V)
+     - bench ``tracking``, transistors, row ``swing_tracking``
+   * - Swing after tracking, calibrated at -40 C and locked at 125 C
+     - 0.4969 V, code 115 to 136 in 25.4 us (frozen code 0.4154 V)
+     - bench ``tracking``, transistors, row ``swing_tracking``
+   * - Swing over a ramp from 125 to -40 C, and from -40 to 125 C, in 150 us
+     - 0.4876 to 0.5213 V, and 0.4828 to 0.4979 V
+     - bench ``logic``, model, cases ``tracking_cool`` and ``tracking_heat``
+   * - Frequency step of one tail code at the trip, in each band
+     - -202.6 to +85.5 kHz, largest in band 12
+     - bench ``blocks``, transistors with the extracted bank, from the calibration's runs at the trip code and the one below
+   * - Largest sideband of the trials at a steady temperature
+     - -69.2 dBc at 342 kHz, band 12
+     - bench ``blocks``, model, row ``tracking_spur`` (at most -40 dBc)
+
+The sideband treats each trial as a frequency step of one code's pushing for 120 ns, bounds the pseudo-random trials as a periodic train at the shortest interval, and takes each line of that train's phase through the loop's gain 1 / (1 + G) from the oscillator's phase to the output, in the band's own loop. The same computation with a trial every 5.12 us, the rule of earlier editions, gives -39.3 dBc at 382 kHz in band 12, which would miss the row. At ss and ff the row gives -67.8 dBc at 415 kHz (band 8, pushing -254.4 to +127.2 kHz a code) and -70.5 dBc at 403 kHz (band 7, -138.4 to +201.3 kHz), in development runs of bench ``blocks`` on the same day.
 
 Analog top pins
 ---------------
@@ -283,7 +396,7 @@ The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``.
 Logic ports
 -----------
 
-The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, FORCE and P drive the analog top's pins of the same names, and it takes CLKDIV and AMP_HI from the analog top.
+The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, FORCE and P drive the analog top's pins of the same names, and it takes CLKDIV, AMP_HI and PHS from the analog top.
 
 .. list-table::
    :header-rows: 1
@@ -303,11 +416,15 @@ The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, 
    * - rst_n
      - in
      - 1
-     - Reset, asserted low, asynchronous. Release it synchronously to REFCLK, for example through the synchroniser ``snorel_ctrl_reset`` in ``rtl/``.
+     - Reset, asserted low. It takes effect at once, and each clock domain releases it on the second rising edge of its own clock, so you can release it at any time.
    * - AMP_HI
      - in
      - 1
      - Detector comparator output from the analog top, synchronised to REFCLK inside the logic.
+   * - PHS
+     - in
+     - 1
+     - Phase monitor's decision from the analog top, taken at each rising edge of REFCLK and held until the next, synchronised to REFCLK inside the logic.
    * - reg_address
      - in
      - 8
@@ -351,12 +468,12 @@ The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, 
    * - LOCK
      - out
      - 1
-     - High while locked, as STATUS bit LOCK.
+     - High while locked, as STATUS bit LOCK. It also falls at once when REFCLK stops.
 
 Modulus timing
 --------------
 
-Every divider cell reads its bit of P between 8 and 15 oscillator cycles after the falling edge of CLKDIV, so the logic must launch all four bits of P together from a register on the falling edge of CLKDIV, and the bits must reach the divider's pins 0.2 to 2.0 ns after that edge. CLKDIV is low for 8 + (P mod 8) oscillator cycles and high for 8 + 8 P3 cycles. The logic launches P from a register on the falling edge of CLKDIV, and the flow constrains the window at its slow and fast views. In the routed logic P arrives 1.27 to 1.54 ns after the edge at the slow view and 0.43 to 0.54 ns at the fast view, with the edge taken at the logic's CLKDIV pin (bench ``flow``, routed layout with extracted parasitics, clean-clone sign-off run of this edition). The modulator holds P at 0 while reset is asserted, and in fractional mode it gives P = 7 for five cycles after reset is released.
+Every divider cell reads its bit of P between 8 and 15 oscillator cycles after the falling edge of CLKDIV, so the logic must launch all four bits of P together from a register on the falling edge of CLKDIV, and the bits must reach the divider's pins 0.2 to 2.0 ns after that edge. CLKDIV is low for 8 + (P mod 8) oscillator cycles and high for 8 + 8 P3 cycles. The logic launches P from a register on the falling edge of CLKDIV, and the flow constrains the window at its slow and fast views. In the routed logic P arrives 1.29 to 1.56 ns after the edge at the slow view and 0.43 to 0.55 ns at the fast view, with the edge taken at the logic's CLKDIV pin (bench ``flow``, routed layout with extracted parasitics, development run of 2026-12-23 with ``make flow``). The modulator holds P at 0 while reset is asserted, and in fractional mode it gives P = 7 for five cycles after reset is released.
 
 Oscillator
 ----------
@@ -630,9 +747,9 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - estimate: the whole analog top less the four rows above
      -
    * - Logic at 100 MHz REFCLK and 125 MHz CLKDIV
-     - 13.2 mW at the slow view (ss, 1.60 V, 100 C), 19.2 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed
-     - estimate: the flow's vectorless power at its default activity, on the routed layout with extracted parasitics
-     - bench ``flow``, clean-clone sign-off run of this edition
+     - 22.5 mW at the slow view (ss, 1.60 V, 100 C), 32.6 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed. The default activity toggles the three synchronised reset nets, which never move in operation. With their synchronisers' outputs set to no activity the same estimate gives 13.9 and 20.4 mW.
+     - estimate: the flow's vectorless power at its default activity, on the routed layout with extracted parasitics; the second pair from an OpenROAD session on the same layout
+     - bench ``flow``, development run of 2026-12-23 with ``make flow``
 
 The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
 
@@ -651,8 +768,8 @@ Only the switched bank is drawn. The other analog blocks are estimated from the 
      - 6,459 um2 (174.0 by 37.1 um)
      - drawn layout, sign-off of the bank's own configuration (``cap_bank.area_um2``)
    * - Logic (``snorel_ctrl``)
-     - 181,134 um2 of core (184,359 um2 die), holding 83,956 um2 of standard cells in 11,049 cells at 46 % utilisation
-     - routed layout of the stock OpenROAD flow on sky130hd, bench ``flow``, clean-clone sign-off run of this edition
+     - 192,580 um2 of core (195,519 um2 die), holding 89,630 um2 of standard cells in 11,834 cells at 47 % utilisation
+     - routed layout of the stock OpenROAD flow on sky130hd, bench ``flow``, development run of 2026-12-23 with ``make flow``
    * - Loop filter
      - about 97,900 um2
      - estimate: 88,967 um2 of MIM plates (C1 as four 143.6 um squares, C2, C3) and 10 % for spacing, R1, R3 and the switches
@@ -683,3 +800,4 @@ Every row of the specification is met in the sign-off run named above, and ``sig
 - Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis.
 - The logic is timed by the stock flow at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) views, the nearest that the kit gives to the specified ends. The sign-off tool's own timing check of a block was not run on it, and neither was an LVS of the routed logic, because the flow's ``make lvs`` fails as installed. Its power is the flow's vectorless estimate, not a simulation of its switching in lock.
 - The crossings run outside CI by ``make crossings``, once, without mismatch samples.
+- The lock detector is verified in bench ``logic`` against an emulation of the phase monitor on the model's pulse widths, not against the monitor's transistors.

@@ -124,3 +124,23 @@ Every measured figure in the table is a transistor figure from the bench named b
      - moderate
      - The follower now has two complementary input pairs whose currents are summed into diodes and mirrored six times onto the dummy node, with 4 kOhm tails and a 2 pF dummy capacitor. Forced 0.3 V either side of the output with both switch pairs on (a development deck run outside the benches and not kept in the project), it sources 623 to 783 uA and sinks 606 to 824 uA at ss over an output of 0.4 to 1.31 V, against 34 to 57 uA before and 283 uA needed. The cost is 0.57 mW more idle power at ss.
      - Bench ``pump`` at ss, nominal and 8 mismatch samples, integer and fractional mode in lock with the offset current on and the MASH's edge moves: own row ``dummy_tracking`` (largest dummy-to-output distance while UP or DN is asserted, at the code the calibration chooses) 58.6 to 64.2 mV against 100 mV, and row ``ref_spur`` (-83.1 dBc worst, with the offset current's sawtooth as its source). Development runs of the same bench with the follower swapped back (``signoff sim``, 2026-12-22), at code 1, gave 214 mV and 0.80 fC rms of word-dependent charge (61 mV and 0.33 fC now). At the top code, which ss never chooses, the new follower leaves 117 mV.
+   * - R12
+     - The lock window was 3 counts of 512 reference cycles (±5,860 ppm), wider than the whole spread. With spread on and the oscillator frozen at 2.400 GHz the counts ran 512.0 to 514.3, so LOCK stayed high and LOSS never set, and in integer mode any error up to 5,800 ppm passed.
+     - serious
+     - Each 512-cycle window is judged on the frequency count within one count (WINDOW, reset 1), on the phase monitor's ones within 32 of the offset current's prediction (LEVEL), and on their change from the previous window within 16 (CHANGE). A steady error moves the count of ones by 26 a window for each 100 ppm, so a loop more than about 75 ppm off fails every window. The datasheet, "Lock detection", gives the criterion and the reaction times.
+     - Bench ``logic`` with the phase monitor emulated at gain 0.95 and offset -100 ps (development run of 2026-12-23 with ``make logic``, model): with the oscillator frozen at 2.400 GHz while the spread runs, LOCK clears after 3.26 us and stays low (``frozen_spread``), and in integer mode with the frozen oscillator swept by the spread's triangle after 5.25 us (``frozen_sweep_integer``). A steady 200 ppm error clears LOCK and sets LOSS after 3.25 us in fractional and 8.50 us in integer mode, and a 1,000 ppm error after 3.25 us in both, within the 10.7 us that the datasheet states (``loss_200ppm``, ``loss_1000ppm`` and their integer cases).
+   * - R16
+     - The REFCLK registers took the reset directly and the constraints dropped its removal check, while the reset value enables the sequencer on the first edge after release. The LOCK status bit came from a CLKDIV register into REFCLK read data with no synchroniser.
+     - moderate
+     - REFCLK gets a reset synchroniser like CLKDIV's (asserted at once, released on the second clock edge). AMP_HI, PHS, the reference monitor's flag, the load acknowledge and the count's done flag each pass two flip-flops, and STATUS bit LOCK takes the reference monitor's flag through its synchroniser. ``rst_n`` reaches only the synchronisers and is taken off the timing, and the synchronised resets' recovery and removal are timed like any other path.
+     - The Icarus reset test releases reset at eight REFCLK phases 1.25 ns apart with CLKDIV running and with it held, 23 checks with no unknown output (bench ``logic``, row ``logic_reset``). The routed logic times every synchronised reset: worst recovery slack +0.750 ns at the slow view (the CLKDIV reset into a bit of P, against the falling edge) and worst removal slack +0.112 ns at the fast view, read from the routed layout with its extracted parasitics in an OpenROAD session. Setup slack is +0.287 and +1.351 ns and hold slack +0.311 and +0.100 ns at the slow and fast views, with no routing or antenna violation (bench ``flow``, development run of 2026-12-23 with ``make flow``).
+   * - R17
+     - In steady state the tracker dropped the tail code one step for 120 ns every 5.12 us, a periodic frequency hit at 195 kHz inside the loop band, while the oscillator's pushing is about 0.1 MHz a code.
+     - moderate
+     - Each refused trial doubles the wait before the next, from 16 samples of 320 ns up to 512 (164 us), where a pseudo-random count of 1 to 127 samples from a 7-bit LFSR is added, so a steady loop steps the code for 120 ns at intervals of 164 to 205 us at no fixed rate. A kept trial brings the short wait back. ``model/snorel/track.py`` mirrors the rule, and its sideband bounds the trials as periodic at the shortest interval.
+     - Own row ``tracking_spur`` at tt (bench ``blocks``, development run of 2026-12-23 with ``signoff sim``, pushing from transistor runs with the extracted bank, sideband from the model): -69.2 dBc at 342 kHz in band 12, whose code moves the oscillator by -202.6 kHz, where a trial every 5.12 us gives -39.3 dBc. The same bench gives -67.8 dBc at 415 kHz at ss (band 8) and -70.5 dBc at 403 kHz at ff (band 7), where the old rule gives -40.6 dBc at ff. Bench ``tracking`` at tt still settles on codes 114 and 136 at 0.4960 and 0.4969 V (row ``swing_tracking``, transistors, development run of 2026-12-23, 410 CPU-s), and cases ``tracking_cool`` and ``tracking_heat`` of bench ``logic`` keep the swing at 0.4876 to 0.5213 V and 0.4828 to 0.4979 V over their ramps (model).
+   * - R24
+     - With the offset current on, UP leads by about 1.32 ns in every cycle and the MASH moves it over about 0.9 to 2.2 ns, so a per-cycle limit on the pulse widths either never passes or is about 150 times coarser than 100 ppm.
+     - serious
+     - The criterion of R12 takes the mean of UP less DN over the whole window from the phase monitor's count of ones, against T x Iofs / Icp (320 ones) with OFS on and zero (256 ones) with it off, and its change from one window to the next.
+     - Bench ``logic`` (development run of 2026-12-23, model, monitor emulated at gain 0.95 and offset -100 ps): with spread on LOCK holds for two triangle periods with 292 to 299 ones against 320 and changes of at most 5 (``hold_spread``), in integer mode with the oscillator swept by the spread's triangle with 247 to 254 against 256 (``hold_sweep_integer``), and from reset LOCK asserts 26.3 us after the loop closes (``normal_lock``). In the start-up case of bench ``blocks`` at tt (record of the same day) LOCK asserts at 91.2 us, and the frequency is within 100 ppm at 67.8 us (row ``lock_time``).

@@ -216,6 +216,12 @@ Logic too slow at the slow corner
 
    A write now takes effect on the second REFCLK edge after the edge that samples it at the port, where before it took effect on that edge, and a read still returns the addressed register one cycle after the address. The analog controls follow the sequencer one REFCLK cycle later than before, all on the same edge, and the sequencer acts on a finished count six cycles after it (60 ns in a window of 5.12 us or more). Bench ``logic`` passes its 20 cases and the reset test with these changes, and still catches the planted farther-band fault (11 of 20 cases fail with it).
 
+Locked count below the offset current's prediction
+   The first run of the lock detector against the emulated phase monitor counted 292 to 299 ones a locked window with spread on, 21 to 28 below the prediction of 320, with the monitor at gain 0.95 and offset -100 ps (bench ``logic``, case ``hold_spread``, model). The test record holds an offset current of 13.2 uA, an eighth of its code 0 current, while its loop locks on code 1 (144.8 uA), so the emulated lead is 0.91 ns where a pump with Icp/8 gives 1.25 ns. The bench keeps the record as it is, its plant sinking that share of the pump current at every code as the pump sinks its eighth, and LEVEL resets to 32 ones, where the monitor's budget, the quantisation and the spread alone need about 20. A missing offset current still misses the prediction by 64.
+
+Tracking trials at a fixed rate
+   With the pushing that bench ``blocks`` measures at tt (-202.6 kHz a code in band 12, development run of 2026-12-23), a trial every 5.12 us gives a sideband of -39.3 dBc at 382 kHz (model), above the -40 dBc of row ``tracking_spur``. Each refused trial now doubles the wait, up to 164 us with a pseudo-random addition, which gives -69.2 dBc. In the model's 150 us cooling ramp the longer wait after the first refused trial lets the swing reach 0.5213 V, against 0.511 V with the old rule (case ``tracking_cool``).
+
 Loop model and plant
 --------------------
 

@@ -30,7 +30,7 @@ Constraints
 - Every input is driven by a ``buf_4``; every output carries 20 fF.
 - Register interface on REFCLK: inputs arrive 0.5 to 4.0 ns after the edge; ``reg_read_data`` and ``LOCK`` leave 4 ns for the host's wire and setup, with a host hold of 0.1 ns.
 - Analog controls (B, D, ICP, OFS, FORCE) on REFCLK must reach their blocks within 3 ns of the edge.
-- AMP_HI and rst_n are asynchronous: each is bounded to one REFCLK period from its port (``set_max_delay -ignore_clock_latency``) with no hold check.
+- AMP_HI and PHS are asynchronous: each is bounded to one REFCLK period from its port (``set_max_delay -ignore_clock_latency``) with no hold check. ``rst_n`` reaches only the reset synchronisers of REFCLK, CLKDIV and the CLKDIV counter and has no timing of its own (``set_false_path -from``), and the recovery and removal of every synchronised reset are timed against its clock.
 - The crossings between REFCLK and CLKDIV (the synchronised load request, acknowledge, gate, done and reference toggle, the count clear into the counter's reset synchroniser, the settings words held from one load request to its acknowledge, and the count held while its done flag is set) keep a bound of one period of the receiving clock (``set_max_delay -ignore_clock_latency``) and have no hold check (``set_false_path -hold``). No clock groups or full false paths are used.
 
 Port registers
