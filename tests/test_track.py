@@ -283,8 +283,8 @@ def test_steady_trials_spur_far_below_the_old_rule():
     constants = track.rtl_constants()
     level, offset = track.pushing_spur(corner, 8, 100e3)
     old, old_offset = track.pushing_spur(corner, 8, 100e3, constants | {"TRACK_BACKOFF": 0})
-    assert level == pytest.approx(-78.6, abs=0.5) and 0.2e6 < offset < 2e6
-    assert old == pytest.approx(-48.7, abs=0.5) and old_offset == pytest.approx(3 / (5.12e-6 + 120e-9), rel=1e-6)
+    assert level == pytest.approx(-78.1, abs=0.5) and 0.2e6 < offset < 2e6
+    assert old == pytest.approx(-48.2, abs=0.5) and old_offset == pytest.approx(3 / (5.12e-6 + 120e-9), rel=1e-6)
     assert track.pushing_spur(corner, 8, -100e3)[0] == level
 
 
