@@ -462,6 +462,11 @@ def noise_figures(figures, env, oscillator, corner, folder, times):
     figures.add("pn_1mhz_dbc", pn)
     for name in noise.sources:
         figures.add(f"pn_{name}_1mhz_dbc", noise.l_dbc(source=name))
+    for name, value in noise.sensitivities.items():
+        figures.add(f"k_{name}_mhz_v", value / 1e6)
+    devices = [name for name in noise.sources if name not in noise.node_sources]
+    progress(f"noise: L(1 MHz) {noise.l_dbc(source=devices):.2f} dBc/Hz from the devices, "
+             f"{noise.l_dbc(source=noise.node_sources):.2f} dBc/Hz from the bias nodes")
     figures.add("osc_power_mw", noise.power_w * 1e3)
     figures.add("fom_dbc", fom)
     times["cpu_noise_s"] = children_cpu() + time.process_time() - start
@@ -469,7 +474,8 @@ def noise_figures(figures, env, oscillator, corner, folder, times):
     # Loop jitter from the oscillator's noise and the pump's
     start = children_cpu() + time.process_time()
     pump = pump_noise.measure(folder / "pump_noise", env, out_v=vtune)
-    result = jitter.estimate(corner, band, noise.sphi(), pump)
+    result = jitter.estimate(corner, band, noise.sphi(), pump,
+                             oscillator_sources={name: noise.sphi(source=name) for name in noise.sources})
     values = jitter.figures(result)
     progress("jitter: estimate, " + ", ".join(f"{name} {value:.3f}" for name, value in values.items()))
     for name, value in values.items():

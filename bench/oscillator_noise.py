@@ -8,11 +8,12 @@ from pathlib import Path
 import numpy as np
 
 import measure_blocks as mb
-from snorel import isf
+from snorel import isf, tank
 from snorel.ngspice import SimulationError, progress
 from snorel.waveform import read_raw
 
-STEPS_PER_CYCLE = 200
+# 100 steps a cycle give the ISF of 200 within 0.5 % (band 7 at tt) in half the CPU time
+STEPS_PER_CYCLE = 100
 SETTLE = 20e-9
 KICKS = 24
 KICK_STRIDE = 7
@@ -23,9 +24,18 @@ KICK_HALF = 4e-12
 NOISE_POINTS = 16
 HARMONIC_COUNT = 3
 FLICKER_HZ = (1e5, 1e6)
-HOLD_HENRY = 1e3
+HOLD_HENRY = 1e6
 EXPONENT_RANGE = (0.5, 1.5)
 OFFSETS = np.logspace(3, 8, 26)
+
+# Bias-node runs: cycles before and in the frequency window, the move of each sensed node, and the
+# probe current of the operating points that size it
+SENSE_SETTLE_CYCLES = 10
+SENSE_WINDOW_CYCLES = 20
+SENSE_STEPS_PER_CYCLE = 50
+MOVE_V = 5e-3
+PROBE_A = 1e-6
+NODE_STATES = 4
 
 # Each group is told by the instance path that the flat netlist gives its devices, which the extracted
 # bank keeps as xvco.xbank whatever its devices are called.
@@ -41,6 +51,33 @@ GROUPS = [
 
 # The loop filter's noise reaches the tank through VTUNE, which the loop model carries with the pump.
 LEFT_OUT = ("xlf.", "xload_", "xsync")
+
+# Bias nodes that move the frequency through a capacitance or the swing. Each group's low-frequency
+# noise is taken at the sensed gates below, times the frequency sensitivity measured there, and its
+# share near DC is dropped from the device groups above so that it is not counted twice. The PTAT
+# reference reaches the frequency both through VVB's feed and through the tail DAC's reference.
+NODE_GROUPS = [
+    ("vvb", ("xbias.xv1.", "xbias.xvm.", "xbias.xvr1.", "xbias.xvr2.", "xvco.xvar.xrf.")),
+    ("tap", ("xvco.xvar.xla.", "xvco.xvar.xlb.")),
+    ("gate_low", ("xvco.xvar.xrlp.", "xvco.xvar.xrln.")),
+    ("gate_mid", ("xvco.xvar.xrmp.", "xvco.xvar.xrmn.")),
+    ("gate_high", ("xvco.xvar.xrhp.", "xvco.xvar.xrhn.")),
+    ("vb", ("xbias.xu", "xvco.xcore.xrp.", "xvco.xcore.xrn.")),
+    ("tail_ref", ("xbias.xo1.", "xvco.xdac.xmd.")),
+    ("ptat", ("xbias.xm1.", "xbias.xm2.", "xbias.xm3.", "xbias.xm4.", "xbias.xrs.", "xbias.xs1.", "xbias.xs2.",
+              "xbias.xs3.")),
+]
+
+# Sensed nodes: the gates of these devices, moved by a current into them or into the vco port given.
+# A section's two gates are moved together and each takes half its sensitivity, which holds for a
+# symmetric tank.
+SENSED = [
+    ("pair", ("xvco.xcore.xmp", "xvco.xcore.xmn"), "vb"),
+    ("tail", ("xvco.xdac.xmd",), None),
+    ("varactor_low", ("xvco.xvar.xmlp", "xvco.xvar.xmln"), None),
+    ("varactor_mid", ("xvco.xvar.xmmp", "xvco.xvar.xmmn"), None),
+    ("varactor_high", ("xvco.xvar.xmhp", "xvco.xvar.xmhn"), None),
+]
 
 
 @dataclass
@@ -59,19 +96,30 @@ class OscillatorNoise:
     isf_coefficients: list
     offsets_hz: list
     sources: dict = field(default_factory=dict)
+    node_sources: list = field(default_factory=list)
+    sensitivities: dict = field(default_factory=dict)
+    frequency_noise_1mhz: dict = field(default_factory=dict)
+    net_noise_1mhz: dict = field(default_factory=dict)
     cpu_s: float = 0.0
 
     def total(self):
         return np.sum([np.asarray(values) for values in self.sources.values()], axis=0)
 
-    def l_dbc(self, offset=1e6, source=None):
-        values = self.total() if source is None else np.asarray(self.sources[source])
-        return float(np.interp(math.log10(offset), np.log10(self.offsets_hz), isf.dbc(values)))
+    def of(self, source=None):
+        """L by offset of every source, of one source by name, or of a list of them together."""
+        if source is None:
+            return self.total()
+        if isinstance(source, str):
+            return np.asarray(self.sources[source])
+        return np.sum([np.asarray(self.sources[name]) for name in source], axis=0)
 
-    def sphi(self):
+    def l_dbc(self, offset=1e6, source=None):
+        return float(np.interp(math.log10(offset), np.log10(self.offsets_hz), isf.dbc(self.of(source))))
+
+    def sphi(self, source=None):
         """Single-sided S_phi(f) in rad^2/Hz, twice L, extended past the offsets at their end slopes."""
         logs = np.log10(self.offsets_hz)
-        levels = np.log10(2 * self.total())
+        levels = np.log10(2 * self.of(source))
 
         def density(frequency):
             x = np.log10(np.asarray(frequency, dtype=float))
@@ -96,22 +144,91 @@ def group_of(device):
     return None
 
 
+def node_group_of(device):
+    """Bias-node group of a device's instance path, or None."""
+    name = device.lower() + "."
+    for group, prefixes in NODE_GROUPS:
+        if name.startswith(prefixes):
+            return group
+    return None
+
+
+def kit_devices(cells):
+    """Kit MOSFETs under the top's vco instance, as {path: (cell, nets)} of deck nets."""
+    found = {}
+
+    def walk(element, nets, prefix):
+        path = f"{prefix}{element.name}"
+        if element.cell.startswith("sky130_fd_pr__") and "fet" in element.cell:
+            found[path] = (element.cell, nets)
+            return
+        cell = cells.get(element.cell)
+        if cell is None:
+            return
+        local = {port.lower(): net for port, net in zip(cell.ports, nets)}
+        for child in cell.elements:
+            if child.cell != "c":
+                walk(child, [local.get(net.lower(), f"{path}.{net.lower()}") for net in child.nets], f"{path}.")
+
+    vco = mb.instance(cells, "snorel", "xvco")
+    nets = [mb.top_net(net) for net in vco.nets]
+    walk(mb.Element(vco.name, nets, vco.cell), nets, "")
+    return found
+
+
+def sensed_nets(cells, devices):
+    """{name: (gate nets sensed, nets that the move's current goes into)} of every sensed node."""
+    vco = mb.instance(cells, "snorel", "xvco")
+    ports = {port.lower(): mb.top_net(net) for port, net in zip(cells["vco"].ports, vco.nets)}
+    sensed = {}
+    for name, paths, port in SENSED:
+        missing = [path for path in paths if path not in devices]
+        if missing:
+            raise SimulationError(f"sensed node {name}: no device {', '.join(missing)} in the netlist")
+        gates = list(dict.fromkeys(devices[path][1][1] for path in paths))
+        if port is not None and port not in ports:
+            raise SimulationError(f"sensed node {name}: the vco has no port {port}")
+        sensed[name] = (gates, [ports[port]] if port else gates)
+    return sensed
+
+
+def bias_nets(cells):
+    """The vco's VB and VVB nets and the varactor's TAP, whose noise the bench reports."""
+    vco = mb.instance(cells, "snorel", "xvco")
+    ports = {port.lower(): mb.top_net(net) for port, net in zip(cells["vco"].ports, vco.nets)}
+    nets = [ports[port] for port in ("vb", "vvb") if port in ports]
+    varactor = mb.instance(cells, "vco", "xvar")
+    inner = {net.lower() for element in cells["varactor"].elements for net in element.nets}
+    if "tap" in inner:
+        nets.append(f"xvco.{varactor.name}.tap")
+    return nets
+
+
 class KickedOscillator(mb.Oscillator):
-    """The bench oscillator with a charge-kick source across the tank."""
+    """The bench oscillator with a charge-kick source across the tank and a current into each sensed node."""
 
     def deck(self):
         text, devices, slow = super().deck()
-        kick = "* charge kicks, into TP and out of TN\nIisf tn tp pwl(0 0 1 0)\n\n"
+        self.kit = kit_devices(self.cells)
+        self.sensed = sensed_nets(self.cells, self.kit)
+        self.bias_ports = bias_nets(self.cells)
+        lines = ["* charge kicks, into TP and out of TN", "Iisf tn tp pwl(0 0 1 0)", "",
+                 "* currents that move the sensed nodes"]
+        for name, (_, inject) in self.sensed.items():
+            lines += [f"Imove_{name}_{index} 0 {net} dc 0" for index, net in enumerate(inject)]
         if "\n.end\n" not in text:
             raise SimulationError("the oscillator deck has no .end line")
-        return text.replace("\n.end\n", "\n" + kick + ".end\n"), devices, slow
+        return text.replace("\n.end\n", "\n" + "\n".join(lines) + "\n\n.end\n"), devices, slow
 
 
-def start_commands(osc, band, code, vtune, swing, f0):
-    """Presets and controls of a single-code run, as the bench oscillator's own runs set them."""
+def start_commands(osc, band, code, vtune, swing, f0, shifts=None):
+    """Presets and controls of a single-code run, as the bench oscillator's own runs set them, with the
+    presets moved by shifts where given."""
     temp = osc.env.temp
     state = dict(osc.nearest_state(band, code, vtune, temp))
     state[osc.det_net] = state.pop(mb.REPLICA)
+    for net, shift in (shifts or {}).items():
+        state[net] += shift
     commands = [f"alterparam {mb.preset_name(net)}={value + (vtune if net == 'vtune' else 0):.6g}"
                 for net, value in state.items()]
     commands += ["reset"] + osc._controls(band, [code], [(0.0, 0.0)], vtune)
@@ -194,6 +311,76 @@ def measure_isf(osc, folder, band, code, vtune, f0, swing):
     return theta, gamma, coefficients, amplitude, q_max
 
 
+def sensitivities(osc, folder, band, code, vtune, f0, swing):
+    """Frequency sensitivity (Hz/V) at each sensed node: a run with the node moved against one without.
+
+    Each move is sized from the operating point's response to a probe current, and the oscillator's slow
+    nodes start where that current puts them. Returns {name: (Hz/V, move in V, frequency change in Hz)}.
+    """
+    session = osc.session
+    sensed = osc.sensed
+    vco_nets = {mb.top_net(net) for net in mb.instance(osc.cells, "snorel", "xvco").nets}
+    shiftable = [net for net in osc.slow if net != "vtune" and (net in vco_nets or net.startswith("xvco."))]
+    nets = sorted({net for gates, inject in sensed.values() for net in gates + inject} | set(shiftable))
+    session.send(["delete all", "save " + " ".join(f"v({net})" for net in ["tp", "tn", "vtune"] + nets)])
+
+    def currents(name=None, current=0.0):
+        return [f"alter imove_{other}_{index} dc = {current if other == name else 0.0:.6g}"
+                for other, (_, inject) in sensed.items() for index in range(len(inject))]
+
+    def operating_point(name=None):
+        session.send(currents(name, PROBE_A) + ["op"])
+        values = {net: session.value(f"v({net})") for net in nets}
+        session.send(["destroy all"])
+        return values
+
+    # Size each move from the operating point
+    base = operating_point()
+    moves = {}
+    for name, (gates, _) in sensed.items():
+        probe = operating_point(name)
+        rise = float(np.mean([probe[net] - base[net] for net in gates]))
+        if not rise > 0:
+            raise SimulationError(f"sensed node {name}: {PROBE_A * 1e6:g} uA moved it by {rise * 1e3:.4f} mV")
+        scale = MOVE_V / rise
+        moves[name] = (PROBE_A * scale, {net: (probe[net] - base[net]) * scale for net in shiftable})
+
+    # Hold REFCLK low, so that the comparator's kickback does not differ between the runs
+    period = 1 / f0
+    step = period / SENSE_STEPS_PER_CYCLE
+    settle = SENSE_SETTLE_CYCLES * period
+    stop = settle + SENSE_WINDOW_CYCLES * period
+    saved = " ".join(f"v({net})" for net in ["tp", "tn", "vtune"] + nets)
+
+    def run(name, current, shifts):
+        raw = Path(folder) / f"sense_{name or 'base'}.raw"
+        commands = start_commands(osc, band, code, vtune, swing, f0, shifts)
+        commands += ["alter @vref[pulse] = [ 0 0 0 50p 50p 5n 10n ]"] + currents(name, current)
+        session.send(commands + [f"tran {step:.5g} {stop:.6g} 0 {step:.5g}", f"write {raw.name} {saved}",
+                                 "destroy all"])
+        data = read_raw(raw)
+        raw.unlink()
+        missing = [key for key in ["time"] + saved.split() if key not in data]
+        if missing:
+            raise SimulationError(f"{raw.name}: no vector {', '.join(missing[:3])}")
+        t, tp, tn = data["time"], data["v(tp)"], data["v(tn)"]
+        frequency, _, _ = tank.tank_figures(t, tp, tn, data["v(vtune)"], settle, stop)
+        levels = {net: tank.tank_figures(t, tp, tn, data[f"v({net})"], settle, stop)[2] for net in nets}
+        return frequency, levels
+
+    f_base, v_base = run(None, 0.0, {})
+    result = {}
+    for name, (current, shifts) in moves.items():
+        gates = sensed[name][0]
+        f_moved, v_moved = run(name, current, shifts)
+        before = float(np.mean([v_base[net] for net in gates]))
+        after = float(np.mean([v_moved[net] for net in gates]))
+        result[name] = (isf.frequency_sensitivity(f_base, f_moved, before, after), after - before, f_moved - f_base)
+        progress(f"sense: {name} moved {(after - before) * 1e3:+.3f} mV by {current * 1e6:.3f} uA, frequency "
+                 f"{(f_moved - f_base) / 1e3:+.2f} kHz, {result[name][0] / 1e6:+.3f} MHz/V")
+    return result
+
+
 def held_nodes(state, deck):
     """Nodes of the state run to hold in the noise runs: every node but those that a voltage source or
     an inductor already fixes at DC, whose holds would make a loop of voltage branches."""
@@ -218,16 +405,54 @@ def held_nodes(state, deck):
     return nodes
 
 
-def noise_deck(text, nodes):
+def noise_deck(text, nodes, gains=()):
     lines = ["* holds of the frozen state"]
     for index, (name, _) in enumerate(nodes):
         lines += [f"Vh{index} hold{index} 0 dc 0", f"Lh{index} hold{index} {name} {HOLD_HENRY:g}"]
     lines += ["", "* test current across the tank", "Itest tn tp dc 0 ac 1", ""]
+    if gains:
+        lines += frequency_lines(gains) + [""]
     text = text.replace(".options method=trap klu noinit", ".options method=trap noinit")
     return text.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n")
 
 
+def frequency_lines(gains):
+    """Controlled sources in a chain whose last node, fsense, reads the sum of each gain (Hz/V) times its
+    net's voltage: the frequency change that the sensed nodes make together, correlations kept."""
+    lines = ["* frequency from the sensed nodes"]
+    previous = "0"
+    for index, (net, gain) in enumerate(gains):
+        node = "fsense" if index == len(gains) - 1 else f"fsense{index}"
+        lines.append(f"Efs{index} {node} {previous} {net} 0 {gain:.6g}")
+        previous = node
+    return lines
+
+
 DEVICE = re.compile(r"^onoise[._](.+)$")
+PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb", ".rd", ".rg", ".rs",
+         "_1overf", "_thermal")
+
+
+def noise_parts(data):
+    """(device, part, output density in V/rtHz) of every noise vector of a plot; part is None for a total."""
+    for key, values in data.items():
+        match = DEVICE.match(key)
+        if not match or key == "onoise_spectrum":
+            continue
+        name = match.group(1)
+        kind, _, rest = name.partition(".")
+        if kind in ("m", "r", "c") and rest:
+            device, part = rest, None
+            for suffix in PARTS:
+                if device.endswith(suffix):
+                    device, part = device[:-len(suffix)], suffix[1:]
+                    break
+        else:
+            device, part = name, None
+            for suffix in ("_1overf", "_thermal"):
+                if device.endswith(suffix):
+                    device, part = device[:-len(suffix)], suffix[1:]
+        yield device, part, values
 
 
 def device_densities(data):
@@ -238,24 +463,7 @@ def device_densities(data):
         raise SimulationError("a noise plot has no onoise_spectrum or inoise_spectrum")
     gain = out / into
     totals, flickers = {}, {}
-    for key, values in data.items():
-        match = DEVICE.match(key)
-        if not match or key == "onoise_spectrum":
-            continue
-        name = match.group(1)
-        kind, _, rest = name.partition(".")
-        if kind in ("m", "r", "c") and rest:
-            device, part = rest, None
-            for suffix in (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb",
-                           ".rd", ".rg", ".rs", "_1overf", "_thermal"):
-                if device.endswith(suffix):
-                    device, part = device[:-len(suffix)], suffix[1:]
-                    break
-        else:
-            device, part = name, None
-            for suffix in ("_1overf", "_thermal"):
-                if device.endswith(suffix):
-                    device, part = device[:-len(suffix)], suffix[1:]
+    for device, part, values in noise_parts(data):
         density = (values / gain) ** 2
         if not np.all(np.isfinite(density)):
             raise SimulationError(f"the noise of {device} is not finite")
@@ -266,15 +474,36 @@ def device_densities(data):
     return totals, flickers
 
 
+def node_densities(data):
+    """Output density (V^2/Hz at the noise output) of each bias-node group, and of the whole output."""
+    total = data.get("onoise_spectrum")
+    if total is None:
+        raise SimulationError("a noise plot has no onoise_spectrum")
+    groups = {}
+    for device, part, values in noise_parts(data):
+        if part is not None:
+            continue
+        density = values ** 2
+        if not np.all(np.isfinite(density)):
+            raise SimulationError(f"the noise of {device} is not finite")
+        group = node_group_of(instance_path(device))
+        if group is not None:
+            groups[group] = groups.get(group, 0.0) + density
+    return groups, total ** 2
+
+
 def instance_path(device):
     """Instance path of a noise source: the kit's inner model name dropped."""
     return re.sub(r"\.m?sky130_fd_pr__\w+$", "", device)
 
 
-def measure_noise(osc, folder, state_raw, f0, tail_devices):
-    """Device noise at NOISE_POINTS frozen states of the cycle, referred to a current across the tank.
+def measure_noise(osc, folder, state_raw, f0, tail_devices, gains):
+    """Device noise at NOISE_POINTS frozen states of the cycle, referred to a current across the tank, and
+    the bias nodes' frequency noise at NODE_STATES of them.
 
-    Returns ({group: (white[k, harmonic], flicker[k] at 1 MHz, exponent)}, phases, tail current, CPU s).
+    gains holds (net, Hz/V) of every sensed net. Returns ({group: (white[k, harmonic], flicker[k] at 1 MHz,
+    exponent)}, {node group: frequency density in Hz^2/Hz at OFFSETS}, {net: V/rtHz at 1 MHz}, phases,
+    tail current, CPU s).
     """
     state = read_raw(state_raw)
     t, v = differential(state, "state run")
@@ -284,11 +513,15 @@ def measure_noise(osc, folder, state_raw, f0, tail_devices):
     theta = isf.phase_at(t, v, times, "state run")
     deck_text = (Path(folder) / f"{osc.session.name}.spice").read_text()
     nodes = held_nodes(state, deck_text)
-    session = mb.Session(noise_deck(deck_text, nodes), folder, "tank_noise")
-    progress(f"noise: {len(nodes)} nodes held at {NOISE_POINTS} states of the cycle")
+    session = mb.Session(noise_deck(deck_text, nodes, gains), folder, "tank_noise")
+    node_points = list(range(0, NOISE_POINTS, NOISE_POINTS // NODE_STATES))
+    progress(f"noise: {len(nodes)} nodes held at {NOISE_POINTS} states of the cycle, bias nodes at {len(node_points)}")
     white = {}
     flicker = {}
     tail = []
+    baseband = {}
+    levels = {}
+    shares = []
     try:
         for point, time in enumerate(times):
             session.send([f"alter vh{index} dc = {np.interp(time, t, state[key]):.7g}"
@@ -309,15 +542,38 @@ def measure_noise(osc, folder, state_raw, f0, tail_devices):
                     continue
                 low_fl = low_flicker.get(device, np.zeros(2))
                 near_dc = max(float(low_total[device][1] - low_fl[1]), 0.0)
+
+                # A bias-node device's low-frequency noise is counted through the sensed nodes instead
+                if node_group_of(instance_path(device)) is not None:
+                    near_dc, low_fl = 0.0, np.zeros(2)
                 row = np.concatenate([[near_dc], high_total.get(device, np.zeros(HARMONIC_COUNT))])
                 white.setdefault(group, np.zeros((NOISE_POINTS, HARMONIC_COUNT + 1)))[point] += row
                 flicker.setdefault(group, [np.zeros(NOISE_POINTS), np.zeros(NOISE_POINTS)])
                 flicker[group][0][point] += low_fl[0]
                 flicker[group][1][point] += low_fl[1]
+            if point in node_points:
+                raw = Path(folder) / "tank_noise.raw"
+                session.send([f"noise v(fsense) itest dec 5 {OFFSETS[0]:g} {OFFSETS[-1]:g} 1", "setplot noise1",
+                              f"write {raw.name}", "destroy all"])
+                data = read_raw(raw)
+                if data.get("frequency") is None or not np.allclose(data["frequency"], OFFSETS, rtol=1e-6):
+                    raise SimulationError("the bias nodes' noise run did not sweep the offsets of the estimate")
+                groups, total = node_densities(data)
+                for group, density in groups.items():
+                    baseband[group] = baseband.get(group, 0.0) + density / len(node_points)
+                middle = int(np.argmin(np.abs(np.log(OFFSETS / 1e6))))
+                shares.append(sum(float(density[middle]) for density in groups.values()) / float(total[middle]))
+                if point == node_points[0]:
+                    levels = net_levels(session, folder, [net for net, _ in gains] + osc.bias_ports)
             progress(f"noise: state {point + 1} of {NOISE_POINTS}, theta {math.degrees(theta[point]):.0f} deg, "
                      f"tail {tail[-1] * 1e3:.3f} mA")
     finally:
         cpu = session.close()
+    missing = [group for group, _ in NODE_GROUPS if group not in baseband]
+    if missing:
+        raise SimulationError(f"no device of the bias-node groups {', '.join(missing)} in the noise run")
+    progress(f"noise: the bias-node groups hold {min(shares):.1%} to {max(shares):.1%} of the sensed frequency "
+             "noise at 1 MHz")
     result = {}
     for group in white:
         low, high = (float(np.sum(values)) for values in flicker[group])
@@ -326,30 +582,24 @@ def measure_noise(osc, folder, state_raw, f0, tail_devices):
         # The tank's transfer bends a weak source's slope between the two points, so keep it near 1/f
         exponent = min(max(exponent, EXPONENT_RANGE[0]), EXPONENT_RANGE[1])
         result[group] = (white[group], flicker[group][1], exponent)
-    return result, theta, float(np.mean(tail)), cpu
+    return result, baseband, levels, theta, float(np.mean(tail)), cpu
+
+
+def net_levels(session, folder, nets):
+    """Voltage noise (V/rtHz) of each net at 1 MHz, in the frozen state the session holds."""
+    levels = {}
+    raw = Path(folder) / "tank_noise.raw"
+    for net in dict.fromkeys(nets):
+        session.send([f"noise v({net}) itest lin 1 1e6 1e6 1", "setplot noise1", f"write {raw.name}",
+                      "destroy all"])
+        levels[net] = float(read_raw(raw)["onoise_spectrum"][0])
+    return levels
 
 
 def tail_devices(osc):
     """Kit devices of the tail DAC with a terminal on the tail, as (path, cell)."""
-    flat = {}
-
-    def walk(element, nets, prefix):
-        path = f"{prefix}{element.name}"
-        if element.cell in mb.KIT_MOSFETS:
-            flat[path] = (element.cell, nets)
-            return
-        cell = osc.cells.get(element.cell)
-        if cell is None:
-            return
-        local = {port.lower(): net for port, net in zip(cell.ports, nets)}
-        for child in cell.elements:
-            if child.cell != "c":
-                walk(child, [local.get(net.lower(), f"{path}.{net.lower()}") for net in child.nets], f"{path}.")
-
-    vco = mb.instance(osc.cells, "snorel", "xvco")
-    walk(mb.Element(vco.name, [mb.top_net(net) for net in vco.nets], vco.cell), [mb.top_net(n) for n in vco.nets], "")
     tail = osc.tail_nets
-    found = [(path, cell) for path, (cell, nets) in flat.items()
+    found = [(path, cell) for path, (cell, nets) in osc.kit.items()
              if path.startswith("xvco.xdac.") and (nets[0] in tail or nets[2] in tail)]
     if not found:
         raise SimulationError("no tail DAC device touches the tail")
@@ -357,16 +607,23 @@ def tail_devices(osc):
 
 
 def measure(env, folder, states, band, code, vtune, f0, swing):
-    """ISF, device noise and phase noise by source of the oscillator held at one band, code and VTUNE."""
+    """ISF, device noise, the bias nodes' sensitivities and noise, and phase noise by source of the
+    oscillator held at one band, code and VTUNE."""
     folder = Path(folder)
     osc = KickedOscillator(folder, env, name="isf")
     osc.states = list(states) + osc.states
     try:
         # The state run saves every node, so it comes after the long runs
         theta, gamma, coefficients, amplitude, q_max = measure_isf(osc, folder, band, code, vtune, f0, swing)
+        progress(f"isf: CPU {osc.cpu():.1f} s")
         run_state(osc, band, code, vtune, f0, swing)
-        devices = tail_devices(osc)
-        groups, noise_theta, tail, noise_cpu = measure_noise(osc, folder, folder / "isf_state.raw", f0, devices)
+        start = osc.cpu()
+        moves = sensitivities(osc, folder, band, code, vtune, f0, swing)
+        progress(f"sense: CPU {osc.cpu() - start:.1f} s")
+        gains = [(net, moves[name][0] / len(osc.sensed[name][0])) for name in moves for net in osc.sensed[name][0]]
+        groups, baseband, levels, noise_theta, tail, noise_cpu = measure_noise(
+            osc, folder, folder / "isf_state.raw", f0, tail_devices(osc), gains)
+        progress(f"noise: CPU {noise_cpu:.1f} s in the frozen states")
     finally:
         cpu = osc.close()
     gamma_at = isf.isf_value(coefficients, noise_theta)
@@ -376,8 +633,17 @@ def measure(env, folder, states, band, code, vtune, f0, swing):
         ratio = isf.phase_noise(gamma_at[order], white[order], flicker[order], q_max, OFFSETS,
                                 flicker_hz=FLICKER_HZ[1], exponent=exponent)
         sources[group] = [float(value) for value in ratio]
+    for group, _ in NODE_GROUPS:
+        sources[group] = [float(value) for value in isf.baseband_phase_noise(baseband[group], OFFSETS)]
+    progress("noise: voltage noise at 1 MHz, nV/rtHz: " + ", ".join(f"{net} {value * 1e9:.1f}"
+                                                                   for net, value in levels.items()))
+    middle = int(np.argmin(np.abs(np.log(OFFSETS / 1e6))))
     power = env.vdd * tail
     return OscillatorNoise(band=band, code=code, vtune=vtune, f0=f0, amplitude_v=amplitude, q_max=q_max,
                            power_w=power, isf_theta=[float(x) for x in theta], isf_gamma=[float(x) for x in gamma],
                            isf_coefficients=[float(x) for x in coefficients],
-                           offsets_hz=[float(x) for x in OFFSETS], sources=sources, cpu_s=cpu + noise_cpu)
+                           offsets_hz=[float(x) for x in OFFSETS], sources=sources,
+                           node_sources=[group for group, _ in NODE_GROUPS],
+                           sensitivities={name: move[0] for name, move in moves.items()},
+                           frequency_noise_1mhz={group: math.sqrt(float(baseband[group][middle])) for group, _ in NODE_GROUPS},
+                           net_noise_1mhz=levels, cpu_s=cpu + noise_cpu)

@@ -81,14 +81,19 @@ def printed_figures(path):
     return figures
 
 
-def jitter_by_source(log):
-    """Jitter of each source and the total in ps, from one log of bench blocks."""
+def jitter_by_source(log, node_sources=()):
+    """Jitter of each source and the total in ps, from one log of bench blocks, with the oscillator's bias
+    nodes together as jitter_bias_nodes_ps when their names are given."""
     figures = printed_figures(log)
-    names = ["jitter_ps"] + [f"jitter_{name}_ps" for name in JITTER_SOURCES]
+    nodes = [f"jitter_osc_{name}_ps" for name in node_sources]
+    names = ["jitter_ps"] + [f"jitter_{name}_ps" for name in JITTER_SOURCES] + nodes
     missing = [name for name in names if name not in figures]
     if missing:
         raise PlotError(f"{log} prints no {', '.join(missing)}")
-    return {name: figures[name][-1] for name in names}
+    values = {name: figures[name][-1] for name in names}
+    if nodes:
+        values["jitter_bias_nodes_ps"] = float(np.sqrt(sum(values[name] ** 2 for name in nodes)))
+    return values
 
 
 # Plots
@@ -155,11 +160,14 @@ def phase_noise(record, corner, logs, label, netlist, output):
     if not sources:
         raise PlotError(f"{record} holds no noise sources")
     total = np.sum(list(sources.values()), axis=0)
-    jitters = {corner: jitter_by_source(log) for corner, log in logs.items()}
+    nodes = noise["node_sources"]
+    jitters = {corner: jitter_by_source(log, nodes) for corner, log in logs.items()}
 
-    fig, (left, right) = plt.subplots(1, 2, figsize=(9.0, 4.0), dpi=80, gridspec_kw={"width_ratios": [3, 2]})
+    # Draw the bias nodes dashed, apart from the devices
+    fig, (left, right) = plt.subplots(1, 2, figsize=(10.0, 4.4), dpi=80, gridspec_kw={"width_ratios": [3, 2]})
     for name, values in sorted(sources.items(), key=lambda item: -item[1][0]):
-        left.semilogx(offsets, 10 * np.log10(values), linewidth=1, label=name)
+        left.semilogx(offsets, 10 * np.log10(values), linewidth=1, label=name,
+                      linestyle="--" if name in nodes else "-")
     left.semilogx(offsets, 10 * np.log10(total), color="k", linewidth=1.5, label="total")
     left.set_xlabel("offset (Hz)")
     left.set_ylabel("L (dBc/Hz), estimate")
@@ -170,10 +178,11 @@ def phase_noise(record, corner, logs, label, netlist, output):
     left.legend(fontsize=7, ncol=2)
 
     # Group the bars by source, one bar a corner
-    names = list(JITTER_SOURCES) + ["total"]
+    names = list(JITTER_SOURCES[:1]) + ["bias nodes"] + list(JITTER_SOURCES[1:]) + ["total"]
     width = 0.8 / max(len(jitters), 1)
     for index, (corner, values) in enumerate(jitters.items()):
-        heights = [values[f"jitter_{name}_ps"] for name in JITTER_SOURCES] + [values["jitter_ps"]]
+        heights = ([values[f"jitter_{JITTER_SOURCES[0]}_ps"], values["jitter_bias_nodes_ps"]]
+                   + [values[f"jitter_{name}_ps"] for name in JITTER_SOURCES[1:]] + [values["jitter_ps"]])
         right.bar(np.arange(len(names)) + (index - (len(jitters) - 1) / 2) * width, heights, width, label=corner)
     right.set_xticks(np.arange(len(names)), names, rotation=45, fontsize=8)
     right.set_ylabel("rms jitter, 10 kHz to 100 MHz (ps)")

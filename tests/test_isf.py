@@ -221,3 +221,172 @@ def test_ideal_tank_kicks_in_ngspice(tmp_path):
     times, lead = isf.phase_difference(t_ref, v_ref, t_run, v_run)
     gamma = isf.isf_samples(isf.phase_steps(times, lead, kicks, 2 * PERIOD), charge, q_max)
     assert np.allclose(gamma, -np.sin(theta), atol=0.03)
+
+
+# Bias nodes: sensitivity, baseband phase noise, groups and the frequency sum
+
+def test_frequency_sensitivity_keeps_its_sign():
+    print("bias node: 100 kHz down for 5 mV up is -20 MHz/V, in either order")
+    assert isf.frequency_sensitivity(2.4e9, 2.4e9 - 1e5, 1.0, 1.005) == pytest.approx(-20e6, rel=1e-6)
+    assert isf.frequency_sensitivity(2.4e9 - 1e5, 2.4e9, 1.005, 1.0) == pytest.approx(-20e6, rel=1e-6)
+    assert isf.frequency_sensitivity(2.4e9, 2.4e9 + 3e5, 0.5, 0.51) == pytest.approx(30e6, rel=1e-6)
+
+
+def test_frequency_sensitivity_refuses_bad_runs():
+    print("bias node: a node that did not move, or a garbled figure, fails")
+    with pytest.raises(ValueError):
+        isf.frequency_sensitivity(2.4e9, 2.41e9, 1.0, 1.0)
+    with pytest.raises(ValueError):
+        isf.frequency_sensitivity(2.4e9, float("nan"), 1.0, 1.01)
+    with pytest.raises(ValueError):
+        isf.frequency_sensitivity(0.0, 2.4e9, 1.0, 1.01)
+    with pytest.raises(ValueError):
+        isf.frequency_sensitivity(2.4e9, 2.4e9, None, 1.01)
+
+
+def test_baseband_noise_gives_known_phase_noise():
+    print("bias node: 100 nV/rtHz at 50 MHz/V gives -109.03 dBc/Hz at 1 MHz, 20 dB a decade")
+    offsets = np.array([1e5, 1e6, 1e7])
+    density = np.full(3, (50e6 * 100e-9) ** 2)
+    ratio = isf.baseband_phase_noise(density, offsets)
+    assert isf.dbc(ratio[1]) == pytest.approx(10 * math.log10(25 / 2e12), abs=1e-6)
+    assert isf.dbc(ratio[1]) == pytest.approx(-109.03, abs=0.01)
+    assert np.allclose(np.diff(isf.dbc(ratio)), -20.0)
+
+
+def test_baseband_noise_refuses_garbled_input():
+    print("bias node: mismatched, negative or missing densities fail")
+    with pytest.raises(ValueError):
+        isf.baseband_phase_noise([1.0, 2.0], [1e6])
+    with pytest.raises(ValueError):
+        isf.baseband_phase_noise([-1.0], [1e6])
+    with pytest.raises(ValueError):
+        isf.baseband_phase_noise([1.0], [0.0])
+    with pytest.raises(ValueError):
+        isf.baseband_phase_noise([], [])
+    with pytest.raises(ValueError):
+        isf.baseband_phase_noise([float("nan")], [1e6])
+
+
+def test_bias_node_groups_by_instance():
+    print("bias nodes: each device's group, whole instance names only")
+    bench = bench_module()
+    assert bench.node_group_of("xbias.xvr1.rbody") == "vvb"
+    assert bench.node_group_of(bench.instance_path("xbias.xvm.msky130_fd_pr__nfet_01v8")) == "vvb"
+    assert bench.node_group_of("xvco.xvar.xla.rbody") == "tap"
+    assert bench.node_group_of("xvco.xvar.xrlp.rbody") == "gate_low"
+    assert bench.node_group_of("xvco.xvar.xrmn.rbody") == "gate_mid"
+    assert bench.node_group_of("xvco.xvar.xrhp.rbody") == "gate_high"
+    assert bench.node_group_of("xbias.xu07.rbody") == "vb"
+    assert bench.node_group_of("xvco.xcore.xrn.rbody") == "vb"
+    assert bench.node_group_of(bench.instance_path("xvco.xdac.xmd.msky130_fd_pr__nfet_01v8")) == "tail_ref"
+    assert bench.node_group_of(bench.instance_path("xbias.xm3.msky130_fd_pr__pfet_01v8")) == "ptat"
+    assert bench.node_group_of("xvco.xcore.xmp") is None
+    assert bench.node_group_of("xvco.xdac.xmt1") is None
+    assert bench.node_group_of("xbias.xvmx") is None
+    assert bench.node_group_of("xbias.xm31") is None
+
+
+def test_node_densities_sum_each_group():
+    print("bias nodes: output densities summed by group, parts not counted twice")
+    bench = bench_module()
+    data = {"frequency": np.array([1e5, 1e6]), "onoise_spectrum": np.array([5.0, 3.0]),
+            "onoise_r.xbias.xvr1.rbody": np.array([3.0, 2.0]), "onoise_r.xbias.xvr2.rbody": np.array([4.0, 1.0]),
+            "onoise_r.xbias.xvr2.rbody_thermal": np.array([4.0, 1.0]),
+            "onoise.m.xvco.xdac.xmd.msky130_fd_pr__nfet_01v8": np.array([1.0, 2.0]),
+            "onoise.m.xvco.xdac.xmd.msky130_fd_pr__nfet_01v8.1overf": np.array([1.0, 1.0]),
+            "onoise.m.xvco.xcore.xmp.msky130_fd_pr__nfet_01v8": np.array([0.5, 0.5])}
+    groups, total = bench.node_densities(data)
+    assert set(groups) == {"vvb", "tail_ref"}
+    assert np.allclose(groups["vvb"], [25.0, 5.0])
+    assert np.allclose(groups["tail_ref"], [1.0, 4.0])
+    assert np.allclose(total, [25.0, 9.0])
+    with pytest.raises(bench.SimulationError):
+        bench.node_densities({"onoise_r.xbias.xvr1.rbody": np.array([1.0])})
+    data["onoise_r.xbias.xvr1.rbody"] = np.array([np.nan, 1.0])
+    with pytest.raises(bench.SimulationError):
+        bench.node_densities(data)
+
+
+def run_ngspice(tmp_path, name, deck):
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    (tmp_path / f"{name}.spice").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    from snorel.waveform import read_raw
+    return read_raw(tmp_path / f"{name}.raw")
+
+
+def test_frequency_chain_sums_each_net(tmp_path):
+    print("frequency sum in ngspice: 10 x 0.1 V + 5 x 0.2 V - 4 x 0.25 V reads 1")
+    bench = bench_module()
+    lines = bench.frequency_lines([("a", 10.0), ("b", 5.0), ("c", -4.0)])
+    deck = ("Frequency chain\nVa a 0 0.1\nVb b 0 0.2\nVc c 0 0.25\n" + "\n".join(lines)
+            + "\n.control\nop\nwrite chain.raw v(fsense)\n.endc\n.end\n")
+    data = run_ngspice(tmp_path, "chain", deck)
+    assert float(data["v(fsense)"][0]) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_frequency_chain_keeps_correlation(tmp_path):
+    print("frequency sum in ngspice: one resistor on two nets adds in amplitude, two resistors in power")
+    bench = bench_module()
+    boltzmann = 4 * 1.380649e-23 * 300.15 * 1e4
+    lines = bench.frequency_lines([("a", 3.0), ("b", 1.0)])
+    common = ("Correlated\nR1 a 0 10k\nEab b 0 a 0 1\nVin nin 0 dc 0 ac 1\nRin nin 0 1k\n" + "\n".join(lines)
+              + "\n.control\nnoise v(fsense) vin lin 1 1e6 1e6 1\nsetplot noise1\nwrite common.raw\n.endc\n.end\n")
+    data = run_ngspice(tmp_path, "common", common)
+    assert float(data["onoise_spectrum"][0]) ** 2 == pytest.approx(16 * boltzmann, rel=1e-3)
+    apart = ("Uncorrelated\nR1 a 0 10k\nR2 b 0 10k\nVin nin 0 dc 0 ac 1\nRin nin 0 1k\n" + "\n".join(lines)
+             + "\n.control\nnoise v(fsense) vin lin 1 1e6 1e6 1\nsetplot noise1\nwrite apart.raw\n.endc\n.end\n")
+    data = run_ngspice(tmp_path, "apart", apart)
+    assert float(data["onoise_spectrum"][0]) ** 2 == pytest.approx(10 * boltzmann, rel=1e-3)
+
+
+def project_cells():
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    bench = bench_module()
+    mb = bench.mb
+    files = [root / "spice" / f"{name}.spice" for name in ("vco_core", "varactor", "cap_bank", "tail_dac", "bias")]
+    return mb.library(*files, mb.VCO, mb.COIL, mb.DIVIDER, mb.TOP)
+
+
+def test_sensed_nodes_of_the_netlist():
+    print("sensed nodes: the gates of the pair and each varactor section, and the tail reference")
+    bench = bench_module()
+    cells = project_cells()
+    sensed = bench.sensed_nets(cells, bench.kit_devices(cells))
+    assert list(sensed) == ["pair", "tail", "varactor_low", "varactor_mid", "varactor_high"]
+    assert sensed["pair"] == (["xvco.xcore.gp", "xvco.xcore.gn"], ["vb"])
+    assert sensed["tail"] == (["idac"], ["idac"])
+    assert sensed["varactor_low"] == (["xvco.xvar.glp", "xvco.xvar.gln"], ["xvco.xvar.glp", "xvco.xvar.gln"])
+    assert sensed["varactor_high"][0] == ["xvco.xvar.ghp", "xvco.xvar.ghn"]
+    assert bench.bias_nets(cells) == ["vb", "vvb", "xvco.xvar.tap"]
+
+
+def test_sensed_node_missing_from_the_netlist_fails():
+    print("sensed nodes: a section that the netlist lacks fails")
+    bench = bench_module()
+    cells = project_cells()
+    devices = bench.kit_devices(cells)
+    devices.pop("xvco.xvar.xmhn")
+    with pytest.raises(bench.SimulationError):
+        bench.sensed_nets(cells, devices)
+
+
+def test_oscillator_noise_of_several_sources():
+    print("noise record: L of a list of sources is their sum")
+    bench = bench_module()
+    noise = bench.OscillatorNoise(band=7, code=123, vtune=0.85, f0=2.4e9, amplitude_v=0.5, q_max=1.5e-12,
+                                  power_w=5e-3, isf_theta=[], isf_gamma=[], isf_coefficients=[],
+                                  offsets_hz=[1e5, 1e6, 1e7],
+                                  sources={"pair": [1e-10, 1e-12, 1e-14], "vvb": [3e-10, 3e-12, 3e-14]})
+    assert noise.l_dbc(source="pair") == pytest.approx(-120.0)
+    assert noise.l_dbc(source=["pair", "vvb"]) == pytest.approx(10 * math.log10(4e-12))
+    assert noise.l_dbc() == pytest.approx(noise.l_dbc(source=["vvb", "pair"]))
+    assert noise.sphi(source="vvb")(np.array([1e6]))[0] == pytest.approx(6e-12)
+    with pytest.raises(KeyError):
+        noise.l_dbc(source="tap")

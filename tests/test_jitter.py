@@ -87,6 +87,32 @@ def test_figures_in_picoseconds(cases):
         jitter.figures(result._asdict())
 
 
+def test_oscillator_sources_integrated_alone(cases):
+    print("oscillator by source: a source three times another gives sqrt(3) the jitter, parts add in power")
+    corner = corner_with(cases)
+    band = jitter.output_band(corner)
+    sources = {"pair": lambda f: stand_in(f) / 4, "vvb": lambda f: 3 * stand_in(f) / 4}
+    result = jitter.estimate(corner, band, stand_in, flat_noise(), mash=False, oscillator_sources=sources)
+    parts = dict(result.oscillator_parts)
+    assert list(parts) == ["pair", "vvb"]
+    assert parts["vvb"] == pytest.approx(math.sqrt(3) * parts["pair"], rel=1e-9)
+    assert math.hypot(parts["pair"], parts["vvb"]) == pytest.approx(result.oscillator_s, rel=1e-9)
+    values = jitter.figures(result)
+    assert values["jitter_osc_vvb_ps"] == pytest.approx(parts["vvb"] * 1e12)
+    assert values["jitter_osc_pair_ps"] < values["jitter_osc_vvb_ps"]
+    assert "jitter_osc_pair_ps" not in jitter.figures(jitter.estimate(corner, band, stand_in, flat_noise(),
+                                                                      mash=False))
+
+
+def test_bad_oscillator_sources_raise(cases):
+    print("oscillator by source: a garbled name or a source that is not a function fails")
+    corner = corner_with(cases)
+    band = jitter.output_band(corner)
+    for sources in ({"Pair Noise": stand_in}, {"pair": 1e-12}, [stand_in], {"vvb": lambda f: np.full(np.shape(f), -1.0)}):
+        with pytest.raises(ValueError):
+            jitter.estimate(corner, band, stand_in, flat_noise(), mash=False, oscillator_sources=sources)
+
+
 # Loop transfers
 
 def known_loop(zeta=0.707, natural_hz=0.5e6, icp=100e-6, kvco=100e6, n=24):

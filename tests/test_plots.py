@@ -60,3 +60,15 @@ def test_netlist_label_names_the_extracted_cells(tmp_path):
 def test_netlist_label_without_a_cells_file_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="no cells file"):
         plots.netlist_label(tmp_path, "blocks")
+
+
+def test_bias_nodes_add_in_power(cases):
+    values = plots.jitter_by_source(cases / "blocks_jitter_nodes.log", ["vvb", "tail_ref"])
+    assert values["jitter_bias_nodes_ps"] == pytest.approx(0.5)
+    assert values["jitter_osc_vvb_ps"] == 0.4
+    assert "jitter_osc_pair_ps" not in values
+
+
+def test_missing_bias_node_fails(cases):
+    with pytest.raises(plots.PlotError, match="jitter_osc_gate_mid_ps"):
+        plots.jitter_by_source(cases / "blocks_jitter_nodes.log", ["vvb", "gate_mid"])

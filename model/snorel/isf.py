@@ -178,3 +178,30 @@ def figure_of_merit(l_dbc, f0, power_w, offset=1e6):
     positive(power_w, "DC power")
     positive(offset, "offset")
     return l_dbc - 20 * math.log10(f0 / offset) + 10 * math.log10(power_w / 1e-3)
+
+
+def frequency_sensitivity(f_base, f_moved, v_base, v_moved):
+    """Frequency change per volt (Hz/V) of a node moved from v_base to v_moved, from two runs."""
+    f_base = positive(f_base, "base frequency")
+    f_moved = positive(f_moved, "moved frequency")
+    v_base = number(v_base, "base node voltage")
+    v_moved = number(v_moved, "moved node voltage")
+    if v_moved == v_base:
+        raise ValueError("the node did not move between the runs")
+    return (f_moved - f_base) / (v_moved - v_base)
+
+
+def baseband_phase_noise(frequency_density, offsets):
+    """L(offset), as a power ratio, of a single-sided frequency noise density in Hz^2/Hz at each offset.
+
+    A node with voltage density Sv and sensitivity K gives K^2 Sv, and S_phi = K^2 Sv / f^2 = 2 L.
+    """
+    offsets = series(offsets, "offsets", 1)
+    density = series(frequency_density, "frequency noise density", 1)
+    if density.size != offsets.size:
+        raise ValueError(f"{density.size} densities against {offsets.size} offsets")
+    if np.any(offsets <= 0):
+        raise ValueError("offsets must be positive")
+    if np.any(density < 0):
+        raise ValueError("a frequency noise density is negative")
+    return density / (2 * offsets ** 2)

@@ -2,6 +2,7 @@
 
 import math
 import numbers
+import re
 from dataclasses import dataclass
 from typing import NamedTuple
 
@@ -14,6 +15,8 @@ from snorel.corner import Corner
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
+
+SOURCE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 # Reference harmonics taken on each side when sampled noise folds
 ALIASES = 4
@@ -113,6 +116,7 @@ class Jitter(NamedTuple):
     pump_up_s: float
     pump_down_s: float
     pump_offset_s: float
+    oscillator_parts: tuple = ()
 
 
 # Integration
@@ -363,12 +367,14 @@ def output_band(corner, fraction=0.999, depth=mash.DEPTH):
 
 
 def estimate(corner, band, oscillator_sphi, pump_noise, *, fraction=0.999, mash=True, spread=False, offset=True,
-             f_low=10e3, f_high=100e6, reference_dbc=-150.0, cycles=CYCLES, seed=None, icp_code=None, limits=None):
+             f_low=10e3, f_high=100e6, reference_dbc=-150.0, cycles=CYCLES, seed=None, icp_code=None, limits=None,
+             oscillator_sources=None):
     """Rms jitter of the locked loop over f_low to f_high, by source; an estimate.
 
     oscillator_sphi(f) is the free-running oscillator's single-sided phase noise in rad^2/Hz at the output,
-    called with an array of offsets. reference_dbc is the reference's white phase noise floor in dBc/Hz, taken
-    as the density of the reference edges as the detector samples them.
+    called with an array of offsets. oscillator_sources, if given, holds the same by source, {name: callable},
+    and each is integrated alone into oscillator_parts. reference_dbc is the reference's white phase noise
+    floor in dBc/Hz, taken as the density of the reference edges as the detector samples them.
     """
     if not isinstance(corner, Corner):
         raise ValueError("corner must be a Corner record")
@@ -379,6 +385,14 @@ def estimate(corner, band, oscillator_sphi, pump_noise, *, fraction=0.999, mash=
         raise ValueError("oscillator_sphi must be callable")
     if spread:
         raise ValueError("spread is not modelled in the jitter estimate")
+    oscillator_sources = {} if oscillator_sources is None else oscillator_sources
+    if not isinstance(oscillator_sources, dict):
+        raise ValueError("oscillator_sources must be a dict of name to callable")
+    for name, function in oscillator_sources.items():
+        if not isinstance(name, str) or not SOURCE_NAME.match(name):
+            raise ValueError(f"oscillator source name {name!r} is not a lower-case identifier")
+        if not callable(function):
+            raise ValueError(f"oscillator source {name} is not callable")
     f_low, f_high = _band(f_low, f_high)
     if f_high > 2 * corner.f_ref:
         raise ValueError(f"f_high {f_high:g} Hz is beyond twice the reference")
@@ -457,10 +471,12 @@ def estimate(corner, band, oscillator_sphi, pump_noise, *, fraction=0.999, mash=
     pump_s = math.sqrt(sum(seconds[f"pump_{name}"] ** 2 for name in sources))
     total = math.sqrt(sum(seconds[name] ** 2 for name in ("oscillator", "r1", "r3", "reference"))
                       + pump_s ** 2 + mash_s ** 2)
+    oscillator_parts = tuple((name, integrated_jitter(grid, oscillator_output(transfers, function, grid), f0))
+                             for name, function in oscillator_sources.items())
     return Jitter(total, seconds["oscillator"], mash_s, quantization_s, folding_s, pump_s, seconds["r1"],
                   seconds["r3"], seconds["reference"], band, code, n, vtune, kvco, f0,
                   float(np.mean(up_widths)) / period, float(np.mean(down_widths)) / period,
-                  seconds["pump_up"], seconds["pump_down"], seconds["pump_offset"])
+                  seconds["pump_up"], seconds["pump_down"], seconds["pump_offset"], oscillator_parts)
 
 
 def figures(result):
@@ -470,6 +486,7 @@ def figures(result):
     names = ("oscillator", "mash", "quantization", "folding", "pump", "r1", "r3", "reference")
     values = {"jitter_ps": result.total_s * 1e12}
     values.update({f"jitter_{name}_ps": getattr(result, f"{name}_s") * 1e12 for name in names})
+    values.update({f"jitter_osc_{name}_ps": seconds * 1e12 for name, seconds in result.oscillator_parts})
     return values
 
 
