@@ -28,9 +28,8 @@ HOLD_HENRY = 1e6
 EXPONENT_RANGE = (0.5, 1.5)
 OFFSETS = np.logspace(3, 8, 26)
 
-# Bias-node runs: cycles before and in the frequency window, the move of each sensed node, and the
-# probe current of the operating points that size it
-SENSE_SETTLE_CYCLES = 10
+# Bias-node runs: cycles in the frequency window, the move of each sensed node, and the probe current of
+# the operating points that size it
 SENSE_WINDOW_CYCLES = 20
 SENSE_STEPS_PER_CYCLE = 50
 MOVE_V = 5e-3
@@ -68,15 +67,16 @@ NODE_GROUPS = [
               "xbias.xs3.")),
 ]
 
-# Sensed nodes: the gates of these devices, moved by a current into them or into the vco port given.
-# A section's two gates are moved together and each takes half its sensitivity, which holds for a
-# symmetric tank.
+# Sensed nodes: the gates of these devices, moved by a current into them or into the vco port given,
+# and the cycles before the frequency is read. A section's two gates are moved together and each takes
+# half its sensitivity, which holds for a symmetric tank. The pair and the tail move the frequency
+# through the swing, which settles over about 30 cycles, and a varactor gate moves it at once.
 SENSED = [
-    ("pair", ("xvco.xcore.xmp", "xvco.xcore.xmn"), "vb"),
-    ("tail", ("xvco.xdac.xmd",), None),
-    ("varactor_low", ("xvco.xvar.xmlp", "xvco.xvar.xmln"), None),
-    ("varactor_mid", ("xvco.xvar.xmmp", "xvco.xvar.xmmn"), None),
-    ("varactor_high", ("xvco.xvar.xmhp", "xvco.xvar.xmhn"), None),
+    ("pair", ("xvco.xcore.xmp", "xvco.xcore.xmn"), "vb", 40),
+    ("tail", ("xvco.xdac.xmd",), None, 40),
+    ("varactor_low", ("xvco.xvar.xmlp", "xvco.xvar.xmln"), None, 10),
+    ("varactor_mid", ("xvco.xvar.xmmp", "xvco.xvar.xmmn"), None, 10),
+    ("varactor_high", ("xvco.xvar.xmhp", "xvco.xvar.xmhn"), None, 10),
 ]
 
 
@@ -181,7 +181,7 @@ def sensed_nets(cells, devices):
     vco = mb.instance(cells, "snorel", "xvco")
     ports = {port.lower(): mb.top_net(net) for port, net in zip(cells["vco"].ports, vco.nets)}
     sensed = {}
-    for name, paths, port in SENSED:
+    for name, paths, port, _ in SENSED:
         missing = [path for path in paths if path not in devices]
         if missing:
             raise SimulationError(f"sensed node {name}: no device {', '.join(missing)} in the netlist")
@@ -274,6 +274,23 @@ def run_state(osc, band, code, vtune, f0, swing):
     progress(f"isf: state run done, band {band} code {code}, VTUNE {vtune:.4f} V")
 
 
+def keep_state(osc, data, band, code, vtune):
+    """Keep the slow nodes at the end of a run as the state that the next runs at this point start from.
+
+    The sensitivities need a settled start, because the low varactor section's gain and the swing move
+    with VTUNE's offset, which settles over about 50 ns.
+    """
+    t = data["time"]
+    window = t >= t[-1] - mb.STATE_WINDOW
+    missing = [net for net in osc.slow + [osc.rep_net] if f"v({net})" not in data]
+    if missing:
+        raise SimulationError(f"the ISF twin run has no vector v({missing[0]})")
+    state = {net: float(np.mean(data[f"v({net})"][window])) for net in osc.slow}
+    state[mb.REPLICA] = float(np.mean(data[f"v({osc.rep_net})"][window]))
+    state["vtune"] -= vtune
+    osc.states.append((osc.env.temp, band, code, vtune, state))
+
+
 def measure_isf(osc, folder, band, code, vtune, f0, swing):
     """ISF from kicks against an unkicked twin on the same time grid."""
     period = 1 / f0
@@ -284,13 +301,18 @@ def measure_isf(osc, folder, band, code, vtune, f0, swing):
     start = start_commands(osc, band, code, vtune, swing, f0)
     session = osc.session
 
-    # Run the twin and the kicked run on one time grid
+    # Run the twin and the kicked run on one time grid, the twin keeping its slow nodes
     runs = {}
+    slow = " ".join(f"v({net})" for net in osc.slow + [osc.rep_net])
     for name, amplitude in (("isf_reference", 0.0), ("isf_kicked", current)):
+        saved = f"v(tp) v(tn) {slow}" if amplitude == 0.0 else "v(tp) v(tn)"
         session.send(start + [kick_pwl(kicks, amplitude), f"tran {step:.5g} {stop:.6g} 0 {step:.5g}",
-                              f"write {name}.raw v(tp) v(tn)", "destroy all"])
+                              f"write {name}.raw {saved}", "destroy all"])
         raw = Path(folder) / f"{name}.raw"
-        runs[name] = differential(read_raw(raw), name)
+        data = read_raw(raw)
+        runs[name] = differential(data, name)
+        if amplitude == 0.0:
+            keep_state(osc, data, band, code, vtune)
         raw.unlink()
         progress(f"isf: {name} run done, {stop * 1e9:.1f} ns")
 
@@ -348,11 +370,10 @@ def sensitivities(osc, folder, band, code, vtune, f0, swing):
     # Hold REFCLK low, so that the comparator's kickback does not differ between the runs
     period = 1 / f0
     step = period / SENSE_STEPS_PER_CYCLE
-    settle = SENSE_SETTLE_CYCLES * period
-    stop = settle + SENSE_WINDOW_CYCLES * period
+    settles = {name: cycles * period for name, _, _, cycles in SENSED}
     saved = " ".join(f"v({net})" for net in ["tp", "tn", "vtune"] + nets)
 
-    def run(name, current, shifts):
+    def run(name, current, shifts, stop):
         raw = Path(folder) / f"sense_{name or 'base'}.raw"
         commands = start_commands(osc, band, code, vtune, swing, f0, shifts)
         commands += ["alter @vref[pulse] = [ 0 0 0 50p 50p 5n 10n ]"] + currents(name, current)
@@ -363,18 +384,22 @@ def sensitivities(osc, folder, band, code, vtune, f0, swing):
         missing = [key for key in ["time"] + saved.split() if key not in data]
         if missing:
             raise SimulationError(f"{raw.name}: no vector {', '.join(missing[:3])}")
-        t, tp, tn = data["time"], data["v(tp)"], data["v(tn)"]
-        frequency, _, _ = tank.tank_figures(t, tp, tn, data["v(vtune)"], settle, stop)
-        levels = {net: tank.tank_figures(t, tp, tn, data[f"v({net})"], settle, stop)[2] for net in nets}
-        return frequency, levels
+        return data
 
-    f_base, v_base = run(None, 0.0, {})
+    def figures(data, gates, settle):
+        """Frequency and mean gate voltage over the window after settle."""
+        t, tp, tn = data["time"], data["v(tp)"], data["v(tn)"]
+        stop = settle + SENSE_WINDOW_CYCLES * period
+        frequency, _, _ = tank.tank_figures(t, tp, tn, data["v(vtune)"], settle, stop)
+        level = np.mean([tank.tank_figures(t, tp, tn, data[f"v({net})"], settle, stop)[2] for net in gates])
+        return frequency, float(level)
+
+    base = run(None, 0.0, {}, max(settles.values()) + (SENSE_WINDOW_CYCLES + 0.5) * period)
     result = {}
     for name, (current, shifts) in moves.items():
-        gates = sensed[name][0]
-        f_moved, v_moved = run(name, current, shifts)
-        before = float(np.mean([v_base[net] for net in gates]))
-        after = float(np.mean([v_moved[net] for net in gates]))
+        gates, settle = sensed[name][0], settles[name]
+        moved = run(name, current, shifts, settle + (SENSE_WINDOW_CYCLES + 0.5) * period)
+        (f_base, before), (f_moved, after) = figures(base, gates, settle), figures(moved, gates, settle)
         result[name] = (isf.frequency_sensitivity(f_base, f_moved, before, after), after - before, f_moved - f_base)
         progress(f"sense: {name} moved {(after - before) * 1e3:+.3f} mV by {current * 1e6:.3f} uA, frequency "
                  f"{(f_moved - f_base) / 1e3:+.2f} kHz, {result[name][0] / 1e6:+.3f} MHz/V")
