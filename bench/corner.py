@@ -464,6 +464,9 @@ def noise_figures(figures, env, oscillator, corner, folder, times):
         figures.add(f"pn_{name}_1mhz_dbc", noise.l_dbc(source=name))
     for name, value in noise.sensitivities.items():
         figures.add(f"k_{name}_mhz_v", value / 1e6)
+    gates = -sum(value for name, value in noise.sensitivities.items() if name.startswith("varactor"))
+    progress(f"sense: the varactor gates add to {gates / 1e6:.2f} MHz/V against the tuning curve's "
+             f"{loop_model.Tuning(corner.band(band)).gain(vtune) / 1e6:.2f} MHz/V at {vtune:.4f} V")
     devices = [name for name in noise.sources if name not in noise.node_sources]
     progress(f"noise: L(1 MHz) {noise.l_dbc(source=devices):.2f} dBc/Hz from the devices, "
              f"{noise.l_dbc(source=noise.node_sources):.2f} dBc/Hz from the bias nodes")

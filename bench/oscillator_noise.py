@@ -153,14 +153,16 @@ def node_group_of(device):
     return None
 
 
-def kit_devices(cells):
-    """Kit MOSFETs under the top's vco instance, as {path: (cell, nets)} of deck nets."""
+def kit_devices(cells, kind="fet"):
+    """Kit devices under the top's vco instance whose cell names hold kind, as {path: (cell, nets)} of
+    deck nets."""
     found = {}
 
     def walk(element, nets, prefix):
         path = f"{prefix}{element.name}"
-        if element.cell.startswith("sky130_fd_pr__") and "fet" in element.cell:
-            found[path] = (element.cell, nets)
+        if element.cell.startswith("sky130_fd_pr__"):
+            if kind in element.cell:
+                found[path] = (element.cell, nets)
             return
         cell = cells.get(element.cell)
         if cell is None:
@@ -176,8 +178,18 @@ def kit_devices(cells):
     return found
 
 
-def sensed_nets(cells, devices):
-    """{name: (gate nets sensed, nets that the move's current goes into)} of every sensed node."""
+def feed_net(resistors, gate):
+    """The net at the far end of the one kit resistor on an inner gate net, or None."""
+    ends = [nets[1] if nets[0] == gate else nets[0] for _, nets in resistors.values() if gate in nets[:2]]
+    return ends[0] if len(ends) == 1 and gate.startswith("xvco.") else None
+
+
+def sensed_nets(cells, devices, resistors):
+    """{name: (gate nets sensed, nets that the move's current goes into, nets it comes back from)}.
+
+    A gate fed through a resistor of its own takes the move's current from the far end of that
+    resistor, so the gate alone moves and a bias node that several sections share stays put.
+    """
     vco = mb.instance(cells, "snorel", "xvco")
     ports = {port.lower(): mb.top_net(net) for port, net in zip(cells["vco"].ports, vco.nets)}
     sensed = {}
@@ -188,7 +200,11 @@ def sensed_nets(cells, devices):
         gates = list(dict.fromkeys(devices[path][1][1] for path in paths))
         if port is not None and port not in ports:
             raise SimulationError(f"sensed node {name}: the vco has no port {port}")
-        sensed[name] = (gates, [ports[port]] if port else gates)
+        if port:
+            sensed[name] = (gates, [ports[port]], [])
+        else:
+            feeds = [feed_net(resistors, gate) for gate in gates]
+            sensed[name] = (gates, gates, [net for net in feeds if net is not None])
     return sensed
 
 
@@ -210,23 +226,25 @@ class KickedOscillator(mb.Oscillator):
     def deck(self):
         text, devices, slow = super().deck()
         self.kit = kit_devices(self.cells)
-        self.sensed = sensed_nets(self.cells, self.kit)
+        self.sensed = sensed_nets(self.cells, self.kit, kit_devices(self.cells, "res"))
         self.bias_ports = bias_nets(self.cells)
         lines = ["* charge kicks, into TP and out of TN", "Iisf tn tp pwl(0 0 1 0)", "",
                  "* currents that move the sensed nodes"]
-        for name, (_, inject) in self.sensed.items():
+        for name, (_, inject, back) in self.sensed.items():
             lines += [f"Imove_{name}_{index} 0 {net} dc 0" for index, net in enumerate(inject)]
+            lines += [f"Iback_{name}_{index} {net} 0 dc 0" for index, net in enumerate(back)]
         if "\n.end\n" not in text:
             raise SimulationError("the oscillator deck has no .end line")
         return text.replace("\n.end\n", "\n" + "\n".join(lines) + "\n\n.end\n"), devices, slow
 
 
-def start_commands(osc, band, code, vtune, swing, f0, shifts=None):
+def start_commands(osc, band, code, vtune, swing, f0, shifts=None, levels=None):
     """Presets and controls of a single-code run, as the bench oscillator's own runs set them, with the
-    presets moved by shifts where given."""
+    presets set to levels and then moved by shifts where given."""
     temp = osc.env.temp
     state = dict(osc.nearest_state(band, code, vtune, temp))
     state[osc.det_net] = state.pop(mb.REPLICA)
+    state.update(levels or {})
     for net, shift in (shifts or {}).items():
         state[net] += shift
     commands = [f"alterparam {mb.preset_name(net)}={value + (vtune if net == 'vtune' else 0):.6g}"
@@ -343,12 +361,16 @@ def sensitivities(osc, folder, band, code, vtune, f0, swing):
     sensed = osc.sensed
     vco_nets = {mb.top_net(net) for net in mb.instance(osc.cells, "snorel", "xvco").nets}
     shiftable = [net for net in osc.slow if net != "vtune" and (net in vco_nets or net.startswith("xvco."))]
-    nets = sorted({net for gates, inject in sensed.values() for net in gates + inject} | set(shiftable))
+    nets = sorted({net for gates, inject, back in sensed.values() for net in gates + inject + back} | set(shiftable))
     session.send(["delete all", "save " + " ".join(f"v({net})" for net in ["tp", "tn", "vtune"] + nets)])
 
     def currents(name=None, current=0.0):
-        return [f"alter imove_{other}_{index} dc = {current if other == name else 0.0:.6g}"
-                for other, (_, inject) in sensed.items() for index in range(len(inject))]
+        commands = []
+        for other, (_, inject, back) in sensed.items():
+            level = current if other == name else 0.0
+            commands += [f"alter imove_{other}_{index} dc = {level:.6g}" for index in range(len(inject))]
+            commands += [f"alter iback_{other}_{index} dc = {level:.6g}" for index in range(len(back))]
+        return commands
 
     def operating_point(name=None):
         session.send(currents(name, PROBE_A) + ["op"])
@@ -358,8 +380,15 @@ def sensitivities(osc, folder, band, code, vtune, f0, swing):
 
     # Size each move from the operating point
     base = operating_point()
+
+    # Start the bias taps and the gates on them at the operating point, which is their settled level
+    # whether or not the tank runs. A chain of short runs leaves VVB a few mV off, and the low section's
+    # gain and the swing's pull on the frequency move with it.
+    ports = [port for port in osc.bias_ports if port in osc.slow]
+    gates = {net for gates, _, _ in sensed.values() for net in gates}
+    levels = {net: base[net] for net in shiftable if net in ports or net in gates}
     moves = {}
-    for name, (gates, _) in sensed.items():
+    for name, (gates, _, _) in sensed.items():
         probe = operating_point(name)
         rise = float(np.mean([probe[net] - base[net] for net in gates]))
         if not rise > 0:
@@ -375,7 +404,7 @@ def sensitivities(osc, folder, band, code, vtune, f0, swing):
 
     def run(name, current, shifts, stop):
         raw = Path(folder) / f"sense_{name or 'base'}.raw"
-        commands = start_commands(osc, band, code, vtune, swing, f0, shifts)
+        commands = start_commands(osc, band, code, vtune, swing, f0, shifts, levels)
         commands += ["alter @vref[pulse] = [ 0 0 0 50p 50p 5n 10n ]"] + currents(name, current)
         session.send(commands + [f"tran {step:.5g} {stop:.6g} 0 {step:.5g}", f"write {raw.name} {saved}",
                                  "destroy all"])

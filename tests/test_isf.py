@@ -358,12 +358,14 @@ def test_sensed_nodes_of_the_netlist():
     print("sensed nodes: the gates of the pair and each varactor section, and the tail reference")
     bench = bench_module()
     cells = project_cells()
-    sensed = bench.sensed_nets(cells, bench.kit_devices(cells))
+    sensed = bench.sensed_nets(cells, bench.kit_devices(cells), bench.kit_devices(cells, "res"))
     assert list(sensed) == ["pair", "tail", "varactor_low", "varactor_mid", "varactor_high"]
-    assert sensed["pair"] == (["xvco.xcore.gp", "xvco.xcore.gn"], ["vb"])
-    assert sensed["tail"] == (["idac"], ["idac"])
-    assert sensed["varactor_low"] == (["xvco.xvar.glp", "xvco.xvar.gln"], ["xvco.xvar.glp", "xvco.xvar.gln"])
+    assert sensed["pair"] == (["xvco.xcore.gp", "xvco.xcore.gn"], ["vb"], [])
+    assert sensed["tail"] == (["idac"], ["idac"], [])
+    low = ["xvco.xvar.glp", "xvco.xvar.gln"]
+    assert sensed["varactor_low"] == (low, low, ["xvco.xvar.tap", "xvco.xvar.tap"])
     assert sensed["varactor_high"][0] == ["xvco.xvar.ghp", "xvco.xvar.ghn"]
+    assert sensed["varactor_mid"][2] == sensed["varactor_high"][2] == ["xvco.xvar.vf", "xvco.xvar.vf"]
     assert bench.bias_nets(cells) == ["vb", "vvb", "xvco.xvar.tap"]
 
 
@@ -374,7 +376,19 @@ def test_sensed_node_missing_from_the_netlist_fails():
     devices = bench.kit_devices(cells)
     devices.pop("xvco.xvar.xmhn")
     with pytest.raises(bench.SimulationError):
-        bench.sensed_nets(cells, devices)
+        bench.sensed_nets(cells, devices, bench.kit_devices(cells, "res"))
+
+
+def test_feed_net_needs_one_resistor_on_an_inner_gate():
+    print("sensed nodes: a gate's feed is the far end of its one resistor")
+    bench = bench_module()
+    resistors = {"xvco.xvar.xra": ("r", ["xvco.xvar.g1", "xvco.xvar.vf", "0"]),
+                 "xvco.xvar.xrb": ("r", ["xvco.xvar.g2", "xvco.xvar.vf", "0"]),
+                 "xvco.xvar.xrc": ("r", ["xvco.xvar.vf", "xvco.xvar.g2", "0"])}
+    assert bench.feed_net(resistors, "xvco.xvar.g1") == "xvco.xvar.vf"
+    assert bench.feed_net(resistors, "xvco.xvar.g2") is None
+    assert bench.feed_net(resistors, "xvco.xvar.g3") is None
+    assert bench.feed_net({"xr": ("r", ["idac", "x", "0"])}, "idac") is None
 
 
 def test_oscillator_noise_of_several_sources():
