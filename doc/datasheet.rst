@@ -536,9 +536,51 @@ The whole loop on transistors at tt, with the extracted bank, locks in integer m
 Phase noise and jitter
 ----------------------
 
-These figures are estimates, because ngspice has no periodic noise analysis. Bench ``blocks`` takes the impulse sensitivity function of the calibrated oscillator in the band that the calibration picks for 2.4 GHz from 24 charge kicks of 0.2 % of the tank's charge swing in one transient at 200 steps a cycle, and the noise of every device from ``.noise`` at 16 frozen states of the cycle. Each device's noise is weighted by the sensitivity at its phases, and flicker noise is converted through the function's mean. The loop model then adds the pump's noise (``.noise`` of the pump, gated by the measured pulse widths), R1 and R3, a reference of -150 dBc/Hz white floor (an assumption of this datasheet, not a measurement), and the MASH sequence at fraction 0.999 run through the measured up and down currents with the offset current on. Jitter is integrated from 10 kHz to 100 MHz with the MASH on and spread off.
+These figures are estimates, because ngspice has no periodic noise analysis. They come from bench ``blocks`` at tt, ss and ff in development runs of 2026-12-23 with ``signoff sim`` (schematic with the extracted bank), and the clean-clone sign-off run named at the top of this datasheet predates them.
 
-.. list-table::
+The oscillator's noise has two parts. Noise that enters the tank as a current is converted by the impulse sensitivity function (ISF) of the calibrated oscillator, in the band that the calibration picks for 2.4 GHz. The ISF comes from 24 charge kicks of 0.2 % of the tank's charge swing, ten cycles apart, against an unkicked twin run at 100 steps a cycle, and the device noise from ``.noise`` at 16 frozen states of the cycle. Flicker noise is converted through the ISF's mean. Noise that moves the frequency through a bias is counted at the nodes where it does so: the gates of each varactor section, the pair's gates (moved through VB) and the tail DAC's reference (IDAC). Each node's sensitivity is measured at the locked point by two transient runs, one with the node moved by 5 mV, with REFCLK held low and the frequency read from the same zero crossings as the tuning curves. The pair and the tail act through the swing and are read after 40 cycles, and a varactor gate acts at once and is read after 10. The low-frequency noise of every bias device (VVB's Vgs multiplier, the TAP ladder, each section's gate resistors, the VB string, the PTAT reference and the tail reference) is then taken from ``.noise`` at four of the frozen states, summed through the sensitivities so that noise shared by several nodes adds in amplitude, and turned into phase noise as K^2 Sv / f^2. Its share near DC is left out of the device groups so that it is counted once.
+
+.. list-table:: Sensitivities at the locked point (MHz/V)
+   :header-rows: 1
+
+   * - Node
+     - tt (band 7)
+     - ss (band 3)
+     - ff (band 12)
+   * - Low varactor section's gates, on TAP
+     - -14.8
+     - -14.3
+     - -29.9
+   * - Middle section's gates, on VF
+     - -21.1
+     - -20.2
+     - -17.6
+   * - High section's gates, on VF
+     - -51.2
+     - -54.6
+     - -36.7
+   * - Pair's gates, moved through VB
+     - +1.2
+     - -0.3
+     - +3.0
+   * - Tail reference (IDAC)
+     - -46.9
+     - -88.9
+     - -19.3
+
+The three sections add to 87, 89 and 84 MHz/V, against a tuning-curve slope of 107, 109 and 95 MHz/V at the same VTUNE. Noise on VTUNE itself is counted by the loop model with the whole slope.
+
+Gate bias filter
+~~~~~~~~~~~~~~~~
+
+VVB comes from a Vgs multiplier with about 10 kOhm of output resistance, and at 1 MHz it carries 95, 109 and 85 nV/rtHz at tt, ss and ff. It used to reach the middle and high sections' gates directly, and from there it dominated the phase noise. Those sections now take their bias from VF, which follows VVB through 125 kOhm and 8 pF inside the varactor. The gate resistors draw no DC current, so VF sits at VVB, and the tuning curves and the loop rows below hold. At 1 MHz the middle gates now carry 44, 53 and 37 nV/rtHz (their own 112 kOhm resistors), against 101, 115 and 90 nV/rtHz without the filter.
+
+The filter costs 3,994 um2 of MIM plate and a 138 um strip of res_high_po, which puts the oscillator core, varactor and tail DAC at about 25,400 um2 in the area estimate (``make area``). It settles with a time constant of 1.6 us at tt and 2.1 us at ss. From a supply step, VF is 0.03 mV (tt) and 0.26 mV (ss) below its final level at 18 us, when band search counts its first band, which moves the frequency by about 20 kHz (a development deck of the bias block, varactor and tail DAC, not kept in the project). During the calibration of band 8, 2 to 5 us after the bias starts, VF is still 0.56 to 0.13 V low at ss. From the swing's change in the sensitivity runs, that makes the swing about 1 % larger at a given code near the trip, so band 8's trip code can come out a code low. The chosen band's calibration starts below its predicted trip and steps up, so it takes one step more.
+
+Results
+~~~~~~~
+
+.. list-table:: Phase noise (dBc/Hz at 1 MHz) and jitter with the gate bias filter, and without it in parentheses where it moved
    :header-rows: 1
 
    * - Figure (estimate)
@@ -552,39 +594,66 @@ These figures are estimates, because ngspice has no periodic noise analysis. Ben
      - 12, 95
      -
    * - Free-running phase noise at 1 MHz
-     - -122.2 dBc/Hz
-     - -120.0 dBc/Hz
-     - -124.2 dBc/Hz
+     - -115.5 (-105.4 without the filter)
+     - -111.3 (-103.5)
+     - -117.5 (-108.2)
      -
-   * - Pair, coil loss, tail DAC, bank at 1 MHz
-     - -123.5, -129.2, -136.1, -139.4
-     - -121.3, -126.7, -135.6, -137.7
-     - -125.6, -131.5, -136.0, -142.6
+   * - Devices: pair, coil loss, tail DAC, bank
+     - -123.6, -129.3, -136.1, -139.5
+     - -121.3, -126.7, -135.9, -137.7
+     - -125.5, -131.5, -136.4, -142.6
      -
-   * - Loads (buffers, detector), bias, varactor at 1 MHz
-     - -144.6, -158.1, -148.3
-     - -144.0, -146.8, -147.4
-     - -145.2, -145.9, -149.2
+   * - Devices: loads (buffers, detector), varactor, bias
+     - -144.6, -148.4, -159.4
+     - -144.0, -147.3, -160.1
+     - -145.1, -149.2, -159.3
+     -
+   * - PTAT reference, through IDAC and VVB
+     - -122.1 (-111.1)
+     - -116.0 (-109.2)
+     - -125.0 (-113.9)
+     -
+   * - Tail reference (IDAC diode and its mirror)
+     - -121.4
+     - -115.3
+     - -129.7
+     -
+   * - VVB's Vgs multiplier and the filter resistor
+     - -123.1 (-107.2)
+     - -123.5 (-105.6)
+     - -121.6 (-109.8)
+     -
+   * - Gate resistors: high, middle, low section
+     - -126.9, -128.8, -137.9
+     - -124.4, -127.5, -136.7
+     - -131.7, -131.9, -133.0
+     -
+   * - TAP ladder; VB string with the pair's gate resistors
+     - -136.5, -155.7
+     - -137.0, -165.8
+     - -129.9, -149.7
      -
    * - Core and tail power
-     - 5.61 mW
+     - 5.62 mW
      - 6.99 mW
      - 4.52 mW
      -
    * - Figure of merit at 1 MHz (row ``fom_stretch``)
-     - -182.3 dBc/Hz
-     - -179.1 dBc/Hz
-     - -185.2 dBc/Hz
+     - -175.6 (-165.5)
+     - -170.4 (-162.7)
+     - -178.5 (-169.2)
      - at most -176 (stretch)
    * - Jitter, 10 kHz to 100 MHz (row ``jitter`` at ss)
-     - 1.40 ps
-     - 1.44 ps
-     - 1.40 ps
+     - 1.49 ps (1.83 ps)
+     - 1.62 ps (2.09 ps)
+     - 1.48 ps (1.67 ps)
      - at most 2.5 ps at ss
 
-At ss the jitter estimate is made of the pump's noise 1.38 ps, R3 0.26 ps, the oscillator 0.20 ps, the MASH 0.15 ps, R1 0.15 ps and the reference 0.08 ps; the folding of the MASH's noise by the pump mismatch adds less than 0.001 ps with the offset current on. The pump term is mostly the offset current, which conducts in every cycle, and the longer UP pulse that it causes (1.33 ns a cycle). The estimate leaves out noise that moves the frequency through a capacitance (the varactor's gate bias), and takes the noise above three times the carrier at the density found there.
+The figure of merit misses its stretch row at ss by 5.6 dB and at tt by 0.4 dB, and meets it at ff. A stretch row gates nothing. The estimate that left the bias nodes out gave -179.1 dBc/Hz at ss (clean-clone sign-off run of 2026-12-22). With the filter in place the largest sources at ss are the tail DAC's reference and the PTAT reference that feeds it, because the swing, and with it the frequency, follows the tail current (-88.9 MHz/V at IDAC at ss). Most of the tail reference's noise is the DAC's own reference diode: in a ``.noise`` run of the bias block with the tail DAC at tt (a development deck, not kept in the project) it gave 25 of the 33 nV/rtHz on IDAC at 1 MHz. The PTAT reference's share cannot be filtered in the bias block, because the tail current must have settled when amplitude calibration starts after the 2 us bias wait.
 
-The plot below gives the free-running oscillator's phase noise by source at ss and, once made again by ``make plots``, the locked loop's jitter by source at each corner.
+At ss the jitter estimate is made of the pump's noise 1.39 ps, the oscillator 0.74 ps, R3 0.26 ps, the MASH 0.15 ps, R1 0.15 ps and the reference 0.09 ps, and the folding of the MASH's noise by the pump mismatch adds less than 0.001 ps with the offset current on. Of the oscillator's 0.74 ps the PTAT reference gives 0.47 ps, the tail reference 0.42 ps, VVB 0.31 ps and the pair 0.17 ps. The pump term is mostly the offset current, which conducts in every cycle, and the longer UP pulse that it causes (1.33 ns a cycle). The reference is taken as a -150 dBc/Hz white floor, an assumption of this datasheet and not a measurement. Jitter is integrated from 10 kHz to 100 MHz with the MASH at fraction 0.999 run through the measured up and down currents, and spread off. The estimate takes the noise above three times the carrier at the density found there, and it counts the low-frequency noise of the tail DAC's output sources only through the ISF. Their pull on the frequency through the swing is left out, and by the DAC's mirror ratio (about 75 at ss) it should be about 1/75 of the tail reference's share in power.
+
+The plot below gives the free-running oscillator's phase noise by source at ss, bias nodes dashed, and the locked loop's jitter by source at each corner, with the bias nodes' share of the oscillator's jitter as a bar of its own.
 
 .. image:: phase_noise.png
 
@@ -680,6 +749,6 @@ Limits of this edition
 Every row of the specification is met in the sign-off run named above, and ``signoff/pending`` is empty. The following were not done, and you should weigh them before you take the IP into a chip:
 
 - Only the switched bank is drawn. Every other analog block is simulated from its schematic, and its area is an estimate. The coil is a pi model.
-- Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis.
+- Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. The figure of merit misses its stretch row at tt and ss (Phase noise and jitter).
 - The logic is timed by the stock flow at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) views, the nearest that the kit gives to the specified ends. The sign-off tool's own timing check of a block was not run on it, and neither was an LVS of the routed logic, because the flow's ``make lvs`` fails as installed. Its power is the flow's vectorless estimate, not a simulation of its switching in lock.
 - The crossings run outside CI by ``make crossings``, once, without mismatch samples.

@@ -124,3 +124,8 @@ Every measured figure in the table is a transistor figure from the bench named b
      - moderate
      - The follower now has two complementary input pairs whose currents are summed into diodes and mirrored six times onto the dummy node, with 4 kOhm tails and a 2 pF dummy capacitor. Forced 0.3 V either side of the output with both switch pairs on (a development deck run outside the benches and not kept in the project), it sources 623 to 783 uA and sinks 606 to 824 uA at ss over an output of 0.4 to 1.31 V, against 34 to 57 uA before and 283 uA needed. The cost is 0.57 mW more idle power at ss.
      - Bench ``pump`` at ss, nominal and 8 mismatch samples, integer and fractional mode in lock with the offset current on and the MASH's edge moves: own row ``dummy_tracking`` (largest dummy-to-output distance while UP or DN is asserted, at the code the calibration chooses) 58.6 to 64.2 mV against 100 mV, and row ``ref_spur`` (-83.1 dBc worst, with the offset current's sawtooth as its source). Development runs of the same bench with the follower swapped back (``signoff sim``, 2026-12-22), at code 1, gave 214 mV and 0.80 fC rms of word-dependent charge (61 mV and 0.33 fC now). At the top code, which ss never chooses, the new follower leaves 117 mV.
+   * - R14
+     - The phase-noise estimate counted only noise that enters the tank as a current. VVB, from a Vgs multiplier of about 10 kOhm that carries 95 to 109 nV/rtHz at 1 MHz, moves the gates of the middle and high varactor sections together, and TAP, the gate resistors, VB and the tail reference move the frequency in the same way. Counted, they put L(1 MHz) at -105.4, -103.5 and -108.2 dBc/Hz at tt, ss and ff, against the -122.2, -120.0 and -124.2 dBc/Hz given before, and the jitter at ss at 2.09 ps.
+     - serious for the noise figures
+     - Each bias node is a source of its own: its frequency sensitivity is measured at the locked point by a run with the node moved 5 mV, and the low-frequency noise of the bias devices from ``.noise`` at the cycle's states is summed through those sensitivities. The middle and high sections take VVB through 125 kOhm and 8 pF, which settle within 0.26 mV by the first band count at ss.
+     - Noise part of bench ``blocks`` (figures ``pn_<source>_1mhz_dbc`` and ``k_<node>_mhz_v``), development runs of 2026-12-23 with ``signoff sim``, schematic with the extracted bank: L(1 MHz) -115.5, -111.3 and -117.5 dBc/Hz at tt, ss and ff. Row ``jitter`` 1.62 ps at ss (at most 2.5 ps). Row ``fom_stretch`` -175.6, -170.4 and -178.5 dBc/Hz, missed at tt and ss (stretch), where the tail DAC's reference and the PTAT reference that feeds it now lead. Every loop row of bench ``blocks`` stays met at each corner.

@@ -264,6 +264,29 @@ Amplitude calibration with mismatch
 Band 8 aimed from the detector's levels
    Bench ``ampcal`` first aimed band 8 as bench ``blocks`` does, at the trip that the detector's levels at codes 95 and 125 give. With mismatch those levels had not settled 30 codes below the trip, and the line through them put the trip at 0.513 to 0.574 V where the comparator tripped at 0.489 to 0.511 V (the first three samples at tt, development run of 2026-12-22 with ``signoff sim``). One sample then took 10 confirming runs in band 8, the calibration's whole allowance, and 78 CPU-s. Band 8 is now aimed from the same two swings at the detector's design trip, 0.494 V, with the first band's wider aiming step, and bands 0 and 15 at band 8's measured trip. Over the 8 samples band 8 now takes 2 to 9 runs, and a sample 1.6 to 2.8 CPU-minutes.
 
+Phase noise
+-----------
+
+The runs of this section are development runs of bench ``blocks`` with ``signoff sim`` on 2026-12-23 unless a note names another.
+
+Bias nodes left out of the phase noise
+   The estimate converted only noise that enters the tank as a current, so the noise of VVB, which moves the gates of the middle and high varactor sections together, was missing. Counted through the measured sensitivity of each gate, VVB's 95 nV/rtHz at 1 MHz at tt (109 nV/rtHz at ss) gave -107.2 dBc/Hz at tt and -105.6 dBc/Hz at ss, and the PTAT reference, which feeds VVB and the tail DAC's reference, gave -111.1 and -109.2 dBc/Hz. L(1 MHz) came out at -105.4 dBc/Hz at tt and -103.5 dBc/Hz at ss, against -122.1 and -120.0 dBc/Hz from the devices alone, and the jitter at ss at 2.09 ps. The middle and high sections now take VVB through 125 kOhm and 8 pF (Datasheet, section Phase noise and jitter).
+
+Gate moves that moved the other sections
+   The first sensitivity runs pushed a current into a section's gates and let it return through the bias node that the sections share, which moved the other sections' gates too. The middle section read -28 MHz/V and the high one -60 MHz/V at tt, against -21 and -52 MHz/V when each gate's current is taken back from its own feed, which is how the runs now work.
+
+Sensitivity runs from an unsettled start
+   The sensitivity runs first started from the presets that the bench's chains of short runs leave, where VVB sits a few mV off its settled level. The low section's sensitivity, which changes fast near VCAL, read -7.2 to -9.8 MHz/V at tt and the tail reference's -35 MHz/V, against -14.2 and -52.9 MHz/V after 400 ns more of settling (a development script around the bench's own functions, not kept in the project). The runs now start from the end of the ISF's unkicked twin, with VB, VVB and the gates at their operating point, and give -13.8 and -52.0 MHz/V.
+
+Comparator kickback in the frequency difference
+   With REFCLK running, a 5 % move of the tail reference changed the comparator's decisions, and the kickback that followed moved the frequency by up to 30 kHz from one window to the next. The sensitivity runs hold REFCLK low.
+
+Gate bias filter too slow at ss
+   The first filter (250 kOhm and 8 pF) settled with a time constant of 3.1 us at tt and 4.0 us at ss, so at the first band count, 18 us after the bias starts, VF was still 13.7 mV low at ss, about 1.2 MHz of frequency. With 125 kOhm the time constants are 1.6 and 2.1 us, and VF is 0.26 mV low at 18 us at ss and 0.03 mV at tt, about 23 kHz (a development deck of the bias block, varactor and tail DAC started by a supply step, not kept in the project).
+
+Noise part over its CPU time
+   At 200 steps a cycle the two impulse-sensitivity runs took about 190 of the noise part's 223 CPU-s at tt. At 100 steps the ISF of band 7 at tt came out within 0.5 % (Gamma_rms 0.7616 against 0.7577, and 0.7527 at 140 steps), so the runs now take 100 steps a cycle and about 95 CPU-s. Kicks six cycles apart instead of ten lowered Gamma_rms by 1.7 % and were not taken.
+
 Crossings
 ---------
 
