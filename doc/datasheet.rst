@@ -573,7 +573,7 @@ The three sections add to 87, 89 and 84 MHz/V, against a tuning-curve slope of 1
 Gate bias filter
 ~~~~~~~~~~~~~~~~
 
-VVB comes from a Vgs multiplier with about 10 kOhm of output resistance, and at 1 MHz it carries 95, 109 and 85 nV/rtHz at tt, ss and ff. It used to reach the middle and high sections' gates directly, and from there it dominated the phase noise. Those sections now take their bias from VF, which follows VVB through 125 kOhm and 8 pF inside the varactor. The gate resistors draw no DC current, so VF sits at VVB, and the tuning curves and the loop rows below hold. At 1 MHz the middle gates now carry 44, 53 and 37 nV/rtHz (their own 112 kOhm resistors), against 101, 115 and 90 nV/rtHz without the filter.
+VVB comes from a Vgs multiplier with about 10 kOhm of output resistance, and at 1 MHz it carries 95, 109 and 85 nV/rtHz at tt, ss and ff. It used to reach the middle and high sections' gates directly, and from there it dominated the phase noise. Those sections now take their bias from VF, which follows VVB through 125 kOhm and 8 pF inside the varactor. The gate resistors draw no DC current, so VF sits at VVB and a settled oscillator keeps its frequency: in band 7 at VTUNE 1.0 V at tt, after 300 ns from the operating point, the two varactors run 0.2 MHz apart (a development script around the bench's own functions, not kept in the project). Every loop row of bench ``blocks`` stays met at tt, ss and ff with the filter. At 1 MHz the middle gates now carry 44, 53 and 37 nV/rtHz (their own 112 kOhm resistors), against 101, 115 and 90 nV/rtHz without the filter.
 
 The filter costs 3,994 um2 of MIM plate and a 138 um strip of res_high_po, which puts the oscillator core, varactor and tail DAC at about 25,400 um2 in the area estimate (``make area``). It settles with a time constant of 1.6 us at tt and 2.1 us at ss. From a supply step, VF is 0.03 mV (tt) and 0.26 mV (ss) below its final level at 18 us, when band search counts its first band, which moves the frequency by about 20 kHz (a development deck of the bias block, varactor and tail DAC, not kept in the project). During the calibration of band 8, 2 to 5 us after the bias starts, VF is still 0.56 to 0.13 V low at ss. From the swing's change in the sensitivity runs, that makes the swing about 1 % larger at a given code near the trip, so band 8's trip code can come out a code low. The chosen band's calibration starts below its predicted trip and steps up, so it takes one step more.
 
