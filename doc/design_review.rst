@@ -129,6 +129,11 @@ Every measured figure in the table is a transistor figure from the bench named b
      - serious
      - Each 512-cycle window is judged on the frequency count within one count (WINDOW, reset 1), on the phase monitor's ones within 32 of the offset current's prediction (LEVEL), and on their change from the previous window within 16 (CHANGE). A steady error moves the count of ones by 26 a window for each 100 ppm, so a loop more than about 75 ppm off fails every window. The datasheet, "Lock detection", gives the criterion and the reaction times.
      - Bench ``logic`` with the phase monitor emulated at gain 0.95 and offset -100 ps (development run of 2026-12-23 with ``make logic``, model): with the oscillator frozen at 2.400 GHz while the spread runs, LOCK clears after 3.26 us and stays low (``frozen_spread``), and in integer mode with the frozen oscillator swept by the spread's triangle after 5.25 us (``frozen_sweep_integer``). A steady 200 ppm error clears LOCK and sets LOSS after 3.25 us in fractional and 8.50 us in integer mode, and a 1,000 ppm error after 3.25 us in both, within the 10.7 us that the datasheet states (``loss_200ppm``, ``loss_1000ppm`` and their integer cases).
+   * - R14
+     - The phase-noise estimate counted only noise that enters the tank as a current. VVB, from a Vgs multiplier of about 10 kOhm that carries 95 to 109 nV/rtHz at 1 MHz, moves the gates of the middle and high varactor sections together, and TAP, the gate resistors, VB and the tail reference move the frequency in the same way. Counted, they put L(1 MHz) at -105.4, -103.5 and -108.2 dBc/Hz at tt, ss and ff, against the -122.2, -120.0 and -124.2 dBc/Hz given before, and the jitter at ss at 2.09 ps.
+     - serious for the noise figures
+     - Each bias node is a source of its own: its frequency sensitivity is measured at the locked point by a run with the node moved 5 mV, and the low-frequency noise of the bias devices from ``.noise`` at the cycle's states is summed through those sensitivities. The middle and high sections take VVB through 125 kOhm and 8 pF, which settle within 0.26 mV by the first band count at ss.
+     - Noise part of bench ``blocks`` (figures ``pn_<source>_1mhz_dbc`` and ``k_<node>_mhz_v``), development runs of 2026-12-23 with ``signoff sim``, schematic with the extracted bank: L(1 MHz) -115.5, -111.3 and -117.5 dBc/Hz at tt, ss and ff. Row ``jitter`` 1.62 ps at ss (at most 2.5 ps). Row ``fom_stretch`` -175.6, -170.4 and -178.5 dBc/Hz, missed at tt and ss (stretch), where the tail DAC's reference and the PTAT reference that feeds it now lead. Every loop row of bench ``blocks`` stays met at each corner.
    * - R15
      - Bench ``blocks`` fitted R1, C1, C2, R3 and C3 from the filter alone, so the model left out about 0.7 pF on VTUNE (varactor, coil and wire, 31 to 43 % of C3) and about 0.2 pF on the pump node. With them the least phase margin at ss fell from 48.15 to 45.09 degrees, at tt from 53.05 to 50.18 and at ff from 54.21 to 51.91 (model, with the loads that bench ``blocks`` now measures, development runs of 2026-12-23 with ``signoff sim``).
      - serious
