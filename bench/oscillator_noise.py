@@ -12,8 +12,7 @@ from snorel import isf, tank
 from snorel.ngspice import SimulationError, progress
 from snorel.waveform import read_raw
 
-# 100 steps a cycle give the ISF of 200 within 0.5 % (band 7 at tt) in half the CPU time
-STEPS_PER_CYCLE = 100
+STEPS_PER_CYCLE = 200
 SETTLE = 20e-9
 KICKS = 24
 KICK_STRIDE = 7

@@ -669,7 +669,7 @@ Phase noise and jitter
 
 These figures are estimates, because ngspice has no periodic noise analysis. They come from bench ``blocks`` at tt, ss and ff in development runs of 2026-12-23 with ``signoff sim`` (schematic with the extracted bank), and the clean-clone sign-off run named at the top of this datasheet predates them.
 
-The oscillator's noise has two parts. Noise that enters the tank as a current is converted by the impulse sensitivity function (ISF) of the calibrated oscillator, in the band that the calibration picks for 2.4 GHz. The ISF comes from 24 charge kicks of 0.2 % of the tank's charge swing, ten cycles apart, against an unkicked twin run at 100 steps a cycle, and the device noise from ``.noise`` at 16 frozen states of the cycle. Flicker noise is converted through the ISF's mean. Noise that moves the frequency through a bias is counted at the nodes where it does so: the gates of each varactor section, the pair's gates (moved through VB) and the tail DAC's reference (IDAC). Each node's sensitivity is measured at the locked point by two transient runs, one with the node moved by 5 mV, with REFCLK held low and the frequency read from the same zero crossings as the tuning curves. The pair and the tail act through the swing and are read after 40 cycles, and a varactor gate acts at once and is read after 10. The low-frequency noise of every bias device (VVB's Vgs multiplier, the TAP ladder, each section's gate resistors, the VB string, the PTAT reference and the tail reference) is then taken from ``.noise`` at four of the frozen states, summed through the sensitivities so that noise shared by several nodes adds in amplitude, and turned into phase noise as K^2 Sv / f^2. Its share near DC is left out of the device groups so that it is counted once.
+The oscillator's noise has two parts. Noise that enters the tank as a current is converted by the impulse sensitivity function (ISF) of the calibrated oscillator, in the band that the calibration picks for 2.4 GHz. The ISF comes from 24 charge kicks of 0.2 % of the tank's charge swing, ten cycles apart, against an unkicked twin run at 200 steps a cycle, and the device noise from ``.noise`` at 16 frozen states of the cycle. Flicker noise is converted through the ISF's mean. Noise that moves the frequency through a bias is counted at the nodes where it does so: the gates of each varactor section, the pair's gates (moved through VB) and the tail DAC's reference (IDAC). Each node's sensitivity is measured at the locked point by two transient runs, one with the node moved by 5 mV, with REFCLK held low and the frequency read from the same zero crossings as the tuning curves. The pair and the tail act through the swing and are read after 40 cycles, and a varactor gate acts at once and is read after 10. The low-frequency noise of every bias device (VVB's Vgs multiplier, the TAP ladder, each section's gate resistors, the VB string, the PTAT reference and the tail reference) is then taken from ``.noise`` at four of the frozen states, summed through the sensitivities so that noise shared by several nodes adds in amplitude, and turned into phase noise as K^2 Sv / f^2. Its share near DC is left out of the device groups so that it is counted once.
 
 .. list-table:: Sensitivities at the locked point (MHz/V)
    :header-rows: 1

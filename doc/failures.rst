@@ -300,7 +300,7 @@ Gate bias filter too slow at ss
    The first filter (250 kOhm and 8 pF) settled with a time constant of 3.1 us at tt and 4.0 us at ss, so at the first band count, 18 us after the bias starts, VF was still 13.7 mV low at ss, about 1.2 MHz of frequency. With 125 kOhm the time constants are 1.6 and 2.1 us, and VF is 0.26 mV low at 18 us at ss and 0.03 mV at tt, about 23 kHz (a development deck of the bias block, varactor and tail DAC started by a supply step, not kept in the project).
 
 Noise part over its CPU time
-   At 200 steps a cycle the two impulse-sensitivity runs took about 190 of the noise part's 223 CPU-s at tt. At 100 steps the ISF of band 7 at tt came out within 0.5 % (Gamma_rms 0.7616 against 0.7577, and 0.7527 at 140 steps), so the runs now take 100 steps a cycle and about 95 CPU-s. Kicks six cycles apart instead of ten lowered Gamma_rms by 1.7 % and were not taken.
+   At 200 steps a cycle the two impulse-sensitivity runs took about 190 of the noise part's 223 CPU-s at tt. At 100 steps the ISF of band 7 at tt came out within 0.5 % (Gamma_rms 0.7616 against 0.7577, and 0.7527 at 140 steps) in half the time, but the jitter runs keep 200 steps a cycle, the project's setting for every jitter figure, so the saving was not taken. Kicks six cycles apart instead of ten lowered Gamma_rms by 1.7 % and were not taken either.
 
 Crossings
 ---------
