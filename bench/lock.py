@@ -1,6 +1,7 @@
 """Whole-loop lock bench"""
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -11,19 +12,26 @@ sys.path.insert(0, str(HERE))
 
 import loop_runs as runs  # noqa: E402
 import measure_blocks as mb  # noqa: E402
-from snorel import agree, icp, measure, ngspice, plant, waveform  # noqa: E402
+from snorel import agree, icp, measure, ngspice, plant, settling, waveform  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
 from snorel.corner import Band, Corner  # noqa: E402
 
 ROOT = HERE.parent
 
 F_REF = runs.F_REF
+PERIOD = runs.PERIOD
 N = runs.N
 F_TARGET = runs.F_TARGET
 STEP = runs.STEP
 PHASE_ERROR = 200e-12
-LOCK_CYCLES = 160
 JUDGED_CYCLES = 20
+
+# Run length from the model's step response. The margin allows for a transistor tail slower than the
+# model's, as at tt, where the transistor loop was 1.4 ps further out at 200 cycles. The session may run
+# to STOP_ALLOWANCE times the count, for a pump code that changes after the pre-run.
+MODEL_CYCLES = 2000
+MARGIN = 0.7
+STOP_ALLOWANCE = 1.3
 
 # oscillator preset runs
 SETTLE = 30e-9
@@ -166,31 +174,41 @@ def corner_record(env, band, code, curve, swing, pump, values, vmid, reset, dela
                   source=f"bench lock at {env.corner}, presets moved to the settled pre-run").check()
 
 
-def judge(t, ref, div, tank, tune, supply_current, vdd, start=0.0):
-    """Lock figures over the last reference cycles that have a divided edge after them.
+def judge(t, ref, div, tank, tune, supply_current, vdd, start, cycles, window=JUDGED_CYCLES):
+    """Phase errors of a step and the lock figures over its judged window, the last window of cycles edges.
 
     The phase detector acts on falling edges, so phase is taken between falling edges of REFCLK and
-    CLKDIV at the detector's inputs, and frequency from the tank's differential zero crossings. Only
-    reference edges from start on count.
+    CLKDIV at the detector's inputs from the first reference edge after start, and frequency from the
+    tank's differential zero crossings. Returns (errors, Settling, figures).
     """
-    ref_edges = measure.crossings(t, ref, vdd / 2, "fall")
-    div_edges = measure.crossings(t, div, vdd / 2, "fall")
+    errors, edges = runs.step_errors(t, ref, div, vdd, start, cycles)
+    if t[-1] < edges[-1] + 0.5 * PERIOD:
+        raise ValueError(f"the run ends {(t[-1] - edges[-1]) * 1e9:.2f} ns after its last reference edge, "
+                         f"too soon to see that edge's divided edge")
+    settled = settling.judge(errors, window, PERIOD)
+    judged = edges[-window:]
     tank_edges = measure.crossings(t, tank, 0.0, "rise")
-
-    complete = ref_edges[(ref_edges >= start) & (ref_edges < t[-1] - 0.5 / F_REF)]
-    if complete.size < JUDGED_CYCLES + 1:
-        raise ValueError(f"only {complete.size} whole reference cycles in the run, {JUDGED_CYCLES + 1} needed")
-    judged = complete[-(JUDGED_CYCLES + 1):]
-    errors = measure.phase_errors(judged, div_edges)
     frequency = measure.frequency(tank_edges, judged[0], judged[-1])
     power = measure.supply_power(t, supply_current, vdd, judged[0], judged[-1])
-    return {
-        "initial_phase_error_ps": measure.phase_errors(complete[:3], div_edges)[0] * 1e12,
+    figures = {
+        "initial_phase_error_ps": errors[0] * 1e12,
         "freq_error_ppm": measure.freq_error_ppm(frequency, F_TARGET),
-        "phase_error_ps": measure.largest_magnitude(errors) * 1e12,
+        "phase_error_ps": measure.largest_magnitude(errors[-window:]) * 1e12,
         "power_mw": power * 1e3,
         "final_vtune_v": float(np.mean(tune[(t >= judged[0]) & (t <= judged[-1])])),
     }
+    return errors, settled, figures
+
+
+def run_length(corner, band, vtune, icp_code):
+    """Reference cycles to run after the step, from the model's response to it, and the model's own count.
+
+    The count holds the model settled by the criterion tightened by MARGIN, so the judged window ends a
+    little after the model would first pass.
+    """
+    model, _ = plant.step_response(corner, band, vtune, PHASE_ERROR, MODEL_CYCLES, icp_code=icp_code)
+    cycles = settling.choose_cycles(model, JUDGED_CYCLES, PERIOD, MARGIN)
+    return cycles, settling.settled_count(model, JUDGED_CYCLES, PERIOD)
 
 
 def model_step(corner, band, vtune, errors, icp_code):
@@ -228,9 +246,15 @@ def main():
                      f"{pump.up_a[icp_code] * 1e6:.1f}/{pump.down_a[icp_code] * 1e6:.1f} uA, reset "
                      f"{reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
 
+    # Choose the run's length from the model before the whole top starts
+    cycles, model_cycles = run_length(corner, band, tune, icp_code)
+    ngspice.progress(f"lock: the model settles by the criterion in {model_cycles} cycles and by {MARGIN:g} of it "
+                     f"in {cycles}, so the run takes {cycles} cycles after the step")
+
     # settle the oscillator with the filter held, then step the phase
     period = N / F_TARGET
-    stop = runs.FIRST_EDGE_RUN + runs.PRE_RUN + runs.VTUNE_SETTLE + (LOCK_CYCLES + 4) * period
+    stop = (runs.FIRST_EDGE_RUN + runs.PRE_RUN + runs.VTUNE_SETTLE
+            + (math.ceil(STOP_ALLOWANCE * cycles) + 4) * period)
     top = runs.Top(folder, env, band, code, icp_code, tune, stop, name="lock")
     try:
         data, settled, held, residual = runs.settle_oscillator(top, tuning, label="lock")
@@ -243,33 +267,40 @@ def main():
         if chosen != icp_code:
             top.set_icp(chosen)
             icp_code = chosen
+
+            # A new pump code changes the loop, so its length comes from the model again, still before the step
+            cycles, model_cycles = run_length(corner, band, top.hold, icp_code)
+            ngspice.progress(f"lock: ICP code {icp_code} after the pre-run; the model settles in {model_cycles} "
+                             f"cycles, so the run takes {cycles}")
         corner.to_json(folder / "corner.json")
         ngspice.progress(f"lock: presets read {-shift / 1e6:.3f} MHz high; ICP code {icp_code}; corner record "
                          f"in {folder / 'corner.json'}")
 
         first, cycle = top.step(data, PHASE_ERROR)
         ngspice.progress(f"lock: filter released, REFCLK falls {PHASE_ERROR * 1e12:.0f} ps ahead of CLKDIV "
-                         f"at {first * 1e9:.3f} ns; {LOCK_CYCLES} cycles")
-        top.resume(first + PHASE_ERROR + (LOCK_CYCLES - 1) * cycle + runs.AFTER_DIVIDED_EDGE)
+                         f"at {first * 1e9:.3f} ns; {cycles} cycles")
+        top.resume(first + PHASE_ERROR + (cycles - 1) * cycle + runs.AFTER_DIVIDED_EDGE)
         data = top.read("lock")
     finally:
         total = top.close()
     times["cpu_lock_s"] = total - times["cpu_pre_run_s"]
 
-    # lock figures
+    # lock figures over the judged window
     t = data["time"]
     tank = data["v(xtop.tp)"] - data["v(xtop.tn)"]
-    figures = judge(t, data["v(refclk)"], data["v(clkdiv)"], tank, data["v(vtune)"], data["i(vdd)"], vdd,
-                    start=first - 0.5 / F_REF)
-    errors, _ = runs.step_errors(t, data["v(refclk)"], data["v(clkdiv)"], vdd, first - 0.5 / F_REF, LOCK_CYCLES)
+    errors, result, figures = judge(t, data["v(refclk)"], data["v(clkdiv)"], tank, data["v(vtune)"], data["i(vdd)"],
+                                    vdd, first - 0.5 * PERIOD, cycles)
 
-    # the model's response to the same step
+    # the model's response to the same step, over the whole run
     model, error_pct = model_step(corner, band, top.hold, errors, icp_code)
     step = {"generator": "bench/lock.py", "step_s": first, "vtune_v": top.hold, "icp_code": icp_code,
+            "cycles": cycles, "window_cycles": JUDGED_CYCLES, "level_s": result.level_s,
+            "step_size_s": result.step_s, "settled": result.settled,
             "model_errors_s": [float(value) for value in model]}
     (folder / "lock_step.json").write_text(json.dumps(step) + "\n")
     ngspice.progress("lock: phase error every ten cycles, run / model (ps): " + ", ".join(
         f"{run * 1e12:.1f}/{fit * 1e12:.1f}" for run, fit in zip(errors[::10], model[::10])))
+    ngspice.progress("lock: " + settling.describe(result))
 
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
@@ -278,7 +309,11 @@ def main():
     print(f"preset_offset_mhz = {-shift / 1e6:.4f}")
     print(f"lock_vtune_v = {top.hold:.5f}")
     print(f"pre_run_error_ppm = {residual:.2f}")
+    print(f"model_cycles = {model_cycles}")
+    print(f"lock_cycles = {cycles}")
     print(f"initial_phase_error_ps = {figures['initial_phase_error_ps']:.1f}")
+    for name, value in settling.figures(result).items():
+        print(f"{name} = {value:.4g}")
     print(f"final_vtune_v = {figures['final_vtune_v']:.4f}")
     print(f"freq_error_ppm = {figures['freq_error_ppm']:.2f}")
     print(f"phase_error_ps = {figures['phase_error_ps']:.2f}")
@@ -287,6 +322,8 @@ def main():
     for name, value in times.items():
         print(f"{name} = {value:.1f}")
     print(f"cpu_total_s = {sum(times.values()):.1f}")
+    if not result.settled:
+        raise ValueError(f"the step has not settled by the end of its {cycles} cycles")
 
 
 if __name__ == "__main__":

@@ -29,12 +29,15 @@ def square(t, falls, high):
     return np.interp(t, corners_t, corners_v)
 
 
-def signals(lag=17e-12, ppm=0.0, current=-10e-3, ref_high=0.5 * PERIOD, lags=None):
-    """REFCLK, CLKDIV, tank and supply current of a loop held at a known lag and frequency."""
+def signals(lag=17e-12, ppm=0.0, current=-10e-3, ref_high=0.5 * PERIOD, lags=None, first=200e-12):
+    """REFCLK, CLKDIV, tank, VTUNE and supply current of a loop stepped by first and then held at a lag."""
     frequency = lock.F_TARGET * (1 + ppm * 1e-6)
     t = np.arange(0, CYCLES * PERIOD, 1 / (50 * lock.F_TARGET))
     ref_falls = 5e-9 + PERIOD * np.arange(CYCLES - 1)
-    div_falls = ref_falls + (lag if lags is None else np.asarray(lags))
+    if lags is None:
+        lags = np.full(CYCLES - 1, lag)
+        lags[0] = first
+    div_falls = ref_falls + np.asarray(lags)
     ref = square(t, ref_falls, ref_high)
     div = square(t, div_falls, 0.4 * PERIOD)
     tank = 0.5 * np.sin(2 * np.pi * frequency * t)
@@ -43,40 +46,48 @@ def signals(lag=17e-12, ppm=0.0, current=-10e-3, ref_high=0.5 * PERIOD, lags=Non
     return t, ref, div, tank, tune, supply
 
 
+def judged(*arrays, cycles=CYCLES - 1):
+    return lock.judge(*arrays, VDD, 0.0, cycles)
+
+
 # known answers
 
 
 def test_locked_loop_reads_its_lag_frequency_and_power():
-    figures = lock.judge(*signals(lag=17e-12, ppm=0.0, current=-10e-3), VDD)
+    errors, result, figures = judged(*signals(lag=17e-12, ppm=0.0, current=-10e-3))
+    assert errors.size == CYCLES - 1
     assert figures["phase_error_ps"] == pytest.approx(17.0, abs=0.5)
+    assert figures["initial_phase_error_ps"] == pytest.approx(200.0, abs=0.5)
     assert abs(figures["freq_error_ppm"]) < 5
     assert figures["power_mw"] == pytest.approx(18.0, rel=1e-6)
     assert figures["final_vtune_v"] == pytest.approx(0.9)
+    assert result.settled and result.level_s == pytest.approx(17e-12, abs=0.5e-12)
 
 
 def test_frequency_error_has_its_sign_and_size():
-    high = lock.judge(*signals(ppm=80.0), VDD)["freq_error_ppm"]
-    low = lock.judge(*signals(ppm=-80.0), VDD)["freq_error_ppm"]
+    high = judged(*signals(ppm=80.0))[2]["freq_error_ppm"]
+    low = judged(*signals(ppm=-80.0))[2]["freq_error_ppm"]
     assert high == pytest.approx(80.0, abs=5)
     assert low == pytest.approx(-80.0, abs=5)
 
 
 def test_leading_divider_gives_a_negative_initial_error():
-    figures = lock.judge(*signals(lag=-150e-12), VDD)
+    _, result, figures = judged(*signals(lag=10e-12, first=-150e-12))
     assert figures["initial_phase_error_ps"] == pytest.approx(-150.0, abs=0.5)
-    assert figures["phase_error_ps"] == pytest.approx(150.0, abs=0.5)
+    assert figures["phase_error_ps"] == pytest.approx(10.0, abs=0.5)
+    assert result.step_s == pytest.approx(-160e-12, abs=0.5e-12)
 
 
 def test_phase_is_taken_between_falling_edges():
     # A reference high for 4 ns puts its rising edges 1 ns later than a 50 % clock's,
     # which a rising-edge measure would read as about 1 ns of error.
-    figures = lock.judge(*signals(lag=20e-12, ref_high=0.4 * PERIOD), VDD)
+    figures = judged(*signals(lag=20e-12, ref_high=0.4 * PERIOD))[2]
     assert figures["phase_error_ps"] == pytest.approx(20.0, abs=0.5)
 
 
 def test_double_current_doubles_power():
-    single = lock.judge(*signals(current=-10e-3), VDD)["power_mw"]
-    double = lock.judge(*signals(current=-20e-3), VDD)["power_mw"]
+    single = judged(*signals(current=-10e-3))[2]["power_mw"]
+    double = judged(*signals(current=-20e-3))[2]["power_mw"]
     assert double == pytest.approx(2 * single, rel=1e-9)
 
 
@@ -86,17 +97,41 @@ def test_double_current_doubles_power():
 @pytest.mark.parametrize("first, second", [(30e-12, -40e-12), (-40e-12, 30e-12)])
 def test_largest_error_wins_in_either_order(first, second):
     lags = np.full(CYCLES - 1, 10e-12)
+    lags[0] = 200e-12
     lags[-8] = first
     lags[-4] = second
-    figures = lock.judge(*signals(lags=lags), VDD)
+    figures = judged(*signals(lags=lags))[2]
     assert figures["phase_error_ps"] == pytest.approx(40.0, abs=0.5)
 
 
 def test_error_before_the_judged_cycles_is_left_out():
     lags = np.full(CYCLES - 1, 10e-12)
-    lags[1] = 300e-12
-    figures = lock.judge(*signals(lags=lags), VDD)
+    lags[0] = 200e-12
+    lags[2] = 300e-12
+    figures = judged(*signals(lags=lags))[2]
     assert figures["phase_error_ps"] == pytest.approx(10.0, abs=0.5)
+
+
+# settling over the judged window
+
+
+def test_a_drifting_window_is_not_settled():
+    # 0.1 ps a cycle is 10 ppm, well over the 2 ppm of the criterion
+    lags = 10e-12 + 0.1e-12 * np.arange(CYCLES - 1)
+    lags[0] = 200e-12
+    _, result, _ = judged(*signals(lags=lags))
+    assert not result.settled
+    assert result.drift_ppm == pytest.approx(-10.0, abs=0.5)
+
+
+def test_the_window_is_the_last_of_the_cycles_asked_for():
+    lags = np.full(CYCLES - 1, 10e-12)
+    lags[0] = 200e-12
+    lags[-1] = 60e-12
+    _, result, figures = judged(*signals(lags=lags), cycles=CYCLES - 2)
+    assert result.settled and figures["phase_error_ps"] == pytest.approx(10.0, abs=0.5)
+    _, result, figures = judged(*signals(lags=lags))
+    assert not result.settled and figures["phase_error_ps"] == pytest.approx(60.0, abs=0.5)
 
 
 # bad inputs
@@ -105,20 +140,32 @@ def test_error_before_the_judged_cycles_is_left_out():
 def test_short_run_fails():
     t, ref, div, tank, tune, supply = signals()
     keep = t < 15 * PERIOD
-    with pytest.raises(ValueError, match="reference cycles"):
-        lock.judge(t[keep], ref[keep], div[keep], tank[keep], tune[keep], supply[keep], VDD)
+    with pytest.raises(ValueError, match="REFCLK falls"):
+        judged(t[keep], ref[keep], div[keep], tank[keep], tune[keep], supply[keep])
+
+
+def test_run_that_ends_at_its_last_edge_fails():
+    t, ref, div, tank, tune, supply = signals()
+    keep = t < 5e-9 + (CYCLES - 2) * PERIOD + 1e-9
+    with pytest.raises(ValueError, match="too soon"):
+        judged(t[keep], ref[keep], div[keep], tank[keep], tune[keep], supply[keep])
+
+
+def test_run_without_a_step_fails():
+    with pytest.raises(ValueError, match="no step"):
+        judged(*signals(lag=17e-12, first=17e-12))
 
 
 def test_mismatched_arrays_fail():
     t, ref, div, tank, tune, supply = signals()
     with pytest.raises(ValueError):
-        lock.judge(t, ref[:-5], div, tank, tune, supply, VDD)
+        judged(t, ref[:-5], div, tank, tune, supply)
 
 
 def test_missing_divider_edges_fail():
     t, ref, div, tank, tune, supply = signals()
     with pytest.raises(ValueError):
-        lock.judge(t, ref, np.full(t.size, VDD), tank, tune, supply, VDD)
+        judged(t, ref, np.full(t.size, VDD), tank, tune, supply)
 
 
 # model comparison
@@ -148,6 +195,23 @@ def test_model_step_sees_a_response_that_settles_too_slowly():
     slow = final + (errors - final) * np.exp(np.arange(errors.size) / 60.0)
     _, error_pct = lock.model_step(corner, 7, 0.95, slow, 2)
     assert error_pct > 20.0
+
+
+def test_run_length_holds_the_model_settled_with_room():
+    from snorel import plant, settling
+
+    corner = corner_case()
+    cycles, model_cycles = lock.run_length(corner, 7, 0.95, 2)
+    assert lock.JUDGED_CYCLES < model_cycles < cycles < lock.MODEL_CYCLES
+    model, _ = plant.step_response(corner, 7, 0.95, lock.PHASE_ERROR, cycles, icp_code=2)
+    assert settling.judge(model, lock.JUDGED_CYCLES, PERIOD).settled
+    assert not settling.judge(model[:model_cycles - 1], lock.JUDGED_CYCLES, PERIOD).settled
+
+
+def test_run_length_follows_the_pump_code():
+    # A smaller pump current slows the tail, so its run is longer
+    corner = corner_case()
+    assert lock.run_length(corner, 7, 0.95, 0)[1] > lock.run_length(corner, 7, 0.95, 2)[1]
 
 
 def test_corner_record_moves_the_curve_and_keeps_the_band():
