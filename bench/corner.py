@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import measure_blocks as mb  # noqa: E402
-from snorel import icp, plant, tank  # noqa: E402
+from snorel import icp, plant, settling, tank  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
 from snorel.corner import BANDS, Band, Corner  # noqa: E402
 from snorel.ngspice import SimulationError, progress, workdir  # noqa: E402
@@ -29,6 +29,11 @@ CALIBRATION_RUNS = 10
 FIRST_STEP = 0.05
 EXPECT_MARGIN = 1.03
 SEARCH_STEP = 0.015
+
+# settling run of bench loop
+SETTLE_STEP = 200e-12
+SETTLE_MODEL_CYCLES = 3000
+SETTLE_MARGIN = 0.5
 
 PAIR = "xvco.xcore."
 VARACTOR = "xvco.xvar."
@@ -602,6 +607,14 @@ def loop_runs_module():
     return loop_runs
 
 
+def settle_length(corner, band, vtune, icp_code):
+    """Reference cycles of the settling run from the model's response to its step, and the model's own count."""
+    model, _ = plant.step_response(corner, band, vtune, SETTLE_STEP, SETTLE_MODEL_CYCLES, icp_code=icp_code)
+    window = loop_runs_module().JUDGED_CYCLES
+    cycles = settling.choose_cycles(model, window, 1 / F_REF, SETTLE_MARGIN)
+    return cycles, settling.settled_count(model, window, 1 / F_REF)
+
+
 def loop_bench(env, folder):
     """Bench loop: the corner's own measurements, the settling run, the ten-cycle runs and the model."""
     from snorel import agree
@@ -632,16 +645,27 @@ def loop_bench(env, folder):
     try:
         runs = loop_runs_module()
 
-        # Settling with the behavioural oscillator and divider, against the model's step response
+        # Choose the settling run's length from the model, then run it and compare the whole response
         start = children_cpu()
+        cycles, model_cycles = settle_length(corner, band, vtune, code)
+        progress(f"loop: the model settles by the criterion in {model_cycles} cycles and by {SETTLE_MARGIN:g} of it "
+                 f"in {cycles}, so the settling run takes {cycles} cycles")
         settle = runs.settle_run(env=env, folder=folder / "settle", corner=corner, band=band,
-                                 code=calibration.trip_code, icp_code=code, vtune=vtune)
+                                 code=calibration.trip_code, icp_code=code, vtune=vtune, cycles=cycles,
+                                 phase0_s=SETTLE_STEP)
+        figures.add("model_cycles", model_cycles)
+        figures.add("settle_cycles", cycles)
+        for name, value in settling.figures(settle["settling"]).items():
+            figures.add(name, value)
         figures.add("freq_error_ppm", settle["freq_error_ppm"])
+        figures.add("phase_error_ps", settle["phase_error_s"] * 1e12)
         errors = np.asarray(settle["errors_s"], dtype=float)
         model_errors, _ = plant.step_response(corner, band, settle["vtune0"], settle["phase0_s"], errors.size,
                                               icp_code=code)
         figures.add("step_error_pct", agree.step_error_pct(errors, model_errors))
         times["cpu_settle_s"] = children_cpu() - start
+        if not settle["settling"].settled:
+            figures.fail("settling run", f"the step has not settled by the end of its {cycles} cycles")
 
         # Ten transistor cycles from each phase error, against the model's VTUNE move
         start = children_cpu()

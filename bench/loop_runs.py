@@ -13,7 +13,7 @@ sys.path.insert(0, str(HERE))
 
 import measure_blocks as mb  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
-from snorel import measure, ngspice, plant, waveform  # noqa: E402
+from snorel import measure, ngspice, plant, settling, waveform  # noqa: E402
 from snorel.ngspice import SimulationError, progress  # noqa: E402
 
 F_REF = 100e6
@@ -54,10 +54,9 @@ EDGE_WINDOW = 6 / F_TARGET
 SAVED = ("v(xtop.tp)", "v(xtop.tn)", "v(refclk)", "v(clkdiv)", "v(vtune)", "i(vdd)")
 
 # behavioural run
-SETTLE_CYCLES = 200
-COUNTED_CYCLES = 100
-SETTLE_BAND = 20e-12
+JUDGED_CYCLES = 20
 CURVE_POINTS = 61
+SETTLE_TRTOL = 1
 SETTLE_START = 2e-9
 TEN = 10
 
@@ -108,28 +107,6 @@ def divided_counts(t, tank, div, vdd, edges, cycles=TEN):
     errors = measure.phase_errors(edges[:cycles + 1], falls)
     paired = np.asarray(edges[:cycles + 1]) + errors
     return measure.cycle_counts(measure.crossings(t, tank, 0.0, "rise"), paired)
-
-
-def drift_ppm(errors, period=PERIOD):
-    """Frequency error (ppm) from the straight-line drift of the phase error over the cycles given.
-
-    A fast oscillator brings each divided edge earlier, so a falling phase error is a positive error.
-    """
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
-        raise ValueError("the drift fit needs three finite phase errors or more")
-    steps = np.arange(errors.size) - 0.5 * (errors.size - 1)
-    slope = np.sum(steps * (errors - errors.mean())) / np.sum(steps ** 2)
-    return float(-1e6 * slope / period)
-
-
-def settle_time(errors, band=SETTLE_BAND, last=20, period=PERIOD):
-    """Time (s) to the first reference cycle after which the error stays within band of its final mean."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size <= last or not np.all(np.isfinite(errors)):
-        raise ValueError(f"settling needs more than {last} finite phase errors")
-    outside = np.flatnonzero(np.abs(errors - errors[-last:].mean()) > band)
-    return 0.0 if outside.size == 0 else float((outside[-1] + 1) * period)
 
 
 def tank_frequency(t, tank, start, stop):
@@ -386,6 +363,9 @@ def settle_deck(env, curve, vtune0, icp_code, phase0, ppm0, divider_delay, stop)
             raise SimulationError(f"{SETTLE_DECK} has no line matching {pattern}")
     title, _, body = head.partition("\n")
     lines = [title, f".include {env.header}", f".include {env.netlist}", body,
+             "* At the default trtol of 7 the phase errors moved by up to 15 ps between runs at 25 and 100 ps",
+             "* steps, and single cycles read up to 1.7 ps off in the tail, so the truncation error is held tighter.",
+             f".options trtol={SETTLE_TRTOL:g}",
              ".save v(ref) v(div) v(vtune) v(vcal)", ".control", "set num_threads=1", "set filetype=binary",
              f"tran 20p {stop:.6e} 0 100p", "write settle.raw v(ref) v(div) v(vtune) v(vcal)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -399,14 +379,13 @@ def shifted_curve(tuning, vtune0, frequency):
     return volts, tuning.frequency(volts) + shift, shift
 
 
-def settle_run(folder, env, corner, band, vtune, icp_code, code=None, phase0_s=200e-12, ppm0=0.0,
-               cycles=SETTLE_CYCLES):
+def settle_run(folder, env, corner, band, vtune, icp_code, cycles, code=None, phase0_s=200e-12, ppm0=0.0):
     """Behavioural oscillator and divider, fitted at the corner, around the transistor detector, pump and filter.
 
     The loop starts at rest at vtune with CLKDIV phase0_s behind REFCLK and the oscillator ppm0 off
-    24 f_ref. The band's tail code is only recorded, since the behavioural oscillator has no swing.
-    Returns the phase error and VTUNE at each reference edge, the frequency error from the drift of
-    the last COUNTED_CYCLES and the CPU seconds.
+    24 f_ref, and runs for cycles reference edges. The band's tail code is only recorded, since the
+    behavioural oscillator has no swing. Returns the phase error and VTUNE at each reference edge, the
+    settling over the last JUDGED_CYCLES, the frequency error from their drift and the CPU seconds.
     """
     folder = Path(folder)
     tuning = loop_model.Tuning(corner.band(band))
@@ -421,14 +400,15 @@ def settle_run(folder, env, corner, band, vtune, icp_code, code=None, phase0_s=2
     t = data["time"]
     errors, edges = step_errors(t, data["v(ref)"], data["v(div)"], env.vdd, SETTLE_START - 0.5 * PERIOD, cycles)
     vtunes = values_before(t, data["v(vtune)"], edges)
+    result = settling.judge(errors, JUDGED_CYCLES, PERIOD)
+
     # The model displaces CLKDIV by its own lock offset and the step, so the step it is given is the
     # first error less that offset, and both start from the same error
     lag = plant.lock_offset(corner, icp_code)
-    result = {"errors_s": [float(value) for value in errors], "vtunes_v": [float(value) for value in vtunes],
-              "freq_error_ppm": drift_ppm(errors[-COUNTED_CYCLES:]), "settle_s": settle_time(errors),
-              "phase_error_s": float(np.max(np.abs(errors[-20:]))), "vtune0": vtune,
+    record = {"errors_s": [float(value) for value in errors], "vtunes_v": [float(value) for value in vtunes],
+              "settling": result, "freq_error_ppm": result.drift_ppm,
+              "phase_error_s": float(np.max(np.abs(errors[-JUDGED_CYCLES:]))), "vtune0": vtune,
               "phase0_s": float(errors[0] - lag), "first_error_s": float(errors[0]), "curve_shift_hz": shift,
-              "code": code, "cpu_s": cpu}
-    progress(f"settle: first error {errors[0] * 1e12:+.1f} ps, settles to {SETTLE_BAND * 1e12:.0f} ps in "
-             f"{result['settle_s'] * 1e6:.3f} us, {result['freq_error_ppm']:+.2f} ppm, {cpu:.1f} CPU-s")
-    return result
+              "code": code, "cycles": cycles, "cpu_s": cpu}
+    progress(f"settle: first error {errors[0] * 1e12:+.1f} ps, {settling.describe(result)}; {cpu:.1f} CPU-s")
+    return record

@@ -233,3 +233,18 @@ def test_chosen_calibration_searches_calibrates_and_tunes_the_band_for_2g4():
     assert freqs[2] == pytest.approx(2.404e9)
     searched = [entry[0] for entry in fake.runs if entry[2] is None and len(entry[1]) == 1 and entry[0] != 8]
     assert sorted(set(searched)) == [9, 10, 12]
+
+
+# Settling run length
+
+def test_settle_length_holds_the_model_settled_by_the_tightened_criterion():
+    from snorel import plant, settling
+
+    corner = Corner.from_json(ROOT / "tests" / "cases" / "corner_tt.json")
+    cycles, model_cycles = bench.settle_length(corner, 7, 0.95, 2)
+    window = bench.loop_runs_module().JUDGED_CYCLES
+    model, _ = plant.step_response(corner, 7, 0.95, bench.SETTLE_STEP, cycles, icp_code=2)
+    assert model_cycles < cycles
+    limits = (settling.STEP_SHARE * bench.SETTLE_MARGIN, settling.DRIFT_PPM * bench.SETTLE_MARGIN)
+    assert settling.judge(model, window, 1 / bench.F_REF, *limits).settled
+    assert not settling.judge(model[:-1], window, 1 / bench.F_REF, *limits).settled

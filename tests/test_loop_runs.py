@@ -127,33 +127,6 @@ def test_divided_counts_see_a_long_and_a_short_cycle():
     assert counts[:3] == [24] * 3 and counts[5:] == [24] * 5
 
 
-# frequency from the drift
-
-
-@pytest.mark.parametrize("drift, ppm", [(-1e-12, 100.0), (2e-12, -200.0)])
-def test_drift_gives_the_frequency_error_with_its_sign(drift, ppm):
-    errors = 30e-12 + drift * np.arange(50) + 0.2e-12 * np.sin(np.arange(50))
-    assert runs.drift_ppm(errors) == pytest.approx(ppm, rel=0.02)
-
-
-@pytest.mark.parametrize("errors", [[1e-12, 2e-12], [1e-12, np.nan, 2e-12, 3e-12], [[1e-12, 2e-12, 3e-12]]])
-def test_drift_fails_on_short_or_garbled_input(errors):
-    with pytest.raises(ValueError):
-        runs.drift_ppm(errors)
-
-
-def test_settle_time_finds_the_last_cycle_outside_the_band():
-    errors = -30e-12 + 230e-12 * np.exp(-np.arange(200) / 10.0)
-    # 230 exp(-k/10) > 20 up to k = 24
-    assert runs.settle_time(errors) == pytest.approx(25 * PERIOD)
-    assert runs.settle_time(np.full(40, 5e-12)) == 0.0
-
-
-def test_settle_time_fails_on_a_short_run():
-    with pytest.raises(ValueError):
-        runs.settle_time(np.zeros(20))
-
-
 # behavioural deck
 
 
@@ -176,8 +149,9 @@ def test_settle_deck_takes_the_corner_values():
     assert ".param n=24 fref=1e+08 icp0=1 icp1=1 vdd=1.71" in deck
     assert "phase0=-1.500000e-10" in deck and "divdelay=7.000000e-10" in deck
     assert ".func fosc(v) {pwl(v, 0.500000, 2300000000.000000, 1.000000, 2500000000.000000)}" in deck
-    assert "set num_threads=1" in deck
+    assert "set num_threads=1" in deck and ".options trtol=1" in deck
     assert deck.count(".control") == 1 and "meas tran" not in deck
+    assert "tran 20p 3.000000e-06 0 100p" in deck
 
 
 def test_settle_deck_fails_without_its_parameter_lines(tmp_path, monkeypatch):
