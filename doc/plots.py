@@ -115,33 +115,55 @@ def tuning_curves(records, label, netlist, output):
 
 
 def lock_transient(raw, vdd, label, netlist, output):
-    """Phase error and VTUNE after the phase step, with the model's response from the bench's step record."""
+    """Phase error and VTUNE after the phase step, with the model's response and the judged window."""
     data = waveform.read_raw(need(raw))
     step = json.loads(need(Path(raw).with_name("lock_step.json")).read_text())
+    missing = [key for key in ("step_s", "cycles", "window_cycles", "level_s", "step_size_s", "model_errors_s")
+               if key not in step]
+    if missing:
+        raise PlotError(f"{Path(raw).with_name('lock_step.json')} lacks {', '.join(missing)}")
     t = data["time"]
     ref = measure.crossings(t, data["v(refclk)"], vdd / 2, "fall")
     div = measure.crossings(t, data["v(clkdiv)"], vdd / 2, "fall")
-    ref = ref[(ref >= step["step_s"] - 0.5e-9) & (ref < t[-1] - 5e-9)]
+    ref = ref[ref >= step["step_s"] - 0.5e-9][:step["cycles"]]
+    if ref.size < step["cycles"]:
+        raise PlotError(f"{raw} holds {ref.size} reference edges after the step, {step['cycles']} expected")
     errors = measure.phase_errors(ref, div)
     model = np.asarray(step["model_errors_s"])[:ref.size]
     since = (ref - ref[0]) * 1e6
+    window = since[-step["window_cycles"]], since[-1]
+    level, share = step["level_s"] * 1e12, 0.02 * abs(step["step_size_s"]) * 1e12
 
     # Average VTUNE over each reference cycle, which removes the ripple at twice the carrier
     tune = np.array([data["v(vtune)"][(t >= start) & (t < stop)].mean() for start, stop in zip(ref[:-1], ref[1:])])
 
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), dpi=80, sharex=True)
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.2, 6.5), dpi=80, sharex=True,
+                                              gridspec_kw={"height_ratios": [3, 2, 2]})
     top.plot(since, errors * 1e12, linewidth=1, label="transistors")
     top.plot(since[:model.size], model * 1e12, linewidth=1, linestyle="--", label="model")
     top.axhline(0, color="0.5", linewidth=0.5)
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"Phase step on the whole loop, {netlist}, tt\n(bench lock, {label})",
-                  fontsize=9)
+    verdict = "settled" if step.get("settled") else "not settled"
+    top.set_title(f"Phase step on the whole loop, {netlist}, tt\n{verdict} in {step['cycles']} cycles "
+                  f"(bench lock, {label})", fontsize=9)
     top.legend(fontsize=8)
+
+    # Show the approach to the settled level at a scale where 2 % of the step can be seen
+    middle.plot(since, errors * 1e12 - level, linewidth=1)
+    middle.axhspan(-share, share, color="tab:green", alpha=0.25, label=f"2 % of the step ({share:.1f} ps)")
+    for sign in (-1, 1):
+        middle.axhline(sign * 20, color="0.5", linewidth=0.8, linestyle=":", label="20 ps" if sign > 0 else None)
+    middle.set_ylim(-30, 30)
+    middle.set_ylabel("from level (ps)")
+    middle.legend(fontsize=8, loc="upper right")
+
     bottom.plot(since[:-1], tune * 1e3, linewidth=1)
     bottom.set_ylabel("VTUNE, cycle mean (mV)")
     bottom.set_xlabel("time after the step (us)")
-    for axis in (top, bottom):
+    for axis in (top, middle, bottom):
+        axis.axvspan(*window, color="tab:orange", alpha=0.2, label="judged window" if axis is top else None)
         axis.grid(alpha=0.3)
+    top.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(output, metadata=stamp(label))
     plt.close(fig)
