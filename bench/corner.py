@@ -33,7 +33,6 @@ SEARCH_STEP = 0.015
 # settling run of bench loop
 SETTLE_STEP = 200e-12
 SETTLE_MODEL_CYCLES = 3000
-SETTLE_MARGIN = 0.5
 
 PAIR = "xvco.xcore."
 VARACTOR = "xvco.xvar."
@@ -611,7 +610,7 @@ def settle_length(corner, band, vtune, icp_code):
     """Reference cycles of the settling run from the model's response to its step, and the model's own count."""
     model, _ = plant.step_response(corner, band, vtune, SETTLE_STEP, SETTLE_MODEL_CYCLES, icp_code=icp_code)
     window = loop_runs_module().JUDGED_CYCLES
-    cycles = settling.choose_cycles(model, window, 1 / F_REF, SETTLE_MARGIN)
+    cycles = settling.choose_cycles(model, window, 1 / F_REF, settling.MODEL_MARGIN)
     return cycles, settling.settled_count(model, window, 1 / F_REF)
 
 
@@ -648,8 +647,8 @@ def loop_bench(env, folder):
         # Choose the settling run's length from the model, then run it and compare the whole response
         start = children_cpu()
         cycles, model_cycles = settle_length(corner, band, vtune, code)
-        progress(f"loop: the model settles by the criterion in {model_cycles} cycles and by {SETTLE_MARGIN:g} of it "
-                 f"in {cycles}, so the settling run takes {cycles} cycles")
+        progress(f"loop: the model settles by the criterion in {model_cycles} cycles and by "
+                 f"{settling.MODEL_MARGIN:g} of it in {cycles}, so the settling run takes {cycles} cycles")
         settle = runs.settle_run(env=env, folder=folder / "settle", corner=corner, band=band,
                                  code=calibration.trip_code, icp_code=code, vtune=vtune, cycles=cycles,
                                  phase0_s=SETTLE_STEP)

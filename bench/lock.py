@@ -26,11 +26,8 @@ STEP = runs.STEP
 PHASE_ERROR = 200e-12
 JUDGED_CYCLES = 20
 
-# Run length from the model's step response. The margin allows for a transistor tail slower than the
-# model's, as at tt, where the transistor loop was 1.4 ps further out at 200 cycles. The session may run
-# to STOP_ALLOWANCE times the count, for a pump code that changes after the pre-run.
+# The session may run to STOP_ALLOWANCE times the count, for a pump code that changes after the pre-run.
 MODEL_CYCLES = 2000
-MARGIN = 0.7
 STOP_ALLOWANCE = 1.3
 
 # oscillator preset runs
@@ -203,11 +200,11 @@ def judge(t, ref, div, tank, tune, supply_current, vdd, start, cycles, window=JU
 def run_length(corner, band, vtune, icp_code):
     """Reference cycles to run after the step, from the model's response to it, and the model's own count.
 
-    The count holds the model settled by the criterion tightened by MARGIN, so the judged window ends a
-    little after the model would first pass.
+    The count holds the model settled by the criterion tightened by the model margin, so the judged
+    window ends after the model would first pass.
     """
     model, _ = plant.step_response(corner, band, vtune, PHASE_ERROR, MODEL_CYCLES, icp_code=icp_code)
-    cycles = settling.choose_cycles(model, JUDGED_CYCLES, PERIOD, MARGIN)
+    cycles = settling.choose_cycles(model, JUDGED_CYCLES, PERIOD, settling.MODEL_MARGIN)
     return cycles, settling.settled_count(model, JUDGED_CYCLES, PERIOD)
 
 
@@ -248,8 +245,8 @@ def main():
 
     # Choose the run's length from the model before the whole top starts
     cycles, model_cycles = run_length(corner, band, tune, icp_code)
-    ngspice.progress(f"lock: the model settles by the criterion in {model_cycles} cycles and by {MARGIN:g} of it "
-                     f"in {cycles}, so the run takes {cycles} cycles after the step")
+    ngspice.progress(f"lock: the model settles by the criterion in {model_cycles} cycles and by "
+                     f"{settling.MODEL_MARGIN:g} of it in {cycles}, so the run takes {cycles} cycles after the step")
 
     # settle the oscillator with the filter held, then step the phase
     period = N / F_TARGET

@@ -245,6 +245,6 @@ def test_settle_length_holds_the_model_settled_by_the_tightened_criterion():
     window = bench.loop_runs_module().JUDGED_CYCLES
     model, _ = plant.step_response(corner, 7, 0.95, bench.SETTLE_STEP, cycles, icp_code=2)
     assert model_cycles < cycles
-    limits = (settling.STEP_SHARE * bench.SETTLE_MARGIN, settling.DRIFT_PPM * bench.SETTLE_MARGIN)
+    limits = (settling.STEP_SHARE * settling.MODEL_MARGIN, settling.DRIFT_PPM * settling.MODEL_MARGIN)
     assert settling.judge(model, window, 1 / bench.F_REF, *limits).settled
     assert not settling.judge(model[:-1], window, 1 / bench.F_REF, *limits).settled

@@ -14,6 +14,11 @@ LEAST_WINDOW = 3
 # Below 10 ps, 2 % of the step is finer than the edge measurements resolve.
 LEAST_STEP_S = 10e-12
 
+# A run's count holds the model settled with both limits halved, because the runs settled later than the
+# model: at tt the whole transistor loop after 404 cycles against the model's 359, and the behavioural
+# loop after 390 against 358.
+MODEL_MARGIN = 0.5
+
 
 class Settling(NamedTuple):
     """What one run's phase errors show over their judged window, the last `window` cycles.
