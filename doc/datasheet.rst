@@ -529,7 +529,60 @@ Loop
 
 The pump reference is a temperature-independent voltage over a resistor of R1's type, so Icp x R1 stays within 1.1 % of its 27 C value from -40 to 125 C at tt, ss and ff (bench ``bias`` at each corner and temperature). With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.80 to 1.18 MHz and a phase margin of 48.2 to 54.9 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.75 to 1.27 MHz with at least 48.6 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``); phase margin counts half a reference period of sampling delay.
 
-The whole loop on transistors at tt, with the extracted bank, locks in integer mode in band 7 to -37.7 ppm with a largest phase error of 26.4 ps over the last 20 of 160 reference cycles, from a step of about 200 ps placed after the oscillator has settled (bench ``lock``). The model's response to the same step differs from the transistor loop's by 13.3 % (row ``agree_typical``, at most 20 %). With a behavioural oscillator and divider fitted at each corner, the loop settles to -15.6, -12.3 and -21.4 ppm at tt, ss and ff, and the model differs from those settling runs by 13.7, 10.4 and 10.3 % (bench ``loop``, rows ``lock_corners`` and ``agree``). Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges, and move VTUNE by 0.93 to 1.14 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``).
+The loop's response to a phase step of about 200 ps is run on transistors at tt (bench ``lock``) and with a behavioural oscillator and divider fitted at each corner around the transistor phase detector, pump and filter (bench ``loop``). Each run is judged on its last 20 reference cycles, the judged window. The settled level is the mean phase error over the window, and the step is the first error less that level. A run has settled when every error in the window lies within 2 % of the step from the level and a straight line fitted to the window drifts by less than 2 ppm. Each run takes the number of cycles at which the model's response to the same step meets this criterion with half of each limit, computed from the run's own corner record before the run starts, and a bench whose run has not settled by then fails. The settling times run from the step to the first reference edge after which every error stays within 20 ps, or within 2 % of the step, of the level.
+
+In bench ``lock`` the whole top runs in integer mode in band 7, with the extracted bank, from a step placed after the oscillator has settled. Its frequency error is taken from the tank's zero crossings over the window (row ``lock_typical``, at most 100 ppm), its phase error is the largest in the window (row ``lock_typical_phase``, at most 50 ps), and the model's response is compared with the whole run (row ``agree_typical``, at most 20 %). In bench ``loop`` the frequency error is the window's drift (row ``lock_corners``), and the model is compared with the whole settling run (row ``agree``). The figures below come from development runs of 2026-12-23 with ``signoff sim``, the transistor runs from the schematic with the bank extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cycles (model, run)
+     - To 20 ps
+     - To 2 %
+     - Level
+     - Frequency error
+     - Phase error
+     - Model against run
+     - CPU time
+   * - Whole loop, tt
+     - 359, 407
+     - 1.55 us
+     - 3.39 us
+     - +0.12 ps
+     - +1.69 ppm
+     - 0.31 ps
+     - 13.59 %
+     - 2,050 s
+   * - Behavioural, tt
+     - 347, 401
+     - 1.26 us
+     - 2.36 us
+     - +8.03 ps
+     - -1.45 ppm
+     - 8.23 ps
+     - 5.48 %
+     - 87 s
+   * - Behavioural, ss
+     - 386, 468
+     - 1.14 us
+     - 2.74 us
+     - +14.26 ps
+     - -0.23 ppm
+     - 14.37 ps
+     - 7.99 %
+     - 90 s
+   * - Behavioural, ff
+     - 293, 315
+     - 1.43 us
+     - 2.16 us
+     - +4.44 ps
+     - -1.08 ppm
+     - 4.64 ps
+     - 4.51 %
+     - 82 s
+
+The CPU time of the whole loop is that of the whole bench. The whole loop at tt meets the criterion from cycle 404 on, with a drift of +1.76 ppm at the end of its 407 cycles, so the run leaves little room. After the loop's own tail, its phase error holds near -7 ps from about 2.3 to 3.0 us after the step, while VVB moves by about 0.1 mV,, and only then settles (the design failures note "Phase error held after the tail"). The behavioural runs settle to a phase offset of 4 to 14 ps, where the whole loop at tt settles to 0.1 ps. The cause of that offset was not looked into. Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges at tt, ss and ff, and move VTUNE by 0.93 to 1.14 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``, bench ``loop``).
 
 .. image:: lock_transient.png
 

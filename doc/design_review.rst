@@ -124,3 +124,8 @@ Every measured figure in the table is a transistor figure from the bench named b
      - moderate
      - The follower now has two complementary input pairs whose currents are summed into diodes and mirrored six times onto the dummy node, with 4 kOhm tails and a 2 pF dummy capacitor. Forced 0.3 V either side of the output with both switch pairs on (a development deck run outside the benches and not kept in the project), it sources 623 to 783 uA and sinks 606 to 824 uA at ss over an output of 0.4 to 1.31 V, against 34 to 57 uA before and 283 uA needed. The cost is 0.57 mW more idle power at ss.
      - Bench ``pump`` at ss, nominal and 8 mismatch samples, integer and fractional mode in lock with the offset current on and the MASH's edge moves: own row ``dummy_tracking`` (largest dummy-to-output distance while UP or DN is asserted, at the code the calibration chooses) 58.6 to 64.2 mV against 100 mV, and row ``ref_spur`` (-83.1 dBc worst, with the offset current's sawtooth as its source). Development runs of the same bench with the follower swapped back (``signoff sim``, 2026-12-22), at code 1, gave 214 mV and 0.80 fC rms of word-dependent charge (61 mV and 0.33 fC now). At the top code, which ss never chooses, the new follower leaves 117 mV.
+   * - R13
+     - Bench ``lock`` judged the last 20 of 160 cycles after the 200 ps step, where the phase error was still -21 ps and decaying with about 59 cycles, so rows ``lock_typical`` (-37.6 ppm) and ``lock_typical_phase`` (25.9 ps) read a tail, and the 200-cycle settling run of bench ``loop`` (-14.2 ppm at tt) did the same.
+     - serious
+     - Every run is judged on its last 20 cycles against a stated criterion (every error within 2 % of the step from the window's mean, and a fitted drift below 2 ppm), and takes the count at which the model meets that criterion with half of each limit, computed before the run. A run that has not settled by then fails its bench. The settling run's truncation error is held at ``trtol=1``.
+     - Development runs of 2026-12-23 with ``signoff sim`` (schematic, bank extracted). Bench ``lock`` at tt takes 407 cycles (the model alone settles in 359) and settles to 20 ps after 1.55 us and to 2 % after 3.39 us, with a drift of +1.76 ppm: rows ``lock_typical`` +1.69 ppm, ``lock_typical_phase`` 0.31 ps and ``agree_typical`` 13.59 %, in 2,050 CPU-s. A run of 568 cycles meets the criterion from cycle 404 on, and one of 384 cycles failed it with a drift of -6.85 ppm. Bench ``loop`` takes 401, 468 and 315 cycles at tt, ss and ff and settles to -1.45, -0.23 and -1.08 ppm (row ``lock_corners``), with the model 5.48, 7.99 and 4.51 % from the run (row ``agree``). The lock plot in the datasheet marks the judged window.

@@ -280,3 +280,17 @@ Detector decision unsettled near the trip
 
 Bench time-outs under the flow's threads
    The first sign-off run with bench ``flow`` in it (``make signoff`` on 2026-12-22) stopped bench ``blocks`` at tt and ff after its 20 minutes, in the noise part. The flow's detailed router runs two threads, so ten threads shared the eight cores, and the benches' CPU times rose by a third to a half (bench ``loop`` took 644 CPU-s at tt, against 411 in a run of the same day with five benches at a time and no flow in it). The sign-off configuration now gives bench ``blocks`` 30 minutes and bench ``loop`` 20. No design changed.
+
+Settled lock window
+-------------------
+
+The runs of this section are development runs of 2026-12-23 with ``signoff sim`` on the design of the clean-clone sign-off run of 2026-12-22, schematic with the switched bank extracted.
+
+Lock rows judged on the tail
+   Bench ``lock`` ran 160 reference cycles after the 200 ps step and judged the last 20, and the settling run of bench ``loop`` ran 200 cycles and judged the last 100. The phase error of the whole transistor loop was still -21 ps at cycle 150 and decaying with about 59 cycles, so rows ``lock_typical`` (-37.6 ppm) and ``lock_typical_phase`` (25.9 ps) read the slope and level of that tail, and ``lock_corners`` at tt (-14.2 ppm) read the settling run's. Each run now takes the count that the model needs to settle its own response to the same step by the criterion of the datasheet's loop section, chosen before the run starts, and a run that has not settled by then fails its bench.
+
+Settling run that follows its time step
+   The behavioural settling run took its steps at up to 100 ps with the default truncation error. Against a run at 25 ps with ``trtol=1``, its phase errors were up to 15.6 ps off during the step, and single cycles of its tail read up to 1.7 ps off, enough to move the drift over 20 cycles by about 2 ppm. With ``trtol=1`` at 100 ps the largest difference is 3.9 ps (0.6 ps rms) and 0.2 ps in the tail, at about 0.24 CPU-s a cycle against 0.14. These runs were the settling deck alone, 407 cycles on the record of bench ``lock`` at tt, outside the benches. The runs at 250 ps with ``trtol=1`` (17.5 ps off), at 100 ps with ``trtol=2`` (9.8 ps) and with ``chgtol=1e-16`` (14.5 ps) were not kept.
+
+Phase error held after the tail
+   The first run of bench ``lock`` with a count from the model took 384 cycles, where the model met the criterion with 0.7 of each limit, and failed it with a drift of -6.85 ppm (-6.54 ppm from the tank, 0.82 ps of spread, 2,171 CPU-s). Its phase error followed the model to -7 ps at cycle 230, then held at -7.1 ps for 70 cycles while the model went on to -2.3 ps, and rose to +0.4 ps by cycle 380. A run of 568 cycles, with the varactor's gate bias, the bias taps and the filter's nodes saved as well, shows VVB falling by about 0.1 mV and VB by 0.02 mV from cycle 260 to 300 and coming back by cycle 340, which moves the oscillator by a few ppm at a fixed VTUNE while the loop follows. That run meets the criterion from cycle 404 on and ends at -0.08 ppm and 0.20 ps (3,343 CPU-s). The cause of the bias move was not found. Every run now takes the count at which the model settles with half of each limit. At tt that is 407 cycles, and bench ``lock`` then settles with a drift of +1.76 ppm at its end (2,050 CPU-s).
