@@ -1,6 +1,6 @@
 * Bias and swing reference
 
-.subckt bias IDAC ICP IBUF1 IBUF2 IDIV1 IDIV2 IOUT IDET VB VVB VCAL REF VDD VSS
+.subckt bias IDAC ICP IBUF1 IBUF2 IDIV1 IDIV2 IOUT IDET VB VVB VCAL REF IMON VDD VSS
 
 * Current reference
 * A beta multiplier held in weak inversion gives 5 uA of PTAT current,
@@ -26,6 +26,7 @@ xo5 IDIV1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22
 xo6 IDIV2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo7 IOUT PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo8 IDET PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
+xo10 IMON PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 5 uA
 
 * Pump reference
 * ICP adds three PTAT units to a CTAT current in the ratio that keeps ICP times
@@ -118,5 +119,6 @@ cw9 VB VSS 20f $ estimated wire load
 cw10 VVB VSS 20f $ estimated wire load
 cw11 VCAL VSS 20f $ estimated wire load
 cw12 REF VSS 20f $ estimated wire load
+cw13 IMON VSS 20f $ estimated wire load
 
 .ends bias
