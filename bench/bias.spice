@@ -6,7 +6,7 @@
 vbias vbias 0 dc {vdd} pwl(0 0 1u {vdd})
 vload vload 0 {vdd}
 
-xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref vbias 0 bias
+xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon vbias 0 bias
 
 * Current loads
 * Each output sinks through an ammeter into a diode-connected nfet_01v8 like
@@ -20,6 +20,7 @@ vmdiv1 idiv1 ndiv1 0
 vmdiv2 idiv2 ndiv2 0
 vmout iout nout 0
 vmdet idet ndet 0
+vmmon imon nmon 0
 xldac ndac ndac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xlcpr ncp ncpd 0 sky130_fd_pr__res_high_po w=1 l=17
 xlcp ncpd ncpd 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -28,6 +29,7 @@ xlbuf2 nbuf2 nbuf2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 p
 xldiv1 ndiv1 ndiv1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xldiv2 ndiv2 ndiv2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xlout nout nout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xlmon nmon nmon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Detector on IDET and REF
 * A quiet tank, the coil's centre tap through the coil resistance.
@@ -73,6 +75,7 @@ let idiv1_ua = i(vmdiv1) * 1e6
 let idiv2_ua = i(vmdiv2) * 1e6
 let iout_ua = i(vmout) * 1e6
 let idet_ua = i(vmdet) * 1e6
+let imon_ua = i(vmmon) * 1e6
 let supply_ua = -i(vbias) * 1e6
 let power_uw = supply_ua * v(vbias)
 let vb_v = v(vb)
@@ -98,6 +101,7 @@ echo idiv1_ua = $&idiv1_ua
 echo idiv2_ua = $&idiv2_ua
 echo iout_ua = $&iout_ua
 echo idet_ua = $&idet_ua
+echo imon_ua = $&imon_ua
 echo vb_v = $&vb_v
 echo vvb_v = $&vvb_v
 echo vcal_v = $&vcal_v

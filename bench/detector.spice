@@ -20,7 +20,7 @@ vclk sclk 0 pulse(0 {vdd} 4.5n 100p 100p 4.8n 10n)
 rclk sclk clk 200
 
 * Blocks under test
-xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref vdd 0 bias
+xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon vdd 0 bias
 xdet tp tn ref det rep idet vdd 0 peak_det
 xcmp rep det clk amp_hi vdd 0 comparator
 
@@ -39,6 +39,7 @@ xlbuf2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 p
 xldiv1 idiv1 idiv1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xldiv2 idiv2 idiv2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xlout iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xlmon imon imon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .options method=trap
 

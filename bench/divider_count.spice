@@ -14,7 +14,7 @@ Rtn stn tn 300
 * Bias block
 * It has its own supply, so that the power figure holds the divider alone.
 Vbias vbias 0 {vdd}
-XBIAS idac icp ib0 ibuf2 ib1 ib2 iout idet vb vvb vcal ref vbias 0 bias
+XBIAS idac icp ib0 ibuf2 ib1 ib2 iout idet vb vvb vcal ref imon vbias 0 bias
 
 * Unused bias outputs
 * Each current goes into a diode of the CML cells' input size. The voltage
@@ -24,6 +24,7 @@ XLCP icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.
 XLBUF2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLOUT iout iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLDET idet idet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLMON imon imon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Integer mode, P = 8, from the logic's output resistance
 Vlo plo 0 0

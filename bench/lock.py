@@ -73,12 +73,13 @@ def deck(title, vdd, values, tail):
     lines += controls(vdd)
 
     # analog top and its loads
-    lines += ["Xtop refclk clkdiv amp_hi ckout ckoutb vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 "
+    lines += ["Xtop refclk clkdiv amp_hi phs ckout ckoutb vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 "
               "icp0 icp1 ofs force p0 p1 p2 p3 vdd 0 snorel",
               "Cout ckout 0 100f",
               "Coutb ckoutb 0 100f",
               "Cdiv clkdiv 0 5f",
               "Camp amp_hi 0 5f",
+              "Cphs phs 0 5f",
               "Vtune tune_drive 0 {vtune_set}",
               "Rtune tune_drive vtune 10"]
     lines.append(f".ic v(xtop.tp)={vdd + runs.KICK:.4f} v(xtop.tn)={vdd - runs.KICK:.4f}")

@@ -162,9 +162,9 @@ def top_deck(env, band, code, icp_code, vtune, title="whole analog top"):
     lines.append("")
 
     lines += ["* analog top and its loads",
-              "Xtop refclk clkdiv amp_hi ckout ckoutb vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 "
+              "Xtop refclk clkdiv amp_hi phs ckout ckoutb vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 "
               "icp0 icp1 ofs force p0 p1 p2 p3 vdd 0 snorel",
-              "Cout ckout 0 100f", "Coutb ckoutb 0 100f", "Cdiv clkdiv 0 5f", "Camp amp_hi 0 5f", ""]
+              "Cout ckout 0 100f", "Coutb ckoutb 0 100f", "Cdiv clkdiv 0 5f", "Camp amp_hi 0 5f", "Cphs phs 0 5f", ""]
 
     lines.append("* filter hold for the pre-run")
     lines.append(f"Vhold hold 0 dc {vtune:.6f}")

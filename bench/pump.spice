@@ -6,7 +6,7 @@ vss vss 0 0
 
 * bias block on its own supply, ICP into IREF, the other current outputs into VSS
 vbias vbias 0 {vdd}
-xbias vss iref vss vss vss vss vss vss vb vvb vcal ref vbias vss bias
+xbias vss iref vss vss vss vss vss vss vb vvb vcal ref vss vbias vss bias
 
 * control drivers, each an inverter from a static level
 vupin upin 0 {vdd}

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * bias block, with the other current outputs on stand-in CML bias diodes
-xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref_level vdd vss bias
+xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref_level imon vdd vss bias
 xload1 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload2 ibuf1 ibuf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload3 ibuf2 ibuf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,6 +22,7 @@ xload4 idiv1 idiv1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 xload5 idiv2 idiv2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload6 iout iout vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload7 idet idet vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload8 imon imon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 100 MHz reference with real edges, falling at start
 vrefin refin 0 pulse({vdd} 0 {start - 25p} 50p 50p {0.5/fref - 50p} {1/fref})

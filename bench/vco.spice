@@ -6,7 +6,7 @@
 VDD vdd 0 {vdd}
 
 * bias block
-XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref vdd 0 bias
+XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon vdd 0 bias
 
 * pump reference input
 XLCP icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ diode in place of the pump
@@ -64,6 +64,7 @@ CWON outn 0 10f $ estimated wire load
 XOUTP outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 fF
 XOUTN outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 fF
 XLOUT iout iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the outbuf bias input
+XLMON imon imon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the phase monitor's bias input
 
 * amplitude detector
 XDET tp tn ref det rep idet vdd 0 peak_det

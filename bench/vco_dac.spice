@@ -6,7 +6,7 @@ XDAC tail idac d0 d1 d2 d3 d4 d5 d6 d7 0 tail_dac
 VDD vdd 0 {vdd}
 
 * bias block
-XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref vdd 0 bias
+XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon vdd 0 bias
 
 * Unused bias outputs
 * Each current goes into a diode of the CML cells' input size. The voltage
@@ -18,6 +18,7 @@ XLDIV1 idiv1 idiv1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 XLDIV2 idiv2 idiv2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLOUT iout iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLDET idet idet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLMON imon imon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail held at its level in oscillation
 VTAIL tail 0 0.55
