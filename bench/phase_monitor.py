@@ -63,8 +63,8 @@ def decisions(t, phs, vdd, edges, delay=READ_BEFORE):
     return (levels > vdd / 2).astype(int)
 
 
-def decision_delay(t, phs, vdd, edges):
-    """Largest time from an edge to the PHS crossing of vdd / 2 that follows it within the cycle."""
+def decision_delays(t, phs, vdd, edges):
+    """Times from each edge to the PHS crossing of vdd / 2 that follows it within the cycle, where PHS changes."""
     crossings = np.sort(np.concatenate((measure.crossings(t, phs, vdd / 2, "rise"),
                                         measure.crossings(t, phs, vdd / 2, "fall"))))
     delays = []
@@ -75,7 +75,7 @@ def decision_delay(t, phs, vdd, edges):
         delays.extend(inside - start)
     if not delays:
         raise ValueError("PHS never changes")
-    return float(max(delays))
+    return np.array(delays)
 
 
 def states(t, a, b, edges, delay=STATE_BEFORE):
@@ -212,7 +212,7 @@ def transfer_run(data, vdd):
     a, b = data["v(xmon.a)"][window], data["v(xmon.b)"][window]
     return dict(difference=float(np.mean(difference)), cycles=counted, count=count, share=share,
                 corrected=corrected, step=step, period=float(np.mean(np.diff(edges))),
-                delay=decision_delay(t, data["v(phs)"], vdd, edges), start=float(data["v(phs)"][0]),
+                delays=decision_delays(t, data["v(phs)"], vdd, edges), start=float(data["v(phs)"][0]),
                 state=(float(np.min(a - b)), float(np.max(a - b))),
                 common=(float(np.min(a + b)) / 2, float(np.max(a + b)) / 2), window=window)
 
@@ -255,7 +255,8 @@ def report_transfer(folder, vdd):
     print(f"common_high_v = {max(point['common'][1] for point in points):.4f}")
     print(f"source_headroom_v = {min(point['headroom'] for point in points):.4f}")
     print(f"supply_ua = {max(point['current'] for point in points) * 1e6:.2f}")
-    print(f"phs_delay_ps = {max(point['delay'] for point in points) * 1e12:.1f}")
+    print(f"phs_earliest_ps = {min(np.min(point['delays']) for point in points) * 1e12:.1f}")
+    print(f"phs_delay_ps = {max(np.max(point['delays']) for point in points) * 1e12:.1f}")
     print(f"phs_start_v = {points[0]['start']:.4f}")
 
 

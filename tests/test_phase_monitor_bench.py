@@ -190,24 +190,24 @@ def test_decisions_refuse_a_level_between_the_rails():
         bench.decisions(t, np.full_like(t, VDD / 2), VDD, edges)
 
 
-def test_decision_delay_is_the_latest_change():
-    print("PHS changes 0.4 and 1.2 ns after its edges, so the delay is 1.2 ns")
+def test_decision_delays_of_known_changes():
+    print("PHS changes 0.4 ns after one edge and 1.2 ns after another, and not in the cycle between")
     edges = np.array([0.0, 10e-9, 20e-9, 30e-9])
     t, phs = waveform([(0.4e-9, 21.2e-9)], 40e-9)
-    assert bench.decision_delay(t, phs, VDD, edges) == pytest.approx(1.2e-9, abs=1e-15)
+    assert bench.decision_delays(t, phs, VDD, edges) == pytest.approx([0.4e-9, 1.2e-9], abs=1e-15)
     t, phs = waveform([(21.2e-9, 40e-9), (0.4e-9, 10.3e-9)], 40e-9)
-    assert bench.decision_delay(t, phs, VDD, edges) == pytest.approx(1.2e-9, abs=1e-15)
+    assert bench.decision_delays(t, phs, VDD, edges) == pytest.approx([0.4e-9, 0.3e-9, 1.2e-9], abs=1e-15)
 
 
-def test_decision_delay_refuses_two_changes_or_none():
+def test_decision_delays_refuse_two_changes_or_none():
     print("Two changes in a cycle and none at all are refused")
     edges = np.array([0.0, 10e-9, 20e-9])
     t, phs = waveform([(1e-9, 3e-9)], 20e-9)
     with pytest.raises(ValueError, match="changes 2 times"):
-        bench.decision_delay(t, phs, VDD, edges)
+        bench.decision_delays(t, phs, VDD, edges)
     t = np.linspace(0.0, 20e-9, 201)
     with pytest.raises(ValueError, match="never changes"):
-        bench.decision_delay(t, np.zeros_like(t), VDD, edges)
+        bench.decision_delays(t, np.zeros_like(t), VDD, edges)
 
 
 def test_transfer_run_of_the_ideal_loop():
@@ -217,7 +217,7 @@ def test_transfer_run_of_the_ideal_loop():
     assert point["difference"] == pytest.approx(1.25e-9, abs=1e-15)
     assert point["corrected"] == pytest.approx(0.625, abs=1e-9)
     assert point["period"] == pytest.approx(PERIOD, rel=1e-9)
-    assert point["delay"] == pytest.approx(1e-9, abs=5e-12)
+    assert point["delays"] == pytest.approx(1e-9, abs=5e-12)
 
 
 def test_transfer_run_sees_a_negative_difference():
