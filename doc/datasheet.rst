@@ -252,6 +252,9 @@ The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``.
    * - AMP_HI
      - out
      - High while the tank swing is above the detector's trip. Valid 0.4 ns after the rising edge of REFCLK.
+   * - PHS
+     - out
+     - Decision of the phase monitor, taken at each rising edge of REFCLK and held until the next (see Phase monitor).
    * - CKOUT, CKOUTB
      - out
      - Complementary CMOS clock outputs, each for 100 fF.
@@ -592,6 +595,131 @@ Reference spur
 --------------
 
 Bench ``pump`` locks the phase detector, pump and filter at ss with the sample's mismatch and no trim, at the pump code that the calibration picks for the locked band, in integer mode and in fractional mode with the offset current on and the divided edge moved by the MASH sequence (838 ps peak to peak). The spur comes from the ripple of VTUNE at 100 MHz and its harmonics through the oscillator gain measured in the same bench. Over the nominal run and 8 mismatch samples (pump mismatch -2.4 to +1.2 %) it is -83.1 to -83.7 dBc in fractional mode and -128.6 to -130.3 dBc in integer mode (row ``ref_spur``, at most -40 dBc, and ``ref_spur_stretch``, -45 dBc), with 102 to 105 MHz/V of gain at band 3. The fractional spur is the offset current's sawtooth (about 130 uV at 100 MHz). The pump's dummy node stays within 58.6 to 64.2 mV of the output while UP or DN is asserted (own row ``dummy_tracking``, at most 100 mV).
+
+Phase monitor
+-------------
+
+The lock detector in the logic needs the mean width of UP less DN over each count window, and pulses of 1 to 2 ns are too short for it to time, so the analog top measures them. The phase monitor (``spice/phase_monitor.spice``, instance ``XMON``) is a first-order delta-sigma converter of the phase detector's pulses. UP and DN each steer a 5 uA unit current between two 0.5 pF integrators, A and B: UP's unit goes into A while UP is asserted and into B otherwise, and DN's unit the other way round, so the idle currents cancel and A - B moves by 10 uA times (UP width - DN width) in every reference cycle. While REFCLK is low, two more units feed A after a 0 and B after a 1. The project's clocked comparator compares A with B at each rising edge of REFCLK, and PHS is its decision, buffered and held until the next rising edge.
+
+Over W consecutive decisions the number of ones is
+
+    n = W (1/2 + m/T)
+
+within one count of quantisation and the offset and gain errors below, where m is the mean of UP width - DN width over those cycles at half VDD and T is the REFCLK period. n saturates at 0 and W for |m| at or above T/2. In fractional mode with the offset current on, m is about T x Iofs / Icp (1.32 ns), so a 512-cycle window holds about 324 ones, and in integer mode about 256.
+
+Every current is steered through PMOS switches rather than switched on and off, so no source leaves saturation and the switching charge of the two mirror-image halves cancels. The converter compares its two integrators with each other and needs no reference voltage. Four cross-connected sinks hold the common mode of A and B near 0.8 V without adding loss to A - B. The block has 44 transistors, 17 of them in the comparator, and two MIM capacitors of 250 um2 each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - UP, DN
+     - in
+     - The phase detector's outputs. Each drives the gates of one minimum NMOS and one minimum PMOS, the load of a minimum inverter.
+   * - CLK
+     - in
+     - REFCLK.
+   * - IREF
+     - in
+     - 5 uA from the bias block's output IMON, into an NMOS diode.
+   * - PHS
+     - out
+     - The decision: high when A was above B at the last rising edge of REFCLK, so the ones density rises with m.
+   * - VDD, VSS
+     - supply
+     -
+
+Read PHS with a flip-flop on the falling edge of REFCLK, or on the next rising edge, where it still holds the previous decision. PHS changes 0.48 to 1.79 ns after the rising edge of REFCLK over the runs below. The feedback runs while REFCLK is low, so the gain is T / (2 Tlow): keep the duty cycle of REFCLK within 50 +/- 2.5 % to hold the gain within 5 %. The benches drive REFCLK at 50 %.
+
+Discard PHS for the first 16 cycles after the bias block has settled, as the bench does. From power-up the integrators start from wherever the feedback leaves them with no clock, and the comparator's output latch can come up between the rails until the first rising edge of REFCLK. At the operating point of the bench the latch sat between the rails and PHS read 1.66 to 1.85 V, a logic high.
+
+Bench ``phase_monitor`` drives the real phase detector, with the real pump's switches as its load, from REF and DIV clocks through two inverters, and holds the pump's output at mid-rail. It runs 64 counted cycles at each of five DIV shifts after 16 settling cycles, and one 512-cycle window at 1.25 ns. The count alone resolves only T/W, 156 ps at W = 64, so the bench adds the change of A - B over the window, in steps of the feedback, to the count, which removes the quantisation and leaves the converter's own error. The offset and gain come from a straight line through the five points. For the load, one short run at 1.25 ns is repeated with the monitor's inputs disconnected: the monitor hangs on 1 Ohm links, which that run opens.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, -40 C
+     - tt, 125 C
+   * - Largest error of m at -3, -1, 0, 1.25 and 3 ns (row ``monitor_error``, at most 100 ps)
+     - 42.3 ps
+     - 36.7 ps
+     - 68.5 ps
+     - 75.7 ps
+     - 29.2 ps
+   * - Gain error
+     - +0.84 %
+     - -0.33 %
+     - +1.95 %
+     - +1.67 %
+     - -0.57 %
+   * - Offset
+     - +18.8 ps
+     - +23.3 ps
+     - +11.4 ps
+     - +22.0 ps
+     - +16.7 ps
+   * - Ones in one 512-cycle window at 1.25 ns, against the ideal for the measured m
+     - 321 (319.1)
+     - 319 (318.7)
+     - 321 (319.2)
+     - 322 (319.2)
+     - 318 (318.8)
+   * - PHS change after the rising edge of REFCLK
+     - 0.56 to 1.79 ns
+     - 0.61 to 1.01 ns
+     - 0.56 to 1.65 ns
+     - 0.72 to 1.07 ns
+     - 0.48 to 0.80 ns
+   * - Common mode of A and B
+     - 0.78 to 0.84 V
+     - 0.80 to 0.85 V
+     - 0.78 to 0.83 V
+     - 0.74 to 0.83 V
+     - 0.80 to 0.85 V
+   * - A - B
+     - -199 to 141 mV
+     - -200 to 115 mV
+     - -206 to 154 mV
+     - -298 to 111 mV
+     - -212 to 168 mV
+   * - VDD less the highest drain of a source
+     - 0.45 V
+     - 0.37 V
+     - 0.53 V
+     - 0.42 V
+     - 0.45 V
+   * - Current into the monitor's VDD, besides 5 uA from the bias block
+     - 58.7 uA
+     - 52.8 uA
+     - 63.0 uA
+     - 53.3 uA
+     - 64.5 uA
+   * - Charge into UP and into DN while each rises from 10 to 90 %, over that swing
+     - 0.81, 0.83 fF
+     - 0.80, 0.79 fF
+     - 0.88, 0.87 fF
+     - 0.82, 0.82 fF
+     - 0.87, 0.85 fF
+   * - Largest move of an UP or DN edge with the monitor
+     - 4.0 ps
+     - 3.3 ps
+     - 2.4 ps
+     - 3.7 ps
+     - 2.8 ps
+   * - Change of the pump's charge per cycle with the monitor
+     - +0.67 of 121.1 fC
+     - -0.19 of 100.7 fC
+     - +0.30 of 145.8 fC
+     - +0.09 of 125.1 fC
+     - +0.04 of 115.1 fC
+
+Figures are schematic figures from development runs of bench ``phase_monitor`` with ``signoff sim`` on 2026-12-23, each corner at its own supply and temperature, and the temperature ends with ``--at temp``. Each run takes 2.9 to 3.3 CPU-minutes. At tt the monitor takes 0.11 mW from VDD with its 5 uA from the bias block. The window counts are 1 to 3 above the ideal because of the offset and gain above, which the logic's tolerance of 100 ps of offset and 5 % of gain covers. Besides the monitor's own gates, UP and DN each carry an estimated 2 fF of wire to it (``CWUPM`` and ``CWDNM`` in the top). Runs with a REFCLK duty other than 50 %, with mismatch and with pulses wider than T/2 were not made.
 
 Power
 -----
