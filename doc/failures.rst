@@ -264,6 +264,29 @@ Amplitude calibration with mismatch
 Band 8 aimed from the detector's levels
    Bench ``ampcal`` first aimed band 8 as bench ``blocks`` does, at the trip that the detector's levels at codes 95 and 125 give. With mismatch those levels had not settled 30 codes below the trip, and the line through them put the trip at 0.513 to 0.574 V where the comparator tripped at 0.489 to 0.511 V (the first three samples at tt, development run of 2026-12-22 with ``signoff sim``). One sample then took 10 confirming runs in band 8, the calibration's whole allowance, and 78 CPU-s. Band 8 is now aimed from the same two swings at the detector's design trip, 0.494 V, with the first band's wider aiming step, and bands 0 and 15 at band 8's measured trip. Over the 8 samples band 8 now takes 2 to 9 runs, and a sample 1.6 to 2.8 CPU-minutes.
 
+Phase monitor
+-------------
+
+The runs of this section are development decks around the phase detector, the pump and the monitor at tt unless a note says otherwise, run outside the benches on 2026-12-23 and not kept in the project, and bench ``phase_monitor`` with ``signoff sim`` on the same day.
+
+Switched sources
+   The first monitor had one integrator against VCAL and switched its four sources on and off. A source switched off falls into triode, and at each turn-on its channel charge and its drain's charge went into the integrator: about 7 fC at each UP pulse, against 50 fC for a feedback half period, and an error of -484 ps at 3 ns. Every source is now always steered into one of two integrators or a dump, and the converter integrates A - B, so that both halves share each error and no up current has to match a down current.
+
+Feedback over the whole period
+   Without the clock gate, the feedback followed PHS over the whole period, so any difference between the delays of a rising and a falling decision moved charge between A and B at each change of decision. The errors were 37 to 223 ps and did not follow the shift. The feedback now runs only while REFCLK is low, after PHS has settled.
+
+Feedback source switched off
+   With no dump while REFCLK was high, the feedback source fell into triode every cycle and gave its channel charge to the side chosen next, which lowered the gain to 0.75. It is now dumped to VSS through a PMOS sized to hold its drain within 70 mV.
+
+Four-finger source
+   A four-finger feedback source carried 9.35 uA where two two-finger units carried 10.22 uA, with the same geometry and drain voltage, so the gain came out 10 % high. Every source is now a copy of one two-finger unit, repeated.
+
+Common mode against the switches and the comparator
+   With NMOS switches from the UP and DN sources into A and B and a common mode of 0.73 V, at ss, 125 C, 1.71 V the UP switch needed 1.25 V at its source, the UP source lost 19 % of its current during long pulses, and the gain came out 13 % low. A common mode of 0.6 V fixed that, but the comparator's input pair then barely conducted and PHS settled up to 4.7 ns after REFCLK rose (bench ``phase_monitor``, tt). The switches into A and B are now PMOS, which pass any level below their own source-gate voltage, and the common mode sits near 0.8 V, where PHS settles within 1.8 ns over the corners and temperature ends.
+
+Bench pairing of the clock edges
+   With DIV set 3 ns ahead of REF, the first falling edge in the bench was REF's, so the phase detector paired each REF edge with the next DIV edge and saw UP 7 ns ahead. Both clocks now start a period late, so for a negative shift DIV's edge comes first.
+
 Crossings
 ---------
 
