@@ -20,7 +20,7 @@ vmdiv1 idiv1 ndiv1 0
 vmdiv2 idiv2 ndiv2 0
 vmout iout nout 0
 vmdet idet ndet 0
-xldac ndac ndac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xldac ndac ndac 0 0 sky130_fd_pr__nfet_01v8 w=61.6 l=0.5 nf=16 ad=8.932 as=10.05 pd=66.24 ps=74.52
 xlcpr ncp ncpd 0 sky130_fd_pr__res_high_po w=1 l=17
 xlcp ncpd ncpd 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xlbuf1 nbuf1 nbuf1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -130,11 +130,11 @@ echo ref_rout_kohm = $&ref_rout_kohm
 alter @ipref[acmag] = 0
 rusage time
 
-echo bias testbench: start-up from a 1 us supply ramp
+echo bias testbench: start-up from a 1 us supply ramp, over the 10 us bias wait
 * Each signal rises once and stays, so the count of samples below 90 % of its
 * operating point gives the crossing. A signal that never gets there indexes
 * past the end, which voids the run.
-tran 2n 4u
+tran 2n 10u
 let last = length(time) - 1
 let dac_low = floor(mean(i(vmdac) lt $idac_90) * length(time))
 let pump_low = floor(mean(i(vmcp) lt $icp_90) * length(time))

@@ -63,7 +63,7 @@ NODE_GROUPS = [
     ("vb", ("xbias.xu", "xvco.xcore.xrp.", "xvco.xcore.xrn.")),
     ("tail_ref", ("xbias.xo1.", "xvco.xdac.xmd.")),
     ("ptat", ("xbias.xm1.", "xbias.xm2.", "xbias.xm3.", "xbias.xm4.", "xbias.xrs.", "xbias.xs1.", "xbias.xs2.",
-              "xbias.xs3.")),
+              "xbias.xs3.", "xbias.xrf.")),
 ]
 
 # Sensed nodes: the gates of these devices, moved by a current into them or into the vco port given,

@@ -19,13 +19,22 @@ xs2 NG SU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=1.58 ps=1.5
 xs3 SU PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, overpowers xs1 five times
 
 * Current outputs
-xo1 IDAC PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo3 IBUF1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo4 IBUF2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo5 IDIV1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo6 IDIV2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo7 IOUT PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
 xo8 IDET PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
+
+* Tail DAC reference
+* xo1 and the VVB feed xv1 take PG through xrf and xcf, a low-pass near
+* 700 kHz against the PTAT core's noise. Its charge is drawn through PG, so
+* every output of the block takes about 5 us to settle from a supply step and
+* the tail current up to 7 us (within 0.1 %, ss at -40 C). The sequencer's
+* bias wait is 10 us for that reason.
+xrf PG PF VSS sky130_fd_pr__res_high_po w=0.35 l=27.5 $ 25 kOhm
+xcf VDD PF VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=31.74 ps=42.32 $ gate to VDD, so supply noise stays off the mirror's Vgs
+xo1 IDAC PF VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=2 nf=80 ad=46.4 as=47.56 pd=183.2 ps=187.78 $ 80 units, 400 uA
 
 * Pump reference
 * ICP adds three PTAT units to a CTAT current in the ratio that keeps ICP times
@@ -86,7 +95,7 @@ xu18 S17 VDD VSS sky130_fd_pr__res_high_po w=1 l=7
 * faster than the varactor thresholds, so that it also
 * cancels the coil's drift and a band holds its frequency at fixed VTUNE over
 * temperature. It also feeds the varactor's 3 uA gate ladder.
-xv1 VVB PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 $ four units, 20 uA
+xv1 VVB PF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 $ four units, 20 uA
 xvm VVB VG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ moderate inversion at 12 uA, density sets the slope
 xvr1 VVB VG VSS sky130_fd_pr__res_high_po w=0.35 l=228.9 $ 208 kOhm
 xvr2 VG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=143.1 $ 130 kOhm, VVB is 2.6 Vgs

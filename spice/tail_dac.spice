@@ -3,9 +3,11 @@
 .subckt tail_dac TAIL IREF D0 D1 D2 D3 D4 D5 D6 D7 VSS
 
 * reference diode
-* The diode is 4 % narrower than two source fingers, which cancels the
-* sources' lower drain voltage at a 0.55 V tail and gives 25 uA a step.
-XMD IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7.7 l=0.5 nf=2 ad=1.117 as=2.233 pd=8.28 ps=16.56 $ 50 uA from the bias block
+* The diode is 4 % narrower than sixteen source fingers, which cancels the
+* sources' lower drain voltage at a 0.55 V tail and gives 25 uA a step. It
+* runs at 400 uA rather than at two fingers' current because its flicker
+* noise, mirrored up to the tail, moves the swing and with it the frequency.
+XMD IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=61.6 l=0.5 nf=16 ad=8.932 as=10.05 pd=66.24 ps=74.52 $ 400 uA from the bias block
 
 * binary sources
 XMB0 SB0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 25 uA finger, 0.21 V saturation at 6 mA

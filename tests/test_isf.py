@@ -281,6 +281,8 @@ def test_bias_node_groups_by_instance():
     assert bench.node_group_of("xvco.xcore.xrn.rbody") == "vb"
     assert bench.node_group_of(bench.instance_path("xvco.xdac.xmd.msky130_fd_pr__nfet_01v8")) == "tail_ref"
     assert bench.node_group_of(bench.instance_path("xbias.xm3.msky130_fd_pr__pfet_01v8")) == "ptat"
+    assert bench.node_group_of("xbias.xrf.rbody") == "ptat"
+    assert bench.node_group_of(bench.instance_path("xbias.xcf.msky130_fd_pr__pfet_01v8")) is None
     assert bench.node_group_of("xvco.xcore.xmp") is None
     assert bench.node_group_of("xvco.xdac.xmt1") is None
     assert bench.node_group_of("xbias.xvmx") is None
