@@ -11,7 +11,7 @@ package snorel_ctrl_pkg;
   localparam int unsigned ICP_LIMIT_3 = 759;
 
   // Sequencer timing in REFCLK cycles
-  localparam int unsigned BIAS_CYCLES     = 200;
+  localparam int unsigned BIAS_CYCLES     = 1000;
   localparam int unsigned CODE_WAIT       = 12;
   localparam int unsigned BAND_SETTLE     = 100;
   localparam int unsigned FILTER_CYCLES   = 1600;

@@ -63,7 +63,7 @@ module snorel_ctrl_seq
   } amp_phase_t;
 
   amp_phase_t              amp_phase;
-  logic [8:0]              timer;
+  logic [9:0]              timer;
   logic [7:0]              tail_code;
   logic                    searching;
   logic [7:0]              floor_code;
@@ -389,7 +389,7 @@ module snorel_ctrl_seq
 
         // Wait for the bias, then calibrate the amplitude at band 8 from code 0
         STATE_BIAS: begin
-          if (timer == 9'(BIAS_CYCLES - 1)) begin
+          if (timer == 10'(BIAS_CYCLES - 1)) begin
             state      <= STATE_AMP_FIRST;
             amp_phase  <= AMP_COARSE;
             tail_code  <= '0;
@@ -418,7 +418,7 @@ module snorel_ctrl_seq
               count_start <= 1'b1;
               count_long  <= 1'b0;
             end
-          end else if (timer == 9'(CODE_WAIT - 1)) begin
+          end else if (timer == 10'(CODE_WAIT - 1)) begin
             timer <= '0;
             case (amp_phase)
               AMP_COARSE: begin
@@ -488,7 +488,7 @@ module snorel_ctrl_seq
               timer      <= '0;
             end else if (!filter_held) begin
               timer <= '0;
-            end else if (timer == 9'(BAND_SETTLE - 1)) begin
+            end else if (timer == 10'(BAND_SETTLE - 1)) begin
               counting    <= 1'b1;
               count_start <= 1'b1;
               count_long  <= 1'b0;
@@ -515,7 +515,7 @@ module snorel_ctrl_seq
         // Count both bracketing bands for 1024 cycles and keep the nearer
         STATE_BRACKET: begin
           if (!counting) begin
-            if (timer == 9'(BAND_SETTLE - 1)) begin
+            if (timer == 10'(BAND_SETTLE - 1)) begin
               counting    <= 1'b1;
               count_start <= 1'b1;
               count_long  <= 1'b1;
