@@ -44,7 +44,7 @@ STATE_WINDOW = 2e-9
 # The detector's design trip, half a DAC step below 0.5 V, aims the first band's calibration when the
 # detector's own levels give no trip; a trip read outside TRIP_RANGE is taken as unsettled.
 DESIGN_TRIP_V = 0.494
-TRIP_RANGE = (0.3, 0.7)
+TRIP_RANGE = (0.4, 0.6)
 
 # Nets that a partial top leaves unused carry bias currents into this stand-in, the diode of a CML cell's
 # bias input, so that no mirror output of the bias block sits in triode.

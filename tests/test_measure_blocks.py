@@ -313,6 +313,38 @@ def test_first_prediction_without_a_detector_trip_aims_at_the_design_trip():
     assert code == math.ceil(mb.DESIGN_TRIP_V / 0.004)
 
 
+class LateDetector(FakeTank):
+    """A detector whose unsettled levels cross zero well above any working trip."""
+
+    def run(self, band, codes, tune=None, temp=None, swing=0.5, expect_hz=2.4e9, decide=False):
+        result = super().run(band, codes, tune, temp, swing, expect_hz, decide)
+        for phase in result.phases:
+            phase.detector = 0.69 - phase.swing
+        return result
+
+
+def test_first_prediction_from_a_trip_beyond_the_range_aims_at_the_design_trip():
+    print("first band: levels that cross at 0.69 V are taken as unsettled")
+    code, trip_v, _ = mb.predict_first(LateDetector(), 8, (95, 125), 2.4e9)
+    assert trip_v == mb.DESIGN_TRIP_V
+    assert code == math.ceil(mb.DESIGN_TRIP_V / 0.004)
+
+
+def test_first_prediction_from_a_trip_inside_the_range_keeps_it():
+    print("first band: levels that cross at 0.522 V give that trip")
+
+    class Detector(FakeTank):
+        def run(self, band, codes, tune=None, temp=None, swing=0.5, expect_hz=2.4e9, decide=False):
+            result = super().run(band, codes, tune, temp, swing, expect_hz, decide)
+            for phase in result.phases:
+                phase.detector = 0.522 - phase.swing
+            return result
+
+    code, trip_v, _ = mb.predict_first(Detector(), 8, (95, 125), 2.4e9)
+    assert trip_v == pytest.approx(0.522, abs=1e-6)
+    assert code == math.ceil(0.522 / 0.004)
+
+
 def test_calibration_counts_the_decisions_of_a_prior_run():
     fake = FakeTank()
     prior = fake.run(8, [95, 125])
