@@ -240,6 +240,8 @@ The start-up sequence runs from the release of reset with spread off. Its timing
 
 .. include:: startup.rst
 
+The table comes from a run with the earlier bias wait of 2 us. The bias wait is now 10 us, so amplitude calibration at band 8 starts at 10.0 us and band search is entered at 11.9 to 13.3 us. Band search still waits for FORCE to have been on for 16 us, so the later phases keep their times, and the frequency is within 100 ppm at 67.1, 67.2 and 67.1 us at tt, ss and ff (bench ``blocks``, development runs of 2026-12-23 with ``signoff sim``).
+
 LOCK asserts after four windows in a row pass the lock test of the next section. The first window after the loop closes holds the loop's own settling and does not pass, so LOCK comes five windows after FORCE falls.
 
 Failure states never assert LOCK: no band holds the target (BAND_FAIL), and amplitude calibration reaching the top code without a trip (AMP_FAIL). While locked, a window that fails the lock test, a count that does not arrive, or a stopped REFCLK (seen by a monitor clocked by CLKDIV) clears LOCK and sets LOSS or REF_LOST. With RECALIBRATE set the sequence then starts again. Each of these is a case of bench ``logic`` (28 cases, 0 failures in its development run of 2026-12-23 with ``make logic``, model).
@@ -667,7 +669,7 @@ The transistor loop figures that follow come from the sign-off run named above, 
 Phase noise and jitter
 ----------------------
 
-These figures are estimates, because ngspice has no periodic noise analysis. They come from bench ``blocks`` at tt, ss and ff in development runs of 2026-12-23 with ``signoff sim`` (schematic with the extracted bank), and the clean-clone sign-off run named at the top of this datasheet predates them.
+These figures are estimates, because ngspice has no periodic noise analysis. They come from bench ``blocks`` at tt, ss and ff in development runs of 2026-12-23 with ``signoff sim`` (schematic with the extracted bank), and the clean-clone sign-off run named at the top of this datasheet predates them. The run at tt allowed its fit of the load on VTUNE to leave 5 % of the load beyond its runs instead of 1 %, because the bench stops there at tt (Design failures, "Load on VTUNE with the gate bias filter"). Figures in parentheses come from the runs before the tail reference change.
 
 The oscillator's noise has two parts. Noise that enters the tank as a current is converted by the impulse sensitivity function (ISF) of the calibrated oscillator, in the band that the calibration picks for 2.4 GHz. The ISF comes from 24 charge kicks of 0.2 % of the tank's charge swing, ten cycles apart, against an unkicked twin run at 200 steps a cycle, and the device noise from ``.noise`` at 16 frozen states of the cycle. Flicker noise is converted through the ISF's mean. Noise that moves the frequency through a bias is counted at the nodes where it does so: the gates of each varactor section, the pair's gates (moved through VB) and the tail DAC's reference (IDAC). Each node's sensitivity is measured at the locked point by two transient runs, one with the node moved by 5 mV, with REFCLK held low and the frequency read from the same zero crossings as the tuning curves. The pair and the tail act through the swing and are read after 40 cycles, and a varactor gate acts at once and is read after 10. The low-frequency noise of every bias device (VVB's Vgs multiplier, the TAP ladder, each section's gate resistors, the VB string, the PTAT reference and the tail reference) is then taken from ``.noise`` at four of the frozen states, summed through the sensitivities so that noise shared by several nodes adds in amplitude, and turned into phase noise as K^2 Sv / f^2. Its share near DC is left out of the device groups so that it is counted once.
 
@@ -679,39 +681,76 @@ The oscillator's noise has two parts. Noise that enters the tank as a current is
      - ss (band 3)
      - ff (band 12)
    * - Low varactor section's gates, on TAP
-     - -14.8
-     - -14.3
-     - -29.9
+     - -15.3
+     - -14.4
+     - -30.1
    * - Middle section's gates, on VF
      - -21.1
-     - -20.2
-     - -17.6
+     - -19.8
+     - -17.5
    * - High section's gates, on VF
-     - -51.2
-     - -54.6
-     - -36.7
+     - -50.8
+     - -53.3
+     - -36.2
    * - Pair's gates, moved through VB
-     - +1.2
-     - -0.3
+     - +1.1
+     - -0.4
      - +3.0
    * - Tail reference (IDAC)
-     - -46.9
-     - -88.9
-     - -19.3
+     - -54.5
+     - -91.6
+     - -27.5
 
-The three sections add to 87, 89 and 84 MHz/V, against a tuning-curve slope of 107, 109 and 95 MHz/V at the same VTUNE. Noise on VTUNE itself is counted by the loop model with the whole slope.
+The three sections add to 87, 88 and 84 MHz/V, against a tuning-curve slope of 107, 109 and 95 MHz/V at the same VTUNE in the runs before the tail reference change, which did not touch the varactor. Noise on VTUNE itself is counted by the loop model with the whole slope.
 
 Gate bias filter
 ~~~~~~~~~~~~~~~~
 
 VVB comes from a Vgs multiplier with about 10 kOhm of output resistance, and at 1 MHz it carries 95, 109 and 85 nV/rtHz at tt, ss and ff. It used to reach the middle and high sections' gates directly, and from there it dominated the phase noise. Those sections now take their bias from VF, which follows VVB through 125 kOhm and 8 pF inside the varactor. The gate resistors draw no DC current, so VF sits at VVB and a settled oscillator keeps its frequency: in band 7 at VTUNE 1.0 V at tt, after 300 ns from the operating point, the two varactors run 0.2 MHz apart (a development script around the bench's own functions, not kept in the project). Every loop row of bench ``blocks`` stays met at tt, ss and ff with the filter. At 1 MHz the middle gates now carry 44, 53 and 37 nV/rtHz (their own 112 kOhm resistors), against 101, 115 and 90 nV/rtHz without the filter.
 
-The filter costs 3,994 um2 of MIM plate and a 138 um strip of res_high_po, which puts the oscillator core, varactor and tail DAC at about 25,400 um2 in the area estimate (``make area``). It settles with a time constant of 1.6 us at tt and 2.1 us at ss. From a supply step, VF is 0.03 mV (tt) and 0.26 mV (ss) below its final level at 18 us, when band search counts its first band, which moves the frequency by about 20 kHz (a development deck of the bias block, varactor and tail DAC, not kept in the project). During the calibration of band 8, 2 to 5 us after the bias starts, VF is still 0.56 to 0.13 V low at ss. From the swing's change in the sensitivity runs, that makes the swing about 1 % larger at a given code near the trip, so band 8's trip code can come out a code low. The chosen band's calibration starts below its predicted trip and steps up, so it takes one step more.
+The filter costs 3,994 um2 of MIM plate and a 138 um strip of res_high_po, which puts the oscillator core, varactor and tail DAC at about 25,400 um2 in the area estimate (``make area``). It settles with a time constant of 1.6 us at tt and 2.1 us at ss. VVB's feed now shares the tail reference's filter (next section), so VVB and VF settle later than before. From a supply step, VF is 0.06 mV (tt) and 0.53 mV (ss) below its final level at 18 us, when band search counts its first band, which moves the frequency by about 40 kHz at ss, against 0.03 and 0.26 mV before (a development deck of the bias block, varactor and tail DAC, not kept in the project). During the calibration of band 8, 10 to 13 us after the bias starts, VF is 24 to 6 mV low at ss. By the swing's change in the sensitivity runs, where 0.56 V on VF moved the swing by about 1 %, that leaves the swing within 0.05 % at a given code.
+
+Tail reference
+~~~~~~~~~~~~~~
+
+The swing, and with it the frequency, follows the tail current, so the noise of the tail DAC's reference and of the PTAT reference that feeds it reaches the phase noise through IDAC (table above). Most of the reference's noise at 1 MHz is the flicker noise of the DAC's reference diode, which therefore runs at 400 uA on sixteen source fingers (less 4 %), from an output of the bias block eighty units wide. The PTAT core's noise reaches that output through its gate line, so the output and VVB's feed take the gate line through 25 kOhm and a 4 pF PMOS capacitor to VDD, a first-order low-pass at 710 kHz at tt (630 kHz at ss, 790 kHz at ff). The DAC's own gate line stays on its diode. Its sources give up or take back gate charge at every code step, and a filtered gate line would hold that charge through the next steps of calibration (Design failures, "Tail reference filtered on the DAC's gate line").
+
+The filter's charge is drawn through the PTAT core's gate line, so every output of the bias block takes about 5 us to settle from a supply step and the tail current up to 7 us. The sequencer waits 10 us after the bias starts before it calibrates band 8, which still ends before the 16 us that band search waits for the loop filter, so band search and the loop's closure keep their times. Bench ``vco_dac`` times the tail current from a supply step with the real bias block and its code held at 128, and then over the code steps of a calibration and of tracking: up by 16 every 120 ns from 0 to 144, back to 129, up by one to 132, a trial step down and back, and steps 320 ns apart.
+
+.. list-table:: Tail reference (bench ``vco_dac``, and bench ``bias`` for the power, development runs of 2026-12-23 with ``signoff sim``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Reference current into the DAC's diode
+     - 402 uA
+     - 437 uA
+     - 395 uA
+   * - DAC step
+     - 25.45 uA
+     - 27.49 uA
+     - 25.00 uA
+   * - Tail current within 0.1 % of its level after a supply step
+     - 6.25 us
+     - 6.96 us
+     - 5.55 us
+   * - Largest error at the end of a code step
+     - 0.0006 steps
+     - 0.0005 steps
+     - 0.0009 steps
+   * - Bias block power
+     - 1.75 mW
+     - 1.70 mW
+     - 1.92 mW
+
+At the four crossings of the Crossings document it settles in 5.86 to 7.03 us, the longest at ss, -40 C, 1.71 V with high passives (bench ``vco_dac``). On the design before the change the same bench gives 2.04 us at tt, against the 2 us wait of that design, and the bias block took 1.12 mW at tt. The larger reference and the filter add about 1,300 um2 of gate area (the PMOS capacitor 600 um2, the bias output 640 um2), which the area estimate, built from MIM plates, does not show.
 
 Results
 ~~~~~~~
 
-.. list-table:: Phase noise (dBc/Hz at 1 MHz) and jitter with the gate bias filter, and without it in parentheses where it moved
+.. list-table:: Phase noise (dBc/Hz at 1 MHz) and jitter with the tail reference change, and before it in parentheses where it moved
    :header-rows: 1
 
    * - Figure (estimate)
@@ -721,68 +760,73 @@ Results
      - Limit
    * - Band and tail code of the run
      - 7, 123
-     - 3, 151
-     - 12, 95
+     - 3, 152
+     - 12, 94
      -
    * - Free-running phase noise at 1 MHz
-     - -115.5 (-105.4 without the filter)
-     - -111.3 (-103.5)
-     - -117.5 (-108.2)
+     - -117.6 (-115.5)
+     - -115.5 (-111.3)
+     - -118.3 (-117.5)
+     -
+   * - All devices of the cycle
+     - -122.1
+     - -120.0
+     - -124.1
      -
    * - Devices: pair, coil loss, tail DAC, bank
-     - -123.6, -129.3, -136.1, -139.5
-     - -121.3, -126.7, -135.9, -137.7
-     - -125.5, -131.5, -136.4, -142.6
+     - -123.5, -129.2, -135.9, -139.4
+     - -121.3, -126.7, -135.7, -137.7
+     - -125.4, -131.4, -136.2, -142.5
      -
    * - Devices: loads (buffers, detector), varactor, bias
-     - -144.6, -148.4, -159.4
-     - -144.0, -147.3, -160.1
-     - -145.1, -149.2, -159.3
+     - -144.6, -148.3, -152.4
+     - -144.0, -147.4, -152.3
+     - -145.1, -149.2, -152.9
      -
    * - PTAT reference, through IDAC and VVB
-     - -122.1 (-111.1)
-     - -116.0 (-109.2)
-     - -125.0 (-113.9)
+     - -128.9 (-122.1)
+     - -123.9 (-116.0)
+     - -131.6 (-125.0)
      -
    * - Tail reference (IDAC diode and its mirror)
-     - -121.4
-     - -115.3
-     - -129.7
+     - -129.1 (-121.4)
+     - -124.1 (-115.3)
+     - -135.6 (-129.7)
      -
    * - VVB's Vgs multiplier and the filter resistor
-     - -123.1 (-107.2)
-     - -123.5 (-105.6)
-     - -121.6 (-109.8)
+     - -123.1
+     - -123.7
+     - -121.6
      -
    * - Gate resistors: high, middle, low section
-     - -126.9, -128.8, -137.9
-     - -124.4, -127.5, -136.7
-     - -131.7, -131.9, -133.0
+     - -127.0, -128.8, -137.6
+     - -124.6, -127.7, -136.6
+     - -131.8, -131.9, -132.9
      -
    * - TAP ladder; VB string with the pair's gate resistors
-     - -136.5, -155.7
-     - -137.0, -165.8
-     - -129.9, -149.7
+     - -136.2, -156.7
+     - -136.9, -165.4
+     - -129.8, -149.7
      -
    * - Core and tail power
      - 5.62 mW
-     - 6.99 mW
-     - 4.52 mW
+     - 7.00 mW
+     - 4.51 mW
      -
    * - Figure of merit at 1 MHz (row ``fom_stretch``)
-     - -175.6 (-165.5)
-     - -170.4 (-162.7)
-     - -178.5 (-169.2)
+     - -177.7 (-175.6)
+     - -174.7 (-170.4)
+     - -179.4 (-178.5)
      - at most -176 (stretch)
    * - Jitter, 10 kHz to 100 MHz (row ``jitter`` at ss)
-     - 1.49 ps (1.83 ps)
-     - 1.62 ps (2.09 ps)
-     - 1.48 ps (1.67 ps)
+     - 1.46 ps (1.49 ps)
+     - 1.50 ps (1.62 ps)
+     - 1.46 ps (1.48 ps)
      - at most 2.5 ps at ss
 
-The figure of merit misses its stretch row at ss by 5.6 dB and at tt by 0.4 dB, and meets it at ff. A stretch row gates nothing. The estimate that left the bias nodes out gave -179.1 dBc/Hz at ss (clean-clone sign-off run of 2026-12-22). With the filter in place the largest sources at ss are the tail DAC's reference and the PTAT reference that feeds it, because the swing, and with it the frequency, follows the tail current (-88.9 MHz/V at IDAC at ss). Most of the tail reference's noise is the DAC's own reference diode: in a ``.noise`` run of the bias block with the tail DAC at tt (a development deck, not kept in the project) it gave 25 of the 33 nV/rtHz on IDAC at 1 MHz. The PTAT reference's share cannot be filtered in the bias block, because the tail current must have settled when amplitude calibration starts after the 2 us bias wait.
+The figure of merit meets its stretch row at tt and ff and misses it at ss by 1.3 dB. A stretch row gates nothing. The core and tail power leaves out the bias block, and counted with the DAC's reference current (0.44 mA at ss) the figure of merit at ss would be about 0.4 dB higher. At ss the tail reference and the PTAT reference now sit about 4 dB below the cycle's devices, where before the change they led at -115.3 and -116.0 dBc/Hz. The largest single sources at ss are now the pair (-121.3 dBc/Hz), VVB's Vgs multiplier (-123.7), the PTAT reference (-123.9), the tail reference (-124.1) and the high section's gate resistors (-124.6). The estimate that left the bias nodes out gave -179.1 dBc/Hz at ss (clean-clone sign-off run of 2026-12-22).
 
-At ss the jitter estimate is made of the pump's noise 1.39 ps, the oscillator 0.74 ps, R3 0.26 ps, the MASH 0.15 ps, R1 0.15 ps and the reference 0.09 ps, and the folding of the MASH's noise by the pump mismatch adds less than 0.001 ps with the offset current on. Of the oscillator's 0.74 ps the PTAT reference gives 0.47 ps, the tail reference 0.42 ps, VVB 0.31 ps and the pair 0.17 ps. The pump term is mostly the offset current, which conducts in every cycle, and the longer UP pulse that it causes (1.33 ns a cycle). The reference is taken as a -150 dBc/Hz white floor, an assumption of this datasheet and not a measurement. Jitter is integrated from 10 kHz to 100 MHz with the MASH at fraction 0.999 run through the measured up and down currents, and spread off. The estimate takes the noise above three times the carrier at the density found there, and it counts the low-frequency noise of the tail DAC's output sources only through the ISF. Their pull on the frequency through the swing is left out, and by the DAC's mirror ratio (about 75 at ss) it should be about 1/75 of the tail reference's share in power.
+At ss the jitter estimate is made of the pump's noise 1.35 ps, the oscillator 0.53 ps, R3 0.28 ps, the MASH 0.18 ps, R1 0.15 ps and the reference 0.08 ps, and the folding of the MASH's noise by the pump mismatch adds less than 0.001 ps with the offset current on. Of the oscillator's 0.53 ps the PTAT reference gives 0.32 ps, VVB 0.30 ps, the pair 0.17 ps and the tail reference 0.15 ps. The PTAT reference keeps more of the jitter than its level at 1 MHz suggests, because below the filter's corner its noise is what it was (-102.6 dBc/Hz at 300 kHz, against -109.7 for the tail reference), and the loop passes part of the oscillator's noise there. The pump term is mostly the offset current, which conducts in every cycle, and the longer UP pulse that it causes (1.33 ns a cycle). The reference is taken as a -150 dBc/Hz white floor, an assumption of this datasheet and not a measurement. Jitter is integrated from 10 kHz to 100 MHz with the MASH at fraction 0.999 run through the measured up and down currents, and spread off. The estimate takes the noise above three times the carrier at the density found there, and it counts the low-frequency noise of the tail DAC's output sources only through the ISF. Their pull on the frequency through the swing is left out. By the DAC's mirror ratio (about 9 at ss) it should be about a ninth of the reference diode's share in power, some 10 dB below the tail reference.
 
 The plot below gives the free-running oscillator's phase noise by source at ss, bias nodes dashed, and the locked loop's jitter by source at each corner, with the bias nodes' share of the oscillator's jitter as a bar of its own.
 
@@ -822,19 +866,19 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - schematic
      - bench ``outbuf``, single run of 2026-12-22
    * - Bias
-     - 1.12 mW
+     - 1.75 mW
      - schematic
-     - bench ``bias``, single run of 2026-12-22
+     - bench ``bias``, development run of 2026-12-23 with ``signoff sim``
    * - Phase detector, charge pump, amplitude detector and comparator
      - about 1.3 mW
-     - estimate: the whole analog top less the four rows above
+     - estimate: the whole analog top less the four rows above, with the bias block at the 1.12 mW that it took in the same run
      -
    * - Logic at 100 MHz REFCLK and 125 MHz CLKDIV
      - 22.5 mW at the slow view (ss, 1.60 V, 100 C), 32.6 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed. The default activity toggles the three synchronised reset nets, which never move in operation. With their synchronisers' outputs set to no activity the same estimate gives 13.9 and 20.4 mW.
      - estimate: the flow's vectorless power at its default activity, on the routed layout with extracted parasitics; the second pair from an OpenROAD session on the same layout
      - bench ``flow``, development run of 2026-12-23 with ``make flow``
 
-The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
+The whole analog top was measured before the tail DAC's reference was raised to 400 uA, which adds 0.63 mW at tt (bench ``bias``), so it should now take about 20.9 mW. Bench ``lock`` has not been run with the change. The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
 
 Area
 ----

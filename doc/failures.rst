@@ -258,6 +258,12 @@ Load on VTUNE read from one stepped run
 Load on VTUNE judged by its tail
    The fit first had to hold 3.5 of its tail's time constants within the 250 ns after the step, and at tt and ss the tails of 89 and 80 ns failed that test, which stopped bench ``blocks`` at both corners. Only about 0.4 % of the load lay beyond the runs. The test now bounds that remainder at 1 % of the load instead.
 
+First band aimed from unsettled detector levels
+   Bench ``blocks`` aims the first band's calibration where the detector's levels at codes 95 and 125, two 20 ns phases of one run, cross its trip. The old DAC reference still held its gate line 2.3 mV high 10 ns after the step to code 125, where the stronger one is back within 0.1 mV (the bench's own oscillator at tt, driven by a development script, not kept in the project), so the swing and the detector's unsettled levels both read lower. At tt the levels then crossed at 0.689 V, which lay inside the range that the bench accepted (0.3 to 0.7 V), so it aimed at code 174, and ten runs down from there did not reach the trip at code 127. A crossing outside 0.4 to 0.6 V is now taken as unsettled, and the bench aims at the detector's design trip instead.
+
+Load on VTUNE with the gate bias filter
+   At tt, bench ``blocks`` stops in its load measurement on the design before the tail reference change too: the fitted tail of 114 ns leaves 1.2 % of the load beyond the 250 ns runs, against the 1 % that it allows (development run of 2026-12-23 with ``signoff sim``). The middle and high varactor sections return to VF, which moves a little at each step and recovers with its own 1.6 us, so the step's charge has a second, slower tail, which a hand estimate puts near 2 % of the load. Holding the runs 350 ns after the step only lengthened the fitted tail, to 278 ns with 4.3 % left beyond. This is not fixed. The tt figures of the tail reference change come from a run of bench ``blocks`` on a copy with that limit raised to 5 %, where the fit left 1.3 %.
+
 Stand-in bias and loads
    The fixed VB, VVB and IREF of the first oscillator benches hid a band shift of -15 to +4 MHz over the corners and a 6 % lower VB at ss, and the PTAT tail reference halves the swing change over temperature at a frozen code (bench ``vco_swing_temp``: 0.605 and 0.411 V against 0.883 and 0.258 V). The oscillator and divider benches now take every bias from the bias block and load the tank with its real buffers and detector.
 
@@ -301,6 +307,15 @@ Gate bias filter too slow at ss
 
 Noise part over its CPU time
    At 200 steps a cycle the two impulse-sensitivity runs took about 190 of the noise part's 223 CPU-s at tt. At 100 steps the ISF of band 7 at tt came out within 0.5 % (Gamma_rms 0.7616 against 0.7577, and 0.7527 at 140 steps) in half the time, but the jitter runs keep 200 steps a cycle, the project's setting for every jitter figure, so the saving was not taken. Kicks six cycles apart instead of ten lowered Gamma_rms by 1.7 % and were not taken either.
+
+Tail reference filtered on the DAC's gate line
+   With the gate bias filter in place, the tail DAC's reference (-115.1 dBc/Hz at 1 MHz at ss) and the PTAT reference that feeds it (-115.7 dBc/Hz) led the phase noise (bench ``blocks`` at ss, development run of 2026-12-23 with ``signoff sim``). The first fix put about 100 kOhm and a 5 pF MIM capacitor between the DAC's reference diode and the gates of its sources, which lowered the tail current's noise at 1 MHz by 12 dB at ss (a development ``.noise`` deck of the bias block and tail DAC with the tail held at 0.55 V, not kept in the project). It broke every code step. A source whose switch closes leaves triode and gives up gate charge, one whose switch opens takes it back, and the filtered gate line held that charge for its own time constant. After the coarse steps of amplitude calibration from code 0 to 144, 120 ns apart, the tail current stood 14 % high, and eleven fine steps later it was still 4.9 steps high (the same deck at tt). Bench ``vco_dac`` now times the steps: with that filter the worst error at the end of a 120 ns step is 10.4 steps at tt, and 0.0005 without it. The DAC's gate line therefore stays on its diode.
+
+Tail reference noise from its diode and its PTAT feed
+   Most of the tail reference's noise at 1 MHz is the flicker noise of the DAC's reference diode. The diode now runs at 400 uA on sixteen source fingers instead of 50 uA on two, from an output of the bias block widened from ten to eighty units, which lowers its relative noise by about 9 dB and costs 0.63 mW at tt (bench ``bias``). That output and VVB's feed take the PTAT core's gate line through 25 kOhm and a 4 pF PMOS capacitor to VDD, a low-pass at 630, 710 and 790 kHz at ss, tt and ff (AC runs of a development deck of the bias block and tail DAC, not kept in the project). At ss the tail reference went from -115.1 to -124.1 dBc/Hz at 1 MHz, the PTAT reference from -115.7 to -123.9 dBc/Hz and L(1 MHz) from -111.1 to -115.5 dBc/Hz, against -120.0 dBc/Hz from the cycle's devices (bench ``blocks`` at ss on the design before and after the change, development runs of the same day).
+
+Bias wait shorter than the reference's start
+   From a supply step the tail current came within 0.1 % of its level after 2.0 us at tt and 2.2 us at ss, against a bias wait of 2 us before the first calibration (a development deck of the bias block and tail DAC, not kept in the project). The PTAT feed's filter draws its charge through the core's gate line, so every output of the bias block now takes about 5 us to settle, and the tail current 5.6 to 7.0 us over tt, ss, ff and the four crossings (bench ``vco_dac``, 7.03 us at ss, -40 C, 1.71 V). The bias wait is now 10 us (BIAS_CYCLES 1000), and the sequencer's timer has ten bits to count it. Band 8's calibration ends 11.9 to 13.3 us after reset, before the loop filter's 16 us hold ends, so band search counts and the loop closes when they did. Row ``lock_time`` gives 67.1, 67.2 and 67.1 us at tt, ss and ff, against 67.7 and 66.5 us at ss and ff before, where the difference lies in the loop's own settling after it closes.
 
 Crossings
 ---------
