@@ -1,6 +1,8 @@
 Snorel datasheet
 ================
 
+.. include:: values.rst
+
 Snorel generates the 2.4 GHz transmit clock of a 4.8 Gb/s half-rate serial link from a 100 MHz reference. The loop is a type-II charge-pump PLL around a Class-C LC oscillator, with a fractional divider driven by a MASH 1-1-1 modulator and a triangle generator for downspread. Start-up logic calibrates the oscillator's amplitude and band before it closes the loop, and follows the swing while locked.
 
 This edition describes the fourth cut: every analog block on transistors with the switched bank drawn and simulated from its extraction, the start-up and register logic in SystemVerilog routed through the kit's stock OpenROAD flow, and the z-domain loop model with its noise estimates. Its figures come from the benches named in each table. Transistor figures are schematic figures of every block but the switched bank, which every bench simulates from the netlist that Magic extracts from its layout (capacitance only). Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. Unless a table says otherwise, the figures come from the clean-clone sign-off run of this edition on 2026-12-22 (``.ci/run`` on commit 3738b6b: ``signoff run`` on ``signoff/cap_bank.toml``, ``signoff/outbuf_crossing.toml`` and ``signoff/snorel.toml``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
