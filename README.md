@@ -1,14 +1,14 @@
 # Snorel
 
-Snorel is a 2.4 GHz spread-spectrum clock generator for the transmit clock of a 4.8 Gb/s half-rate serial link, delivered as SKY130 transistor IP (1.8 V ±5 %, -40 to 125 C). It is a type-II charge-pump PLL around a Class-C LC oscillator, locked to a 100 MHz reference. A third-order MASH 1-1-1 with a 24-bit accumulator sets a fractional divide ratio of 23.892 to 23.999, and a triangle generator sweeps it for a downspread of 4,460 ppm at 31.5 kHz. Start-up logic in SystemVerilog calibrates the oscillator's amplitude and band, chooses the pump current, closes the loop and follows the swing while locked, and a register block sets the mode. A Python z-domain model, fed by each corner's own bench measurements, carries the loop figures. Every analog block is a hand-written SPICE subcircuit on transistors, and the switched bank is drawn by a klayout.db script and simulated from its extraction. The logic goes through the kit's stock OpenROAD flow on sky130hd and closes timing at its slow and fast corners.
+Snorel is a 2.4 GHz spread-spectrum clock generator for the transmit clock of a 4.8 Gb/s half-rate serial link, delivered as SKY130 transistor IP (1.8 V ±5 %, -40 to 125 C). It is a type-II charge-pump PLL around a Class-C LC oscillator, locked to a 100 MHz reference. A third-order MASH 1-1-1 with a 24-bit accumulator sets a fractional divide ratio of 23.892 to 23.999, and a triangle generator sweeps it down by <!-- value row/spread_depth/least:,.0f -->4,510<!-- /value --> to <!-- value row/spread_depth/greatest:,.0f -->4,525<!-- /value --> ppm at <!-- value row/spread_rate/typical_low:.1f -->31.5<!-- /value --> kHz (rows `spread_depth` and `spread_rate` below, model). Start-up logic in SystemVerilog calibrates the oscillator's amplitude and band, chooses the pump current, closes the loop and follows the swing while locked, and a register block sets the mode. LOCK is judged in each 512-cycle count window from the frequency count and from PHS, the bit stream of a delta-sigma phase monitor on the phase detector's pulses, against the phase offset that the pump's offset current predicts and its change from the window before. A Python z-domain model, fed by each corner's own bench measurements, carries the loop figures. Every analog block is a hand-written SPICE subcircuit on transistors, and the switched bank is drawn by a klayout.db script and simulated from its extraction. The logic goes through the kit's stock OpenROAD flow on sky130hd and closes timing at its slow and fast corners.
 
 ```
  REFCLK 100 MHz                                                        CKOUT/CKOUTB 2.4 GHz
    |     +-----+ UP/DN +-------------+      +-------------+ VTUNE +-----------+   +---------+   +--------+
-   +---->| pfd |------>| charge_pump |----->| loop_filter |------>| vco_core  |-->| cml_buf |-->| outbuf |-->
-   |  +->|     |       +-------------+      +-------------+       | varactor  |   +---------+   +--------+
-   |  |  +-----+            ^ ICP[1:0], OFS        ^ FORCE, VCAL  | cap_bank  |<-- B[3:0]
-   |  |                                                           | tail_dac  |<-- D[7:0]
+   +---->| pfd |---+-->| charge_pump |----->| loop_filter |------>| vco_core  |-->| cml_buf |-->| outbuf |-->
+   |  +->|     |   |   +-------------+      +-------------+       | varactor  |   +---------+   +--------+
+   |  |  +-----+   |        ^ ICP[1:0], OFS        ^ FORCE, VCAL  | cap_bank  |<-- B[3:0]
+   |  |            +--> phase_monitor --> PHS                     | tail_dac  |<-- D[7:0]
    |  |                                                           | coil      |--> peak_det --> comparator --> AMP_HI
    |  |                                                           +-----------+
    |  |  CLKDIV, asserted low                                           |
@@ -17,7 +17,7 @@ Snorel is a 2.4 GHz spread-spectrum clock generator for the transmit clock of a 
    |   +----------------------------------------------------+
    +-->| logic snorel_ctrl (SystemVerilog): sequencer, band |  P[3:0] on the falling edge of CLKDIV
        | search, amplitude calibration, lock detector,      |  B, D, ICP, OFS, FORCE to the analog top
-       | registers, MASH 1-1-1 and triangle generator       |<-- AMP_HI, CLKDIV, register port
+       | registers, MASH 1-1-1 and triangle generator       |<-- AMP_HI, PHS, CLKDIV, register port
        +----------------------------------------------------+
 ```
 
