@@ -20,10 +20,13 @@ COIL_UM2 = 250.0 * 250.0
 GROUPS = (
     ("Loop filter", ("loop_filter",), FILTER_SPREAD),
     ("Oscillator core, varactor and tail DAC", ("vco_core", "varactor", "tail_dac"), BLOCK_SPREAD),
-    ("Bias, detector, comparator, divider, phase detector, pump and output path",
+    ("Bias, detector, comparator, divider, phase detector, phase monitor, pump and output path",
      ("bias", "peak_det", "comparator", "cml_buf", "cml_div23", "cml2cmos", "tspc_div23", "pfd", "charge_pump",
-      "outbuf"), BLOCK_SPREAD),
+      "phase_monitor", "outbuf"), BLOCK_SPREAD),
 )
+
+# Drawn, so given by its layout rather than estimated
+DRAWN = ("cap_bank",)
 
 
 class AreaError(ValueError):
@@ -131,8 +134,12 @@ def leaf_plates(subckts, top, leaves):
     return {leaf: (count, own(leaf)) for leaf, count in counts.items()}
 
 
-def estimate(plates, groups=GROUPS):
+def estimate(plates, groups=GROUPS, drawn=DRAWN):
     """[(group, plate area, estimate)] in um2, each group's plates times its spread."""
+    grouped = {cell for _, cells, _ in groups for cell in cells} | set(drawn)
+    left = sorted(cell for cell in plates if cell not in grouped)
+    if left:
+        raise AreaError(f"placed cells {', '.join(left)} are in no group")
     rows = []
     for title, cells, spread in groups:
         unknown = [cell for cell in cells if cell not in plates]

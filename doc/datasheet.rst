@@ -1087,13 +1087,13 @@ Only the switched bank is drawn. The other analog blocks are estimated from the 
      - about 62,500 um2
      - assumption: a 250 um square for a 3 nH differential spiral in the top metal with its guard ring. The coil stays a pi model and is not drawn.
    * - Oscillator core, varactor and tail DAC
-     - about 17,400 um2
-     - estimate: 8,701 um2 of MIM plates (coupling, tail and bias capacitors), doubled for the devices and wiring
-   * - Bias, detector, comparator, divider, phase detector, pump and output path
-     - about 7,100 um2
-     - estimate: 3,535 um2 of MIM plates, doubled for the devices and wiring
+     - about 25,400 um2
+     - estimate: 12,695 um2 of MIM plates (coupling, tail, bias and gate bias filter capacitors), doubled for the devices and wiring
+   * - Bias, detector, comparator, divider, phase detector, phase monitor, pump and output path
+     - about 8,100 um2
+     - estimate: 4,034 um2 of MIM plates, doubled for the devices and wiring
    * - Analog part in all
-     - about 0.19 mm2
+     - about 0.20 mm2
      - sum of the rows above without the logic, before floor-plan spacing and pads
 
 Output
@@ -1104,7 +1104,7 @@ At 2.4 GHz into 100 fF plus an estimated 10 fF of wire, each output swings from 
 Limits of this edition
 ----------------------
 
-Every row of the specification is met in the sign-off run named above, and ``signoff/pending`` is empty. The following were not done, and you should weigh them before you take the IP into a chip:
+The rows of the push-pull variant stand in ``signoff/pending`` until that variant is built. The following were not done, and you should weigh them before you take the IP into a chip:
 
 - Only the switched bank is drawn. Every other analog block is simulated from its schematic, and its area is an estimate. The coil is a pi model.
 - Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. The figure of merit misses its stretch row at tt and ss (Phase noise and jitter).

@@ -154,11 +154,21 @@ Every measured figure in the table is a transistor figure from the bench named b
      - moderate
      - Each refused trial doubles the wait before the next, from 16 samples of 320 ns up to 512 (164 us), where a pseudo-random count of 1 to 127 samples from a 7-bit LFSR is added, so a steady loop steps the code for 120 ns at intervals of 164 to 205 us at no fixed rate. A kept trial brings the short wait back. ``model/snorel/track.py`` mirrors the rule, and its sideband bounds the trials as periodic at the shortest interval.
      - Own row ``tracking_spur`` at tt (bench ``blocks``, development run of 2026-12-23 with ``signoff sim``, pushing from transistor runs with the extracted bank, sideband from the model): -69.2 dBc at 342 kHz in band 12, whose code moves the oscillator by -202.6 kHz, where a trial every 5.12 us gives -39.3 dBc. The same bench gives -67.8 dBc at 415 kHz at ss (band 8) and -70.5 dBc at 403 kHz at ff (band 7), where the old rule gives -40.6 dBc at ff. Bench ``tracking`` at tt still settles on codes 114 and 136 at 0.4960 and 0.4969 V (row ``swing_tracking``, transistors, development run of 2026-12-23, 410 CPU-s), and cases ``tracking_cool`` and ``tracking_heat`` of bench ``logic`` keep the swing at 0.4876 to 0.5213 V and 0.4828 to 0.4979 V over their ramps (model).
+   * - R18
+     - The logic holds 11,049 cells on 181,134 um2 of core, against about 0.19 mm2 for the analog part, with three copies of the 64-bit settings and a six-stage count pipeline, and its power of 13.2 to 19.2 mW was a vectorless estimate left out of the power row.
+     - moderate
+     - Open in part. The datasheet's power table gives the logic's power as the flow's vectorless estimate at its slow and fast views, apart from the analog top's measured power, and says that it is no simulation of its switching in lock. The copies, the clock gating once locked and the activity power are not built yet, and own row ``logic_power`` of ``signoff/pending`` says so.
+     - Datasheet, section Power (bench ``flow``, development run of 2026-12-23 with ``make flow``: 22.5 and 32.6 mW at the slow and fast views on 11,834 cells and 192,580 um2 of core).
    * - R19
      - A corner record with a band missing, a corner renamed, a supply of 18 V or a different reference frequency in one corner was read without a word, and the pump table was sized from it.
      - moderate
      - A record file is read only if it holds every band once, the corner asked for (or, when none is asked for, a corner of ``signoff/snorel.limits.toml`` or of the crossings' configuration), that corner's supply and temperature from the same configuration, the 100 MHz reference and both loads. The error names the file and the field. The pump table sizing takes each record's corner from ``make icp-limits`` and refuses a corner given twice. Bench ``blocks`` checks its own record the same way before it writes it.
      - ``tests/test_corner.py`` (a band missing, a band doubled, an unknown name, another corner than asked, a renamed corner, 18 V, another temperature, 50 MHz, no loads, good tt and crossing records) and ``tests/test_icp.py`` (each refusal in a set of three records, a corner twice, good records).
+   * - R20
+     - The loop section gave -37.7 ppm, 26.4 ps and 13.3 % where the generated table of the same run gave -37.6, 25.94 and 13.04, the settling figures differed likewise, and the opening gave a spread of 4,460 ppm where row ``spread_depth`` gave 4,510 to 4,525.
+     - minor
+     - ``doc/results.py`` (``make results``) now also writes the prose figures that name the sign-off run: the README's between value markers, the datasheet's as substitutions in the generated ``doc/values.rst``, each from a row's least, greatest or typical value or from a figure that a bench printed in that run. A reference that the run does not hold stops the generation. Figures from other runs name their own run.
+     - ``tests/test_results.py`` (row values and printed figures into both documents, a figure printed with several values, a missing figure, run log, row or datasheet, an unknown row field, a bad format and a garbled figure line, each of which must fail).
    * - R24
      - With the offset current on, UP leads by about 1.32 ns in every cycle and the MASH moves it over about 0.9 to 2.2 ns, so a per-cycle limit on the pulse widths either never passes or is about 150 times coarser than 100 ppm.
      - serious

@@ -53,7 +53,19 @@ def test_capacitor_without_a_length_fails(tmp_path):
 
 def test_unplaced_group_cell_fails(cases):
     with pytest.raises(area.AreaError, match="not placed"):
-        area.estimate(plates_of(cases), groups=(("missing", ("nowhere",), 2.0),))
+        area.estimate(plates_of(cases), groups=(("leaves", ("leaf", "other"), 2.0), ("missing", ("nowhere",), 2.0)))
+
+
+def test_placed_cell_in_no_group_fails(cases):
+    with pytest.raises(area.AreaError, match="other are in no group"):
+        area.estimate(plates_of(cases), groups=(("leaves", ("leaf",), 2.0),))
+
+
+def test_project_groups_hold_every_placed_cell():
+    config = area.tomllib.loads((ROOT / "signoff" / "snorel.toml").read_text())
+    plates = area.leaf_plates(area.read_subckts(sorted((ROOT / "spice").glob("*.spice"))), area.TOP,
+                              config["library"]["cells"])
+    assert [title for title, _, _ in area.estimate(plates)] == [title for title, _, _ in area.GROUPS]
 
 
 def test_unclosed_subcircuit_fails(tmp_path):
