@@ -73,7 +73,7 @@ PHASES = {
 }
 MILESTONES = (
     ("lock_us", "Frequency within 100 ppm (row ``lock_time``, at most 100 us)"),
-    ("lock_flag_us", "LOCK asserted (four windows of 512 cycles in the lock window)"),
+    ("lock_flag_us", "LOCK asserted (four windows of 512 cycles in a row pass the lock test)"),
 )
 
 # Signed errors whose limit holds their size, so that their margin is taken from it
