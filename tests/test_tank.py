@@ -48,6 +48,42 @@ def test_only_the_window_counts():
     assert swing == pytest.approx(0.45, rel=1e-3)
 
 
+# Check whole-cycle means
+
+def gate_signals(frequency=F, cycles=30, steps=50):
+    """A varactor gate: 1.5 V with 0.375 V of carrier and 30 mV of its second harmonic, in step with the tank."""
+    t, tp, tn, _ = tank_signals(frequency=frequency, cycles=cycles, steps=steps)
+    phase = 2 * np.pi * frequency * t + 0.3
+    gate = 1.5 + 0.375 * np.sin(phase) + 0.03 * np.cos(2 * phase)
+    return t, tp - tn, gate
+
+
+def test_cycle_means_cancel_the_carrier():
+    t, diff, gate = gate_signals()
+    means = tank.cycle_means(t, diff, {"gate": gate, "ramp": 0.1 * t / t[-1]}, 0.0, 10.2e-9, 4)
+    assert means["gate"] == pytest.approx(1.5, abs=2e-4)
+
+    # The last four whole cycles before 10.2 ns run from the rising crossings 20 to 24, 8.31 to 9.98 ns
+    first, last = ((k - 0.3 / (2 * np.pi)) / F for k in (20, 24))
+    assert means["ramp"] == pytest.approx(0.1 * 0.5 * (first + last) / t[-1], rel=1e-6)
+
+    # A 2 ns window, 4.8 cycles, misses by 11 mV
+    window = (t > 8.2e-9) & (t <= 10.2e-9)
+    assert np.mean(gate[window]) - 1.5 == pytest.approx(11.3e-3, abs=0.5e-3)
+
+
+def test_cycle_means_need_whole_cycles_and_good_inputs():
+    t, diff, gate = gate_signals()
+    with pytest.raises(ValueError, match="whole cycles"):
+        tank.cycle_means(t, diff, {"gate": gate}, 5e-9, 6e-9, 4)
+    with pytest.raises(ValueError, match="cycles must be"):
+        tank.cycle_means(t, diff, {"gate": gate}, 0.0, t[-1], 0)
+    with pytest.raises(ValueError, match="gate holds"):
+        tank.cycle_means(t, diff, {"gate": gate[:-2]}, 0.0, t[-1], 4)
+    with pytest.raises(ValueError, match="diff is missing"):
+        tank.cycle_means(t, None, {"gate": gate}, 0.0, t[-1], 4)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda s: (s[0], None, s[2], s[3]), "tp is missing"),
     (lambda s: (s[0], s[1][:-3], s[2], s[3]), "tp holds"),
@@ -284,6 +320,32 @@ def test_worst_stress_in_either_order(order):
     assert tank.worst_stress(records) == (1.85, "locked", "b", "ds")
     with pytest.raises(ValueError, match="no stress"):
         tank.worst_stress([])
+
+
+KINDS = {"xvco.xcore.xmp": "sky130_fd_pr__nfet_01v8", "xvco.xvar.xmmp": "sky130_fd_pr__nfet_01v8",
+         "xvco.xvar.xmhp": "sky130_fd_pr__nfet_01v8_lvt"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_stress_of_each_device_type_in_either_order(order):
+    records = [("search", "xvco.xcore.xmp", {"gd": 1.1, "ds": 1.75}),
+               ("locked at 0.4 V", "xvco.xvar.xmmp", {"gd": 1.38, "ds": 0.0}),
+               ("locked at 0.4 V", "xvco.xvar.xmhp", {"gd": 1.31, "ds": 0.0}),
+               ("locked at 1.4 V", "xvco.xvar.xmhp", {"gd": 0.96, "gs": 1.42})][::order]
+    worst = tank.worst_by_kind(records, KINDS)
+    assert list(worst) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"]
+    assert worst["sky130_fd_pr__nfet_01v8"] == (1.75, "search", "xvco.xcore.xmp", "ds")
+    assert worst["sky130_fd_pr__nfet_01v8_lvt"] == (1.42, "locked at 1.4 V", "xvco.xvar.xmhp", "gs")
+
+
+def test_stress_of_a_device_without_type_or_limit_fails():
+    records = [("search", "xvco.xvar.xmhp", {"gd": 1.3})]
+    with pytest.raises(ValueError, match="no device type"):
+        tank.worst_by_kind(records, {})
+    with pytest.raises(ValueError, match="no voltage limit for sky130_fd_pr__nfet_03v3_nvt"):
+        tank.worst_by_kind(records, {"xvco.xvar.xmhp": "sky130_fd_pr__nfet_03v3_nvt"})
+    with pytest.raises(ValueError, match="no stress"):
+        tank.worst_by_kind([], KINDS)
 
 
 # Check delays, pulses and the filter fit

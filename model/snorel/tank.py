@@ -7,9 +7,11 @@ import numpy as np
 
 from snorel import measure
 
-# Kit limit of nfet_01v8: SkyWater PDK documentation, device details, 1.8V NMOS FET, operating voltages
-# where the SPICE models are valid (VDS and VGS 0 to 1.95 V). VGD is held to the same oxide limit.
-NFET_LIMIT_V = 1.95
+# Kit limits of the tank's devices: SkyWater PDK documentation, device details, 1.8V NMOS FET and 1.8V
+# low-VT NMOS FET, operating voltages where the SPICE models are valid (VDS and VGS 0 to 1.95 V for both).
+# VGD is held to the same oxide limit.
+KIT_LIMITS_V = {"sky130_fd_pr__nfet_01v8": 1.95, "sky130_fd_pr__nfet_01v8_lvt": 1.95}
+NFET_LIMIT_V = KIT_LIMITS_V["sky130_fd_pr__nfet_01v8"]
 
 CODE_TOP = 255
 
@@ -43,6 +45,31 @@ def tank_figures(t, tp, tn, vtune, start, stop):
     swing = 2 * np.hypot(np.trapezoid(half * np.sin(phase), times), np.trapezoid(half * np.cos(phase), times)) / span
     mean_tune = float(np.trapezoid(np.interp(times, t, vtune), times) / span)
     return frequency, float(swing), mean_tune
+
+
+def cycle_means(t, diff, waves, start, stop, cycles):
+    """Mean of each waveform over the last whole carrier cycles of diff within [start, stop].
+
+    The cycles run between rising zero crossings of diff, the ends interpolated, so that a waveform's ripple
+    at the carrier and its harmonics cancels. waves maps names to waveforms on t. Returns {name: mean}.
+    """
+    t = _series(t, "t")
+    diff = _series(diff, "diff", t.size)
+    if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
+        raise ValueError(f"cycles must be a whole number of at least 1, got {cycles!r}")
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < cycles + 1:
+        raise ValueError(f"only {max(edges.size - 1, 0)} whole cycles in [{start:.4g}, {stop:.4g}] s, "
+                         f"{cycles} are needed")
+    first, last = edges[-cycles - 1], edges[-1]
+    inside = (t > first) & (t < last)
+    times = np.concatenate(([first], t[inside], [last]))
+    means = {}
+    for name, wave in waves.items():
+        values = np.interp(times, t, _series(wave, name, t.size))
+        means[name] = float(np.trapezoid(values, times) / (last - first))
+    return means
 
 
 def decisions(t, amp_hi, edges, vdd, delay):
@@ -353,6 +380,22 @@ def worst_stress(records):
     if worst is None:
         raise ValueError("no stress figures")
     return worst
+
+
+def worst_by_kind(records, kinds):
+    """Worst stress of each kit device type over (state, device, figures) records, as {type: (volts, state,
+    device, pair)}. kinds maps each device to its kit cell, which must have a limit in KIT_LIMITS_V."""
+    groups = {}
+    for record in records:
+        kind = kinds.get(record[1])
+        if kind is None:
+            raise ValueError(f"{record[1]}: no device type")
+        if kind not in KIT_LIMITS_V:
+            raise ValueError(f"{record[1]}: no voltage limit for {kind}")
+        groups.setdefault(kind, []).append(record)
+    if not groups:
+        raise ValueError("no stress figures")
+    return {kind: worst_stress(group) for kind, group in sorted(groups.items())}
 
 
 def chain_edges(t, stages, end):
