@@ -72,6 +72,7 @@ class OscillatorResult:
     drift: list = field(default_factory=list)
     trip_v: float = 0.0
     states: list = field(default_factory=list)
+    kinds: dict = field(default_factory=dict)
 
 
 def window(vdd):
@@ -228,9 +229,10 @@ def measure_oscillator(env, folder, times):
         for band, calibration in result.calibrations.items():
             result.stress += stress_records_for(calibration, "amplitude calibration end")
 
-        # Tuning curves at the trip codes; the VMID point is the calibration's own phase
+        # Tuning curves at the trip codes; the VMID point is the calibration's own phase. The bands go in
+        # the calibration's order, so that each end band starts from its neighbour's start-up shifts.
         points = mb.tuning_points(osc.vmid, low, high)
-        for band in range(BANDS):
+        for band in calibration_order():
             calibration = result.calibrations[band]
             freqs, runs = mb.tuning_curve(osc, calibration, points, expected_hz(known_hz, band) * 1.03)
             result.curves[band] = (points, freqs)
@@ -243,6 +245,7 @@ def measure_oscillator(env, folder, times):
         result.drift = drift_reach(osc, env, result, known_hz)
     finally:
         result.states = list(osc.states)
+        result.kinds = dict(osc.kinds)
         cpu = osc.close()
     times["cpu_calibration_s"] = calibration_cpu
     times["cpu_oscillator_s"] = cpu - calibration_cpu
@@ -381,11 +384,15 @@ def oscillator_figures(figures, oscillator):
 
     volts, state, device, pair = tank.worst_stress(oscillator.stress)
     figures.add("stress_v", volts)
-    progress(f"blocks: worst stress {volts:.3f} V ({pair}) at {device}, {state}; "
-             f"nfet_01v8 limit {tank.NFET_LIMIT_V} V")
+    progress(f"blocks: worst stress {volts:.3f} V ({pair}) at {device}, {state}")
     for group, (value, where, name, kind) in group_worst(oscillator.stress).items():
         figures.add(f"stress_{group}_v", value)
         progress(f"blocks: worst {group} stress {value:.3f} V ({kind}) at {name}, {where}")
+    for kind, (value, where, name, pair) in tank.worst_by_kind(oscillator.stress, oscillator.kinds).items():
+        short = kind.removeprefix("sky130_fd_pr__")
+        figures.add(f"stress_{short}_v", value)
+        progress(f"blocks: worst {short} stress {value:.3f} V ({pair}) at {name}, {where}; "
+                 f"limit {tank.KIT_LIMITS_V[kind]} V")
 
     margins = [case[4] for case in oscillator.drift]
     figures.add("drift_margin_mv", min(margins))

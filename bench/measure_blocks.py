@@ -39,7 +39,7 @@ FIRST_SETTLE = 10e-9
 PHASE = 20e-9
 PHASE_SETTLE = 8e-9
 READ_DELAY = 4.5e-9
-STATE_WINDOW = 2e-9
+STATE_CYCLES = 4
 
 # The detector's design trip, half a DAC step below 0.5 V, aims the first band's calibration when the
 # detector's own levels give no trip; a trip read outside TRIP_RANGE is taken as unsettled.
@@ -50,7 +50,9 @@ TRIP_RANGE = (0.3, 0.7)
 # bias input, so that no mirror output of the bias block sits in triode.
 STAND_IN = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
-KIT_MOSFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+KIT_MOSFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+               "sky130_fd_pr__pfet_01v8_lvt")
+KIT_RESISTORS = ("sky130_fd_pr__res_high_po",)
 
 
 # Netlist reading
@@ -164,14 +166,18 @@ def divider_net(cells, net):
     return f"xdiv_{lower}"
 
 
-def flatten(cells, lines):
-    """Kit MOSFETs under the given deck instance lines, as {path: (drain, gate, source)} of vector nets."""
+def flatten(cells, lines, kinds=KIT_MOSFETS, types=None):
+    """Kit devices of the given kinds under the deck instance lines, as {path: (first three nets)} of vector
+    nets: drain, gate and source of a MOSFET, both ends and the body of a resistor. types, when given,
+    takes the kit cell of each device."""
     devices = {}
 
     def walk(element, nets, prefix):
         path = f"{prefix}{element.name}"
-        if element.cell in KIT_MOSFETS:
+        if element.cell in kinds:
             devices[path] = tuple(nets[:3])
+            if types is not None:
+                types[path] = element.cell
             return
         cell = cells.get(element.cell)
         if cell is None:
@@ -187,6 +193,25 @@ def flatten(cells, lines):
         element = Element(words[0].lower(), words[1:-1], words[-1].lower())
         walk(element, element.nets, "")
     return devices
+
+
+def kit_cells(cells, lines):
+    """Names of the kit cells used under the given deck instance lines."""
+    found = set()
+
+    def walk(name):
+        cell = cells.get(name)
+        if cell is None:
+            if name.startswith("sky130_fd_pr__"):
+                found.add(name)
+            return
+        for child in cell.elements:
+            if child.cell != "c":
+                walk(child.cell)
+
+    for line in lines:
+        walk(line.split()[-1].lower())
+    return found
 
 
 # Corner settings
@@ -426,11 +451,20 @@ def preset_name(net):
 class Oscillator:
     """The oscillator with its real bias, loads, detector and comparator, in one ngspice session.
 
-    Each run starts its slow nodes (tail, gate and varactor bias, VB, VVB, VTUNE, the calibration voltage
-    and the detector's inputs and reference) by .ic where the nearest run so far left them, so that a
-    chain of short runs carries on as one long one. From the operating point they would take 30 ns
-    or more, at the amplitude loop's 8 ns and the detector's 10 to 20 ns, to come within a DAC step, and
-    the bias taps settle over about 100 ns.
+    Each run starts its slow nodes by .ic. The tail, the calibration voltage and the detector's inputs
+    and reference start where the nearest run so far left them, averaged over whole carrier cycles, so
+    that a chain of short runs carries on as one long one. From the operating point they would take 30 ns
+    or more, at the amplitude loop's 8 ns and the detector's 10 to 20 ns, to come within a DAC step.
+
+    The nodes that feed the gates of the pair and the varactor through resistors (VB, TAP, VF), VVB and
+    the pair's gates start at the operating point of the run's temperature, where they settle whatever
+    the tank does. The varactor's gates and VTUNE settle at the level of their feed too, but each run
+    starts its tank from rest, and the swing that builds up then shifts their mean by the charge that
+    their nonlinear capacitance holds (about -8 and -13 mV on the middle and high varactor gates at tt),
+    which their resistors take 18 to 60 ns to remove. A chain that carried these nodes on would add the
+    shift again in every run. Each of them therefore starts at its level less the shift that the nearest
+    run showed, the difference between where it started and where it ended. The pair's gates settle
+    within 15 ns, and learning their shift moves no frequency by more than 10 kHz.
 
     With drive_tune the loop filter is left out and a source drives VTUNE, for the load on VTUNE.
     """
@@ -444,6 +478,8 @@ class Oscillator:
         self.drive_tune = drive_tune
         self.cells = env.cells()
         self.runs = 0
+        self.levels = {}
+        self.started = {}
         detector = instance(self.cells, "snorel", "xdet")
         ports = [port.lower() for port in self.cells["peak_det"].ports]
         self.det_net, self.rep_net = (top_net(detector.nets[ports.index(name)]) for name in ("det", "rep"))
@@ -504,36 +540,48 @@ class Oscillator:
         lines += ["* start-up kick across the tank", "Ikick tp tn pulse(0 0 0 20p 20p 30p 1)", ""]
 
         # Pick the tank devices, the first switch on each bank gate standing for its identical units
-        flat = flatten(cells, blocks[1:2])
-        devices, gates = {}, set()
+        unread = {cell for cell in kit_cells(cells, blocks[1:2]) if "fet" in cell} - set(KIT_MOSFETS)
+        if unread:
+            raise SimulationError(f"the oscillator holds kit transistors that the bench does not read: "
+                                  f"{', '.join(sorted(unread))}")
+        types = {}
+        flat = flatten(cells, blocks[1:2], types=types)
+        devices, bank_gates = {}, set()
         for path, terminals in flat.items():
             if path.startswith(("xvco.xcore.", "xvco.xvar.")):
                 devices[path] = terminals
-            elif self.bank_switch(path, terminals) and terminals[1] not in gates:
-                gates.add(terminals[1])
+            elif self.bank_switch(path, terminals) and terminals[1] not in bank_gates:
+                bank_gates.add(terminals[1])
                 devices[path] = terminals
+        self.kinds = {path: types[path] for path in devices}
 
-        # Slow nodes: pair gates and tail, varactor gates, their bias taps, VTUNE, the calibration voltage,
-        # and the detector's inputs and reference
+        # Slow nodes: the tail, VTUNE, the calibration voltage, and the detector's inputs and reference
         vco = instance(cells, "snorel", "xvco")
         vco_ports = [port.lower() for port in cells["vco"].ports]
         detector = instance(cells, "snorel", "xdet")
         detector_ports = [port.lower() for port in cells["peak_det"].ports]
-        slow = {top_net(vco.nets[vco_ports.index(port)]) for port in ("vb", "vvb")}
-        slow |= {self.det_net, calibration_net(cells), top_net(detector.nets[detector_ports.index("ref")])}
+        self.cal_net = calibration_net(cells)
+        slow = {self.det_net, self.cal_net, top_net(detector.nets[detector_ports.index("ref")])}
         if not self.drive_tune:
             slow.add("vtune")
         self.tail_nets = {source for path, (_, _, source) in devices.items() if path.startswith("xvco.xcore.")}
-        for path, (drain, gate, source) in devices.items():
-            if path.startswith("xvco.xcore."):
-                slow |= {gate, source}
-            elif path.startswith("xvco.xvar."):
-                slow.add(gate)
+        slow |= self.tail_nets
         for path, (_, gate, _) in flatten(cells, blocks[4:5]).items():
             if gate.startswith("xdet."):
                 slow.add(gate)
-        slow = sorted(slow - {"0"})
-        lines += ["* slow nodes start where the nearest run left them"]
+
+        # Gate bias: VB, VVB, the pair's gates and the far ends of the pair's and varactor's gate resistors
+        pair = {gate for path, (_, gate, _) in devices.items() if path.startswith("xvco.xcore.")}
+        gates = {gate for path, (_, gate, _) in devices.items() if path.startswith("xvco.xvar.")}
+        bias = pair | {top_net(vco.nets[vco_ports.index(port)]) for port in ("vb", "vvb")}
+        for first, second, _ in flatten(cells, blocks[1:2], KIT_RESISTORS).values():
+            if {first, second} & (pair | gates):
+                bias |= {first, second} - gates
+        self.bias = sorted(bias - {"0", "vdd"})
+        self.gates = sorted(gates - {"0", "vdd"})
+        self.shifted = self.gates + (["vtune"] if "vtune" in slow else [])
+        slow = sorted((slow | bias | gates) - {"0", "vdd"})
+        lines += ["* slow nodes start where the nearest run left them, or at the operating point"]
         lines += [f".param {preset_name(net)}=0" for net in slow]
         lines += [f".ic v({net})={{{preset_name(net)}}}" for net in slow] + [""]
 
@@ -551,7 +599,8 @@ class Oscillator:
         return "0" not in (drain, source) and "vdd" not in (drain, gate, source)
 
     def _operating_point(self):
-        """Calibration voltage, and the slow nodes at band 8 and a middle code as the first presets."""
+        """Calibration voltage, the slow nodes at band 8 and a middle code as the first presets, and the held
+        nodes' levels at the corner's temperature."""
         vdd = self.env.vdd
         commands = [self._pwl("B3", [(0, vdd)])] + [self._pwl(f"D{bit}", [(0, vdd * value)])
                                                      for bit, value in enumerate(bits(100, 8))]
@@ -561,18 +610,25 @@ class Oscillator:
             raise SimulationError(f"the calibration voltage reads {vmid:.4f} V")
         state = {net: self.session.value(f"v({net})") for net in self.slow}
         state[REPLICA] = self.session.value(f"v({self.rep_net})")
-        if "vtune" in state:
-            state["vtune"] -= vmid
+        self.levels[self.env.temp] = {net: state[net] for net in self.bias + self.gates}
+        state.update({net: 0.0 for net in self.shifted})
         self.session.send(["destroy all"])
         return vmid, state
 
     def nearest_state(self, band, code, tune, temp):
-        """The kept state nearest a run's first code at its temperature: the same band first, then the
-        nearest code. A temperature not run before starts from its own operating point."""
+        """The kept state nearest a run's first code at its temperature: the same way of holding VTUNE
+        first, then the nearest band, code and VTUNE. A temperature not run before starts from its own
+        operating point.
+
+        The start-up shifts differ between VTUNE held by FORCE and VTUNE through R3, and change with VTUNE,
+        so a state 0.1 V away weighs as much as one band away.
+        """
         def distance(entry):
             _, other_band, other_code, other_tune, _ = entry
-            mode = 0 if (other_tune is None) == (tune is None) else 1
-            return 4 * abs(other_band - band) + abs(other_code - code) + 8 * mode
+            if (other_tune is None) != (tune is None):
+                return 4 * abs(other_band - band) + abs(other_code - code) + 40
+            apart = 0.0 if tune is None else abs(other_tune - tune)
+            return 4 * abs(other_band - band) + abs(other_code - code) + 40 * apart
 
         same = [entry for entry in self.states if entry[0] == temp]
         if same:
@@ -580,17 +636,17 @@ class Oscillator:
         return self._temperature_state(band, code, tune, temp, min(reversed(self.states), key=distance)[4])
 
     def _temperature_state(self, band, code, tune, temp, other):
-        """Slow nodes at the operating point of a new temperature, with the tail and VTUNE offset, which
-        the oscillation sets, taken from the nearest state of another temperature."""
+        """Slow nodes at the operating point of a new temperature, with the tail, which the oscillation
+        sets, and the start-up shifts taken from the nearest state of another temperature."""
         vdd = self.env.vdd
         commands = ["reset"] + self._controls(band, [code], [(0.0, 0.0)], tune)
         self.session.send(commands + [f"option temp={temp:g}", "op"])
         state = {net: self.session.value(f"v({net})") for net in self.slow}
         state[REPLICA] = self.session.value(f"v({self.rep_net})")
         self.session.send(["destroy all"])
-        for net in self.slow:
-            if net == "vtune" or net in self.tail_nets:
-                state[net] = other[net]
+        self.levels[temp] = {net: state[net] for net in self.bias + self.gates}
+        for net in list(self.tail_nets) + self.shifted:
+            state[net] = other[net]
         if not 0.2 * vdd < state[calibration_net(self.cells)] < 0.8 * vdd:
             raise SimulationError(f"the calibration voltage reads {state[calibration_net(self.cells)]:.4f} V at {temp:g} C")
         self.states.append((temp, band, code, tune, state))
@@ -631,7 +687,6 @@ class Oscillator:
         times = phase_times(len(codes), decide)
         stop = times[-1][1]
         step = 1 / (STEPS_PER_CYCLE * expect_hz * 1.02)
-        setpoint = self.vmid if tune is None else tune
 
         # Presets from the nearest state run so far, then the controls, which reset leaves at deck values.
         # The detector starts at the replica's operating point, so it nears its final level from the
@@ -643,18 +698,45 @@ class Oscillator:
         raw = self.folder / f"{self.session.name}_{self.runs:03d}.raw"
         commands += [f"tran {step:.5g} {stop:.6g} 0 {step:.5g}", f"write {raw.name}", "destroy all"]
         self.session.send(commands)
-        result = self.read(raw, band, codes, tune, temp, times, setpoint, decide)
+        result = self.read(raw, band, codes, tune, temp, times, decide)
         if not self.keep_raw:
             raw.unlink()
         return result
 
+    def shifted_in(self, tune):
+        """The nodes whose start-up shift a run learns: the gates, and VTUNE where FORCE does not hold it.
+        FORCE holds VTUNE at the calibration voltage within 5 ns, so a run with FORCE starts it there."""
+        return self.shifted if tune is not None else [net for net in self.shifted if net != "vtune"]
+
+    def presets(self, band, code, tune, temp):
+        """Start of every slow node in a run: the nearest state with the detector at the replica's level,
+        the gate bias at the temperature's operating point, and the gates and VTUNE at their level less
+        the nearest state's start-up shift. Kept as started for the state that the run leaves."""
+        state = dict(self.nearest_state(band, code, tune, temp))
+        state[self.det_net] = state.pop(REPLICA)
+        levels = dict(self.levels[temp])
+        for net in self.bias:
+            state[net] = levels[net]
+        for net in self.shifted_in(tune):
+            state[net] += levels[net] if net != "vtune" else tune
+        if tune is None and "vtune" in self.slow:
+            state["vtune"] = state[self.cal_net]
+        self.started = {net: state[net] for net in self.slow}
+        return dict(self.started)
+
+    def keep(self, means, first, replica, band, code, tune, temp):
+        """Keep a state: the whole-cycle means that a phase ended at, the replica's level, and each shifted
+        node as its start less where the run's first phase left it."""
+        state = dict(means)
+        for net in self.shifted:
+            state[net] = self.started[net] - first[net] if net in self.shifted_in(tune) else 0.0
+        state[REPLICA] = replica
+        self.states.append((temp, band, code, tune, state))
+
     def _start(self, band, codes, times, tune, temp, swing, expect_hz):
         """Presets, controls, kick and temperature of a run."""
-        setpoint = self.vmid if tune is None else tune
-        state = dict(self.nearest_state(band, codes[0], tune, temp))
-        state[self.det_net] = state.pop(REPLICA)
-        commands = [f"alterparam {preset_name(net)}={value + (setpoint if net == 'vtune' else 0):.6g}"
-                    for net, value in state.items() if net in self.slow]
+        commands = [f"alterparam {preset_name(net)}={value:.6g}"
+                    for net, value in self.presets(band, codes[0], tune, temp).items()]
         commands += ["reset"] + self._controls(band, codes, times, tune)
         commands.append(f"alter @ikick[pulse] = [ 0 {kick_current(swing, expect_hz):.6g} 0 20p 20p 30p 1 ]")
         commands.append(f"option temp={temp:g}")
@@ -687,7 +769,7 @@ class Oscillator:
             raw.unlink()
         return data["time"], data["v(tp)"] - data["v(tn)"], -data["i(vtune)"]
 
-    def read(self, raw, band, codes, tune, temp, times, setpoint, decide=False):
+    def read(self, raw, band, codes, tune, temp, times, decide=False):
         data = read_raw(raw)
         missing = [f"v({net})" for net in self.saved if f"v({net})" not in data]
         if missing:
@@ -714,15 +796,12 @@ class Oscillator:
             stress = tank.device_stress(nodes, devices, begin, stop)
             phases.append(Phase(code, start, stop, frequency, swing, vtune, decided, detector, stress))
 
-        # Keep where each phase left the slow nodes, over its last few cycles, VTUNE as its offset from
-        # the source
-        for phase in phases:
-            window = (t >= phase.stop - STATE_WINDOW) & (t <= phase.stop)
-            state = {net: float(np.mean(data[f"v({net})"][window])) for net in self.slow}
-            state[REPLICA] = float(data[f"v({self.rep_net})"][0])
-            if "vtune" in state:
-                state["vtune"] -= setpoint
-            self.states.append((temp, band, phase.code, tune, state))
+        # Keep where each phase left the slow nodes, over its last whole cycles
+        diff = data["v(tp)"] - data["v(tn)"]
+        waves = {net: data[f"v({net})"] for net in self.slow}
+        means = [tank.cycle_means(t, diff, waves, phase.start, phase.stop, STATE_CYCLES) for phase in phases]
+        for phase, mean in zip(phases, means):
+            self.keep(mean, means[0], float(data[f"v({self.rep_net})"][0]), band, phase.code, tune, temp)
 
         off = {path for path, (drain, gate, source) in devices.items()
                if self.bank_switch(path, (drain, gate, source))

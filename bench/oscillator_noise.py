@@ -241,13 +241,11 @@ def start_commands(osc, band, code, vtune, swing, f0, shifts=None, levels=None):
     """Presets and controls of a single-code run, as the bench oscillator's own runs set them, with the
     presets set to levels and then moved by shifts where given."""
     temp = osc.env.temp
-    state = dict(osc.nearest_state(band, code, vtune, temp))
-    state[osc.det_net] = state.pop(mb.REPLICA)
+    state = osc.presets(band, code, vtune, temp)
     state.update(levels or {})
     for net, shift in (shifts or {}).items():
         state[net] += shift
-    commands = [f"alterparam {mb.preset_name(net)}={value + (vtune if net == 'vtune' else 0):.6g}"
-                for net, value in state.items()]
+    commands = [f"alterparam {mb.preset_name(net)}={value:.6g}" for net, value in state.items()]
     commands += ["reset"] + osc._controls(band, [code], [(0.0, 0.0)], vtune)
     commands.append(f"alter @ikick[pulse] = [ 0 {mb.kick_current(swing, f0):.6g} 0 20p 20p 30p 1 ]")
     commands.append(f"option temp={temp:g}")
@@ -298,14 +296,13 @@ def keep_state(osc, data, band, code, vtune):
     with VTUNE's offset, which settles over about 50 ns.
     """
     t = data["time"]
-    window = t >= t[-1] - mb.STATE_WINDOW
     missing = [net for net in osc.slow + [osc.rep_net] if f"v({net})" not in data]
     if missing:
         raise SimulationError(f"the ISF twin run has no vector v({missing[0]})")
-    state = {net: float(np.mean(data[f"v({net})"][window])) for net in osc.slow}
-    state[mb.REPLICA] = float(np.mean(data[f"v({osc.rep_net})"][window]))
-    state["vtune"] -= vtune
-    osc.states.append((osc.env.temp, band, code, vtune, state))
+    waves = {net: data[f"v({net})"] for net in osc.slow + [osc.rep_net]}
+    means = tank.cycle_means(t, data["v(tp)"] - data["v(tn)"], waves, t[0], t[-1], mb.STATE_CYCLES)
+    replica = means.pop(osc.rep_net)
+    osc.keep(means, means, replica, band, code, vtune, osc.env.temp)
 
 
 def measure_isf(osc, folder, band, code, vtune, f0, swing):

@@ -146,6 +146,8 @@ def made_up_oscillator(gap=False):
         oscillator.curves[band] = (TUNE, freqs)
         oscillator.calibrations[band] = calibration(band, 100 + band, {99 + band: 0.428, 100 + band: 0.432 + 0.001 * band})
     oscillator.stress = bench.stress_records(run_with_stress(), "band search")
+    oscillator.kinds = {"xvco.xcore.xmp": "sky130_fd_pr__nfet_01v8", "xvco.xvar.xmp": "sky130_fd_pr__nfet_01v8_lvt",
+                        "xvco.xbank.xu0.xm": "sky130_fd_pr__nfet_01v8", "xvco.xbank.xu7.xm": "sky130_fd_pr__nfet_01v8"}
     oscillator.drift = [(2.4e9, 8, -40.0, 0.7, 300.0, 2e6), (2.3946e9, 8, 125.0, 1.2, 200.0, -3e6)]
     oscillator.trip_v = 0.43
     return oscillator
@@ -161,7 +163,15 @@ def test_oscillator_figures():
     assert values["swing_v"][15] == pytest.approx(0.447)
     assert len(values["swing_v"]) == 16
     assert values["stress_v"] == [1.8]
+    assert values["stress_nfet_01v8_v"] == [1.8] and values["stress_nfet_01v8_lvt_v"] == [1.4]
     assert values["drift_margin_mv"] == [200.0]
+
+
+def test_stress_of_a_device_of_unknown_type_fails():
+    oscillator = made_up_oscillator()
+    del oscillator.kinds["xvco.xvar.xmp"]
+    with pytest.raises(ValueError, match="xvco.xvar.xmp: no device type"):
+        bench.oscillator_figures(bench.Figures(), oscillator)
 
 
 def test_a_gap_between_bands_gives_a_negative_overlap():

@@ -79,6 +79,30 @@ def test_flatten_names_inner_nets_by_path():
     assert devices == {"xtop.x1.xm": ("p", "xtop.inner", "0"), "xtop.x2.xm": ("n", "xtop.inner", "0")}
 
 
+LVT = """* a varactor section of each kind
+.subckt sections TP VT VB VSS
+XM1 VT G1 VT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XM2 VT G2 VT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+XR1 G1 VB VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XR2 G2 VB VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XC1 TP G1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends sections
+"""
+
+
+def test_flatten_reads_every_kit_transistor_and_resistor_with_its_type():
+    cells = mb.read_subckts(LVT)
+    types = {}
+    devices = mb.flatten(cells, ["xs tp vt vb 0 sections"], types=types)
+    assert devices == {"xs.xm1": ("vt", "xs.g1", "vt"), "xs.xm2": ("vt", "xs.g2", "vt")}
+    assert types == {"xs.xm1": "sky130_fd_pr__nfet_01v8", "xs.xm2": "sky130_fd_pr__nfet_01v8_lvt"}
+    resistors = mb.flatten(cells, ["xs tp vt vb 0 sections"], mb.KIT_RESISTORS)
+    assert resistors == {"xs.xr1": ("xs.g1", "vb", "0"), "xs.xr2": ("xs.g2", "vb", "0")}
+    assert mb.kit_cells(cells, ["xs tp vt vb 0 sections"]) == {
+        "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__res_high_po",
+        "sky130_fd_pr__cap_mim_m3_1"}
+
+
 def test_top_nets():
     assert mb.top_net("VSS") == "0"
     assert mb.top_net("VTUNE") == "vtune"
@@ -145,6 +169,30 @@ def test_real_top_builds_an_oscillator_deck(tmp_path):
     assert {"vtune", "det"} <= set(slow)
     assert "xlf cpout vtune" in deck and "Vpump cpout 0" in deck
 
+    # Every varactor section, the lvt one too, is read for stress and has its gates and their feeds preset
+    assert {path: oscillator.kinds[path] for path in ("xvco.xvar.xmhp", "xvco.xvar.xmmp")} == {
+        "xvco.xvar.xmhp": "sky130_fd_pr__nfet_01v8_lvt", "xvco.xvar.xmmp": "sky130_fd_pr__nfet_01v8"}
+    assert oscillator.gates == ["xvco.xvar.ghn", "xvco.xvar.ghp", "xvco.xvar.gln", "xvco.xvar.glp", "xvco.xvar.gmn",
+                                "xvco.xvar.gmp"]
+    assert oscillator.bias == ["vb", "vvb", "xvco.xcore.gn", "xvco.xcore.gp", "xvco.xvar.tap", "xvco.xvar.vf"]
+    assert oscillator.shifted == oscillator.gates + ["vtune"]
+    assert set(oscillator.gates + oscillator.bias) <= set(slow)
+    assert ".ic v(xvco.xvar.vf)={start_xvco_xvar_vf}" in deck
+
+
+def test_oscillator_deck_refuses_a_kit_transistor_it_cannot_read(tmp_path):
+    leaves = sorted(path for path in (ROOT / "spice").glob("*.spice")
+                    if path.stem not in ("snorel", "vco", "divider", "coil"))
+    netlist = tmp_path / "cells.spice"
+    text = "".join(path.read_text() for path in leaves)
+    netlist.write_text(text.replace("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt"))
+    env = mb.Env("tt", 1.8, 27.0, tmp_path / "header.spice", netlist)
+    oscillator = mb.Oscillator.__new__(mb.Oscillator)
+    oscillator.env, oscillator.cells = env, env.cells()
+    oscillator.det_net, oscillator.rep_net = "det", "rep"
+    with pytest.raises(SimulationError, match="does not read: sky130_fd_pr__nfet_03v3_nvt"):
+        oscillator.deck()
+
 
 def test_oscillator_deck_with_vtune_driven(tmp_path):
     print("the load deck leaves the filter out and drives VTUNE, which is then no slow node")
@@ -172,6 +220,70 @@ def test_oscillator_deck_with_vtune_driven(tmp_path):
 ])
 def test_bank_switches_are_told_by_their_nets(path, terminals, expected):
     assert mb.Oscillator.bank_switch(path, terminals) is expected
+
+
+# Check presets
+
+def preset_oscillator():
+    """An oscillator of one gate, one bias node, one tail and VTUNE, with its operating point kept."""
+    oscillator = mb.Oscillator.__new__(mb.Oscillator)
+    oscillator.env = mb.Env("tt", 1.8, 27.0, Path("header.spice"), Path("cells.spice"))
+    oscillator.vmid, oscillator.det_net, oscillator.cal_net = 0.82, "det", "vcal"
+    oscillator.slow = ["det", "gate", "tail", "vcal", "vf", "vtune"]
+    oscillator.bias, oscillator.gates, oscillator.shifted = ["vf"], ["gate"], ["gate", "vtune"]
+    oscillator.levels = {27.0: {"vf": 1.5, "gate": 1.5}}
+    oscillator.states = [(27.0, 8, 100, None, {"det": 1.3, "gate": 0.0, "tail": 0.39, "vcal": 0.8203, "vf": 1.49,
+                                               "vtune": 0.0, mb.REPLICA: 1.31})]
+    return oscillator
+
+
+def test_presets_start_the_bias_at_its_operating_point_and_the_gates_less_their_shift():
+    oscillator = preset_oscillator()
+    oscillator.states.append((27.0, 7, 120, 1.0, {"det": 1.2, "gate": 0.012, "tail": 0.54, "vcal": 0.8201, "vf": 1.47,
+                                                  "vtune": -0.006, mb.REPLICA: 1.28}))
+    presets = oscillator.presets(7, 121, 1.1, 27.0)
+    assert presets == pytest.approx({"det": 1.28, "gate": 1.512, "tail": 0.54, "vcal": 0.8201, "vf": 1.5,
+                                     "vtune": 1.094})
+    assert oscillator.started == presets
+
+    # The kept state holds each shifted node as its start less where the first phase left it
+    means = {"det": 1.21, "gate": 1.497, "tail": 0.541, "vcal": 0.8202, "vf": 1.4995, "vtune": 1.1}
+    oscillator.keep(means, means, 1.29, 7, 121, 1.1, 27.0)
+    state = oscillator.states[-1][4]
+    assert state["gate"] == pytest.approx(0.015) and state["vtune"] == pytest.approx(-0.006)
+    assert state["tail"] == 0.541 and state[mb.REPLICA] == 1.29
+
+
+def test_with_force_vtune_starts_at_the_calibration_voltage_and_learns_no_shift():
+    oscillator = preset_oscillator()
+    oscillator.states.append((27.0, 8, 101, None, {"det": 1.2, "gate": 0.01, "tail": 0.5, "vcal": 0.8201, "vf": 1.5,
+                                                   "vtune": -0.02, mb.REPLICA: 1.3}))
+    presets = oscillator.presets(8, 101, None, 27.0)
+    assert presets["vtune"] == 0.8201 and presets["gate"] == pytest.approx(1.51)
+    means = {"det": 1.2, "gate": 1.505, "tail": 0.5, "vcal": 0.8201, "vf": 1.5, "vtune": 0.8197}
+    oscillator.keep(means, means, 1.3, 8, 101, None, 27.0)
+    assert oscillator.states[-1][4]["vtune"] == 0.0 and oscillator.states[-1][4]["gate"] == pytest.approx(0.005)
+
+
+def test_a_chain_of_runs_learns_the_start_up_shift():
+    print("a gate that each start shifts by -13 mV and that relaxes by 0.77 in a run comes to its level")
+    oscillator = preset_oscillator()
+    shift, kept = -0.013, 0.77
+    for _ in range(6):
+        start = oscillator.presets(8, 100, None, 27.0)
+        mean = {"det": 1.3, "tail": 0.39, "vcal": 0.82, "vf": 1.5, "vtune": 0.82,
+                "gate": 1.5 + (start["gate"] + shift - 1.5) * kept}
+        oscillator.keep(mean, mean, 1.31, 8, 100, None, 27.0)
+    assert start["gate"] + shift == pytest.approx(1.5, abs=1e-4)
+
+
+def test_nearest_state_prefers_the_same_hold_then_the_nearest_vtune():
+    oscillator = preset_oscillator()
+    for band, code, tune in ((8, 100, None), (7, 104, 0.4), (7, 104, 1.4), (6, 101, 1.1)):
+        oscillator.states.append((27.0, band, code, tune, {"tag": (band, tune)}))
+    assert oscillator.nearest_state(7, 104, 1.1, 27.0)["tag"] == (6, 1.1)
+    assert oscillator.nearest_state(7, 104, 1.35, 27.0)["tag"] == (7, 1.4)
+    assert oscillator.nearest_state(7, 104, None, 27.0)["tag"] == (8, None)
 
 
 # Check run layout
