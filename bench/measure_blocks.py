@@ -818,11 +818,12 @@ class Oscillator:
 # Load on VTUNE
 
 # VTUNE steps 40 mV around the band's point 20 ns into the run, and the runs go on while the varactor
-# gates' bias network settles (60 to 90 ns). The fitted tail that is left beyond the runs, which the
-# settled load takes by extrapolation, must stay below LOAD_REMAINDER of that load.
+# gates settle through their resistors (a tail of 26 to 59 ns at tt and ss). The fitted tail that is
+# left beyond the runs, which the settled load takes by extrapolation, must stay below LOAD_REMAINDER of
+# that load.
 LOAD_STEP_V = 0.04
 LOAD_AT = 20e-9
-LOAD_HOLD = 250e-9
+LOAD_HOLD = 150e-9
 LOAD_GRID = 0.25e-9
 LOAD_FIT_START = 1e-9
 LOAD_REMAINDER = 0.01
