@@ -177,12 +177,14 @@ def measure_oscillator(env, folder, times):
     known_hz = {}
     calibration_cpu = 0.0
     try:
-        # First band: predict from two codes, then confirm
+        # First band: predict from two codes, then confirm. The detector's levels have not settled 30 codes
+        # below the trip, and their line put it 45 mV high at tt, so the first band aims at the design trip.
         start = osc.cpu()
-        code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN)
+        code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN,
+                                               aim=mb.DESIGN_TRIP_V)
         known_hz[FIRST_BAND] = first.last.frequency
         progress(f"blocks: band {FIRST_BAND} swings {first.phases[0].swing:.4f} and {first.phases[1].swing:.4f} V "
-                 f"at codes {FIRST_CODES}, detector trips near {trip_v:.4f} V, code {code} predicted")
+                 f"at codes {FIRST_CODES}, code {code} predicted for {trip_v:.4f} V")
         calibration = mb.calibrate(osc, FIRST_BAND, code, trip_v, expected_hz(known_hz, FIRST_BAND), CALIBRATION_RUNS,
                                    prior=first, step=FIRST_STEP)
         calibration_cpu += osc.cpu() - start
@@ -208,7 +210,8 @@ def measure_oscillator(env, folder, times):
                      f"swing {run.last.swing:.4f} V")
         result.stress += stress_records_for(calibration, "band search")
 
-        # Every other band: predict from its search state, then confirm
+        # Every other band: predict from its search state, then confirm. A first run at the trip code or the
+        # code below takes two runs, so the prediction aims between them.
         errors = {}
         for band in calibration_order()[1:]:
             start = osc.cpu()
@@ -222,7 +225,7 @@ def measure_oscillator(env, folder, times):
             result.calibrations[band] = calibration
             known_hz[band] = calibration.frequency
             midpoints.append(trip_midpoint(calibration))
-            errors[band] = calibration.trip_code - 0.5 - estimate
+            errors[band] = calibration.trip_code - 1 - estimate
             progress(f"blocks: band {band} trips at code {calibration.trip_code}, swing {calibration.swing:.4f} V, "
                      f"{calibration.frequency / 1e9:.5f} GHz; {probe_text(calibration)}")
         result.trip_v = float(np.mean([value for value in midpoints if value is not None]))
@@ -631,7 +634,8 @@ def chosen_calibration(osc, vdd):
     tuning curve, its search run or None, window).
     """
     low, high = window(vdd)
-    code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN)
+    code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN,
+                                           aim=mb.DESIGN_TRIP_V)
     known_hz = {FIRST_BAND: first.last.frequency}
     first_band = mb.calibrate(osc, FIRST_BAND, code, trip_v, expected_hz(known_hz, FIRST_BAND),
                               CALIBRATION_RUNS, prior=first, step=FIRST_STEP)

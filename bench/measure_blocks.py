@@ -978,16 +978,19 @@ class Calibration:
         return self.phase.frequency
 
 
-def predict_first(oscillator, band, codes, expect_hz, temp=None):
+def predict_first(oscillator, band, codes, expect_hz, temp=None, aim=None):
     """Trip code and trip swing of the first band, from a run at two codes with the detector in circuit.
 
-    The line between the detector's levels at the two codes gives the swing at which it trips, and the
-    line between the swings gives the code. Returns (code, trip swing, the run), the run's decisions
-    counting towards the band's calibration. temp is the run's temperature, the corner's by default.
+    The line between the swings at the two codes gives the code where the swing reaches aim, or, without
+    aim, the swing at which the line between the detector's levels meets the replica. Returns (code, trip
+    swing, the run), the run's decisions counting towards the band's calibration. temp is the run's
+    temperature, the corner's by default.
     """
     run = oscillator.run(band, list(codes), swing=0.45, expect_hz=expect_hz, temp=temp)
     swings = [phase.swing for phase in run.phases]
     levels = [phase.detector for phase in run.phases]
+    if aim is not None:
+        return tank.predict_code(list(codes), swings, aim), aim, run
 
     # Far below the trip the detector's levels have not settled in the run, so aim at its design trip
     try:

@@ -385,6 +385,12 @@ def test_first_prediction_from_two_codes():
     assert code == 108
 
 
+def test_first_prediction_aimed_at_a_given_swing_leaves_the_detector_out():
+    code, trip_v, _ = mb.predict_first(FakeTank(trip_v=0.46), 8, (95, 125), 2.4e9, aim=0.494)
+    assert trip_v == 0.494
+    assert code == 124
+
+
 def test_tuning_curve_moves_points_to_their_nominal_vtune():
     fake = FakeTank()
     calibration = mb.calibrate(fake, 8, 108, 0.43, 2.4e9)
