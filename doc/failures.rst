@@ -261,6 +261,21 @@ Load on VTUNE judged by its tail
 Stand-in bias and loads
    The fixed VB, VVB and IREF of the first oscillator benches hid a band shift of -15 to +4 MHz over the corners and a 6 % lower VB at ss, and the PTAT tail reference halves the swing change over temperature at a frozen code (bench ``vco_swing_temp``: 0.605 and 0.411 V against 0.883 and 0.258 V). The oscillator and divider benches now take every bias from the bias block and load the tank with its real buffers and detector.
 
+Start-up shift carried along the chain
+   The short runs of bench ``blocks`` took their presets as means over the last 2 ns of the run before, 4.8 carrier cycles, and VF, the gate bias filter's node, was no preset at all. Every run starts its tank from rest, and as the swing builds up the varactor's gates keep their charge, so their nonlinear capacitance moves their mean: by about -8 mV on the middle gates and -13 mV on the high ones at tt, which their resistors take about 45 ns to remove. Each run that started where the last one ended added that shift again, so the middle gates started 20 to 48 mV below VVB, VF followed them, and every band read high. Against runs of 300 ns at the same band, code, VTUNE and time step, band 0 read 7.5 MHz high at VCAL at tt and band 15 3.4 MHz high at ss. The presets are now means over whole carrier cycles. VB, VVB, TAP, VF and the pair's gates start at the operating point of the run's temperature, and each varactor gate, and VTUNE where FORCE does not hold it, starts at its level less the shift that the nearest run showed. The datasheet's section Tuning measurement gives the readings before and after.
+
+Shift learnt while FORCE held VTUNE
+   The first version of these presets learnt VTUNE's start-up shift in the runs with FORCE too. FORCE brings VTUNE to the calibration voltage within 5 ns, so a run's end said nothing about its start, and the learnt start wandered by the calibration voltage's own offset, -0.2 mV a run and -2.2 mV after 16 runs of a development chain at tt. A run with FORCE now starts VTUNE at the calibration voltage and learns no shift for it.
+
+Load on VTUNE with the gate bias filter
+   With VF in the varactor, bench ``blocks`` stopped at tt in its load part: the fitted tail came out at 114 ns, and 1.2 % of the load lay beyond the 250 ns runs, over the 1 % bound (development run of 2026-12-23 with ``signoff sim``). VF was no preset node, so the load runs started it where the .ic of the middle and high gates pulled it, and it drifted back over microseconds. With the presets above the tail is 24, 57 and TAIL_FF ns at tt, ss and ff, and the runs now end 150 ns after the step. Runs of 250 ns gave a load 0.5 % lower at tt and 0.2 % higher at ss (a development script around the bench's own functions, not kept in the project).
+
+Varactor's lvt section left out
+   The bench read only nfet_01v8 and pfet_01v8 devices, so the varactor's high section (nfet_01v8_lvt, XMHP and XMHN) got neither preset gates nor stress figures, and row ``tank_stress`` did not cover it. The bench now reads every kit transistor of the oscillator, stops on one it does not know, and prints the worst stress of each device type. The lvt devices carry the largest voltage of the varactor: 1.435, 1.338 and LVT_FF V gate to drain at tt, ss and ff, against 1.381, 1.290 and 1.463 V for the worst nfet_01v8 varactor device in the runs before.
+
+Frequencies read at 50 steps a cycle
+   The trapezoidal rule reads an LC tank's frequency low by about (2 pi / N)^2 / 12 at N steps a cycle, 0.13 % at 50 and 0.10 % at 58. The bench sets each run's step from its expected frequency with 3 to 8 % to spare, so two runs of one band at different steps read up to about 0.8 MHz apart. Comparisons of the bench's presets with settled runs therefore use the bench's own time step.
+
 Tuning over corners
 -------------------
 
