@@ -261,9 +261,6 @@ Load on VTUNE judged by its tail
 First band aimed from unsettled detector levels
    Bench ``blocks`` aims the first band's calibration where the detector's levels at codes 95 and 125, two 20 ns phases of one run, cross its trip. The old DAC reference still held its gate line 2.3 mV high 10 ns after the step to code 125, where the stronger one is back within 0.1 mV (the bench's own oscillator at tt, driven by a development script, not kept in the project), so the swing and the detector's unsettled levels both read lower. At tt the levels then crossed at 0.689 V, which lay inside the range that the bench accepted (0.3 to 0.7 V), so it aimed at code 174, and ten runs down from there did not reach the trip at code 127. A crossing outside 0.4 to 0.6 V is now taken as unsettled, and the bench aims at the detector's design trip instead.
 
-Load on VTUNE with the gate bias filter
-   At tt, bench ``blocks`` stops in its load measurement on the design before the tail reference change too: the fitted tail of 114 ns leaves 1.2 % of the load beyond the 250 ns runs, against the 1 % that it allows (development run of 2026-12-23 with ``signoff sim``). The middle and high varactor sections return to VF, which moves a little at each step and recovers with its own 1.6 us, so the step's charge has a second, slower tail, which a hand estimate puts near 2 % of the load. Holding the runs 350 ns after the step only lengthened the fitted tail, to 278 ns with 4.3 % left beyond. This is not fixed. The tt figures of the tail reference change come from a run of bench ``blocks`` on a copy with that limit raised to 5 %, where the fit left 1.3 %.
-
 Stand-in bias and loads
    The fixed VB, VVB and IREF of the first oscillator benches hid a band shift of -15 to +4 MHz over the corners and a 6 % lower VB at ss, and the PTAT tail reference halves the swing change over temperature at a frozen code (bench ``vco_swing_temp``: 0.605 and 0.411 V against 0.883 and 0.258 V). The oscillator and divider benches now take every bias from the bias block and load the tank with its real buffers and detector.
 
@@ -274,13 +271,16 @@ Shift learnt while FORCE held VTUNE
    The first version of these presets learnt VTUNE's start-up shift in the runs with FORCE too. FORCE brings VTUNE to the calibration voltage within 5 ns, so a run's end said nothing about its start, and the learnt start wandered by the calibration voltage's own offset, -0.2 mV a run and -2.2 mV after 16 runs of a development chain at tt. A run with FORCE now starts VTUNE at the calibration voltage and learns no shift for it.
 
 Load on VTUNE with the gate bias filter
-   With VF in the varactor, bench ``blocks`` stopped at tt in its load part: the fitted tail came out at 114 ns, and 1.2 % of the load lay beyond the 250 ns runs, over the 1 % bound (development run of 2026-12-23 with ``signoff sim``). VF was no preset node, so the load runs started it where the .ic of the middle and high gates pulled it, and it drifted back over microseconds. With the presets above the tail is 24, 57 and TAIL_FF ns at tt, ss and ff, and the runs now end 150 ns after the step. Runs of 250 ns gave a load 0.5 % lower at tt and 0.2 % higher at ss (a development script around the bench's own functions, not kept in the project).
+   With VF in the varactor, bench ``blocks`` stopped at tt in its load part, before the tail reference change and after it: the fitted tail came out at 114 ns, and 1.2 % of the load lay beyond the 250 ns runs, over the bench's 1 % bound (development runs of 2026-12-23 with ``signoff sim``, and the clean-clone CI run of the same design). VF was no preset node, so each load run started it where the .ic of the middle and high gates pulled it, and it drifted back with its own 1.6 us while the step's charge was read. Holding the runs 350 ns after the step only lengthened the fitted tail, to 278 ns with 4.3 % left beyond. VF now starts at the operating point of the run's temperature and the varactor gates at their level less the start-up shift (note "Start-up shift carried along the chain"), and the runs end 150 ns after the step. On the design with the tail reference change the tail is then 25, 59 and 14 ns at tt, ss and ff, which leaves 0.02 %, 0.5 % and less than 0.01 % of the load beyond the runs (bench ``blocks``, development runs of 2026-12-23 with ``signoff sim``). Runs of 250 ns gave a load 0.5 % lower at tt and 0.2 % higher at ss (a development script around the bench's own functions, not kept in the project).
 
 Varactor's lvt section left out
-   The bench read only nfet_01v8 and pfet_01v8 devices, so the varactor's high section (nfet_01v8_lvt, XMHP and XMHN) got neither preset gates nor stress figures, and row ``tank_stress`` did not cover it. The bench now reads every kit transistor of the oscillator, stops on one it does not know, and prints the worst stress of each device type. The lvt devices carry the largest voltage of the varactor: 1.435, 1.338 and LVT_FF V gate to drain at tt, ss and ff, against 1.381, 1.290 and 1.463 V for the worst nfet_01v8 varactor device in the runs before.
+   The bench read only nfet_01v8 and pfet_01v8 devices, so the varactor's high section (nfet_01v8_lvt, XMHP and XMHN) got neither preset gates nor stress figures, and row ``tank_stress`` did not cover it. The bench now reads every kit transistor of the oscillator, stops on one it does not know, and prints the worst stress of each device type. The lvt devices carry the largest voltage of the varactor: 1.435, 1.338 and 1.499 V gate to drain at tt, ss and ff (bench ``blocks`` with the tail reference change, development runs of 2026-12-23 with ``signoff sim``), against 1.381, 1.290 and 1.463 V for the worst nfet_01v8 varactor device in the runs before. Every one stays below the kit's 1.95 V.
 
 Frequencies read at 50 steps a cycle
    The trapezoidal rule reads an LC tank's frequency low by about (2 pi / N)^2 / 12 at N steps a cycle, 0.13 % at 50 and 0.10 % at 58. The bench sets each run's step from its expected frequency with 3 to 8 % to spare, so two runs of one band at different steps read up to about 0.8 MHz apart. Comparisons of the bench's presets with settled runs therefore use the bench's own time step.
+
+Bench blocks over its CPU time
+   On the design with the tail reference change bench ``blocks`` takes 856, 848 and 953 CPU-s at tt, ss and ff, against 12 CPU-minutes (development runs of 2026-12-23 with ``signoff sim``, two corners at a time). At tt the oscillator runs take 493 CPU-s, 190 of them in amplitude calibration, the noise part 250 (186 in the two ISF runs), the loads 71 and the rest 42. About 135 CPU-s of each corner go to ngspice's ``reset``. Every run sets its presets by ``alterparam``, which takes effect only after a reset, and a reset rebuilds the whole circuit from the deck: 1.0 CPU-s on the oscillator deck at tt, against 0.03 s for a deck of the kit's models and one transistor (development decks, not kept in the project). A corner makes about 135 runs. No band, run, sample or accuracy setting was dropped to save time, and no way of moving the .ic presets without a reset was found, so this is not fixed.
 
 Tuning over corners
 -------------------
