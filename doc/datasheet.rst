@@ -483,7 +483,7 @@ Every divider cell reads its bit of P between 8 and 15 oscillator cycles after t
 Oscillator
 ----------
 
-Bench ``blocks`` takes the tuning curve of each of the 16 bands over the control window, calibrates the amplitude in every band with the transistor detector and comparator, and records the worst device voltage over band search, calibration and lock.
+Bench ``blocks`` takes the tuning curve of each of the 16 bands over the control window, calibrates the amplitude in every band with the transistor detector and comparator, and records the worst device voltage over band search, calibration and lock. The figures below come from bench ``blocks`` at tt, ss and ff on the design with the tail reference change, in development runs of 2026-12-23 with ``signoff sim`` (schematic with the extracted bank).
 
 .. list-table::
    :header-rows: 1
@@ -494,9 +494,9 @@ Bench ``blocks`` takes the tuning curve of each of the 16 bands over the control
      - ff
      - Limit
    * - Range over the window (rows ``range_low``, ``range_high``)
-     - 2.180 to 2.677 GHz
-     - 2.062 to 2.541 GHz
-     - 2.305 to 2.822 GHz
+     - 2.175 to 2.677 GHz
+     - 2.060 to 2.541 GHz
+     - 2.301 to 2.822 GHz
      - at most 2.34, at least 2.46 GHz
    * - Control window
      - 0.40 to 1.40 V
@@ -509,42 +509,58 @@ Bench ``blocks`` takes the tuning curve of each of the 16 bands over the control
      - 0.818 V
      -
    * - Smallest band overlap (row ``band_overlap``)
-     - 2.11 steps
-     - 1.63 steps
-     - 2.74 steps
+     - 2.29 steps
+     - 1.68 steps
+     - 2.91 steps
      - at least 0.333
    * - Gain at VCAL, over the bands
-     - 76 to 125 MHz/V
-     - 70 to 114 MHz/V
-     - 87 to 134 MHz/V
+     - 83 to 126 MHz/V
+     - 73 to 115 MHz/V
+     - 92 to 135 MHz/V
      -
    * - Swing after calibration, every band (row ``swing``)
-     - 0.481 to 0.501 V
-     - 0.481 to 0.497 V
      - 0.485 to 0.500 V
+     - 0.484 to 0.493 V
+     - 0.485 to 0.503 V
      - 0.45 to 0.55 V
    * - Trip codes, band 0 to band 15
-     - 103 to 143
-     - 136 to 206
+     - 104 to 143
+     - 137 to 206
      - 79 to 98
      -
    * - Band drift at fixed VTUNE between temperature ends
-     - +1.5 to +3.3 MHz
-     - +7.5 MHz
-     - +0.1 MHz
+     - +1.5 MHz at -40 C, -1.0 MHz at 125 C
+     - +6.1 MHz at -40 C
+     - -0.3 MHz at 125 C
      -
    * - Drift reach margin (own row ``drift_reach``)
-     - 387 mV
-     - 380 mV
-     - 359 mV
+     - 405 mV
+     - 399 mV
+     - 372 mV
      - at least 0
    * - Worst tank device voltage (own row ``tank_stress``)
-     - 1.753 V
-     - 1.787 V
-     - 1.709 V
+     - 1.742 V
+     - 1.778 V
+     - 1.702 V
+     - at most 1.95 V
+   * - Worst varactor device voltage (nfet_01v8_lvt, gate to drain)
+     - 1.435 V
+     - 1.338 V
+     - 1.499 V
      - at most 1.95 V
 
-The varactor has three sections with staggered C-V curves, and its gate bias VVB comes from a Vgs multiplier that falls with the varactor thresholds (1.528 V at tt, 27 C, bench ``bias``), so a band holds its frequency at fixed VTUNE over temperature and a band chosen at one temperature end still locks at the other. Within a band the gain changes by at most 1.41 times over VCAL ± 0.3 V.
+The worst tank device is the pair's NMOS, drain to source, in band 15 at the top of the window, and the worst varactor device is a device of the high section, in band 15 at the bottom of the window. The varactor has three sections with staggered C-V curves, and its gate bias VVB comes from a Vgs multiplier that falls with the varactor thresholds (1.528 V at tt, 27 C, bench ``bias``), so a band holds its frequency at fixed VTUNE over temperature and a band chosen at one temperature end still locks at the other. Within a band the gain changes by at most 1.29, 1.32 and 1.38 times over VCAL ± 0.3 V at tt, ss and ff, on the model's curve through the five measured points.
+
+Tuning measurement
+~~~~~~~~~~~~~~~~~~
+
+Each point of a tuning curve is a run of its own at the band's trip code, and the point at VCAL is the calibration's own run with VTUNE held by FORCE. A point off VCAL settles for 4 ns and reads the frequency over the next 8 ns from the zero crossings of TP - TN. The time step is set from the expected frequency with 3 to 8 % to spare, so every run has at least 50 steps a cycle. From the operating point the tail, the detector and the varactor gates would take 30 ns or more to settle, so each run starts its slow nodes by .ic, as follows.
+
+- The tail, the calibration voltage and the detector's nodes start where the nearest earlier run left them, averaged over whole carrier cycles.
+- VB, VVB, TAP, VF and the pair's gates start at the operating point of the run's temperature, which is where they settle whatever the tank does.
+- Each varactor gate, and VTUNE where FORCE does not hold it, starts at its level less the start-up shift that the nearest run showed. The swing that builds up from rest moves their mean through the varactor's nonlinear capacitance (about -8 mV on the middle gates and -13 mV on the high ones at tt), and their resistors take 18 to 60 ns to remove it.
+
+Against runs of 300 ns from the operating point at the same band, code, VTUNE and time step, read over their last 12 ns, the bench reads band 0 at tt (code 104), band 15 at tt (code 143) and band 15 at ss (code 206) within 0.05 MHz at VCAL (a development script around the bench's own functions, not kept in the project). With presets carried along the chain of runs instead, band 0 read 7.5 MHz high at tt and band 15 3.4 MHz high at ss (Design failures, "Start-up shift carried along the chain").
 
 .. image:: tuning_curves.png
 
@@ -644,9 +660,9 @@ Loop
      - 0.236 pF
      - bench ``blocks``, development runs of 2026-12-23
    * - Load on VTUNE (varactor with the tank running, coil and wire)
-     - 0.695 pF
-     - 0.691 pF
-     - 0.762 pF
+     - 0.693 pF
+     - 0.677 pF
+     - 0.723 pF
      - bench ``blocks``, development runs of 2026-12-23
    * - Phase detector reset pulse
      - 217 ps
@@ -661,9 +677,9 @@ Loop
 
 The pump reference is a temperature-independent voltage over a resistor of R1's type, so Icp x R1 stays within 1.1 % of its 27 C value from -40 to 125 C at tt, ss and ff (bench ``bias`` at each corner and temperature).
 
-The model's filter carries both loads of the table, which sit beside C2 and C3. The load on the pump node is taken with the pump idle at every ICP code, with OFS off and on, and the largest is kept. The load on VTUNE is taken in the band that holds 2.4 GHz, at the VTUNE that gives 2.4 GHz, with the tank running at its calibrated code: VTUNE is stepped by 40 mV, and the charge that follows is fitted with a part that follows at once and a tail of 60 to 90 ns from the varactor gates' bias network. The settled value is used, which is the load up to the loop's crossover and slightly more than it is near the output pole. The load was not measured at other VTUNE points or in other bands. R3 is sized against C3 and the load on VTUNE together, which puts the output pole at 8.7 MHz at tt and 6.6 MHz at ss.
+The model's filter carries both loads of the table, which sit beside C2 and C3. The load on the pump node is taken with the pump idle at every ICP code, with OFS off and on, and the largest is kept. The load on VTUNE is taken in the band that holds 2.4 GHz, at the VTUNE that gives 2.4 GHz, with the tank running at its calibrated code: VTUNE is stepped by 40 mV, and the charge that follows is fitted with a part that follows at once and a tail of 14 to 59 ns from the varactor gates' bias network, which leaves at most 0.5 % of the load beyond the runs' 150 ns after the step (at ss). The settled value is used, which is the load up to the loop's crossover and slightly more than it is near the output pole. The load was not measured at other VTUNE points or in other bands. R3 is sized against C3 and the load on VTUNE together, which puts the output pole at 8.7 MHz at tt and 6.6 MHz at ss.
 
-With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.79 to 1.15 MHz and a phase margin of 50.0 to 55.5 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.74 to 1.22 MHz with at least 50.6 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``). Phase margin counts half a reference period of sampling delay. These figures come from the model fed by bench ``blocks`` at tt, ss and ff in development runs of 2026-12-23 with ``signoff sim`` (schematic, extracted bank). The least phase margin is at ss in band 10 at VCAL.
+With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.81 to 1.20 MHz and a phase margin of 49.4 to 55.3 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.75 to 1.21 MHz with at least 51.2 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``). Phase margin counts half a reference period of sampling delay. These figures come from the model fed by bench ``blocks`` at tt, ss and ff on the design with the tail reference change, in development runs of 2026-12-23 with ``signoff sim`` (schematic, extracted bank). The least phase margin is at ss in band 9 at VCAL.
 
 The loop's response to a phase step of about 200 ps is run on transistors at tt (bench ``lock``) and with a behavioural oscillator and divider fitted at each corner around the transistor phase detector, pump and filter (bench ``loop``). Each run is judged on its last 20 reference cycles, the judged window. The settled level is the mean phase error over the window, and the step is the first error less that level. A run has settled when every error in the window lies within 2 % of the step from the level and a straight line fitted to the window drifts by less than 2 ppm. Each run takes the number of cycles at which the model's response to the same step meets this criterion with half of each limit, computed from the run's own corner record before the run starts, and a bench whose run has not settled by then fails. The settling times run from the step to the first reference edge after which every error stays within 20 ps, or within 2 % of the step, of the level.
 
@@ -725,7 +741,7 @@ The CPU time of the whole loop is that of the whole bench. The whole loop at tt 
 Phase noise and jitter
 ----------------------
 
-These figures are estimates, because ngspice has no periodic noise analysis. They come from bench ``blocks`` at tt, ss and ff in development runs of 2026-12-23 with ``signoff sim`` (schematic with the extracted bank), and the clean-clone sign-off run named at the top of this datasheet predates them. The run at tt allowed its fit of the load on VTUNE to leave 5 % of the load beyond its runs instead of 1 %, because the bench stops there at tt (Design failures, "Load on VTUNE with the gate bias filter"). Figures in parentheses come from the runs before the tail reference change.
+These figures are estimates, because ngspice has no periodic noise analysis. They come from bench ``blocks`` at tt, ss and ff on the design with the tail reference change, in development runs of 2026-12-23 with ``signoff sim`` (schematic with the extracted bank), and the clean-clone sign-off run named at the top of this datasheet predates them. Figures in parentheses come from the runs before the tail reference change.
 
 The oscillator's noise has two parts. Noise that enters the tank as a current is converted by the impulse sensitivity function (ISF) of the calibrated oscillator, in the band that the calibration picks for 2.4 GHz. The ISF comes from 24 charge kicks of 0.2 % of the tank's charge swing, ten cycles apart, against an unkicked twin run at 200 steps a cycle, and the device noise from ``.noise`` at 16 frozen states of the cycle. Flicker noise is converted through the ISF's mean. Noise that moves the frequency through a bias is counted at the nodes where it does so: the gates of each varactor section, the pair's gates (moved through VB) and the tail DAC's reference (IDAC). Each node's sensitivity is measured at the locked point by two transient runs, one with the node moved by 5 mV, with REFCLK held low and the frequency read from the same zero crossings as the tuning curves. The pair and the tail act through the swing and are read after 40 cycles, and a varactor gate acts at once and is read after 10. The low-frequency noise of every bias device (VVB's Vgs multiplier, the TAP ladder, each section's gate resistors, the VB string, the PTAT reference and the tail reference) is then taken from ``.noise`` at four of the frozen states, summed through the sensitivities so that noise shared by several nodes adds in amplitude, and turned into phase noise as K^2 Sv / f^2. Its share near DC is left out of the device groups so that it is counted once.
 
@@ -737,32 +753,32 @@ The oscillator's noise has two parts. Noise that enters the tank as a current is
      - ss (band 3)
      - ff (band 12)
    * - Low varactor section's gates, on TAP
-     - -15.3
-     - -14.4
-     - -30.1
+     - -13.8
+     - -11.8
+     - -22.1
    * - Middle section's gates, on VF
-     - -21.1
-     - -19.8
-     - -17.5
+     - -21.2
+     - -20.1
+     - -19.1
    * - High section's gates, on VF
-     - -50.8
-     - -53.3
-     - -36.2
+     - -51.7
+     - -55.5
+     - -41.6
    * - Pair's gates, moved through VB
      - +1.1
-     - -0.4
-     - +3.0
+     - -0.5
+     - +3.2
    * - Tail reference (IDAC)
-     - -54.5
-     - -91.6
-     - -27.5
+     - -59.6
+     - -98.6
+     - -18.2
 
-The three sections add to 87, 88 and 84 MHz/V, against a tuning-curve slope of 107, 109 and 95 MHz/V at the same VTUNE in the runs before the tail reference change, which did not touch the varactor. Noise on VTUNE itself is counted by the loop model with the whole slope.
+The three sections add to 86.7, 87.4 and 82.8 MHz/V, against a tuning-curve slope of 105.7, 107.1 and 99.0 MHz/V at the same VTUNE in the same runs. Noise on VTUNE itself is counted by the loop model with the whole slope.
 
 Gate bias filter
 ~~~~~~~~~~~~~~~~
 
-VVB comes from a Vgs multiplier with about 10 kOhm of output resistance, and at 1 MHz it carries 95, 109 and 85 nV/rtHz at tt, ss and ff. It used to reach the middle and high sections' gates directly, and from there it dominated the phase noise. Those sections now take their bias from VF, which follows VVB through 125 kOhm and 8 pF inside the varactor. The gate resistors draw no DC current, so VF sits at VVB and a settled oscillator keeps its frequency: in band 7 at VTUNE 1.0 V at tt, after 300 ns from the operating point, the two varactors run 0.2 MHz apart (a development script around the bench's own functions, not kept in the project). Every loop row of bench ``blocks`` stays met at tt, ss and ff with the filter. At 1 MHz the middle gates now carry 44, 53 and 37 nV/rtHz (their own 112 kOhm resistors), against 101, 115 and 90 nV/rtHz without the filter.
+VVB comes from a Vgs multiplier with about 10 kOhm of output resistance, and at 1 MHz it carries 89, 106 and 75 nV/rtHz at tt, ss and ff (95, 109 and 85 nV/rtHz in the earlier runs of this section). It used to reach the middle and high sections' gates directly, and from there it dominated the phase noise. Those sections now take their bias from VF, which follows VVB through 125 kOhm and 8 pF inside the varactor. The gate resistors draw no DC current, so VF sits at VVB and a settled oscillator keeps its frequency: in band 7 at VTUNE 1.0 V at tt, after 300 ns from the operating point, the two varactors run 0.2 MHz apart (a development script around the bench's own functions, not kept in the project). Every loop row of bench ``blocks`` stays met at tt, ss and ff with the filter. At 1 MHz the middle gates now carry 44, 53 and 37 nV/rtHz (their own 112 kOhm resistors), against 101, 115 and 90 nV/rtHz without the filter.
 
 The filter costs 3,994 um2 of MIM plate and a 138 um strip of res_high_po, which puts the oscillator core, varactor and tail DAC at about 25,400 um2 in the area estimate (``make area``). It settles with a time constant of 1.6 us at tt and 2.1 us at ss. VVB's feed now shares the tail reference's filter (next section), so VVB and VF settle later than before. From a supply step, VF is 0.06 mV (tt) and 0.53 mV (ss) below its final level at 18 us, when band search counts its first band, which moves the frequency by about 40 kHz at ss, against 0.03 and 0.26 mV before (a development deck of the bias block, varactor and tail DAC, not kept in the project). During the calibration of band 8, 10 to 13 us after the bias starts, VF is 24 to 6 mV low at ss. By the swing's change in the sensitivity runs, where 0.56 V on VF moved the swing by about 1 %, that leaves the swing within 0.05 % at a given code.
 
@@ -820,69 +836,69 @@ Results
      - 12, 94
      -
    * - Free-running phase noise at 1 MHz
-     - -117.6 (-115.5)
-     - -115.5 (-111.3)
-     - -118.3 (-117.5)
+     - -117.5 (-115.5)
+     - -115.3 (-111.3)
+     - -118.9 (-117.5)
      -
    * - All devices of the cycle
      - -122.1
      - -120.0
-     - -124.1
+     - -124.2
      -
    * - Devices: pair, coil loss, tail DAC, bank
      - -123.5, -129.2, -135.9, -139.4
-     - -121.3, -126.7, -135.7, -137.7
-     - -125.4, -131.4, -136.2, -142.5
+     - -121.3, -126.7, -135.8, -137.7
+     - -125.5, -131.5, -136.4, -142.5
      -
    * - Devices: loads (buffers, detector), varactor, bias
-     - -144.6, -148.3, -152.4
-     - -144.0, -147.4, -152.3
-     - -145.1, -149.2, -152.9
+     - -144.5, -148.3, -152.4
+     - -144.0, -147.4, -152.4
+     - -145.1, -149.2, -153.0
      -
    * - PTAT reference, through IDAC and VVB
-     - -128.9 (-122.1)
-     - -123.9 (-116.0)
-     - -131.6 (-125.0)
+     - -128.2 (-122.1)
+     - -123.2 (-116.0)
+     - -133.8 (-125.0)
      -
    * - Tail reference (IDAC diode and its mirror)
-     - -129.1 (-121.4)
-     - -124.1 (-115.3)
-     - -135.6 (-129.7)
+     - -128.3 (-121.4)
+     - -123.5 (-115.3)
+     - -139.2 (-129.7)
      -
    * - VVB's Vgs multiplier and the filter resistor
-     - -123.1
-     - -123.7
-     - -121.6
+     - -123.2
+     - -123.9
+     - -122.3
      -
    * - Gate resistors: high, middle, low section
-     - -127.0, -128.8, -137.6
-     - -124.6, -127.7, -136.6
-     - -131.8, -131.9, -132.9
+     - -126.8, -128.8, -138.5
+     - -124.2, -127.7, -138.3
+     - -130.6, -131.2, -135.6
      -
    * - TAP ladder; VB string with the pair's gate resistors
-     - -136.2, -156.7
-     - -136.9, -165.4
-     - -129.8, -149.7
+     - -137.1, -156.6
+     - -138.7, -162.8
+     - -132.6, -149.2
      -
    * - Core and tail power
-     - 5.62 mW
-     - 7.00 mW
+     - 5.61 mW
+     - 7.01 mW
      - 4.51 mW
      -
    * - Figure of merit at 1 MHz (row ``fom_stretch``)
-     - -177.7 (-175.6)
-     - -174.7 (-170.4)
-     - -179.4 (-178.5)
+     - -177.6 (-175.6)
+     - -174.5 (-170.4)
+     - -180.0 (-178.5)
      - at most -176 (stretch)
    * - Jitter, 10 kHz to 100 MHz (row ``jitter`` at ss)
      - 1.46 ps (1.49 ps)
      - 1.50 ps (1.62 ps)
-     - 1.46 ps (1.48 ps)
+     - 1.47 ps (1.48 ps)
      - at most 2.5 ps at ss
 
-The figure of merit meets its stretch row at tt and ff and misses it at ss by 1.3 dB. A stretch row gates nothing. The core and tail power leaves out the bias block, and counted with the DAC's reference current (0.44 mA at ss) the figure of merit at ss would be about 0.4 dB higher. At ss the tail reference and the PTAT reference now sit about 4 dB below the cycle's devices, where before the change they led at -115.3 and -116.0 dBc/Hz. The largest single sources at ss are now the pair (-121.3 dBc/Hz), VVB's Vgs multiplier (-123.7), the PTAT reference (-123.9), the tail reference (-124.1) and the high section's gate resistors (-124.6). The estimate that left the bias nodes out gave -179.1 dBc/Hz at ss (clean-clone sign-off run of 2026-12-22).
+The figure of merit meets its stretch row at tt and ff and misses it at ss by 1.5 dB. Row ``fom_stretch`` is a stretch row: the bench prints the miss, and it gates nothing. The core and tail power leaves out the bias block, and counted with the DAC's reference current (0.44 mA at ss) the figure of merit at ss would be about 0.4 dB higher. At ss the tail reference and the PTAT reference now sit about 3 dB below the cycle's devices, where before the change they led at -115.3 and -116.0 dBc/Hz. The largest single sources at ss are now the pair (-121.3 dBc/Hz), the PTAT reference (-123.2), the tail reference (-123.5), VVB's Vgs multiplier (-123.9) and the high section's gate resistors (-124.2). The estimate that left the bias nodes out gave -179.1 dBc/Hz at ss (clean-clone sign-off run of 2026-12-22).
 
-At ss the jitter estimate is made of the pump's noise 1.35 ps, the oscillator 0.53 ps, R3 0.28 ps, the MASH 0.18 ps, R1 0.15 ps and the reference 0.08 ps, and the folding of the MASH's noise by the pump mismatch adds less than 0.001 ps with the offset current on. Of the oscillator's 0.53 ps the PTAT reference gives 0.32 ps, VVB 0.30 ps, the pair 0.17 ps and the tail reference 0.15 ps. The PTAT reference keeps more of the jitter than its level at 1 MHz suggests, because below the filter's corner its noise is what it was (-102.6 dBc/Hz at 300 kHz, against -109.7 for the tail reference), and the loop passes part of the oscillator's noise there. The pump term is mostly the offset current, which conducts in every cycle, and the longer UP pulse that it causes (1.33 ns a cycle). The reference is taken as a -150 dBc/Hz white floor, an assumption of this datasheet and not a measurement. Jitter is integrated from 10 kHz to 100 MHz with the MASH at fraction 0.999 run through the measured up and down currents, and spread off. The estimate takes the noise above three times the carrier at the density found there, and it counts the low-frequency noise of the tail DAC's output sources only through the ISF. Their pull on the frequency through the swing is left out. By the DAC's mirror ratio (about 9 at ss) it should be about a ninth of the reference diode's share in power, some 10 dB below the tail reference.
+At ss the jitter estimate is made of the pump's noise 1.35 ps, the oscillator 0.55 ps, R3 0.27 ps, the MASH 0.18 ps, R1 0.15 ps and the reference 0.08 ps, and the folding of the MASH's noise by the pump mismatch adds less than 0.001 ps with the offset current on. Of the oscillator's 0.55 ps the PTAT reference gives 0.34 ps, VVB 0.30 ps, the pair 0.17 ps and the tail reference 0.16 ps. The PTAT reference keeps more of the jitter than its level at 1 MHz suggests, because below the filter's corner its noise is what it was (-102.2 dBc/Hz at 300 kHz, against -109.0 for the tail reference), and the loop passes part of the oscillator's noise there. The pump term is mostly the offset current, which conducts in every cycle, and the longer UP pulse that it causes (1.33 ns a cycle). The reference is taken as a -150 dBc/Hz white floor, an assumption of this datasheet and not a measurement. Jitter is integrated from 10 kHz to 100 MHz with the MASH at fraction 0.999 run through the measured up and down currents, and spread off. The estimate takes the noise above three times the carrier at the density found there, and it counts the low-frequency noise of the tail DAC's output sources only through the ISF. Their pull on the frequency through the swing is left out. By the DAC's mirror ratio (about 9 at ss) it should be about a ninth of the reference diode's share in power, some 10 dB below the tail reference.
 
 The plot below gives the free-running oscillator's phase noise by source at ss, bias nodes dashed, and the locked loop's jitter by source at each corner, with the bias nodes' share of the oscillator's jitter as a bar of its own.
 
@@ -1105,7 +1121,7 @@ Limits of this edition
 Every row of the specification is met in the sign-off run named above, and ``signoff/pending`` is empty. The following were not done, and you should weigh them before you take the IP into a chip:
 
 - Only the switched bank is drawn. Every other analog block is simulated from its schematic, and its area is an estimate. The coil is a pi model.
-- Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. The figure of merit misses its stretch row at tt and ss (Phase noise and jitter).
+- Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. The figure of merit misses its stretch row at ss (Phase noise and jitter).
 - The logic is timed by the stock flow at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) views, the nearest that the kit gives to the specified ends. The sign-off tool's own timing check of a block was not run on it, and neither was an LVS of the routed logic, because the flow's ``make lvs`` fails as installed. Its power is the flow's vectorless estimate, not a simulation of its switching in lock.
 - The crossings run outside CI by ``make crossings``, once, without mismatch samples.
 - The lock detector is verified in bench ``logic`` against an emulation of the phase monitor on the model's pulse widths, not against the monitor's transistors.
