@@ -138,12 +138,12 @@ Every measured figure in the table is a transistor figure from the bench named b
      - The phase-noise estimate counted only noise that enters the tank as a current. VVB, from a Vgs multiplier of about 10 kOhm that carries 95 to 109 nV/rtHz at 1 MHz, moves the gates of the middle and high varactor sections together, and TAP, the gate resistors, VB and the tail reference move the frequency in the same way. Counted, they put L(1 MHz) at -105.4, -103.5 and -108.2 dBc/Hz at tt, ss and ff, against the -122.2, -120.0 and -124.2 dBc/Hz given before, and the jitter at ss at 2.09 ps.
      - serious for the noise figures
      - Each bias node is a source of its own: its frequency sensitivity is measured at the locked point by a run with the node moved 5 mV, and the low-frequency noise of the bias devices from ``.noise`` at the cycle's states is summed through those sensitivities. The middle and high sections take VVB through 125 kOhm and 8 pF. The tail DAC's reference diode runs at 400 uA instead of 50 uA, and its bias output and VVB's feed take the PTAT core's gate line through 25 kOhm and a 4 pF PMOS capacitor. The bias wait before the first calibration is 10 us instead of 2 us, which the tail current needs to settle from a supply step, and VF is within 0.53 mV of its level by the first band count at ss.
-     - Noise part of bench ``blocks`` (figures ``pn_<source>_1mhz_dbc`` and ``k_<node>_mhz_v``), development runs of 2026-12-23 with ``signoff sim``, schematic with the extracted bank: L(1 MHz) -117.6, -115.5 and -118.3 dBc/Hz at tt, ss and ff, with the tail reference at -129.1, -124.1 and -135.6 dBc/Hz and the PTAT reference at -128.9, -123.9 and -131.6 dBc/Hz, below the cycle's devices (-122.1, -120.0 and -124.1 dBc/Hz). Before the tail reference change the same bench gave -111.1 dBc/Hz at ss, led by the tail reference (-115.1) and the PTAT reference (-115.7). Row ``jitter`` 1.50 ps at ss (at most 2.5 ps, 1.61 ps before). Row ``fom_stretch`` -177.7, -174.7 and -179.4 dBc/Hz, missed at ss by 1.3 dB (stretch). Every row of bench ``blocks`` stays met at each corner, the run at tt on a copy whose fit of the load on VTUNE may leave 5 % of the load beyond its runs (Design failures, "Load on VTUNE with the gate bias filter"). Bench ``vco_dac``: the tail current settles within 0.1 % 5.6 to 7.0 us after a supply step at tt, ss, ff and the four crossings, and within 0.001 of a step at the end of every calibration and tracking code step. Row ``swing_matching`` 0.475 to 0.512 V (bench ``ampcal`` at tt), and row ``swing_tracking`` 0.4964 and 0.4968 V on codes 114 and 136 (bench ``tracking`` at tt). Bench ``logic``: 28 cases and the reset test pass with the 10 us bias wait.
+     - Noise part of bench ``blocks`` (figures ``pn_<source>_1mhz_dbc`` and ``k_<node>_mhz_v``), development runs of 2026-12-23 with ``signoff sim`` on the design with the tail reference change, schematic with the extracted bank: L(1 MHz) -117.5, -115.3 and -118.9 dBc/Hz at tt, ss and ff, with the tail reference at -128.3, -123.5 and -139.2 dBc/Hz and the PTAT reference at -128.2, -123.2 and -133.8 dBc/Hz, below the cycle's devices (-122.1, -120.0 and -124.2 dBc/Hz). Before the tail reference change the same bench gave -111.1 dBc/Hz at ss, led by the tail reference (-115.1) and the PTAT reference (-115.7). Row ``jitter`` 1.50 ps at ss (at most 2.5 ps, 1.61 ps before). Row ``fom_stretch`` -177.6, -174.5 and -180.0 dBc/Hz, missed at ss by 1.5 dB (stretch). Every other row of bench ``blocks`` is met at each corner, with the fit of the load on VTUNE held to the bench's 1 % bound. Bench ``vco_dac``: the tail current settles within 0.1 % 5.6 to 7.0 us after a supply step at tt, ss, ff and the four crossings, and within 0.001 of a step at the end of every calibration and tracking code step. Row ``swing_matching`` 0.475 to 0.512 V (bench ``ampcal`` at tt), and row ``swing_tracking`` 0.4964 and 0.4968 V on codes 114 and 136 (bench ``tracking`` at tt). Bench ``logic``: 28 cases and the reset test pass with the 10 us bias wait.
    * - R15
      - Bench ``blocks`` fitted R1, C1, C2, R3 and C3 from the filter alone, so the model left out about 0.7 pF on VTUNE (varactor, coil and wire, 31 to 43 % of C3) and about 0.2 pF on the pump node. With them the least phase margin at ss fell from 48.15 to 45.09 degrees, at tt from 53.05 to 50.18 and at ff from 54.21 to 51.91 (model, with the loads that bench ``blocks`` now measures, development runs of 2026-12-23 with ``signoff sim``).
      - serious
      - Bench ``blocks`` measures the load on the pump node (idle pump and wire, by AC at every ICP code with OFS off and on) and on VTUNE (two runs of the oscillator with its tank running in the band that holds 2.4 GHz, one with a 40 mV step of VTUNE), prints them as ``pump_load_pf`` and ``vtune_load_pf``, and puts them in the corner record, and the model and the plant add them beside C2 and C3. R3 was halved to 6.8 kOhm with C3 kept at 2 pF, which moves the output pole at ss from 3.3 to 6.6 MHz.
-     - Rows ``phase_margin`` and ``phase_margin_extremes`` with the loads in the record (bench ``blocks``, model, development runs of 2026-12-23 with ``signoff sim``): loads of 0.695, 0.691 and 0.762 pF on VTUNE and 0.223, 0.202 and 0.236 pF on the pump node at tt, ss and ff; least phase margin 54.06, 49.98 and 54.37 degrees at VCAL and 53.09, 50.56 and 53.99 at the extremes; rows ``bandwidth`` 0.79 to 1.15 MHz and ``bandwidth_extremes`` 0.74 to 1.22 MHz. Bench ``pump`` at ss without mismatch samples: reference spur -77.2 dBc (-83.2 before). Filter known answers with loads in ``tests/test_filter.py``, ``tests/test_loop.py`` and ``tests/test_plant.py``, and the load fit's in ``tests/test_measure_blocks.py``.
+     - Rows ``phase_margin`` and ``phase_margin_extremes`` with the loads in the record (bench ``blocks``, model, development runs of 2026-12-23 with ``signoff sim`` on the design with the tail reference change): loads of 0.693, 0.677 and 0.723 pF on VTUNE and 0.223, 0.202 and 0.236 pF on the pump node at tt, ss and ff; least phase margin 53.23, 49.36 and 54.64 degrees at VCAL and 53.55, 51.16 and 54.16 at the extremes; rows ``bandwidth`` 0.81 to 1.20 MHz and ``bandwidth_extremes`` 0.75 to 1.21 MHz. Bench ``pump`` at ss without mismatch samples: reference spur -77.2 dBc (-83.2 before). Filter known answers with loads in ``tests/test_filter.py``, ``tests/test_loop.py`` and ``tests/test_plant.py``, and the load fit's in ``tests/test_measure_blocks.py``.
    * - R16
      - The REFCLK registers took the reset directly and the constraints dropped its removal check, while the reset value enables the sequencer on the first edge after release. The LOCK status bit came from a CLKDIV register into REFCLK read data with no synchroniser.
      - moderate
