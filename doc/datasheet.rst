@@ -677,7 +677,7 @@ Loop
 
 The pump reference is a temperature-independent voltage over a resistor of R1's type, so Icp x R1 stays within 1.1 % of its 27 C value from -40 to 125 C at tt, ss and ff (bench ``bias`` at each corner and temperature).
 
-The model's filter carries both loads of the table, which sit beside C2 and C3. The load on the pump node is taken with the pump idle at every ICP code, with OFS off and on, and the largest is kept. The load on VTUNE is taken in the band that holds 2.4 GHz, at the VTUNE that gives 2.4 GHz, with the tank running at its calibrated code: VTUNE is stepped by 40 mV, and the charge that follows is fitted with a part that follows at once and a tail of 14 to 59 ns from the varactor gates' bias network, which leaves at most 0.5 % of the load beyond the runs' 150 ns after the step (at ss). The settled value is used, which is the load up to the loop's crossover and slightly more than it is near the output pole. The load was not measured at other VTUNE points or in other bands. R3 is sized against C3 and the load on VTUNE together, which puts the output pole at 8.7 MHz at tt and 6.6 MHz at ss.
+The model's filter carries both loads of the table, which sit beside C2 and C3. The load on the pump node is taken with the pump idle at every ICP code, with OFS off and on, and the largest is kept. The load on VTUNE is taken in the band that holds 2.4 GHz, at the VTUNE that gives 2.4 GHz, with the tank running at its calibrated code: VTUNE is stepped by 40 mV, and the charge that follows is fitted with a part that follows at once and a tail of 14 to 59 ns from the varactor gates' bias network. The runs end 150 ns after the step, and at most 0.5 % of the load (at ss) lies beyond them. The settled value is used, which is the load up to the loop's crossover and slightly more than it is near the output pole. The load was not measured at other VTUNE points or in other bands. R3 is sized against C3 and the load on VTUNE together, which puts the output pole at 8.7 MHz at tt and 6.6 MHz at ss.
 
 With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.81 to 1.20 MHz and a phase margin of 49.4 to 55.3 degrees at VCAL in every band at every corner (rows ``bandwidth``, 0.7 to 1.4 MHz, and ``phase_margin``, at least 45 degrees), and 0.75 to 1.21 MHz with at least 51.2 degrees at the VTUNE extremes that band choice, spread and drift allow (own rows ``bandwidth_extremes`` and ``phase_margin_extremes``). Phase margin counts half a reference period of sampling delay. These figures come from the model fed by bench ``blocks`` at tt, ss and ff on the design with the tail reference change, in development runs of 2026-12-23 with ``signoff sim`` (schematic, extracted bank). The least phase margin is at ss in band 9 at VCAL.
 
