@@ -513,7 +513,7 @@ Bench ``blocks`` takes the tuning curve of each of the 16 bands over the control
      - 1.68 steps
      - 2.91 steps
      - at least 0.333
-   * - Gain at VCAL, over the bands
+   * - Gain at VCAL, over the bands (slope of the model's curve)
      - 83 to 126 MHz/V
      - 73 to 115 MHz/V
      - 92 to 135 MHz/V
@@ -554,7 +554,7 @@ The worst tank device is the pair's NMOS, drain to source, in band 15 at the top
 Tuning measurement
 ~~~~~~~~~~~~~~~~~~
 
-Each point of a tuning curve is a run of its own at the band's trip code, and the point at VCAL is the calibration's own run with VTUNE held by FORCE. A point off VCAL settles for 4 ns and reads the frequency over the next 8 ns from the zero crossings of TP - TN. The time step is set from the expected frequency with 3 to 8 % to spare, so every run has at least 50 steps a cycle. From the operating point the tail, the detector and the varactor gates would take 30 ns or more to settle, so each run starts its slow nodes by .ic, as follows.
+Each point of a tuning curve is a run of its own at the band's trip code, and the point at VCAL is the calibration's own run with VTUNE held by FORCE. A point off VCAL settles for 4 ns and reads the frequency over the next 8 ns from the zero crossings of TP - TN. The time step gives 50 steps a cycle at the expected frequency with 3 to 8 % to spare. From the operating point the tail, the detector and the varactor gates would take 30 ns or more to settle, so each run starts its slow nodes by .ic, as follows.
 
 - The tail, the calibration voltage and the detector's nodes start where the nearest earlier run left them, averaged over whole carrier cycles.
 - VB, VVB, TAP, VF and the pair's gates start at the operating point of the run's temperature, which is where they settle whatever the tank does.
