@@ -551,6 +551,8 @@ Bench ``blocks`` takes the tuning curve of each of the 16 bands over the control
 
 The worst tank device is the pair's NMOS, drain to source, in band 15 at the top of the window, and the worst varactor device is a device of the high section, in band 15 at the bottom of the window. The varactor has three sections with staggered C-V curves, and its gate bias VVB comes from a Vgs multiplier that falls with the varactor thresholds (1.528 V at tt, 27 C, bench ``bias``), so a band holds its frequency at fixed VTUNE over temperature and a band chosen at one temperature end still locks at the other. Within a band the gain changes by at most 1.29, 1.32 and 1.38 times over VCAL ± 0.3 V at tt, ss and ff, on the model's curve through the five measured points.
 
+.. image:: tuning_curves.png
+
 Tuning measurement
 ~~~~~~~~~~~~~~~~~~
 
@@ -561,8 +563,6 @@ Each point of a tuning curve is a run of its own at the band's trip code, and th
 - Each varactor gate, and VTUNE where FORCE does not hold it, starts at its level less the start-up shift that the nearest run showed. The swing that builds up from rest moves their mean through the varactor's nonlinear capacitance (about -8 mV on the middle gates and -13 mV on the high ones at tt), and their resistors take 18 to 60 ns to remove it.
 
 Against runs of 300 ns from the operating point at the same band, code, VTUNE and time step, read over their last 12 ns, the bench reads band 0 at tt (code 104), band 15 at tt (code 143) and band 15 at ss (code 206) within 0.05 MHz at VCAL (a development script around the bench's own functions, not kept in the project). With presets carried along the chain of runs instead, band 0 read 7.5 MHz high at tt and band 15 3.4 MHz high at ss (Design failures, "Start-up shift carried along the chain").
-
-.. image:: tuning_curves.png
 
 Switched bank
 -------------
