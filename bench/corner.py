@@ -76,6 +76,7 @@ class OscillatorResult:
     drift: list = field(default_factory=list)
     trip_v: float = 0.0
     states: list = field(default_factory=list)
+    kinds: dict = field(default_factory=dict)
 
 
 def window(vdd):
@@ -180,12 +181,14 @@ def measure_oscillator(env, folder, times):
     known_hz = {}
     calibration_cpu = 0.0
     try:
-        # First band: predict from two codes, then confirm
+        # First band: predict from two codes, then confirm. The detector's levels have not settled 30 codes
+        # below the trip, and their line put it 45 mV high at tt, so the first band aims at the design trip.
         start = osc.cpu()
-        code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN)
+        code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN,
+                                               aim=mb.DESIGN_TRIP_V)
         known_hz[FIRST_BAND] = first.last.frequency
         progress(f"blocks: band {FIRST_BAND} swings {first.phases[0].swing:.4f} and {first.phases[1].swing:.4f} V "
-                 f"at codes {FIRST_CODES}, detector trips near {trip_v:.4f} V, code {code} predicted")
+                 f"at codes {FIRST_CODES}, code {code} predicted for {trip_v:.4f} V")
         calibration = mb.calibrate(osc, FIRST_BAND, code, trip_v, expected_hz(known_hz, FIRST_BAND), CALIBRATION_RUNS,
                                    prior=first, step=FIRST_STEP)
         calibration_cpu += osc.cpu() - start
@@ -211,7 +214,8 @@ def measure_oscillator(env, folder, times):
                      f"swing {run.last.swing:.4f} V")
         result.stress += stress_records_for(calibration, "band search")
 
-        # Every other band: predict from its search state, then confirm
+        # Every other band: predict from its search state, then confirm. A first run at the trip code or the
+        # code below takes two runs, so the prediction aims between them.
         errors = {}
         for band in calibration_order()[1:]:
             start = osc.cpu()
@@ -225,16 +229,17 @@ def measure_oscillator(env, folder, times):
             result.calibrations[band] = calibration
             known_hz[band] = calibration.frequency
             midpoints.append(trip_midpoint(calibration))
-            errors[band] = calibration.trip_code - 0.5 - estimate
+            errors[band] = calibration.trip_code - 1 - estimate
             progress(f"blocks: band {band} trips at code {calibration.trip_code}, swing {calibration.swing:.4f} V, "
                      f"{calibration.frequency / 1e9:.5f} GHz; {probe_text(calibration)}")
         result.trip_v = float(np.mean([value for value in midpoints if value is not None]))
         for band, calibration in result.calibrations.items():
             result.stress += stress_records_for(calibration, "amplitude calibration end")
 
-        # Tuning curves at the trip codes; the VMID point is the calibration's own phase
+        # Tuning curves at the trip codes; the VMID point is the calibration's own phase. The bands go in
+        # the calibration's order, so that each end band starts from its neighbour's start-up shifts.
         points = mb.tuning_points(osc.vmid, low, high)
-        for band in range(BANDS):
+        for band in calibration_order():
             calibration = result.calibrations[band]
             freqs, runs = mb.tuning_curve(osc, calibration, points, expected_hz(known_hz, band) * 1.03)
             result.curves[band] = (points, freqs)
@@ -247,6 +252,7 @@ def measure_oscillator(env, folder, times):
         result.drift = drift_reach(osc, env, result, known_hz)
     finally:
         result.states = list(osc.states)
+        result.kinds = dict(osc.kinds)
         cpu = osc.close()
     times["cpu_calibration_s"] = calibration_cpu
     times["cpu_oscillator_s"] = cpu - calibration_cpu
@@ -385,11 +391,15 @@ def oscillator_figures(figures, oscillator):
 
     volts, state, device, pair = tank.worst_stress(oscillator.stress)
     figures.add("stress_v", volts)
-    progress(f"blocks: worst stress {volts:.3f} V ({pair}) at {device}, {state}; "
-             f"nfet_01v8 limit {tank.NFET_LIMIT_V} V")
+    progress(f"blocks: worst stress {volts:.3f} V ({pair}) at {device}, {state}")
     for group, (value, where, name, kind) in group_worst(oscillator.stress).items():
         figures.add(f"stress_{group}_v", value)
         progress(f"blocks: worst {group} stress {value:.3f} V ({kind}) at {name}, {where}")
+    for kind, (value, where, name, pair) in tank.worst_by_kind(oscillator.stress, oscillator.kinds).items():
+        short = kind.removeprefix("sky130_fd_pr__")
+        figures.add(f"stress_{short}_v", value)
+        progress(f"blocks: worst {short} stress {value:.3f} V ({pair}) at {name}, {where}; "
+                 f"limit {tank.KIT_LIMITS_V[kind]} V")
 
     margins = [case[4] for case in oscillator.drift]
     figures.add("drift_margin_mv", min(margins))
@@ -628,7 +638,8 @@ def chosen_calibration(osc, vdd):
     tuning curve, its search run or None, window).
     """
     low, high = window(vdd)
-    code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN)
+    code, trip_v, first = mb.predict_first(osc, FIRST_BAND, FIRST_CODES, TARGET_HZ * EXPECT_MARGIN,
+                                           aim=mb.DESIGN_TRIP_V)
     known_hz = {FIRST_BAND: first.last.frequency}
     first_band = mb.calibrate(osc, FIRST_BAND, code, trip_v, expected_hz(known_hz, FIRST_BAND),
                               CALIBRATION_RUNS, prior=first, step=FIRST_STEP)
