@@ -920,7 +920,7 @@ Over W consecutive decisions the number of ones is
 
     n = W (1/2 + m/T)
 
-within one count of quantisation and the offset and gain errors below, where m is the mean of UP width - DN width over those cycles at half VDD and T is the REFCLK period. n saturates at 0 and W for |m| at or above T/2. In fractional mode with the offset current on, m is about T x Iofs / Icp (1.32 ns), so a 512-cycle window holds about 324 ones, and in integer mode about 256.
+within one count of quantisation and the offset and gain errors below, where m is the mean of UP width - DN width over those cycles at half VDD and T is the REFCLK period. n saturates at 0 and W once m reaches T/2 in either direction. In fractional mode with the offset current on, m is about T x Iofs / Icp (1.32 ns), so a 512-cycle window holds about 324 ones, and in integer mode about 256.
 
 Every current is steered through PMOS switches rather than switched on and off, so no source leaves saturation and the switching charge of the two mirror-image halves cancels. The converter compares its two integrators with each other and needs no reference voltage. Four cross-connected sinks hold the common mode of A and B near 0.8 V without adding loss to A - B. The block has 44 transistors, 17 of them in the comparator, and two MIM capacitors of 250 um2 each.
 
