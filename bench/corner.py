@@ -612,10 +612,10 @@ def blocks(env, folder):
 # Bench loop
 
 def chosen_band(env, folder, times):
-    """chosen_calibration in its own oscillator session."""
+    """chosen_calibration in its own oscillator session, and the session's kept states at its end."""
     osc = mb.Oscillator(folder, env)
     try:
-        return chosen_calibration(osc, env.vdd)
+        return chosen_calibration(osc, env.vdd) + (list(osc.states),)
     finally:
         times["cpu_oscillator_s"] = osc.close()
 
@@ -675,6 +675,24 @@ def loop_runs_module():
     return loop_runs
 
 
+def loop_loads(env, folder, states, band, calibration, vtune, pump_load_f):
+    """Loads on the pump node and on VTUNE, the latter by bench blocks' two runs in the chosen band.
+
+    states are the calibration session's, which start the runs' slow nodes where the band's own runs
+    left them. Returns (Loads, TuneLoad).
+    """
+    progress(f"loads: VTUNE stepped {mb.LOAD_STEP_V * 1e3:.0f} mV about {vtune:.4f} V in band {band}, "
+             f"code {calibration.trip_code}, tank running")
+    load = mb.tune_load(folder, env, states, band, calibration.trip_code, vtune, calibration.swing,
+                        calibration.frequency * 1.03)
+    progress(f"loads: VTUNE {load.capacitance_f * 1e12:.4f} pF settled ({load.fast_f * 1e12:.4f} pF at once, the "
+             f"rest over {load.tau_s * 1e9:.1f} ns, misfit {load.misfit_f * 1e15:.2f} fF rms), pump node "
+             f"{pump_load_f * 1e12:.4f} pF; {load.cpu_s:.1f} CPU-s")
+    loads = Loads(pump_f=pump_load_f, vtune_f=load.capacitance_f)
+    loads.check()
+    return loads, load
+
+
 def settle_length(corner, band, vtune, icp_code):
     """Reference cycles of the settling run from the model's response to its step, and the model's own count."""
     model, _ = plant.step_response(corner, band, vtune, SETTLE_STEP, SETTLE_MODEL_CYCLES, icp_code=icp_code)
@@ -691,18 +709,25 @@ def loop_bench(env, folder):
     times = {}
     progress(f"loop: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}")
     try:
-        band, calibration, curve, search, (low, high) = chosen_band(env, folder / "oscillator", times)
+        band, calibration, curve, search, (low, high), states = chosen_band(env, folder / "oscillator", times)
         vmid = curve[0][2]
         pump, values, details, reset, delay = measure_parts(env, folder / "parts", times)
         record = band_record(band, calibration, curve, search)
+        vtune = loop_model.Tuning(record).voltage(TARGET_HZ)
+
+        # Loads that the model adds beside C2 and C3
+        loads, load = loop_loads(env, folder / "loads", states, band, calibration, vtune, details["pump_load_f"])
+        times["cpu_loads_s"] = load.cpu_s
+        figures.add("pump_load_pf", loads.pump_f * 1e12)
+        figures.add("vtune_load_pf", loads.vtune_f * 1e12)
+
         corner = Corner(name=env.corner, vdd=env.vdd, temp=env.temp, vmid=vmid, tune_low=low, tune_high=high,
                         trip_v=trip_midpoint(calibration) or calibration.swing, pfd_reset_s=reset,
-                        divider_delay_s=delay, pump=pump, filter=values, bands=[record],
+                        divider_delay_s=delay, pump=pump, filter=values, loads=loads, bands=[record],
                         source=f"bench loop at {env.corner}, cells from {env.netlist.name}").check()
         path = folder / "corner.json"
         corner.to_json(path)
         code = icp.code_for_band(corner, band)
-        vtune = loop_model.Tuning(corner.band(band)).voltage(TARGET_HZ)
         progress(f"loop: corner record written to {path}; ICP code {code}, VTUNE {vtune:.4f} V for "
                  f"{TARGET_HZ / 1e9:.1f} GHz")
     except (SimulationError, ValueError) as error:
@@ -750,7 +775,7 @@ def loop_bench(env, folder):
     except (SimulationError, ValueError, RuntimeError, KeyError) as error:
         figures.fail("loop runs", error)
 
-    for name in ("cpu_oscillator_s", "cpu_pump_s", "cpu_settle_s", "cpu_cycles_s"):
+    for name in ("cpu_oscillator_s", "cpu_pump_s", "cpu_loads_s", "cpu_settle_s", "cpu_cycles_s"):
         if name in times:
             figures.add(name, times[name])
     figures.add("cpu_total_s", total_cpu())

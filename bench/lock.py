@@ -10,11 +10,12 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import corner as corner_bench  # noqa: E402
 import loop_runs as runs  # noqa: E402
 import measure_blocks as mb  # noqa: E402
-from snorel import agree, icp, measure, ngspice, plant, settling, waveform  # noqa: E402
+from snorel import agree, icp, measure, ngspice, plant, settling, tank  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
-from snorel.corner import Band, Corner  # noqa: E402
+from snorel.corner import Corner  # noqa: E402
 
 ROOT = HERE.parent
 
@@ -30,144 +31,62 @@ JUDGED_CYCLES = 20
 MODEL_CYCLES = 2000
 STOP_ALLOWANCE = 1.3
 
-# oscillator preset runs
-SETTLE = 30e-9
-WINDOW = 10e-9
-MID_BAND = 8
-FIRST_CODES = (90, 140)
-SWING_TARGET = 0.5
-TUNE_OFFSET = 0.15
-WINDOW_MARGIN = 0.4
+# Two runs this far either side of the target's VTUNE give the curve its local slope there
+LOCAL_SPAN = 0.05
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
+def merged_curve(curve, local):
+    """The calibration's curve with the local points added, each dict of VTUNE to frequency.
 
-
-def controls(vdd):
-    """Static control inputs of the analog top, each a parameter the runs can alter."""
-    lines = []
-    names = [f"B{index}" for index in range(4)] + [f"D{index}" for index in range(8)]
-    names += ["ICP0", "ICP1", "OFS", "FORCE"] + [f"P{index}" for index in range(4)]
-    for name in names:
-        lines.append(f"V{name} {name.lower()}_drive 0 {{{vdd}*{name.lower()}}}")
-        lines.append(f"R{name} {name.lower()}_drive {name.lower()} {runs.CONTROL_OHMS:g}")
-    return lines
-
-
-def settings(band, code, icp_code=0, force=0, p=8, ofs=0):
-    values = dict(zip([f"b{index}" for index in range(4)], bits(band, 4)))
-    values |= dict(zip([f"d{index}" for index in range(8)], bits(code, 8)))
-    values |= {"icp0": icp_code & 1, "icp1": icp_code >> 1, "ofs": ofs, "force": force}
-    values |= dict(zip([f"p{index}" for index in range(4)], bits(p, 4)))
-    return values
-
-
-def deck(title, vdd, values, tail):
-    """A deck of the whole analog top with VTUNE forced, for the oscillator preset runs."""
-    lines = [title,
-             f".include {ngspice.header()}",
-             f".include {ngspice.netlist()}",
-             f".include {runs.TOP}",
-             ".options method=trap klu"]
-    lines += [f".param {name}={value}" for name, value in values.items()]
-    lines += [".param vtune_set=0.9"]
-
-    # supply, and the reference held high so that the phase detector is idle
-    lines += [f"Vdd vdd 0 {vdd}", f"Vref ref_drive 0 {vdd}", f"Rref ref_drive refclk {runs.REF_OHMS:g}"]
-    lines += controls(vdd)
-
-    # analog top and its loads
-    lines += ["Xtop refclk clkdiv amp_hi ckout ckoutb vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 "
-              "icp0 icp1 ofs force p0 p1 p2 p3 vdd 0 snorel",
-              "Cout ckout 0 100f",
-              "Coutb ckoutb 0 100f",
-              "Cdiv clkdiv 0 5f",
-              "Camp amp_hi 0 5f",
-              "Vtune tune_drive 0 {vtune_set}",
-              "Rtune tune_drive vtune 10"]
-    lines.append(f".ic v(xtop.tp)={vdd + runs.KICK:.4f} v(xtop.tn)={vdd - runs.KICK:.4f}")
-    lines += tail
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def alter(values):
-    return [f"alterparam {name}={value}" for name, value in values.items()]
-
-
-def oscillator_runs(folder, vdd, points, tag):
-    """Runs the top with VTUNE forced, one run a point, and returns frequency and swing of each."""
-    tail = [".control", "set num_threads=1", "set filetype=binary"]
-    for index, (values, tune) in enumerate(points):
-        tail += alter(values) + [f"alterparam vtune_set={tune:.4f}", "reset",
-                                 f"tran {STEP:.4e} {SETTLE + WINDOW:.4e} 0 {STEP:.4e}",
-                                 f"write {tag}_{index}.raw v(xtop.tp) v(xtop.tn)"]
-    tail += ["quit", ".endc"]
-    first = points[0][0]
-    _, cpu = ngspice.run(deck(f"oscillator presets {tag}", vdd, first, tail), folder, tag)
-    results = []
-    for index in range(len(points)):
-        data = waveform.read_raw(folder / f"{tag}_{index}.raw")
-        t, tp, tn = data["time"], data["v(xtop.tp)"], data["v(xtop.tn)"]
-        late = t >= SETTLE
-        edges = measure.crossings(t, tp - tn, 0.0, "rise")
-        frequency = measure.frequency(edges, SETTLE, SETTLE + WINDOW)
-        swing = 0.5 * (tp[late].max() - tp[late].min())
-        results.append((frequency, swing))
-    return results, cpu
-
-
-def presets(folder, vdd):
-    """Finds band, tail code and the tuning curve around the target as the calibration would.
-
-    These runs are 40 ns long, before the varactor's gate bias has settled, so their frequencies
-    read high by about 1 MHz. The curve's slope is kept and its offset is taken from the pre-run.
+    A curve point nearer than half the span to a local point is dropped, so that two runs close together
+    do not set the slope between them.
     """
-    mid = vdd / 2
-    code_a, code_b = FIRST_CODES
-
-    # swing at two codes and the local band step, at mid-rail
-    points = [(settings(MID_BAND, code_a), mid), (settings(MID_BAND, code_b), mid),
-              (settings(MID_BAND - 1, code_b), mid), (settings(MID_BAND + 1, code_b), mid)]
-    first, cpu_first = oscillator_runs(folder, vdd, points, "presets_mid")
-    (f_a, swing_a), (f_b, swing_b), (f_low_band, _), (f_high_band, _) = first
-    ngspice.progress(f"lock: band {MID_BAND} at mid-rail runs at {f_b / 1e9:.4f} GHz, "
-                     f"swing {swing_a:.3f} V at code {code_a} and {swing_b:.3f} V at code {code_b}")
-    band_step = 0.5 * (f_low_band - f_high_band)
-    if band_step <= 0:
-        raise ngspice.SimulationError("the band step is not positive: a higher band code must lower the frequency")
-    band = int(np.clip(MID_BAND + round((f_b - F_TARGET) / band_step), 0, 15))
-
-    # tail code for the swing target, by a line through the two codes
-    slope = (swing_b - swing_a) / (code_b - code_a)
-    if slope <= 0:
-        raise ngspice.SimulationError("the swing does not grow with the tail code")
-    code = int(np.clip(round(code_b + (SWING_TARGET - swing_b) / slope), 1, 255))
-
-    # tuning curve of the chosen band around the target
-    tunes = (mid - TUNE_OFFSET, mid, mid + TUNE_OFFSET)
-    second, cpu_second = oscillator_runs(folder, vdd, [(settings(band, code), tune) for tune in tunes], "presets_band")
-    frequencies = [frequency for frequency, _ in second]
-    if np.any(np.diff(frequencies) <= 0):
-        raise ngspice.SimulationError("the frequency does not rise with VTUNE in the chosen band")
-    if not frequencies[0] <= F_TARGET <= frequencies[-1]:
-        raise ngspice.SimulationError(f"band {band} does not reach {F_TARGET / 1e9:.3f} GHz between "
-                                      f"VTUNE {tunes[0]:.3f} and {tunes[-1]:.3f} V")
-    swing = second[1][1]
-    ngspice.progress(f"lock: preset band {band}, tail code {code} (swing {swing:.3f} V), curve "
-                     + ", ".join(f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in zip(tunes, frequencies)))
-    return band, code, (list(tunes), frequencies), float(swing), cpu_first + cpu_second
+    points = {volt: frequency for volt, frequency in zip(*curve)
+              if all(abs(volt - other) >= 0.5 * LOCAL_SPAN for other in local)}
+    points |= local
+    volts = sorted(points)
+    freqs = [points[volt] for volt in volts]
+    if np.any(np.diff(freqs) <= 0):
+        raise ngspice.SimulationError("the frequency does not rise with VTUNE in the chosen band: "
+                                      + ", ".join(f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in zip(volts, freqs)))
+    return volts, freqs
 
 
-def corner_record(env, band, code, curve, swing, pump, values, vmid, reset, delay, shift=0.0):
+def presets(env, folder):
+    """Band, tail code and tuning curve as calibration finds them, on the oscillator with its real neighbours.
+
+    Two more runs either side of the VTUNE that holds the target give the model its local gain. Returns
+    (band, Calibration, curve, band search run or None, calibration voltage, the session's kept states,
+    CPU seconds).
+    """
+    osc = mb.Oscillator(folder, env)
+    try:
+        band, calibration, curve, search, _ = corner_bench.chosen_calibration(osc, env.vdd)
+        record = corner_bench.band_record(band, calibration, curve, search)
+        target = loop_model.Tuning(record).voltage(F_TARGET)
+        nominal = [target - LOCAL_SPAN, target + LOCAL_SPAN]
+        expect = calibration.frequency * corner_bench.EXPECT_MARGIN * 1.03
+        runs = [osc.run(band, [calibration.trip_code], tune=volt, swing=calibration.swing, expect_hz=expect)
+                for volt in nominal]
+        moved = tank.to_nominal([run.last.vtune for run in runs], [run.last.frequency for run in runs], nominal)
+        curve = merged_curve(curve, dict(zip(nominal, moved)))
+        states = list(osc.states)
+        vmid = osc.vmid
+    finally:
+        cpu = osc.close()
+    ngspice.progress(f"lock: preset band {band}, tail code {calibration.trip_code} (swing {calibration.swing:.3f} V), "
+                     "curve " + ", ".join(f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in zip(*curve)))
+    return band, calibration, curve, search, vmid, states, cpu
+
+
+def corner_record(env, band, calibration, curve, search, pump, values, loads, vmid, reset, delay, shift=0.0):
     """The corner record of the lock bench's own measurements, one band, its curve moved by shift."""
     tunes, frequencies = curve
-    record = Band(band=band, tune_v=[float(v) for v in tunes], freq_hz=[float(f) + shift for f in frequencies],
-                  swing_codes=[code], swing_v=[swing], trip_code=code, cal_swing_v=swing)
-    return Corner(name=env.corner, vdd=env.vdd, temp=env.temp, vmid=vmid, tune_low=WINDOW_MARGIN,
-                  tune_high=env.vdd - WINDOW_MARGIN, trip_v=SWING_TARGET, pfd_reset_s=reset,
-                  divider_delay_s=delay, pump=pump, filter=values, bands=[record],
+    record = corner_bench.band_record(band, calibration, (tunes, [f + shift for f in frequencies]), search)
+    low, high = corner_bench.window(env.vdd)
+    return Corner(name=env.corner, vdd=env.vdd, temp=env.temp, vmid=vmid, tune_low=low, tune_high=high,
+                  trip_v=corner_bench.trip_midpoint(calibration) or calibration.swing, pfd_reset_s=reset,
+                  divider_delay_s=delay, pump=pump, filter=values, loads=loads, bands=[record],
                   source=f"bench lock at {env.corner}, presets moved to the settled pre-run").check()
 
 
@@ -226,19 +145,24 @@ def main():
     vdd = env.vdd
     times = {}
 
-    # presets from short oscillator runs
-    band, code, curve, swing, times["cpu_presets_s"] = presets(folder, vdd)
+    # presets as calibration finds them
+    band, calibration, curve, search, vmid, states, times["cpu_presets_s"] = presets(env, folder / "oscillator")
 
     # pump currents, filter values, reset pulse and divider delay, for the model
     pump, values, details, cpu_pump = mb.pump_and_filter(folder, env)
     reset, _, cpu_pfd = mb.pfd_reset(folder, env)
     delay, _, cpu_divider = mb.divider_delay(folder, env)
     times["cpu_parts_s"] = cpu_pump + cpu_pfd + cpu_divider
-    vmid = details["vmid"]
-    corner = corner_record(env, band, code, curve, swing, pump, values, vmid, reset, delay)
+
+    # loads on the pump node and VTUNE, which the model adds beside C2 and C3
+    tune = loop_model.Tuning(corner_bench.band_record(band, calibration, curve, search)).voltage(F_TARGET)
+    loads, load = corner_bench.loop_loads(env, folder / "loads", states, band, calibration, tune,
+                                          details["pump_load_f"])
+    times["cpu_loads_s"] = load.cpu_s
+
+    corner = corner_record(env, band, calibration, curve, search, pump, values, loads, vmid, reset, delay)
     tuning = loop_model.Tuning(corner.band(band))
     icp_code = icp.code_for_band(corner, band)
-    tune = tuning.voltage(F_TARGET)
     ngspice.progress(f"lock: calibration voltage {vmid:.4f} V, ICP code {icp_code}, pump "
                      f"{pump.up_a[icp_code] * 1e6:.1f}/{pump.down_a[icp_code] * 1e6:.1f} uA, reset "
                      f"{reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
@@ -252,14 +176,14 @@ def main():
     period = N / F_TARGET
     stop = (runs.FIRST_EDGE_RUN + runs.PRE_RUN + runs.VTUNE_SETTLE
             + (math.ceil(STOP_ALLOWANCE * cycles) + 4) * period)
-    top = runs.Top(folder, env, band, code, icp_code, tune, stop, name="lock")
+    top = runs.Top(folder, env, band, calibration.trip_code, icp_code, tune, stop, name="lock")
     try:
         data, settled, held, residual = runs.settle_oscillator(top, tuning, label="lock")
         times["cpu_pre_run_s"] = top.cpu()
 
         # Move the presets' curve to the settled frequency, and take the pump code from it
         shift = settled - tuning.frequency(held)
-        corner = corner_record(env, band, code, curve, swing, pump, values, vmid, reset, delay, shift)
+        corner = corner_record(env, band, calibration, curve, search, pump, values, loads, vmid, reset, delay, shift)
         chosen = icp.code_for_band(corner, band)
         if chosen != icp_code:
             top.set_icp(chosen)
@@ -284,9 +208,9 @@ def main():
 
     # lock figures over the judged window
     t = data["time"]
-    tank = data["v(xtop.tp)"] - data["v(xtop.tn)"]
-    errors, result, figures = judge(t, data["v(refclk)"], data["v(clkdiv)"], tank, data["v(vtune)"], data["i(vdd)"],
-                                    vdd, first - 0.5 * PERIOD, cycles)
+    tank_voltage = data["v(xtop.tp)"] - data["v(xtop.tn)"]
+    errors, result, figures = judge(t, data["v(refclk)"], data["v(clkdiv)"], tank_voltage, data["v(vtune)"],
+                                    data["i(vdd)"], vdd, first - 0.5 * PERIOD, cycles)
 
     # the model's response to the same step, over the whole run
     model, error_pct = model_step(corner, band, top.hold, errors, icp_code)
@@ -300,10 +224,12 @@ def main():
     ngspice.progress("lock: " + settling.describe(result))
 
     print(f"preset_band = {band}")
-    print(f"preset_code = {code}")
+    print(f"preset_code = {calibration.trip_code}")
     print(f"icp_code = {icp_code}")
-    print(f"preset_swing_v = {swing:.4f}")
+    print(f"preset_swing_v = {calibration.swing:.4f}")
     print(f"preset_offset_mhz = {-shift / 1e6:.4f}")
+    print(f"pump_load_pf = {loads.pump_f * 1e12:.4f}")
+    print(f"vtune_load_pf = {loads.vtune_f * 1e12:.4f}")
     print(f"lock_vtune_v = {top.hold:.5f}")
     print(f"pre_run_error_ppm = {residual:.2f}")
     print(f"model_cycles = {model_cycles}")

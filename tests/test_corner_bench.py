@@ -2,6 +2,7 @@
 
 import importlib.util
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -233,6 +234,34 @@ def test_chosen_calibration_searches_calibrates_and_tunes_the_band_for_2g4():
     assert freqs[2] == pytest.approx(2.404e9)
     searched = [entry[0] for entry in fake.runs if entry[2] is None and len(entry[1]) == 1 and entry[0] != 8]
     assert sorted(set(searched)) == [9, 10, 12]
+
+
+class ClosingTank(BandedTank):
+    """BandedTank in a session of its own that keeps a state a run."""
+
+    def __init__(self, folder, env):
+        super().__init__()
+        self.states = [(27.0, 8, 100, None, {"vvb": 1.52})]
+        self.closed = False
+
+    def run(self, band, codes, tune=None, temp=None, swing=0.5, expect_hz=2.4e9, decide=False):
+        self.states.append((27.0, band, codes[-1], tune, {"vvb": 1.53}))
+        return super().run(band, codes, tune, temp, swing, expect_hz, decide)
+
+    def close(self):
+        self.closed = True
+        return 78.0
+
+
+def test_chosen_band_gives_the_session_states_for_the_load_runs(monkeypatch):
+    made = []
+    monkeypatch.setattr(bench.mb, "Oscillator", lambda folder, env: made.append(ClosingTank(folder, env)) or made[-1])
+    env = SimpleNamespace(vdd=1.8)
+    times = {}
+    band, calibration, _, _, window, states = bench.chosen_band(env, Path("oscillator"), times)
+    assert band == 8 and calibration.trip_code == 108 and window == (0.4, 1.4)
+    assert states == made[0].states and len(states) == len(made[0].runs) + 1
+    assert made[0].closed and times["cpu_oscillator_s"] == 78.0
 
 
 # Settling run length

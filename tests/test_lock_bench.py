@@ -214,12 +214,119 @@ def test_run_length_follows_the_pump_code():
     assert lock.run_length(corner, 7, 0.95, 0)[1] > lock.run_length(corner, 7, 0.95, 2)[1]
 
 
-def test_corner_record_moves_the_curve_and_keeps_the_band():
+def calibration(band=7, trip=119, swing=0.51, below=0.47, frequency=2.3966e9):
+    phase = lock.mb.Phase(trip, 0.0, 1.0, frequency, swing, 0.818, [True], 0.0, {})
+    return lock.mb.Calibration(band, trip, phase, set(), {trip - 1: False, trip: True},
+                               {trip - 1: below, trip: swing}, [trip, trip - 1])
+
+
+def test_corner_record_moves_the_curve_and_carries_the_loads():
+    from snorel.corner import Loads
+
     corner = corner_case()
     env = lock.mb.Env("tt", 1.8, 27.0, Path("h.spice"), Path("n.spice"))
     curve = ([0.75, 0.9, 1.05], [2.382e9, 2.401e9, 2.422e9])
-    record = lock.corner_record(env, 7, 119, curve, 0.51, corner.pump, corner.filter, 0.88, 215e-12, 767e-12,
-                                shift=-1.2e6)
+    loads = Loads(pump_f=0.22e-12, vtune_f=0.69e-12)
+    record = lock.corner_record(env, 7, calibration(), curve, None, corner.pump, corner.filter, loads, 0.818,
+                                215e-12, 767e-12, shift=-1.2e6)
     assert record.band(7).freq_hz == pytest.approx([2.3808e9, 2.3998e9, 2.4208e9])
-    assert record.band(7).trip_code == 119 and record.vmid == 0.88
+    assert record.band(7).trip_code == 119 and record.vmid == 0.818
     assert (record.tune_low, record.tune_high) == (0.4, pytest.approx(1.4))
+    assert record.trip_v == pytest.approx(0.49)
+    assert (record.loads.pump_f, record.loads.vtune_f) == (0.22e-12, 0.69e-12)
+
+
+# presets
+
+
+def test_merged_curve_adds_the_local_points_and_drops_a_near_one():
+    curve = ([0.4, 0.6, 0.8, 1.1, 1.4], [2.36e9, 2.38e9, 2.396e9, 2.426e9, 2.448e9])
+    volts, freqs = lock.merged_curve(curve, {0.82: 2.3985e9, 0.92: 2.4087e9})
+    assert volts == [0.4, 0.6, 0.82, 0.92, 1.1, 1.4]
+    assert freqs == [2.36e9, 2.38e9, 2.3985e9, 2.4087e9, 2.426e9, 2.448e9]
+
+
+def test_merged_curve_keeps_a_point_half_the_span_away():
+    curve = ([0.4, 0.8, 1.4], [2.36e9, 2.396e9, 2.448e9])
+    volts, _ = lock.merged_curve(curve, {0.8 + 0.5 * lock.LOCAL_SPAN + 1e-6: 2.3985e9})
+    assert len(volts) == 4
+
+
+def test_merged_curve_that_falls_fails():
+    curve = ([0.4, 0.6, 1.1, 1.4], [2.36e9, 2.38e9, 2.426e9, 2.448e9])
+    with pytest.raises(lock.ngspice.SimulationError, match="does not rise"):
+        lock.merged_curve(curve, {0.82: 2.3985e9, 0.92: 2.3975e9})
+
+
+class BandedOscillator:
+    """A made-up oscillator of 16 bands: 27 MHz apart, 100 MHz/V, 4 mV a code less 1 % a band."""
+
+    vmid = 0.9
+
+    def __init__(self, folder, env):
+        self.runs = []
+        self.states = [(27.0, 8, 100, None, {"vvb": 1.52})]
+        self.closed = False
+
+    def run(self, band, codes, tune=None, temp=None, swing=0.5, expect_hz=2.4e9, decide=False):
+        self.runs.append((band, list(codes), tune))
+        phases = []
+        for code in codes:
+            vtune = 0.9 if tune is None else tune
+            frequency = 2.62e9 - 27e6 * band + 100e6 * (vtune - 0.9)
+            amplitude = 0.004 * code * (1 - 0.01 * (band - 8))
+            phases.append(lock.mb.Phase(code, 0.0, 1.0, frequency, amplitude, vtune, [amplitude >= 0.43] * 2,
+                                        0.43 - amplitude, {}))
+        self.states.append((27.0, band, codes[-1], tune, {"vvb": 1.53}))
+        return lock.mb.OscillatorRun(band, tune, 27.0, phases, set(), Path("none.raw"))
+
+    def close(self):
+        self.closed = True
+        return 42.0
+
+
+def test_presets_calibrate_then_add_two_runs_about_the_target(monkeypatch):
+    made = []
+
+    def oscillator(folder, env):
+        made.append(BandedOscillator(folder, env))
+        return made[-1]
+
+    monkeypatch.setattr(lock.mb, "Oscillator", oscillator)
+    env = lock.mb.Env("tt", 1.8, 27.0, Path("h.spice"), Path("n.spice"))
+    band, found, (volts, freqs), _, vmid, states, cpu = lock.presets(env, Path("presets"))
+    fake = made[0]
+    assert band == 8 and found.trip_code == 108 and vmid == 0.9 and cpu == 42.0 and fake.closed
+
+    # 2.404 GHz at VMID and 100 MHz/V put the target at 0.86 V, and the run at 0.91 V replaces VMID's point
+    assert volts == pytest.approx([0.4, 0.65, 0.81, 0.91, 1.15, 1.4])
+    assert np.interp(0.86, volts, freqs) == pytest.approx(2.4e9, abs=1e3)
+    assert fake.runs[-2:] == [(8, [108], pytest.approx(0.81)), (8, [108], pytest.approx(0.91))]
+    assert states == fake.states and len(states) == len(fake.runs) + 1
+
+
+# loads
+
+
+def test_loop_loads_step_the_band_at_its_trip_code(monkeypatch):
+    seen = {}
+
+    def tune_load(folder, env, states, band, code, vtune, swing, expect_hz):
+        seen.update(band=band, code=code, vtune=vtune, swing=swing, expect_hz=expect_hz, states=states)
+        return lock.mb.TuneLoad(0.69e-12, 0.64e-12, 75e-9, 2e-15, band, vtune, 110.0)
+
+    monkeypatch.setattr(lock.mb, "tune_load", tune_load)
+    env = lock.mb.Env("tt", 1.8, 27.0, Path("h.spice"), Path("n.spice"))
+    loads, load = lock.corner_bench.loop_loads(env, Path("loads"), ["state"], 7, calibration(), 0.8712, 0.223e-12)
+    assert (loads.pump_f, loads.vtune_f) == (0.223e-12, 0.69e-12)
+    assert load.cpu_s == 110.0
+    assert seen == {"band": 7, "code": 119, "vtune": 0.8712, "swing": 0.51,
+                    "expect_hz": pytest.approx(2.3966e9 * 1.03), "states": ["state"]}
+
+
+def test_loop_loads_refuse_a_load_that_is_not_positive(monkeypatch):
+    monkeypatch.setattr(lock.mb, "tune_load", lambda *args: lock.mb.TuneLoad(-0.1e-12, 0.1e-12, 75e-9, 2e-15, 7,
+                                                                             0.87, 1.0))
+    env = lock.mb.Env("tt", 1.8, 27.0, Path("h.spice"), Path("n.spice"))
+    with pytest.raises(ValueError, match="vtune_f"):
+        lock.corner_bench.loop_loads(env, Path("loads"), [], 7, calibration(), 0.87, 0.22e-12)
