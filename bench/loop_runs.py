@@ -123,7 +123,7 @@ def control_levels(band, code, icp_code, p=INTEGER_P):
     return levels
 
 
-def top_deck(env, band, code, icp_code, vtune, title="whole analog top"):
+def top_deck(env, band, code, icp_code, vtune, title="whole analog top", saved=SAVED):
     """The analog top with its logic inputs, reference, loads and the filter hold."""
     vdd = env.vdd
     lines = [title, f".include {env.header}", f".include {env.netlist}", f".include {TOP}",
@@ -149,14 +149,14 @@ def top_deck(env, band, code, icp_code, vtune, title="whole analog top"):
         lines.append(f"Rhold{index} hold {node} {ohms:g}")
     lines += ["", f".ic v(xtop.tp)={vdd + KICK:.4f} v(xtop.tn)={vdd - KICK:.4f} "
               + " ".join(f"v({node})={vtune:.6f}" for node in ("vtune",) + tuple(HELD)),
-              ".save " + " ".join(SAVED), "", ".control", "set num_threads=1", "set filetype=binary", ".endc", ".end"]
+              ".save " + " ".join(saved), "", ".control", "set num_threads=1", "set filetype=binary", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 class Top:
     """One pipe-mode ngspice session of the whole top, paused and resumed between the parts of a run."""
 
-    def __init__(self, folder, env, band, code, icp_code, vtune, stop, name="top"):
+    def __init__(self, folder, env, band, code, icp_code, vtune, stop, name="top", saved=SAVED):
         self.folder = Path(folder)
         self.vdd = env.vdd
         self.hold = vtune
@@ -164,12 +164,13 @@ class Top:
         self.stop_time = stop
         self.ref_lag = 0.0
         self.reference = None
-        self.session = mb.Session(top_deck(env, band, code, icp_code, vtune), self.folder, name)
+        self.saved = tuple(saved)
+        self.session = mb.Session(top_deck(env, band, code, icp_code, vtune, saved=self.saved), self.folder, name)
 
     def read(self, name):
-        self.session.send([f"write {name}.raw " + " ".join(SAVED)])
+        self.session.send([f"write {name}.raw " + " ".join(self.saved)])
         data = waveform.read_raw(self.folder / f"{name}.raw")
-        missing = [vector for vector in SAVED if vector not in data]
+        missing = [vector for vector in self.saved if vector not in data]
         if missing:
             raise SimulationError(f"{name}.raw lacks {', '.join(missing)}")
         return data
@@ -206,7 +207,12 @@ class Top:
         return float(falls[0])
 
     def start(self, first_fall, pause):
-        """Run from the start with REFCLK falling with CLKDIV, up to a pause."""
+        """Run from the start with REFCLK falling with CLKDIV, up to a pause.
+
+        The REFCLK source is placed before the run begins, so that ngspice puts a breakpoint on every
+        corner of its edges. A source first moved during a run gets none, and a lock run at tt without
+        them ended with its phase error about 5 ps lower.
+        """
         self.set_reference(first_fall)
         self.session.send([f"stop when time > {pause:.6e}", f"tran {STEP:.4e} {self.stop_time:.6e} 0 {STEP:.4e}"])
 

@@ -180,6 +180,13 @@ def test_top_deck_sets_one_thread_and_holds_the_filter():
     assert "Vicp0 icp0_drive 0 dc 0" in deck and "Vicp1 icp1_drive 0 dc 1.8" in deck
 
 
+def test_top_deck_saves_the_vectors_asked_for():
+    env = SimpleNamespace(vdd=1.8, header=Path("/h.spice"), netlist=Path("/n.spice"))
+    saved = runs.SAVED + ("v(xtop.vvb)",)
+    assert ".save " + " ".join(saved) + "\n" in runs.top_deck(env, 7, 119, 1, 0.87, saved=saved)
+    assert ".save " + " ".join(runs.SAVED) + "\n" in runs.top_deck(env, 7, 119, 1, 0.87)
+
+
 class Recorder:
     def __init__(self):
         self.commands = []
@@ -242,3 +249,13 @@ def test_reference_lag_leaves_out_the_falls_of_a_replaced_schedule():
     top.reference = (FIRST + 4 * PERIOD, 0.0)
     data, _ = paused_data(6e-9, moved=190e-12)
     assert top.reference_lag(data) == pytest.approx(3e-12, abs=0.2e-12)
+
+
+
+def test_start_places_refclk_before_the_run_begins():
+    top = paused_top()
+    top.start(FIRST, 150e-9)
+    commands = top.session.commands
+    assert commands[0].startswith("alter @vref[pulse]")
+    assert float(commands[0].split()[6]) == pytest.approx(FIRST - runs.REF_EDGE / 2, abs=1e-15)
+    assert commands[1:] == [f"stop when time > {150e-9:.6e}", f"tran {STEP:.4e} {1e-6:.6e} 0 {STEP:.4e}"]
