@@ -686,16 +686,16 @@ def loop_runs_module():
     return loop_runs
 
 
-def loop_loads(env, folder, states, band, calibration, vtune, pump_load_f):
+def loop_loads(env, folder, states, band, calibration, vtune, pump_load_f, hold=mb.LOAD_HOLD):
     """Loads on the pump node and on VTUNE, the latter by bench blocks' two runs in the chosen band.
 
     states are the calibration session's, which start the runs' slow nodes where the band's own runs
-    left them. Returns (Loads, TuneLoad).
+    left them, and hold is how long the runs go on after the step. Returns (Loads, TuneLoad).
     """
     progress(f"loads: VTUNE stepped {mb.LOAD_STEP_V * 1e3:.0f} mV about {vtune:.4f} V in band {band}, "
              f"code {calibration.trip_code}, tank running")
     load = mb.tune_load(folder, env, states, band, calibration.trip_code, vtune, calibration.swing,
-                        calibration.frequency * 1.03)
+                        calibration.frequency * 1.03, hold=hold)
     progress(f"loads: VTUNE {load.capacitance_f * 1e12:.4f} pF settled ({load.fast_f * 1e12:.4f} pF at once, the "
              f"rest over {load.tau_s * 1e9:.1f} ns, misfit {load.misfit_f * 1e15:.2f} fF rms), pump node "
              f"{pump_load_f * 1e12:.4f} pF; {load.cpu_s:.1f} CPU-s")

@@ -34,6 +34,14 @@ STOP_ALLOWANCE = 1.3
 # Two runs this far either side of the target's VTUNE give the curve its local slope there
 LOCAL_SPAN = 0.05
 
+# The load on VTUNE settles with a tail of about 26 ns at tt, so 100 ns after the step leaves 2 % of that
+# tail, 0.1 % of the load. The fit fails where more than 1 % is left.
+LOAD_HOLD = 100e-9
+
+# Bias nodes that move the frequency, and the amplitude detector and comparator, saved beside the loop's nodes
+BIAS_NODES = {"vvb": "v(xtop.vvb)", "vf": "v(xtop.xvco.xvar.vf)", "tap": "v(xtop.xvco.xvar.tap)", "vb": "v(xtop.vb)",
+              "det": "v(xtop.det)", "amp_hi": "v(amp_hi)"}
+
 
 def merged_curve(curve, local):
     """The calibration's curve with the local points added, each dict of VTUNE to frequency.
@@ -41,7 +49,12 @@ def merged_curve(curve, local):
     A curve point nearer than half the span to a local point is dropped, so that two runs close together
     do not set the slope between them.
     """
-    points = {volt: frequency for volt, frequency in zip(*curve)
+    tunes, frequencies = curve
+    if len(tunes) != len(frequencies) or not np.all(np.isfinite(list(tunes) + list(frequencies)
+                                                                 + list(local) + list(local.values()))):
+        raise ngspice.SimulationError(f"the curve of {len(tunes)} VTUNE and {len(frequencies)} frequency points, "
+                                      f"with {len(local)} local points, is not a finite series of pairs")
+    points = {volt: frequency for volt, frequency in zip(tunes, frequencies)
               if all(abs(volt - other) >= 0.5 * LOCAL_SPAN for other in local)}
     points |= local
     volts = sorted(points)
@@ -157,7 +170,7 @@ def main():
     # loads on the pump node and VTUNE, which the model adds beside C2 and C3
     tune = loop_model.Tuning(corner_bench.band_record(band, calibration, curve, search)).voltage(F_TARGET)
     loads, load = corner_bench.loop_loads(env, folder / "loads", states, band, calibration, tune,
-                                          details["pump_load_f"])
+                                          details["pump_load_f"], hold=LOAD_HOLD)
     times["cpu_loads_s"] = load.cpu_s
 
     corner = corner_record(env, band, calibration, curve, search, pump, values, loads, vmid, reset, delay)
@@ -176,7 +189,8 @@ def main():
     period = N / F_TARGET
     stop = (runs.FIRST_EDGE_RUN + runs.PRE_RUN + runs.VTUNE_SETTLE
             + (math.ceil(STOP_ALLOWANCE * cycles) + 4) * period)
-    top = runs.Top(folder, env, band, calibration.trip_code, icp_code, tune, stop, name="lock")
+    top = runs.Top(folder, env, band, calibration.trip_code, icp_code, tune, stop, name="lock",
+                   saved=runs.SAVED + tuple(BIAS_NODES.values()))
     try:
         data, settled, held, residual = runs.settle_oscillator(top, tuning, label="lock")
         times["cpu_pre_run_s"] = top.cpu()
@@ -217,8 +231,15 @@ def main():
     step = {"generator": "bench/lock.py", "step_s": first, "vtune_v": top.hold, "icp_code": icp_code,
             "cycles": cycles, "window_cycles": JUDGED_CYCLES, "level_s": result.level_s,
             "step_size_s": result.step_s, "settled": result.settled,
-            "model_errors_s": [float(value) for value in model]}
+            "errors_s": [float(value) for value in errors], "model_errors_s": [float(value) for value in model]}
+    grid = np.arange(PERIOD, t[-1], PERIOD)
+    step["bias_times_s"] = [float(value) for value in grid]
+    for name, vector in BIAS_NODES.items():
+        step[f"{name}_v"] = [float(value) for value in runs.values_before(t, data[vector], grid)]
     (folder / "lock_step.json").write_text(json.dumps(step) + "\n")
+    ngspice.progress("lock: bias nodes every 0.5 us from 10 ns, less their value at 10 ns (mV): " + "; ".join(
+        f"{name} " + " ".join(f"{(value - step[f'{name}_v'][0]) * 1e3:+.3f}" for value in step[f"{name}_v"][::50])
+        for name in BIAS_NODES))
     ngspice.progress("lock: phase error every ten cycles, run / model (ps): " + ", ".join(
         f"{run * 1e12:.1f}/{fit * 1e12:.1f}" for run, fit in zip(errors[::10], model[::10])))
     ngspice.progress("lock: " + settling.describe(result))

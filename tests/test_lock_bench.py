@@ -258,6 +258,16 @@ def test_merged_curve_that_falls_fails():
         lock.merged_curve(curve, {0.82: 2.3985e9, 0.92: 2.3975e9})
 
 
+@pytest.mark.parametrize("curve, local", [
+    (([0.4, 0.8, 1.4], [2.36e9, 2.396e9]), {0.9: 2.405e9}),
+    (([0.4, 0.8, 1.4], [2.36e9, float("nan"), 2.448e9]), {0.9: 2.405e9}),
+    (([0.4, 0.8, 1.4], [2.36e9, 2.396e9, 2.448e9]), {0.9: float("inf")}),
+])
+def test_merged_curve_refuses_a_garbled_curve(curve, local):
+    with pytest.raises(lock.ngspice.SimulationError, match="not a finite series"):
+        lock.merged_curve(curve, local)
+
+
 class BandedOscillator:
     """A made-up oscillator of 16 bands: 27 MHz apart, 100 MHz/V, 4 mV a code less 1 % a band."""
 
@@ -311,22 +321,35 @@ def test_presets_calibrate_then_add_two_runs_about_the_target(monkeypatch):
 def test_loop_loads_step_the_band_at_its_trip_code(monkeypatch):
     seen = {}
 
-    def tune_load(folder, env, states, band, code, vtune, swing, expect_hz):
-        seen.update(band=band, code=code, vtune=vtune, swing=swing, expect_hz=expect_hz, states=states)
+    def tune_load(folder, env, states, band, code, vtune, swing, expect_hz, hold):
+        seen.update(band=band, code=code, vtune=vtune, swing=swing, expect_hz=expect_hz, states=states, hold=hold)
         return lock.mb.TuneLoad(0.69e-12, 0.64e-12, 75e-9, 2e-15, band, vtune, 110.0)
 
     monkeypatch.setattr(lock.mb, "tune_load", tune_load)
     env = lock.mb.Env("tt", 1.8, 27.0, Path("h.spice"), Path("n.spice"))
-    loads, load = lock.corner_bench.loop_loads(env, Path("loads"), ["state"], 7, calibration(), 0.8712, 0.223e-12)
+    loads, load = lock.corner_bench.loop_loads(env, Path("loads"), ["state"], 7, calibration(), 0.8712, 0.223e-12,
+                                               hold=lock.LOAD_HOLD)
     assert (loads.pump_f, loads.vtune_f) == (0.223e-12, 0.69e-12)
     assert load.cpu_s == 110.0
-    assert seen == {"band": 7, "code": 119, "vtune": 0.8712, "swing": 0.51,
+    assert seen == {"band": 7, "code": 119, "vtune": 0.8712, "swing": 0.51, "hold": 100e-9,
                     "expect_hz": pytest.approx(2.3966e9 * 1.03), "states": ["state"]}
+
+    # bench loop keeps bench blocks' hold
+    lock.corner_bench.loop_loads(env, Path("loads"), ["state"], 7, calibration(), 0.8712, 0.223e-12)
+    assert seen["hold"] == lock.mb.LOAD_HOLD == 150e-9
+
+
+def test_loop_loads_refuse_a_pump_load_that_is_not_a_number(monkeypatch):
+    monkeypatch.setattr(lock.mb, "tune_load", lambda *args, hold: lock.mb.TuneLoad(0.69e-12, 0.64e-12, 75e-9, 2e-15,
+                                                                                   7, 0.87, 1.0))
+    env = lock.mb.Env("tt", 1.8, 27.0, Path("h.spice"), Path("n.spice"))
+    with pytest.raises(ValueError, match="pump_f"):
+        lock.corner_bench.loop_loads(env, Path("loads"), [], 7, calibration(), 0.87, float("nan"))
 
 
 def test_loop_loads_refuse_a_load_that_is_not_positive(monkeypatch):
-    monkeypatch.setattr(lock.mb, "tune_load", lambda *args: lock.mb.TuneLoad(-0.1e-12, 0.1e-12, 75e-9, 2e-15, 7,
-                                                                             0.87, 1.0))
+    monkeypatch.setattr(lock.mb, "tune_load", lambda *args, hold: lock.mb.TuneLoad(-0.1e-12, 0.1e-12, 75e-9, 2e-15,
+                                                                                   7, 0.87, 1.0))
     env = lock.mb.Env("tt", 1.8, 27.0, Path("h.spice"), Path("n.spice"))
     with pytest.raises(ValueError, match="vtune_f"):
         lock.corner_bench.loop_loads(env, Path("loads"), [], 7, calibration(), 0.87, 0.22e-12)
