@@ -667,7 +667,28 @@ With the ICP table above, the model gives a closed-loop -3 dB bandwidth of 0.79 
 
 The loop's response to a phase step of about 200 ps is run on transistors at tt (bench ``lock``) and with a behavioural oscillator and divider fitted at each corner around the transistor phase detector, pump and filter (bench ``loop``). Each run is judged on its last 20 reference cycles, the judged window. The settled level is the mean phase error over the window, and the step is the first error less that level. A run has settled when every error in the window lies within 2 % of the step from the level and a straight line fitted to the window drifts by less than 2 ppm. Each run takes the number of cycles at which the model's response to the same step meets this criterion with half of each limit, computed from the run's own corner record before the run starts, and a bench whose run has not settled by then fails. The settling times run from the step to the first reference edge after which every error stays within 20 ps, or within 2 % of the step, of the level.
 
-In bench ``lock`` the whole top runs in integer mode in band 7, with the extracted bank, from a step placed after the oscillator has settled. Its frequency error is taken from the tank's zero crossings over the window (row ``lock_typical``, at most 100 ppm), its phase error is the largest in the window (row ``lock_typical_phase``, at most 50 ps), and the model's response is compared with the whole run (row ``agree_typical``, at most 20 %). In bench ``loop`` the frequency error is the window's drift (row ``lock_corners``), and the model is compared with the whole settling run (row ``agree``). The figures below come from development runs of 2026-12-23 with ``signoff sim``, the transistor runs from the schematic with the bank extracted.
+In bench ``lock`` the whole top runs in integer mode in band 7, with the extracted bank, from a step placed after a pre-run of 0.36 us with the filter held. Its frequency error is taken from the tank's zero crossings over the window (row ``lock_typical``, at most 100 ppm), its phase error is the largest in the window (row ``lock_typical_phase``, at most 50 ps), and the model's response is compared with the whole run (row ``agree_typical``, at most 20 %). In bench ``loop`` the frequency error is the window's drift (row ``lock_corners``), and the model is compared with the whole settling run (row ``agree``). The figures below come from development runs of 2026-12-23 with ``signoff sim``, the transistor runs from the schematic with the bank extracted.
+
+Each of the two benches takes the band, tail code and tuning curve from its own run of the calibration, and measures the loads of the filter in its own runs, the load on the pump node from its AC runs of the idle pump and the load on VTUNE from two runs of the oscillator in the chosen band at the VTUNE of 2.4 GHz, one with a 40 mV step. Its corner record carries both, so the model that sets its cycle count and that it is compared with has them beside C2 and C3. Bench ``lock`` holds its two load runs 100 ns after the step instead of 150 ns, because the load's tail is about 26 ns at tt.
+
+.. list-table:: Loads measured by benches ``lock`` and ``loop``
+   :header-rows: 1
+
+   * - Bench, corner
+     - Pump node
+     - VTUNE
+   * - ``lock``, tt
+     - 0.223 pF
+     - 0.697 pF
+   * - ``loop``, tt
+     - 0.223 pF
+     - 0.695 pF
+   * - ``loop``, ss
+     - 0.202 pF
+     - 0.678 pF
+   * - ``loop``, ff
+     - 0.236 pF
+     - 0.723 pF
 
 .. list-table::
    :header-rows: 1
@@ -682,43 +703,45 @@ In bench ``lock`` the whole top runs in integer mode in band 7, with the extract
      - Model against run
      - CPU time
    * - Whole loop, tt
-     - 359, 407
-     - 1.55 us
-     - 3.39 us
-     - +0.12 ps
-     - +1.69 ppm
-     - 0.31 ps
-     - 13.59 %
-     - 2,050 s
+     - 354, 405
+     - 1.08 us
+     - 1.52 us
+     - +6.63 ps
+     - -0.09 ppm
+     - 6.64 ps
+     - 8.63 %
+     - 2,031 s
    * - Behavioural, tt
-     - 347, 401
-     - 1.26 us
-     - 2.36 us
-     - +8.03 ps
-     - -1.45 ppm
-     - 8.23 ps
-     - 5.48 %
-     - 87 s
+     - 348, 402
+     - 1.27 us
+     - 2.41 us
+     - +7.83 ps
+     - -0.94 ppm
+     - 7.92 ps
+     - 4.45 %
+     - 95 s
    * - Behavioural, ss
      - 386, 468
      - 1.14 us
-     - 2.74 us
-     - +14.26 ps
+     - 2.78 us
+     - +14.01 ps
      - -0.23 ppm
-     - 14.37 ps
-     - 7.99 %
-     - 90 s
+     - 14.11 ps
+     - 7.84 %
+     - 101 s
    * - Behavioural, ff
-     - 293, 315
-     - 1.43 us
-     - 2.16 us
-     - +4.44 ps
-     - -1.08 ppm
-     - 4.64 ps
-     - 4.51 %
-     - 82 s
+     - 292, 315
+     - 1.42 us
+     - 2.18 us
+     - +4.29 ps
+     - -1.34 ppm
+     - 4.47 ps
+     - 2.69 %
+     - 71 s
 
-The CPU time of the whole loop is that of the whole bench. The whole loop at tt meets the criterion from cycle 404 on, with a drift of +1.76 ppm at the end of its 407 cycles, so the run leaves little room. After the loop's own tail, its phase error holds near -7 ps from about 2.3 to 3.0 us after the step, while VVB moves by about 0.1 mV,, and only then settles (the design failures note "Phase error held after the tail"). The behavioural runs settle to a phase offset of 4 to 14 ps, where the whole loop at tt settles to 0.1 ps. The cause of that offset was not looked into. Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges at tt, ss and ff, and move VTUNE by 0.93 to 1.14 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``, bench ``loop``).
+The CPU time of the whole loop is that of the whole bench, and that of a behavioural run is its settling run's. Bench ``lock`` at tt took 2,031 CPU-s: presets 56, parts 13, loads 52, pre-run 174 and the 405 cycles after the step 1,736, against 2,050 before the loads were measured (presets 159, parts 13, pre-run 180 and 407 cycles 1,699). Its budget is 30 CPU-minutes on one core, which it misses, because the 405 cycles after the step take about 4.2 to 4.4 CPU-s each (Design failures, "Bench lock over its CPU time"). Bench ``loop`` took 562, 563 and 557 CPU-s at tt, ss and ff.
+
+The whole loop's phase error lies above the model's from the first cycles on, by up to 24 ps at 1.35 us, and the difference then falls to 7 ps by the end. That is the oscillator following VF, the gate bias of the middle and high varactor sections behind its 125 kOhm and 8 pF filter. The operating point puts VF at VVB, but with the tank running VF rises by 7.0 mV over the 4 us after the step, against 0.44 mV on VVB, and is still rising by about 0.7 mV a microsecond at the end. At a fixed VTUNE that moves the oscillator by -216 ppm (-72 MHz/V from the sensitivities below). Fed through the model's response, the move gives +14.8, +20.2, +21.5, +19.7 and +15.1 ps at 0.5, 1, 1.5, 2 and 2.5 us, against +14.2, +22.4, +23.1, +17.7 and +12.3 ps between the whole loop and the model (VF, VVB, TAP and VB saved in the run of the table). In a locked IP the tank has run through calibration for tens of microseconds before the loop closes, so VF has settled, and the bench's pre-run of 0.36 us is too short for that (Design failures, "Gate bias filter settling in the lock run"). The whole loop at tt ends at a phase offset of +6.63 ps, part of which holds C1's ramp while VF still rises, and the behavioural runs settle to +4.3 to +14.0 ps, while the model's own offset is +0.1 ps. Ten transistor reference cycles from +200 and -200 ps count 24 oscillator cycles between every pair of CLKDIV edges at tt, ss and ff, and move VTUNE by 0.987 to 1.035 times the model's move, with the sign of the phase error (rows ``lock_count`` and ``lock_sign``, bench ``loop``).
 
 .. image:: lock_transient.png
 

@@ -133,7 +133,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - Bench ``lock`` judged the last 20 of 160 cycles after the 200 ps step, where the phase error was still -21 ps and decaying with about 59 cycles, so rows ``lock_typical`` (-37.6 ppm) and ``lock_typical_phase`` (25.9 ps) read a tail, and the 200-cycle settling run of bench ``loop`` (-14.2 ppm at tt) did the same.
      - serious
      - Every run is judged on its last 20 cycles against a stated criterion (every error within 2 % of the step from the window's mean, and a fitted drift below 2 ppm), and takes the count at which the model meets that criterion with half of each limit, computed before the run. A run that has not settled by then fails its bench. The settling run's truncation error is held at ``trtol=1``.
-     - Development runs of 2026-12-23 with ``signoff sim`` (schematic, bank extracted). Bench ``lock`` at tt takes 407 cycles (the model alone settles in 359) and settles to 20 ps after 1.55 us and to 2 % after 3.39 us, with a drift of +1.76 ppm: rows ``lock_typical`` +1.69 ppm, ``lock_typical_phase`` 0.31 ps and ``agree_typical`` 13.59 %, in 2,050 CPU-s. A run of 568 cycles meets the criterion from cycle 404 on, and one of 384 cycles failed it with a drift of -6.85 ppm. Bench ``loop`` takes 401, 468 and 315 cycles at tt, ss and ff and settles to -1.45, -0.23 and -1.08 ppm (row ``lock_corners``), with the model 5.48, 7.99 and 4.51 % from the run (row ``agree``). The lock plot in the datasheet marks the judged window.
+     - Development runs of 2026-12-23 with ``signoff sim`` (schematic, bank extracted), each bench's corner record with the loads it measures itself. Bench ``lock`` at tt takes 405 cycles (the model alone settles in 354) and settles to 20 ps after 1.08 us and to 2 % after 1.52 us, with a drift of +0.03 ppm: rows ``lock_typical`` -0.09 ppm, ``lock_typical_phase`` 6.64 ps and ``agree_typical`` 8.63 %, in 2,031 CPU-s. Bench ``loop`` takes 402, 468 and 315 cycles at tt, ss and ff and settles to -0.94, -0.23 and -1.34 ppm (row ``lock_corners``), with the model 4.45, 7.84 and 2.69 % from the run (row ``agree``). Its ten-cycle runs count 24 oscillator cycles every time (row ``lock_count``) and move VTUNE by 0.987 to 1.035 times the model's move (row ``lock_sign``). The lock plot in the datasheet marks the judged window.
    * - R14
      - The phase-noise estimate counted only noise that enters the tank as a current. VVB, from a Vgs multiplier of about 10 kOhm that carries 95 to 109 nV/rtHz at 1 MHz, moves the gates of the middle and high varactor sections together, and TAP, the gate resistors, VB and the tail reference move the frequency in the same way. Counted, they put L(1 MHz) at -105.4, -103.5 and -108.2 dBc/Hz at tt, ss and ff, against the -122.2, -120.0 and -124.2 dBc/Hz given before, and the jitter at ss at 2.09 ps.
      - serious for the noise figures
@@ -143,7 +143,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - Bench ``blocks`` fitted R1, C1, C2, R3 and C3 from the filter alone, so the model left out about 0.7 pF on VTUNE (varactor, coil and wire, 31 to 43 % of C3) and about 0.2 pF on the pump node. With them the least phase margin at ss fell from 48.15 to 45.09 degrees, at tt from 53.05 to 50.18 and at ff from 54.21 to 51.91 (model, with the loads that bench ``blocks`` now measures, development runs of 2026-12-23 with ``signoff sim``).
      - serious
      - Bench ``blocks`` measures the load on the pump node (idle pump and wire, by AC at every ICP code with OFS off and on) and on VTUNE (two runs of the oscillator with its tank running in the band that holds 2.4 GHz, one with a 40 mV step of VTUNE), prints them as ``pump_load_pf`` and ``vtune_load_pf``, and puts them in the corner record, and the model and the plant add them beside C2 and C3. R3 was halved to 6.8 kOhm with C3 kept at 2 pF, which moves the output pole at ss from 3.3 to 6.6 MHz.
-     - Rows ``phase_margin`` and ``phase_margin_extremes`` with the loads in the record (bench ``blocks``, model, development runs of 2026-12-23 with ``signoff sim``): loads of 0.695, 0.691 and 0.762 pF on VTUNE and 0.223, 0.202 and 0.236 pF on the pump node at tt, ss and ff; least phase margin 54.06, 49.98 and 54.37 degrees at VCAL and 53.09, 50.56 and 53.99 at the extremes; rows ``bandwidth`` 0.79 to 1.15 MHz and ``bandwidth_extremes`` 0.74 to 1.22 MHz. Bench ``pump`` at ss without mismatch samples: reference spur -77.2 dBc (-83.2 before). Filter known answers with loads in ``tests/test_filter.py``, ``tests/test_loop.py`` and ``tests/test_plant.py``, and the load fit's in ``tests/test_measure_blocks.py``.
+     - Rows ``phase_margin`` and ``phase_margin_extremes`` with the loads in the record (bench ``blocks``, model, development runs of 2026-12-23 with ``signoff sim``): loads of 0.695, 0.691 and 0.762 pF on VTUNE and 0.223, 0.202 and 0.236 pF on the pump node at tt, ss and ff; least phase margin 54.06, 49.98 and 54.37 degrees at VCAL and 53.09, 50.56 and 53.99 at the extremes; rows ``bandwidth`` 0.79 to 1.15 MHz and ``bandwidth_extremes`` 0.74 to 1.22 MHz. Bench ``pump`` at ss without mismatch samples: reference spur -77.2 dBc (-83.2 before). Filter known answers with loads in ``tests/test_filter.py``, ``tests/test_loop.py`` and ``tests/test_plant.py``, and the load fit's in ``tests/test_measure_blocks.py``. Benches ``lock`` and ``loop`` measure the same loads in their own runs and put them in their own records, so the model that sets their cycle counts and is compared with their runs carries them too: 0.223 and 0.202 pF on the pump node at tt and ss and 0.236 pF at ff, and 0.697 pF on VTUNE in bench ``lock`` at tt, 0.695, 0.678 and 0.723 pF in bench ``loop`` at tt, ss and ff (development runs of 2026-12-23 with ``signoff sim``). The model of the settling run of bench ``loop`` is then 4.45, 7.84 and 2.69 % from the run at tt, ss and ff (5.48, 7.99 and 4.51 % in the earlier runs without the loads, on the design before the tail reference change), and that of the whole loop at tt 8.63 %. Known answers of the load runs' wiring in ``tests/test_lock_bench.py`` and ``tests/test_corner_bench.py``.
    * - R16
      - The REFCLK registers took the reset directly and the constraints dropped its removal check, while the reset value enables the sequencer on the first edge after release. The LOCK status bit came from a CLKDIV register into REFCLK read data with no synchroniser.
      - moderate
