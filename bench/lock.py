@@ -34,8 +34,8 @@ STOP_ALLOWANCE = 1.3
 # Two runs this far either side of the target's VTUNE give the curve its local slope there
 LOCAL_SPAN = 0.05
 
-# The load on VTUNE settles with a tail of about 26 ns at tt, so 100 ns after the step leaves 2 % of that
-# tail, 0.1 % of the load. The fit fails where more than 1 % is left.
+# The load on VTUNE settles with a tail of 26 to 30 ns at tt, so 100 ns after the step leaves 4 % of that
+# tail, 0.3 % of the load. The fit fails where more than 1 % is left.
 LOAD_HOLD = 100e-9
 
 # Bias nodes that move the frequency, and the amplitude detector and comparator, saved beside the loop's nodes

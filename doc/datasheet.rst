@@ -669,7 +669,7 @@ The loop's response to a phase step of about 200 ps is run on transistors at tt 
 
 In bench ``lock`` the whole top runs in integer mode in band 7, with the extracted bank, from a step placed after a pre-run of 0.36 us with the filter held. Its frequency error is taken from the tank's zero crossings over the window (row ``lock_typical``, at most 100 ppm), its phase error is the largest in the window (row ``lock_typical_phase``, at most 50 ps), and the model's response is compared with the whole run (row ``agree_typical``, at most 20 %). In bench ``loop`` the frequency error is the window's drift (row ``lock_corners``), and the model is compared with the whole settling run (row ``agree``). The figures below come from development runs of 2026-12-23 with ``signoff sim``, the transistor runs from the schematic with the bank extracted.
 
-Each of the two benches takes the band, tail code and tuning curve from its own run of the calibration, and measures the loads of the filter in its own runs, the load on the pump node from its AC runs of the idle pump and the load on VTUNE from two runs of the oscillator in the chosen band at the VTUNE of 2.4 GHz, one with a 40 mV step. Its corner record carries both, so the model that sets its cycle count and that it is compared with has them beside C2 and C3. Bench ``lock`` holds its two load runs 100 ns after the step instead of 150 ns, because the load's tail is about 26 ns at tt.
+Each of the two benches takes the band, tail code and tuning curve from its own run of the calibration, and measures the loads of the filter in its own runs, the load on the pump node from its AC runs of the idle pump and the load on VTUNE from two runs of the oscillator in the chosen band at the VTUNE of 2.4 GHz, one with a 40 mV step. Its corner record carries both, so the model that sets its cycle count and that it is compared with has them beside C2 and C3. Bench ``lock`` holds its two load runs 100 ns after the step instead of 150 ns, because the load's tail is 26 to 30 ns at tt.
 
 .. list-table:: Loads measured by benches ``lock`` and ``loop``
    :header-rows: 1

@@ -398,7 +398,7 @@ REFCLK without breakpoints
    To save an operating point and 20 ns of the whole top, a version of the pre-run found CLKDIV's first fall in the run itself and only then moved the REFCLK source, which had held REFCLK high. ngspice then set no breakpoint on REFCLK's edges for the rest of the run (its smallest step stayed 8.33 ps, against 0.83 ps after each edge corner in a run whose source is placed before it starts). Since the reference period is exactly 1,200 steps, the edges were sampled at the same points every cycle. The whole loop at tt then ended its 405 cycles with its phase error 5 ps lower and a drift of +3.81 ppm, and failed the settling criterion, where the same run with breakpoints settled with a drift of +0.03 ppm. The pre-run again finds the first fall in a run of its own and places REFCLK before the run starts, and a test checks that order.
 
 Bench lock over its CPU time
-   Bench ``lock`` took 2,050 CPU-s at tt (34 minutes), against a budget of 30 minutes on one core, and it still misses it with 2,031 CPU-s. The lock run's 405 cycles alone take about 1,720 to 1,790 CPU-s, at 1,200 time points a reference cycle (the 50 steps a carrier cycle, with no point added by the truncation error) and about 3.5 Newton iterations a point, two thirds of it in loading the devices, 442 transistors among them (from a development run of 130 ns of the whole top with its resource report). Three changes were tried. Presets taken from the bench's own calibration in place of its short preset runs cost 56 to 64 CPU-s, against 120 CPU-s before. The load on VTUNE held 100 ns after its step instead of 150 ns cost 51 to 55 CPU-s instead of 91, and moved the load from 0.6949 to 0.6969 pF. Device bypass (``option bypass=1``) left the divider without a falling edge in the first 20 ns of the whole top and was not kept, and finding CLKDIV's first fall in the run itself cost REFCLK its breakpoints (above) and was taken back. The loads cost about 50 CPU-s that the bench did not spend before. The figure stays unmet, with the lock run's count and time step kept.
+   Before the loads were measured, bench ``lock`` took 2,050 CPU-s at tt (34 minutes), against a budget of 30 minutes on one core, and it still misses it with 2,031 CPU-s. The lock run's 405 cycles alone take about 1,720 to 1,790 CPU-s, at 1,200 time points a reference cycle (the 50 steps a carrier cycle, with no point added by the truncation error) and about 3.5 Newton iterations a point, two thirds of it in loading the devices, 442 transistors among them (from a development run of 130 ns of the whole top with its resource report). Four changes were tried. Presets taken from the bench's own calibration in place of its short preset runs cost 56 to 64 CPU-s, against 120 CPU-s before. The load on VTUNE held 100 ns after its step instead of 150 ns cost 51 to 55 CPU-s instead of 91, and moved the load from 0.6949 to 0.6969 pF. Device bypass (``option bypass=1``) left the divider without a falling edge in the first 20 ns of the whole top and was not kept, and finding CLKDIV's first fall in the run itself cost REFCLK its breakpoints (above) and was taken back. The loads cost about 50 CPU-s that the bench did not spend before. The figure stays unmet, with the lock run's count and time step kept.
 
 Gate bias filter settling in the lock run
    The whole loop's phase error lies above the model's by up to 24 ps at 1.35 us, and the difference falls to 7 ps by the end of the run, so the model is 8.63 % from it. With VF, VVB, TAP and VB saved, VF rises by 7.0 mV over the 4 us after the step and VVB by 0.44 mV, and VF ends 4.9 mV above VVB and still rising, so with the tank running VF settles above VVB, which its 125 kOhm filter reaches only in microseconds from the operating point. Through the sections' sensitivity (-72 MHz/V) that is -216 ppm at a fixed VTUNE, and the model's response to that move gives the shape and most of the size of the difference (+20.2 against +22.4 ps at 1 us, +15.1 against +12.3 ps at 2.5 us). The bench's pre-run of 0.36 us is far shorter than the filter's settling, whereas a locked IP has run its tank through calibration for tens of microseconds first. This is a fault of the bench's start, not of the design, and it is not fixed: the runs still start VF at its operating point. The DC current into VF with the tank running, about 40 nA at the end of the run, was not traced to its source.
