@@ -5,7 +5,7 @@ Snorel datasheet
 
 Snorel generates the 2.4 GHz transmit clock of a 4.8 Gb/s half-rate serial link from a 100 MHz reference. The loop is a type-II charge-pump PLL around a Class-C LC oscillator, with a fractional divider driven by a MASH 1-1-1 modulator and a triangle generator for downspread. Start-up logic calibrates the oscillator's amplitude and band before it closes the loop, and follows the swing while locked.
 
-This edition describes the fourth cut: every analog block on transistors with the switched bank drawn and simulated from its extraction, the start-up and register logic in SystemVerilog routed through the kit's stock OpenROAD flow, and the z-domain loop model with its noise estimates. Its figures come from the benches named in each table. Transistor figures are schematic figures of every block but the switched bank, which every bench simulates from the netlist that Magic extracts from its layout (capacitance only). Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. Unless a table says otherwise, the figures come from the clean-clone sign-off run of this edition on 2026-12-22 (``.ci/run`` on commit 3738b6b: ``signoff run`` on ``signoff/cap_bank.toml``, ``signoff/outbuf_crossing.toml`` and ``signoff/snorel.toml``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
+This edition describes the fourth cut: every analog block on transistors with the switched bank drawn and simulated from its extraction, the start-up and register logic in SystemVerilog routed through the kit's stock OpenROAD flow, and the z-domain loop model with its noise estimates. Its figures come from the benches named in each table. Transistor figures are schematic figures of every block but the switched bank, which every bench simulates from the netlist that Magic extracts from its layout (capacitance only). Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. Loop figures (bandwidth, phase margin, spread, lock time) come from the model, fed by the measurements of bench ``blocks`` at the same corner in the same run. The results table, the start-up table and the figures of the sections Reference spur and Power are generated from the clean-clone sign-off run that the results table names (``make results``). The sections on the repairs of this edition (lock detection, phase monitor, swing tracking, the oscillator, loop, phase noise and tail reference) name their own development runs of 2026-12-23. Unless a table says otherwise, the other figures come from the clean-clone sign-off run of the third cut on 2026-12-22 (``.ci/run`` on commit 3738b6b: ``signoff run`` on ``signoff/cap_bank.toml``, ``signoff/outbuf_crossing.toml`` and ``signoff/snorel.toml``), and those of benches ``bias``, ``force`` and ``charge_pump`` from single runs of those benches (``signoff sim``) on the same day.
 
 Corners
 -------
@@ -242,7 +242,7 @@ The start-up sequence runs from the release of reset with spread off. Its timing
 
 .. include:: startup.rst
 
-The table comes from a run with the earlier bias wait of 2 us. The bias wait is now 10 us, so amplitude calibration at band 8 starts at 10.0 us and band search is entered at 11.9 to 13.3 us. Band search still waits for FORCE to have been on for 16 us, so the later phases keep their times, and the frequency is within 100 ppm at 67.1, 67.2 and 67.1 us at tt, ss and ff (bench ``blocks``, development runs of 2026-12-23 with ``signoff sim``).
+The bias wait of 10 us lets the tail current settle from a supply step before amplitude calibration starts at band 8 (Tail reference). Band search still waits for FORCE to have been on for 16 us, so the wait does not move the later phases.
 
 LOCK asserts after four windows in a row pass the lock test of the next section. The first window after the loop closes holds the loop's own settling and does not pass, so LOCK comes five windows after FORCE falls.
 
@@ -766,7 +766,7 @@ The whole loop's phase error lies above the model's from the first cycles on, by
 Phase noise and jitter
 ----------------------
 
-These figures are estimates, because ngspice has no periodic noise analysis. They come from bench ``blocks`` at tt, ss and ff on the design with the tail reference change, in development runs of 2026-12-23 with ``signoff sim`` (schematic with the extracted bank), and the clean-clone sign-off run named at the top of this datasheet predates them. Figures in parentheses come from the runs before the tail reference change.
+These figures are estimates, because ngspice has no periodic noise analysis. They come from bench ``blocks`` at tt, ss and ff on the design with the tail reference change, in development runs of 2026-12-23 with ``signoff sim`` (schematic with the extracted bank), and the clean-clone sign-off run of the results table gives the same free-running phase noise at 1 MHz, figure of merit and jitter at every corner to the digits shown (rows ``jitter`` and ``fom_stretch``). Figures in parentheses come from the runs before the tail reference change.
 
 The oscillator's noise has two parts. Noise that enters the tank as a current is converted by the impulse sensitivity function (ISF) of the calibrated oscillator, in the band that the calibration picks for 2.4 GHz. The ISF comes from 24 charge kicks of 0.2 % of the tank's charge swing, ten cycles apart, against an unkicked twin run at 200 steps a cycle, and the device noise from ``.noise`` at 16 frozen states of the cycle. Flicker noise is converted through the ISF's mean. Noise that moves the frequency through a bias is counted at the nodes where it does so: the gates of each varactor section, the pair's gates (moved through VB) and the tail DAC's reference (IDAC). Each node's sensitivity is measured at the locked point by two transient runs, one with the node moved by 5 mV, with REFCLK held low and the frequency read from the same zero crossings as the tuning curves. The pair and the tail act through the swing and are read after 40 cycles, and a varactor gate acts at once and is read after 10. The low-frequency noise of every bias device (VVB's Vgs multiplier, the TAP ladder, each section's gate resistors, the VB string, the PTAT reference and the tail reference) is then taken from ``.noise`` at four of the frozen states, summed through the sensitivities so that noise shared by several nodes adds in amplitude, and turned into phase noise as K^2 Sv / f^2. Its share near DC is left out of the device groups so that it is counted once.
 
@@ -932,7 +932,7 @@ The plot below gives the free-running oscillator's phase noise by source at ss, 
 Reference spur
 --------------
 
-Bench ``pump`` locks the phase detector, pump and filter at ss with the sample's mismatch and no trim, at the pump code that the calibration picks for the locked band, in integer mode and in fractional mode with the offset current on and the divided edge moved by the MASH sequence (838 ps peak to peak). The spur comes from the ripple of VTUNE at 100 MHz and its harmonics through the oscillator gain measured in the same bench. Over the nominal run and 8 mismatch samples (pump mismatch -2.4 to +1.2 %) it is -83.1 to -83.7 dBc in fractional mode and -128.6 to -130.3 dBc in integer mode (row ``ref_spur``, at most -40 dBc, and ``ref_spur_stretch``, -45 dBc), with 102 to 105 MHz/V of gain at band 3. The fractional spur is the offset current's sawtooth (about 130 uV at 100 MHz). The pump's dummy node stays within 58.6 to 64.2 mV of the output while UP or DN is asserted (own row ``dummy_tracking``, at most 100 mV).
+Bench ``pump`` locks the phase detector, pump and filter at ss with the sample's mismatch and no trim, at the pump code that the calibration picks for the locked band, in integer mode and in fractional mode with the offset current on and the divided edge moved by the MASH sequence. The spur comes from the ripple of VTUNE at 100 MHz and its harmonics through the oscillator gain measured in the same bench. Over the nominal run and 8 mismatch samples the worse of the two modes gives |row/ref_spur/least:.1f| to |row/ref_spur/greatest:.1f| dBc (row ``ref_spur``, at most -40 dBc, and ``ref_spur_stretch``, -45 dBc). In the nominal run the fractional mode gives |pump/ss/spur_fractional_dbc:.1f| dBc and the integer mode |pump/ss/spur_integer_dbc:.1f| dBc, with |pump/ss/kvco_mhz_per_v:.1f| MHz/V of gain in band |pump/ss/band:.0f|, and the pump's up and down currents differ by |pump/ss/icp_mismatch_pct:+.2f| %. The fractional spur is the offset current's sawtooth (|pump/ss/ripple_fractional_uv:.0f| uV at 100 MHz in the nominal run). The pump's dummy node stays within |row/dummy_tracking/least:.1f| to |row/dummy_tracking/greatest:.1f| mV of the output while UP or DN is asserted (own row ``dummy_tracking``, at most 100 mV). Halving R3 for the loads on the filter (section Loop) raised the nominal spur at ss by about 6 dB, from -83.2 dBc in the run of 2026-12-22 to -77.2 dBc in a development run of bench ``pump`` without mismatch samples on 2026-12-23.
 
 Phase monitor
 -------------
@@ -1072,9 +1072,9 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - Source
      - Run
    * - Whole analog top in lock, integer mode
-     - 20.25 mW
+     - |lock/tt/power_mw:.2f| mW
      - schematic, extracted bank
-     - bench ``lock``, clean-clone sign-off run of this edition
+     - bench ``lock``, the sign-off run of the results table
    * - Oscillator core and tail DAC in the locked band
      - 5.61 mW
      - schematic, extracted bank
@@ -1100,7 +1100,7 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - estimate: the flow's vectorless power at its default activity, on the routed layout with extracted parasitics; the second pair from an OpenROAD session on the same layout
      - bench ``flow``, development run of 2026-12-23 with ``make flow``
 
-The whole analog top was measured before the tail DAC's reference was raised to 400 uA, which adds 0.63 mW at tt (bench ``bias``), so it should now take about 20.9 mW. Bench ``lock`` has not been run with the change. The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
+The whole analog top took 20.25 mW in the run of 2026-12-22, before the tail DAC's reference was raised to 400 uA, which adds 0.63 mW at tt (bench ``bias``). The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
 
 Area
 ----

@@ -149,8 +149,8 @@ def lock_transient(raw, vdd, label, netlist, output):
     top.axhline(0, color="0.5", linewidth=0.5)
     top.set_ylabel("phase error (ps)")
     verdict = "settled" if step.get("settled") else "not settled"
-    top.set_title(f"Phase step on the whole loop, {netlist}, tt\n{verdict} in {step['cycles']} cycles "
-                  f"(bench lock, {label})", fontsize=9)
+    top.set_title(f"Phase step on the whole loop, {netlist}, tt, {verdict} in {step['cycles']} cycles\n"
+                  f"bench lock, {label}", fontsize=9)
     top.legend(fontsize=8)
 
     # Show the approach to the settled level at a scale where 2 % of the step can be seen
