@@ -582,7 +582,7 @@ def replace_block(readme, block):
 # |SOURCE/PLACE/NAME[SELECT]:FORMAT| in the datasheet, <!-- value SOURCE/PLACE/NAME... -->text<!-- /value --> in
 # the README, where SOURCE is "row" (PLACE a row, NAME least, greatest, typical_low, typical_high or margin) or a
 # bench (PLACE its run folder, NAME a figure it printed)
-REFERENCE = r"(?:row|[a-z][a-z0-9_]*)/[A-Za-z0-9_.]+/[A-Za-z0-9_]+(?:\[(?:min|max|\d+)\])?(?::[-+ #0-9,._a-zA-Z%]+)?"
+REFERENCE = r"([a-z][a-z0-9_]*)/([A-Za-z0-9_.]+)/([A-Za-z0-9_]+)(?:\[(min|max|\d+)\])?(?::([-+ #0-9,._a-zA-Z%]+))?"
 DATASHEET_VALUE = re.compile(r"\|(" + REFERENCE + r")\|")
 README_VALUE = re.compile(r"<!-- value (\S+) -->(.*?)<!-- /value -->")
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -592,8 +592,7 @@ ROW_FIELDS = ("least", "greatest", "typical_low", "typical_high", "margin")
 
 def parse_reference(reference):
     """(source, place, name, select, format) of a prose reference."""
-    match = re.fullmatch(r"([a-z][a-z0-9_]*)/([A-Za-z0-9_.]+)/([A-Za-z0-9_]+)(?:\[(min|max|\d+)\])?(?::(.+))?",
-                         reference)
+    match = re.fullmatch(REFERENCE, reference)
     if not match:
         raise ResultsError(f"cannot read the figure reference {reference!r}")
     return match.groups()
@@ -711,7 +710,7 @@ def generate(run, date, label, root=ROOT, configs=CONFIGS, readme=README, result
     if not datasheet_path.is_file():
         raise ResultsError(f"no datasheet {datasheet_path}")
     text = replace_block(readme_path.read_text(), readme_block(loaded, statuses, shown, date, label))
-    sheet = DATASHEET_VALUE.findall(datasheet_path.read_text())
+    sheet = [match.group(1) for match in DATASHEET_VALUE.finditer(datasheet_path.read_text())]
     prose = prose_values(set(sheet) | {match[0] for match in README_VALUE.findall(text)}, run, loaded[0])
     text = fill_readme(text, prose)
     (root / results).write_text(rst_table(loaded, statuses, shown, date, label))
