@@ -5,6 +5,8 @@ import re
 import resource
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -99,10 +101,6 @@ def workdir():
     return path
 
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
-
-
 def run(deck, folder, name):
     """Write a deck, run it in batch in folder, and return (log text, CPU seconds).
 
@@ -115,19 +113,114 @@ def run(deck, folder, name):
     path = folder / f"{name}.spice"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    start = cpu_seconds()
+
+    # Wait for the process by its own id, so that its CPU stays its own when runs share the bench
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        with open(folder / f"{name}.out", "w") as out, open(folder / f"{name}.err", "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except OSError as error:
         raise SimulationError(f"{name}: cannot start ngspice: {error}") from error
-    text = done.stdout + done.stderr
+    text = (folder / f"{name}.out").read_text(errors="replace") + (folder / f"{name}.err").read_text(errors="replace")
+    for part in ("out", "err"):
+        (folder / f"{name}.{part}").unlink()
     log.write_text(text)
-    used = cpu_seconds() - start
-    if done.returncode != 0:
+    used = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
         bad = FATAL.search(text)
-        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+        reason = bad.group(0).strip() if bad else f"exit code {process.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
     count = check(text, name, log)
     if count:
         progress(f"{name}: ngspice found {count} operating points by a fall-back; see {log}")
     return text, used
+
+
+# Worker pool
+
+def workers(tasks=None):
+    """ngspice runs a bench may hold at once: SNOREL_WORKERS, or a quarter of the cores, at least one and
+    at most the number of tasks given."""
+    text = os.environ.get("SNOREL_WORKERS", "").strip()
+    if text:
+        try:
+            count = int(text)
+        except ValueError:
+            raise SimulationError(f"SNOREL_WORKERS must be a whole number, got {text!r}") from None
+        if count < 1:
+            raise SimulationError(f"SNOREL_WORKERS must be at least 1, got {count}")
+    else:
+        count = max(1, (os.cpu_count() or 1) // 4)
+    if tasks is not None:
+        count = min(count, max(1, tasks))
+    return count
+
+
+def pool(calls):
+    """Results of independent calls, each without arguments, in the order given.
+
+    Each call must own its run folder and its ngspice sessions. With one worker the calls run one after
+    another in this thread; otherwise they run in threads, each waiting on its own ngspice processes. The
+    first failure in the given order is raised once every started call has ended, and calls not yet
+    started are dropped.
+    """
+    calls = list(calls)
+    count = workers(len(calls))
+    if count == 1:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(max_workers=count) as executor:
+        futures = [executor.submit(call) for call in calls]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
+class Beside:
+    """One call that runs beside the caller's own ngspice run, in a thread when a second worker is free.
+
+    With one worker the call waits until result() asks for it, so that a serial bench never holds two
+    ngspice runs at once.
+    """
+
+    def __init__(self, call):
+        self.call = call
+        self.executor = None
+        self.future = None
+        if workers(2) > 1:
+            self.executor = ThreadPoolExecutor(max_workers=1)
+            self.future = self.executor.submit(call)
+
+    def result(self):
+        if self.future is None:
+            return self.call()
+        try:
+            return self.future.result()
+        finally:
+            self.executor.shutdown()
+
+    def close(self):
+        """Wait for a started call, so that no ngspice outlives the bench; its failure is dropped."""
+        if self.future is not None:
+            self.executor.shutdown(wait=True)
+
+
+# Bench time
+
+class Clock:
+    """CPU seconds of this process and its children, and wall seconds, since the bench started."""
+
+    def __init__(self):
+        self.wall_start = time.monotonic()
+
+    @staticmethod
+    def cpu():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def wall(self):
+        return time.monotonic() - self.wall_start
