@@ -152,48 +152,64 @@ def model_step(corner, band, vtune, errors, icp_code):
     return model, agree.step_error_pct(errors, model)
 
 
+def parts(env, folder):
+    """Pump currents, filter values, reset pulse and divider delay, for the model, with their CPU seconds."""
+    pump, values, details, cpu_pump = mb.pump_and_filter(folder, env)
+    reset, _, cpu_pfd = mb.pfd_reset(folder, env)
+    delay, _, cpu_divider = mb.divider_delay(folder, env)
+    return pump, values, details, reset, delay, cpu_pump + cpu_pfd + cpu_divider
+
+
+def run_stop(cycles):
+    """Stop time of the whole top's run for a count of reference cycles after the step."""
+    return (runs.FIRST_EDGE_RUN + runs.PRE_RUN + runs.VTUNE_SETTLE
+            + (math.ceil(STOP_ALLOWANCE * cycles) + 4) * N / F_TARGET)
+
+
 def main():
+    clock = ngspice.Clock()
     env = mb.Env.from_environ()
     folder = ngspice.workdir()
     vdd = env.vdd
     times = {}
 
-    # presets as calibration finds them
-    band, calibration, curve, search, vmid, states, times["cpu_presets_s"] = presets(env, folder / "oscillator")
+    # presets as calibration finds them, beside the pump, filter, phase detector and divider
+    preset, part = ngspice.pool([lambda: presets(env, folder / "oscillator"), lambda: parts(env, folder / "parts")])
+    band, calibration, curve, search, vmid, states, times["cpu_presets_s"] = preset
+    pump, values, details, reset, delay, times["cpu_parts_s"] = part
 
-    # pump currents, filter values, reset pulse and divider delay, for the model
-    pump, values, details, cpu_pump = mb.pump_and_filter(folder, env)
-    reset, _, cpu_pfd = mb.pfd_reset(folder, env)
-    delay, _, cpu_divider = mb.divider_delay(folder, env)
-    times["cpu_parts_s"] = cpu_pump + cpu_pfd + cpu_divider
-
-    # loads on the pump node and VTUNE, which the model adds beside C2 and C3
+    # The pump code needs no loads, so the whole top starts while they are measured beside it
     tune = loop_model.Tuning(corner_bench.band_record(band, calibration, curve, search)).voltage(F_TARGET)
-    loads, load = corner_bench.loop_loads(env, folder / "loads", states, band, calibration, tune,
-                                          details["pump_load_f"], hold=LOAD_HOLD)
-    times["cpu_loads_s"] = load.cpu_s
+    icp_code = icp.code_for_band(corner_record(env, band, calibration, curve, search, pump, values, None, vmid,
+                                               reset, delay), band)
+    loading = ngspice.Beside(lambda: corner_bench.loop_loads(env, folder / "loads", states, band, calibration, tune,
+                                                             details["pump_load_f"], hold=LOAD_HOLD))
 
-    corner = corner_record(env, band, calibration, curve, search, pump, values, loads, vmid, reset, delay)
-    tuning = loop_model.Tuning(corner.band(band))
-    icp_code = icp.code_for_band(corner, band)
-    ngspice.progress(f"lock: calibration voltage {vmid:.4f} V, ICP code {icp_code}, pump "
-                     f"{pump.up_a[icp_code] * 1e6:.1f}/{pump.down_a[icp_code] * 1e6:.1f} uA, reset "
-                     f"{reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
-
-    # Choose the run's length from the model before the whole top starts
-    cycles, model_cycles = run_length(corner, band, tune, icp_code)
-    ngspice.progress(f"lock: the model settles by the criterion in {model_cycles} cycles and by "
-                     f"{settling.MODEL_MARGIN:g} of it in {cycles}, so the run takes {cycles} cycles after the step")
-
-    # settle the oscillator with the filter held, then step the phase
-    period = N / F_TARGET
-    stop = (runs.FIRST_EDGE_RUN + runs.PRE_RUN + runs.VTUNE_SETTLE
-            + (math.ceil(STOP_ALLOWANCE * cycles) + 4) * period)
-    top = runs.Top(folder, env, band, calibration.trip_code, icp_code, tune, stop, name="lock",
-                   saved=runs.SAVED + tuple(BIAS_NODES.values()))
+    # The transient is given the stop of the model's longest count, which moves no time point because the
+    # step is bounded by STEP, and the run's own stop is checked at every pause once the count is known.
+    top = None
     try:
+        top = runs.Top(folder, env, band, calibration.trip_code, icp_code, tune, run_stop(MODEL_CYCLES), name="lock",
+                       saved=runs.SAVED + tuple(BIAS_NODES.values()))
+
+        # settle the oscillator with the filter held
+        tuning = loop_model.Tuning(corner_record(env, band, calibration, curve, search, pump, values, None, vmid,
+                                                 reset, delay).band(band))
         data, settled, held, residual = runs.settle_oscillator(top, tuning, label="lock")
         times["cpu_pre_run_s"] = top.cpu()
+
+        # loads on the pump node and VTUNE, which the model adds beside C2 and C3
+        loads, load = loading.result()
+        times["cpu_loads_s"] = load.cpu_s
+        corner = corner_record(env, band, calibration, curve, search, pump, values, loads, vmid, reset, delay)
+        ngspice.progress(f"lock: calibration voltage {vmid:.4f} V, ICP code {icp_code}, pump "
+                         f"{pump.up_a[icp_code] * 1e6:.1f}/{pump.down_a[icp_code] * 1e6:.1f} uA, reset "
+                         f"{reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
+
+        # Choose the run's length from the model before the step
+        cycles, model_cycles = run_length(corner, band, tune, icp_code)
+        ngspice.progress(f"lock: the model settles by the criterion in {model_cycles} cycles and by "
+                         f"{settling.MODEL_MARGIN:g} of it in {cycles}, so the run takes {cycles} cycles after the step")
 
         # Move the presets' curve to the settled frequency, and take the pump code from it
         shift = settled - tuning.frequency(held)
@@ -207,17 +223,24 @@ def main():
             cycles, model_cycles = run_length(corner, band, top.hold, icp_code)
             ngspice.progress(f"lock: ICP code {icp_code} after the pre-run; the model settles in {model_cycles} "
                              f"cycles, so the run takes {cycles}")
+        stop = run_stop(cycles)
+        if stop > top.stop_time:
+            raise ngspice.SimulationError(f"the run needs {stop * 1e6:.3f} us, past the transient's "
+                                          f"{top.stop_time * 1e6:.3f} us")
+        top.stop_time = stop
         corner.to_json(folder / "corner.json")
         ngspice.progress(f"lock: presets read {-shift / 1e6:.3f} MHz high; ICP code {icp_code}; corner record "
                          f"in {folder / 'corner.json'}")
 
+        # step the phase
         first, cycle = top.step(data, PHASE_ERROR)
         ngspice.progress(f"lock: filter released, REFCLK falls {PHASE_ERROR * 1e12:.0f} ps ahead of CLKDIV "
                          f"at {first * 1e9:.3f} ns; {cycles} cycles")
         top.resume(first + PHASE_ERROR + (cycles - 1) * cycle + runs.AFTER_DIVIDED_EDGE)
         data = top.read("lock")
     finally:
-        total = top.close()
+        loading.close()
+        total = top.close() if top is not None else 0.0
     times["cpu_lock_s"] = total - times["cpu_pre_run_s"]
 
     # lock figures over the judged window
@@ -265,7 +288,8 @@ def main():
     print(f"step_error_pct = {error_pct:.2f}")
     for name, value in times.items():
         print(f"{name} = {value:.1f}")
-    print(f"cpu_total_s = {sum(times.values()):.1f}")
+    print(f"cpu_total_s = {clock.cpu():.1f}")
+    print(f"wall_s = {clock.wall():.1f}")
     if not result.settled:
         raise ValueError(f"the step has not settled by the end of its {cycles} cycles")
 

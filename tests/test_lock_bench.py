@@ -353,3 +353,50 @@ def test_loop_loads_refuse_a_load_that_is_not_positive(monkeypatch):
     env = lock.mb.Env("tt", 1.8, 27.0, Path("h.spice"), Path("n.spice"))
     with pytest.raises(ValueError, match="vtune_f"):
         lock.corner_bench.loop_loads(env, Path("loads"), [], 7, calibration(), 0.87, 0.22e-12)
+
+
+# run length and the parts beside the presets
+
+
+def test_run_stop_of_the_ci_count():
+    # 20 + 300 + 50 ns before the step, then ceil(1.3 * 405) + 4 = 531 reference cycles
+    assert lock.run_stop(405) == pytest.approx(5.68e-6, rel=1e-12)
+    assert lock.run_stop(10) == pytest.approx(370e-9 + 17 * 10e-9, rel=1e-12)
+
+
+def test_run_stop_of_the_model_count_bounds_every_count():
+    bound = lock.run_stop(lock.MODEL_CYCLES)
+    assert all(lock.run_stop(cycles) <= bound for cycles in range(21, lock.MODEL_CYCLES + 1))
+    assert lock.run_stop(lock.MODEL_CYCLES + 1) > bound
+
+
+def test_parts_return_the_model_inputs_in_order_with_their_cpu(monkeypatch):
+    calls = []
+
+    def pump_and_filter(folder, env):
+        calls.append(("pump", folder))
+        return "pump", "filter", {"pump_load_f": 0.22e-12}, 1.0
+
+    def pfd_reset(folder, env):
+        calls.append(("pfd", folder))
+        return 217e-12, {}, 2.0
+
+    def divider_delay(folder, env):
+        calls.append(("divider", folder))
+        return 767e-12, [], 4.0
+
+    monkeypatch.setattr(lock.mb, "pump_and_filter", pump_and_filter)
+    monkeypatch.setattr(lock.mb, "pfd_reset", pfd_reset)
+    monkeypatch.setattr(lock.mb, "divider_delay", divider_delay)
+    result = lock.parts(None, Path("parts"))
+    assert result == ("pump", "filter", {"pump_load_f": 0.22e-12}, 217e-12, 767e-12, 7.0)
+    assert calls == [("pump", Path("parts")), ("pfd", Path("parts")), ("divider", Path("parts"))]
+
+
+def test_parts_fail_with_a_failed_run(monkeypatch):
+    def broken(folder, env):
+        raise lock.ngspice.SimulationError("pump: ngspice failed")
+
+    monkeypatch.setattr(lock.mb, "pump_and_filter", broken)
+    with pytest.raises(lock.ngspice.SimulationError, match="pump"):
+        lock.parts(None, Path("parts"))
