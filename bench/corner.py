@@ -16,7 +16,7 @@ import measure_blocks as mb  # noqa: E402
 from snorel import icp, plant, settling, tank  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
 from snorel.corner import BANDS, Band, Corner, Loads  # noqa: E402
-from snorel.ngspice import SimulationError, progress, workdir  # noqa: E402
+from snorel.ngspice import Clock, SimulationError, pool, progress, workdir  # noqa: E402
 
 F_REF = 100e6
 TARGET_HZ = 24 * F_REF
@@ -502,21 +502,33 @@ def locked_band(oscillator):
     return band
 
 
-def noise_figures(figures, env, oscillator, corner, folder, times):
-    """Phase noise of the oscillator by source and its figure of merit, then the loop's jitter (estimates)."""
-    import oscillator_noise
-    import pump_noise
-    from snorel import isf, jitter
-
-    start = children_cpu() + time.process_time()
+def noise_point(oscillator):
+    """Band, its calibration and the VTUNE that holds 2.4 GHz there, where the noise is measured."""
     band = locked_band(oscillator)
     calibration = oscillator.calibrations[band]
-    vtune = loop_model.Tuning(corner.band(band)).voltage(TARGET_HZ)
+    record = band_record(band, calibration, oscillator.curves[band], oscillator.search.get(band))
+    return band, calibration, loop_model.Tuning(record).voltage(TARGET_HZ)
+
+
+def measure_noise(env, oscillator, folder):
+    """ISF, device noise and sensitivities of the oscillator at the noise point (estimate)."""
+    import oscillator_noise
+
+    band, calibration, vtune = noise_point(oscillator)
     progress(f"noise: band {band} code {calibration.trip_code} at VTUNE {vtune:.4f} V for "
              f"{TARGET_HZ / 1e9:.1f} GHz")
     noise = oscillator_noise.measure(env, folder / "noise", oscillator.states, band, calibration.trip_code, vtune,
                                      TARGET_HZ, calibration.swing)
     noise.to_json(folder / "oscillator_noise.json")
+    return noise
+
+
+def noise_figures(figures, env, oscillator, corner, folder, times, noise):
+    """Phase noise of the oscillator by source and its figure of merit, then the loop's jitter (estimates)."""
+    import pump_noise
+    from snorel import isf, jitter
+
+    band, _, vtune = noise_point(oscillator)
     pn = noise.l_dbc()
     fom = isf.figure_of_merit(pn, noise.f0, noise.power_w)
     progress(f"noise: estimate from the ISF and .noise, L(1 MHz) {pn:.2f} dBc/Hz, core and tail "
@@ -535,7 +547,7 @@ def noise_figures(figures, env, oscillator, corner, folder, times):
              f"{noise.l_dbc(source=noise.node_sources):.2f} dBc/Hz from the bias nodes")
     figures.add("osc_power_mw", noise.power_w * 1e3)
     figures.add("fom_dbc", fom)
-    times["cpu_noise_s"] = children_cpu() + time.process_time() - start
+    times["cpu_noise_s"] = noise.cpu_s
 
     # Loop jitter from the oscillator's noise and the pump's
     start = children_cpu() + time.process_time()
@@ -559,28 +571,43 @@ def total_cpu():
     return usage.ru_utime + usage.ru_stime + children_cpu()
 
 
+def attempt(function, *args):
+    """(result, None), or (None, error) where the call fails as a bench part may."""
+    try:
+        return function(*args), None
+    except (SimulationError, ValueError, RuntimeError) as error:
+        return None, error
+
+
 def blocks(env, folder):
     """Bench blocks: every block at this corner, the corner record, and the model's figures."""
+    clock = Clock()
     figures = Figures()
     times = {}
-    oscillator = parts = None
+    oscillator = None
 
+    # pump, filter, phase detector and divider beside the oscillator
     progress(f"blocks: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}")
-    try:
-        parts = measure_parts(env, folder / "parts", times)
-    except (SimulationError, ValueError) as error:
+    (parts, error), (oscillator, oscillator_error) = pool([
+        lambda: attempt(measure_parts, env, folder / "parts", times),
+        lambda: attempt(measure_oscillator, env, folder / "oscillator", times)])
+    if error is not None:
         figures.fail("pump, filter, phase detector and divider", error)
-    try:
-        oscillator = measure_oscillator(env, folder / "oscillator", times)
-        oscillator_figures(figures, oscillator)
-    except (SimulationError, ValueError) as error:
-        figures.fail("oscillator", error)
-
-    loads = None
-    if oscillator is not None and parts is not None and not figures.errors:
+    if oscillator_error is not None:
+        figures.fail("oscillator", oscillator_error)
+    else:
         try:
-            loads = measure_loads(env, folder / "loads", oscillator, parts[2], figures, times)
+            oscillator_figures(figures, oscillator)
         except (SimulationError, ValueError) as error:
+            figures.fail("oscillator", error)
+
+    # loads beside the oscillator's noise, which needs no loads
+    loads = noise = None
+    if oscillator is not None and parts is not None and not figures.errors:
+        (loads, error), (noise, noise_error) = pool([
+            lambda: attempt(measure_loads, env, folder / "loads", oscillator, parts[2], figures, times),
+            lambda: attempt(measure_noise, env, oscillator, folder)])
+        if error is not None:
             figures.fail("loads", error)
 
     if loads is not None and not figures.errors:
@@ -599,7 +626,9 @@ def blocks(env, folder):
             figures.fail("model", error)
         else:
             try:
-                noise_figures(figures, env, oscillator, corner, folder, times)
+                if noise_error is not None:
+                    raise noise_error
+                noise_figures(figures, env, oscillator, corner, folder, times, noise)
             except (SimulationError, ValueError, RuntimeError) as error:
                 figures.fail("oscillator noise and jitter", error)
             try:
@@ -615,8 +644,14 @@ def blocks(env, folder):
                  "cpu_jitter_s", "cpu_logic_s"):
         if name in times:
             figures.add(name, times[name])
-    figures.add("cpu_total_s", total_cpu())
+    add_time(figures, clock)
     return figures
+
+
+def add_time(figures, clock):
+    """CPU of the bench and its children, and the bench's wall time."""
+    figures.add("cpu_total_s", clock.cpu())
+    figures.add("wall_s", clock.wall())
 
 
 # Bench loop
@@ -712,51 +747,86 @@ def settle_length(corner, band, vtune, icp_code):
     return cycles, settling.settled_count(model, window, 1 / F_REF)
 
 
+def loop_corner(env, band, calibration, curve, search, parts, loads, source):
+    """Corner record of bench loop's own measurements, one band; loads may be None for the runs that need none."""
+    pump, values, _, reset, delay = parts
+    low, high = window(env.vdd)
+    return Corner(name=env.corner, vdd=env.vdd, temp=env.temp, vmid=curve[0][2], tune_low=low, tune_high=high,
+                  trip_v=trip_midpoint(calibration) or calibration.swing, pfd_reset_s=reset,
+                  divider_delay_s=delay, pump=pump, filter=values, loads=loads,
+                  bands=[band_record(band, calibration, curve, search)], source=source).check()
+
+
 def loop_bench(env, folder):
     """Bench loop: the corner's own measurements, the settling run, the ten-cycle runs and the model."""
     from snorel import agree
 
+    clock = Clock()
     figures = Figures()
     times = {}
     progress(f"loop: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}")
     try:
-        band, calibration, curve, search, (low, high), states = chosen_band(env, folder / "oscillator", times)
-        vmid = curve[0][2]
-        pump, values, details, reset, delay = measure_parts(env, folder / "parts", times)
-        record = band_record(band, calibration, curve, search)
-        vtune = loop_model.Tuning(record).voltage(TARGET_HZ)
-
-        # Loads that the model adds beside C2 and C3
-        loads, load = loop_loads(env, folder / "loads", states, band, calibration, vtune, details["pump_load_f"])
-        times["cpu_loads_s"] = load.cpu_s
-        figures.add("pump_load_pf", loads.pump_f * 1e12)
-        figures.add("vtune_load_pf", loads.vtune_f * 1e12)
-
-        corner = Corner(name=env.corner, vdd=env.vdd, temp=env.temp, vmid=vmid, tune_low=low, tune_high=high,
-                        trip_v=trip_midpoint(calibration) or calibration.swing, pfd_reset_s=reset,
-                        divider_delay_s=delay, pump=pump, filter=values, loads=loads, bands=[record],
-                        source=f"bench loop at {env.corner}, cells from {env.netlist.name}").check()
-        path = folder / "corner.json"
-        corner.to_json(path)
-        code = icp.code_for_band(corner, band)
-        progress(f"loop: corner record written to {path}; ICP code {code}, VTUNE {vtune:.4f} V for "
-                 f"{TARGET_HZ / 1e9:.1f} GHz")
+        # chosen band beside the pump, filter, phase detector and divider
+        (band, calibration, curve, search, _, states), parts = pool([
+            lambda: chosen_band(env, folder / "oscillator", times),
+            lambda: measure_parts(env, folder / "parts", times)])
+        details = parts[2]
+        vtune = loop_model.Tuning(band_record(band, calibration, curve, search)).voltage(TARGET_HZ)
+        source = f"bench loop at {env.corner}, cells from {env.netlist.name}"
+        code = icp.code_for_band(loop_corner(env, band, calibration, curve, search, parts, None, source), band)
     except (SimulationError, ValueError) as error:
         figures.fail("blocks of the loop", error)
-        figures.add("cpu_total_s", total_cpu())
+        add_time(figures, clock)
         return figures
 
-    try:
-        runs = loop_runs_module()
+    def loads_and_settling():
+        """Loads that the model adds beside C2 and C3, then the settling run, whose length needs them."""
+        try:
+            loads, load = loop_loads(env, folder / "loads", states, band, calibration, vtune, details["pump_load_f"])
+            corner = loop_corner(env, band, calibration, curve, search, parts, loads, source)
+            path = folder / "corner.json"
+            corner.to_json(path)
+            progress(f"loop: corner record written to {path}; ICP code {code}, VTUNE {vtune:.4f} V for "
+                     f"{TARGET_HZ / 1e9:.1f} GHz")
+        except (SimulationError, ValueError) as error:
+            return None, None, None, None, error
+        try:
+            runs = loop_runs_module()
+            cycles, model_cycles = settle_length(corner, band, vtune, code)
+            progress(f"loop: the model settles by the criterion in {model_cycles} cycles and by "
+                     f"{settling.MODEL_MARGIN:g} of it in {cycles}, so the settling run takes {cycles} cycles")
+            settle = runs.settle_run(env=env, folder=folder / "settle", corner=corner, band=band,
+                                     code=calibration.trip_code, icp_code=code, vtune=vtune, cycles=cycles,
+                                     phase0_s=SETTLE_STEP)
+        except (SimulationError, ValueError, RuntimeError, KeyError) as error:
+            return loads, load, corner, None, error
+        return loads, load, corner, (cycles, model_cycles, settle), None
 
-        # Choose the settling run's length from the model, then run it and compare the whole response
-        start = children_cpu()
-        cycles, model_cycles = settle_length(corner, band, vtune, code)
-        progress(f"loop: the model settles by the criterion in {model_cycles} cycles and by "
-                 f"{settling.MODEL_MARGIN:g} of it in {cycles}, so the settling run takes {cycles} cycles")
-        settle = runs.settle_run(env=env, folder=folder / "settle", corner=corner, band=band,
-                                 code=calibration.trip_code, icp_code=code, vtune=vtune, cycles=cycles,
-                                 phase0_s=SETTLE_STEP)
+    def ten_cycles():
+        """Ten transistor cycles from each phase error, which need the band's curve and the pump but no loads."""
+        try:
+            runs = loop_runs_module()
+            unloaded = loop_corner(env, band, calibration, curve, search, parts, None, source)
+            return runs.ten_cycle_runs(env=env, folder=folder / "cycles", corner=unloaded, band=band,
+                                       code=calibration.trip_code, icp_code=code, vtune=vtune), None
+        except (SimulationError, ValueError, RuntimeError, KeyError) as error:
+            return None, error
+
+    (loads, load, corner, settled, error), (results, cycles_error) = pool([loads_and_settling, ten_cycles])
+    if loads is None:
+        figures.fail("blocks of the loop", error)
+        add_time(figures, clock)
+        return figures
+    times["cpu_loads_s"] = load.cpu_s
+    figures.add("pump_load_pf", loads.pump_f * 1e12)
+    figures.add("vtune_load_pf", loads.vtune_f * 1e12)
+
+    try:
+        if error is not None:
+            raise error
+
+        # the settling run against the model's whole response
+        cycles, model_cycles, settle = settled
         figures.add("model_cycles", model_cycles)
         figures.add("settle_cycles", cycles)
         for name, value in settling.figures(settle["settling"]).items():
@@ -767,14 +837,14 @@ def loop_bench(env, folder):
         model_errors, _ = plant.step_response(corner, band, settle["vtune0"], settle["phase0_s"], errors.size,
                                               icp_code=code)
         figures.add("step_error_pct", agree.step_error_pct(errors, model_errors))
-        times["cpu_settle_s"] = children_cpu() - start
+        times["cpu_settle_s"] = settle["cpu_s"]
         if not settle["settling"].settled:
             figures.fail("settling run", f"the step has not settled by the end of its {cycles} cycles")
 
-        # Ten transistor cycles from each phase error, against the model's VTUNE move
-        start = children_cpu()
-        for result in runs.ten_cycle_runs(env=env, folder=folder / "cycles", corner=corner, band=band,
-                                          code=calibration.trip_code, icp_code=code, vtune=vtune):
+        # ten transistor cycles against the model's VTUNE move
+        if cycles_error is not None:
+            raise cycles_error
+        for result in results:
             for count in result["counts"]:
                 figures.add("cycles", count)
             model_move = plant.vtune_move(corner, band, result["vtune0"], result["phase0_s"], cycles=10,
@@ -782,14 +852,14 @@ def loop_bench(env, folder):
             figures.add("correction", result["vtune_move_v"] / model_move)
             progress(f"loop: from {result['phase0_s'] * 1e12:+.0f} ps VTUNE moved {result['vtune_move_v'] * 1e3:+.3f} mV "
                      f"on transistors, {model_move * 1e3:+.3f} mV in the model")
-        times["cpu_cycles_s"] = children_cpu() - start
+        times["cpu_cycles_s"] = results[0]["cpu_total_s"] if results else 0.0
     except (SimulationError, ValueError, RuntimeError, KeyError) as error:
         figures.fail("loop runs", error)
 
     for name in ("cpu_oscillator_s", "cpu_pump_s", "cpu_loads_s", "cpu_settle_s", "cpu_cycles_s"):
         if name in times:
             figures.add(name, times[name])
-    figures.add("cpu_total_s", total_cpu())
+    add_time(figures, clock)
     return figures
 
 
