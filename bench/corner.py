@@ -16,7 +16,7 @@ import measure_blocks as mb  # noqa: E402
 from snorel import icp, plant, settling, tank  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
 from snorel.corner import BANDS, Band, Corner, Loads  # noqa: E402
-from snorel.ngspice import Clock, SimulationError, pool, progress, workdir  # noqa: E402
+from snorel.ngspice import Clock, Once, SimulationError, pool, progress, workdir  # noqa: E402
 
 F_REF = 100e6
 TARGET_HZ = 24 * F_REF
@@ -510,15 +510,25 @@ def noise_point(oscillator):
     return band, calibration, loop_model.Tuning(record).voltage(TARGET_HZ)
 
 
-def measure_noise(env, oscillator, folder):
-    """ISF, device noise and sensitivities of the oscillator at the noise point (estimate)."""
+def kicked_twin(env, oscillator, folder):
+    """The ISF's kicked run at the noise point, in a session of its own."""
+    import oscillator_noise
+
+    band, calibration, vtune = noise_point(oscillator)
+    return oscillator_noise.kicked_twin(env, folder / "noise" / "kicked", oscillator.states, band,
+                                        calibration.trip_code, vtune, TARGET_HZ, calibration.swing)
+
+
+def measure_noise(env, oscillator, folder, twin=None):
+    """ISF, device noise and sensitivities of the oscillator at the noise point (estimate); twin, when
+    given, gives the ISF's kicked run."""
     import oscillator_noise
 
     band, calibration, vtune = noise_point(oscillator)
     progress(f"noise: band {band} code {calibration.trip_code} at VTUNE {vtune:.4f} V for "
              f"{TARGET_HZ / 1e9:.1f} GHz")
     noise = oscillator_noise.measure(env, folder / "noise", oscillator.states, band, calibration.trip_code, vtune,
-                                     TARGET_HZ, calibration.swing)
+                                     TARGET_HZ, calibration.swing, twin)
     noise.to_json(folder / "oscillator_noise.json")
     return noise
 
@@ -601,12 +611,20 @@ def blocks(env, folder):
         except (SimulationError, ValueError) as error:
             figures.fail("oscillator", error)
 
-    # loads beside the oscillator's noise, which needs no loads
+    # The oscillator's noise needs no loads, so it runs beside them and the ISF's kicked run
     loads = noise = None
     if oscillator is not None and parts is not None and not figures.errors:
-        (loads, error), (noise, noise_error) = pool([
-            lambda: attempt(measure_loads, env, folder / "loads", oscillator, parts[2], figures, times),
-            lambda: attempt(measure_noise, env, oscillator, folder)])
+        twin = Once(lambda: kicked_twin(env, oscillator, folder))
+
+        def twin_and_loads():
+            try:
+                twin.result()
+            except (SimulationError, ValueError, RuntimeError):
+                pass
+            return attempt(measure_loads, env, folder / "loads", oscillator, parts[2], figures, times)
+
+        (loads, error), (noise, noise_error) = pool([twin_and_loads,
+                                                     lambda: attempt(measure_noise, env, oscillator, folder, twin.result)])
         if error is not None:
             figures.fail("loads", error)
 

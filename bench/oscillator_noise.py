@@ -305,30 +305,67 @@ def keep_state(osc, data, band, code, vtune):
     osc.keep(means, means, replica, band, code, vtune, osc.env.temp)
 
 
-def measure_isf(osc, folder, band, code, vtune, f0, swing):
-    """ISF from kicks against an unkicked twin on the same time grid."""
+def kicked_run(osc, folder, band, code, vtune, f0, swing, start=None):
+    """Time and v(tp) - v(tn) of the kicked run, from the same presets as its unkicked twin: the start
+    commands given, or those that the session's states give."""
+    period = 1 / f0
+    step = period / STEPS_PER_CYCLE
+    kicks, charge, _ = kick_plan(f0, swing)
+    stop = kicks[-1] + CYCLES_PER_KICK * period
+    if start is None:
+        start = start_commands(osc, band, code, vtune, swing, f0)
+    osc.session.send(start + [kick_pwl(kicks, charge / KICK_HALF), f"tran {step:.5g} {stop:.6g} 0 {step:.5g}",
+                              "write isf_kicked.raw v(tp) v(tn)", "destroy all"])
+    raw = Path(folder) / "isf_kicked.raw"
+    result = differential(read_raw(raw), "isf_kicked")
+    raw.unlink()
+    progress(f"isf: isf_kicked run done, {stop * 1e9:.1f} ns")
+    return result
+
+
+def kicked_twin(env, folder, states, band, code, vtune, f0, swing):
+    """The kicked run in its own session, which starts from the same states and so takes the same presets.
+    Returns (time, v(tp) - v(tn), CPU seconds)."""
+    folder = Path(folder)
+    osc = KickedOscillator(folder, env, name="isf_kicked")
+    osc.states = list(states) + osc.states
+    try:
+        t, v = kicked_run(osc, folder, band, code, vtune, f0, swing)
+    finally:
+        cpu = osc.close()
+    return t, v, cpu
+
+
+def measure_isf(osc, folder, band, code, vtune, f0, swing, twin=None):
+    """ISF from kicks against an unkicked twin on the same time grid.
+
+    twin, when given, returns the kicked run from a session of its own, and the CPU seconds it took.
+    Returns (theta, gamma, coefficients, amplitude, q_max, that CPU).
+    """
     period = 1 / f0
     step = period / STEPS_PER_CYCLE
     kicks, charge, capacitance = kick_plan(f0, swing)
     stop = kicks[-1] + CYCLES_PER_KICK * period
-    current = charge / KICK_HALF
     start = start_commands(osc, band, code, vtune, swing, f0)
     session = osc.session
 
     # Run the twin and the kicked run on one time grid, the twin keeping its slow nodes
     runs = {}
     slow = " ".join(f"v({net})" for net in osc.slow + [osc.rep_net])
-    for name, amplitude in (("isf_reference", 0.0), ("isf_kicked", current)):
-        saved = f"v(tp) v(tn) {slow}" if amplitude == 0.0 else "v(tp) v(tn)"
-        session.send(start + [kick_pwl(kicks, amplitude), f"tran {step:.5g} {stop:.6g} 0 {step:.5g}",
-                              f"write {name}.raw {saved}", "destroy all"])
-        raw = Path(folder) / f"{name}.raw"
-        data = read_raw(raw)
-        runs[name] = differential(data, name)
-        if amplitude == 0.0:
-            keep_state(osc, data, band, code, vtune)
-        raw.unlink()
-        progress(f"isf: {name} run done, {stop * 1e9:.1f} ns")
+    session.send(start + [kick_pwl(kicks, 0.0), f"tran {step:.5g} {stop:.6g} 0 {step:.5g}",
+                          f"write isf_reference.raw v(tp) v(tn) {slow}", "destroy all"])
+    raw = Path(folder) / "isf_reference.raw"
+    data = read_raw(raw)
+    runs["isf_reference"] = differential(data, "isf_reference")
+    keep_state(osc, data, band, code, vtune)
+    raw.unlink()
+    progress(f"isf: isf_reference run done, {stop * 1e9:.1f} ns")
+    twin_cpu = 0.0
+    if twin is None:
+        runs["isf_kicked"] = kicked_run(osc, folder, band, code, vtune, f0, swing, start)
+    else:
+        t, v, twin_cpu = twin()
+        runs["isf_kicked"] = (t, v)
 
     t_ref, v_ref = runs["isf_reference"]
     t_run, v_run = runs["isf_kicked"]
@@ -344,7 +381,7 @@ def measure_isf(osc, folder, band, code, vtune, f0, swing):
     progress(f"isf: {KICKS} kicks of {charge * 1e15:.2f} fC ({KICK_SHARE:.1%} of q_max {q_max * 1e12:.3f} pC), "
              f"Gamma_rms {isf.isf_rms(coefficients):.4f}, DC term {coefficients[0]:+.4f}, "
              f"fit residual {np.std(residual):.4f} rms")
-    return theta, gamma, coefficients, amplitude, q_max
+    return theta, gamma, coefficients, amplitude, q_max, twin_cpu
 
 
 def sensitivities(osc, folder, band, code, vtune, f0, swing):
@@ -656,15 +693,17 @@ def tail_devices(osc):
     return found
 
 
-def measure(env, folder, states, band, code, vtune, f0, swing):
+def measure(env, folder, states, band, code, vtune, f0, swing, twin=None):
     """ISF, device noise, the bias nodes' sensitivities and noise, and phase noise by source of the
-    oscillator held at one band, code and VTUNE."""
+    oscillator held at one band, code and VTUNE. twin, when given, gives the ISF's kicked run (see
+    measure_isf)."""
     folder = Path(folder)
     osc = KickedOscillator(folder, env, name="isf")
     osc.states = list(states) + osc.states
     try:
         # The state run saves every node, so it comes after the long runs
-        theta, gamma, coefficients, amplitude, q_max = measure_isf(osc, folder, band, code, vtune, f0, swing)
+        theta, gamma, coefficients, amplitude, q_max, twin_cpu = measure_isf(osc, folder, band, code, vtune, f0,
+                                                                             swing, twin)
         progress(f"isf: CPU {osc.cpu():.1f} s")
         run_state(osc, band, code, vtune, f0, swing)
         start = osc.cpu()
@@ -696,4 +735,4 @@ def measure(env, folder, states, band, code, vtune, f0, swing):
                            node_sources=[group for group, _ in NODE_GROUPS],
                            sensitivities={name: move[0] for name, move in moves.items()},
                            frequency_noise_1mhz={group: math.sqrt(float(baseband[group][middle])) for group, _ in NODE_GROUPS},
-                           net_noise_1mhz=levels, cpu_s=cpu + noise_cpu)
+                           net_noise_1mhz=levels, cpu_s=cpu + noise_cpu + twin_cpu)

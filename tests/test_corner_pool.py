@@ -49,9 +49,15 @@ def blocks_parts(monkeypatch):
         figures.add("vtune_load_pf", 0.6931)
         return slow(0.2, "loads")
 
-    def noise(env, oscillator, folder):
+    def twin(env, oscillator, folder):
+        calls.append("twin")
+        return slow(0.1, ("time", "tank", 90.0))
+
+    def noise(env, oscillator, folder, twin):
         calls.append("noise")
-        return slow(0.05, SimpleNamespace(cpu_s=250.0))
+        time.sleep(0.05)
+        _, _, cpu = twin()
+        return slow(0.05, SimpleNamespace(cpu_s=160.0 + cpu))
 
     def noise_figures(figures, env, oscillator, corner, folder, times, noise):
         figures.add("pn_1mhz_dbc", -118.5)
@@ -63,6 +69,7 @@ def blocks_parts(monkeypatch):
     monkeypatch.setattr(bench, "oscillator_figures", lambda figures, oscillator: figures.add("fmin_ghz", 2.2))
     monkeypatch.setattr(bench, "measure_loads", loads)
     monkeypatch.setattr(bench, "measure_noise", noise)
+    monkeypatch.setattr(bench, "kicked_twin", twin)
     monkeypatch.setattr(bench, "build_record", lambda *args, **kwargs: corner)
     monkeypatch.setattr(bench, "model_figures", lambda figures, *args: figures.add("bw_mhz", 1.2))
     monkeypatch.setattr(bench, "noise_figures", noise_figures)
@@ -79,9 +86,9 @@ def test_blocks_prints_the_same_figures_in_the_same_order(tmp_path, monkeypatch,
     assert list(figures_of(result)) == ["fmin_ghz", "vtune_load_pf", "bw_mhz", "pn_1mhz_dbc", "pushing_khz", "lock_us",
                                         "cpu_oscillator_s", "cpu_pump_s", "cpu_loads_s", "cpu_noise_s"]
     assert figures_of(result)["cpu_noise_s"] == [250.0]
-    assert result.values["wall_s"][0] >= 0.5 if count == "1" else result.values["wall_s"][0] < 0.48
+    assert result.values["wall_s"][0] >= 0.65 if count == "1" else result.values["wall_s"][0] < 0.6
     assert all(value >= 0 for value in result.values["cpu_total_s"])
-    assert sorted(blocks_parts) == ["loads", "noise", "oscillator", "parts"]
+    assert sorted(blocks_parts) == ["loads", "noise", "oscillator", "parts", "twin"]
 
 
 @pytest.mark.parametrize("count", ["1", "2"])
@@ -94,7 +101,7 @@ def test_blocks_stops_after_a_failed_part(tmp_path, monkeypatch, blocks_parts, c
     monkeypatch.setattr(bench, "measure_parts", broken)
     result = bench.blocks(ENV, tmp_path)
     assert len(result.errors) == 1 and "pump: ngspice failed" in result.errors[0]
-    assert "loads" not in blocks_parts and "noise" not in blocks_parts
+    assert not {"loads", "noise", "twin"} & set(blocks_parts)
     assert "wall_s" in result.values
 
 
@@ -105,7 +112,7 @@ def test_blocks_reports_a_failed_noise_run(tmp_path, monkeypatch, blocks_parts, 
     def broken(env, oscillator, folder):
         raise SimulationError("isf: ngspice failed")
 
-    monkeypatch.setattr(bench, "measure_noise", broken)
+    monkeypatch.setattr(bench, "kicked_twin", broken)
     result = bench.blocks(ENV, tmp_path)
     assert len(result.errors) == 1 and "oscillator noise and jitter: isf: ngspice failed" in result.errors[0]
     assert "pn_1mhz_dbc" not in result.values and "lock_us" in result.values

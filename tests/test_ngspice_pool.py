@@ -152,3 +152,34 @@ def test_clock_counts_cpu_and_wall():
     time.sleep(0.05)
     assert clock.cpu() - cpu >= 0.04
     assert clock.wall() >= 0.1
+
+
+@pytest.mark.parametrize("count", ["1", "2"])
+def test_once_runs_its_call_once_for_both_askers(monkeypatch, count):
+    monkeypatch.setenv("SNOREL_WORKERS", count)
+    calls = []
+    twin = ngspice.Once(lambda: calls.append(1) or len(calls))
+
+    def first():
+        return twin.result()
+
+    def second():
+        time.sleep(0.05)
+        return twin.result() * 10
+
+    assert ngspice.pool([first, second]) == [1, 10]
+    assert calls == [1]
+
+
+def test_once_gives_its_failure_to_every_asker():
+    calls = []
+
+    def call():
+        calls.append(1)
+        raise SimulationError("kicked run failed")
+
+    twin = ngspice.Once(call)
+    for _ in range(2):
+        with pytest.raises(SimulationError, match="kicked run failed"):
+            twin.result()
+    assert calls == [1]

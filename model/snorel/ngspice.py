@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -224,3 +225,27 @@ class Clock:
 
     def wall(self):
         return time.monotonic() - self.wall_start
+
+
+class Once:
+    """A call that runs once, in whichever thread asks for its result first; later askers wait for it and
+    get the same result or failure."""
+
+    def __init__(self, call):
+        self.call = call
+        self.lock = threading.Lock()
+        self.done = False
+        self.value = None
+        self.error = None
+
+    def result(self):
+        with self.lock:
+            if not self.done:
+                try:
+                    self.value = self.call()
+                except BaseException as error:  # noqa: BLE001 - kept for every asker
+                    self.error = error
+                self.done = True
+        if self.error is not None:
+            raise self.error
+        return self.value
