@@ -97,7 +97,7 @@ def ampcal(env, folder):
     for name in ["cpu_setup_s"] + [f"cpu_band{band}_s" for band in BANDS_RUN]:
         if name in times:
             figures.add(name, times[name])
-    figures.add("cpu_total_s", cb.total_cpu())
+    cb.add_time(figures)
     return figures
 
 

@@ -34,6 +34,9 @@ SEARCH_STEP = 0.015
 SETTLE_STEP = 200e-12
 SETTLE_MODEL_CYCLES = 3000
 
+# Benches that import this module take their wall time from its import
+STARTED = Clock()
+
 PAIR = "xvco.xcore."
 VARACTOR = "xvco.xvar."
 
@@ -576,11 +579,6 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def total_cpu():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + children_cpu()
-
-
 def attempt(function, *args):
     """(result, None), or (None, error) where the call fails as a bench part may."""
     try:
@@ -666,8 +664,10 @@ def blocks(env, folder):
     return figures
 
 
-def add_time(figures, clock):
-    """CPU of the bench and its children, and the bench's wall time."""
+def add_time(figures, clock=None):
+    """CPU of the bench and its children, and the bench's wall time, from its clock or from this module's
+    import."""
+    clock = clock or STARTED
     figures.add("cpu_total_s", clock.cpu())
     figures.add("wall_s", clock.wall())
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from snorel import mash
 from snorel.measure import count_errors, crossings, cycle_counts
-from snorel.ngspice import ROOT, SimulationError, header, netlist, progress, run, workdir
+from snorel.ngspice import ROOT, Clock, SimulationError, header, netlist, progress, run, workdir
 from snorel.waveform import read_raw
 
 FRACTIONAL_GHZ = 2.46
@@ -261,6 +261,7 @@ def _words(words, name):
 
 
 def main():
+    clock = Clock()
     folder = workdir()
     if "SIGNOFF_VDD" not in os.environ:
         raise SimulationError("SIGNOFF_VDD is not set; run the bench through signoff sim or signoff run")
@@ -319,6 +320,8 @@ def main():
     print(f"errors = {errors}")
     print(f"checked = {checked}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_total_s = {clock.cpu():.1f}")
+    print(f"wall_s = {clock.wall():.1f}")
 
 
 if __name__ == "__main__":

@@ -212,6 +212,8 @@ def main():
             print(f"{name} = {value:.4f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     print(f"wall_minutes = {wall / 60:.2f}")
+    print(f"cpu_total_s = {seconds + time.process_time():.1f}")
+    print(f"wall_s = {wall:.1f}")
     return 0
 
 

@@ -6,6 +6,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -101,6 +102,7 @@ def reset_count(text):
 
 
 def main():
+    started = time.monotonic()
     folder = workdir()
 
     start = cpu_seconds()
@@ -116,6 +118,8 @@ def main():
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_cases_s = {cpu_cases:.1f}")
     print(f"cpu_reset_s = {cpu_reset:.2f}")
+    print(f"cpu_total_s = {cpu_seconds() + time.process_time():.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -305,7 +305,7 @@ def main():
     figures.add("icp_mismatch_pct", mismatch)
     for name in ("cpu_oscillator_s", "cpu_parts_s", "cpu_integer_s", "cpu_fractional_s"):
         figures.add(name, times[name])
-    figures.add("cpu_total_s", corner_bench.total_cpu())
+    corner_bench.add_time(figures)
     for line in figures.lines():
         print(line, flush=True)
     return 0

@@ -131,7 +131,7 @@ def tracking(env, folder):
             figures.add("cpu_calibration_s", result.cpu["calibration"])
         for result in results:
             figures.add("cpu_tracking_s", result.cpu["tracking"])
-    figures.add("cpu_total_s", cb.total_cpu())
+    cb.add_time(figures)
     return figures
 
 
