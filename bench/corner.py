@@ -16,7 +16,7 @@ import measure_blocks as mb  # noqa: E402
 from snorel import icp, plant, settling, tank  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
 from snorel.corner import BANDS, Band, Corner, Loads  # noqa: E402
-from snorel.ngspice import Clock, Once, SimulationError, pool, progress, workdir  # noqa: E402
+from snorel.ngspice import Clock, Once, SimulationError, pool, progress, workdir, workers  # noqa: E402
 
 F_REF = 100e6
 TARGET_HZ = 24 * F_REF
@@ -595,7 +595,8 @@ def blocks(env, folder):
     oscillator = None
 
     # pump, filter, phase detector and divider beside the oscillator
-    progress(f"blocks: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}")
+    progress(f"blocks: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}, "
+             f"up to {workers()} ngspice runs at once")
     (parts, error), (oscillator, oscillator_error) = pool([
         lambda: attempt(measure_parts, env, folder / "parts", times),
         lambda: attempt(measure_oscillator, env, folder / "oscillator", times)])
@@ -782,7 +783,8 @@ def loop_bench(env, folder):
     clock = Clock()
     figures = Figures()
     times = {}
-    progress(f"loop: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}")
+    progress(f"loop: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}, "
+             f"up to {workers()} ngspice runs at once")
     try:
         # chosen band beside the pump, filter, phase detector and divider
         (band, calibration, curve, search, _, states), parts = pool([

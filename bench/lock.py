@@ -174,6 +174,7 @@ def main():
     times = {}
 
     # presets as calibration finds them, beside the pump, filter, phase detector and divider
+    ngspice.progress(f"lock: {env.corner}, runs in {folder}, up to {ngspice.workers()} ngspice runs at once")
     preset, part = ngspice.pool([lambda: presets(env, folder / "oscillator"), lambda: parts(env, folder / "parts")])
     band, calibration, curve, search, vmid, states, times["cpu_presets_s"] = preset
     pump, values, details, reset, delay, times["cpu_parts_s"] = part
