@@ -280,7 +280,7 @@ Frequencies read at 50 steps a cycle
    The trapezoidal rule reads an LC tank's frequency low by about (2 pi / N)^2 / 12 at N steps a cycle, 0.13 % at 50 and 0.10 % at 58. The bench sets each run's step from its expected frequency with 3 to 8 % to spare, so two runs of one band at different steps read up to about 0.8 MHz apart. Comparisons of the bench's presets with settled runs therefore use the bench's own time step.
 
 Bench blocks over its CPU time
-   On the design with the tail reference change bench ``blocks`` takes 856, 848 and 953 CPU-s at tt, ss and ff, against 12 CPU-minutes (development runs of 2026-12-23 with ``signoff sim``, two corners at a time). At tt the oscillator runs take 493 CPU-s, 190 of them in amplitude calibration, the noise part 250 (186 in the two ISF runs), the loads 71 and the rest 42. About 135 CPU-s of each corner go to ngspice's ``reset``. Every run sets its presets by ``alterparam``, which takes effect only after a reset, and a reset rebuilds the whole circuit from the deck: 1.0 CPU-s on the oscillator deck at tt, against 0.03 s for a deck of the kit's models and one transistor (development decks, not kept in the project). A corner makes about 135 runs. No band, run, sample or accuracy setting was dropped to save time, and no way of moving the .ic presets without a reset was found, so this is not fixed.
+   On the design with the tail reference change bench ``blocks`` takes 856, 848 and 953 CPU-s at tt, ss and ff, against 12 CPU-minutes (development runs of 2026-12-23 with ``signoff sim``, two corners at a time). At tt the oscillator runs take 493 CPU-s, 190 of them in amplitude calibration, the noise part 250 (186 in the two ISF runs), the loads 71 and the rest 42. About 135 CPU-s of each corner go to ngspice's ``reset``. Every run sets its presets by ``alterparam``, which takes effect only after a reset, and a reset rebuilds the whole circuit from the deck: 1.0 CPU-s on the oscillator deck at tt, against 0.03 s for a deck of the kit's models and one transistor (development decks, not kept in the project). A corner makes about 135 runs. No band, run, sample or accuracy setting was dropped to save time, and no way of moving the .ic presets without a reset was found, so this is not fixed. The pool of the note "Worker pool" below leaves the CPU as it was (817 CPU-s at tt against 813 in the CI run, with every figure the same) and cuts the wall time to 646 s. The reset and the 20 ns that the two load runs share were not cut, so the figure stays unmet.
 
 Tuning over corners
 -------------------
@@ -398,7 +398,21 @@ REFCLK without breakpoints
    To save an operating point and 20 ns of the whole top, a version of the pre-run found CLKDIV's first fall in the run itself and only then moved the REFCLK source, which had held REFCLK high. ngspice then set no breakpoint on REFCLK's edges for the rest of the run (its smallest step stayed 8.33 ps, against 0.83 ps after each edge corner in a run whose source is placed before it starts). Since the reference period is exactly 1,200 steps, the edges were sampled at the same points every cycle. The whole loop at tt then ended its 405 cycles with its phase error 5 ps lower and a drift of +3.81 ppm, and failed the settling criterion, where the same run with breakpoints settled with a drift of +0.03 ppm. The pre-run again finds the first fall in a run of its own and places REFCLK before the run starts, and a test checks that order.
 
 Bench lock over its CPU time
-   Before the loads were measured, bench ``lock`` took 2,050 CPU-s at tt (34 minutes), against a budget of 30 minutes on one core, and it still misses it with 2,031 CPU-s. The lock run's 405 cycles alone take about 1,720 to 1,790 CPU-s, at 1,200 time points a reference cycle (the 50 steps a carrier cycle, with no point added by the truncation error) and about 3.5 Newton iterations a point, two thirds of it in loading the devices, 442 transistors among them (from a development run of 130 ns of the whole top with its resource report). Four changes were tried. Presets taken from the bench's own calibration in place of its short preset runs cost 56 to 64 CPU-s, against 120 CPU-s before. The load on VTUNE held 100 ns after its step instead of 150 ns cost 51 to 55 CPU-s instead of 91, and moved the load from 0.6949 to 0.6969 pF. Device bypass (``option bypass=1``) left the divider without a falling edge in the first 20 ns of the whole top and was not kept, and finding CLKDIV's first fall in the run itself cost REFCLK its breakpoints (above) and was taken back. The loads cost about 50 CPU-s that the bench did not spend before. The figure stays unmet, with the lock run's count and time step kept.
+   Before the loads were measured, bench ``lock`` took 2,050 CPU-s at tt (34 minutes), against a budget of 30 minutes on one core, and it still misses it with 2,031 CPU-s. The lock run's 405 cycles alone take about 1,720 to 1,790 CPU-s, at 1,200 time points a reference cycle (the 50 steps a carrier cycle, with no point added by the truncation error) and about 3.5 Newton iterations a point, two thirds of it in loading the devices, 442 transistors among them (from a development run of 130 ns of the whole top with its resource report). Four changes were tried. Presets taken from the bench's own calibration in place of its short preset runs cost 56 to 64 CPU-s, against 120 CPU-s before. The load on VTUNE held 100 ns after its step instead of 150 ns cost 51 to 55 CPU-s instead of 91, and moved the load from 0.6949 to 0.6969 pF. Device bypass (``option bypass=1``) left the divider without a falling edge in the first 20 ns of the whole top and was not kept, and finding CLKDIV's first fall in the run itself cost REFCLK its breakpoints (above) and was taken back. The loads cost about 50 CPU-s that the bench did not spend before. The figure stays unmet, with the lock run's count and time step kept. A fifth change runs the pump, filter, phase detector and divider beside the presets, and the load on VTUNE beside the whole top's pre-run, in a pool of two ngspice runs (see "Worker pool" below). The whole top's transient is then started with the stop of the model's longest count, 2,000 cycles, because the count needs the loads, and the run's own stop is checked once they are known. The step is bounded at 8.33 ps, so the stop moves no time point: the first 40 ns of the whole top at tt gave the same 4,853 points and equal vectors with stops of 4.4 and 26.6 us (a development script around the bench's own functions, not kept in the project). Bench ``lock`` at tt then prints every figure as the CI run of 2026-12-23 did, and took 2,766 CPU-s and 2,684 s of wall time (development run of 2026-12-23 with ``signoff sim``, two workers, on a machine loaded by other benches, where its lock run alone took 2,293 CPU-s against 1,839 in the CI run). The change saves the wall time of the parts and the loads, about 65 s at the CI run's rates, and no CPU, so the figure stays unmet.
 
 Gate bias filter settling in the lock run
    The whole loop's phase error lies above the model's by up to 24 ps at 1.35 us, and the difference falls to 7 ps by the end of the run, so the model is 8.63 % from it. With VF, VVB, TAP and VB saved, VF rises by 7.0 mV over the 4 us after the step and VVB by 0.44 mV, and VF ends 4.9 mV above VVB and still rising, so with the tank running VF settles above VVB, which its 125 kOhm filter reaches only in microseconds from the operating point. Through the sections' sensitivity (-72 MHz/V) that is -216 ppm at a fixed VTUNE, and the model's response to that move gives the shape and most of the size of the difference (+20.2 against +22.4 ps at 1 us, +15.1 against +12.3 ps at 2.5 us). The bench's pre-run of 0.36 us is far shorter than the filter's settling, whereas a locked IP has run its tank through calibration for tens of microseconds first. This is a fault of the bench's start, not of the design, and it is not fixed: the runs still start VF at its operating point. The DC current into VF with the tank running, about 40 nA at the end of the run, was not traced to its source.
+
+Worker pool
+-----------
+
+The runs of this section are development runs of 2026-12-23 with ``signoff sim`` at tt on the design of the clean-clone CI run of 2026-12-23, schematic with the switched bank extracted, compared with that CI run. Other benches shared the machine, so CPU seconds of one run read up to 1.4 times those of the same run in the CI run.
+
+Independent runs side by side
+   Benches ``lock``, ``blocks`` and ``loop`` ran every part one after another. They now run the parts that need nothing from each other in a pool of ngspice sessions, each with its own run folder and one thread, and take the results in the serial order. The pool holds a quarter of the cores, at least one, and ``SNOREL_WORKERS`` sets it (1 gives the serial run). Bench ``blocks`` runs the pump, filter, phase detector and divider beside the oscillator, and the load on VTUNE and the ISF's kicked run beside the rest of the noise part. Bench ``loop`` runs its parts beside the chosen band's calibration, and the ten-cycle runs beside the load and the settling run, since neither needs the loads. Every figure of the three benches came out as in the CI run, in serial and in pool runs, apart from the order in which the oscillator's noise sources are printed, which follows a set and differs between runs anyway. With two workers, bench ``blocks`` took 817 CPU-s and 646 s of wall time, bench ``loop`` 549 CPU-s and 365 s, and bench ``lock`` 2,766 CPU-s and 2,684 s under a heavier load, where the CI run's serial benches took about their CPU time, 813, 575 and 2,160 s. On a machine of two or three cores the pool holds one worker, so its CPU and wall time are those of the serial run.
+
+CPU read on a shared machine
+   Bench ``loop`` with one worker printed every figure of the CI run and took 818 CPU-s against 575 (the ten-cycle runs 482 against 342), and bench ``blocks`` with one worker 886 against 813. Both ran beside bench ``lock`` and the benches of other worktrees. Bench ``blocks`` with two workers, on a quieter machine, took 817 CPU-s, its calibration 166.5 CPU-s against 166.2. CPU seconds are therefore compared only with runs made under the same load.
+
+ISF kicked run in a session of its own
+   The ISF's kicked run took its start from the presets computed before its unkicked twin, in the twin's session. The twin keeps a state at its end, so a kicked run that computed its own presets after the twin would start from that state and differ. The kicked run now runs in a session of its own that starts from the same kept states as the twin's session, so it computes the same presets, and in the twin's session it still takes the twin's start commands. A test checks both. The second session adds one operating point of the oscillator deck, and Gamma_rms, the sources and the jitter came out as in the CI run.
