@@ -409,7 +409,7 @@ Worker pool
 The runs of this section are development runs of 2026-12-23 with ``signoff sim`` at tt on the design of the clean-clone CI run of 2026-12-23, schematic with the switched bank extracted, compared with that CI run. Other benches shared the machine, so CPU seconds of one run read up to 1.4 times those of the same run in the CI run.
 
 Independent runs side by side
-   Benches ``lock``, ``blocks`` and ``loop`` ran every part one after another. They now run the parts that need nothing from each other in a pool of ngspice sessions, each with its own run folder and one thread, and take the results in the serial order. The pool holds a quarter of the cores, at least one, and ``SNOREL_WORKERS`` sets it (1 gives the serial run). Bench ``blocks`` runs the pump, filter, phase detector and divider beside the oscillator, and the load on VTUNE and the ISF's kicked run beside the rest of the noise part. Bench ``loop`` runs its parts beside the chosen band's calibration, and the ten-cycle runs beside the load and the settling run, since neither needs the loads. Every figure of the three benches came out as in the CI run, in serial and in pool runs, apart from the order in which the oscillator's noise sources are printed, which follows a set and differs between runs anyway. With two workers, bench ``blocks`` took 817 CPU-s and 646 s of wall time, bench ``loop`` 549 CPU-s and 365 s, and bench ``lock`` 2,766 CPU-s and 2,684 s under a heavier load, where the CI run's serial benches took about their CPU time, 813, 575 and 2,160 s. On a machine of two or three cores the pool holds one worker, so its CPU and wall time are those of the serial run.
+   Benches ``lock``, ``blocks`` and ``loop`` ran every part one after another. They now run the parts that need nothing from each other in a pool of ngspice sessions, each with its own run folder and one thread, and take the results in the serial order. The pool holds a quarter of the cores, at least one, and ``SNOREL_WORKERS`` sets it (1 gives the serial run). Bench ``blocks`` runs the pump, filter, phase detector and divider beside the oscillator, and the load on VTUNE and the ISF's kicked run beside the rest of the noise part. Bench ``loop`` runs its parts beside the chosen band's calibration, and the ten-cycle runs beside the load and the settling run, since neither needs the loads. Every figure of the three benches came out as in the CI run, in serial and in pool runs, apart from the order in which the oscillator's noise sources are printed, which follows a set and differs between runs anyway. With two workers, bench ``blocks`` took 817 CPU-s and 646 s of wall time, bench ``loop`` 549 CPU-s and 365 s, and bench ``lock`` 2,766 CPU-s and 2,684 s under a heavier load, where a serial bench, one single-threaded run at a time, takes at least its CPU time (813, 575 and 2,160 CPU-s in the CI run, and 886 CPU-s in 887 s for bench ``blocks`` with one worker). On a machine of two or three cores the pool holds one worker, so its CPU and wall time are those of the serial run.
 
 CPU read on a shared machine
    Bench ``loop`` with one worker printed every figure of the CI run and took 818 CPU-s against 575 (the ten-cycle runs 482 against 342), and bench ``blocks`` with one worker 886 against 813. Both ran beside bench ``lock`` and the benches of other worktrees. Bench ``blocks`` with two workers, on a quieter machine, took 817 CPU-s, its calibration 166.5 CPU-s against 166.2. CPU seconds are therefore compared only with runs made under the same load.
