@@ -1,7 +1,7 @@
 # Post-CTS short clock branches and repair
 
 # Clock each port register straight from its clock port
-# The analog controls (B, D, ICP, OFS, FORCE) and P leave through a register whose only load is the port buffer.
+# The analog controls (B, D, ICP, OFS, FORCE, PD) and P leave through a register whose only load is the port buffer.
 # Behind the tree's latency they miss their budgets at the slow corner, so their clock pins are moved from the
 # tree's leaves onto the clock port's own net. The paths into them lose that latency and keep ample slack.
 proc snorel_short_branches {} {
@@ -9,7 +9,7 @@ proc snorel_short_branches {} {
   set moved [dict create REFCLK 0 CLKDIV 0]
   foreach inst [$block getInsts] {
     set name [string map {\\ ""} [$inst getName]]
-    if {[regexp {^(B|D|ICP)\[\d+\]\$_DFF|^(OFS|FORCE)\$_DFF} $name]} {
+    if {[regexp {^(B|D|ICP)\[\d+\]\$_DFF|^(OFS|FORCE|PD)\$_DFF} $name]} {
       set port REFCLK
       set pin CLK
     } elseif {[regexp {^divided\.modulator\.p\[\d+\]\$_DFF} $name]} {
@@ -25,9 +25,9 @@ proc snorel_short_branches {} {
     dict incr moved $port
   }
 
-  # Every bit of B, D, ICP, OFS and FORCE, and the four bits of P
-  if {[dict get $moved REFCLK] != 16 || [dict get $moved CLKDIV] != 4} {
-    error "short clock branches: $moved registers found, not REFCLK 16 CLKDIV 4"
+  # Every bit of B, D, ICP, OFS, FORCE and PD, and the four bits of P
+  if {[dict get $moved REFCLK] != 17 || [dict get $moved CLKDIV] != 4} {
+    error "short clock branches: $moved registers found, not REFCLK 17 CLKDIV 4"
   }
   puts "short clock branches: $moved"
 }

@@ -41,9 +41,10 @@ set status_outputs [get_ports {reg_read_data[*] LOCK}]
 set_output_delay -clock REFCLK -max 4.0 $status_outputs
 set_output_delay -clock REFCLK -min -0.1 $status_outputs
 
-# Analog controls, on REFCLK: band, code, pump current, pump offset and VTUNE force must reach their blocks
-# within 3 ns of the edge (7 ns of the period left outside), well inside the settling time that the sequencer allows
-set analog_outputs [get_ports {B[*] D[*] ICP[*] OFS FORCE}]
+# Analog controls, on REFCLK: band, code, pump current, pump offset, VTUNE force and power-down must reach their
+# blocks within 3 ns of the edge (7 ns of the period left outside), well inside the settling time that the
+# sequencer allows
+set analog_outputs [get_ports {B[*] D[*] ICP[*] OFS FORCE PD}]
 set_output_delay -clock REFCLK -max 7.0 $analog_outputs
 set_output_delay -clock REFCLK -min 0.0 $analog_outputs
 

@@ -20,7 +20,8 @@ module snorel_ctrl
   output logic       OFS,
   output logic       FORCE,
   output logic [3:0] P,
-  output logic       LOCK
+  output logic       LOCK,
+  output logic       PD
 );
 
   logic                  enable;
@@ -28,6 +29,8 @@ module snorel_ctrl
   logic                  spread;
   logic                  offset;
   logic                  recalibrate;
+  logic                  power_down;
+  logic                  settings_written;
   logic [23:0]           fraction;
   logic [23:0]           depth;
   logic [15:0]           step;
@@ -81,6 +84,9 @@ module snorel_ctrl
   logic [15:0]           step_sent;
   logic                  mash_sent;
   logic                  spread_sent;
+  logic                  settings_changed;
+  logic                  send;
+  logic                  send_clk;
 
   // Assert the REFCLK domain's reset at once and release it on REFCLK
   snorel_ctrl_reset ref_reset (.clk(REFCLK), .raw_n(rst_n), .rst_n(ref_rst_n));
@@ -98,6 +104,8 @@ module snorel_ctrl
     .spread           (spread),
     .offset           (offset),
     .recalibrate      (recalibrate),
+    .power_down       (power_down),
+    .settings_written (settings_written),
     .fraction         (fraction),
     .depth            (depth),
     .step             (step),
@@ -146,6 +154,7 @@ module snorel_ctrl
     .spread          (spread),
     .offset          (offset),
     .recalibrate     (recalibrate),
+    .power_down      (power_down),
     .fraction        (fraction),
     .depth           (depth),
     .limit_1         (limit_1),
@@ -186,12 +195,14 @@ module snorel_ctrl
       ICP   <= '0;
       OFS   <= 1'b0;
       FORCE <= 1'b1;
+      PD    <= 1'b1;
     end else begin
       B     <= band_override ? band_forced : band;
       D     <= code_override ? code_forced : code;
       ICP   <= icp;
       OFS   <= pump_offset;
       FORCE <= force_vmid;
+      PD    <= power_down;
     end
   end
 
@@ -216,19 +227,33 @@ module snorel_ctrl
     .count_async (count_div)
   );
 
-  // Send changed settings to CLKDIV, one word set at a time
+  // Send changed settings to CLKDIV, one word set at a time. A write that lands while a set is on its way
+  // leaves the change flag set, so the newer set follows once the first is acknowledged.
+  assign send = load_request == load_ack_sync &&
+                (settings_changed || mash_sent != mash_on || spread_sent != spread);
+
   always_ff @(posedge REFCLK or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      load_request  <= 1'b0;
+      load_request     <= 1'b0;
+      settings_changed <= 1'b0;
+    end else begin
+      if (send)
+        load_request <= !load_request;
+      settings_changed <= settings_written || (settings_changed && !send);
+    end
+  end
+
+  // Hold the sent set still from the request until the next one
+  snorel_ctrl_gate send_gate (.clk(REFCLK), .enable(send), .gated_clk(send_clk));
+
+  always_ff @(posedge send_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       fraction_sent <= FRACTION_RESET;
       depth_sent    <= DEPTH_RESET;
       step_sent     <= STEP_RESET;
       mash_sent     <= 1'b0;
       spread_sent   <= 1'b0;
-    end else if (load_request == load_ack_sync &&
-                 {fraction_sent, depth_sent, step_sent, mash_sent, spread_sent} !=
-                 {fraction, depth, step, mash_on, spread}) begin
-      load_request  <= !load_request;
+    end else begin
       fraction_sent <= fraction;
       depth_sent    <= depth;
       step_sent     <= step;

@@ -36,10 +36,7 @@ module snorel_ctrl_div
   logic                  toggle_last;
   logic                  armed;
   logic                  counting;
-  logic                  restart;
-  logic [23:0]           fraction_held;
-  logic [23:0]           depth_held;
-  logic [15:0]           step_held;
+  logic                  load;
   logic                  mash_held;
   logic                  spread_held;
   logic [4:0]            idle;
@@ -57,39 +54,32 @@ module snorel_ctrl_div
   // counter left reset is never taken for a new one.
   snorel_ctrl_sync #(.RESET(1'b1)) gate_synchronizer (.clk(clkdiv), .rst_n(count_rst_n), .d(gate), .q(gate_sync));
 
-  // Load the settings
+  // Take a new settings set on the edge that acknowledges it. The REFCLK side holds the set from its request
+  // until it sees this acknowledge, so the words have settled for the two cycles of the synchronizer.
+  assign load = request_sync != load_ack;
+
   always_ff @(posedge clkdiv or negedge div_rst_n) begin
     if (!div_rst_n) begin
-      load_ack      <= 1'b0;
-      restart       <= 1'b0;
-      fraction_held <= FRACTION_RESET;
-      depth_held    <= DEPTH_RESET;
-      step_held     <= STEP_RESET;
-      mash_held     <= 1'b0;
-      spread_held   <= 1'b0;
-    end else begin
-      restart <= 1'b0;
-      if (request_sync != load_ack) begin
-        load_ack      <= request_sync;
-        restart       <= 1'b1;
-        fraction_held <= fraction;
-        depth_held    <= depth;
-        step_held     <= step;
-        mash_held     <= mash_on;
-        spread_held   <= spread;
-      end
+      load_ack    <= 1'b0;
+      mash_held   <= 1'b0;
+      spread_held <= 1'b0;
+    end else if (load) begin
+      load_ack    <= request_sync;
+      mash_held   <= mash_on;
+      spread_held <= spread;
     end
   end
 
-  // Modulate the divider. A load stops the triangle for one cycle, so that it starts again from the new top.
+  // Modulate the divider. The triangle takes the words only on a load, and starts again from the new top.
   snorel_modulator modulator (
     .clk        (clkdiv),
     .rst_n      (div_rst_n),
+    .load       (load),
     .fractional (mash_held),
-    .spread     (spread_held && !restart),
-    .fraction   (fraction_held),
-    .depth      (depth_held),
-    .step       (step_held),
+    .spread     (spread_held),
+    .fraction   (fraction),
+    .depth      (depth),
+    .step       (step),
     .p          (p)
   );
 

@@ -70,6 +70,7 @@ package snorel_ctrl_pkg;
   localparam int unsigned CONTROL_SPREAD     = 2;
   localparam int unsigned CONTROL_OFFSET     = 3;
   localparam int unsigned CONTROL_RECALIBRATE = 4;
+  localparam int unsigned CONTROL_POWER_DOWN = 5;
 
   // Status bits
   localparam int unsigned STATUS_LOCK        = 0;
@@ -80,7 +81,7 @@ package snorel_ctrl_pkg;
   localparam int unsigned STATUS_REFUSED     = 5;
 
   // Reset values
-  localparam logic [7:0]  CONTROL_RESET  = 8'h1b;
+  localparam logic [7:0]  CONTROL_RESET  = 8'h3b;
   localparam logic [7:0]  INTEGER_RESET  = 8'd23;
   localparam logic [23:0] FRACTION_RESET = 24'd16760439;
   localparam logic [23:0] DEPTH_RESET    = 24'd1794897;

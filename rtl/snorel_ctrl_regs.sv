@@ -18,6 +18,8 @@ module snorel_ctrl_regs
   output logic        spread,
   output logic        offset,
   output logic        recalibrate,
+  output logic        power_down,
+  output logic        settings_written,
   output logic [23:0] fraction,
   output logic [23:0] depth,
   output logic [15:0] step,
@@ -42,7 +44,10 @@ module snorel_ctrl_regs
   input  logic        ref_lost_event
 );
 
-  logic [4:0]  control;
+  logic [5:0]  control;
+  logic        started;
+  logic        stage_clk;
+  logic        apply_clk;
   logic [15:0] stage;
   logic        loss;
   logic        ref_lost;
@@ -72,6 +77,7 @@ module snorel_ctrl_regs
   assign spread      = control[CONTROL_SPREAD];
   assign offset      = control[CONTROL_OFFSET];
   assign recalibrate = control[CONTROL_RECALIBRATE];
+  assign power_down  = control[CONTROL_POWER_DOWN];
 
   // A write goes through three stages: the port's word is registered, the lower bytes are staged and the
   // whole word formed, and the word is checked and applied. The port's word arrives late in the cycle, and the
@@ -90,11 +96,21 @@ module snorel_ctrl_regs
     end
   end
 
-  // Stage the lower bytes and form the word
+  // Clock the second and third stages only when a write passes through them
+  snorel_ctrl_gate stage_gate (.clk(clk), .enable(write_held), .gated_clk(stage_clk));
+  snorel_ctrl_gate apply_gate (.clk(clk), .enable(write_apply), .gated_clk(apply_clk));
+
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      write_apply <= 1'b0;
+    else
+      write_apply <= write_held;
+  end
+
+  // Stage the lower bytes and form the word
+  always_ff @(posedge stage_clk or negedge rst_n) begin
     if (!rst_n) begin
       stage         <= '0;
-      write_apply   <= 1'b0;
       address_apply <= '0;
       word          <= '0;
       to_control    <= 1'b0;
@@ -103,20 +119,17 @@ module snorel_ctrl_regs
       word_floor    <= '0;
       word_legal    <= 1'b0;
     end else begin
-      if (write_held) begin
-        case (address_held)
-          ADDRESS_FRACTION_0,
-          ADDRESS_DEPTH_0,
-          ADDRESS_STEP_0,
-          ADDRESS_LIMIT_1_0,
-          ADDRESS_LIMIT_2_0,
-          ADDRESS_LIMIT_3_0:  stage[7:0] <= data_held;
-          ADDRESS_FRACTION_1,
-          ADDRESS_DEPTH_1:    stage[15:8] <= data_held;
-          default: ;
-        endcase
-      end
-      write_apply   <= write_held;
+      case (address_held)
+        ADDRESS_FRACTION_0,
+        ADDRESS_DEPTH_0,
+        ADDRESS_STEP_0,
+        ADDRESS_LIMIT_1_0,
+        ADDRESS_LIMIT_2_0,
+        ADDRESS_LIMIT_3_0:  stage[7:0] <= data_held;
+        ADDRESS_FRACTION_1,
+        ADDRESS_DEPTH_1:    stage[15:8] <= data_held;
+        default: ;
+      endcase
       address_apply <= address_held;
       word          <= {data_held, stage};
       to_control    <= address_held == ADDRESS_CONTROL;
@@ -141,10 +154,9 @@ module snorel_ctrl_regs
   assign commit = to_control || to_fraction || to_depth ? in_range
                                                         : address_apply != ADDRESS_INTEGER || data == INTEGER_RESET;
 
-  // Apply the word
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Apply the word to the settings
+  always_ff @(posedge apply_clk or negedge rst_n) begin
     if (!rst_n) begin
-      control          <= CONTROL_RESET[4:0];
       fraction         <= FRACTION_RESET;
       depth            <= DEPTH_RESET;
       depth_floor      <= {1'b0, DEPTH_RESET} + {1'b0, FRACTION_MIN};
@@ -159,10 +171,47 @@ module snorel_ctrl_regs
       tolerance        <= WINDOW_RESET;
       level_tolerance  <= LEVEL_RESET;
       change_tolerance <= CHANGE_RESET;
+    end else if (commit) begin
+      case (address_apply)
+        ADDRESS_FRACTION_2: fraction <= word;
+        ADDRESS_DEPTH_2: begin
+          depth       <= word;
+          depth_floor <= word_floor;
+        end
+        ADDRESS_STEP_1:     step <= {data, word[7:0]};
+        ADDRESS_LIMIT_1_1:  limit_1 <= {data, word[7:0]};
+        ADDRESS_LIMIT_2_1:  limit_2 <= {data, word[7:0]};
+        ADDRESS_LIMIT_3_1:  limit_3 <= {data, word[7:0]};
+        ADDRESS_BAND:       band_forced <= data[3:0];
+        ADDRESS_CODE:       code_forced <= data;
+        ADDRESS_OVERRIDE:   {code_override, band_override} <= data[1:0];
+        ADDRESS_WINDOW:     tolerance <= data;
+        ADDRESS_LEVEL:      level_tolerance <= data;
+        ADDRESS_CHANGE:     change_tolerance <= data;
+        default: ;
+      endcase
+    end
+  end
+
+  // Apply the control word and keep the sticky status bits. Power-down is set at reset and cleared on the
+  // first cycle after it, when the sequence starts on its own; after that only the host sets and clears it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      control          <= CONTROL_RESET[5:0];
+      started          <= 1'b0;
+      settings_written <= 1'b0;
       loss             <= 1'b0;
       ref_lost         <= 1'b0;
       refused          <= 1'b0;
     end else begin
+      settings_written <= 1'b0;
+
+      if (!started) begin
+        started <= 1'b1;
+        if (control[CONTROL_ENABLE])
+          control[CONTROL_POWER_DOWN] <= 1'b0;
+      end
+
       if (loss_event)
         loss <= 1'b1;
       if (ref_lost_event)
@@ -173,22 +222,13 @@ module snorel_ctrl_regs
 
       if (write_apply && commit) begin
         case (address_apply)
-          ADDRESS_CONTROL:    control <= data[4:0];
-          ADDRESS_FRACTION_2: fraction <= word;
-          ADDRESS_DEPTH_2: begin
-            depth       <= word;
-            depth_floor <= word_floor;
+          ADDRESS_CONTROL: begin
+            control          <= data[5:0];
+            settings_written <= 1'b1;
           end
-          ADDRESS_STEP_1:     step <= {data, word[7:0]};
-          ADDRESS_LIMIT_1_1:  limit_1 <= {data, word[7:0]};
-          ADDRESS_LIMIT_2_1:  limit_2 <= {data, word[7:0]};
-          ADDRESS_LIMIT_3_1:  limit_3 <= {data, word[7:0]};
-          ADDRESS_BAND:       band_forced <= data[3:0];
-          ADDRESS_CODE:       code_forced <= data;
-          ADDRESS_OVERRIDE:   {code_override, band_override} <= data[1:0];
-          ADDRESS_WINDOW:     tolerance <= data;
-          ADDRESS_LEVEL:      level_tolerance <= data;
-          ADDRESS_CHANGE:     change_tolerance <= data;
+          ADDRESS_FRACTION_2,
+          ADDRESS_DEPTH_2,
+          ADDRESS_STEP_1:     settings_written <= 1'b1;
           ADDRESS_STATUS: begin
             if (data[STATUS_LOSS])
               loss <= loss_event;
@@ -219,7 +259,7 @@ module snorel_ctrl_regs
       read_data <= '0;
     end else begin
       case (address)
-        ADDRESS_CONTROL:    read_data <= {3'd0, control};
+        ADDRESS_CONTROL:    read_data <= {2'd0, control};
         ADDRESS_INTEGER:    read_data <= INTEGER_RESET;
         ADDRESS_FRACTION_0: read_data <= fraction[7:0];
         ADDRESS_FRACTION_1: read_data <= fraction[15:8];

@@ -12,6 +12,7 @@ module snorel_ctrl_seq
   input  logic                  spread,
   input  logic                  offset,
   input  logic                  recalibrate,
+  input  logic                  power_down,
   input  logic [23:0]           fraction,
   input  logic [23:0]           depth,
   input  logic [15:0]           limit_1,
@@ -97,7 +98,9 @@ module snorel_ctrl_seq
   logic [28:0]             target;
   logic [14:0]             target_coarse;
   logic [COUNT_STAGES-1:0] done_delay;
-  logic [COUNT_STAGES-1:0] finished_delay;
+  logic                    count_timed_out_held;
+  logic                    calibrating;
+  logic                    calibration_clk;
   logic                    close;
   logic                    near_first_held;
   logic [1:0]              icp_choice;
@@ -135,11 +138,17 @@ module snorel_ctrl_seq
   logic                    restart;
   logic [9:0]              trial_wait;
 
+  // Stop the calibration registers' clock while the sequencer is idle, settling or locked. Nothing below reads
+  // them in those states, and each is written again from the next count before band search needs it.
+  assign calibrating = !(state == STATE_IDLE || state == STATE_SETTLE || state == STATE_LOCKED);
+
+  snorel_ctrl_gate calibration_gate (.clk(clk), .enable(calibrating), .gated_clk(calibration_clk));
+
   // Scale band 8's code down in the faster bands below band 8 while band search visits them.
   // Band 8's own code would swing band 0 to about 0.59 V and overstress the off bank switches and the pair.
   // Each band's scaled code is registered from cal8, which keeps the multiply off the path to D. cal8 is set
   // at least one cycle before band search leaves band 8, so the table always holds the current cal8's codes.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge calibration_clk or negedge rst_n) begin
     if (!rst_n)
       band_codes <= '0;
     else
@@ -159,7 +168,7 @@ module snorel_ctrl_seq
   assign target = fractional ? {5'd23, 24'd0} + {5'd0, fraction} - (spread ? {6'd0, depth[23:1]} : 29'd0)
                              : {5'd24, 24'd0};
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge calibration_clk or negedge rst_n) begin
     if (!rst_n)
       target_coarse <= '0;
     else
@@ -169,14 +178,16 @@ module snorel_ctrl_seq
   // A finished count is judged through COUNT_STAGES register stages, so that no REFCLK path holds more than two
   // carry chains at the slow corner, and the sequencer acts on it COUNT_STAGES cycles after the counter gives it.
   // The count, the settings and every value kept from earlier counts hold still over those cycles, because the
-  // next count takes a whole window, so each stage holds the figure of the count that has just finished.
+  // next count takes a whole window, so each stage holds the figure of the count that has just finished. One
+  // delay line serves a finished count and a timed-out one, and a flag kept beside it tells them apart.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      done_delay     <= '0;
-      finished_delay <= '0;
+      done_delay           <= '0;
+      count_timed_out_held <= 1'b0;
     end else begin
-      done_delay     <= {done_delay[COUNT_STAGES-2:0], count_finished || count_timed_out};
-      finished_delay <= {finished_delay[COUNT_STAGES-2:0], count_finished};
+      done_delay <= {done_delay[COUNT_STAGES-2:0], count_finished || count_timed_out};
+      if (count_finished || count_timed_out)
+        count_timed_out_held <= count_timed_out;
     end
   end
 
@@ -195,28 +206,33 @@ module snorel_ctrl_seq
   assign lock_offset   = {1'b0, count_value} - (COUNT_BITS + 1)'(LOCK_WINDOW);
   assign lock_distance = lock_offset[COUNT_BITS] ? (COUNT_BITS + 1)'(-lock_offset) : lock_offset;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge calibration_clk or negedge rst_n) begin
     if (!rst_n) begin
       above     <= 1'b0;
       below     <= 1'b0;
       magnitude <= '0;
-      close     <= 1'b0;
     end else begin
       above     <= error > 0;
       below     <= error < 0;
       magnitude <= error < 0 ? 19'(error_negated) : 19'(error);
-      close     <= lock_distance <= (COUNT_BITS + 1)'(tolerance);
     end
   end
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      close <= 1'b0;
+    else
+      close <= lock_distance <= (COUNT_BITS + 1)'(tolerance);
+  end
+
   // A lock window needs the count within the tolerance and the phase monitor's verdict
-  assign in_window = finished_delay[COUNT_STAGES-1] && close && steady;
+  assign in_window = done_delay[COUNT_STAGES-1] && !count_timed_out_held && close && steady;
 
   // Stage 2: keep the nearer of the two bracketing bands
   assign near_first = !single && first_magnitude <= magnitude;
   assign near_band  = near_first_held || single ? first_band : first_band + 1'b1;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge calibration_clk or negedge rst_n) begin
     if (!rst_n) begin
       near_first_held <= 1'b0;
       near_count      <= '0;
@@ -246,7 +262,7 @@ module snorel_ctrl_seq
       icp_choice = 2'd3;
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge calibration_clk or negedge rst_n) begin
     if (!rst_n) begin
       outside       <= 1'b0;
       near_icp      <= '0;
@@ -264,7 +280,7 @@ module snorel_ctrl_seq
   // about 1 + 2 * (C8 - C) / 1024.
   assign predicted_shift = $signed({1'b0, cal8}) * delta_clamped;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge calibration_clk or negedge rst_n) begin
     if (!rst_n) begin
       shift_held <= '0;
       predicted  <= '0;
@@ -275,7 +291,7 @@ module snorel_ctrl_seq
   end
 
   // Stage 6: the code to start the final amplitude calibration from
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge calibration_clk or negedge rst_n) begin
     if (!rst_n)
       start_code <= '0;
     else if (predicted < $signed(11'(PREDICT_MARGIN)))
@@ -326,7 +342,7 @@ module snorel_ctrl_seq
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       hold_timer <= '0;
-    else if (!force_vmid)
+    else if (!force_vmid || power_down)
       hold_timer <= '0;
     else if (!filter_held)
       hold_timer <= hold_timer + 1'b1;
@@ -381,7 +397,7 @@ module snorel_ctrl_seq
 
       case (state)
         STATE_IDLE: begin
-          if (enable) begin
+          if (enable && !power_down) begin
             state <= STATE_BIAS;
             timer <= '0;
           end
@@ -646,11 +662,12 @@ module snorel_ctrl_seq
           state <= STATE_SETTLE;
       end
 
-      // Stop everything while disabled
-      if (!enable) begin
+      // Stop everything while disabled or powered down
+      if (!enable || power_down) begin
         state       <= STATE_IDLE;
         band        <= 4'(CALIBRATION_BAND);
         tail_code   <= '0;
+        icp         <= '0;
         force_vmid  <= 1'b1;
         mash_on     <= 1'b0;
         lock        <= 1'b0;

@@ -3,6 +3,7 @@
 module snorel_modulator (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        load,
   input  logic        fractional,
   input  logic        spread,
   input  logic [23:0] fraction,
@@ -19,6 +20,7 @@ module snorel_modulator (
   snorel_triangle triangle (
     .clk      (clk),
     .rst_n    (rst_n),
+    .load     (load),
     .enable   (fractional && spread),
     .top      (fraction),
     .depth    (depth),

@@ -1,14 +1,20 @@
 // Spread triangle generator
 
-module snorel_triangle (
+module snorel_triangle
+  import snorel_ctrl_pkg::*;
+(
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        load,
   input  logic        enable,
   input  logic [23:0] top,
   input  logic [23:0] depth,
   input  logic [15:0] step,
   output logic [23:0] fraction
 );
+
+  localparam logic signed [24:0] FLOOR_ROOM_RESET = 25'(DEPTH_RESET) - 25'(STEP_RESET);
+  localparam logic signed [24:0] TOP_ROOM_RESET   = -25'(STEP_RESET);
 
   logic               run;
   logic               rising;
@@ -29,21 +35,23 @@ module snorel_triangle (
   logic signed [24:0] delta;
 
   // Sweep down from the top by the depth and back, one step a cycle.
-  // The top, depth and step are taken only between sweeps, so the rooms always match the step.
+  // The top, depth and step are taken only on a load, when the REFCLK side holds them still, and each load
+  // starts the sweep again from the top, so the rooms always match the step.
   always_comb begin
     go_down = rising ? top_room < 0 : floor_room >= 0;
     delta   = $signed({9'd0, held_step});
 
-    if (!run) begin
+    rising_next     = rising;
+    floor_room_next = floor_room;
+    top_room_next   = top_room;
+    fraction_next   = fraction;
+    if (load) begin
       rising_next     = 1'b0;
       floor_room_next = $signed({1'b0, depth}) - $signed({9'd0, step});
       top_room_next   = -$signed({9'd0, step});
       fraction_next   = top;
-    end else begin
-      rising_next     = !go_down;
-      floor_room_next = floor_room;
-      top_room_next   = top_room;
-      fraction_next   = fraction;
+    end else if (run) begin
+      rising_next = !go_down;
       if (down) begin
         floor_room_next = floor_room - delta;
         top_room_next   = top_room + delta;
@@ -71,10 +79,10 @@ module snorel_triangle (
       rising     <= 1'b0;
       down       <= 1'b0;
       up         <= 1'b0;
-      held_step  <= '0;
-      floor_room <= '0;
-      top_room   <= '0;
-      fraction   <= '0;
+      held_step  <= STEP_RESET;
+      floor_room <= FLOOR_ROOM_RESET;
+      top_room   <= TOP_ROOM_RESET;
+      fraction   <= FRACTION_RESET;
     end else begin
       run        <= enable;
       rising     <= rising_next;
@@ -83,7 +91,7 @@ module snorel_triangle (
       floor_room <= floor_room_next;
       top_room   <= top_room_next;
       fraction   <= fraction_next;
-      if (!run)
+      if (load)
         held_step <= step;
     end
   end

@@ -20,6 +20,7 @@ module ctrl_reset_tb;
   logic       FORCE;
   logic [3:0] P;
   logic       LOCK;
+  logic       PD;
 
   logic       clkdiv_running = 1'b0;
   int         unknown_total = 0;
@@ -34,9 +35,9 @@ module ctrl_reset_tb;
   // Phase monitor at the centre of its range, deciding 1 ns after each rising edge of REFCLK
   always @(posedge REFCLK) PHS <= #1 !PHS;
 
-  function automatic int unknown_bits(input logic [28:0] bits);
+  function automatic int unknown_bits(input logic [29:0] bits);
     int count = 0;
-    for (int index = 0; index < 29; index++)
+    for (int index = 0; index < 30; index++)
       if (bits[index] !== 1'b0 && bits[index] !== 1'b1)
         count++;
     return count;
@@ -44,14 +45,14 @@ module ctrl_reset_tb;
 
   // Count the unknown output bits of one phase
   task automatic check(input string phase);
-    logic [28:0] bits;
+    logic [29:0] bits;
     int          count;
-    bits  = {reg_read_data, B, D, ICP, OFS, FORCE, P, LOCK};
+    bits  = {reg_read_data, B, D, ICP, OFS, FORCE, P, LOCK, PD};
     count = unknown_bits(bits);
     unknown_total += count;
     phases++;
-    $display("ctrl_reset_tb: %s: %0d unknown (B=%b D=%b ICP=%b OFS=%b FORCE=%b P=%b LOCK=%b read=%b)",
-             phase, count, B, D, ICP, OFS, FORCE, P, LOCK, reg_read_data);
+    $display("ctrl_reset_tb: %s: %0d unknown (B=%b D=%b ICP=%b OFS=%b FORCE=%b P=%b LOCK=%b PD=%b read=%b)",
+             phase, count, B, D, ICP, OFS, FORCE, P, LOCK, PD, reg_read_data);
   endtask
 
   initial begin

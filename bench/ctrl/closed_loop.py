@@ -9,6 +9,9 @@ PS = 1e-12
 P_READ_PS = 100
 CONTROLS = ("B", "D", "ICP", "FORCE", "OFS")
 
+# Time from the fall of PD until the bias and the oscillator run again, the plan's figure for the analog top
+WAKE_S = 10e-6
+
 # Register addresses and bits, as in rtl/snorel_ctrl_pkg.sv
 CONTROL = 0x00
 INTEGER = 0x01
@@ -32,6 +35,7 @@ FRACTIONAL = 1 << 1
 SPREAD = 1 << 2
 OFFSET = 1 << 3
 RECALIBRATE = 1 << 4
+POWER_DOWN = 1 << 5
 CONTROL_RESET = ENABLE | FRACTIONAL | OFFSET | RECALIBRATE
 
 LOCK_BIT = 1 << 0
@@ -82,6 +86,9 @@ class ClosedLoop:
     16 + P oscillator cycles have passed, where P is read just after the previous fall, and rises
     8 + (P mod 8) cycles after its fall. The comparators of AMP_HI and of the phase monitor decide at
     each rising edge of REFCLK, and their outputs change at the falling edge that follows.
+
+    While PD is high, and for WAKE_S after it falls, the analog top gives no oscillator: CLKDIV is held low
+    and both comparators give 0. VTUNE stays where FORCE holds it, because the plant has no curve at VSS.
     """
 
     def __init__(self, dut, plant, f_ref=100e6, monitor_gain=1.0, monitor_offset_s=0.0):
@@ -109,6 +116,8 @@ class ClosedLoop:
         self.amp_decision = 0
         self.monitor = PhaseMonitor(1 / f_ref, monitor_gain, monitor_offset_s)
         self.phase_decision = 0
+        self.powered_down = True
+        self.wake_ps = None
         self.applied = {}
         self.changes = []
         self.entries = {}
@@ -175,6 +184,22 @@ class ClosedLoop:
         self.ref_stopped = False
         self.ref_next = self.now_ps + self.period_ps // 2
 
+    def awake(self):
+        """Whether the analog top is powered and its oscillator has had WAKE_S to come up."""
+        return not self.powered_down and self.wake_ps is not None and self.now_ps >= self.wake_ps
+
+    def _power(self, pd):
+        """Follow PD as sampled at a falling edge of REFCLK."""
+        if pd and not self.powered_down:
+            self.powered_down = True
+            self.wake_ps = None
+            self.div_fall = self.div_rise = self.p_read = None
+            self.dut.CLKDIV.value = 0
+            self.div_level = 0
+        elif not pd and self.powered_down:
+            self.powered_down = False
+            self.wake_ps = self.now_ps + round(WAKE_S / PS)
+
     def stop_divider(self):
         self.div_stopped = True
         self.div_fall = self.div_rise = self.p_read = None
@@ -226,8 +251,9 @@ class ClosedLoop:
             if self.ref_level == 0:
                 self.dut.REFCLK.value = 1
                 self.ref_level = 1
-                self.amp_decision = int(self.plant.amp_hi())
-                self.phase_decision = self.monitor.decide(*self.plant.detector_times(t))
+                awake = self.awake()
+                self.amp_decision = int(self.plant.amp_hi()) if awake else 0
+                self.phase_decision = self.monitor.decide(*self.plant.detector_times(t)) if awake else 0
             else:
                 self.dut.REFCLK.value = 0
                 self.ref_level = 0
@@ -267,9 +293,12 @@ class ClosedLoop:
             if "OFS" in changed:
                 plant.set_offset(bool(values["OFS"]))
 
+        # Follow power-down
+        self._power(int(dut.PD.value))
+
         # Ask again for the divider edge, because VTUNE moved. While FORCE holds VTUNE and no control
         # changed, the last answer stands, which saves most of the plant's work during calibration.
-        if not self.div_stopped:
+        if not self.div_stopped and self.awake():
             if self.div_fall is not None and self.modulus is not None:
                 if not (values["FORCE"] and not changed_now):
                     self._ask_divider(self.modulus)

@@ -10,8 +10,8 @@ import cocotb
 
 from checks import extremes, first_high, search_code_errors, settle_time
 from closed_loop import (AMP_FAIL, BAND, BAND_FAIL, CHANGE, CODE, CONTROL, CONTROL_RESET, DEPTH, FRACTION,
-                         FRACTIONAL, INTEGER, LEVEL, LIMIT_1, LIMIT_2, LIMIT_3, LOCK_BIT, LOSS, OVERRIDE, REF_LOST,
-                         REFUSED, SPREAD, STATE, STATES, STATUS, STEP, WINDOW, ClosedLoop)
+                         FRACTIONAL, INTEGER, LEVEL, LIMIT_1, LIMIT_2, LIMIT_3, LOCK_BIT, LOSS, OVERRIDE, POWER_DOWN,
+                         REF_LOST, REFUSED, SPREAD, STATE, STATES, STATUS, STEP, WAKE_S, WINDOW, ClosedLoop)
 from snorel import icp, mash
 from snorel import plant as plant_model
 from snorel.corner import Corner
@@ -198,7 +198,7 @@ def lock_held(loop, since):
 def outputs_at_reset(dut):
     """Output values during reset, or a string naming the first unknown one."""
     values = {}
-    for name in ("B", "D", "ICP", "OFS", "FORCE", "P", "LOCK", "reg_read_data"):
+    for name in OUTPUTS:
         try:
             values[name] = int(getattr(dut, name).value)
         except ValueError:
@@ -206,7 +206,17 @@ def outputs_at_reset(dut):
     return values
 
 
-RESET_VALUES = {"B": 8, "D": 0, "ICP": 0, "OFS": 0, "FORCE": 1, "P": 0, "LOCK": 0, "reg_read_data": 0}
+OUTPUTS = ("B", "D", "ICP", "OFS", "FORCE", "P", "LOCK", "PD", "reg_read_data")
+RESET_VALUES = {"B": 8, "D": 0, "ICP": 0, "OFS": 0, "FORCE": 1, "P": 0, "LOCK": 0, "PD": 1, "reg_read_data": 0}
+
+# Analog controls while powered down
+POWER_DOWN_VALUES = {"B": 8, "D": 0, "ICP": 0, "OFS": 0, "FORCE": 1, "LOCK": 0, "PD": 1}
+POWER_DOWN_HOLD = 20e-6
+
+# Activity record for the flow's power: lock with spread on, settle, then one triangle period and a margin
+ACTIVITY_SETTLE = 5e-6
+ACTIVITY_SPAN = TRIANGLE + 1e-6
+ACTIVITY_MARGIN = 0.2e-6
 
 
 async def startup_figures(case, loop, corner):
@@ -838,10 +848,90 @@ async def hold_sweep_integer(dut, case):
     await held(case, loop, log, 256)
 
 
+@bench_case
+async def power_down(dut, case):
+    corner = load_corner()
+    loop = await start(dut, corner)
+    expected_band = nearest_band(corner, target_frequency(corner))
+    await loop.run(0.1e-6)
+    case.check("PD released at start", int(dut.PD.value) == 0)
+    case.check("locks first", await wait_lock(loop))
+    await loop.run(5e-6)
+
+    # Check every output at each falling edge of REFCLK from here on
+    unknown = []
+
+    def watch(closed_loop):
+        values = outputs_at_reset(closed_loop.dut)
+        if isinstance(values, str):
+            unknown.append((round(closed_loop.since_release() * 1e6, 3), values))
+
+    loop.hooks.append(watch)
+
+    # Enter power-down while locked
+    await loop.write(CONTROL, CONTROL_RESET | POWER_DOWN)
+    entered = loop.since_release()
+    await loop.run(0.1e-6)
+    held = []
+
+    def hold(closed_loop):
+        values = outputs_at_reset(closed_loop.dut)
+        if not isinstance(values, str):
+            held.append({name: values[name] for name in POWER_DOWN_VALUES})
+
+    loop.hooks.append(hold)
+    await loop.run(POWER_DOWN_HOLD)
+    loop.hooks.remove(hold)
+    state, _, status = await status_of(loop)
+    control = await loop.read(CONTROL)
+    wrong = [values for values in held if values != POWER_DOWN_VALUES]
+    case.check("controls at their power-down values", held and not wrong, f"{wrong[:1]}")
+    case.check("state idle", state == "idle", state)
+    case.check("power-down bit read back", control == CONTROL_RESET | POWER_DOWN, f"{control:#04x}")
+    case.check("no CLKDIV while powered down", not loop.awake())
+
+    # Leave it, and expect the whole sequence again
+    loop.entries = {}
+    await loop.write(CONTROL, CONTROL_RESET)
+    left = loop.since_release()
+    relocked = await wait_lock(loop)
+    band = await loop.read(BAND)
+    case.check("PD released", int(dut.PD.value) == 0)
+    case.check("relocks within 100 us", relocked and loop.since_release() - left <= LOCK_LIMIT)
+    if relocked:
+        case.figure("relock_us", round((loop.since_release() - left) * 1e6, 2))
+    order = [name for name in ("bias", "amp_first", "search", "bracket", "amp_final", "settle", "locked")
+             if name in loop.entries]
+    case.check("sequence ran from the bias wait", len(order) == 7, f"{order}")
+    if "amp_first" in loop.entries:
+        case.figure("amp_first_after_us", round((loop.entries["amp_first"] - left) * 1e6, 2))
+        case.check("calibration starts after the wake-up", loop.entries["amp_first"] - left >= WAKE_S)
+    case.check("nearest band", band == expected_band, f"{band} against {expected_band}")
+    case.check("every output defined", not unknown, f"{unknown[:3]}")
+    case.figure("power_down_us", round((left - entered) * 1e6, 2))
+
+
+# Activity record for the flow bench, not one of the counted cases. The bench's own dump module records
+# from ACTIVITY_SETTLE after LOCK rises for ACTIVITY_SPAN; this case only runs the loop that long.
+
+@bench_case
+async def activity(dut, case):
+    corner = load_corner()
+    loop = await start(dut, corner, control=CONTROL_RESET | SPREAD)
+    locked = await wait_lock(loop)
+    case.check("locks", locked)
+    since = loop.since_release()
+    await loop.run(ACTIVITY_SETTLE + ACTIVITY_SPAN + ACTIVITY_MARGIN)
+    case.check("LOCK held over the record", lock_held(loop, since))
+    case.figure("lock_us", round(since * 1e6, 3))
+    case.figure("record_us", round(ACTIVITY_SPAN * 1e6, 3))
+    case.figure("triangle_us", round(TRIANGLE * 1e6, 3))
+
+
 CASES = [
     "normal_lock", "no_band_above", "no_band_below", "amp_fail", "ref_stop", "div_stop_reset", "reset_mid",
     "write_locked", "refused_write", "integer_mode", "overrides", "tracking_cool", "tracking_heat", "freq_jump",
     "case3_above", "case3_below", "case3_above_spread", "case3_below_spread", "end_band_top", "end_band_bottom",
     "loss_200ppm", "loss_200ppm_integer", "loss_1000ppm", "loss_1000ppm_integer", "frozen_spread",
-    "frozen_sweep_integer", "hold_spread", "hold_sweep_integer",
+    "frozen_sweep_integer", "hold_spread", "hold_sweep_integer", "power_down",
 ]

@@ -14,7 +14,7 @@ TOP = "snorel_ctrl"
 MODULE = "logic_cases"
 SEED = 1
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in (
-    "snorel_ctrl_pkg", "snorel_ctrl_sync", "snorel_ctrl_reset", "snorel_ctrl_count", "snorel_ctrl_phase",
+    "snorel_ctrl_pkg", "snorel_ctrl_gate", "snorel_ctrl_sync", "snorel_ctrl_reset", "snorel_ctrl_count", "snorel_ctrl_phase",
     "snorel_ctrl_seq", "snorel_ctrl_regs", "snorel_ctrl_div", "snorel_ctrl", "snorel_triangle", "snorel_mash",
     "snorel_modulator",
 )]
