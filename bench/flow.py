@@ -1,9 +1,4 @@
-"""Logic flow bench: the start-up logic through the kit's stock OpenROAD flow, and its routed layout's figures.
-
-Runs flow/run.sh into $SIGNOFF_DIR (or build/flow) and prints, from the flow's own reports and metrics:
-the worst setup and hold slack over the slow and fast corners (5% derate), the detailed router's and the
-antenna checker's violations, the modulus word's arrival window, the logic's area, cell count and power, and the run's CPU and wall time.
-"""
+"""Logic flow bench"""
 
 import json
 import math
@@ -19,6 +14,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("slow", "fast")
 SUBDIR = Path("sky130hd") / "snorel_ctrl" / "base"
+TOP = "snorel_ctrl"
+SEED = 1
+
+# The routed netlist is simulated on the kit's functional cell models. Every register's clock-to-output takes
+# one picosecond, so the zero-delay clock tree gives no race.
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+DEFINES = {"FUNCTIONAL": "", "UNIT_DELAY": "#1"}
+
+# Below this share of annotated pins the bench says how far the record reached
+ANNOTATED_LEAST = 0.95
 
 
 class FlowError(RuntimeError):
@@ -112,6 +117,12 @@ POWER_CORNER = re.compile(r"^Corner: (\S+)\s*$")
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$")
 
 
+def worst_power(power):
+    """Largest power over the slow and fast corners, and the corner that gives it."""
+    name = max(CORNERS, key=lambda corner: power[corner])
+    return power[name], name
+
+
 def read_power(path):
     """Total power in W at each corner, from the report_power section of the flow's final report."""
     text = _read(path)
@@ -139,6 +150,42 @@ def read_power(path):
     return power
 
 
+ANNOTATION_LINE = re.compile(r"^(vcd|saif|input|unannotated)\s+(\d+)\s*$")
+
+
+def read_annotation(path):
+    """Pins that the activity record annotated and pins left without, from report_activity_annotation."""
+    counts = {}
+    for line in _read(path).splitlines():
+        match = ANNOTATION_LINE.match(line)
+        if match is None:
+            continue
+        if match.group(1) in counts:
+            raise FlowError(f"{path}: {match.group(1)} given twice")
+        counts[match.group(1)] = int(match.group(2))
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise FlowError(f"{path}: no count of vcd and unannotated pins")
+    if counts["vcd"] == 0:
+        raise FlowError(f"{path}: the record annotated no pin")
+    return counts["vcd"], counts["unannotated"]
+
+
+def annotated_share(annotated, unannotated):
+    """Share of the pins that the record annotated."""
+    if annotated < 0 or unannotated < 0 or annotated + unannotated == 0:
+        raise FlowError(f"annotation counts {annotated} and {unannotated} are not pin counts")
+    return annotated / (annotated + unannotated)
+
+
+def count_flip_flops(path):
+    """Registers in a netlist: instances of the kit's flip-flop cells, the integrated clock gates left out."""
+    text = _read(path)
+    cells = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", text, re.MULTILINE)
+    if not cells:
+        raise FlowError(f"{path}: no cell instance")
+    return sum(1 for cell in cells if re.match(r"sky130_fd_sc_hd__(df|edf|sdf)", cell))
+
+
 def figures(work):
     """Every figure of a finished flow run in work, by its printed name."""
     logs = Path(work) / "logs" / SUBDIR
@@ -153,6 +200,10 @@ def figures(work):
         "finish__design__instance__area__stdcell", "finish__design__instance__count__stdcell",
         "finish__design__core__area"])
     power = read_power(reports / "6_finish.rpt")
+    activity = read_power(reports / "6_activity.rpt")
+    annotated, unannotated = read_annotation(reports / "6_activity_annotation.rpt")
+    share = annotated_share(annotated, unannotated)
+    flip_flops = count_flip_flops(Path(work) / "results" / SUBDIR / "6_final.v")
     result = {
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
@@ -164,14 +215,89 @@ def figures(work):
         "area_um2": final["finish__design__instance__area__stdcell"],
         "cells": int(final["finish__design__instance__count__stdcell"]),
         "core_area_um2": final["finish__design__core__area"],
+        "flip_flops": flip_flops,
+        "power_mw": worst_power(activity)[0] * 1e3,
+        "activity_annotated_pins": annotated,
+        "activity_unannotated_pins": unannotated,
+        "activity_annotated_share": share,
     }
     for name in CORNERS:
         result[f"setup_slack_{name}_ns"] = corners[name]["setup"]
         result[f"hold_slack_{name}_ns"] = corners[name]["hold"]
         result[f"power_{name}_mw"] = power[name] * 1e3
+        result[f"power_activity_{name}_mw"] = activity[name] * 1e3
+    result["worst_power_corner"] = worst_power(activity)[1]
     result["worst_setup_corner"] = setup_corner
     result["worst_hold_corner"] = hold_corner
     return result
+
+
+def activity_constants():
+    """Settling time after LOCK and record span of the lock case's activity run, in seconds."""
+    for path in (ROOT / "bench" / "ctrl", ROOT / "model"):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    import logic_cases
+    return logic_cases.ACTIVITY_SETTLE, logic_cases.ACTIVITY_SPAN
+
+
+def run_activity(work):
+    """Simulate the routed netlist in the lock case with spread on, and return its activity record."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(work) / "activity"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    netlist = Path(work) / "results" / SUBDIR / "6_final.v"
+    sources = [models / name for name in CELL_MODELS] + [netlist, ROOT / "flow" / "activity_dump.sv"]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise FlowError(f"missing {', '.join(missing)}")
+    settle, span = activity_constants()
+    record = folder / "activity.vcd"
+    outcome = folder / "cases"
+    outcome.mkdir()
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build", defines=DEFINES,
+                     timescale=("1ps", "1ps"), build_args=["-g2012", "-s", "snorel_activity"], always=True,
+                     log_file=folder / "build.log")
+        runner.test(test_module="logic_cases", hdl_toplevel=TOP, testcase=["activity"], seed=SEED,
+                    build_dir=folder / "sim_build", test_dir=folder, results_xml=str(folder / "results.xml"),
+                    plusargs=[f"+activity_file={record}", f"+activity_settle_ps={round(settle * 1e12)}",
+                              f"+activity_span_ps={round(span * 1e12)}"],
+                    extra_env={"SNOREL_LOGIC_OUT": str(outcome), "COCOTB_REWRITE_ASSERTION_FILES": ""},
+                    timescale=("1ps", "1ps"), log_file=folder / "sim.log")
+    except Exception as error:
+        raise FlowError(f"the activity run failed: {error}; see {folder}") from error
+
+    result = outcome / "activity.json"
+    if not result.is_file():
+        raise FlowError(f"the activity case left no record; see {folder / 'sim.log'}")
+    verdict = json.loads(result.read_text())
+    if not verdict.get("passed"):
+        failed = [check["check"] for check in verdict.get("checks", []) if not check["passed"]]
+        raise FlowError(f"the activity case failed ({', '.join(failed)}); see {folder / 'sim.log'}")
+    if not record.is_file() or record.stat().st_size == 0:
+        raise FlowError(f"the activity run wrote no record {record}")
+    progress(f"flow: activity record {record} ({record.stat().st_size / 1e6:.1f} MB), "
+             f"lock at {verdict['figures'].get('lock_us')} us, {span * 1e6:.2f} us recorded")
+    return record
+
+
+def run_power(work, record):
+    """Read the record into OpenSTA on the routed design in the stock flow's environment."""
+    log = Path(work) / "activity" / "power.log"
+    environment = dict(os.environ, RUN_SCRIPT=str(ROOT / "flow" / "activity.tcl"),
+                       SNOREL_ACTIVITY_VCD=str(record), SNOREL_ACTIVITY_SCOPE=TOP)
+    with open(log, "w") as output:
+        status = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work), "run"], stdout=output,
+                                stderr=subprocess.STDOUT, env=environment).returncode
+    if status != 0:
+        print("\n".join(log.read_text().splitlines()[-30:]), file=sys.stderr)
+        raise FlowError(f"the activity power run stopped with status {status}; its log is {log}")
 
 
 def progress(message):
@@ -201,7 +327,16 @@ def main():
         tail = log.read_text().splitlines()[-30:]
         print("\n".join(tail), file=sys.stderr)
         raise FlowError(f"the flow stopped with status {status}; its log is {log}")
+    progress("flow: activity run of the lock case with spread on, on the routed netlist")
+    record = run_activity(work)
+    run_power(work, record)
+    seconds = cpu_seconds()
+    wall = time.monotonic() - started
     result = figures(work)
+    if result["activity_annotated_share"] < ANNOTATED_LEAST:
+        progress(f"flow: the record annotated {result['activity_annotated_pins']} pins and left "
+                 f"{result['activity_unannotated_pins']} without, a share of "
+                 f"{result['activity_annotated_share']:.3f}")
     # signoff names each printed figure after the bench (flow.NAME)
     for name, value in result.items():
         if isinstance(value, str):

@@ -73,6 +73,55 @@ def test_power_bad_input_fails(cases, name):
         flow.read_power(cases / name)
 
 
+# Activity power
+
+def test_activity_power_known(cases):
+    power = flow.read_power(cases / "logic" / "activity_power_known.rpt")
+    assert power == {"slow": pytest.approx(3.12e-3, rel=1e-9), "fast": pytest.approx(4.56e-3, rel=1e-9)}
+
+
+def test_annotation_known(cases):
+    annotated, unannotated = flow.read_annotation(cases / "logic" / "activity_annotation_known.rpt")
+    assert (annotated, unannotated) == (9412, 188)
+    assert flow.annotated_share(annotated, unannotated) == pytest.approx(9412 / 9600, rel=1e-12)
+
+
+@pytest.mark.parametrize("slow, fast, expected", [(3.0, 4.0, (4.0, "fast")), (4.0, 3.0, (4.0, "slow"))])
+def test_worst_power_in_both_orders(slow, fast, expected):
+    assert flow.worst_power({"slow": slow, "fast": fast}) == expected
+    assert flow.worst_power({"fast": fast, "slow": slow}) == expected
+
+
+@pytest.mark.parametrize("annotated, unannotated, share", [(9, 1, 0.9), (1, 9, 0.1), (5, 0, 1.0)])
+def test_annotated_share_in_both_orders(annotated, unannotated, share):
+    assert flow.annotated_share(annotated, unannotated) == pytest.approx(share)
+
+
+@pytest.mark.parametrize("annotated, unannotated", [(0, 0), (-1, 5), (5, -1)])
+def test_annotated_share_bad_counts_fail(annotated, unannotated):
+    with pytest.raises(FlowError):
+        flow.annotated_share(annotated, unannotated)
+
+
+@pytest.mark.parametrize("name", [
+    "activity_annotation_no_unannotated.rpt", "activity_annotation_no_vcd.rpt", "activity_annotation_twice.rpt",
+    "activity_annotation_zero.rpt", "no_such_report.rpt",
+])
+def test_annotation_bad_input_fails(cases, name):
+    with pytest.raises(FlowError):
+        flow.read_annotation(cases / "logic" / name)
+
+
+def test_flip_flops_known(cases):
+    assert flow.count_flip_flops(cases / "logic" / "netlist_known.v") == 3
+
+
+def test_flip_flops_no_cells_fails(tmp_path):
+    (tmp_path / "empty.v").write_text("module snorel_ctrl (REFCLK);\n  input REFCLK;\nendmodule\n")
+    with pytest.raises(FlowError):
+        flow.count_flip_flops(tmp_path / "empty.v")
+
+
 def test_metrics_known(cases):
     path = cases / "flow_metrics_known.json"
     values = flow.read_metrics(path, ["finish__design__instance__area__stdcell", "finish__design__core__area"])
@@ -110,6 +159,11 @@ def _run_folder(cases, root, corners="flow_corners_known.rpt"):
     shutil.copy(cases / "flow_finish_known.rpt", reports / "6_finish.rpt")
     shutil.copy(cases / "flow_metrics_known.json", logs / "5_2_route.json")
     shutil.copy(cases / "flow_metrics_known.json", logs / "6_report.json")
+    shutil.copy(cases / "logic" / "activity_power_known.rpt", reports / "6_activity.rpt")
+    shutil.copy(cases / "logic" / "activity_annotation_known.rpt", reports / "6_activity_annotation.rpt")
+    results = root / "results" / flow.SUBDIR
+    results.mkdir(parents=True)
+    shutil.copy(cases / "logic" / "netlist_known.v", results / "6_final.v")
     return logs, reports
 
 
@@ -124,6 +178,18 @@ def test_figures_of_a_run(cases, tmp_path):
     assert result["power_slow_mw"] == pytest.approx(7.77)
     assert result["power_fast_mw"] == pytest.approx(11.4)
     assert result["setup_slack_slow_ns"] == 0.1 and result["setup_slack_fast_ns"] == -0.25
+    assert result["power_activity_slow_mw"] == pytest.approx(3.12)
+    assert result["power_activity_fast_mw"] == pytest.approx(4.56)
+    assert result["power_mw"] == pytest.approx(4.56) and result["worst_power_corner"] == "fast"
+    assert result["flip_flops"] == 3
+    assert result["activity_annotated_share"] == pytest.approx(9412 / 9600)
+
+
+def test_figures_fail_without_the_activity_report(cases, tmp_path):
+    _, reports = _run_folder(cases, tmp_path)
+    (reports / "6_activity.rpt").unlink()
+    with pytest.raises(FlowError):
+        flow.figures(tmp_path)
 
 
 def test_figures_fail_without_the_route_metrics(cases, tmp_path):

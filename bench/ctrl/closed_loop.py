@@ -91,7 +91,7 @@ class ClosedLoop:
     and both comparators give 0. VTUNE stays where FORCE holds it, because the plant has no curve at VSS.
     """
 
-    def __init__(self, dut, plant, f_ref=100e6, monitor_gain=1.0, monitor_offset_s=0.0):
+    def __init__(self, dut, plant, f_ref=100e6, monitor_gain=1.0, monitor_offset_s=0.0, states=True):
         self.dut = dut
         self.plant = plant
         self.period_ps = round(1 / f_ref / PS)
@@ -118,6 +118,7 @@ class ClosedLoop:
         self.phase_decision = 0
         self.powered_down = True
         self.wake_ps = None
+        self.states = states
         self.applied = {}
         self.changes = []
         self.entries = {}
@@ -270,9 +271,11 @@ class ClosedLoop:
         dut.AMP_HI.value = self.amp_decision
         dut.PHS.value = self.phase_decision
 
-        # First entry into each sequencer state, read at every falling edge of REFCLK
-        state = STATES.get(int(dut.sequencer.state.value), "unknown")
-        if state not in self.entries and self.since_release() is not None:
+        # First entry into each sequencer state, read at every falling edge of REFCLK. A gate-level netlist
+        # has no sequencer state to read, so its runs leave states off.
+        state_code = int(dut.sequencer.state.value) if self.states else None
+        state = STATES.get(state_code, "unknown")
+        if self.states and state not in self.entries and self.since_release() is not None:
             self.entries[state] = self.since_release()
 
         # Copy changed controls to the plant
@@ -281,7 +284,7 @@ class ClosedLoop:
         if changed_now:
             changed = {name: value for name, value in values.items() if self.applied.get(name) != value}
             self.applied = values
-            self.changes.append((self.since_release(), int(dut.sequencer.state.value), values))
+            self.changes.append((self.since_release(), state_code, values))
             if "B" in changed:
                 plant.set_band(values["B"])
             if "D" in changed:

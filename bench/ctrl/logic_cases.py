@@ -146,11 +146,11 @@ def offset_share(corner):
     return corner.pump.offset_a / corner.pump.up_a[code]
 
 
-async def start(dut, corner, control=None, monitor_gain=1.0, monitor_offset_s=0.0, **plant_options):
+async def start(dut, corner, control=None, monitor_gain=1.0, monitor_offset_s=0.0, states=True, **plant_options):
     """Reset the logic around a fresh plant, and write the control register if asked."""
     plant_options.setdefault("offset_share", offset_share(corner))
     plant = Plant(corner, **plant_options)
-    loop = ClosedLoop(dut, plant, corner.f_ref, monitor_gain, monitor_offset_s)
+    loop = ClosedLoop(dut, plant, corner.f_ref, monitor_gain, monitor_offset_s, states)
     await loop.reset()
     if control is not None:
         await loop.write(CONTROL, control)
@@ -917,7 +917,7 @@ async def power_down(dut, case):
 @bench_case
 async def activity(dut, case):
     corner = load_corner()
-    loop = await start(dut, corner, control=CONTROL_RESET | SPREAD)
+    loop = await start(dut, corner, control=CONTROL_RESET | SPREAD, states=False)
     locked = await wait_lock(loop)
     case.check("locks", locked)
     since = loop.since_release()
