@@ -110,6 +110,37 @@ You choose the mode with the CONTROL register. The reset value selects fractiona
      - 2.3892 to 2.3999 GHz
      - Depth 4,510 to 4,525 ppm and rate 31.52 kHz in the model at every corner (bench ``blocks``)
 
+Power-down
+----------
+
+The logic drives the analog top's PD pin from CONTROL bit POWER_DOWN. The bit is set at reset, so the analog top starts powered down, and the logic clears it on the first REFCLK cycle after reset when ENABLE is set, which it is at reset. The sequence therefore starts on its own, and the bias wait of 10 us that opens it covers the time that the bias block and the oscillator take to come up after PD falls (about 10 us in the plan; the analog top's own release run gives the figure for the transistors).
+
+To power the IP down, write CONTROL with POWER_DOWN set. On the next REFCLK cycle the sequencer stops wherever it is, LOCK falls, and the analog controls go to the values below, which they hold until you clear the bit. The handshake that passes the settings to the CLKDIV clock domain waits while CLKDIV is stopped, so P keeps its last value. To leave power-down, write CONTROL with POWER_DOWN clear. The sequence then starts again from the bias wait, with amplitude calibration, band search, the final calibration and lock, as after reset, and the filter hold of 16 us before band search counts from the release. The registers keep their settings through power-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - While powered down
+   * - PD
+     - 1
+   * - B
+     - 8 (the calibration band)
+   * - D
+     - 0
+   * - ICP
+     - 0
+   * - OFS
+     - 0
+   * - FORCE
+     - 1
+   * - LOCK
+     - 0
+   * - P
+     - last value
+
+Bench ``logic`` case ``power_down`` locks, enters power-down for 20 us, leaves it and locks again, and checks every output at every falling edge of REFCLK for unknown bits. Its loop model gives no oscillator while PD is high and for 10 us after PD falls (CLKDIV held low, AMP_HI and PHS low), and holds VTUNE where FORCE holds it, because the model's tuning curves do not reach VSS.
+
 Register map
 ------------
 
@@ -127,8 +158,8 @@ The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``
    * - 0x00
      - CONTROL
      - R/W
-     - 0x1b
-     - Bit 0 ENABLE (run the sequencer; clear holds the sequencer idle with FORCE on), bit 1 FRACTIONAL (MASH on; clear gives N = 24), bit 2 SPREAD (triangle on, fractional mode only), bit 3 OFFSET (pump offset current while the MASH runs), bit 4 RECALIBRATE (start again after a loss of lock). Bits 7:5 read 0. A write that sets SPREAD is refused when FRACTION less DEPTH would fall below 0.892.
+     - 0x3b
+     - Bit 0 ENABLE (run the sequencer; clear holds the sequencer idle with FORCE on), bit 1 FRACTIONAL (MASH on; clear gives N = 24), bit 2 SPREAD (triangle on, fractional mode only), bit 3 OFFSET (pump offset current while the MASH runs), bit 4 RECALIBRATE (start again after a loss of lock), bit 5 POWER_DOWN (drives the PD output). Bits 7:6 read 0. A write that sets SPREAD is refused when FRACTION less DEPTH would fall below 0.892. See Power-down for bit 5: it is set at reset and cleared by the logic on the first REFCLK cycle after reset when ENABLE is set, so CONTROL reads 0x1b from then on.
    * - 0x01
      - INTEGER
      - R/W
@@ -403,7 +434,7 @@ The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``.
 Logic ports
 -----------
 
-The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, FORCE and P drive the analog top's pins of the same names, and it takes CLKDIV, AMP_HI and PHS from the analog top.
+The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, FORCE, PD and P drive the analog top's pins of the same names, and it takes CLKDIV, AMP_HI and PHS from the analog top.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +507,10 @@ The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, 
      - out
      - 1
      - High while locked, as STATUS bit LOCK. It also falls at once when REFCLK stops.
+   * - PD
+     - out
+     - 1
+     - Power-down, asserted high, to PD of the analog top. It follows CONTROL bit POWER_DOWN one REFCLK cycle later, is high during reset and falls within four REFCLK cycles after reset is released, as the sequence starts.
 
 Modulus timing
 --------------

@@ -222,6 +222,9 @@ Locked count below the offset current's prediction
 Tracking trials at a fixed rate
    With the pushing that bench ``blocks`` measures at tt (-202.6 kHz a code in band 12, development run of 2026-12-23), a trial every 5.12 us gives a sideband of -39.3 dBc at 382 kHz (model), above the -40 dBc of row ``tracking_spur``. Each refused trial now doubles the wait, up to 164 us with a pseudo-random addition, which gives -69.2 dBc. In the model's 150 us cooling ramp the longer wait after the first refused trial lets the swing reach 0.5213 V, against 0.511 V with the old rule (case ``tracking_cool``).
 
+Pump code kept through power-down
+   In the first run of case ``power_down`` (bench ``logic``, development run of 2026-12-23 with ``signoff sim``, model) ICP kept the locked band's code while PD was high, so the analog controls did not all sit at their reset values. Stopping the sequencer, for power-down or a cleared ENABLE, now sets ICP to 0 with B, D and FORCE.
+
 Loop model and plant
 --------------------
 
