@@ -18,9 +18,10 @@ TOP = "snorel_ctrl"
 SEED = 1
 
 # The routed netlist is simulated on the kit's functional cell models. Every register's clock-to-output takes
-# one picosecond, so the zero-delay clock tree gives no race.
+# one picosecond (the models' time unit is 1 ns), so the zero-delay clock tree gives no race and P has
+# settled well before the loop model reads it 100 ps after the falling edge of CLKDIV.
 CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
-DEFINES = {"FUNCTIONAL": "", "UNIT_DELAY": "#1"}
+DEFINES = {"FUNCTIONAL": "", "UNIT_DELAY": "#0.001"}
 
 # Below this share of annotated pins the bench says how far the record reached
 ANNOTATED_LEAST = 0.95
@@ -241,9 +242,19 @@ def activity_constants():
     return logic_cases.ACTIVITY_SETTLE, logic_cases.ACTIVITY_SPAN
 
 
+def recording_runner():
+    """cocotb's Icarus runner without the -none that it gives vvp, which would suppress the record."""
+    from cocotb_tools.runner import Icarus
+
+    class RecordingIcarus(Icarus):
+        def _test_command(self):
+            return [[part for part in command if part != "-none"] for command in super()._test_command()]
+
+    return RecordingIcarus()
+
+
 def run_activity(work):
     """Simulate the routed netlist in the lock case with spread on, and return its activity record."""
-    from cocotb_tools.runner import get_runner
 
     folder = Path(work) / "activity"
     shutil.rmtree(folder, ignore_errors=True)
@@ -259,7 +270,7 @@ def run_activity(work):
     outcome = folder / "cases"
     outcome.mkdir()
 
-    runner = get_runner("icarus")
+    runner = recording_runner()
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build", defines=DEFINES,
                      timescale=("1ps", "1ps"), build_args=["-g2012", "-s", "snorel_activity"], always=True,

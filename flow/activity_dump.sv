@@ -1,5 +1,8 @@
 // Activity record of the routed logic
 
+// The kit's cell models before this file set a unit of 1 ns
+`timescale 1ps / 1ps
+
 module snorel_activity;
 
   longint settle_ps;

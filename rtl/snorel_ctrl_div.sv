@@ -37,6 +37,7 @@ module snorel_ctrl_div
   logic                  armed;
   logic                  counting;
   logic                  load;
+  logic                  sweep;
   logic                  mash_held;
   logic                  spread_held;
   logic [4:0]            idle;
@@ -55,28 +56,34 @@ module snorel_ctrl_div
   snorel_ctrl_sync #(.RESET(1'b1)) gate_synchronizer (.clk(clkdiv), .rst_n(count_rst_n), .d(gate), .q(gate_sync));
 
   // Take a new settings set on the edge that acknowledges it. The REFCLK side holds the set from its request
-  // until it sees this acknowledge, so the words have settled for the two cycles of the synchronizer.
-  assign load = request_sync != load_ack;
-
+  // until it sees this acknowledge, so the words have settled for three cycles. The load is a register of its
+  // own, because it selects every register of the triangle.
   always_ff @(posedge clkdiv or negedge div_rst_n) begin
     if (!div_rst_n) begin
+      load        <= 1'b0;
       load_ack    <= 1'b0;
       mash_held   <= 1'b0;
       spread_held <= 1'b0;
-    end else if (load) begin
-      load_ack    <= request_sync;
-      mash_held   <= mash_on;
-      spread_held <= spread;
+    end else begin
+      load <= request_sync != load_ack && !load;
+      if (load) begin
+        load_ack    <= !load_ack;
+        mash_held   <= mash_on;
+        spread_held <= spread;
+      end
     end
   end
 
   // Modulate the divider. The triangle takes the words only on a load, and starts again from the new top.
+  // On a load it already takes the new mode, so that a sweep that stops makes no step after it.
+  assign sweep = load ? mash_on && spread : mash_held && spread_held;
+
   snorel_modulator modulator (
     .clk        (clkdiv),
     .rst_n      (div_rst_n),
     .load       (load),
     .fractional (mash_held),
-    .spread     (spread_held),
+    .sweep      (sweep),
     .fraction   (fraction),
     .depth      (depth),
     .step       (step),

@@ -41,7 +41,7 @@ module snorel_triangle
     go_down = rising ? top_room < 0 : floor_room >= 0;
     delta   = $signed({9'd0, held_step});
 
-    rising_next     = rising;
+    rising_next     = run ? !go_down : rising;
     floor_room_next = floor_room;
     top_room_next   = top_room;
     fraction_next   = fraction;
@@ -50,17 +50,14 @@ module snorel_triangle
       floor_room_next = $signed({1'b0, depth}) - $signed({9'd0, step});
       top_room_next   = -$signed({9'd0, step});
       fraction_next   = top;
-    end else if (run) begin
-      rising_next = !go_down;
-      if (down) begin
-        floor_room_next = floor_room - delta;
-        top_room_next   = top_room + delta;
-        fraction_next   = fraction - {8'd0, held_step};
-      end else if (up) begin
-        floor_room_next = floor_room + delta;
-        top_room_next   = top_room - delta;
-        fraction_next   = fraction + {8'd0, held_step};
-      end
+    end else if (down) begin
+      floor_room_next = floor_room - delta;
+      top_room_next   = top_room + delta;
+      fraction_next   = fraction - {8'd0, held_step};
+    end else if (up) begin
+      floor_room_next = floor_room + delta;
+      top_room_next   = top_room - delta;
+      fraction_next   = fraction + {8'd0, held_step};
     end
   end
 
@@ -72,7 +69,7 @@ module snorel_triangle
     go_down_next  = rising_next ? !can_rise_next : can_fall_next;
   end
 
-  // Register the sweep
+  // Register the sweep. A move is registered only while the sweep will run, so no move needs run beside it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       run        <= 1'b0;
@@ -86,8 +83,8 @@ module snorel_triangle
     end else begin
       run        <= enable;
       rising     <= rising_next;
-      down       <= go_down_next && can_fall_next;
-      up         <= !go_down_next && can_rise_next;
+      down       <= enable && go_down_next && can_fall_next;
+      up         <= enable && !go_down_next && can_rise_next;
       floor_room <= floor_room_next;
       top_room   <= top_room_next;
       fraction   <= fraction_next;
