@@ -225,6 +225,12 @@ Tracking trials at a fixed rate
 Pump code kept through power-down
    In the first run of case ``power_down`` (bench ``logic``, development run of 2026-12-23 with ``signoff sim``, model) ICP kept the locked band's code while PD was high, so the analog controls did not all sit at their reset values. Stopping the sequencer, for power-down or a cleared ENABLE, now sets ICP to 0 with B, D and FORCE.
 
+Triangle loaded through a shared select
+   With one settings copy fewer, the triangle generator took its words on the cycle that the CLKDIV side acknowledged a load, selected by the exclusive-or of the synchronised request and the acknowledge. That select fans out to every register of the triangle, and after the global route the slow view missed setup by 0.240 ns at ``floor_room[23]`` (43 endpoints; development run of 2026-12-23 with ``flow/run.sh``, which still closed at +0.101 ns after detailed routing). The load is now a register of its own, and a move is registered only while the sweep will run, so the triangle's next state passes one select less. Reading the same change showed that a load that stops the sweep could let one registered move through after it, so the triangle now takes the new mode on the load itself.
+
+Activity record not written
+   The first gate-level activity runs wrote no record. The kit's cell models set a time unit of 1 ns for every file after them, so the record's start, given in picoseconds, fell a thousand times too late, and cocotb's Icarus runner gives vvp ``-none``, which suppresses every dump. The dump module now sets its own time unit of 1 ps, bench ``flow`` drops ``-none`` from the runner's command, and the models' register delay is given as 0.001 (1 ps).
+
 Loop model and plant
 --------------------
 

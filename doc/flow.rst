@@ -6,7 +6,7 @@ The start-up logic (top ``snorel_ctrl``, every file in ``rtl/``, the package fir
 Script
 ------
 
-``flow/run.sh WORK_DIR`` runs ``make`` in ``$FLOW_HOME`` with ``flow/config.mk`` as the design configuration, ``WORK_DIR`` as the flow's work folder and two cores (``NUM_CORES = 2``), so that nothing of the flow is copied into the repository and every result stays outside the source tree. ``make flow`` runs it into ``build/flow`` through ``bench/flow.py``, which is also the command bench ``flow`` of ``signoff/snorel.toml`` (``signoff sim signoff/snorel.toml flow -j 1``); the bench empties the flow's folders first, runs the script, and prints the figures below from the flow's own reports and metrics. It exits non-zero when the flow stops or a report is missing or unparsed.
+``flow/run.sh WORK_DIR`` runs ``make`` in ``$FLOW_HOME`` with ``flow/config.mk`` as the design configuration, ``WORK_DIR`` as the flow's work folder and two cores (``NUM_CORES = 2``), so that nothing of the flow is copied into the repository and every result stays outside the source tree. The two cores are the detailed router's two threads, which is the share of the machine that the flow has beside the other benches. ``make flow`` runs it into ``build/flow`` through ``bench/flow.py``, which is also the command bench ``flow`` of ``signoff/snorel.toml`` (``signoff sim signoff/snorel.toml flow -j 1``); the bench empties the flow's folders first, runs the script, simulates the routed netlist for its activity (below), and prints the figures below from the flow's own reports and metrics. It exits non-zero when the flow, the activity run or the power run stops, or a report is missing or unparsed.
 
 The configuration:
 
@@ -14,7 +14,8 @@ The configuration:
 - ``CORNERS = slow fast``: the slow view is ``sky130_fd_sc_hd__ss_100C_1v60`` and the fast one ``sky130_fd_sc_hd__ff_n40C_1v95``, the slowest and fastest views that the kit gives around the specified 1.71 to 1.89 V and -40 to 125 C. The kit has no 125 C view; 1.60 V at 100 C is the slowest one beyond the supply range. Every repair step works on both corners.
 - Adders and multipliers stay as parallel-prefix and Booth modules that timing repair may swap (``SWAP_ARITH_OPERATORS``, with the hierarchical netlist that it needs). The kit's ripple of full adders, or a flat ABC run, gives a ripple carry that takes about 16 ns for a 24-bit addition at the slow corner (the design failures, "Start-up logic").
 - The clock tree is built first (``SKIP_CTS_REPAIR_TIMING = 1``). ``flow/post_cts.tcl`` then gives the port registers short clock branches (below), reads the constraints again with the tree built (propagated clocks), and repairs setup and hold, with ``HOLD_SLACK_MARGIN`` of 50 ps.
-- ``flow/pins.tcl`` (``IO_CONSTRAINTS``) places REFCLK in one group with B, D, ICP, OFS and FORCE, and CLKDIV in one group with the four bits of P.
+- ``flow/pins.tcl`` (``IO_CONSTRAINTS``) places REFCLK in one group with B, D, ICP, OFS and FORCE, and CLKDIV in one group with the four bits of P. PD is placed by the flow's pin placer outside these groups.
+- The logic instantiates the kit's integrated clock gate ``sky130_fd_sc_hd__dlclkp_1`` four times (module ``snorel_ctrl_gate``, only when ``SYNTHESIS`` is defined, as the stock flow's slang front end defines it; simulation uses a model with a falling-edge enable register). The flow times the gates' enable like any other path, and its clock tree synthesis builds a tree behind each gate's output.
 - ``flow/padding.tcl`` keeps a site free each side of every ``conb_1`` tie cell before each legalisation, as the kit's npc.2 rule needs.
 - ``flow/report.tcl`` runs after the flow's final report, on the routed layout's extracted parasitics, and writes each corner's worst setup and hold slack and the modulus word's arrival window to ``6_corners.rpt``.
 
@@ -29,14 +30,14 @@ Constraints
 - A 5 % derate early and late on cells and nets (``set_timing_derate``).
 - Every input is driven by a ``buf_4``; every output carries 20 fF.
 - Register interface on REFCLK: inputs arrive 0.5 to 4.0 ns after the edge; ``reg_read_data`` and ``LOCK`` leave 4 ns for the host's wire and setup, with a host hold of 0.1 ns.
-- Analog controls (B, D, ICP, OFS, FORCE) on REFCLK must reach their blocks within 3 ns of the edge.
+- Analog controls (B, D, ICP, OFS, FORCE, PD) on REFCLK must reach their blocks within 3 ns of the edge.
 - AMP_HI and PHS are asynchronous: each is bounded to one REFCLK period from its port (``set_max_delay -ignore_clock_latency``) with no hold check. ``rst_n`` reaches only the reset synchronisers of REFCLK, CLKDIV and the CLKDIV counter and has no timing of its own (``set_false_path -from``), and the recovery and removal of every synchronised reset are timed against its clock.
 - The crossings between REFCLK and CLKDIV (the synchronised load request, acknowledge, gate, done and reference toggle, the count clear into the counter's reset synchroniser, the settings words held from one load request to its acknowledge, and the count held while its done flag is set) keep a bound of one period of the receiving clock (``set_max_delay -ignore_clock_latency``) and have no hold check (``set_false_path -hold``). No clock groups or full false paths are used.
 
 Port registers
 ~~~~~~~~~~~~~~
 
-Every analog control (B, D, ICP, OFS and FORCE) and every bit of P leaves the logic from a register whose only load is the port's buffer. At the slow corner the clock tree's latency is about 1.7 ns on REFCLK and 1.4 ns on CLKDIV, which with a register's clock-to-output leaves too little of the 3 ns budget of the analog controls and of the 2.0 ns end of the P window. ``flow/post_cts.tcl`` therefore moves the clock pins of these 20 registers from the tree's leaves onto the clock port's own net, so that their clock arrives through the wire from the port only. The script stops the flow unless it finds exactly 16 such registers on REFCLK and four on CLKDIV. The paths into these registers are timed with this shorter clock like every other path.
+Every analog control (B, D, ICP, OFS, FORCE and PD) and every bit of P leaves the logic from a register whose only load is the port's buffer. At the slow corner the clock tree's latency is about 1.7 ns on REFCLK and 1.4 ns on CLKDIV, which with a register's clock-to-output leaves too little of the 3 ns budget of the analog controls and of the 2.0 ns end of the P window. ``flow/post_cts.tcl`` therefore moves the clock pins of these 21 registers from the tree's leaves onto the clock port's own net, so that their clock arrives through the wire from the port only. The script stops the flow unless it finds exactly 17 such registers on REFCLK and four on CLKDIV. The paths into these registers are timed with this shorter clock like every other path.
 
 Modulus timing
 ~~~~~~~~~~~~~~

@@ -1,8 +1,6 @@
 // Spread triangle generator
 
-module snorel_triangle
-  import snorel_ctrl_pkg::*;
-(
+module snorel_triangle (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        load,
@@ -12,9 +10,6 @@ module snorel_triangle
   input  logic [15:0] step,
   output logic [23:0] fraction
 );
-
-  localparam logic signed [24:0] FLOOR_ROOM_RESET = 25'(DEPTH_RESET) - 25'(STEP_RESET);
-  localparam logic signed [24:0] TOP_ROOM_RESET   = -25'(STEP_RESET);
 
   logic               run;
   logic               rising;
@@ -76,10 +71,10 @@ module snorel_triangle
       rising     <= 1'b0;
       down       <= 1'b0;
       up         <= 1'b0;
-      held_step  <= STEP_RESET;
-      floor_room <= FLOOR_ROOM_RESET;
-      top_room   <= TOP_ROOM_RESET;
-      fraction   <= FRACTION_RESET;
+      held_step  <= '0;
+      floor_room <= '0;
+      top_room   <= '0;
+      fraction   <= '0;
     end else begin
       run        <= enable;
       rising     <= rising_next;

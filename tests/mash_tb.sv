@@ -6,8 +6,9 @@ module mash_tb;
 
   logic        clk = 1'b0;
   logic        rst_n;
+  logic        load = 1'b0;
   logic        fractional = 1'b0;
-  logic        spread = 1'b0;
+  logic        sweep = 1'b0;
   logic [23:0] fraction = '0;
   logic [23:0] depth = '0;
   logic [15:0] step = '0;
@@ -41,16 +42,21 @@ module mash_tb;
     #1 rst_n = 1'b0;
     #9 $fwrite(out, "reset %h\n", p);
     #10 rst_n = 1'b1;
+
+    // Load the words on the first cycle, as the CLKDIV side does on a settings load. The load is set
+    // ahead of the edge, because it selects the triangle's next state through logic.
+    load = 1'b1;
     #2;
 
     // Clock the cycles, sampling P late in each one
     for (int k = 0; k < cycles; k++) begin
       if (k == start) begin
         fractional = fractional_on[0];
-        spread     = spread_on[0];
+        sweep      = fractional_on[0] && spread_on[0];
       end
       clk = 1'b1;
       #4 clk = 1'b0;
+      load = 1'b0;
       #3 $fwrite(out, "%h\n", p);
       #1;
     end
