@@ -1130,10 +1130,10 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - about 1.3 mW
      - estimate: the whole analog top less the four rows above, with the bias block at the 1.12 mW that it took in the same run
      -
-   * - Logic at 100 MHz REFCLK and 125 MHz CLKDIV
-     - 22.5 mW at the slow view (ss, 1.60 V, 100 C), 32.6 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed. The default activity toggles the three synchronised reset nets, which never move in operation. With their synchronisers' outputs set to no activity the same estimate gives 13.9 and 20.4 mW.
-     - estimate: the flow's vectorless power at its default activity, on the routed layout with extracted parasitics; the second pair from an OpenROAD session on the same layout
-     - bench ``flow``, development run of 2026-12-23 with ``make flow``
+   * - Logic in lock with spread on, 100 MHz REFCLK
+     - 6.13 mW at the slow view (ss, 1.60 V, 100 C), 8.88 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed. The flow's vectorless estimate of the same layout gives 10.2 and 14.8 mW.
+     - estimate: the gate-level activity of the routed netlist in the lock case, around the loop model, read into OpenSTA on the routed layout with extracted parasitics (87.5 % of the pins annotated, the rest propagated)
+     - bench ``flow``, development run of 2026-12-23 with ``signoff sim``
 
 The whole analog top took 20.25 mW in the run of 2026-12-22, before the tail DAC's reference was raised to 400 uA, which adds 0.63 mW at tt (bench ``bias``). The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
 
@@ -1152,8 +1152,8 @@ Only the switched bank is drawn. The other analog blocks are estimated from the 
      - 6,459 um2 (174.0 by 37.1 um)
      - drawn layout, sign-off of the bank's own configuration (``cap_bank.area_um2``)
    * - Logic (``snorel_ctrl``)
-     - 192,580 um2 of core (195,519 um2 die), holding 89,630 um2 of standard cells in 11,834 cells at 47 % utilisation
-     - routed layout of the stock OpenROAD flow on sky130hd, bench ``flow``, development run of 2026-12-23 with ``make flow``
+     - 183,470 um2 of core, holding 85,607 um2 of standard cells in 11,529 cells with 1,045 flip-flops
+     - routed layout of the stock OpenROAD flow on sky130hd, bench ``flow``, development run of 2026-12-23 with ``signoff sim``
    * - Loop filter
      - about 97,900 um2
      - estimate: 88,967 um2 of MIM plates (C1 as four 143.6 um squares, C2, C3), 78 um2 of res_high_po bodies (R1 1.41 by 27.3 um, R3 1.41 by 28.3 um), and 10 % for spacing, resistor heads and the switches
@@ -1182,6 +1182,6 @@ The rows of the push-pull variant stand in ``signoff/pending`` until that varian
 
 - Only the switched bank is drawn. Every other analog block is simulated from its schematic, and its area is an estimate. The coil is a pi model.
 - Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. The figure of merit misses its stretch row at ss (Phase noise and jitter).
-- The logic is timed by the stock flow at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) views, the nearest that the kit gives to the specified ends. The sign-off tool's own timing check of a block was not run on it, and neither was an LVS of the routed logic, because the flow's ``make lvs`` fails as installed. Its power is the flow's vectorless estimate, not a simulation of its switching in lock.
+- The logic is timed by the stock flow at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) views, the nearest that the kit gives to the specified ends. The sign-off tool's own timing check of a block was not run on it, and neither was an LVS of the routed logic, because the flow's ``make lvs`` fails as installed. Its power is an estimate from the gate-level activity of one lock case with spread on, around the loop model rather than the analog top's transistors, and 12.5 % of its pins take a propagated activity.
 - The crossings run outside CI by ``make crossings``, once, without mismatch samples.
 - The lock detector is verified in bench ``logic`` against an emulation of the phase monitor on the model's pulse widths, not against the monitor's transistors.

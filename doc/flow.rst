@@ -63,10 +63,44 @@ Three changes to the logic close its timing at the slow corner, and each moves a
 
 Bench ``logic`` passes its 20 cases and the reset test with these changes, in ``make logic`` and in ``signoff sim signoff/snorel.toml logic -j 1`` on commit c2ae9b1 (model, RTL in Icarus; rows ``logic_bench``, ``logic_cases`` and ``logic_reset`` met). With the planted farther-band fault applied to a copy, 11 of the 20 cases fail.
 
+Logic size
+----------
+
+The logic keeps one settings set beside the register block. The register block holds FRACTION, DEPTH and STEP as the host writes them, and a transfer copy of them on REFCLK is loaded only when the handshake to the CLKDIV clock domain is idle. The CLKDIV side no longer keeps a copy of its own: the triangle generator takes the words straight from the transfer copy on the cycle that acknowledges the load, while the REFCLK side still holds them, and runs from its own sweep registers after that. A write that lands while a set is on its way leaves a change flag set, so the newer set follows once the first is acknowledged. The six-stage count pipeline of the sequencer keeps one delay line for a finished and a timed-out count, with a flag beside it. Four integrated clock gates stop the clocks of registers that do not change in lock: the sequencer's calibration registers (band codes, count judgement, bracketing and code prediction) whenever it is idle, settling or locked, the register block's staging and settings registers except in the cycle that a write passes through them, and the transfer copy except when it loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - flip-flops after synthesis
+     - 1,109
+     - 1,045
+   * - cells and area after synthesis
+     - 8,378 cells, 77,857 um2
+     - 8,213 cells, 74,405 um2
+   * - cells of the routed layout (taps and fill included)
+     - 11,805
+     - 11,529
+   * - core area of the routed layout
+     - 192,580 um2
+     - 183,470 um2
+   * - flip-flops in lock on a gated clock
+     - none
+     - 508 of 1,045
+
+Before is commit 7727f50: its routed figures come from the clean-clone CI run of 2026-12-23, and its synthesis figures from the stock flow's synthesis step alone on the same sources (development run of 2026-12-23). After is the routed run of the table below. The flip-flops on gated clocks are the sinks that clock tree synthesis reports behind the four gates (190, 175, 77 and 66).
+
+Activity power
+--------------
+
+Bench ``flow`` simulates the routed netlist (``6_final.v``) on the kit's functional cell models in Icarus, around the same loop model as bench ``logic``, in case ``activity``: reset, start with spread on, lock, and after 5 us more in lock record every cell pin for one triangle period and 1 us (32.74 us in all) as VCD (``flow/activity_dump.sv``). ``flow/activity.tcl`` then loads the routed design in the stock flow's environment (``make run``), reads the extracted parasitics and the record (``read_vcd``), and reports the power at the slow and the fast view. The bench prints the activity power at each view, ``power_mw`` as the larger of the two, the vectorless figures beside them, and the count and share of pins that the record annotated. In the run below the record annotated 27,332 pins and left 3,910 without (87.5 %). Every pin left without lies in one of the nine arithmetic modules that the flow keeps as hierarchy (the MASH's three adders and six adders and multipliers of the sequencer's count judgement), whose escaped instance names the record does not match, and three antenna diodes. OpenSTA gives those pins the activity that it propagates from the annotated registers that feed them, not zero. The activity run takes about 25 CPU-s and counts in the bench's CPU time.
+
 Results
 -------
 
-The figures below come from the flow's routed layout, with parasitics extracted by the flow (OpenRCX, one set of rules for both corners), in the final run of bench ``flow`` on commit c2ae9b1 by ``signoff sim signoff/snorel.toml flow -j 1 --out /tmp/flow-final`` on 2026-12-22. Power is the flow's vectorless estimate at its default activity, not a simulation of the logic's own switching.
+The figures below come from the flow's routed layout, with parasitics extracted by the flow (OpenRCX, one set of rules for both corners), in a development run of bench ``flow`` of 2026-12-23 with ``signoff sim signoff/snorel.toml flow -j 1``. The activity power is an estimate from a gate-level simulation of the lock case with the model's plant, without the cells' delays.
 
 .. list-table::
    :header-rows: 1
@@ -75,23 +109,26 @@ The figures below come from the flow's routed layout, with parasitics extracted 
      - slow (ss, 1.60 V, 100 C)
      - fast (ff, 1.95 V, -40 C)
    * - worst setup slack
-     - +0.300 ns
-     - +1.361 ns
+     - +0.293 ns
+     - +1.386 ns
    * - worst hold slack
-     - +0.205 ns
-     - +0.085 ns
+     - +0.196 ns
+     - +0.062 ns
    * - P arrival after the falling edge of CLKDIV
-     - 1.271 to 1.536 ns
-     - 0.426 to 0.539 ns
+     - 1.470 ns at the latest
+     - 0.411 ns at the earliest
+   * - power from the activity of lock with spread on
+     - 6.13 mW
+     - 8.88 mW
    * - power (vectorless)
-     - 13.2 mW
-     - 19.2 mW
+     - 10.2 mW
+     - 14.8 mW
 
-- Route: 0 violations from the detailed router, and 0 nets breaking the antenna rule after 6 diodes were inserted.
-- Area: 83,956 um2 of standard cells in 11,049 cells, of which 2,370 are tap cells and 7 antenna cells, on a core of 181,134 um2 and a die of 184,359 um2 (utilisation 46 %). The logic itself is 1,036 registers, 6,906 multi-input gates, 118 inverters, 125 clock buffers and 93 clock inverters, and 394 buffers added by repair.
-- Time: 32.4 CPU-minutes and 18.1 minutes of wall time on two cores, on a machine that other jobs shared. The detailed router took 12.4 minutes of it (24.1 CPU-minutes), the global route with its repair 2.5 minutes, and synthesis 1.3 minutes. The aim of 15 minutes of wall time is not met.
+- Route: 0 violations from the detailed router and 0 nets breaking the antenna rule.
+- Area: 85,607 um2 of standard cells in 11,529 cells on a core of 183,470 um2.
+- Time: 29.04 CPU-minutes and 16.66 minutes of wall time for the whole bench, flow and activity run, on two cores, on a machine that other jobs shared. The CI run of 2026-12-23 on commit 7727f50 took 27.55 CPU-minutes and 15.86 minutes of wall time for the flow alone.
 
-The clean-clone sign-off run on commit 3738b6b (``.ci/run``, 2026-12-22) gave the same slacks, P window, route, area and power to the last digit, in 24.1 minutes of wall time and 43.2 CPU-minutes while the other benches of the run shared the eight cores.
+The routed layout of this run differs from the committed logic only in the reset values of the triangle generator's registers, which the run still reset to the reset settings and which now reset to zero. The MASH is off until the first load, which sets every one of them, so the reset value is never used.
 
 So rows ``slack_setup``, ``slack_hold`` and ``route`` are met, and P lies inside its 0.2 to 2.0 ns window at both corners. The design failures, "Start-up logic", keep the record of the attempts that led here.
 
@@ -102,4 +139,4 @@ Not run
 - Sign-off's own timing check: the logic gets no configuration of kind block, so its slack is the flow's own. That check would also see the 20 port registers on short clock branches, because it holds registers on port paths near the mean clock arrival unless they are listed as clocked apart.
 - A timing run at the exact specified ends (1.71 V and 125 C): the kit has no such views.
 - A picture of the routed layout: the flow's own images are over 2 MB and are not committed.
-- ``make flow`` on these sources: only the sign-off run above was made.
+- ``make flow`` on these sources: only the runs above were made.
