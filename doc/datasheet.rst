@@ -139,7 +139,7 @@ To power the IP down, write CONTROL with POWER_DOWN set. On the next REFCLK cycl
    * - P
      - last value
 
-Bench ``logic`` case ``power_down`` locks, enters power-down for 20 us, leaves it and locks again, and checks every output at every falling edge of REFCLK for unknown bits. Its loop model gives no oscillator while PD is high and for 10 us after PD falls (CLKDIV held low, AMP_HI and PHS low), and holds VTUNE where FORCE holds it, because the model's tuning curves do not reach VSS.
+Bench ``logic`` case ``power_down`` locks, enters power-down for 20 us, leaves it and locks again, and checks every output at every falling edge of REFCLK for unknown bits. Its loop model gives no oscillator while PD is high and for 10 us after PD falls (CLKDIV held low, AMP_HI and PHS low), and holds VTUNE where FORCE holds it, because the model's tuning curves do not reach VSS. In the development run of 2026-12-23 with ``signoff sim`` (model, RTL in Icarus) amplitude calibration started 10.03 us after the write that left power-down, and LOCK asserted again 90.99 us after it, as from reset. The case took 22.7 CPU-s.
 
 Register map
 ------------
