@@ -1131,7 +1131,7 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - estimate: the whole analog top less the four rows above, with the bias block at the 1.12 mW that it took in the same run
      -
    * - Logic in lock with spread on, 100 MHz REFCLK
-     - 6.13 mW at the slow view (ss, 1.60 V, 100 C), 8.88 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed. The flow's vectorless estimate of the same layout gives 10.2 and 14.8 mW.
+     - 6.17 mW at the slow view (ss, 1.60 V, 100 C), 8.94 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed. The flow's vectorless estimate of the same layout gives 10.2 and 14.8 mW.
      - estimate: the gate-level activity of the routed netlist in the lock case, around the loop model, read into OpenSTA on the routed layout with extracted parasitics (87.5 % of the pins annotated, the rest propagated)
      - bench ``flow``, development run of 2026-12-23 with ``signoff sim``
 
@@ -1152,7 +1152,7 @@ Only the switched bank is drawn. The other analog blocks are estimated from the 
      - 6,459 um2 (174.0 by 37.1 um)
      - drawn layout, sign-off of the bank's own configuration (``cap_bank.area_um2``)
    * - Logic (``snorel_ctrl``)
-     - 183,470 um2 of core, holding 85,607 um2 of standard cells in 11,529 cells with 1,045 flip-flops
+     - 183,470 um2 of core, holding 85,404 um2 of standard cells in 11,531 cells with 1,045 flip-flops
      - routed layout of the stock OpenROAD flow on sky130hd, bench ``flow``, development run of 2026-12-23 with ``signoff sim``
    * - Loop filter
      - about 97,900 um2

@@ -158,7 +158,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - The logic holds 11,049 cells on 181,134 um2 of core, against about 0.19 mm2 for the analog part, with three copies of the 64-bit settings and a six-stage count pipeline, and its power of 13.2 to 19.2 mW was a vectorless estimate left out of the power row.
      - moderate
      - Repaired in part. The CLKDIV side's copy of the settings is gone: the triangle generator takes the words from the REFCLK side's transfer copy on the cycle that acknowledges a load, while that copy is held, and a change flag replaces the 66-bit comparison. The count pipeline keeps one delay line for finished and timed-out counts. Four of the kit's clock gates (``sky130_fd_sc_hd__dlclkp_1``) stop 508 of the 1,045 flip-flops in lock. Bench ``flow`` now simulates the routed netlist in the lock case with spread on and reads the record into OpenSTA, and prints ``power_mw``. The register block and its transfer copy remain two sets, because the host port has no wait state to hold a write while a load crosses, so the logic shrank by 64 flip-flops (6 %) and 4 % of its area rather than by a third.
-     - Bench ``flow`` (development run of 2026-12-23 with ``signoff sim``, routed layout): 1,045 flip-flops (1,109 before, both after synthesis), 11,529 cells (11,805 in the CI run of 2026-12-23) and 183,470 um2 of core (192,580 before); activity power 6.13 and 8.88 mW at the slow and fast views with 87.5 % of the pins annotated, against 10.2 and 14.8 mW vectorless on the same layout (15.0 and 21.8 mW vectorless before). Bench ``logic`` passes its 29 cases and the reset test.
+     - Bench ``flow`` (development run of 2026-12-23 with ``signoff sim``, routed layout): 1,045 flip-flops (1,109 before, both after synthesis), 11,531 cells (11,805 in the CI run of 2026-12-23) and 183,470 um2 of core (192,580 before); activity power 6.17 and 8.94 mW at the slow and fast views with 87.5 % of the pins annotated, against 10.2 and 14.8 mW vectorless on the same layout (15.0 and 21.8 mW vectorless before). Bench ``logic`` passes its 29 cases and the reset test.
    * - R19
      - A corner record with a band missing, a corner renamed, a supply of 18 V or a different reference frequency in one corner was read without a word, and the pump table was sized from it.
      - moderate

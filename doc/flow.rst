@@ -82,7 +82,7 @@ The logic keeps one settings set beside the register block. The register block h
      - 8,213 cells, 74,405 um2
    * - cells of the routed layout (taps and fill included)
      - 11,805
-     - 11,529
+     - 11,531
    * - core area of the routed layout
      - 192,580 um2
      - 183,470 um2
@@ -95,12 +95,12 @@ Before is commit 7727f50: its routed figures come from the clean-clone CI run of
 Activity power
 --------------
 
-Bench ``flow`` simulates the routed netlist (``6_final.v``) on the kit's functional cell models in Icarus, around the same loop model as bench ``logic``, in case ``activity``: reset, start with spread on, lock, and after 5 us more in lock record every cell pin for one triangle period and 1 us (32.74 us in all) as VCD (``flow/activity_dump.sv``). ``flow/activity.tcl`` then loads the routed design in the stock flow's environment (``make run``), reads the extracted parasitics and the record (``read_vcd``), and reports the power at the slow and the fast view. The bench prints the activity power at each view, ``power_mw`` as the larger of the two, the vectorless figures beside them, and the count and share of pins that the record annotated. In the run below the record annotated 27,332 pins and left 3,910 without (87.5 %). Every pin left without lies in one of the nine arithmetic modules that the flow keeps as hierarchy (the MASH's three adders and six adders and multipliers of the sequencer's count judgement), whose escaped instance names the record does not match, and three antenna diodes. OpenSTA gives those pins the activity that it propagates from the annotated registers that feed them, not zero. The activity run takes about 25 CPU-s and counts in the bench's CPU time.
+Bench ``flow`` simulates the routed netlist (``6_final.v``) on the kit's functional cell models in Icarus, around the same loop model as bench ``logic``, in case ``activity``: reset, start with spread on, lock, and after 5 us more in lock record every cell pin for one triangle period and 1 us (32.74 us in all) as VCD (``flow/activity_dump.sv``). ``flow/activity.tcl`` then loads the routed design in the stock flow's environment (``make run``), reads the extracted parasitics and the record (``read_vcd``), and reports the power at the slow and the fast view. The bench prints the activity power at each view, ``power_mw`` as the larger of the two, the vectorless figures beside them, and the count and share of pins that the record annotated. In the run below the record annotated 27,329 pins and left 3,912 without (87.5 %). Every pin left without lies in one of the nine arithmetic modules that the flow keeps as hierarchy (the MASH's three adders and six adders and multipliers of the sequencer's count judgement), whose escaped instance names the record does not match, and three antenna diodes. OpenSTA gives those pins the activity that it propagates from the annotated registers that feed them, not zero. The activity run takes about 25 CPU-s and counts in the bench's CPU time.
 
 Results
 -------
 
-The figures below come from the flow's routed layout, with parasitics extracted by the flow (OpenRCX, one set of rules for both corners), in a development run of bench ``flow`` of 2026-12-23 with ``signoff sim signoff/snorel.toml flow -j 1``. The activity power is an estimate from a gate-level simulation of the lock case with the model's plant, without the cells' delays.
+The figures below come from the flow's routed layout, with parasitics extracted by the flow (OpenRCX, one set of rules for both corners), in a development run of bench ``flow`` of 2026-12-23 with ``signoff sim signoff/snorel.toml flow -j 1`` on the committed logic. The activity power is an estimate from a gate-level simulation of the lock case with the model's plant, without the cells' delays.
 
 .. list-table::
    :header-rows: 1
@@ -109,26 +109,26 @@ The figures below come from the flow's routed layout, with parasitics extracted 
      - slow (ss, 1.60 V, 100 C)
      - fast (ff, 1.95 V, -40 C)
    * - worst setup slack
-     - +0.293 ns
-     - +1.386 ns
+     - +0.023 ns
+     - +1.383 ns
    * - worst hold slack
-     - +0.196 ns
-     - +0.062 ns
+     - +0.222 ns
+     - +0.071 ns
    * - P arrival after the falling edge of CLKDIV
-     - 1.470 ns at the latest
-     - 0.411 ns at the earliest
+     - 1.235 to 1.477 ns
+     - 0.413 to 0.517 ns
    * - power from the activity of lock with spread on
-     - 6.13 mW
-     - 8.88 mW
+     - 6.17 mW
+     - 8.94 mW
    * - power (vectorless)
      - 10.2 mW
      - 14.8 mW
 
 - Route: 0 violations from the detailed router and 0 nets breaking the antenna rule.
-- Area: 85,607 um2 of standard cells in 11,529 cells on a core of 183,470 um2.
-- Time: 29.04 CPU-minutes and 16.66 minutes of wall time for the whole bench, flow and activity run, on two cores, on a machine that other jobs shared. The CI run of 2026-12-23 on commit 7727f50 took 27.55 CPU-minutes and 15.86 minutes of wall time for the flow alone.
+- Area: 85,404 um2 of standard cells in 11,531 cells on a core of 183,470 um2.
+- Time: 27.39 CPU-minutes and 16.20 minutes of wall time for the whole bench, flow and activity run, on two cores, on a machine that other jobs shared. The CI run of 2026-12-23 on commit 7727f50 took 27.55 CPU-minutes and 15.86 minutes of wall time for the flow alone.
 
-The routed layout of this run differs from the committed logic only in the reset values of the triangle generator's registers, which the run still reset to the reset settings and which now reset to zero. The MASH is off until the first load, which sets every one of them, so the reset value is never used.
+The setup slack at the slow view is 23 ps, against 285 ps in the CI run before the change, and an earlier development run of the same day on the logic before its last change (the triangle's registers reset to the reset settings rather than zero) gave +0.293 ns. The margin is thin, and the repair of the flow decides it.
 
 So rows ``slack_setup``, ``slack_hold`` and ``route`` are met, and P lies inside its 0.2 to 2.0 ns window at both corners. The design failures, "Start-up logic", keep the record of the attempts that led here.
 
