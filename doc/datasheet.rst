@@ -110,6 +110,37 @@ You choose the mode with the CONTROL register. The reset value selects fractiona
      - 2.3892 to 2.3999 GHz
      - Depth 4,510 to 4,525 ppm and rate 31.52 kHz in the model at every corner (bench ``blocks``)
 
+Power-down
+----------
+
+The logic drives the analog top's PD pin from CONTROL bit POWER_DOWN. The bit is set at reset, so the analog top starts powered down, and the logic clears it on the first REFCLK cycle after reset when ENABLE is set, which it is at reset. The sequence therefore starts on its own, and the bias wait of 10 us that opens it covers the time that the bias block and the oscillator take to come up after PD falls (about 10 us in the plan; the analog top's own release run gives the figure for the transistors).
+
+To power the IP down, write CONTROL with POWER_DOWN set. On the next REFCLK cycle the sequencer stops wherever it is, LOCK falls, and the analog controls go to the values below, which they hold until you clear the bit. The handshake that passes the settings to the CLKDIV clock domain waits while CLKDIV is stopped, so P keeps its last value. To leave power-down, write CONTROL with POWER_DOWN clear. The sequence then starts again from the bias wait, with amplitude calibration, band search, the final calibration and lock, as after reset, and the filter hold of 16 us before band search counts from the release. The registers keep their settings through power-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - While powered down
+   * - PD
+     - 1
+   * - B
+     - 8 (the calibration band)
+   * - D
+     - 0
+   * - ICP
+     - 0
+   * - OFS
+     - 0
+   * - FORCE
+     - 1
+   * - LOCK
+     - 0
+   * - P
+     - last value
+
+Bench ``logic`` case ``power_down`` locks, enters power-down for 20 us, leaves it and locks again, and checks every output at every falling edge of REFCLK for unknown bits. Its loop model gives no oscillator while PD is high and for 10 us after PD falls (CLKDIV held low, AMP_HI and PHS low), and holds VTUNE where FORCE holds it, because the model's tuning curves do not reach VSS. In the development run of 2026-12-23 with ``signoff sim`` (model, RTL in Icarus) amplitude calibration started 10.03 us after the write that left power-down, and LOCK asserted again 90.99 us after it, as from reset. The case took 22.7 CPU-s.
+
 Register map
 ------------
 
@@ -127,8 +158,8 @@ The register port is synchronous to REFCLK: ``reg_address`` [7:0], ``reg_write``
    * - 0x00
      - CONTROL
      - R/W
-     - 0x1b
-     - Bit 0 ENABLE (run the sequencer; clear holds the sequencer idle with FORCE on), bit 1 FRACTIONAL (MASH on; clear gives N = 24), bit 2 SPREAD (triangle on, fractional mode only), bit 3 OFFSET (pump offset current while the MASH runs), bit 4 RECALIBRATE (start again after a loss of lock). Bits 7:5 read 0. A write that sets SPREAD is refused when FRACTION less DEPTH would fall below 0.892.
+     - 0x3b
+     - Bit 0 ENABLE (run the sequencer; clear holds the sequencer idle with FORCE on), bit 1 FRACTIONAL (MASH on; clear gives N = 24), bit 2 SPREAD (triangle on, fractional mode only), bit 3 OFFSET (pump offset current while the MASH runs), bit 4 RECALIBRATE (start again after a loss of lock), bit 5 POWER_DOWN (drives the PD output). Bits 7:6 read 0. A write that sets SPREAD is refused when FRACTION less DEPTH would fall below 0.892. See Power-down for bit 5: it is set at reset and cleared by the logic on the first REFCLK cycle after reset when ENABLE is set, so CONTROL reads 0x1b from then on.
    * - 0x01
      - INTEGER
      - R/W
@@ -403,7 +434,7 @@ The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``.
 Logic ports
 -----------
 
-The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, FORCE and P drive the analog top's pins of the same names, and it takes CLKDIV, AMP_HI and PHS from the analog top.
+The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, FORCE, PD and P drive the analog top's pins of the same names, and it takes CLKDIV, AMP_HI and PHS from the analog top.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +507,10 @@ The logic is the module ``snorel_ctrl`` (``rtl/``). Its outputs B, D, ICP, OFS, 
      - out
      - 1
      - High while locked, as STATUS bit LOCK. It also falls at once when REFCLK stops.
+   * - PD
+     - out
+     - 1
+     - Power-down, asserted high, to PD of the analog top. It follows CONTROL bit POWER_DOWN one REFCLK cycle later, is high during reset and falls within four REFCLK cycles after reset is released, as the sequence starts.
 
 Modulus timing
 --------------
@@ -1095,10 +1130,10 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - about 1.3 mW
      - estimate: the whole analog top less the four rows above, with the bias block at the 1.12 mW that it took in the same run
      -
-   * - Logic at 100 MHz REFCLK and 125 MHz CLKDIV
-     - 22.5 mW at the slow view (ss, 1.60 V, 100 C), 32.6 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed. The default activity toggles the three synchronised reset nets, which never move in operation. With their synchronisers' outputs set to no activity the same estimate gives 13.9 and 20.4 mW.
-     - estimate: the flow's vectorless power at its default activity, on the routed layout with extracted parasitics; the second pair from an OpenROAD session on the same layout
-     - bench ``flow``, development run of 2026-12-23 with ``make flow``
+   * - Logic in lock with spread on, 100 MHz REFCLK
+     - 6.17 mW at the slow view (ss, 1.60 V, 100 C), 8.94 mW at the fast view (ff, 1.95 V, -40 C); no typical view is timed. The flow's vectorless estimate of the same layout gives 10.2 and 14.8 mW.
+     - estimate: the gate-level activity of the routed netlist in the lock case, around the loop model, read into OpenSTA on the routed layout with extracted parasitics (87.5 % of the pins annotated, the rest propagated)
+     - bench ``flow``, development run of 2026-12-23 with ``signoff sim``
 
 The whole analog top took 20.25 mW in the run of 2026-12-22, before the tail DAC's reference was raised to 400 uA, which adds 0.63 mW at tt (bench ``bias``). The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
 
@@ -1117,8 +1152,8 @@ Only the switched bank is drawn. The other analog blocks are estimated from the 
      - 6,459 um2 (174.0 by 37.1 um)
      - drawn layout, sign-off of the bank's own configuration (``cap_bank.area_um2``)
    * - Logic (``snorel_ctrl``)
-     - 192,580 um2 of core (195,519 um2 die), holding 89,630 um2 of standard cells in 11,834 cells at 47 % utilisation
-     - routed layout of the stock OpenROAD flow on sky130hd, bench ``flow``, development run of 2026-12-23 with ``make flow``
+     - 183,470 um2 of core, holding 85,404 um2 of standard cells in 11,531 cells with 1,045 flip-flops
+     - routed layout of the stock OpenROAD flow on sky130hd, bench ``flow``, development run of 2026-12-23 with ``signoff sim``
    * - Loop filter
      - about 97,900 um2
      - estimate: 88,967 um2 of MIM plates (C1 as four 143.6 um squares, C2, C3), 78 um2 of res_high_po bodies (R1 1.41 by 27.3 um, R3 1.41 by 28.3 um), and 10 % for spacing, resistor heads and the switches
@@ -1147,6 +1182,6 @@ The rows of the push-pull variant stand in ``signoff/pending`` until that varian
 
 - Only the switched bank is drawn. Every other analog block is simulated from its schematic, and its area is an estimate. The coil is a pi model.
 - Phase noise, the figure of merit and jitter are estimates from the impulse sensitivity function and ``.noise``, because ngspice has no periodic noise analysis. The figure of merit misses its stretch row at ss (Phase noise and jitter).
-- The logic is timed by the stock flow at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) views, the nearest that the kit gives to the specified ends. The sign-off tool's own timing check of a block was not run on it, and neither was an LVS of the routed logic, because the flow's ``make lvs`` fails as installed. Its power is the flow's vectorless estimate, not a simulation of its switching in lock.
+- The logic is timed by the stock flow at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) views, the nearest that the kit gives to the specified ends. The sign-off tool's own timing check of a block was not run on it, and neither was an LVS of the routed logic, because the flow's ``make lvs`` fails as installed. Its power is an estimate from the gate-level activity of one lock case with spread on, around the loop model rather than the analog top's transistors, and 12.5 % of its pins take a propagated activity.
 - The crossings run outside CI by ``make crossings``, once, without mismatch samples.
 - The lock detector is verified in bench ``logic`` against an emulation of the phase monitor on the model's pulse widths, not against the monitor's transistors.

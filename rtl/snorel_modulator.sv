@@ -3,8 +3,9 @@
 module snorel_modulator (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        load,
   input  logic        fractional,
-  input  logic        spread,
+  input  logic        sweep,
   input  logic [23:0] fraction,
   input  logic [23:0] depth,
   input  logic [15:0] step,
@@ -19,7 +20,8 @@ module snorel_modulator (
   snorel_triangle triangle (
     .clk      (clk),
     .rst_n    (rst_n),
-    .enable   (fractional && spread),
+    .load     (load),
+    .enable   (sweep),
     .top      (fraction),
     .depth    (depth),
     .step     (step),

@@ -3,6 +3,7 @@
 module snorel_triangle (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        load,
   input  logic        enable,
   input  logic [23:0] top,
   input  logic [23:0] depth,
@@ -29,30 +30,29 @@ module snorel_triangle (
   logic signed [24:0] delta;
 
   // Sweep down from the top by the depth and back, one step a cycle.
-  // The top, depth and step are taken only between sweeps, so the rooms always match the step.
+  // The top, depth and step are taken only on a load, when the REFCLK side holds them still, and each load
+  // starts the sweep again from the top, so the rooms always match the step.
   always_comb begin
     go_down = rising ? top_room < 0 : floor_room >= 0;
     delta   = $signed({9'd0, held_step});
 
-    if (!run) begin
+    rising_next     = run ? !go_down : rising;
+    floor_room_next = floor_room;
+    top_room_next   = top_room;
+    fraction_next   = fraction;
+    if (load) begin
       rising_next     = 1'b0;
       floor_room_next = $signed({1'b0, depth}) - $signed({9'd0, step});
       top_room_next   = -$signed({9'd0, step});
       fraction_next   = top;
-    end else begin
-      rising_next     = !go_down;
-      floor_room_next = floor_room;
-      top_room_next   = top_room;
-      fraction_next   = fraction;
-      if (down) begin
-        floor_room_next = floor_room - delta;
-        top_room_next   = top_room + delta;
-        fraction_next   = fraction - {8'd0, held_step};
-      end else if (up) begin
-        floor_room_next = floor_room + delta;
-        top_room_next   = top_room - delta;
-        fraction_next   = fraction + {8'd0, held_step};
-      end
+    end else if (down) begin
+      floor_room_next = floor_room - delta;
+      top_room_next   = top_room + delta;
+      fraction_next   = fraction - {8'd0, held_step};
+    end else if (up) begin
+      floor_room_next = floor_room + delta;
+      top_room_next   = top_room - delta;
+      fraction_next   = fraction + {8'd0, held_step};
     end
   end
 
@@ -64,7 +64,7 @@ module snorel_triangle (
     go_down_next  = rising_next ? !can_rise_next : can_fall_next;
   end
 
-  // Register the sweep
+  // Register the sweep. A move is registered only while the sweep will run, so no move needs run beside it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       run        <= 1'b0;
@@ -78,12 +78,12 @@ module snorel_triangle (
     end else begin
       run        <= enable;
       rising     <= rising_next;
-      down       <= go_down_next && can_fall_next;
-      up         <= !go_down_next && can_rise_next;
+      down       <= enable && go_down_next && can_fall_next;
+      up         <= enable && !go_down_next && can_rise_next;
       floor_room <= floor_room_next;
       top_room   <= top_room_next;
       fraction   <= fraction_next;
-      if (!run)
+      if (load)
         held_step <= step;
     end
   end
