@@ -11,6 +11,7 @@ left them, so that a chain of short runs carries on as one long one.
 """
 
 import sys
+import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -102,8 +103,10 @@ def ampcal(env, folder):
 
 
 def main():
+    started = time.monotonic()
     env = mb.Env.from_environ()
     figures = ampcal(env, workdir())
+    figures.add("wall_s", time.monotonic() - started)
     for line in figures.lines():
         print(line, flush=True)
     if figures.errors:

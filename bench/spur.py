@@ -2,6 +2,7 @@
 
 import math
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -139,6 +140,7 @@ class EdgeBench:
         self.session = mb.Session(edge_deck(env, env.cells()), folder, "edges")
         self.session.send(["save " + " ".join(f"v({net})" for net in self.SAVED)])
         self.runs = 0
+        self.start_tune = None
 
     def set_mode(self, code, offset):
         vdd = self.env.vdd
@@ -152,7 +154,13 @@ class EdgeBench:
         stop = FIRST_FALL + (cycles - 0.5) * PERIOD
         self.runs += 1
         raw = self.folder / f"edges_{self.runs:02d}.raw"
-        commands = [f"alterparam start_tune={start_tune:.6g}", "reset"] + self.settings
+        # Reload only when the filter's start moves, because a reset reads the models again (about 1 CPU-s).
+        # Each tran starts from its own operating point at the .ic values either way.
+        commands = []
+        if start_tune != self.start_tune:
+            commands += [f"alterparam start_tune={start_tune:.6g}", "reset"]
+            self.start_tune = start_tune
+        commands += self.settings
         commands.append(f"alter @vdiv[pwl] = [ {' '.join(divider_edges(shifts, self.env.vdd))} ]")
         commands += [f"tran {STEP:g} {stop:.9g} 0 {STEP:g}", f"write {raw.name}", "destroy all"]
         self.session.send(commands)
@@ -274,6 +282,7 @@ def mode_run(bench, mode, code, pump, lock, kvco, figures, times):
 
 
 def main():
+    started = time.monotonic()
     env = mb.Env.from_environ()
     folder = workdir()
     figures = corner_bench.Figures()
@@ -306,6 +315,7 @@ def main():
     for name in ("cpu_oscillator_s", "cpu_parts_s", "cpu_integer_s", "cpu_fractional_s"):
         figures.add(name, times[name])
     figures.add("cpu_total_s", corner_bench.total_cpu())
+    figures.add("wall_s", time.monotonic() - started)
     for line in figures.lines():
         print(line, flush=True)
     return 0
