@@ -147,6 +147,18 @@ class EdgeBench:
         levels = {"ICP0": code & 1, "ICP1": code >> 1, "OFS": offset, "FORCE": 0}
         self.settings = [mb.Oscillator._pwl(name, [(0, vdd * level)]) for name, level in levels.items()]
 
+    def start_commands(self, start_tune):
+        """The filter's start and the mode's controls for the next run.
+
+        The deck is reloaded only when the filter's start moves, because a reset reads the models again
+        (1 to 4 CPU-s). Each tran starts from its own operating point at the .ic values either way.
+        """
+        commands = []
+        if start_tune != self.start_tune:
+            commands += [f"alterparam start_tune={start_tune:.6g}", "reset"]
+            self.start_tune = start_tune
+        return commands + self.settings
+
     def run(self, phase, pattern, start_tune):
         """Waveforms of one run with CLKDIV falling phase plus the pattern's shift after each REFCLK fall."""
         cycles = len(pattern)
@@ -154,13 +166,7 @@ class EdgeBench:
         stop = FIRST_FALL + (cycles - 0.5) * PERIOD
         self.runs += 1
         raw = self.folder / f"edges_{self.runs:02d}.raw"
-        # Reload only when the filter's start moves, because a reset reads the models again (about 1 CPU-s).
-        # Each tran starts from its own operating point at the .ic values either way.
-        commands = []
-        if start_tune != self.start_tune:
-            commands += [f"alterparam start_tune={start_tune:.6g}", "reset"]
-            self.start_tune = start_tune
-        commands += self.settings
+        commands = self.start_commands(start_tune)
         commands.append(f"alter @vdiv[pwl] = [ {' '.join(divider_edges(shifts, self.env.vdd))} ]")
         commands += [f"tran {STEP:g} {stop:.9g} 0 {STEP:g}", f"write {raw.name}", "destroy all"]
         self.session.send(commands)

@@ -174,3 +174,18 @@ def test_ripple_figures_missing_clock_edge_fail():
     data["v(clkdiv)"] = np.full(data["time"].size, VDD)
     with pytest.raises(bench.SimulationError):
         bench.ripple_figures(data, FIRST + 0.5 * PERIOD, 4, 130e6, VDD)
+
+
+# Check when the edge session reloads
+
+def test_edge_session_reloads_only_when_the_start_moves():
+    print("the filter's start is set by a reset on the first run and when it moves, never when it stays")
+    edges = object.__new__(bench.EdgeBench)
+    edges.start_tune = None
+    edges.settings = ["alter vicp0 dc = 0"]
+    first = edges.start_commands(0.9033)
+    assert first == ["alterparam start_tune=0.9033", "reset", "alter vicp0 dc = 0"]
+    assert edges.start_commands(0.9033) == ["alter vicp0 dc = 0"]
+    moved = edges.start_commands(0.9023)
+    assert moved[:2] == ["alterparam start_tune=0.9023", "reset"]
+    assert edges.start_commands(0.9023) == ["alter vicp0 dc = 0"]
