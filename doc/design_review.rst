@@ -18,7 +18,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - The loop was sized for a 1 MHz open-loop crossover, but the row judges the closed-loop -3 dB point, which came out at 1.75 to 1.8 MHz with 2.3 to 2.8 dB of peaking. Phase margin was 43.5 deg.
      - serious
      - Filter sized for a closed-loop -3 dB bandwidth of 1 MHz (crossover near 0.6 MHz, C1/C2 about 15, R3-C3 at ten times the crossover). Phase margin counts half a reference period of sampling delay. Pump current steps by 1.41 and is chosen per band.
-     - Filter sizing known-answer test (``tests/test_filter.py``). Rows ``bandwidth`` and ``phase_margin`` in every band at tt, ss and ff (bench ``blocks``, model): 0.80 to 1.18 MHz and 48.2 to 54.9 deg at VMID.
+     - Filter sizing known-answer test (``tests/test_filter.py``). Rows ``bandwidth`` and ``phase_margin`` in every band at tt, ss and ff (bench ``blocks``, model): 0.80 to 1.18 MHz and 48.2 to 54.9 deg at VMID. Own rows ``bandwidth_pump`` and ``phase_margin_pump`` take the pump's currents and the filter from bench ``pump_gain`` and the rest from the corner record of bench ``blocks``: 0.813 to 1.201 MHz and 49.36 to 55.26 deg at tt, ss and ff, and 0.457 to 0.613 MHz at tt with the planted fault that halves every pump current (model, development runs of 2026-12-23 with ``signoff sim``).
    * - 2
      - With band centres moving 7 % over corners, the bank missed 2.34 GHz at ff and 2.46 GHz at ss, and a 45 MHz/V band at ss overlapped by 0.25 step.
      - serious
@@ -53,7 +53,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - Ten cycles started in lock move VTUNE only by pump mismatch, so the sign of the correction is 0/0 and a swapped pump passes.
      - moderate
      - Two runs from +200 ps and -200 ps, counting cycles between divided-clock edges.
-     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.93 to 1.14 of the model's move) at tt, ss and ff (bench ``loop``). A planted fault swaps UP and DN at the pump's instance (``tests/faults/pump_up_down_swapped.patch``): bench ``loop`` at tt on the patched copy gave ``lock_sign`` -0.978 and -0.892, so the row fails, while the loop's other rows were met (``signoff sim``, 2026-12-22).
+     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.93 to 1.14 of the model's move) at tt, ss and ff (bench ``loop``). A planted fault swaps UP and DN at the pump's instance (``tests/faults/pump_up_down_swapped.patch``): bench ``loop`` at tt on the patched copy gave ``lock_sign`` -0.978 and -0.892, so the row fails, while the loop's other rows were met (``signoff sim``, 2026-12-22). The fault is now aimed at own row ``loop_polarity`` (bench ``polarity``, four reference cycles of the whole top from each side, preset from the corner record): sign +1 at tt, ss and ff on the design and -1 at tt on the patched copy, in 125 to 231 CPU-s a corner against 546 to 596 for bench ``loop`` (development runs of 2026-12-23 with ``signoff sim``, schematic with the extracted bank).
    * - 9
      - LOCK stays high when REFCLK stops, and a stopped CLKDIV hangs the count handshake.
      - moderate

@@ -402,3 +402,51 @@ Bench lock over its CPU time
 
 Gate bias filter settling in the lock run
    The whole loop's phase error lies above the model's by up to 24 ps at 1.35 us, and the difference falls to 7 ps by the end of the run, so the model is 8.63 % from it. With VF, VVB, TAP and VB saved, VF rises by 7.0 mV over the 4 us after the step and VVB by 0.44 mV, and VF ends 4.9 mV above VVB and still rising, so with the tank running VF settles above VVB, which its 125 kOhm filter reaches only in microseconds from the operating point. Through the sections' sensitivity (-72 MHz/V) that is -216 ppm at a fixed VTUNE, and the model's response to that move gives the shape and most of the size of the difference (+20.2 against +22.4 ps at 1 us, +15.1 against +12.3 ps at 2.5 us). The bench's pre-run of 0.36 us is far shorter than the filter's settling, whereas a locked IP has run its tank through calibration for tens of microseconds first. This is a fault of the bench's start, not of the design, and it is not fixed: the runs still start VF at its operating point. The DC current into VF with the tank running, about 40 nA at the end of the run, was not traced to its source.
+
+Planted faults and sign-off time
+--------------------------------
+
+The runs of this section are development runs of 2026-12-23 with ``signoff sim`` and one ngspice run at a time, schematic with the switched bank extracted, on a machine shared with other benches. CPU times taken on it ran 1.3 to 1.6 times those of the same benches in the CI run.
+
+Circuit faults caught only by the longest benches
+   In the clean-clone CI run of 2026-12-23 the four planted faults took 29 minutes and about 82 CPU-minutes. The fault that halves every pump current failed row ``bandwidth``, so signoff ran bench ``blocks`` again at tt, ss and ff (2,547 CPU-s), and the fault that swaps UP and DN failed row ``lock_sign`` and ran bench ``loop`` again (1,604 CPU-s). Two short benches now catch them. Bench ``pump_gain`` measures the pump's UP and DN currents at every ICP code and the filter on transistors with the corner's bias block, and runs the model in every band at the code that the logic's rule chooses, with the tuning curves, loads and delays of the corner record that bench ``blocks`` wrote in that CI run (``bench/records``, copied by ``bench/records/make_records.py``). Bench ``polarity`` runs the whole analog top, with the band, tail code, pump code and VTUNE preset from the same record, and releases the held filter with REFCLK 200 ps early and then 200 ps late for four reference cycles each. The pump fault is now aimed at row ``bandwidth_pump`` and the swapped pump at row ``loop_polarity``. Run the record's generator again whenever the tank, the varactor or the bank changes, because bench ``pump_gain`` judges the pump against that tank.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - Clean design
+        - With the fault
+        - CPU-s
+      * - ``pump_gain`` tt
+        - 0.908 to 1.201 MHz, 53.23 to 55.20 deg
+        - 0.457 to 0.613 MHz, UP 48.4 to 140.7 uA against 100.9 to 281.0 uA
+        - 3.5 (3.5 with the fault)
+      * - ``pump_gain`` ss
+        - 0.924 to 1.197 MHz, 49.36 to 53.18 deg
+        - not run
+        - 4.5
+      * - ``pump_gain`` ff
+        - 0.813 to 1.139 MHz, 54.64 to 55.26 deg
+        - not run
+        - 4.9
+      * - ``polarity`` tt
+        - +5.08 and -5.24 mV, sign +1
+        - -5.83 and +4.69 mV, sign -1
+        - 150 (187 with the fault)
+      * - ``polarity`` ss
+        - +3.40 and -4.03 mV, sign +1
+        - not run
+        - 125
+      * - ``polarity`` ff
+        - +6.93 and -6.84 mV, sign +1
+        - not run
+        - 231
+
+   The bandwidth and phase margin of every band equal those of rows ``bandwidth`` and ``phase_margin`` in the CI run to six digits at each corner, since the pump, filter and record are the same. The polarity runs start within 111 ppm of 2.4 GHz after their 60 ns pre-run, so the frequency error moves the phase by about 1 ps a cycle against the 200 ps step.
+
+Reload between the pump bench's edge runs
+   Bench ``pump`` reset its phase detector, pump and filter session before each of its five lock search runs, and a reset reads the models again. Four of the five runs start the filter where the run before did, so the session is now reset only when the start moves (integer to fractional mode). Every figure of the nominal run at ss is the same as in the CI run, to the six digits printed. The edge runs took 63.7 CPU-s before and 47.6 after, and the bench 192.9 and 164.0 CPU-s (its oscillator part, unchanged, took 121.8 and 110.8 CPU-s, which shows the machine's spread).
+
+Repeated work in benches pump and ampcal
+   Nothing that these benches repeat in every sample is free of the sample. The oscillator part of bench ``pump`` (19 runs, 328 ns of tank in all) and every run of bench ``ampcal`` (19 runs) start their slow nodes by ``.ic`` from the nearest run so far, so each run must reset the session to take its presets, at 1.6 CPU-s a reset on this machine. Each sample's mismatch moves the trip codes (149 to 157 in band 3 over the samples at ss in the CI run) and the VTUNE of lock, so the calibration, tuning and gain runs are not shared between samples. A shorter run or a shorter first phase would change the figures and was not tried.
