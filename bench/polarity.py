@@ -21,10 +21,10 @@ from snorel.ngspice import SimulationError, progress, workdir  # noqa: E402
 RECORDS = HERE / "records"
 TARGET_HZ = 2.4e9
 PHASES = (200e-12, -200e-12)
-CYCLES = 4
+CYCLES = 3
 
 # The filter stays held while the tank and the divider start, and again between the two steps
-PRE_RUN = 60e-9
+PRE_RUN = 40e-9
 RESETTLE = 40e-9
 FREQUENCY_WINDOW = 30e-9
 

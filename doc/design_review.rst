@@ -53,7 +53,7 @@ Every measured figure in the table is a transistor figure from the bench named b
      - Ten cycles started in lock move VTUNE only by pump mismatch, so the sign of the correction is 0/0 and a swapped pump passes.
      - moderate
      - Two runs from +200 ps and -200 ps, counting cycles between divided-clock edges.
-     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.93 to 1.14 of the model's move) at tt, ss and ff (bench ``loop``). A planted fault swaps UP and DN at the pump's instance (``tests/faults/pump_up_down_swapped.patch``): bench ``loop`` at tt on the patched copy gave ``lock_sign`` -0.978 and -0.892, so the row fails, while the loop's other rows were met (``signoff sim``, 2026-12-22). The fault is now aimed at own row ``loop_polarity`` (bench ``polarity``, four reference cycles of the whole top from each side, preset from the corner record): sign +1 at tt, ss and ff on the design and -1 at tt on the patched copy, in 125 to 231 CPU-s a corner against 546 to 596 for bench ``loop`` (development runs of 2026-12-23 with ``signoff sim``, schematic with the extracted bank).
+     - Rows ``lock_count`` (24 in each of 20 cycles a corner) and ``lock_sign`` (0.93 to 1.14 of the model's move) at tt, ss and ff (bench ``loop``). A planted fault swaps UP and DN at the pump's instance (``tests/faults/pump_up_down_swapped.patch``): bench ``loop`` at tt on the patched copy gave ``lock_sign`` -0.978 and -0.892, so the row fails, while the loop's other rows were met (``signoff sim``, 2026-12-22). The fault is now aimed at own row ``loop_polarity`` (bench ``polarity``, three reference cycles of the whole top from each side, preset from the corner record): sign +1 at tt, ss and ff on the design and -1 at tt on the patched copy, in 96 to 124 CPU-s a corner against 546 to 596 for bench ``loop`` (development runs of 2026-12-23 with ``signoff sim``, schematic with the extracted bank).
    * - 9
      - LOCK stays high when REFCLK stops, and a stopped CLKDIV hangs the count handshake.
      - moderate

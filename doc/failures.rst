@@ -409,7 +409,7 @@ Planted faults and sign-off time
 The runs of this section are development runs of 2026-12-23 with ``signoff sim`` and one ngspice run at a time, schematic with the switched bank extracted, on a machine shared with other benches. CPU times taken on it ran 1.3 to 1.6 times those of the same benches in the CI run.
 
 Circuit faults caught only by the longest benches
-   In the clean-clone CI run of 2026-12-23 the four planted faults took 29 minutes and about 82 CPU-minutes. The fault that halves every pump current failed row ``bandwidth``, so signoff ran bench ``blocks`` again at tt, ss and ff (2,547 CPU-s), and the fault that swaps UP and DN failed row ``lock_sign`` and ran bench ``loop`` again (1,604 CPU-s). Two short benches now catch them. Bench ``pump_gain`` measures the pump's UP and DN currents at every ICP code and the filter on transistors with the corner's bias block, and runs the model in every band at the code that the logic's rule chooses, with the tuning curves, loads and delays of the corner record that bench ``blocks`` wrote in that CI run (``bench/records``, copied by ``bench/records/make_records.py``). Bench ``polarity`` runs the whole analog top, with the band, tail code, pump code and VTUNE preset from the same record, and releases the held filter with REFCLK 200 ps early and then 200 ps late for four reference cycles each. The pump fault is now aimed at row ``bandwidth_pump`` and the swapped pump at row ``loop_polarity``. Run the record's generator again whenever the tank, the varactor or the bank changes, because bench ``pump_gain`` judges the pump against that tank.
+   In the clean-clone CI run of 2026-12-23 the four planted faults took 29 minutes and about 82 CPU-minutes. The fault that halves every pump current failed row ``bandwidth``, so signoff ran bench ``blocks`` again at tt, ss and ff (2,547 CPU-s), and the fault that swaps UP and DN failed row ``lock_sign`` and ran bench ``loop`` again (1,604 CPU-s). Two short benches now catch them. Bench ``pump_gain`` measures the pump's UP and DN currents at every ICP code and the filter on transistors with the corner's bias block, and runs the model in every band at the code that the logic's rule chooses, with the tuning curves, loads and delays of the corner record that bench ``blocks`` wrote in that CI run (``bench/records``, copied by ``bench/records/make_records.py``). Bench ``polarity`` runs the whole analog top, with the band, tail code, pump code and VTUNE preset from the same record, and releases the held filter with REFCLK 200 ps early and then 200 ps late for three reference cycles each, after a 40 ns pre-run. The pump fault is now aimed at row ``bandwidth_pump`` and the swapped pump at row ``loop_polarity``. Run the record's generator again whenever the tank, the varactor or the bank changes, because bench ``pump_gain`` judges the pump against that tank.
 
    .. list-table::
       :header-rows: 1
@@ -431,19 +431,19 @@ Circuit faults caught only by the longest benches
         - not run
         - 4.9
       * - ``polarity`` tt
-        - +5.08 and -5.24 mV, sign +1
-        - -5.83 and +4.69 mV, sign -1
-        - 150 (187 with the fault)
+        - +3.54 and -3.79 mV, sign +1
+        - -4.33 and +3.37 mV, sign -1
+        - 103 (126 with the fault)
       * - ``polarity`` ss
-        - +3.40 and -4.03 mV, sign +1
+        - +1.92 and -2.80 mV, sign +1
         - not run
-        - 125
+        - 96
       * - ``polarity`` ff
-        - +6.93 and -6.84 mV, sign +1
+        - +5.46 and -5.12 mV, sign +1
         - not run
-        - 231
+        - 124
 
-   The bandwidth and phase margin of every band equal those of rows ``bandwidth`` and ``phase_margin`` in the CI run to six digits at each corner, since the pump, filter and record are the same. The polarity runs start within 111 ppm of 2.4 GHz after their 60 ns pre-run, so the frequency error moves the phase by about 1 ps a cycle against the 200 ps step.
+   The bandwidth and phase margin of every band equal those of rows ``bandwidth`` and ``phase_margin`` in the CI run to six digits at each corner, since the pump, filter and record are the same. The polarity runs start within 347 ppm of 2.4 GHz after the pre-run, so the frequency error moves the phase by at most 3.5 ps a cycle against the 200 ps step. A first version with a 60 ns pre-run and four cycles a step gave the same signs (+5.08 and -5.24 mV at tt, +3.40 and -4.03 mV at ss, +6.93 and -6.84 mV at ff, and -5.83 and +4.69 mV at tt with the fault) in 150, 125 and 231 CPU-s (187 with the fault).
 
 Reload between the pump bench's edge runs
    Bench ``pump`` reset its phase detector, pump and filter session before each of its five lock search runs, and a reset reads the models again. Four of the five runs start the filter where the run before did, so the session is now reset only when the start moves (integer to fractional mode). Every figure of the nominal run at ss is the same as in the CI run, to the six digits printed. The edge runs took 63.7 CPU-s before and 47.6 after, and the bench 192.9 and 164.0 CPU-s (its oscillator part, unchanged, took 121.8 and 110.8 CPU-s, which shows the machine's spread).
