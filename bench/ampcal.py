@@ -11,6 +11,7 @@ left them, so that a chain of short runs carries on as one long one.
 """
 
 import sys
+import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
