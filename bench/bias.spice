@@ -6,7 +6,7 @@
 vbias vbias 0 dc {vdd} pwl(0 0 1u {vdd})
 vload vload 0 {vdd}
 
-xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon vbias 0 bias
+xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon 0 vbias 0 bias
 
 * Current loads
 * Each output sinks through an ammeter into a diode-connected nfet_01v8 like

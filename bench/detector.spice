@@ -20,7 +20,7 @@ vclk sclk 0 pulse(0 {vdd} 4.5n 100p 100p 4.8n 10n)
 rclk sclk clk 200
 
 * Blocks under test
-xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon vdd 0 bias
+xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon 0 vdd 0 bias
 xdet tp tn ref det rep idet vdd 0 peak_det
 xcmp rep det clk amp_hi vdd 0 comparator
 

@@ -86,8 +86,8 @@ def bias_lines(ports):
     """Instance of the bias block by port name, with every output the chain does not use loaded.
 
     A port named I... is a current output. The chain takes IBUF1, IDIV1 and IDIV2, and every other
-    one goes into a diode of the size of the CML cells' bias input. VDD and VSS are the supply, and
-    any other port is a voltage output, which nothing in this bench loads.
+    one goes into a diode of the size of the CML cells' bias input. VDD and VSS are the supply, PD is
+    tied low, and any other port is a voltage output, which nothing in this bench loads.
     """
     names = [port.upper() for port in ports]
     missing = [name for name in BIAS_FEEDS if name not in names]
@@ -98,7 +98,7 @@ def bias_lines(ports):
     for name in names:
         if name == "VDD":
             nets.append("vdd")
-        elif name == "VSS":
+        elif name in ("VSS", "PD"):
             nets.append("0")
         elif name in BIAS_FEEDS:
             nets.append(BIAS_FEEDS[name])
@@ -135,7 +135,7 @@ def deck(runs, bias_ports):
         "* Bias block",
         *bias_lines(bias_ports),
         "",
-        "XDIV tp tn p0 p1 p2 p3 clkdiv ib idiv1 idiv2 vdd 0 divider",
+        "XDIV tp tn p0 p1 p2 p3 clkdiv ib idiv1 idiv2 0 vdd 0 divider",
         "",
         "* Clock input of the logic, the CLKDIV load",
         "XCP clkb clkdiv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",

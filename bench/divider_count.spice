@@ -14,7 +14,7 @@ Rtn stn tn 300
 * Bias block
 * It has its own supply, so that the power figure holds the divider alone.
 Vbias vbias 0 {vdd}
-XBIAS idac icp ib0 ibuf2 ib1 ib2 iout idet vb vvb vcal ref imon vbias 0 bias
+XBIAS idac icp ib0 ibuf2 ib1 ib2 iout idet vb vvb vcal ref imon 0 vbias 0 bias
 
 * Unused bias outputs
 * Each current goes into a diode of the CML cells' input size. The voltage
@@ -34,7 +34,7 @@ Rp1 plo p1 1k
 Rp2 plo p2 1k
 Rp3 phi p3 1k
 
-XDIV tp tn p0 p1 p2 p3 clkdiv ib0 ib1 ib2 vdd 0 divider
+XDIV tp tn p0 p1 p2 p3 clkdiv ib0 ib1 ib2 0 vdd 0 divider
 
 * CLKDIV load, the clock input of the logic
 XLP clkb clkdiv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -6,7 +6,7 @@ vss vss 0 0
 
 * bias block on its own supply for VCAL, the current outputs into VSS
 vbias vbias 0 {vdd}
-xbias vss vss vss vss vss vss vss vss vb vvb vcal ref vss vbias vss bias
+xbias vss vss vss vss vss vss vss vss vb vvb vcal ref vss vss vbias vss bias
 
 * FORCE drivers, each an inverter from a static level
 vforcein forcein 0 {vdd}

@@ -57,9 +57,13 @@ RP3 p3_drive p3 1k
 VFORCE force_drive 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)
 RFORCE force_drive force 1k
 
+* powered up
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
+
 * analog top and its loads
 Xtop refclk clkdiv amp_hi phs ckout ckoutb vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7
-+ icp0 icp1 ofs force p0 p1 p2 p3 vdd 0 snorel
++ icp0 icp1 ofs force p0 p1 p2 p3 pd vdd 0 snorel
 Cout ckout 0 100f
 Coutb ckoutb 0 100f
 Cdiv clkdiv 0 5f

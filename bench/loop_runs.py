@@ -136,11 +136,11 @@ def top_deck(env, band, code, icp_code, vtune, title="whole analog top", saved=S
     lines.append("* static logic outputs, through the drivers' resistance")
     for name, level in control_levels(band, code, icp_code).items():
         lines += [f"V{name} {name}_drive 0 dc {vdd * level:g}", f"R{name} {name}_drive {name} {CONTROL_OHMS:g}"]
-    lines.append("")
+    lines += ["Vpd pd_drive 0 dc 0", f"Rpd pd_drive pd {CONTROL_OHMS:g}", ""]
 
     lines += ["* analog top and its loads",
               "Xtop refclk clkdiv amp_hi phs ckout ckoutb vtune b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 "
-              "icp0 icp1 ofs force p0 p1 p2 p3 vdd 0 snorel",
+              "icp0 icp1 ofs force p0 p1 p2 p3 pd vdd 0 snorel",
               "Cout ckout 0 100f", "Coutb ckoutb 0 100f", "Cdiv clkdiv 0 5f", "Camp amp_hi 0 5f", "Cphs phs 0 5f", ""]
 
     lines.append("* filter hold for the pre-run")

@@ -151,9 +151,9 @@ def connect(cells, element, mapping):
 
 
 def top_net(net):
-    """Deck net of a net of the analog top: its ports lower case, VSS on ground."""
+    """Deck net of a net of the analog top: its ports lower case, VSS and PD on ground."""
     lower = net.lower()
-    return "0" if lower in ("vss", "0", "gnd") else lower
+    return "0" if lower in ("vss", "0", "gnd", "pd") else lower
 
 
 def divider_net(cells, net):

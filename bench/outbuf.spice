@@ -22,7 +22,7 @@ xsourcen driven tn 0 sky130_fd_pr__res_high_po w=1.41 l=3.2
 cwirep tp 0 5f $ estimated wire load
 cwiren tn 0 5f $ estimated wire load
 
-xdut tp tn ckout ckoutb ib vdd vss outbuf
+xdut tp tn ckout ckoutb ib vss vdd vss outbuf
 
 * 100 fF clock loads
 xloadp ckout 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9

@@ -11,7 +11,7 @@ vmon vmon 0 {vdd}
 * Bias block
 * Diode-connected nfet_01v8 take the currents of the other blocks. ICP feeds
 * the pump and IMON the monitor. VB, VVB, VCAL and REF are left open.
-xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal vref imon vdd 0 bias
+xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal vref imon 0 vdd 0 bias
 xldac idac idac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xlbuf1 ibuf1 ibuf1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xlbuf2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -47,7 +47,7 @@ xforce force vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * Phase detector and pump
 * The pump output is held at mid-rail through a probe of its charge.
 xpfd ref div up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb cp icp0 icp1 ofs force icp vdd 0 charge_pump
+xpump up upb dn dnb cp icp0 icp1 ofs force icp 0 vdd 0 charge_pump
 vprobe cp cphold 0
 vhold cphold 0 {vdd/2}
 cwup up 0 5f $ estimated wire load, as in the top

@@ -6,7 +6,7 @@ vss vss 0 0
 
 * bias block on its own supply, ICP into IREF, the other current outputs into VSS
 vbias vbias 0 {vdd}
-xbias vss iref vss vss vss vss vss vss vb vvb vcal ref vss vbias vss bias
+xbias vss iref vss vss vss vss vss vss vb vvb vcal ref vss vss vbias vss bias
 
 * control drivers, each an inverter from a static level
 vupin upin 0 {vdd}
@@ -37,7 +37,7 @@ xofsn ofs ofsin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 * output held by the measuring source
 vout out 0 0.9
 
-xdut up upb dn dnb out icp0 icp1 ofs force iref vdd vss charge_pump
+xdut up upb dn dnb out icp0 icp1 ofs force iref vss vdd vss charge_pump
 
 * R1 replica, the loop filter's geometry read at 1 V
 xr1 r1 0 0 sky130_fd_pr__res_high_po w=1.41 l=27.3

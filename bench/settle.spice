@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * bias block, with the other current outputs on stand-in CML bias diodes
-xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref_level imon vdd vss bias
+xbias idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref_level imon vss vdd vss bias
 xload1 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload2 ibuf1 ibuf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload3 ibuf2 ibuf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,7 +58,7 @@ xforce force vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 
 * transistor phase detector, pump and filter
 xpfd ref div up upb dn dnb vdd vss pfd
-xpump up upb dn dnb in icp0 icp1 ofs force icp vdd vss charge_pump
+xpump up upb dn dnb in icp0 icp1 ofs force icp vss vdd vss charge_pump
 xfilter in vtune force vcal vdd vss loop_filter
 
 * varactor pair as the load on VTUNE, its tank side held at the coil's centre tap

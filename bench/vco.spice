@@ -6,7 +6,7 @@
 VDD vdd 0 {vdd}
 
 * bias block
-XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon vdd 0 bias
+XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon 0 vdd 0 bias
 
 * pump reference input
 XLCP icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ diode in place of the pump
@@ -50,7 +50,7 @@ RD7 d7s d7 500
 * The first cml_div23 clock pair takes 38 to 39 fF a side at 2.4 GHz over the
 * three corners. A MIM cap stands in for the divider chain, which would
 * triple the CPU time of every run.
-XDBUF tp tn ck0p ck0n ibuf1 vdd 0 cml_buf
+XDBUF tp tn ck0p ck0n ibuf1 0 vdd 0 cml_buf
 XCKP ck0p 0 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 $ 39 fF
 XCKN ck0n 0 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 $ 39 fF
 XLDIV1 idiv1 idiv1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the cml_div23 bias input
@@ -58,7 +58,7 @@ XLDIV2 idiv2 idiv2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 
 * output buffer input
 * The outbuf input pair takes 5.4 to 5.6 fF a side at 2.4 GHz.
-XOBUF tp tn outp outn ibuf2 vdd 0 cml_buf
+XOBUF tp tn outp outn ibuf2 0 vdd 0 cml_buf
 CWOP outp 0 10f $ estimated wire load
 CWON outn 0 10f $ estimated wire load
 XOUTP outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 fF

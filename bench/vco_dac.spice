@@ -6,7 +6,7 @@ XDAC tail idac d0 d1 d2 d3 d4 d5 d6 d7 0 tail_dac
 VDD vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 
 * bias block
-XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon vdd 0 bias
+XBIAS idac icp ibuf1 ibuf2 idiv1 idiv2 iout idet vb vvb vcal ref imon 0 vdd 0 bias
 
 * Unused bias outputs
 * Each current goes into a diode of the CML cells' input size. The voltage

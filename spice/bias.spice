@@ -1,6 +1,6 @@
 * Bias and swing reference
 
-.subckt bias IDAC ICP IBUF1 IBUF2 IDIV1 IDIV2 IOUT IDET VB VVB VCAL REF IMON VDD VSS
+.subckt bias IDAC ICP IBUF1 IBUF2 IDIV1 IDIV2 IOUT IDET VB VVB VCAL REF IMON PD VDD VSS
 
 * Current reference
 * A beta multiplier held in weak inversion gives 5 uA of PTAT current,
@@ -14,9 +14,23 @@ xm4 NG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.5
 * Start-up
 * xs1 holds SU low until the core runs, so xs2 pushes current into NG. Once
 * running, xs3 lifts SU to VDD and xs2 turns off.
-xs1 SU VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1 ps=1 $ weak, 4 to 9 uA over corners
+xs1 SU PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1 ps=1 $ weak, 4 to 9 uA over corners
 xs2 NG SU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ kick into the core
 xs3 SU PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, overpowers xs1 five times
+
+* Power-down
+* PD stops both loops rather than only the mirrors. PG goes to VDD and NG to
+* VSS, SU is held high so that xs2 does not fight the NG switch, and xs1 is
+* cut. CD2 is lifted to VDD and CD1 grounded, which leaves the CTAT loop with
+* no current and no floating gate, since xck is off with PG. On release xs1
+* pulls SU low again and the kick restarts the core as at power-on.
+xpdp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, static control
+xpdn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static control
+xpg PG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nothing pulls PG down once NG is grounded
+xng NG PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, xs2 is off while SU is held
+xsu SU PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ only against xs1 leakage, xs1 is cut
+xcu CD2 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off xcd, xcm, xcp and xcv9
+xcl CD1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off xc2, xcm gives no current
 
 * Current outputs
 xo3 IBUF1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=22.9 ps=27.48 $ ten units, 50 uA
@@ -69,8 +83,10 @@ xrb REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=217.6 $ 0.68 of the divider, 
 xcr REF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against tank feedthrough at the detector gates
 
 * Voltage string
-* Eighteen equal units of 2.65 kOhm from VSS (S00) to VDD (S18), 38 uA. Move a
+* Eighteen equal units of 2.65 kOhm from VSS (S00) to S18 at VDD, 38 uA. Move a
 * tap by renaming a node: VB at S12 (1.20 V). The tap sees about 11 kOhm.
+* The power-down switch at the top drops VB to VSS, so the core pair is off
+* in power-down and its leakage stacks with the tail DAC's.
 xu01 VSS S01 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu02 S01 S02 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu03 S02 S03 VSS sky130_fd_pr__res_high_po w=1 l=7
@@ -88,7 +104,8 @@ xu14 S13 S14 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu15 S14 S15 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu16 S15 S16 VSS sky130_fd_pr__res_high_po w=1 l=7
 xu17 S16 S17 VSS sky130_fd_pr__res_high_po w=1 l=7
-xu18 S17 VDD VSS sky130_fd_pr__res_high_po w=1 l=7
+xu18 S17 S18 VSS sky130_fd_pr__res_high_po w=1 l=7
+xus S18 PD VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=111.6 ps=122.76 $ about 35 Ohm against 47.7 kOhm, VB moves 1 mV
 
 * Varactor bias
 * VVB is the Vgs of xvm times (xvr1 + xvr2) / xvr2, 1.53 V at 27 C. It falls

@@ -1,6 +1,6 @@
 * Current-steering charge pump
 
-.subckt charge_pump UP UPB DN DNB OUT ICP0 ICP1 OFS FORCE IREF VDD VSS
+.subckt charge_pump UP UPB DN DNB OUT ICP0 ICP1 OFS FORCE IREF PD VDD VSS
 
 * reference diode, raised by R0 to give the NMOS cascode gate at IREF
 XMD NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 50 uA at about 0.71 V
@@ -61,8 +61,17 @@ XBP3 BPX OUT BPT VDD sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=16 ad=13.92 as=15.66 
 XBP4 BPY DUM BPT VDD sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ pair of XBP3
 
 * Resistor tails let each pair fade out at its own end of the range, which saves two tail devices.
-XRTN BNT VSS VSS sky130_fd_pr__res_high_po w=2 l=24 $ 4 kOhm, 60 uA at mid-rail, 170 uA at VDD - 0.4 V
-XRTP VDD BPT VSS sky130_fd_pr__res_high_po w=2 l=24 $ 4 kOhm, 40 uA at mid-rail, 150 uA at 0.4 V
+XRTN BNT BNF VSS sky130_fd_pr__res_high_po w=2 l=24 $ 4 kOhm, 60 uA at mid-rail, 170 uA at VDD - 0.4 V
+XRTP BPF BPT VSS sky130_fd_pr__res_high_po w=2 l=24 $ 4 kOhm, 40 uA at mid-rail, 150 uA at 0.4 V
+
+* power-down
+* With VTUNE held at VSS the PMOS pair would take its full tail, so both
+* tails are cut and DUM is grounded.
+XPDP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, static control
+XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static control
+XTNS BNF PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ about 20 Ohm, 0.5 % of the tail
+XTPS BPF PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=45.16 ps=54.2 $ about 40 Ohm, 1 % of the tail
+XDUM DUM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, DUM would float
 
 * summing loads, each pair's other half folded onto the opposite diode
 XBP1 BNX BNX VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ keeps XBN1 saturated at VDD - 0.4 V
