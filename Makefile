@@ -16,9 +16,9 @@ export OMP_NUM_THREADS := 1
 BLOCK_BENCHES := vco vco_dac detector bias divider_count pfd charge_pump filter outbuf
 TEMP_BENCHES  := vco_temp vco_swing_temp detector
 LOOP_BENCHES  := settle divider lock blocks loop pump ampcal tracking
-WHOLE_BENCHES := force
+WHOLE_BENCHES := force powerdown
 
-.PHONY: all venv test signoff results plots area layout layout-picture bank benches filter-sizing icp-limits logic flow temperature-ends crossings crossings-summary $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
+.PHONY: all venv test powerdown-release signoff results plots area layout layout-picture bank benches filter-sizing icp-limits logic flow temperature-ends crossings crossings-summary $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
 
 all: test
 
@@ -94,6 +94,11 @@ build/crossings/%.time: | layout
 	@mkdir -p build/crossings
 	bash -c 'TIMEFORMAT="cpu_s %3U %3S"; { time signoff sim bench/crossings/$(if $(filter bank,$(basename $*)),cap_bank,snorel).toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; echo "status $$?" >&2; } 2> $@.part'
 	mv $@.part $@
+
+# Power-down release of the bias and oscillator at tt, outside CI, and its plot
+powerdown-release: layout
+	signoff sim bench/release.toml powerdown_release --corner tt -j 1 --out build/release
+	$(PY) bench/release_plot.py build/release/spec/powerdown_release/tt/powerdown_release.raw --out doc/powerdown_release.png
 
 # ICP count limits from the corner records of the last runs of bench blocks
 BLOCK_RECORDS := $(foreach corner,tt ss ff,build/signoff/snorel/spec/blocks/$(corner)/corner.json)

@@ -44,7 +44,7 @@ xforce force vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xpumpforce pumpforce vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * phase detector, pump and filter, with a probe for the pump charge
-xdut ref div up upb dn dnb vdd vss pfd
+xdut ref div up upb dn dnb vss vdd vss pfd
 xpump up upb dn dnb out icp0 icp1 ofs pumpforce iref vss vdd vss charge_pump
 vprobe out in 0
 xfilter in vtune force vmid vdd vss loop_filter

@@ -46,7 +46,7 @@ xforce force vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * Phase detector and pump
 * The pump output is held at mid-rail through a probe of its charge.
-xpfd ref div up upb dn dnb vdd 0 pfd
+xpfd ref div up upb dn dnb 0 vdd 0 pfd
 xpump up upb dn dnb cp icp0 icp1 ofs force icp 0 vdd 0 charge_pump
 vprobe cp cphold 0
 vhold cphold 0 {vdd/2}

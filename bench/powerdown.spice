@@ -9,8 +9,8 @@
 * supply, ramped in 1 us so that every latch settles as at power-on
 Vdd vdd 0 pwl(0 0 1u {vdd})
 
-* reference clock stopped low, through 200 Ohm
-Vref ref_drive 0 0
+* reference clock stopped low through 200 Ohm, then 100 MHz from 5 us
+Vref ref_drive 0 pulse(0 {vdd} 5u 50p 50p 4.95n 10n)
 Rref ref_drive refclk 200
 
 * static controls through 1 kOhm
@@ -72,17 +72,32 @@ Cphs phs 0 5f
 
 .control
 set num_threads=1
-echo powerdown testbench: supply ramp with PD high, then 4 us held
-tran 10n 5u 0 50n
+echo powerdown testbench: supply ramp with PD high, 4 us held, then 0.4 us with the reference running
+tran 1n 5.4u 0 1n
 rusage time
 
-* Read the supply and the current drawn from the logic drivers at the end
-let last = length(time) - 1
+* Read the supply and the current drawn from the logic drivers before the reference starts
+let last = 0
+let index = 0
+while time[index] lt 4.99u
+  let last = index
+  let index = index + 1
+end
 let powerdown_current_ua = -1e6*i(vdd)[last]
 let drivers = abs(i(vpd)[last]) + abs(i(vforce)[last]) + abs(i(vb3)[last])
 let powerdown_input_ua = 1e6*drivers
 echo powerdown_current_ua = $&powerdown_current_ua
 echo powerdown_input_ua = $&powerdown_input_ua
+
+* Average the supply current over the last 20 reference cycles
+let running = 1e9
+meas tran running avg i(vdd) from=5.2u to=5.4u > /dev/null
+if running gt 1
+  echo error: the supply current with the reference running was not measured
+  quit 1
+end
+let powerdown_refclk_ua = -1e6*running
+echo powerdown_refclk_ua = $&powerdown_refclk_ua
 
 * Check that the operating point is the powered-down one
 if powerdown_current_ua > 1000

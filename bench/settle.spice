@@ -57,7 +57,7 @@ xofs ofs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 xforce force vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * transistor phase detector, pump and filter
-xpfd ref div up upb dn dnb vdd vss pfd
+xpfd ref div up upb dn dnb vss vdd vss pfd
 xpump up upb dn dnb in icp0 icp1 ofs force icp vss vdd vss charge_pump
 xfilter in vtune force vcal vdd vss loop_filter
 

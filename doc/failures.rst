@@ -402,3 +402,23 @@ Bench lock over its CPU time
 
 Gate bias filter settling in the lock run
    The whole loop's phase error lies above the model's by up to 24 ps at 1.35 us, and the difference falls to 7 ps by the end of the run, so the model is 8.63 % from it. With VF, VVB, TAP and VB saved, VF rises by 7.0 mV over the 4 us after the step and VVB by 0.44 mV, and VF ends 4.9 mV above VVB and still rising, so with the tank running VF settles above VVB, which its 125 kOhm filter reaches only in microseconds from the operating point. Through the sections' sensitivity (-72 MHz/V) that is -216 ppm at a fixed VTUNE, and the model's response to that move gives the shape and most of the size of the difference (+20.2 against +22.4 ps at 1 us, +15.1 against +12.3 ps at 2.5 us). The bench's pre-run of 0.36 us is far shorter than the filter's settling, whereas a locked IP has run its tank through calibration for tens of microseconds first. This is a fault of the bench's start, not of the design, and it is not fixed: the runs still start VF at its operating point. The DC current into VF with the tank running, about 40 nA at the end of the run, was not traced to its source.
+
+Power-down
+----------
+
+The runs of this section are development runs of bench ``powerdown`` (whole analog top, schematic, extracted bank) with ``signoff sim`` on 2026-12-23, with the logic inputs at their reset values and REFCLK stopped low.
+
+Pump follower held open by VTUNE
+   With the mirrors, the CTAT loop, the voltage string and the CML gate dividers switched, VTUNE at VSS left the pump's dummy-node follower with its PMOS pair fully on, and its resistor tails kept drawing current that no bias mirror controls. Both tails now have a switch and the dummy node is grounded in power-down.
+
+Operating point between the rails
+   The first bench took a DC operating point and read 1,424 uA at tt, because the solution held the phase detector's and the comparator's latches between the rails. The bench now ramps the supply with PD high over 1 us and reads the current 4 us later, as the chip would see it after power-on.
+
+Dynamic nodes with the clocks stopped
+   After the ramp the top still took 197 uA at tt (113 uA at ss, 356 uA at ff). With REFCLK stopped and the converter's output held high, the phase detector's precharged nodes XU and XD and the TSPC cells' y1, y2 and x2 had nothing driving them and settled near mid-rail, so their inverters conducted (89, 15 and 6 uA in the phase detector, 65 uA in the first TSPC cell at tt), and the phase monitor's UP load took 12 uA. Holding the converter's output low instead gave 403 uA at tt, because both converter inputs sit high and the pair then conducts from the mirror diode into the pull-down. Grounding XU and XD and the TSPC cells' y1, y2 and x2 with minimum switches brought the top to 13.9 uA at tt.
+
+String switch too narrow
+   A 20 um switch at the top of the voltage string moved VB from 1.2000 to 1.1958 V at tt (bench ``bias``). At 100 um it moves VB by 0.8 mV.
+
+Band bits at reset
+   The logic resets the band to 8, so bit 3 pulls down the bank's bias node and its weak pull-up takes 13.65 uA at tt, 7.8 uA at ss and 23.2 uA at ff. The rest of the top takes 0.25 uA at tt. This is open: the bank is drawn, and the logic holding B at 0 while PD is asserted removes the current without a change to the oscillator.

@@ -15,7 +15,7 @@ XCML2 ck1p ck1n mi2 P1 ck2p ck2n mi1 IDIV2 VDD VSS cml_div23
 XCONV ck2n ck2p ck2 PD VDD VSS cml2cmos
 
 * TSPC cells, the last one's MI tied asserted (low) and its MO is CLKDIV
-XTSPC3 ck2 CLKDIV P2 ck3 mi2 VDD VSS tspc_div23
-XTSPC4 ck3 VSS P3 o4 CLKDIV VDD VSS tspc_div23
+XTSPC3 ck2 CLKDIV P2 ck3 mi2 PD VDD VSS tspc_div23
+XTSPC4 ck3 VSS P3 o4 CLKDIV PD VDD VSS tspc_div23
 
 .ends divider

@@ -1,6 +1,6 @@
 * Tristate phase-frequency detector
 
-.subckt pfd REF DIV UP UPB DN DNB VDD VSS
+.subckt pfd REF DIV UP UPB DN DNB PD VDD VSS
 
 * input inverters
 * The divider's timing edge is the falling edge of CLKDIV, so both inputs are
@@ -51,5 +51,11 @@ XPR1 R1 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8
 XPR2 RST DNB R1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as XPR1
 XNR1 RST UPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the reset
 XNR2 RST DNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNR1
+
+* Power-down
+* With both clocks stopped low the precharged nodes float. Grounding XU and XD
+* holds UP and DN low. A reference left high fights XPU1 and XPU2 instead.
+XPDU XU PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, adds under 1 fF to XU
+XPDD XD PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XPDU
 
 .ends pfd

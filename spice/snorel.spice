@@ -24,7 +24,7 @@ XDET tp tn ref det rep idet VDD VSS peak_det
 XCMP rep det REFCLK AMP_HI VDD VSS comparator
 
 * Phase detector, pump and filter
-XPFD REFCLK CLKDIV up upb dn dnb VDD VSS pfd
+XPFD REFCLK CLKDIV up upb dn dnb PD VDD VSS pfd
 XCP up upb dn dnb cpout ICP0 ICP1 OFS FORCE icp PD VDD VSS charge_pump
 XLF cpout VTUNE FORCE vcal VDD VSS loop_filter
 

@@ -1,6 +1,6 @@
 * TSPC 2/3 divider cell
 
-.subckt tspc_div23 CK MI P O MO VDD VSS
+.subckt tspc_div23 CK MI P O MO PD VDD VSS
 
 * Q1 flip-flop, first stage NOR(Q1, SW and P)
 XMP1Q u1 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ in series with the pair below
@@ -38,6 +38,13 @@ XMPO O q1b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XMNO O q1b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPM MO sw VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives CLKDIV or the MI device of a CML cell
 XMNM MO sw VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Power-down
+* CK is held high in power-down, which leaves y1, y2 and x2 with nothing
+* driving them. Grounding them sets q1 and sw high, so O is high and MO low.
+XMPD1 y1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, adds under 1 fF to the dynamic node
+XMPD2 y2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMPD1
+XMPD3 x2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMPD1
 
 * Estimated wire loads
 CWQ1 q1 VSS 1f $ estimated wire load
