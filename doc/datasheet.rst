@@ -242,6 +242,22 @@ The start-up sequence runs from the release of reset with spread off. Its timing
 
 .. include:: startup.rst
 
+.. list-table:: Release from power-down (bench ``powerdown_release``, ``make powerdown-release``, development run of 2026-12-23 at tt, schematic, extracted bank)
+   :header-rows: 1
+
+   * - Event, from the fall of PD
+     - Time
+   * - Tank swing at 90 % of its final value (0.609 V, band 7, tail code 123)
+     - 3.1 us
+   * - Tail DAC reference within 1 % of its operating point (402.3 uA)
+     - 5.0 us
+   * - VCAL within 1 % of its operating point (0.818 V), C1 charged through FORCE
+     - 9.4 us
+
+The release run holds the oscillator with its bias, detector, CML buffers and the loop filter with FORCE on, at the band and tail code that calibration chose at tt in the start-up case above. The swing is the trough of TP below VDD, read over 20 ns windows, and the run puts 20 uA for 100 ps into TP as start-up noise. VCAL is slowest, because it charges C1 (165 pF) through its own 7.9 kOhm once the bias is up, and it is within 1 % of its final value before the bias wait of 10 us ends. The run took 1,333 CPU-s.
+
+.. image:: powerdown_release.png
+
 The bias wait of 10 us lets the tail current settle from a supply step before amplitude calibration starts at band 8 (Tail reference). Band search still waits for FORCE to have been on for 16 us, so the wait does not move the later phases.
 
 LOCK asserts after four windows in a row pass the lock test of the next section. The first window after the loop closes holds the loop's own settling and does not pass, so LOCK comes five windows after FORCE falls.
@@ -396,6 +412,9 @@ The analog top is the subcircuit ``snorel`` in ``spice/snorel.spice``.
    * - P0 to P3
      - in
      - Modulus P of the divider (modulus 16 + P, so 16 to 31).
+   * - PD
+     - in
+     - Power-down, asserted high, from the logic's register bit (see Power-down).
    * - VDD, VSS
      - supply
      - 1.8 V ±5 %.
@@ -1101,6 +1120,71 @@ The whole analog top is measured in lock. The blocks below it come from their ow
      - bench ``flow``, development run of 2026-12-23 with ``make flow``
 
 The whole analog top took 20.25 mW in the run of 2026-12-22, before the tail DAC's reference was raised to 400 uA, which adds 0.63 mW at tt (bench ``bias``). The pump's follower takes 1.18 mW at idle at ss at the top pump code (0.61 mW before the repair of its slew; bench ``charge_pump``, single run).
+
+Power-down
+----------
+
+PD high stops the whole analog top. The logic asserts it at reset and releases it when its sequence starts, ahead of the bias wait. Stopping the bias mirrors alone would leave the bias block's own loops, the resistor dividers and tails, and the dynamic nodes of the clocked cells drawing current, so each of these has its own switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - In power-down
+   * - Bias
+     - The PTAT core's gates are forced off (NG to VSS, PG to VDD), which stops every mirror output. The start-up kick is held off, the CTAT loop's diode is lifted to VDD and its follower's gate grounded, and the voltage string is cut at VDD. VB, VVB, VCAL and REF fall to VSS.
+   * - Oscillator
+     - No tail current, and the pair's gates sit at VB, so the tank rests at VDD.
+   * - Divider
+     - The input buffer's gate divider and the converter's tail are cut. The converter holds its output high, and the TSPC cells' dynamic nodes are grounded.
+   * - Phase detector and pump
+     - The detector's precharged nodes are grounded, so UP and DN stay low. The pump's follower tails are cut and its dummy node grounded.
+   * - Loop filter
+     - A switch in the top holds VTUNE at VSS, and with FORCE on (its reset value) C1 and the pump node follow VCAL to VSS. VTUNE is not held at VCAL, because VCAL has no bias in power-down.
+   * - Output path
+     - The buffer's gate divider is cut, and each output path's first gate is lifted with its feedback resistor cut, so that no inverter rests at its threshold.
+
+Every switch that sits in series with a running path is sized against the path it cuts. At tt the switches move VB by 0.8 mV (1.2000 to 1.1992 V), the tail DAC's reference by 0.01 uA and the bias block's supply current by 0.05 uA (bench ``bias``), and the oscillator's swings by at most 0.22 mV and its band frequencies by at most 0.02 MHz (bench ``vco``). Both are development runs of 2026-12-23 with ``signoff sim``, schematic, against runs of the same benches before the change.
+
+.. list-table:: Outputs in power-down (bench ``powerdown``)
+   :header-rows: 1
+
+   * - Output
+     - Level
+   * - CLKDIV
+     - low
+   * - AMP_HI
+     - low
+   * - PHS
+     - high
+   * - CKOUT, CKOUTB
+     - low
+   * - VTUNE
+     - VSS
+
+Bench ``powerdown`` ramps the supply over 1 us with PD high and the logic's outputs at their reset values (band 8, tail code 0, pump code 0, FORCE on, P 0), each through 1 kOhm, and reads the VDD current 4 us later with REFCLK stopped low (``powerdown_current_ua``). It then runs REFCLK at 100 MHz and prints the mean current over 20 cycles beside it (``powerdown_refclk_ua``).
+
+.. list-table:: Power-down current (bench ``powerdown``, development runs of 2026-12-23 with ``signoff sim``, schematic, extracted bank)
+   :header-rows: 1
+
+   * - Corner
+     - REFCLK stopped low
+     - of which the bank's pull-up at band 8
+     - REFCLK running
+   * - tt (1.8 V, 27 C)
+     - 13.9 uA
+     - 13.65 uA
+     - 94.0 uA
+   * - ss (1.71 V, 125 C)
+     - 8.9 uA
+     - 7.8 uA
+     - 66.2 uA
+   * - ff (1.89 V, -40 C)
+     - 23.4 uA
+     - 23.25 uA
+     - 122.9 uA
+
+The budget is 10 uA at tt, which the top misses at its reset values. The band resets to 8, so bit 3 pulls down the bank's bias node against its weak pull-up, which is the whole excess: without it the top takes 0.25 uA at tt. Holding B at 0 while PD is asserted removes it. With REFCLK running, the phase detector's grounded precharge nodes fight their precharge devices while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch, so stop REFCLK low for the figure of the first column.
 
 Area
 ----

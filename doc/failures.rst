@@ -422,3 +422,6 @@ String switch too narrow
 
 Band bits at reset
    The logic resets the band to 8, so bit 3 pulls down the bank's bias node and its weak pull-up takes 13.65 uA at tt, 7.8 uA at ss and 23.2 uA at ff. The rest of the top takes 0.25 uA at tt. This is open: the bank is drawn, and the logic holding B at 0 while PD is asserted removes the current without a change to the oscillator.
+
+Reference running in power-down
+   With REFCLK at 100 MHz the top takes 94.0 uA at tt (66.2 uA at ss, 122.9 uA at ff). The phase detector's grounded XU and XD fight XPU1 and XPU2 while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch. This is open: gating the reference inside the phase detector would put a gate in its timing path.

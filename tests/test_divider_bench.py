@@ -393,7 +393,12 @@ def test_deck_has_no_ideal_current_source_and_one_thread(tmp_path, monkeypatch):
     lines = divider.deck(runs, BIAS_PORTS).splitlines()
     assert not [line for line in lines if line[:1].upper() == "I"]
     assert BIAS_INSTANCE in lines
-    assert "XDIV tp tn p0 p1 p2 p3 clkdiv ib idiv1 idiv2 vdd 0 divider" in lines
+    assert "XDIV tp tn p0 p1 p2 p3 clkdiv ib idiv1 idiv2 0 vdd 0 divider" in lines
     control = lines.index(".control")
     first_run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
     assert "set num_threads=1" in lines[control:first_run]
+
+
+def test_bias_power_down_is_tied_low():
+    lines = divider.bias_lines(["IBUF1", "IDIV1", "IDIV2", "PD", "VDD", "VSS"])
+    assert lines[0].split()[4:7] == ["0", "vdd", "0"]
