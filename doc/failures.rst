@@ -473,3 +473,26 @@ Reload between the pump bench's edge runs
 
 Repeated work in benches pump and ampcal
    Nothing that these benches repeat in every sample is free of the sample. The oscillator part of bench ``pump`` (19 runs, 328 ns of tank in all) and every run of bench ``ampcal`` (19 runs) start their slow nodes by ``.ic`` from the nearest run so far, so each run must reset the session to take its presets, at 1.6 CPU-s a reset on this machine. Each sample's mismatch moves the trip codes (149 to 157 in band 3 over the samples at ss in the CI run) and the VTUNE of lock, so the calibration, tuning and gain runs are not shared between samples. A shorter run or a shorter first phase would change the figures and was not tried.
+
+Power-down
+----------
+
+The runs of this section are development runs of bench ``powerdown`` (whole analog top, schematic, extracted bank) with ``signoff sim`` on 2026-12-23, with the logic inputs at their reset values and REFCLK stopped low.
+
+Pump follower held open by VTUNE
+   With the mirrors, the CTAT loop, the voltage string and the CML gate dividers switched, VTUNE at VSS left the pump's dummy-node follower with its PMOS pair fully on, and its resistor tails kept drawing current that no bias mirror controls. Both tails now have a switch and the dummy node is grounded in power-down.
+
+Operating point between the rails
+   The first bench took a DC operating point and read 1,424 uA at tt, because the solution held the phase detector's and the comparator's latches between the rails. The bench now ramps the supply with PD high over 1 us and reads the current 4 us later, as the chip would see it after power-on.
+
+Dynamic nodes with the clocks stopped
+   After the ramp the top still took 197 uA at tt (113 uA at ss, 356 uA at ff). With REFCLK stopped and the converter's output held high, the phase detector's precharged nodes XU and XD and the TSPC cells' y1, y2 and x2 had nothing driving them and settled near mid-rail, so their inverters conducted (89, 15 and 6 uA in the phase detector, 65 uA in the first TSPC cell at tt), and the phase monitor's UP load took 12 uA. Holding the converter's output low instead gave 403 uA at tt, because both converter inputs sit high and the pair then conducts from the mirror diode into the pull-down. Grounding XU and XD and the TSPC cells' y1, y2 and x2 with minimum switches brought the top to 13.9 uA at tt.
+
+String switch too narrow
+   A 20 um switch at the top of the voltage string moved VB from 1.2000 to 1.1958 V at tt (bench ``bias``). At 100 um it moves VB by 0.8 mV.
+
+Band bits at reset
+   The logic resets the band to 8, so bit 3 pulls down the bank's bias node and its weak pull-up takes 13.65 uA at tt, 7.8 uA at ss and 23.2 uA at ff. The rest of the top takes 0.25 uA at tt. This is open: the bank is drawn, and the logic holding B at 0 while PD is asserted removes the current without a change to the oscillator.
+
+Reference running in power-down
+   With REFCLK at 100 MHz the top takes 94.0 uA at tt (66.2 uA at ss, 122.9 uA at ff). The phase detector's grounded XU and XD fight XPU1 and XPU2 while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch. This is open: gating the reference inside the phase detector would put a gate in its timing path.
