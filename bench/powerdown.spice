@@ -2,8 +2,8 @@
 
 .include spice/snorel.spice
 
-* logic outputs at reset: band 8, tail code 0, pump code 0, FORCE on, P 0
-.param band=8 code=0 modulus_p=0
+* logic outputs at reset: band 0, tail code 0, pump code 0, FORCE on, P 0
+.param band=0 code=0 modulus_p=0
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * supply, ramped in 1 us so that every latch settles as at power-on

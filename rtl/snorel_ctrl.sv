@@ -188,16 +188,17 @@ module snorel_ctrl
 
   // Drive the analog controls straight from registers, which meets their 3 ns output budget at the slow
   // corner. Every control moves one REFCLK cycle after the sequencer's decision, so B and D still change together.
+  // B is zero in power-down, because a selected bank section's switch bias draws current.
   always_ff @(posedge REFCLK or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      B     <= 4'(CALIBRATION_BAND);
+      B     <= '0;
       D     <= '0;
       ICP   <= '0;
       OFS   <= 1'b0;
       FORCE <= 1'b1;
       PD    <= 1'b1;
     end else begin
-      B     <= band_override ? band_forced : band;
+      B     <= power_down ? '0 : band_override ? band_forced : band;
       D     <= code_override ? code_forced : code;
       ICP   <= icp;
       OFS   <= pump_offset;

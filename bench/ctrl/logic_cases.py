@@ -207,10 +207,10 @@ def outputs_at_reset(dut):
 
 
 OUTPUTS = ("B", "D", "ICP", "OFS", "FORCE", "P", "LOCK", "PD", "reg_read_data")
-RESET_VALUES = {"B": 8, "D": 0, "ICP": 0, "OFS": 0, "FORCE": 1, "P": 0, "LOCK": 0, "PD": 1, "reg_read_data": 0}
+RESET_VALUES = {"B": 0, "D": 0, "ICP": 0, "OFS": 0, "FORCE": 1, "P": 0, "LOCK": 0, "PD": 1, "reg_read_data": 0}
 
 # Analog controls while powered down
-POWER_DOWN_VALUES = {"B": 8, "D": 0, "ICP": 0, "OFS": 0, "FORCE": 1, "LOCK": 0, "PD": 1}
+POWER_DOWN_VALUES = {"B": 0, "D": 0, "ICP": 0, "OFS": 0, "FORCE": 1, "LOCK": 0, "PD": 1}
 POWER_DOWN_HOLD = 20e-6
 
 # Activity record for the flow's power: lock with spread on, settle, then one triangle period and a margin
