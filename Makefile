@@ -18,7 +18,7 @@ TEMP_BENCHES  := vco_temp vco_swing_temp detector
 LOOP_BENCHES  := settle divider lock blocks loop pump ampcal tracking
 WHOLE_BENCHES := force
 
-.PHONY: all venv test signoff results plots area layout layout-picture bank benches filter-sizing icp-limits logic flow temperature-ends crossings crossings-summary $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
+.PHONY: all venv test signoff results plots area layout layout-picture bank benches filter-sizing icp-limits logic flow temperature-ends crossings crossings-summary pushing $(BLOCK_BENCHES) $(LOOP_BENCHES) $(WHOLE_BENCHES) clean
 
 all: test
 
@@ -93,6 +93,17 @@ crossings-summary: venv
 build/crossings/%.time: | layout
 	@mkdir -p build/crossings
 	bash -c 'TIMEFORMAT="cpu_s %3U %3S"; { time signoff sim bench/crossings/$(if $(filter bank,$(basename $*)),cap_bank,snorel).toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; echo "status $$?" >&2; } 2> $@.part'
+	mv $@.part $@
+
+# Supply pushing of every band and the ripple spurs at each corner, outside CI; a failed run is kept in
+# its .time file with its status
+PUSHING_RUNS := $(foreach corner,tt ss ff,build/pushing/$(corner).time)
+
+pushing: $(PUSHING_RUNS)
+
+build/pushing/%.time: | layout
+	@mkdir -p build/pushing
+	bash -c 'TIMEFORMAT="cpu_s %3U %3S"; { time signoff sim bench/pushing.toml pushing --corner $* -j 1 --out build/pushing/$* > build/pushing/$*.log 2>&1; echo "status $$?" >&2; } 2> $@.part'
 	mv $@.part $@
 
 # ICP count limits from the corner records of the last runs of bench blocks

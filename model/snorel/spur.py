@@ -121,6 +121,38 @@ def worst(*levels):
     return max(number(level, "spur level") for level in levels)
 
 
+def ripple_dbc(pushing_hz_per_v, ripple_v, ripple_hz, error_gain=1.0):
+    """First sideband (dBc) of a supply ripple of peak ripple_v at ripple_hz on an oscillator pushed
+    pushing_hz_per_v, small-angle FM, scaled by the loop's error gain at ripple_hz (1 runs free)."""
+    pushing = number(pushing_hz_per_v, "pushing_hz_per_v")
+    if pushing == 0:
+        raise ValueError("a pushing of 0 Hz/V makes no sideband")
+    ripple_v = positive(ripple_v, "ripple_v")
+    ripple_hz = positive(ripple_hz, "ripple_hz")
+    error_gain = positive(error_gain, "error_gain")
+    return tone_dbc(abs(pushing) * ripple_v * error_gain, ripple_hz)
+
+
+def error_gain(corner, band, vtune, frequency_hz, icp_code=None, limits=None):
+    """Size of 1 / (1 + G) at frequency_hz, the gain from the oscillator's own phase to the output's, for a
+    band locked at VTUNE on the pump code that calibration chooses (or icp_code), G the sampled open loop."""
+    from snorel import icp, loop
+
+    frequency_hz = positive(frequency_hz, "frequency_hz")
+    vtune = number(vtune, "vtune")
+    tuning = loop.Tuning(corner.band(band))
+    code = icp.code_for_band(corner, band, limits) if icp_code is None else icp.check_code(icp_code)
+    model = loop.SampledLoop(loop.loop_filter(corner), icp.pump_current(corner, code), tuning.gain(vtune),
+                             tuning.frequency(vtune) / corner.f_ref, corner.f_ref, corner.divider_delay_s)
+    return float(abs(1 / (1 + model.open_response(frequency_hz))))
+
+
+def supply_spur(corner, band, vtune, pushing_hz_per_v, ripple_v, ripple_hz, icp_code=None, limits=None):
+    """Sideband (dBc) of supply ripple through the locked loop, and the error gain it took."""
+    gain = error_gain(corner, band, vtune, ripple_hz, icp_code, limits)
+    return ripple_dbc(pushing_hz_per_v, ripple_v, ripple_hz, gain), gain
+
+
 def charge_residual(charges_c, leads_s):
     """Slope (A) of the charge of each cycle against its up lead, and the rms of what the line leaves.
 
