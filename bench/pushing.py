@@ -23,6 +23,12 @@ SUPPLY_STEP_V = 0.05
 RIPPLE_V = 0.01
 RIPPLE_HZ = (1e6, 10e6)
 
+# Each point runs again from where its last run left the slow nodes until two runs agree within
+# SETTLED_HZ, at most SETTLE_RUNS times. A first run that starts from another band's state can sit 100 kHz
+# away, as much as a 50 mV step moves the frequency.
+SETTLED_HZ = 10e3
+SETTLE_RUNS = 4
+
 # A band whose VMID frequency lies this far from the target or nearer gets a tuning curve, to see whether
 # it holds the target inside the window. The widest band at ff tunes about 60 MHz either side of VMID.
 REACH_HZ = 100e6
@@ -130,11 +136,20 @@ def calibrate_all(osc, result):
     return known_hz
 
 
-def run_at(osc, vdd, band, calibration, vtune, expect_hz):
-    """Frequency (Hz) of a band at its trip code and VTUNE with the supply at vdd."""
-    osc.supply(vdd, band, calibration.trip_code, vtune)
-    run = osc.run(band, [calibration.trip_code], tune=vtune, swing=calibration.swing, expect_hz=expect_hz)
-    return run.last.frequency
+def settled(frequencies, tolerance=SETTLED_HZ):
+    """Whether the last two of a point's runs agree within tolerance."""
+    return len(frequencies) >= 2 and abs(frequencies[-1] - frequencies[-2]) <= tolerance
+
+
+def run_at(osc, vdd, band, calibration, vtune, expect_hz, limit=SETTLE_RUNS):
+    """Frequencies (Hz) of a band's runs at its trip code and VTUNE with the supply at vdd, each run starting
+    where the one before left, until the last two agree or limit runs."""
+    frequencies = []
+    while len(frequencies) < limit and not settled(frequencies):
+        osc.supply(vdd, band, calibration.trip_code, vtune)
+        run = osc.run(band, [calibration.trip_code], tune=vtune, swing=calibration.swing, expect_hz=expect_hz)
+        frequencies.append(run.last.frequency)
+    return frequencies
 
 
 def measure(env, folder):
@@ -164,12 +179,17 @@ def measure(env, folder):
         for band in range(BANDS):
             calibration, entry = result.calibrations[band], bands[band]
             expect = corner_bench.expected_hz(known_hz, band) * 1.05
-            entry["freq_hz"] = [run_at(osc, vdd, band, calibration, entry["vtune_v"], expect) for vdd in supplies]
+            chains = [run_at(osc, vdd, band, calibration, entry["vtune_v"], expect) for vdd in supplies]
+            entry["freq_hz"] = [chain[-1] for chain in chains]
+            entry["runs"] = [len(chain) for chain in chains]
+            entry["last_change_hz"] = [chain[-1] - chain[-2] for chain in chains]
             entry["pushing_hz_v"] = pushing_hz_per_v(entry["freq_hz"][1], entry["freq_hz"][2])
             progress(f"pushing: band {band} code {calibration.trip_code} at VTUNE {entry['vtune_v']:.4f} V"
                      f"{'' if entry['reaches'] else ' (mid window)'}: "
                      + ", ".join(f"{f / 1e9:.6f} GHz at {vdd:.3f} V" for f, vdd in zip(entry["freq_hz"], supplies))
-                     + f"; {entry['pushing_hz_v'] / 1e6:+.2f} MHz/V")
+                     + f"; {entry['pushing_hz_v'] / 1e6:+.2f} MHz/V; runs " + "/".join(map(str, entry["runs"]))
+                     + ", last change " + "/".join(f"{change / 1e3:+.1f}" for change in entry["last_change_hz"])
+                     + " kHz")
 
         # Repeat the lower supply in the chosen band, after every other run, to show how far the start matters
         chosen = corner_bench.locked_band(result)
@@ -178,7 +198,8 @@ def measure(env, folder):
         if chosen not in result.curves:
             freqs, _ = mb.tuning_curve(osc, calibration, points, known_hz[chosen] * 1.05)
             result.curves[chosen] = (points, freqs)
-        repeat = run_at(osc, supplies[1], chosen, calibration, bands[chosen]["vtune_v"], known_hz[chosen] * 1.05)
+        repeat = run_at(osc, supplies[1], chosen, calibration, bands[chosen]["vtune_v"], known_hz[chosen] * 1.05,
+                        limit=1)[0]
         osc.supply(env.vdd, chosen, calibration.trip_code, None)
         states = list(osc.states)
     finally:
@@ -220,6 +241,12 @@ def main():
         figures.add("pushing_locked_mhz_v", locked / 1e6)
         figures.add("locked_band", chosen)
         figures.add("repeat_khz", (repeat - bands[chosen]["freq_hz"][1]) / 1e3)
+        changes = [abs(change) for entry in bands.values() for change in entry["last_change_hz"]]
+        figures.add("last_change_khz", max(changes) / 1e3)
+        unsettled = sum(change > SETTLED_HZ for change in changes)
+        if unsettled:
+            figures.fail("supply pushing", f"{unsettled} of {len(changes)} points still moved more than "
+                                           f"{SETTLED_HZ / 1e3:g} kHz after {SETTLE_RUNS} runs")
         progress(f"pushing: worst {value / 1e6:+.2f} MHz/V in band {worst}; band {chosen} holds "
                  f"{TARGET_HZ / 1e9:.1f} GHz with {locked / 1e6:+.2f} MHz/V; the lower supply run again gives "
                  f"{(repeat - bands[chosen]['freq_hz'][1]) / 1e3:+.1f} kHz")

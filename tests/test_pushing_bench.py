@@ -94,3 +94,56 @@ def test_each_supply_keeps_its_own_states(monkeypatch):
     assert osc.env.vdd == 1.8 and osc.levels[27.0]["vb"] == 1.2 and len(osc.states) == 1
     osc.supply(1.75, 8, 126, 0.9)
     assert osc.env.vdd == 1.75 and len(osc.states) == 1 and seen == [1.8]
+
+
+# Reference input bench
+
+RSPEC = importlib.util.spec_from_file_location("reference_bench", ROOT / "bench" / "reference.py")
+reference = importlib.util.module_from_spec(RSPEC)
+RSPEC.loader.exec_module(reference)
+
+
+def test_reference_pulse_falls_at_its_time_with_its_duty():
+    values = [float(word) for word in reference.pulse(True, 0.4, 1e-9, 2e-9, 1.8).strip("[] ").split()]
+    high, low, delay, rise, fall, width, period = values
+    assert (high, low) == (1.8, 0.0)
+    assert delay + fall / 2 == pytest.approx(2e-9, abs=1e-15)
+    # Low from the middle of its fall to the middle of the rise after
+    assert width + rise == pytest.approx(0.6 * period, abs=1e-15)
+    values = [float(word) for word in reference.pulse(False, 0.6, 50e-12, 3e-9, 1.8).strip("[] ").split()]
+    assert values[:2] == [0.0, 1.8] and values[5] + values[3] == pytest.approx(0.6 * values[6], abs=1e-15)
+
+
+def test_reference_pulse_without_a_flat_part_fails():
+    with pytest.raises(ValueError):
+        reference.pulse(True, 0.5, 6e-9, 2e-9, 1.8)
+    with pytest.raises(ValueError):
+        reference.pulse(True, 1.0, 50e-12, 2e-9, 1.8)
+
+
+def test_detector_figures_known_answer():
+    # Reset 60 ps, REF's path 5 ps slower than CLKDIV's, unit gain
+    up = [60e-12, 60e-12, 60e-12 + 95e-12]
+    dn = [60e-12 + 105e-12, 65e-12, 60e-12]
+    reset, skew, gain = reference.detector_figures(up, dn)
+    assert reset == pytest.approx(60e-12, abs=1e-18)
+    assert skew == pytest.approx(-5e-12, abs=1e-18)
+    assert gain == pytest.approx(1.0, abs=1e-9)
+    # Swapped UP and DN turn the sign of the skew and the gain
+    reset, skew, gain = reference.detector_figures(dn, up)
+    assert skew == pytest.approx(5e-12, abs=1e-18) and gain == pytest.approx(-1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("up, dn", [([1e-12, 2e-12], [1e-12, 2e-12, 3e-12]), ([1e-12, math.nan, 1e-12], [1e-12] * 3),
+                                    ([1e-12, 0.0, 1e-12], [1e-12] * 3)])
+def test_detector_figures_of_missing_widths_fail(up, dn):
+    with pytest.raises(ValueError):
+        reference.detector_figures(up, dn)
+
+
+def test_a_point_is_settled_when_its_last_two_runs_agree():
+    assert not bench.settled([])
+    assert not bench.settled([2.4e9])
+    assert bench.settled([2.4e9 + 113e3, 2.4e9 + 5e3, 2.4e9])
+    assert not bench.settled([2.4e9, 2.4e9 + 11e3])
+    assert not bench.settled([2.4e9 + 11e3, 2.4e9])
