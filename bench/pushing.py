@@ -152,6 +152,13 @@ def run_at(osc, vdd, band, calibration, vtune, expect_hz, limit=SETTLE_RUNS):
     return frequencies
 
 
+def step_hz(known_hz, band):
+    """Frequency that sets the time step of a band's pushing runs. The trapezoidal rule's frequency error
+    at 50 steps a cycle, about 0.13 %, moves with the step, so every run of a band that is compared with
+    another must take the same one."""
+    return corner_bench.expected_hz(known_hz, band) * 1.05
+
+
 def measure(env, folder):
     """Calibration, the tuning VTUNE of each band and its frequency at three supplies, in one session."""
     low, high = corner_bench.window(env.vdd)
@@ -178,7 +185,7 @@ def measure(env, folder):
         supplies = (env.vdd, env.vdd - SUPPLY_STEP_V, env.vdd + SUPPLY_STEP_V)
         for band in range(BANDS):
             calibration, entry = result.calibrations[band], bands[band]
-            expect = corner_bench.expected_hz(known_hz, band) * 1.05
+            expect = step_hz(known_hz, band)
             chains = [run_at(osc, vdd, band, calibration, entry["vtune_v"], expect) for vdd in supplies]
             entry["freq_hz"] = [chain[-1] for chain in chains]
             entry["runs"] = [len(chain) for chain in chains]
@@ -198,7 +205,7 @@ def measure(env, folder):
         if chosen not in result.curves:
             freqs, _ = mb.tuning_curve(osc, calibration, points, known_hz[chosen] * 1.05)
             result.curves[chosen] = (points, freqs)
-        repeat = run_at(osc, supplies[1], chosen, calibration, bands[chosen]["vtune_v"], known_hz[chosen] * 1.05,
+        repeat = run_at(osc, supplies[1], chosen, calibration, bands[chosen]["vtune_v"], step_hz(known_hz, chosen),
                         limit=1)[0]
         osc.supply(env.vdd, chosen, calibration.trip_code, None)
         states = list(osc.states)

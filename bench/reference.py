@@ -19,7 +19,8 @@ CYCLES = 3
 STEP = 5e-12
 OFFSET = 100e-12
 
-# REFCLK duty cycle and edge (10 to 90 %) of each case; CLKDIV keeps the blocks bench's drive
+# REFCLK duty cycle and edge of each case, the edge being the source's whole ramp (0 to 100 %); CLKDIV keeps the
+# blocks bench's drive
 CASES = (("duty 50 %, 50 ps edge", 0.5, 50e-12), ("duty 40 %, 50 ps edge", 0.4, 50e-12),
          ("duty 60 %, 50 ps edge", 0.6, 50e-12), ("duty 50 %, 1 ns edge", 0.5, 1e-9))
 
