@@ -934,6 +934,183 @@ Reference spur
 
 Bench ``pump`` locks the phase detector, pump and filter at ss with the sample's mismatch and no trim, at the pump code that the calibration picks for the locked band, in integer mode and in fractional mode with the offset current on and the divided edge moved by the MASH sequence. The spur comes from the ripple of VTUNE at 100 MHz and its harmonics through the oscillator gain measured in the same bench. Over the nominal run and 8 mismatch samples the worse of the two modes gives |row/ref_spur/least:.1f| to |row/ref_spur/greatest:.1f| dBc (row ``ref_spur``, at most -40 dBc, and ``ref_spur_stretch``, -45 dBc). In the nominal run the fractional mode gives |pump/ss/spur_fractional_dbc:.1f| dBc and the integer mode |pump/ss/spur_integer_dbc:.1f| dBc, with |pump/ss/kvco_mhz_per_v:.1f| MHz/V of gain in band |pump/ss/band:.0f|, and the pump's up and down currents differ by |pump/ss/icp_mismatch_pct:+.2f| %. The fractional spur is the offset current's sawtooth (|pump/ss/ripple_fractional_uv:.0f| uV at 100 MHz in the nominal run). The pump's dummy node stays within |row/dummy_tracking/least:.1f| to |row/dummy_tracking/greatest:.1f| mV of the output while UP or DN is asserted (own row ``dummy_tracking``, at most 100 mV). Halving R3 for the loads on the filter (section Loop) raised the nominal spur at ss by about 6 dB, from -83.2 dBc in the run of 2026-12-22 to -77.2 dBc in a development run of bench ``pump`` without mismatch samples on 2026-12-23.
 
+Supply pushing
+--------------
+
+The oscillator's frequency moves with VDD at a fixed VTUNE, because VDD feeds the bias block, the tail DAC, the varactor's gate bias and the coil's centre tap. Bench ``pushing`` (``make pushing``, outside CI) runs the oscillator with its real bias, loads, detector and comparator as bench ``blocks`` does, with the logic's levels moving with VDD too. It calibrates every band at the corner and holds each at its trip code, at the VTUNE that gives 2.4 GHz where the band reaches it inside the window and at mid window otherwise. The frequency is read at VDD and at VDD +/- 50 mV, each point run again from where its last run left off until two runs agree within 10 kHz or four runs are made, and the pushing is the change between the two moved supplies over 100 mV.
+
+.. list-table:: Supply pushing in MHz/V (``make pushing``, development run of 2026-12-23, schematic with the extracted bank); bold where the band is held at the VTUNE of 2.4 GHz, the others at mid window
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+   * - 0
+     - -1.96
+     - -5.86
+     - +0.85
+   * - 1
+     - -2.33
+     - -6.45
+     - +0.43
+   * - 2
+     - -2.68
+     - **-4.60**
+     - +0.05
+   * - 3
+     - -3.01
+     - **-7.92**
+     - -0.32
+   * - 4
+     - -3.36
+     - **-6.42**
+     - -0.75
+   * - 5
+     - -3.61
+     - -8.33
+     - -1.05
+   * - 6
+     - **-2.45**
+     - -8.77
+     - -1.40
+   * - 7
+     - **-3.79**
+     - -9.07
+     - -1.71
+   * - 8
+     - **-7.49**
+     - -9.60
+     - -2.22
+   * - 9
+     - -4.76
+     - -9.87
+     - -2.43
+   * - 10
+     - -4.95
+     - -10.11
+     - -2.66
+   * - 11
+     - -5.14
+     - -10.36
+     - **-2.14**
+   * - 12
+     - -5.36
+     - -10.56
+     - **-2.33**
+   * - 13
+     - -5.53
+     - -10.72
+     - **-5.38**
+   * - 14
+     - -5.68
+     - -10.93
+     - **-7.57**
+   * - 15
+     - -5.78
+     - -11.06
+     - -3.71
+Note that the bench reports a failure at every corner, because 8, 6 and 14 of the 48 points at tt, ss and ff still moved by more than 10 kHz in their fourth run, most of them in the bands held at 2.4 GHz (up to 80 kHz a run in band 14 at ff). The drift is alike at both moved supplies within a few kHz in most of them, so it largely cancels in the pushing, but you should read each figure as good to a few tenths of a MHz/V, and the figures at ff in bands 0, 13 and 14 as less certain (Design failures, "Moved-supply runs started from another band"). The sweep took 1,289, 941 and 1,155 CPU-s at tt, ss and ff.
+
+Supply ripple
+~~~~~~~~~~~~~
+
+Ripple of peak amplitude V at frequency f modulates the oscillator by Kpush V, an index of Kpush V / f. The loop passes the oscillator's own phase to the output through the error transfer 1 / (1 + G) of the sampled loop model, at the band's gain, pump code and VTUNE with the measured loads, and each sideband lies at 20 log10(Kpush V |1 / (1 + G)| / 2f) dBc. The table gives 10 mV at 1 and 10 MHz for the band that band search picks for 2.4 GHz, with the pump, filter, divider delay and loads measured by bench ``pushing`` in the same run. The figure counts the oscillator's pushing alone. Ripple that reaches the output through the divider's delay, the phase detector or the pump was not simulated.
+
+.. list-table:: Sidebands of 10 mV of supply ripple (model, from bench ``pushing``'s measurements in the same run)
+   :header-rows: 1
+
+   * - Corner
+     - Band for 2.4 GHz
+     - Pushing (MHz/V)
+     - Error gain at 1 MHz
+     - Sideband at 1 MHz (dBc)
+     - Error gain at 10 MHz
+     - Sideband at 10 MHz (dBc)
+   * - tt
+     - 7
+     - -3.79
+     - 1.340
+     - -31.9
+     - 1.007
+     - -54.4
+   * - ss
+     - 3
+     - -7.92
+     - 1.439
+     - -24.9
+     - 1.004
+     - -48.0
+   * - ff
+     - 12
+     - -2.33
+     - 1.264
+     - -36.6
+     - 1.010
+     - -58.6
+
+
+Reference input
+---------------
+
+REFCLK is a CMOS clock at the supply's levels, and the phase detector compares its falling edges with those of CLKDIV. The benches drove it as in the table below, and you should give it the same or better.
+
+.. list-table:: Reference input conditions of the benches
+   :header-rows: 1
+
+   * - Condition
+     - As run
+     - Where
+   * - Frequency
+     - 100 MHz
+     - every bench, and the model refuses a corner record with another (R19)
+   * - Levels
+     - 0 V to the corner's VDD (1.71, 1.8 and 1.89 V)
+     - benches ``blocks``, ``lock``, ``loop`` and ``pump``
+   * - Edge
+     - 50 ps ramp (0 to 100 %) at the source
+     - the same benches; benches ``pfd``, ``phase_monitor`` and the settling run of bench ``loop`` buffer a 50 ps ramp through two kit inverters
+   * - Source resistance
+     - 200 Ohm
+     - benches ``blocks``, ``lock``, ``loop`` and ``pump``; the inverter-driven decks above use the inverter's output
+   * - Duty cycle
+     - 50 %
+     - every bench
+   * - Edge compared
+     - falling
+     - the phase detector
+   * - Phase noise
+     - white floor of -150 dBc/Hz, no close-in part
+     - an assumption of the jitter estimate (bench ``blocks``), 0.08 ps of the jitter at each corner in the sign-off run of the results table
+
+Every bench above ran one duty cycle and one edge. Bench ``reference`` (``signoff sim bench/pushing.toml reference --corner tt``, development run of 2026-12-23, schematic, 35 CPU-s) runs the phase detector with the pump, filter and bias, CLKDIV from the last divider cell's output stage, and REFCLK through 200 Ohm at 40, 50 and 60 % duty with 50 ps edges and at 50 % with 1 ns edges. It reads the reset pulse and UP less DN with both falling edges together at their sources, and the detector's gain from CLKDIV moved by +/- 100 ps.
+
+.. list-table:: Phase detector against the reference input (bench ``reference`` at tt)
+   :header-rows: 1
+
+   * - REFCLK
+     - Reset pulse (ps)
+     - UP less DN (ps)
+     - Gain
+   * - 50 %, 50 ps
+     - 216.8
+     - +43.2
+     - 1.020
+   * - 40 %, 50 ps
+     - 216.8
+     - +43.2
+     - 1.020
+   * - 60 %, 50 ps
+     - 216.8
+     - +43.2
+     - 1.020
+   * - 50 %, 1 ns
+     - 235.7
+     - -65.7
+     - 1.013
+
+The duty cycle moves nothing. A 1 ns edge delays REFCLK's fall at the detector by about 109 ps, which the loop takes up as a static phase offset of CKOUT against REFCLK, and leaves the gain within 0.7 %. The jitter that a slow edge adds through the input's own noise was not estimated. Inside the loop bandwidth the reference's phase noise reaches the output 27.6 dB up (N = 24), so the assumed floor gives -122.4 dBc/Hz there.
+
 Phase monitor
 -------------
 

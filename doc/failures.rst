@@ -402,3 +402,14 @@ Bench lock over its CPU time
 
 Gate bias filter settling in the lock run
    The whole loop's phase error lies above the model's by up to 24 ps at 1.35 us, and the difference falls to 7 ps by the end of the run, so the model is 8.63 % from it. With VF, VVB, TAP and VB saved, VF rises by 7.0 mV over the 4 us after the step and VVB by 0.44 mV, and VF ends 4.9 mV above VVB and still rising, so with the tank running VF settles above VVB, which its 125 kOhm filter reaches only in microseconds from the operating point. Through the sections' sensitivity (-72 MHz/V) that is -216 ppm at a fixed VTUNE, and the model's response to that move gives the shape and most of the size of the difference (+20.2 against +22.4 ps at 1 us, +15.1 against +12.3 ps at 2.5 us). The bench's pre-run of 0.36 us is far shorter than the filter's settling, whereas a locked IP has run its tank through calibration for tens of microseconds first. This is a fault of the bench's start, not of the design, and it is not fixed: the runs still start VF at its operating point. The DC current into VF with the tank running, about 40 nA at the end of the run, was not traced to its source.
+
+Supply pushing
+--------------
+
+The runs of this section are those of ``make pushing`` and a first run of the same bench with ``signoff sim`` at tt, all on 2026-12-23, schematic with the switched bank extracted.
+
+Moved-supply runs started from another band
+   Each moved supply keeps its own states, so the first run of a band at 1.75 V started its tail and start-up shifts from the band before at 1.75 V. In the first run of the bench each point was a single run, and a repeated run of band 7 at 1.75 V came out 113 kHz away, as much as the 50 mV step moves the frequency. Each point now runs again from where its last run left off, until two runs agree within 10 kHz or four runs are made. At tt the bands that hold 2.4 GHz (6, 7 and 8) and bands 0 and 9 still moved 11 to 18 kHz in their fourth runs, in 8 of the 48 points, so the bench reports a failure there. The drift is alike at both moved supplies (+12.0 and +11.9 kHz a run in band 8), so it largely cancels in the pushing, and the single-run pushing of the first run lies within 0.26 MHz/V of the chained one in every band.
+
+Repeated run at another time step
+   The 113 kHz above was mostly not the start. The repeated run took its time step from the band's frequency less the 3 % margin that the other runs of the band add, and at 50 steps a cycle the trapezoidal rule reads an LC oscillator about 0.13 % slow, by an amount that moves with the step. The repeat now takes the same step as the runs that it is compared with. The runs at tt and ss were made before this change, and their ``repeat_khz`` (-149.2 kHz at tt) means nothing.
