@@ -496,3 +496,14 @@ Band bits at reset
 
 Reference running in power-down
    With REFCLK at 100 MHz the top takes 94.0 uA at tt (66.2 uA at ss, 122.9 uA at ff). The phase detector's grounded XU and XD fight XPU1 and XPU2 while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch. This is open: gating the reference inside the phase detector would put a gate in its timing path.
+
+Supply pushing
+--------------
+
+The runs of this section are those of ``make pushing`` and a first run of the same bench with ``signoff sim`` at tt, all on 2026-12-23, schematic with the switched bank extracted.
+
+Moved-supply runs started from another band
+   Each moved supply keeps its own states, so the first run of a band at 1.75 V started its tail and start-up shifts from the band before at 1.75 V. In the first run of the bench each point was a single run, and a repeated run of band 7 at 1.75 V came out 113 kHz away, as much as the 50 mV step moves the frequency. Each point now runs again from where its last run left off, until two runs agree within 10 kHz or four runs are made. At tt the bands that hold 2.4 GHz (6, 7 and 8) and bands 0 and 9 still moved 11 to 18 kHz in their fourth runs, in 8 of the 48 points, so the bench reports a failure there. The drift is alike at both moved supplies (+12.0 and +11.9 kHz a run in band 8), so it largely cancels in the pushing, and the single-run pushing of the first run lies within 0.26 MHz/V of the chained one in every band.
+
+Repeated run at another time step
+   The 113 kHz above was mostly not the start. The repeated run took its time step from the band's frequency less the 3 % margin that the other runs of the band add, and at 50 steps a cycle the trapezoidal rule reads an LC oscillator about 0.13 % slow, by an amount that moves with the step. The repeat now takes the same step as the runs that it is compared with. The runs at tt and ss were made before this change, and their ``repeat_khz`` (-149.2 kHz at tt) means nothing.
