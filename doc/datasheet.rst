@@ -1374,29 +1374,25 @@ Every switch that sits in series with a running path is sized against the path i
    * - VTUNE
      - VSS
 
-Bench ``powerdown`` ramps the supply over 1 us with PD high and the logic's outputs at their reset values (band 8, tail code 0, pump code 0, FORCE on, P 0), each through 1 kOhm, and reads the VDD current 4 us later with REFCLK stopped low (``powerdown_current_ua``). It then runs REFCLK at 100 MHz and prints the mean current over 20 cycles beside it (``powerdown_refclk_ua``).
+Bench ``powerdown`` ramps the supply over 1 us with PD high and the logic's outputs at their reset values (band 0, tail code 0, pump code 0, FORCE on, P 0), each through 1 kOhm, and reads the VDD current 4 us later with REFCLK stopped low (``powerdown_current_ua``). It then runs REFCLK at 100 MHz and prints the mean current over 20 cycles beside it (``powerdown_refclk_ua``). Row ``powerdown_current`` holds the first figure to 10 uA at tt, and row ``powerdown_corners`` prints it at every corner without gating.
 
-.. list-table:: Power-down current (bench ``powerdown``, development runs of 2026-12-23 with ``signoff sim``, schematic, extracted bank)
+.. list-table:: Power-down current (bench ``powerdown``, development runs of 2026-12-23 with ``signoff sim`` after the band was held at 0 in power-down, schematic, extracted bank)
    :header-rows: 1
 
    * - Corner
      - REFCLK stopped low
-     - of which the bank's pull-up at band 8
      - REFCLK running
    * - tt (1.8 V, 27 C)
-     - 13.9 uA
-     - 13.65 uA
-     - 94.0 uA
+     - 0.23 uA
+     - 80.4 uA
    * - ss (1.71 V, 125 C)
-     - 8.9 uA
-     - 7.8 uA
-     - 66.2 uA
+     - 1.13 uA
+     - 58.4 uA
    * - ff (1.89 V, -40 C)
-     - 23.4 uA
-     - 23.25 uA
-     - 122.9 uA
+     - 0.15 uA
+     - 99.6 uA
 
-The budget is 10 uA at tt, which the top misses at its reset values. The band resets to 8, so bit 3 pulls down the bank's bias node against its weak pull-up, which is the whole excess: without it the top takes 0.25 uA at tt. Holding B at 0 while PD is asserted removes it. With REFCLK running, the phase detector's grounded precharge nodes fight their precharge devices while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch, so stop REFCLK low for the figure of the first column.
+The band code is held at 0 in power-down and from reset until the sequence starts. A first edition kept band 8 there, and bit 3 then pulled the bank's bias node down against its weak pull-up, which drew 13.65 uA at tt, 7.8 uA at ss and 23.25 uA at ff and missed the budget (the design failures note "Power-down current"). With REFCLK running, the phase detector's grounded precharge nodes fight their precharge devices while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch, so stop REFCLK low for the figure of the first column.
 
 Area
 ----

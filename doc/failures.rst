@@ -492,7 +492,7 @@ String switch too narrow
    A 20 um switch at the top of the voltage string moved VB from 1.2000 to 1.1958 V at tt (bench ``bias``). At 100 um it moves VB by 0.8 mV.
 
 Band bits at reset
-   The logic resets the band to 8, so bit 3 pulls down the bank's bias node and its weak pull-up takes 13.65 uA at tt, 7.8 uA at ss and 23.2 uA at ff. The rest of the top takes 0.25 uA at tt. This is open: the bank is drawn, and the logic holding B at 0 while PD is asserted removes the current without a change to the oscillator.
+   The logic reset the band to 8, so bit 3 pulled down the bank's bias node and its weak pull-up took 13.65 uA at tt, 7.8 uA at ss and 23.2 uA at ff. The rest of the top took 0.25 uA at tt. The logic now holds B at 0 from reset and while PD is asserted, which needs no change to the drawn bank or the oscillator, and the top then takes 0.23 uA at tt, 1.13 uA at ss and 0.15 uA at ff (bench ``powerdown``, ``signoff sim`` after the change). Bench ``logic`` passed its 29 cases with the new reset and power-down values.
 
 Reference running in power-down
    With REFCLK at 100 MHz the top takes 94.0 uA at tt (66.2 uA at ss, 122.9 uA at ff). The phase detector's grounded XU and XD fight XPU1 and XPU2 while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch. This is open: gating the reference inside the phase detector would put a gate in its timing path.
