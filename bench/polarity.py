@@ -1,9 +1,7 @@
 """Bench polarity: the sign of the loop's correction on transistors"""
 
 import math
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +14,7 @@ import measure_blocks as mb  # noqa: E402
 from snorel import icp, measure, tank  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
 from snorel.corner import Corner, RecordError  # noqa: E402
-from snorel.ngspice import SimulationError, progress, workdir  # noqa: E402
+from snorel.ngspice import Clock, SimulationError, progress, workdir  # noqa: E402
 
 RECORDS = HERE / "records"
 TARGET_HZ = 2.4e9
@@ -98,14 +96,9 @@ def steps(env, folder, band, code, icp_code, vtune):
     return moves, frequency, cpu
 
 
-def total_cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def main():
-    started = time.monotonic()
+    clock = Clock()
     env = mb.Env.from_environ()
     folder = workdir()
     progress(f"polarity: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}")
@@ -129,8 +122,8 @@ def main():
         print(f"vtune_move_mv = {move * 1e3:.6g}")
     print(f"pre_run_ppm = {measure.freq_error_ppm(frequency, TARGET_HZ):.6g}")
     print(f"polarity = {sign}")
-    print(f"cpu_total_s = {total_cpu():.2f}")
-    print(f"wall_s = {time.monotonic() - started:.2f}", flush=True)
+    print(f"cpu_total_s = {clock.cpu():.2f}")
+    print(f"wall_s = {clock.wall():.2f}", flush=True)
     return 0
 
 

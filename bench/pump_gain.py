@@ -1,8 +1,6 @@
 """Bench pump_gain: the loop's bandwidth from the pump's own currents"""
 
-import resource
 import sys
-import time
 from dataclasses import replace
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import measure_blocks as mb  # noqa: E402
 from snorel import icp, tank  # noqa: E402
 from snorel import loop as loop_model  # noqa: E402
 from snorel.corner import BANDS, Corner, RecordError  # noqa: E402
-from snorel.ngspice import SimulationError, progress, workdir  # noqa: E402
+from snorel.ngspice import Clock, SimulationError, progress, workdir  # noqa: E402
 
 RECORDS = HERE / "records"
 TARGET_HZ = 2.4e9
@@ -47,14 +45,9 @@ def band_figures(corner, limits):
     return rows
 
 
-def total_cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def main():
-    started = time.monotonic()
+    clock = Clock()
     env = mb.Env.from_environ()
     folder = workdir()
     progress(f"pump_gain: {env.corner}, VDD {env.vdd:g} V, {env.temp:g} C, runs in {folder}")
@@ -90,8 +83,8 @@ def main():
         print(f"bw_mhz = {bandwidth:.6g}")
     for _, _, _, margin in rows:
         print(f"pm_deg = {margin:.6g}")
-    print(f"cpu_total_s = {total_cpu():.2f}")
-    print(f"wall_s = {time.monotonic() - started:.2f}", flush=True)
+    print(f"cpu_total_s = {clock.cpu():.2f}")
+    print(f"wall_s = {clock.wall():.2f}", flush=True)
     return 0
 
 
