@@ -5,14 +5,14 @@
 
 * self-biased first inverter
 xcouple IN gate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, passes about 90 % of the CML swing to the gate
-xfeedback gate loop VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kOhm, sags the gate by about 30 mV a half cycle
-xloop loop PDB first VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ SWRON in series with 50 kOhm, carries no DC
+xfeedback gate first VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kOhm, sags the gate by about 30 mV a half cycle
 xn1 first gate VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ fanout 0.9, for gain at 2.9 GHz at ss, -40 C with low resistors
 xp1 first gate VDD VDD sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 nf=2 ad=1.63 as=3.26 pd=11.83 ps=23.66 $ p/n 2.5 in every stage, so the bias sits at the next threshold
 
 * power-down
-* The gate is lifted and the feedback cut, so OUT sits low and no inverter
-* rests at its threshold.
+* The gate is lifted, so OUT sits low and no inverter rests at its threshold.
+* The feedback resistor then carries about 30 uA, because a switch in series
+* with it stopped the buffer at ss, -40 C with low passives.
 xlift gate PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, adds under 1 fF to the gate
 
 * predriver and driver
