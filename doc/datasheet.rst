@@ -1354,7 +1354,7 @@ PD high stops the whole analog top. The logic asserts it at reset and releases i
    * - Loop filter
      - A switch in the top holds VTUNE at VSS, and with FORCE on (its reset value) C1 and the pump node follow VCAL to VSS. VTUNE is not held at VCAL, because VCAL has no bias in power-down.
    * - Output path
-     - The buffer's gate divider is cut, and each output path's first gate is lifted with its feedback resistor cut, so that no inverter rests at its threshold.
+     - The buffer's gate divider is cut, and each output path's first gate is lifted, so that no inverter rests at its threshold. Its feedback resistor then carries about 29 uA (below).
 
 Every switch that sits in series with a running path is sized against the path it cuts. At tt the switches move VB by 0.8 mV (1.2000 to 1.1992 V), the tail DAC's reference by 0.01 uA and the bias block's supply current by 0.05 uA (bench ``bias``), and the oscillator's swings by at most 0.22 mV and its band frequencies by at most 0.02 MHz (bench ``vco``). Both are development runs of 2026-12-23 with ``signoff sim``, schematic, against runs of the same benches before the change.
 
@@ -1376,23 +1376,27 @@ Every switch that sits in series with a running path is sized against the path i
 
 Bench ``powerdown`` ramps the supply over 1 us with PD high and the logic's outputs at their reset values (band 0, tail code 0, pump code 0, FORCE on, P 0), each through 1 kOhm, and reads the VDD current 4 us later with REFCLK stopped low (``powerdown_current_ua``). It then runs REFCLK at 100 MHz and prints the mean current over 20 cycles beside it (``powerdown_refclk_ua``). Row ``powerdown_current`` holds the first figure to 10 uA at tt, and row ``powerdown_corners`` prints it at every corner without gating.
 
-.. list-table:: Power-down current (bench ``powerdown``, development runs of 2026-12-23 with ``signoff sim`` after the band was held at 0 in power-down, schematic, extracted bank)
+.. list-table:: Power-down current (bench ``powerdown``, development runs of 2026-12-23 with ``signoff sim``, schematic, extracted bank)
    :header-rows: 1
 
    * - Corner
-     - REFCLK stopped low
-     - REFCLK running
+     - REFCLK stopped low, this edition
+     - with a switch in the output path's feedback
+     - REFCLK running, with that switch
    * - tt (1.8 V, 27 C)
+     - 59.2 uA
      - 0.23 uA
      - 80.4 uA
    * - ss (1.71 V, 125 C)
+     - not run
      - 1.13 uA
      - 58.4 uA
    * - ff (1.89 V, -40 C)
+     - not run
      - 0.15 uA
      - 99.6 uA
 
-The band code is held at 0 in power-down and from reset until the sequence starts. A first edition kept band 8 there, and bit 3 then pulled the bank's bias node down against its weak pull-up, which drew 13.65 uA at tt, 7.8 uA at ss and 23.25 uA at ff and missed the budget (the design failures note "Power-down current"). With REFCLK running, the phase detector's grounded precharge nodes fight their precharge devices while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch, so stop REFCLK low for the figure of the first column.
+This edition misses the budget of 10 uA at tt. In power-down each output path's first gate is lifted to VDD, and its 50 kOhm feedback resistor then carries about 29 uA into the inverter's output, which sits low. A switch in series with the resistor removed that current, but it stopped the buffer at 2.4 and 2.9 GHz with slow transistors and low passives at -40 C and 1.71 V (``signoff/outbuf_crossing.toml``), so it was taken out (the design failures note "Feedback switch in the output path"). The band code is held at 0 in power-down and from reset until the sequence starts, since bit 3 of band 8 pulled the bank's bias node down against its weak pull-up and drew 13.65 uA at tt. With REFCLK running, the phase detector's grounded precharge nodes fight their precharge devices while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch, so stop REFCLK low for the figure of the first column.
 
 Area
 ----

@@ -172,8 +172,8 @@ Every measured figure in the table is a transistor figure from the bench named b
    * - R23
      - With the bias block's mirror gates forced off, the bias block still drew 205 uA at tt through its CTAT loop and voltage string, the converter's resistor tail 112 uA and the two CML buffers' gate dividers 60 uA, and VCAL fell to about 0.575 V, so VTUNE held at VCAL sat at a level no band was calibrated at.
      - serious
-     - A PD input on the analog top (after P3) stops the PTAT core and every mirror, holds the start-up kick off, lifts the CTAT loop's diode and grounds its follower gate, cuts the voltage string, the CML gate dividers, the converter's tail and the pump follower's tails, lifts the output paths' first gates with their feedback cut, grounds the phase detector's and TSPC cells' dynamic nodes and holds VTUNE at VSS. The logic holds B at 0 from reset and while PD is asserted, since the bank's pull-up at band 8 took 13.65 uA at tt.
-     - Rows ``powerdown_current`` (tt) and ``powerdown_corners`` (every corner, printed). Bench ``powerdown`` (development runs of 2026-12-23 with ``signoff sim``, schematic, extracted bank, REFCLK stopped low): 0.23, 1.13 and 0.15 uA at tt, ss and ff with B at 0, against 13.9, 8.9 and 23.4 uA with B at 8; 80.4, 58.4 and 99.6 uA with REFCLK running. Bench ``logic`` case ``power_down``. Release run at tt (``make powerdown-release``, same day): swing at 90 % 3.1 us and VCAL within 1 % of 0.818 V 9.4 us after PD falls. Benches ``bias`` and ``vco`` at tt before and after: VB 1.2000 to 1.1992 V, swings within 0.22 mV, frequencies within 0.02 MHz.
+     - Open in part. A PD input on the analog top (after P3) stops the PTAT core and every mirror, holds the start-up kick off, lifts the CTAT loop's diode and grounds its follower gate, cuts the voltage string, the CML gate dividers, the converter's tail and the pump follower's tails, lifts the output paths' first gates, grounds the phase detector's and TSPC cells' dynamic nodes and holds VTUNE at VSS. The logic holds B at 0 from reset and while PD is asserted, since the bank's pull-up at band 8 took 13.65 uA at tt. The output paths' feedback resistors still carry about 29 uA each, because a switch in series with them stopped the buffer at ss, -40 C with low passives.
+     - Rows ``powerdown_current`` (tt) and ``powerdown_corners`` (every corner, printed). Bench ``powerdown`` (development runs of 2026-12-23 with ``signoff sim``, schematic, extracted bank, REFCLK stopped low): 59.2 uA at tt in this edition; 0.23, 1.13 and 0.15 uA at tt, ss and ff with B at 0 and the feedback switched, against 13.9, 8.9 and 23.4 uA with B at 8; 80.4, 58.4 and 99.6 uA with REFCLK running. Bench ``logic`` case ``power_down``. Release run at tt (``make powerdown-release``, same day): swing at 90 % 3.1 us and VCAL within 1 % of 0.818 V 9.4 us after PD falls. Benches ``bias`` and ``vco`` at tt before and after: VB 1.2000 to 1.1992 V, swings within 0.22 mV, frequencies within 0.02 MHz.
    * - R24
      - With the offset current on, UP leads by about 1.32 ns in every cycle and the MASH moves it over about 0.9 to 2.2 ns, so a per-cycle limit on the pulse widths either never passes or is about 150 times coarser than 100 ppm.
      - serious

@@ -494,6 +494,9 @@ String switch too narrow
 Band bits at reset
    The logic reset the band to 8, so bit 3 pulled down the bank's bias node and its weak pull-up took 13.65 uA at tt, 7.8 uA at ss and 23.2 uA at ff. The rest of the top took 0.25 uA at tt. The logic now holds B at 0 from reset and while PD is asserted, which needs no change to the drawn bank or the oscillator, and the top then takes 0.23 uA at tt, 1.13 uA at ss and 0.15 uA at ff (bench ``powerdown``, ``signoff sim`` after the change). Bench ``logic`` passed its 29 cases with the new reset and power-down values.
 
+Feedback switch in the output path
+   A switch in series with each output path's 50 kOhm feedback resistor (an NMOS gated by PDB, and in a second try a transmission gate) left CKOUT high at 2.4 and 2.9 GHz with slow transistors and low passives at -40 C and 1.71 V, where the first inverter's self-bias no longer held (``signoff/outbuf_crossing.toml``, 2026-12-23). A low-threshold NMOS failed the same way, while a 1 Ohm resistor in its place passed, so the cause lies in the switch's own conduction over the swing and was not traced further. The switch was taken out. With the first gate lifted in power-down, each feedback resistor now carries about 29 uA, and the top takes 59.2 uA at tt (bench ``powerdown``), against 0.23 uA with the switch. Row ``powerdown_current`` stays open with that figure.
+
 Reference running in power-down
    With REFCLK at 100 MHz the top takes 94.0 uA at tt (66.2 uA at ss, 122.9 uA at ff). The phase detector's grounded XU and XD fight XPU1 and XPU2 while REFCLK is high, and the input stages of the detector, comparator and phase monitor switch. This is open: gating the reference inside the phase detector would put a gate in its timing path.
 
